@@ -1,0 +1,127 @@
+* arihold replica bias generator
+
+.subckt bias_gate_nor2 A B Y VDD VSS
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP2 Y B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bias_gate_nor2
+
+.subckt bias_gate_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bias_gate_inv
+
+.subckt bias_gate_nand2 A B Y VDD VSS
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN1 Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN2 MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends bias_gate_nand2
+
+.subckt bias_vbp_segment VBN EN ENB VBP VDD VSS
+* a quarter of a ring half-stage, same L so VBP matches VCTRL
+XEN TOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1 VBP VBP TOP VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XL2 VBP VBP TOP VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+XIN VBP VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XENN MID EN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+.ends bias_vbp_segment
+
+.subckt bias VCTRL VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDD VSS
+* power-down rails
+XPDI PD PDB VDD VSS bias_gate_inv
+
+* replica half-stage, sized as a ring stage
+XRL1 REP REP RTOP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XRL2 REP VCTRL RTOP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* four segment enables in parallel, so the replica carries the same drop as a segment
+XREN RTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRIN REP VDD RMID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRENN RMID PDB RTAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRT RTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* amplifier tails, fixed current so the amplifier works over the whole window
+XBB BBIAS BBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBR BBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* replica amplifier, pfet input at min L so it works up to VDD - |Vtp| - 0.25 V
+XAT ATAIL BBIAS ATOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAPD ATOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA1 VBN VCTRL ATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2 AMIR REP ATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAM1 AMIR AMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAM2 VBN AMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dominant pole on VBN, with the tails' own gate load
+XCC VBN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* start-up, a weak pull-up that the amplifier overrides
+XSU VBN PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down clamps
+XPDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* segment code, M = 4 + DIVM segments
+XD0I DIVM0 D0B VDD VSS bias_gate_inv
+XO12 DIVM1 DIVM2 N12 VDD VSS bias_gate_nor2
+XS4 D0B N12 S4 VDD VSS bias_gate_nand2
+XS5 N12 S5 VDD VSS bias_gate_inv
+XA01 DIVM0 DIVM1 A01B VDD VSS bias_gate_nand2
+XD2I DIVM2 D2B VDD VSS bias_gate_inv
+XS6 A01B D2B S6 VDD VSS bias_gate_nand2
+XS7 D2B S7 VDD VSS bias_gate_inv
+
+* segment enables, active low, off in power-down
+XE4 S4 PDB E4B VDD VSS bias_gate_nand2
+XE4I E4B E4 VDD VSS bias_gate_inv
+XE5 S5 PDB E5B VDD VSS bias_gate_nand2
+XE5I E5B E5 VDD VSS bias_gate_inv
+XE6 S6 PDB E6B VDD VSS bias_gate_nand2
+XE6I E6B E6 VDD VSS bias_gate_inv
+XE7 S7 PDB E7B VDD VSS bias_gate_nand2
+XE7I E7B E7 VDD VSS bias_gate_inv
+
+* VBP output stage, eight segments on the same code as the proportional pump
+XV0 VBN PDB PD VBP VDD VSS bias_vbp_segment
+XV1 VBN PDB PD VBP VDD VSS bias_vbp_segment
+XV2 VBN PDB PD VBP VDD VSS bias_vbp_segment
+XV3 VBN PDB PD VBP VDD VSS bias_vbp_segment
+XV4 VBN E4 E4B VBP VDD VSS bias_vbp_segment
+XV5 VBN E5 E5B VBP VDD VSS bias_vbp_segment
+XV6 VBN E6 E6B VBP VDD VSS bias_vbp_segment
+XV7 VBN E7 E7B VBP VDD VSS bias_vbp_segment
+
+* C2, third pole near ten times the crossover at M = 4
+XC2A VBP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+XC2B VBP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+
+* band-search preset, always on because standby leakage depends on it
+XPR1 PREA PREA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XPR2 PREA VPREREF VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XPR3 VPREREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
+
+* preset buffer, pfet-input follower with a push stage
+XBT BTAIL BBIAS BTOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBPD BTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB1 BOUT1 VPREREF BTAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2 BMIR VPRE BTAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBM1 BMIR BMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBM2 BOUT1 BMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBO VPRE BOUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBL VPRE BBIAS BTOP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBCC BOUT1 VPRE sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XBOFF BOUT1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* keep VPRE at the reference in power-down
+XPRK VPREREF VPRE VSS sky130_fd_pr__res_high_po w=0.35 l=30
+
+* wire
+* about 200 um of met2 to the ring and pumps
+CWVBN VBN VSS 20f
+* about 200 um of met2 to the ring loads
+CWVBP VBP VSS 20f
+.ends bias

@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+# Transistor loop bench
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pllmeasure as pm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_DIV = 16
+DIVM = 4
+F_TARGET = N_DIV * F_REF
+PHASE_STEP = 2e-9
+T_RELEASE = 10e-9
+SETTLE_CYCLES = 75
+LOCK_CYCLES = 12
+LOCK_OFFSET = 100e-12
+LEAK_WINDOW = 1.5e-6
+LEAK_INJECT = 50e-9
+MAX_STEP = 1 / F_TARGET / 50
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ.get("SIGNOFF_CORNER", "corner"),
+    }
+
+
+def preamble(title, env):
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'analog' / 'pll.spice'}",
+        f".temp {env['temp']}",
+        f".param vdd={env['vdd']}",
+        ".option method=trap",
+        "",
+    ])
+
+
+def band_bits(band, vdd):
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+
+
+def start_ngspice(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, folder):
+    code = process.wait()
+    text = (folder / "run.log").read_text(errors="replace")
+    if code != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {folder} (exit {code}):\n{tail}")
+    return text
+
+
+def run_ngspice(deck, folder):
+    return finish(start_ngspice(deck, folder), folder)
+
+
+def printed(text, name):
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
+            return float(fields[2])
+    raise BenchError(f"ngspice printed no value for {name}")
+
+
+# Oscillator runs
+
+def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
+    vdd = env["vdd"]
+    bits = band_bits(band, vdd)
+    lines = [preamble("loop bench oscillator run", env)]
+    lines += [
+        "VDDA vdda 0 {vdd}",
+        f"VCTRL vctrl 0 {vctrl}",
+        "VPD pd 0 0",
+        "VRUN run 0 pwl(0 0 1n 0 1.1n {vdd})",
+        f"VDIVM0 divm0 0 0",
+        f"VDIVM1 divm1 0 0",
+        f"VDIVM2 divm2 0 {vdd}",
+    ]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
+    if vbp_force is None:
+        lines.append("XBIAS vctrl vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
+        ring_bias = "vbn vbp"
+    else:
+        lines.append("XBIAS vctrl vbn vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
+        lines.append(f"VBNF vbnf 0 {vbn_force}")
+        lines.append(f"VBPF vbpf 0 {vbp_force}")
+        ring_bias = "vbnf vbpf"
+    lines += [
+        f"XRING {ring_bias} run band0 band1 band2 band3 outp outn vdda 0 ring",
+        "XBUFO outp outn vdda pd clkout vdda 0 outbuf",
+        "XBUFD outp outn vdda pd ckdiv vdda 0 outbuf",
+        "XDIV2 ckdiv run ckhalf ckhalfb vdda 0 div2",
+        "CLOAD clkout 0 200f",
+        "CHALF ckhalf 0 10f",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(vpre) v(vbn) v(vbp)",
+        f"tran 10p 30n 0 {MAX_STEP:.4g}",
+        "meas tran t1 when v(outp)=v(outn) rise=1 td=10n",
+        "meas tran t2 when v(outp)=v(outn) rise=6 td=10n",
+        "if t2 > t1",
+        "  let freq = 5/(t2-t1)",
+        "else",
+        "  let freq = 0",
+        "end",
+        "echo \"freq = $&freq\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def osc_frequency(env, band, vctrl, tag, vbp_force=None, vbn_force=None):
+    folder = env["dir"] / "loop" / f"osc_{tag}"
+    text = run_ngspice(osc_deck(env, band, vctrl, vbp_force, vbn_force), folder)
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vbn)", "v(vbp)", "freq"):
+            values.setdefault(fields[0], float(fields[2]))
+    if "freq" not in values or values["freq"] <= 0:
+        raise BenchError(f"oscillator run {tag} gave no frequency")
+    return values
+
+
+def find_lock_point(env):
+    # choose the band as the logic does, by successive approximation at VPRE
+    probe = osc_frequency(env, 0, 0.6, "probe")
+    vpre = probe["v(vpre)"]
+    print(f"loop: VPRE {vpre:.3f} V", flush=True)
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        freq = osc_frequency(env, trial, vpre, f"search_{trial}")["freq"]
+        print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
+        if freq >= F_TARGET:
+            band = trial
+    candidates = {band: osc_frequency(env, band, vpre, f"final_{band}")["freq"]}
+    if band < 15:
+        candidates[band + 1] = osc_frequency(env, band + 1, vpre, f"final_{band + 1}")["freq"]
+    band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
+    print(f"loop: band {band} kept, {candidates[band] / 1e6:.1f} MHz at VPRE", flush=True)
+
+    # find the control voltage for the target by secant steps
+    v_low, v_high = vpre - 0.05, vpre + 0.05
+    f_low = osc_frequency(env, band, v_low, "secant_low")["freq"]
+    f_high = osc_frequency(env, band, v_high, "secant_high")["freq"]
+    vctrl = v_low
+    for step in range(3):
+        slope = (f_high - f_low) / (v_high - v_low)
+        vctrl = v_high + (F_TARGET - f_high) / slope
+        vctrl = min(max(vctrl, 0.1), env["vdd"] - 0.1)
+        result = osc_frequency(env, band, vctrl, f"secant_{step}")
+        v_low, f_low, v_high, f_high = v_high, f_high, vctrl, result["freq"]
+        print(f"loop: VCTRL {vctrl:.4f} V gives {result['freq'] / 1e6:.2f} MHz", flush=True)
+        if abs(result["freq"] / F_TARGET - 1) < 2e-4:
+            break
+    kvco = (f_high - f_low) / (v_high - v_low)
+
+    # gain of VBP alone, with VBN held where the bias puts it
+    vbn0, vbp0 = result["v(vbn)"], result["v(vbp)"]
+    f_bp_low = osc_frequency(env, band, vctrl, "vbp_low", vbp0 - 0.02, vbn0)["freq"]
+    f_bp_high = osc_frequency(env, band, vctrl, "vbp_high", vbp0 + 0.02, vbn0)["freq"]
+    kvbp = (f_bp_high - f_bp_low) / 0.04
+    print(f"loop: KVCO {kvco / 1e6:.0f} MHz/V, VBP gain {kvbp / 1e6:.0f} MHz/V", flush=True)
+    return {"band": band, "vctrl": vctrl, "vpre": vpre, "kvco": kvco, "kvbp": kvbp,
+            "vbp0": vbp0, "f0": result["freq"]}
+
+
+def c1_value(env):
+    deck = "\n".join([
+        preamble("loop bench C1 run", env),
+        "VDDA vdda 0 {vdd}",
+        "VHOLD hold 0 {vdd}",
+        "VPRESET preset 0 0",
+        "VPRE vpre 0 0.7",
+        "IC1 0 vctrl pwl(0 0 10n 0 10.1n 1u 110.1n 1u 110.2n 0)",
+        "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
+        ".ic v(vctrl)=0.6",
+        ".control",
+        "set num_threads=1",
+        "tran 1n 130n",
+        "meas tran v1 find v(vctrl) at=5n",
+        "meas tran v2 find v(vctrl) at=125n",
+        "let c1 = 1e-6*100.05e-9/(v2-v1)",
+        "echo \"c1 = $&c1\"",
+        ".endc",
+        ".end",
+    ])
+    text = run_ngspice(deck + "\n", env["dir"] / "loop" / "c1")
+    value = printed(text, "c1")
+    if not 20e-12 < value < 500e-12:
+        raise BenchError(f"C1 measured as {value:.3e} F")
+    return value
+
+
+# Closed-loop runs
+
+def reference_edges(t_stop, shift, t_hold=None):
+    # the edge that releases START stays on the grid; the later ones move by shift
+    edges = []
+    k = 0
+    while True:
+        t = T_RELEASE + k * T_REF + (shift if k >= 1 else 0.0)
+        if t > t_stop or (t_hold is not None and t > t_hold):
+            return edges
+        edges.append(t)
+        k += 1
+
+
+def pulse_pwl(rises, width, t_stop, vdd, edge=100e-12):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
+    points.append((t_stop, 0.0))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def step_pwl(steps, t_stop, edge=100e-12):
+    points = [(0.0, steps[0][1])]
+    for t, v in steps[1:]:
+        points += [(t, points[-1][1]), (t + edge, v)]
+    points.append((t_stop, points[-1][1]))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=None):
+    vdd = env["vdd"]
+    bits = band_bits(lock["band"], vdd)
+    rises = reference_edges(t_stop, shift, t_hold)
+    pump_on = T_RELEASE + T_REF / 2
+    lines = [
+        "VDDA vdda 0 {vdd}",
+        f"VREF refsrc 0 pwl({pulse_pwl(rises, T_REF / 2, t_stop, vdd)})",
+        "RREF refsrc ref 200",
+        f"VSTART startsrc 0 pwl({step_pwl([(0, 0), (T_RELEASE - T_REF / 4, vdd)], t_stop)})",
+        "RSTART startsrc start 500",
+        f"VPUMP pumpsrc 0 pwl({step_pwl([(0, 0), (pump_on, vdd), (t_pump_off, 0)], t_stop)})"
+        if t_pump_off is not None else "VPUMP pumpsrc 0 0",
+        "RPUMP pumpsrc pump_en 500",
+        "VHOLD hold 0 0",
+        "VPRESET preset 0 0",
+        "VPD pd 0 0",
+        "VCLKEN clk_en 0 {vdd}",
+        "VWCLR wide_clr 0 0",
+        "VDIVM0 divm0 0 0",
+        "VDIVM1 divm1 0 0",
+        "VDIVM2 divm2 0 {vdd}",
+    ]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
+    if t_inject is not None:
+        lines.append(f"IINJ 0 vctrl pwl(0 0 {t_inject:.6e} 0 {t_inject + 1e-9:.6e} {LEAK_INJECT:.4g})")
+    return lines
+
+
+def transistor_deck(env, lock, t_stop, t_pump_off, shift):
+    lines = [preamble("loop bench transistor run", env)]
+    lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
+    lines += [
+        "XPLL vdda 0 ref clkout fb wide wide_clr band0 band1 band2 band3 divm0 divm1 divm2",
+        "+ pump_en hold preset pd start clk_en vctrl pll",
+        "CLOAD clkout 0 200f",
+        "CFB fb 0 20f",
+        f".ic v(vctrl)={lock['vctrl']:.5f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save v(ref) v(fb) v(clkout) v(vctrl) v(xpll.vbp) i(vdda)",
+        f"tran 20p {t_stop:.6e} 0 {MAX_STEP:.4g}",
+        "rusage totiter",
+        "wrdata loop_t.txt v(ref) v(fb) v(clkout) v(vctrl) v(xpll.vbp) i(vdda)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
+    # REF stops once the pumps are off, so the leak windows take long steps
+    # ring, buffers and dividers as a phase integrator fitted to the oscillator runs
+    kbp = lock["kvbp"]
+    kctrl = lock["kvco"] - kbp
+    vdd = env["vdd"]
+    lines = [preamble("loop bench run with the oscillator and dividers behavioural", env)]
+    lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
+    lines += [
+        "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
+        "XPI up dnb pumpi vbp vbn vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
+        "XPP dn upb vbp vbp vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
+        "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
+        "XBIAS vctrl vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
+        "CRINGLOAD vbp 0 0.3p",
+        "VRUNREF runsrc 0 pwl(0 0 {0:.6e} 0 {1:.6e} 1)".format(T_RELEASE, T_RELEASE + 1e-12),
+        f"BFREQ 0 phase i = v(runsrc) * ({lock['f0']:.8e} + {kctrl:.8e}*(v(vctrl)-{lock['vctrl']:.6f})"
+        f" + {kbp:.8e}*(v(vbp)-{lock['vbp0']:.6f})) / {N_DIV}",
+        "CPHASE phase 0 1",
+        "RPHASE phase 0 1e15",
+        f"BFB fbsrc 0 v = {vdd}/2*(1+tanh(40*sin(2*pi*v(phase))))",
+        "RFB fbsrc fb 200",
+        "CFB fb 0 20f",
+        f".ic v(vctrl)={lock['vctrl']:.5f} v(phase)=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save v(ref) v(fb) v(vctrl) v(vbp)",
+        f"tran 100p {t_stop:.6e} 0 100p",
+        "rusage totiter",
+        "wrdata loop_b.txt v(ref) v(fb) v(vctrl) v(vbp)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_delay(env, lock):
+    # delay from the releasing REF edge to the first FB edge, less N VCO periods
+    t_stop = T_RELEASE + 1.3 * T_REF
+    deck = transistor_deck(env, lock, t_stop, None, 0.0)
+    folder = env["dir"] / "loop" / "start"
+    run_ngspice(deck.replace("loop_t.txt", "start.txt"), folder)
+    data = pm.read_wrdata(folder / "start.txt", ["v(fb)"])
+    edges = pm.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > T_RELEASE]
+    if len(edges) == 0:
+        raise BenchError("no FB edge after START was released")
+    delay = edges[0] - T_RELEASE - N_DIV / lock["f0"]
+    print(f"loop: first FB edge {delay * 1e9:.3f} ns after N VCO periods", flush=True)
+    return delay
+
+
+def lock_figures(env, folder, t_pump_off):
+    # lock, spur and power from the ten cycles before PUMP_EN falls
+    data = pm.read_wrdata(folder / "loop_t.txt", ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vdda)"])
+    vdd = env["vdd"]
+    t = data["time"]
+    ref_edges = pm.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb_edges = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    clk_edges = pm.crossings(t, data["v(clkout)"], vdd / 2, "rise")
+    last_ref = ref_edges[ref_edges < t_pump_off][-1]
+    window = (last_ref - 10 * T_REF + T_REF / 2, last_ref + T_REF / 2)
+    phase = pm.phase_error_ps(ref_edges, fb_edges, *window, ref_period=T_REF)
+    freq = pm.freq_error_pct(fb_edges, T_REF, *window)
+    spur = pm.spur_dbc(clk_edges, F_REF, window[0], window[0] + 10 * T_REF)
+    power = pm.power_mw(t, data["i(vdda)"], vdd, *window)
+    inside = fb_edges[(fb_edges > window[0]) & (fb_edges < window[1])]
+    counts = [np.count_nonzero((clk_edges > a) & (clk_edges <= b)) for a, b in zip(inside[:-1], inside[1:])]
+    offsets = [pm.phase_error_ps([r], fb_edges, r - T_REF / 2, r + T_REF / 2, T_REF).mean_signed_ps
+               for r in ref_edges[(ref_edges > window[0]) & (ref_edges < window[1])]]
+    vctrl = np.interp(window, t, data["v(vctrl)"])
+    return {"window": window, "phase": phase, "freq": freq, "spur": spur, "power": power,
+            "counts": counts, "offsets": offsets, "vctrl": vctrl}
+
+
+def main():
+    env = corner()
+    started = time.time()
+    print(f"loop: corner {env['name']}", flush=True)
+    lock = find_lock_point(env)
+    c1 = c1_value(env)
+    print(f"loop: C1 {c1 * 1e12:.2f} pF", flush=True)
+    delay = start_delay(env, lock)
+
+    # settling run with the oscillator and dividers behavioural, then the leak windows
+    t_settle_off = T_RELEASE + (SETTLE_CYCLES + 0.75) * T_REF
+    t_inject = t_settle_off + LEAK_WINDOW
+    t_stop_b = t_inject + LEAK_WINDOW
+    folder_b = env["dir"] / "loop" / "behavioural"
+    run_b = start_ngspice(behavioural_deck(env, lock, t_stop_b, t_settle_off, t_inject), folder_b)
+
+    # transistor run started in lock, with FB lagging by LOCK_OFFSET
+    t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
+    folder_t = env["dir"] / "loop" / "transistor"
+    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, delay - LOCK_OFFSET), folder_t)
+
+    finish(run_t, folder_t)
+    print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
+    finish(run_b, folder_b)
+    print(f"loop: behavioural run done after {time.time() - started:.0f} s", flush=True)
+
+    vdd = env["vdd"]
+    figures = lock_figures(env, folder_t, t_lock_off)
+    window = figures["window"]
+    offsets = figures["offsets"]
+    print(f"loop: transistor run, FB against REF over the window: "
+          + " ".join(f"{value:.0f}" for value in offsets) + " ps", flush=True)
+    print(f"loop: VCO periods per FB period: {figures['counts']}", flush=True)
+    if any(count != N_DIV for count in figures["counts"]):
+        raise BenchError(f"the divider counted {figures['counts']}, not {N_DIV}")
+    # a lagging FB must pull VCTRL down, which speeds the ring
+    falling = figures["vctrl"][1] < figures["vctrl"][0]
+    print(f"window_start_us = {window[0] * 1e6:.4f}")
+    print(f"window_end_us = {window[1] * 1e6:.4f}")
+    print(f"phase_error_ps = {figures['phase'].mean_abs_ps:.2f}")
+    print(f"phase_error_signed_ps = {figures['phase'].mean_signed_ps:.2f}")
+    print(f"freq_error_pct = {abs(figures['freq']):.5f}")
+    print(f"spur_dbc = {figures['spur'].ref_dbc:.2f}")
+    print(f"power_mw = {figures['power']:.3f}")
+    print(f"correction_right_sign = {1 if falling else 0}")
+    print(f"vctrl_change_mv = {(figures['vctrl'][1] - figures['vctrl'][0]) * 1e3:.3f}")
+
+    # settling of the behavioural run over its last ten cycles before PUMP_EN falls
+    data_b = pm.read_wrdata(folder_b / "loop_b.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
+    ref_b = pm.crossings(data_b["time"], data_b["v(ref)"], vdd / 2, "rise")
+    fb_b = pm.crossings(data_b["time"], data_b["v(fb)"], vdd / 2, "rise")
+    last_ref = ref_b[ref_b < t_settle_off][-1]
+    settle_window = (last_ref - 10 * T_REF + T_REF / 2, last_ref + T_REF / 2)
+    settle_phase = pm.phase_error_ps(ref_b, fb_b, *settle_window, ref_period=T_REF)
+    settle_freq = pm.freq_error_pct(fb_b, T_REF, *settle_window)
+    print(f"settle_phase_error_ps = {settle_phase.mean_abs_ps:.2f}")
+    print(f"settle_freq_error_pct = {abs(settle_freq):.5f}")
+
+    # leak drift, pumps off, then 50 nA more into C1
+    margin = 0.1e-6
+    windows = [(t_settle_off + margin, t_inject), (t_inject + margin, t_stop_b)]
+    currents = pm.drift_current(fb_b, windows, N_DIV, lock["kvco"], c1)
+    found = currents[1] - currents[0]
+    print(f"leak_off_na = {currents[0] * 1e9:.3f}")
+    print(f"leak_injected_na = {found * 1e9:.3f}")
+    print(f"leak_drift_error_pct = {abs(found / LEAK_INJECT - 1) * 100:.2f}")
+    print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.1f}")
+    print(f"band = {lock['band']}")
+    print(f"start_delay_ns = {delay * 1e9:.3f}")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, pm.MeasureError, FileNotFoundError) as error:
+        print(f"loop: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+Design notes
+============
+
+Each entry records a failure met while the blocks were designed, its cause and
+the fix. The runs named here are schematic simulations at the corner given.
+
+Ring loads at twice the minimum length left no control window
+-------------------------------------------------------------
+
+With the symmetric loads at L = 0.3 um the ring drew 42 uA at VCTRL = 0.8 V
+(tt_025C_1v80) and did not oscillate. The pfet_01v8 threshold rises steeply with
+length in the kit's model (a W = 4 um device carries 74 uA at L = 0.15 um and
+5.5 uA at L = 0.3 um for a 1.0 V gate drive), so the loads were nearly off over
+the whole window. The loads, the input pair and the replica now use L = 0.15 um.
+Only the tails keep L = 0.3 um. The flicker-noise benefit of longer loads is
+given up.
+
+The VBP output stage followed the segment count
+------------------------------------------------
+
+In the first bias cell a disabled VBP segment cut only its tail. Its diode loads
+stayed on VBP and its input device still sank current, so VBP read 0.52 V with
+four segments and 0.73 V with eight at VCTRL = 0.68 V. Each segment now has a
+pfet enable in its load supply and an nfet enable in its tail, and the replica
+carries always-on copies of both so that the drops match.
+
+Segment code decoded wrongly
+----------------------------
+
+The first decoder gave S4 = DIVM0 and not DIVM1 and not DIVM2, so M = 8 enabled
+seven segments. S4 is now the OR of the three bits, built as a NAND of their
+complements.
+
+Replica amplifier starved at the top of the window
+--------------------------------------------------
+
+The bias amplifier's tail was first gated by VCTRL to make it self-biased. At
+VCTRL = 1.0 V its current fell to almost nothing, the start-up pull-up won, and
+VBN rose to 1.6 V with the ring running fast. The tails of both amplifiers in
+the bias cell now come from a res_high_po reference.
+
+Weak tuning in the middle of the window
+---------------------------------------
+
+At tt_025C_1v80 band 4 runs from 939 MHz at VCTRL = 0.4 V to 708 MHz at 0.8 V,
+a relative gain near 0.5 /V at the preset point against the 2.2 to 3 /V that the
+plan assumed. The minimum-length loads are velocity saturated, so the stage
+delay follows the load current only weakly until the loads approach threshold,
+where the gain rises to about 2 /V. The ring was kept and the loop was designed
+from the measured gains.
+
+The ring speeds up when VBP rises with VBN held
+-----------------------------------------------
+
+With VBN held at its bias point, raising VBP by 0.1 V raised the frequency from
+695 to 838 MHz at tt_025C_1v80. The static gain (VBN and VBP both following
+VCTRL) has the opposite sign. The proportional pump is therefore wired with its
+sink on DN and its source on UPB, so that UP raises VBP.
+
+Pump replica loop with too little gain
+--------------------------------------
+
+A 46 kohm resistor from the replica node to VREF kept the replica loop stable
+without a large capacitor, but its loop gain was near 20 and the pumps
+mismatched by 11% at VCTRL = 0.6 V. The resistor is now 500 kohm and VPB carries
+3.7 pF to VDD as the dominant pole. The nominal mismatch is at most 4.8% over
+0.45 to 1.0 V.
+
+Pump bench compared two instances
+---------------------------------
+
+The first pump bench measured the up current of one instance and the down
+current of another, so the mismatch of their separate VNP bias chains counted
+as up/down mismatch (35% in one sample). The bench now switches one instance
+between up and down.
+
+Transistor loop too slow for a full leakage run
+-----------------------------------------------
+
+The bias cell with two pumps and the ring took 2.9 ms of CPU per Newton
+iteration and about 150 iterations per nanosecond at a 25 ps step limit. The
+whole loop, with the leakage windows, would need several hours a corner. The
+loop bench therefore runs the settling and the lock, spur and power window on
+transistors alone, and the leakage windows in a second run with the ring,
+buffers and dividers behavioural, fitted to the bench's own oscillator runs at
+that corner.
+
+Inline comments
+---------------
+
+An asterisk after a device on the same line stops ngspice with "unknown
+parameter (*)". Inline notes use a dollar sign.

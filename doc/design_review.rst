@@ -1,0 +1,224 @@
+Design review
+=============
+
+The arihold plan was reviewed before any design work, by reading and hand
+calculation alone, with no simulation. Each finding was worked through as a
+concrete case that fails, and the plan was revised to remove it without
+changing any limit of the specification. The table lists the findings of the
+first pass (R and M) and of a second pass over the revised plan (S), each with
+its fix, the bench or row that covers it, and whether that coverage is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 17 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - In lock at N = 16 every FB rising edge lies within tens of ps of a REF
+       rising edge. The Gray-coded feedback count, sampled on that REF edge,
+       reads 0, 1 or 2 per cycle, and lock chatters or never holds.
+     - serious
+     - Sample the feedback count and WIDE, and launch every loop control, on
+       the REF falling edge.
+     - Logic bench case that sweeps FB from -1 ns to +1 ns about REF and
+       must keep lock.
+     - not built yet
+   * - R2
+     - The band search puts every N at about the same VCTRL, so KVCO/N is
+       already constant. With M = N/2 segments in both pumps the bandwidth
+       spans 1.44 to 3.66 MHz over the corners, outside bandwidth_min and
+       bandwidth_max.
+     - serious
+     - Segment the proportional pump and the VBP output stage of bias alike
+       on DIVM, which keeps Ip/gm constant. Keep the integral pump fixed.
+       Place the zero at a fifth of the crossover and the C2 pole at five
+       times it or more.
+     - bandwidth_min, bandwidth_max and peaking over every N at every corner
+       (model bench).
+     - not built yet
+   * - R3
+     - A preset at VDD/2 gives the pfet_01v8 loads 0.855 V of gate drive at
+       ss_105C_1v71, against a threshold of 0.8 to 1.0 V. The ring nearly
+       stops, every trial counts far below 64, and the kept band locks 0.3 V
+       from its preset with Kr above 5 /V.
+     - serious
+     - Generate VPRE in bias from a pfet_01v8 replica with a res_high_po
+       offset, at 0.4 V of load overdrive below VDD - \|Vtp\|.
+     - osc bench, temperature_margin at every corner and the ss_n40C_1v71
+       crossing run.
+     - built
+   * - R4
+     - The wake budget assumes a Kr that no lock point has and left out the
+       pedestal. At Kr of 2.2 to 3 /V, 3.3 mV of droop and a 2 mV pedestal
+       give a wake error of 1.2 to 1.5%, above wake_error.
+     - serious
+     - C1 of at least 60 pF, hold-node leakage of at most 1.5 nA and a
+       pedestal of at most 0.5 mV. The hold bench runs at the worst lock point
+       that temperature_margin allows.
+     - Hold bench, wake_error at 105 C at every corner.
+     - not built yet
+   * - R5
+     - Lock rises on the count alone, 0.34 us after loop closure, with 0.45 to
+       1.06 ns of phase error left against the 0.4 ns of relock_phase. The
+       counter release, not aligned to div2, adds up to 5 ns at N = 8.
+     - serious
+     - pfd raises WIDE on any UP/DN difference wider than 0.25 ns, and lock
+       also needs 16 clean cycles. START stops the ring and resets div2 and
+       counter together and is released on a REF edge, so the first FB edge
+       comes N VCO periods later.
+     - PFD bench (WIDE threshold) and divider block benches, and the loop
+       bench. The relock and relock_phase rows (model with logic) are not
+       built yet.
+     - built, first cut
+   * - R6
+     - REF keeps running through standby while FB is stopped. The first
+       enabled cycle gives a 10 to 20 ns UP pulse, a 10.7 mV step on C1 and a
+       1.6% frequency error, and standby entry leaves the dividers unreset.
+     - serious
+     - PUMP_EN low holds the pfd flip-flops in reset. START falls on standby
+       entry, and PUMP_EN rises on the REF falling edge after the REF edge
+       that releases START.
+     - PFD bench with no output pulse while PUMP_EN is low, divider block
+       benches, and the loop bench. The relock rows and a logic case with
+       both orders of the first FB edge are not built yet.
+     - built, first cut
+   * - R7
+     - An upward leak over a long standby (2.3 ms at 5 nA) takes VCTRL past
+       VDD - \|Vtp\|. The loads turn off, VBN falls to zero and both pumps,
+       mirrored from VBN, stop, so lock never returns. A change of N while
+       locked also starts no band search.
+     - serious
+     - Give the pump a current floor that does not depend on VBN. Wake
+       through PRESET and band search after a standby longer than the hold
+       time. Restart from PRESET after 4 us without relock and on any write
+       to N.
+     - Pump bench, and the loop bench started with VCTRL at VDD. Logic cases
+       for a long standby, the watchdog and a change of N are not built yet.
+     - built, first cut
+   * - R8
+     - A 4-step binary search ends on code 0 without counting it, so band 0
+       is never kept. At ss_105C_1v71 with N = 16 it settles on band 1, which
+       need not reach 800 MHz, and cal_fail has no rule.
+     - serious
+     - Count the final code as well and keep the measured band nearest 64
+       counts. Set cal_fail when that count lies outside 51 to 85.
+     - Logic cases that need band 0 and band 15, one just beyond each, and
+       one that cannot succeed.
+     - not built yet
+   * - R9
+     - standby_req is taken in any state. A request during the search freezes
+       a trial band, one during a 40 nA leak measurement freezes 55 mV of
+       drift, and one before the first lock freezes an unsettled VCTRL.
+     - serious
+     - Take standby only when locked and idle. Finish a measurement and
+       relock first. A request before the first lock keeps no codes.
+     - Logic cases for each of the three requests.
+     - not built yet
+   * - R10
+     - Two leak windows of 1,024 to 2,048 REF cycles on transistors are 41 to
+       82 us, some 2 to 3 million steps and hours a corner.
+     - serious
+     - Take lock, spur and power from the ten cycles before PUMP_EN falls.
+       Find the current from the change in FB period drift between 1.5 us
+       with the pumps off and 1.5 us with 50 nA injected, which cancels the
+       forward path's own leakage. Judge the whole-count monitor on the
+       model.
+     - Loop bench, leak_drift and its recorded run time.
+     - built, first cut
+   * - M1
+     - Doubling the leak window W gives 68 to 120 mV of drift at 50 nA, past
+       the drift cap.
+     - minor
+     - Latch the count every 2^k cycles in one run and choose W from a short
+       first estimate, with a 32-count threshold and at most 40 mV of drift.
+     - Leak bench, leak_reading at 5 and 50 nA.
+     - not built yet
+   * - M2
+     - A single KVCO register reads 43% high with the lock point away from the
+       preset.
+     - minor
+     - Take KVCO at the lock point from a 4-entry table of Kr against
+       r = 64 / c_band.
+     - Leak case with the lock point half a band step from the preset.
+     - not built yet
+   * - M3
+     - With the hold switch closed the pumps' off-leakage reaches C1, and in
+       standby it does not, so the reading and standby see different
+       currents.
+     - minor
+     - Take the hold-time reading with HOLD high and the spur reading with
+       HOLD low. leak_reading compares the HOLD-high reading with the hold
+       bench.
+     - Leak bench, leak_reading in both configurations.
+     - not built yet
+   * - M4
+     - The hold time leaves out the pedestal.
+     - minor
+     - Hold the pedestal in a register and subtract it.
+     - Logic bench, hold-time result.
+     - not built yet
+   * - M5
+     - KVCO in Hz/V needs 31 bits, and the register units and signs are
+       unusable.
+     - minor
+     - KVCO in MHz/V as a magnitude, C1 in 0.1 pF, current positive into C1.
+       Out-of-range writes are refused with pslverr.
+     - Logic bench register cases.
+     - not built yet
+   * - M6
+     - No bench produces the spur_prediction figure.
+     - minor
+     - Add a spur_match bench with enough injected leakage to dominate the
+       mismatch spur.
+     - spur_match bench, spur_prediction (stretch).
+     - not built yet
+   * - S1
+     - WIDE is sticky and WIDE_CLR changes only on REF falling edges, so each
+       clear lasts at least 20 ns and spans the next REF/FB comparison. With
+       the ring 4% slow at the end of its range WIDE reads set, clear, set,
+       and four bad cycles in a row never occur. The 16-cycle count reads 15
+       or 16, never off by 2, and lock stays high while cycles slip. With no
+       clear at all, one 0.3 ns disturbance reads as four bad cycles.
+     - serious
+     - Judge loss of lock over two-cycle windows, one to clear WIDE and one
+       to observe it. Ignore WIDE while WIDE_CLR is high, since pfd holds its
+       WIDE latch clear then. Drop lock after four bad windows in a row.
+     - Logic bench case with a 4% frequency error.
+     - not built yet
+   * - S2
+     - CLKOUT stays enabled when a running loop repeats its band search after
+       a write of N or a watchdog restart. Trial bands then drive the cores
+       above 800 MHz for 64 REF cycles.
+     - serious
+     - Drop CLK_EN before any change of N, PRESET or band search, and raise
+       it only after lock.
+     - Logic bench assertion that CLK_EN is never high during a search.
+     - not built yet
+   * - S3
+     - The hold-time reading is taken with PD low, but standby runs with PD
+       high. If the VPRE source and the pump-side driver of hold turn off in
+       standby, the open switches see a rail and leak more than during the
+       reading. A reading of 0.3 nA against 1.5 nA real gives a hold time of
+       567 us instead of about 113 us, and a wake after 500 us is 3.8% off.
+     - serious
+     - Keep the pump-side buffer of hold on at low current, and give VPRE a
+       low-current generator that stays on while PD is high. The hold bench
+       runs both in their real standby state.
+     - Hold bench standby run, wake_error and leak_reading.
+     - Buffer and VPRE generator built, first cut. Hold bench standby run
+       not built yet.
+   * - S4
+     - Kr is taken from the band search count. With the band searched at
+       -40 C and the leak read at 105 C, the reading is divided by a Kr near
+       2.5 /V where the true one is near 1.5 /V, and a 20 nA leak reads about
+       12 nA.
+     - serious
+     - Recount the kept band at VPRE after each leak run and take Kr from
+       that count. Allow time for the larger relock that follows.
+     - Leak case searched at -40 C and read at 105 C.
+     - not built yet
