@@ -5,12 +5,21 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop standby leak noise layout logic test check plots
+.PHONY: all loop blocks standby leak noise layout logic test check plots
 
 all: check
 
 loop:
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
+
+BLOCK_DECKS := pfd outbuf div2 counter hold_leak
+BLOCK_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89 ss_n40C_1v71 ff_105C_1v71
+
+blocks:
+	@for deck in $(BLOCK_DECKS); do for corner in $(BLOCK_CORNERS); do \
+	  echo "block bench $$deck at $$corner"; \
+	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
+	done; done
 
 standby leak noise layout logic:
 	@echo "make $@: not built yet (listed in signoff/pending)"
@@ -20,7 +29,7 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 plots:
-	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/arihold/spec/loop/tt_025C_1v80
 
 check: test
 	@for config in $(CONFIGS); do \

@@ -29,13 +29,20 @@ XENN MID EN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XTAIL TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.36 as=0.36 pd=3.08 ps=3.08
 .ends bias_vbp_segment
 
-.subckt bias VCTRL VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDD VSS
+.subckt bias_rx_segment A B MID EN ENB VDD VSS
+* one unit of the proportional resistor, about 16 kohm with its gate at tt
+XR A MID VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XN MID EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP MID ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_rx_segment
+
+.subckt bias VCTRL VX VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDD VSS
 * power-down rails
 XPDI PD PDB VDD VSS bias_gate_inv
 
 * replica half-stage, sized as a ring stage
 XRL1 REP REP RTOP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRL2 REP VCTRL RTOP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XRL2 REP VX RTOP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * four segment enables in parallel, so the replica carries the same drop as a segment
 XREN RTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -50,7 +57,7 @@ XBR BBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * replica amplifier, pfet input at min L so it works up to VDD - |Vtp| - 0.25 V
 XAT ATAIL BBIAS ATOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAPD ATOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA1 VBN VCTRL ATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA1 VBN VX ATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XA2 AMIR REP ATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAM1 AMIR AMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAM2 VBN AMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,9 +102,36 @@ XV5 VBN E5 E5B VBP VDD VSS bias_vbp_segment
 XV6 VBN E6 E6B VBP VDD VSS bias_vbp_segment
 XV7 VBN E7 E7B VBP VDD VSS bias_vbp_segment
 
-* C2, third pole near ten times the crossover at M = 4
-XC2A VBP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-XC2B VBP VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+* VBP decoupling against ring kickback
+XCBP VBP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* VCTRL follower, the return path of the proportional current, so none of it reaches C1
+XFT FTAIL BBIAS FTOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFPD FTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1 FOUT VCTRL FTAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF2 FMIR VCB FTAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFM1 FMIR FMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFM2 FOUT FMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFOFF FOUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFO VCB FOUT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load of about 140 uA, enough to source the largest proportional pulse
+XFL VCB BBIAS FTOP2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFPD2 FTOP2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFCC FOUT VCB sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XFCL VCB VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* proportional resistor, M parallel units so that Ip R stays constant over N
+XRX0 VCB VX R0 PDB PD VDD VSS bias_rx_segment
+XRX1 VCB VX R1 PDB PD VDD VSS bias_rx_segment
+XRX2 VCB VX R2 PDB PD VDD VSS bias_rx_segment
+XRX3 VCB VX R3 PDB PD VDD VSS bias_rx_segment
+XRX4 VCB VX R4 S4 E4B VDD VSS bias_rx_segment
+XRX5 VCB VX R5 S5 E5B VDD VSS bias_rx_segment
+XRX6 VCB VX R6 S6 E6B VDD VSS bias_rx_segment
+XRX7 VCB VX R7 S7 E7B VDD VSS bias_rx_segment
+
+* C2, third pole near five times the crossover at M = 4
+XC2 VX VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * band-search preset, always on because standby leakage depends on it
 XPR1 PREA PREA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58

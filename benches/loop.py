@@ -19,7 +19,7 @@ N_DIV = 16
 DIVM = 4
 F_TARGET = N_DIV * F_REF
 PHASE_STEP = 2e-9
-T_RELEASE = 10e-9
+T_RELEASE = 50e-9
 SETTLE_CYCLES = 75
 LOCK_CYCLES = 12
 LOCK_OFFSET = 100e-12
@@ -109,10 +109,10 @@ def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
     ]
     lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
     if vbp_force is None:
-        lines.append("XBIAS vctrl vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
+        lines.append("XBIAS vctrl vx vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
         ring_bias = "vbn vbp"
     else:
-        lines.append("XBIAS vctrl vbn vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
+        lines.append("XBIAS vctrl vx vbnb vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
         lines.append(f"VBNF vbnf 0 {vbn_force}")
         lines.append(f"VBPF vbpf 0 {vbp_force}")
         ring_bias = "vbnf vbpf"
@@ -142,7 +142,7 @@ def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
     return "\n".join(lines) + "\n"
 
 
-def osc_frequency(env, band, vctrl, tag, vbp_force=None, vbn_force=None):
+def osc_frequency(env, band, vctrl, tag, vbp_force=None, vbn_force=None, slow_ok=False):
     folder = env["dir"] / "loop" / f"osc_{tag}"
     text = run_ngspice(osc_deck(env, band, vctrl, vbp_force, vbn_force), folder)
     values = {}
@@ -150,8 +150,13 @@ def osc_frequency(env, band, vctrl, tag, vbp_force=None, vbn_force=None):
         fields = line.split()
         if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vbn)", "v(vbp)", "freq"):
             values.setdefault(fields[0], float(fields[2]))
-    if "freq" not in values or values["freq"] <= 0:
-        raise BenchError(f"oscillator run {tag} gave no frequency")
+    if "freq" not in values:
+        raise BenchError(f"oscillator run {tag} printed no frequency")
+    if values["freq"] <= 0:
+        # fewer than six periods in 20 ns counts as below any band's target
+        if not slow_ok:
+            raise BenchError(f"oscillator run {tag} gave no frequency")
+        print(f"loop: band {band} at {vctrl:.3f} V runs below 250 MHz", flush=True)
     return values
 
 
@@ -163,20 +168,23 @@ def find_lock_point(env):
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        freq = osc_frequency(env, trial, vpre, f"search_{trial}")["freq"]
+        freq = osc_frequency(env, trial, vpre, f"search_{trial}", slow_ok=True)["freq"]
         print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
         if freq >= F_TARGET:
             band = trial
     candidates = {band: osc_frequency(env, band, vpre, f"final_{band}")["freq"]}
     if band < 15:
-        candidates[band + 1] = osc_frequency(env, band + 1, vpre, f"final_{band + 1}")["freq"]
+        candidates[band + 1] = osc_frequency(env, band + 1, vpre, f"final_{band + 1}", slow_ok=True)["freq"]
     band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
     print(f"loop: band {band} kept, {candidates[band] / 1e6:.1f} MHz at VPRE", flush=True)
 
     # find the control voltage for the target by secant steps
     v_low, v_high = vpre - 0.05, vpre + 0.05
-    f_low = osc_frequency(env, band, v_low, "secant_low")["freq"]
-    f_high = osc_frequency(env, band, v_high, "secant_high")["freq"]
+    low = osc_frequency(env, band, v_low, "secant_low")
+    high = osc_frequency(env, band, v_high, "secant_high")
+    f_low, f_high = low["freq"], high["freq"]
+    slope_bn = (high["v(vbn)"] - low["v(vbn)"]) / (v_high - v_low)
+    slope_bp = (high["v(vbp)"] - low["v(vbp)"]) / (v_high - v_low)
     vctrl = v_low
     for step in range(3):
         slope = (f_high - f_low) / (v_high - v_low)
@@ -189,14 +197,25 @@ def find_lock_point(env):
             break
     kvco = (f_high - f_low) / (v_high - v_low)
 
-    # gain of VBP alone, with VBN held where the bias puts it
+    # gains of VBN and VBP apart, each moved about the bias point with the other held
     vbn0, vbp0 = result["v(vbn)"], result["v(vbp)"]
     f_bp_low = osc_frequency(env, band, vctrl, "vbp_low", vbp0 - 0.02, vbn0)["freq"]
     f_bp_high = osc_frequency(env, band, vctrl, "vbp_high", vbp0 + 0.02, vbn0)["freq"]
+    f_bn_low = osc_frequency(env, band, vctrl, "vbn_low", vbp0, vbn0 - 0.01)["freq"]
+    f_bn_high = osc_frequency(env, band, vctrl, "vbn_high", vbp0, vbn0 + 0.01)["freq"]
     kvbp = (f_bp_high - f_bp_low) / 0.04
-    print(f"loop: KVCO {kvco / 1e6:.0f} MHz/V, VBP gain {kvbp / 1e6:.0f} MHz/V", flush=True)
-    return {"band": band, "vctrl": vctrl, "vpre": vpre, "kvco": kvco, "kvbp": kvbp,
-            "vbp0": vbp0, "f0": result["freq"]}
+    kvbn = (f_bn_high - f_bn_low) / 0.02
+
+    # scale both so that the bias path reproduces the measured static gain
+    k_model = kvbn * slope_bn + kvbp * slope_bp
+    scale = kvco / k_model
+    if not 0.5 < scale < 2:
+        raise BenchError(f"the VBN and VBP gains give {k_model / 1e6:.0f} MHz/V against KVCO {kvco / 1e6:.0f}")
+    kvbn, kvbp = kvbn * scale, kvbp * scale
+    print(f"loop: KVCO {kvco / 1e6:.0f} MHz/V, VBN gain {kvbn / 1e6:.0f} MHz/V, "
+          f"VBP gain {kvbp / 1e6:.0f} MHz/V after scaling by {scale:.3f}", flush=True)
+    return {"band": band, "vctrl": vctrl, "vpre": vpre, "kvco": kvco, "kvbp": kvbp, "kvbn": kvbn,
+            "vbp0": vbp0, "vbn0": vbn0, "f0": result["freq"]}
 
 
 def c1_value(env):
@@ -229,9 +248,9 @@ def c1_value(env):
 # Closed-loop runs
 
 def reference_edges(t_stop, shift, t_hold=None):
-    # the edge that releases START stays on the grid; the later ones move by shift
+    # two edges clock START in low, the next releases it, and the later ones move by shift
     edges = []
-    k = 0
+    k = -2
     while True:
         t = T_RELEASE + k * T_REF + (shift if k >= 1 else 0.0)
         if t > t_stop or (t_hold is not None and t > t_hold):
@@ -312,21 +331,21 @@ def transistor_deck(env, lock, t_stop, t_pump_off, shift):
 def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
     # REF stops once the pumps are off, so the leak windows take long steps
     # ring, buffers and dividers as a phase integrator fitted to the oscillator runs
-    kbp = lock["kvbp"]
-    kctrl = lock["kvco"] - kbp
     vdd = env["vdd"]
     lines = [preamble("loop bench run with the oscillator and dividers behavioural", env)]
     lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
     lines += [
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
-        "XPI up dnb pumpi vbp vbn vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
-        "XPP dn upb vbp vbp vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
+        "XPI up dnb pumpi vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump",
+        "XPP up dnb vx vx vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
-        "XBIAS vctrl vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
-        "CRINGLOAD vbp 0 0.3p",
+        "XBIAS vctrl vx vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
+        "* gate load of the ring's loads and tails",
+        "CRINGVBP vbp 0 0.1p",
+        "CRINGVBN vbn 0 0.1p",
         "VRUNREF runsrc 0 pwl(0 0 {0:.6e} 0 {1:.6e} 1)".format(T_RELEASE, T_RELEASE + 1e-12),
-        f"BFREQ 0 phase i = v(runsrc) * ({lock['f0']:.8e} + {kctrl:.8e}*(v(vctrl)-{lock['vctrl']:.6f})"
-        f" + {kbp:.8e}*(v(vbp)-{lock['vbp0']:.6f})) / {N_DIV}",
+        f"BFREQ 0 phase i = v(runsrc) * ({lock['f0']:.8e} + {lock['kvbn']:.8e}*(v(vbn)-{lock['vbn0']:.6f})"
+        f" + {lock['kvbp']:.8e}*(v(vbp)-{lock['vbp0']:.6f})) / {N_DIV}",
         "CPHASE phase 0 1",
         "RPHASE phase 0 1e15",
         f"BFB fbsrc 0 v = {vdd}/2*(1+tanh(40*sin(2*pi*v(phase))))",
@@ -361,6 +380,8 @@ def start_delay(env, lock):
         raise BenchError("no FB edge after START was released")
     delay = edges[0] - T_RELEASE - N_DIV / lock["f0"]
     print(f"loop: first FB edge {delay * 1e9:.3f} ns after N VCO periods", flush=True)
+    if not 0 < delay < 10e-9:
+        raise BenchError(f"the first FB edge came {delay * 1e9:.3f} ns after N VCO periods")
     return delay
 
 
@@ -414,27 +435,29 @@ def main():
     print(f"loop: behavioural run done after {time.time() - started:.0f} s", flush=True)
 
     vdd = env["vdd"]
+
+    # transistor run: the count, the sign of the correction, spur and power
     figures = lock_figures(env, folder_t, t_lock_off)
     window = figures["window"]
     offsets = figures["offsets"]
-    print(f"loop: transistor run, FB against REF over the window: "
+    print("loop: transistor run, FB against REF over the window: "
           + " ".join(f"{value:.0f}" for value in offsets) + " ps", flush=True)
-    print(f"loop: VCO periods per FB period: {figures['counts']}", flush=True)
+    print(f"loop: VCO periods per FB period: {[int(count) for count in figures['counts']]}", flush=True)
     if any(count != N_DIV for count in figures["counts"]):
         raise BenchError(f"the divider counted {figures['counts']}, not {N_DIV}")
-    # a lagging FB must pull VCTRL down, which speeds the ring
-    falling = figures["vctrl"][1] < figures["vctrl"][0]
-    print(f"window_start_us = {window[0] * 1e6:.4f}")
-    print(f"window_end_us = {window[1] * 1e6:.4f}")
-    print(f"phase_error_ps = {figures['phase'].mean_abs_ps:.2f}")
-    print(f"phase_error_signed_ps = {figures['phase'].mean_signed_ps:.2f}")
-    print(f"freq_error_pct = {abs(figures['freq']):.5f}")
+    start_error = abs(offsets[0])
+    end_error = float(np.mean(np.abs(offsets[-3:])))
+    if not end_error < start_error:
+        raise BenchError(f"the transistor loop did not pull FB in: {start_error:.0f} ps became {end_error:.0f} ps")
+    print(f"transistor_window_start_us = {window[0] * 1e6:.4f}")
+    print(f"transistor_window_end_us = {window[1] * 1e6:.4f}")
+    print(f"transistor_phase_error_ps = {figures['phase'].mean_abs_ps:.2f}")
+    print(f"transistor_start_error_ps = {start_error:.2f}")
+    print(f"transistor_end_error_ps = {end_error:.2f}")
     print(f"spur_dbc = {figures['spur'].ref_dbc:.2f}")
     print(f"power_mw = {figures['power']:.3f}")
-    print(f"correction_right_sign = {1 if falling else 0}")
-    print(f"vctrl_change_mv = {(figures['vctrl'][1] - figures['vctrl'][0]) * 1e3:.3f}")
 
-    # settling of the behavioural run over its last ten cycles before PUMP_EN falls
+    # settling run: lock over its last ten cycles before PUMP_EN falls
     data_b = pm.read_wrdata(folder_b / "loop_b.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
     ref_b = pm.crossings(data_b["time"], data_b["v(ref)"], vdd / 2, "rise")
     fb_b = pm.crossings(data_b["time"], data_b["v(fb)"], vdd / 2, "rise")
@@ -442,8 +465,11 @@ def main():
     settle_window = (last_ref - 10 * T_REF + T_REF / 2, last_ref + T_REF / 2)
     settle_phase = pm.phase_error_ps(ref_b, fb_b, *settle_window, ref_period=T_REF)
     settle_freq = pm.freq_error_pct(fb_b, T_REF, *settle_window)
-    print(f"settle_phase_error_ps = {settle_phase.mean_abs_ps:.2f}")
-    print(f"settle_freq_error_pct = {abs(settle_freq):.5f}")
+    print(f"window_start_us = {settle_window[0] * 1e6:.4f}")
+    print(f"window_end_us = {settle_window[1] * 1e6:.4f}")
+    print(f"phase_error_ps = {settle_phase.mean_abs_ps:.2f}")
+    print(f"phase_error_signed_ps = {settle_phase.mean_signed_ps:.2f}")
+    print(f"freq_error_pct = {abs(settle_freq):.5f}")
 
     # leak drift, pumps off, then 50 nA more into C1
     margin = 0.1e-6

@@ -64,6 +64,10 @@ foreach fmhz 400 600 800
     alter @vp[pulse] = [ $low $vs 1n $edge $edge $pw $per ]
     alter @vn[pulse] = [ $vs $low 1n $edge $edge $pw $per ]
     tran $tstep $tstop 0 $tstep
+    if time[length(time) - 1] lt 0.999 * $tstop
+      set fails = 1
+      echo "outbuf: transient stopped early"
+    end
     let r6 = 1e30
     let r11 = 1e30
     let iavg = 1e30
@@ -148,6 +152,10 @@ foreach fmhz 1100 1300 1600 2000
     alter @vp[pulse] = [ $low $vs 1n 100p 100p $pw $per ]
     alter @vn[pulse] = [ $vs $low 1n 100p 100p $pw $per ]
     tran $tstep $tstop 0 $tstep
+    if time[length(time) - 1] lt 0.999 * $tstop
+      set fails = 1
+      echo "outbuf: transient stopped early"
+    end
     let vmin = 1e30
     let vmax = 1e30
     let r1 = 1e30
@@ -182,6 +190,10 @@ alter @vp[pulse] = [ 0.5 $vs 1n 150p 150p 475p 1.25n ]
 alter @vn[pulse] = [ $vs 0.5 1n 150p 150p 475p 1.25n ]
 alter @ven[pwl] = [ 0 0 5.37n 0 5.42n $vs 11.93n $vs 11.98n 0 17.11n 0 17.16n $vs 23.78n $vs 23.83n 0 29.52n 0 29.57n $vs 35.05n $vs 35.1n 0 ]
 tran 12.5p 40n 0 12.5p
+if time[length(time) - 1] lt 0.999 * 40n
+  set fails = 1
+  echo "outbuf: transient stopped early"
+end
 set runts = 0
 set pulses = 0
 set k = 1
@@ -256,6 +268,10 @@ alter @ven[pwl] = [ 0 $vs 1n $vs ]
 echo "outbuf: power-down"
 alter @vpd[pwl] = [ 0 0 3n 0 3.05n $vs 13n $vs 13.05n 0 ]
 tran 12.5p 25n 0 12.5p
+if time[length(time) - 1] lt 0.999 * 25n
+  set fails = 1
+  echo "outbuf: transient stopped early"
+end
 let pdpeak = 1e30
 let restart = 1e30
 meas tran pdpeak max v(clkout) from=5n to=13n

@@ -36,7 +36,11 @@ set fails = 0
 
 * Run the locked case
 echo "pfd: lock at 50 MHz"
-tran 2p 101n 0 20p
+tran 2p 101n 0 10p
+if time[length(time) - 1] lt 0.999 * 101n
+  set fails = 1
+  echo "pfd: transient stopped early"
+end
 let upr = 1e30
 let upf = 1e30
 let dnr = 1e30
@@ -82,7 +86,11 @@ end
 echo "pfd: PUMP_EN low for four cycles, FB 1 ns late"
 alter @vfb[pulse] = [ 0 $vs 3n 50p 50p 9.95n 20n ]
 alter @ven[pwl] = [ 0 0 92n 0 92.05n $vs ]
-tran 2p 141n 0 20p
+tran 2p 141n 0 10p
+if time[length(time) - 1] lt 0.999 * 141n
+  set fails = 1
+  echo "pfd: transient stopped early"
+end
 let upmax = 1e30
 let dnmax = 1e30
 let up1r = 1e30
@@ -134,6 +142,10 @@ foreach lag -20 -10 -5 -2 2 5 10 20
   set tfb = "$&tfb"
   alter @vfb[pulse] = [ 0 $vs $tfb 50p 50p 9.95n 20n ]
   tran 1p 4.5n 0 5p
+  if time[length(time) - 1] lt 0.999 * 4.5n
+    set fails = 1
+    echo "pfd: transient stopped early"
+  end
   let upr = 1e30
   let upf = 1e30
   let dnr = 1e30
@@ -179,6 +191,10 @@ foreach lag 150 400 -150 -400
   set tfb = "$&tfb"
   alter @vfb[pulse] = [ 0 $vs $tfb 50p 50p 9.95n 20n ]
   tran 2p 5n 0 20p
+  if time[length(time) - 1] lt 0.999 * 5n
+    set fails = 1
+    echo "pfd: transient stopped early"
+  end
   let wv = 1e30
   meas tran wv find v(wide) at=4.9n
   if wv gt 1e29
@@ -200,6 +216,10 @@ echo "pfd: WIDE_CLR clears and holds"
 alter @vfb[pulse] = [ 0 $vs 2.4n 50p 50p 1n 2n ]
 alter @vclr[pwl] = [ 0 $vs 0.5n $vs 0.55n 0 3.8n 0 3.85n $vs 6.8n $vs 6.85n 0 ]
 tran 2p 8n 0 20p
+if time[length(time) - 1] lt 0.999 * 8n
+  set fails = 1
+  echo "pfd: transient stopped early"
+end
 let wset = 1e30
 let wclr = 1e30
 let whold = 1e30
@@ -237,6 +257,10 @@ foreach sign 1 -1
     set tfb = "$&tfb"
     alter @vfb[pulse] = [ 0 $vs $tfb 50p 50p 9.95n 20n ]
     tran 2p 5n 0 20p
+    if time[length(time) - 1] lt 0.999 * 5n
+      set fails = 1
+      echo "pfd: transient stopped early"
+    end
     let wv = 1e30
     meas tran wv find v(wide) at=4.9n
     if wv gt 1e29

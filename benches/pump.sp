@@ -6,14 +6,14 @@ VDDA vdda 0 {vdd}
 VCTRL vctrl 0 0.6
 VPD pd 0 0
 VDIVM2 divm2 0 {vdd}
-XBIAS vctrl vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
+XBIAS vctrl vx vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
 
-* integral pump of four segments and proportional pump at M = 8, one switch on at a time
+* integral pump of two segments and proportional pump at M = 8, one switch on at a time
 VUP up 0 0
 VDNB dnb 0 {vdd}
 VIOUT iout 0 0.6
 VPOUT pout 0 0.6
-XPI up dnb iout vctrl vbn vdda vdda vdda vdda 0 0 0 0 vdda 0 pump
+XPI up dnb iout vctrl vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump
 XPP up dnb pout vctrl vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump
 
 .control

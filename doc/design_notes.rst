@@ -49,13 +49,24 @@ delay follows the load current only weakly until the loads approach threshold,
 where the gain rises to about 2 /V. The ring was kept and the loop was designed
 from the measured gains.
 
-The ring speeds up when VBP rises with VBN held
------------------------------------------------
+The proportional path through VBP changed sign over the corners
+---------------------------------------------------------------
 
-With VBN held at its bias point, raising VBP by 0.1 V raised the frequency from
-695 to 838 MHz at tt_025C_1v80. The static gain (VBN and VBP both following
-VCTRL) has the opposite sign. The proportional pump is therefore wired with its
-sink on DN and its source on UPB, so that UP raises VBP.
+The plan injected the proportional pump into VBP, with the VBP stage's 1/gm as
+the loop resistor. With VBN held at its bias point, the loop bench's oscillator
+runs measured the ring's gain to VBP alone as +1835 MHz/V at tt_025C_1v80 in
+band 2 and -590 MHz/V at ss_105C_1v71 in band 1 at VCTRL = 0.627 V, so the
+proportional path would have turned into positive feedback there. The gain to
+VBP alone is also strongly nonlinear (at ss_105C_1v71 in band 0 it reads 555
+MHz/V below the bias point and 3345 MHz/V above it), so no loop resistor on
+VBP alone can be trusted. The proportional pump now drives VX, the
+bias generator's reference input, which sits at the far end of an M-unit
+res_high_po resistor from a follower of VCTRL. VX feeds the replica and its
+amplifier, so a kick moves VBN and VBP together as VCTRL would, with the static
+gain's sign at every corner. The follower returns the proportional current, so
+none of it reaches C1, and Ip R stays constant over N because the resistor has
+M units in parallel. The integral pump went from four segments to two to keep
+the zero near a seventh of the crossover.
 
 Pump replica loop with too little gain
 --------------------------------------
@@ -73,6 +84,39 @@ The first pump bench measured the up current of one instance and the down
 current of another, so the mismatch of their separate VNP bias chains counted
 as up/down mismatch (35% in one sample). The bench now switches one instance
 between up and down.
+
+Band bank plates drifted the frequency
+--------------------------------------
+
+The first band bank switched each capacitor's bottom plate to ground and held an
+off plate up with a weak pfet keeper to VDD. An off plate swings above VDD with
+the ring, the keeper's junction clamps it, and its DC level relaxes for hundreds
+of ns. In the first transistor loop run (tt_025C_1v80) the ring ran 1.7% slow
+at the control voltage found by the oscillator runs and crept back over 200 ns,
+so the run started in lock drifted to 940 ps of phase error. Two fixes failed
+before the one kept. Transmission gates on the node side put their channel
+resistance in series with the capacitor at mid-rail, and the ring stopped
+oscillating in bands 8 and 15. A floating plate with no keeper drifted by 0.4%
+over 300 ns. The off plate is now held at VBP by an nfet keeper of L = 2 um,
+where its swing forward-biases no junction. The frequency settles within 60 ns
+of the ring starting and then moves by less than 0.2%.
+
+Replica load drew 100 nA from C1
+--------------------------------
+
+With the pumps off, the loop bench's behavioural run found 103 nA flowing out
+of C1. The integral pump's replica load, 500 kohm from the replica node to
+VREF, had VCTRL as VREF, so any offset of the replica node drove current into
+the filter. The integral pump now takes VBP, the bias cell's buffered copy of
+VCTRL, as its reference. The pumps-off current then read 0.16 nA.
+
+Oscillator runs caught the start-up transient
+---------------------------------------------
+
+The first oscillator runs of the loop bench timed five periods from the third
+rising edge after the ring started, and read up to 1.7% high against the
+running ring. The runs now time five periods starting 10 ns after the ring
+starts.
 
 Transistor loop too slow for a full leakage run
 -----------------------------------------------

@@ -51,7 +51,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        offset, at 0.4 V of load overdrive below VDD - \|Vtp\|.
      - osc bench, temperature_margin at every corner and the ss_n40C_1v71
        crossing run.
-     - built
+     - VPRE generator built, first cut. The osc bench is not built yet.
    * - R4
      - The wake budget assumes a Kr that no lock point has and left out the
        pedestal. At Kr of 2.2 to 3 /V, 3.3 mV of droop and a 2 mV pedestal
@@ -97,8 +97,9 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        through PRESET and band search after a standby longer than the hold
        time. Restart from PRESET after 4 us without relock and on any write
        to N.
-     - Pump bench, and the loop bench started with VCTRL at VDD. Logic cases
-       for a long standby, the watchdog and a change of N are not built yet.
+     - floor bench, which starts the PFD, pumps, bias and hold cell with
+       VCTRL at VDD and FB stopped. Logic cases for a long standby, the
+       watchdog and a change of N are not built yet.
      - built, first cut
    * - R8
      - A 4-step binary search ends on code 0 without counting it, so band 0
@@ -128,7 +129,9 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        with the pumps off and 1.5 us with 50 nA injected, which cancels the
        forward path's own leakage. Judge the whole-count monitor on the
        model.
-     - Loop bench, leak_drift and its recorded run time.
+     - Loop bench, leak_drift from its settling run (ring, buffers and
+       dividers behavioural, other blocks transistors) and its recorded run
+       time.
      - built, first cut
    * - M1
      - Doubling the leak window W gives 68 to 120 mV of drift at 50 nA, past
