@@ -23,7 +23,7 @@ XBIAS vctrl vx vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
 .control
 set num_threads=1
 option method=trap
-tran 1n 6u 0 2n
+tran 1n 15u 0 2n
 meas tran vbn_start find v(vbn) at=0.2u
 meas tran t_window when v(vctrl)=1.0 fall=1
 meas tran t_preset when v(vctrl)=v(vpre) fall=1

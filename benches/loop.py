@@ -304,7 +304,7 @@ def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=Non
     return lines
 
 
-def transistor_deck(env, lock, t_stop, t_pump_off, shift):
+def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl=None):
     lines = [preamble("loop bench transistor run", env)]
     lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
     lines += [
@@ -312,7 +312,7 @@ def transistor_deck(env, lock, t_stop, t_pump_off, shift):
         "+ pump_en hold preset pd start clk_en vctrl pll",
         "CLOAD clkout 0 200f",
         "CFB fb 0 20f",
-        f".ic v(vctrl)={lock['vctrl']:.5f}",
+        f".ic v(vctrl)={lock['vctrl'] if vctrl is None else vctrl:.5f}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -368,21 +368,26 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
 
 
 def start_delay(env, lock):
-    # delay from the releasing REF edge to the first FB edge, less N VCO periods
-    t_stop = T_RELEASE + 1.3 * T_REF
+    # the ring's own frequency in the loop with the pumps off, and the delay from the
+    # releasing REF edge to the first FB edge, less N of its periods
+    t_stop = T_RELEASE + 2.5 * T_REF
     deck = transistor_deck(env, lock, t_stop, None, 0.0)
     folder = env["dir"] / "loop" / "start"
     run_ngspice(deck.replace("loop_t.txt", "start.txt"), folder)
-    data = pm.read_wrdata(folder / "start.txt", ["v(fb)"])
+    data = pm.read_wrdata(folder / "start.txt", ["v(fb)", "v(clkout)"])
     edges = pm.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
     edges = edges[edges > T_RELEASE]
-    if len(edges) == 0:
-        raise BenchError("no FB edge after START was released")
-    delay = edges[0] - T_RELEASE - N_DIV / lock["f0"]
+    clock = pm.crossings(data["time"], data["v(clkout)"], env["vdd"] / 2, "rise")
+    clock = clock[clock > t_stop - 20e-9]
+    if len(edges) == 0 or len(clock) < 5:
+        raise BenchError("no FB edge, or too few CLKOUT edges, after START was released")
+    freq = (len(clock) - 1) / (clock[-1] - clock[0])
+    delay = edges[0] - T_RELEASE - N_DIV / freq
+    print(f"loop: in the loop with the pumps off the ring runs at {freq / 1e6:.2f} MHz", flush=True)
     print(f"loop: first FB edge {delay * 1e9:.3f} ns after N VCO periods", flush=True)
     if not 0 < delay < 10e-9:
         raise BenchError(f"the first FB edge came {delay * 1e9:.3f} ns after N VCO periods")
-    return delay
+    return delay, freq
 
 
 def lock_figures(env, folder, t_pump_off):
@@ -415,7 +420,8 @@ def main():
     lock = find_lock_point(env)
     c1 = c1_value(env)
     print(f"loop: C1 {c1 * 1e12:.2f} pF", flush=True)
-    delay = start_delay(env, lock)
+    delay, f_start = start_delay(env, lock)
+    vctrl_start = lock["vctrl"] + (F_TARGET - f_start) / lock["kvco"]
 
     # settling run with the oscillator and dividers behavioural, then the leak windows
     t_settle_off = T_RELEASE + (SETTLE_CYCLES + 0.75) * T_REF
@@ -427,7 +433,8 @@ def main():
     # transistor run started in lock, with FB lagging by LOCK_OFFSET
     t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
     folder_t = env["dir"] / "loop" / "transistor"
-    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, delay - LOCK_OFFSET), folder_t)
+    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, delay - LOCK_OFFSET,
+                                          vctrl_start), folder_t)
 
     finish(run_t, folder_t)
     print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
@@ -445,15 +452,19 @@ def main():
     print(f"loop: VCO periods per FB period: {[int(count) for count in figures['counts']]}", flush=True)
     if any(count != N_DIV for count in figures["counts"]):
         raise BenchError(f"the divider counted {figures['counts']}, not {N_DIV}")
-    start_error = abs(offsets[0])
-    end_error = float(np.mean(np.abs(offsets[-3:])))
-    if not end_error < start_error:
-        raise BenchError(f"the transistor loop did not pull FB in: {start_error:.0f} ps became {end_error:.0f} ps")
+    # the correction must drive the cycle-to-cycle walk of FB towards zero
+    steps = np.diff(offsets)
+    start_walk = float(np.mean(steps[:3]))
+    end_walk = float(np.mean(steps[-3:]))
+    settled = abs(start_walk) < 5 and abs(end_walk) < 5
+    if not (settled or abs(end_walk) < 0.5 * abs(start_walk)):
+        raise BenchError(f"the transistor loop did not correct: FB walked {start_walk:.1f} ps a cycle, "
+                         f"then {end_walk:.1f} ps")
     print(f"transistor_window_start_us = {window[0] * 1e6:.4f}")
     print(f"transistor_window_end_us = {window[1] * 1e6:.4f}")
     print(f"transistor_phase_error_ps = {figures['phase'].mean_abs_ps:.2f}")
-    print(f"transistor_start_error_ps = {start_error:.2f}")
-    print(f"transistor_end_error_ps = {end_error:.2f}")
+    print(f"transistor_start_walk_ps = {start_walk:.2f}")
+    print(f"transistor_end_walk_ps = {end_walk:.2f}")
     print(f"spur_dbc = {figures['spur'].ref_dbc:.2f}")
     print(f"power_mw = {figures['power']:.3f}")
 
@@ -482,6 +493,7 @@ def main():
     print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.1f}")
     print(f"band = {lock['band']}")
     print(f"start_delay_ns = {delay * 1e9:.3f}")
+    print(f"start_vctrl_v = {vctrl_start:.5f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

@@ -218,13 +218,16 @@ def spur_dbc(edges, f_ref, t_start, t_end, tolerance=0.01):
     if window.size < 8:
         raise MeasureError(f"only {window.size} edges between {t_start:.6e} and {t_end:.6e} s")
 
-    # Fit the edge line and both tones together
+    # Fit the edge line, a slow drift and both tones together
     # A line fitted alone takes up part of a tone that is odd about the window
-    # centre, which reads 0.4 dB low over four reference periods.
+    # centre, which reads 0.4 dB low over four reference periods. The square and
+    # cube terms take up a loop that is still pulling its frequency in, which
+    # would otherwise leak into the tone at f_ref.
     index = np.arange(window.size) - (window.size - 1) / 2
+    scaled = index / max(index[-1], 1.0)
     phase = 2 * math.pi * f_ref * (window - t_start)
     basis = np.column_stack([
-        np.ones(window.size), index,
+        np.ones(window.size), index, scaled ** 2, scaled ** 3,
         np.cos(phase), np.sin(phase), np.cos(2 * phase), np.sin(2 * phase)])
     coefficients = np.linalg.lstsq(basis, window - window[0], rcond=None)[0]
     period = coefficients[1]
@@ -234,8 +237,8 @@ def spur_dbc(edges, f_ref, t_start, t_end, tolerance=0.01):
         raise MeasureError(f"edges do not fill the window {t_start:.6e} to {t_end:.6e} s")
 
     # Convert TIE amplitudes to sidebands
-    tie_ref = math.hypot(coefficients[2], coefficients[3])
-    tie_second = math.hypot(coefficients[4], coefficients[5])
+    tie_ref = math.hypot(coefficients[4], coefficients[5])
+    tie_second = math.hypot(coefficients[6], coefficients[7])
     f_out = 1.0 / period
     return Spur(_sideband_dbc(2 * math.pi * f_out * tie_ref),
                 _sideband_dbc(2 * math.pi * f_out * tie_second))

@@ -90,7 +90,138 @@ RESULTS_ROWS
 Block benches
 -------------
 
-BLOCK_FIGURES
+The block benches are plain ngspice decks in ``benches/`` that ``make blocks``
+runs outside sign-off at the three corners of the specification and at the
+crossings ss_n40C_1v71 and ff_105C_1v71. The figures below are from those decks
+on the schematic, without mismatch. The counter's START clear was added after
+its bench was run, and the counter bench was not run again.
+
+.. list-table:: PFD (benches/pfd.sp), 15 fF on each pump output
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - ss_n40C_1v71
+     - ff_105C_1v71
+   * - reset pulse (ps), 150 to 300 planned
+     - 211
+     - 268
+     - 172
+     - 270
+     - 213
+   * - WIDE threshold (ns), 0.25 planned
+     - 0.248
+     - 0.348
+     - 0.187
+     - 0.342
+     - 0.227
+   * - worst gain error from 2 to 20 ps (ps)
+     - 1.96
+     - 2.10
+     - 2.01
+     - 1.87
+     - 2.13
+   * - power at 50 MHz in lock (uW)
+     - 56
+     - 52
+     - 61
+     - 49
+     - 57
+
+.. list-table:: Output buffer (benches/outbuf.sp), two instances, 200 fF on CLKOUT
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - ss_n40C_1v71
+     - ff_105C_1v71
+   * - CLKOUT duty cycle, worst from 400 to 800 MHz (%)
+     - 50.2
+     - 50.9
+     - 49.1
+     - 49.1
+     - 50.2
+   * - power of both at 800 MHz (uW)
+     - 1801
+     - 1575
+     - 2101
+     - 1493
+     - 1746
+   * - highest frequency tested with full swing (MHz)
+     - 2000
+     - 2000
+     - 2000
+     - 1600
+     - 2000
+
+.. list-table:: Dividers (benches/div2.sp, benches/counter.sp)
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - ss_n40C_1v71
+     - ff_105C_1v71
+   * - div2 highest working input (GHz)
+     - 4.0
+     - 3.0
+     - 4.5
+     - 3.0
+     - 4.5
+   * - counter FB period at M = 4 and 8, 400 MHz clock (ns)
+     - 10, 20
+     - 10, 20
+     - 10, 20
+     - 10, 20
+     - 10, 20
+   * - first FB edge after release (clock periods, M = 4 and 8)
+     - 4, 8
+     - 4, 8
+     - 4, 8
+     - 4, 8
+     - 4, 8
+   * - counter power at M = 8, 400 MHz (uW)
+     - 107
+     - 99
+     - 117
+     - 94
+     - 105
+
+.. list-table:: Hold cell with C1 (benches/hold_leak.sp), at 105 C for the leakage
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - C1 (pF)
+     - 68.0
+     - 76.0
+     - 60.4
+   * - worst hold-node leakage at 105 C, VCTRL 0.5 to 1.3 V (nA), 1.5 planned
+     - 0.15
+     - 0.29
+     - 0.14
+   * - worst pedestal (mV), 0.5 planned
+     - 0.14
+     - 0.11
+     - 0.17
+
+At ff_105C_1v71 the hold bench reads 0.75 nA, in the case where VPRE is held 0.5 V above VCTRL = 1.3 V and so sits above the 1.71 V supply.
+
+The hold cell misses two of its own targets. The preset settles in 1.5 to
+2.0 us from a 5 kohm source instead of about 1 us, and at ss_n40C_1v71 the
+closed hold switch drops up to 162 mV at 10 uA near VCTRL = 0.9 V, where the
+nfet and pfet thresholds add up to more than the supply.
+
+The floor bench (``benches/floor.sp``, run by sign-off at every corner) starts
+the PFD, pumps, bias generator and hold cell with VCTRL at VDD and FB stopped.
+FLOOR_LINE
 
 Run times
 ---------

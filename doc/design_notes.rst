@@ -68,6 +68,16 @@ none of it reaches C1, and Ip R stays constant over N because the resistor has
 M units in parallel. The integral pump went from four segments to two to keep
 the zero near a seventh of the crossover.
 
+Pump mismatch, two attempts
+---------------------------
+
+The pump_mismatch row (10% over ten mismatch samples) is missed. The first
+pumps, with W = 0.42 um sinks at L = 0.5 um, reached 19.5% in the second of two
+samples. Sinks of 1 x 1.2 um and sources of 3 x 1.2 um brought the worst of four
+samples to 13.9% with the four-segment integral pump. Both attempts are counted
+towards the three that the pending row needs before it can stand as out of
+reach.
+
 Pump replica loop with too little gain
 --------------------------------------
 
@@ -118,16 +128,32 @@ rising edge after the ring started, and read up to 1.7% high against the
 running ring. The runs now time five periods starting 10 ns after the ring
 starts.
 
+Transistor run started off frequency
+------------------------------------
+
+In the loop the ring ran 0.18% (tt_025C_1v80) to 0.84% (ss_105C_1v71) slower
+than the oscillator runs had found at the same VCTRL, so the transistor run that
+starts 100 ps from lock walked to 220 ps and 1 ns of phase error while the loop
+pulled the frequency in. The bench's check that the phase error shrinks failed
+although the correction had the right sign. The start run now measures the
+ring's frequency in the loop with the pumps off and moves the starting VCTRL by
+the difference over KVCO, and the check now requires the cycle-to-cycle walk of
+FB to fall to under half its starting value.
+
 Transistor loop too slow for a full leakage run
 -----------------------------------------------
 
 The bias cell with two pumps and the ring took 2.9 ms of CPU per Newton
-iteration and about 150 iterations per nanosecond at a 25 ps step limit. The
-whole loop, with the leakage windows, would need several hours a corner. The
-loop bench therefore runs the settling and the lock, spur and power window on
-transistors alone, and the leakage windows in a second run with the ring,
-buffers and dividers behavioural, fitted to the bench's own oscillator runs at
-that corner.
+iteration and about 150 iterations per nanosecond at a 25 ps step limit. A
+whole-transistor run of 1.5 us at tt_025C_1v80 had not finished after 26
+minutes and was stopped, and the later transistor run of 16 reference cycles
+took 16 to 20 minutes a corner. The settling and the leakage windows would need
+well over an hour a corner. The loop bench therefore uses the two runs that the
+specification allows past 30 minutes a corner. The settling run, with the ring,
+buffers and dividers behavioural and fitted to the bench's own oscillator runs
+at that corner, gives the lock figures and the leakage windows. The transistor
+run of every block, started in lock, gives the count, the sign of the
+correction, the spur and the power.
 
 Inline comments
 ---------------

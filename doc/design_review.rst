@@ -225,3 +225,93 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        that count. Allow time for the larger relock that follows.
      - Leak case searched at -40 C and read at 105 C.
      - not built yet
+
+Review of the proportional-path change
+--------------------------------------
+
+The proportional pump was moved from VBP to the bias generator's reference
+input VX during the first transistor cut (see the design notes), and the loop
+bench took its two-run form. That change was reviewed in the same way, by
+reading and hand calculation with the bench's recorded oscillator logs, before
+the runs whose figures the datasheet gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 17 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - The proportional resistor is res_high_po while the pump unit follows
+       the ring's tail, so Ip R drifts with the corner. The -3 dB bandwidth
+       comes to about 2.6 to 2.8 MHz at tt, 4.7 to 5.1 MHz at ss_105C_1v71
+       and 1.8 to 1.9 MHz at ff_n40C_1v89, outside bandwidth_max at ss.
+     - serious
+     - Derive the proportional unit current from a voltage across a
+       res_high_po matched to the resistor units, so that Ip R is held, and
+       widen the resistor's gate.
+     - bandwidth_min, bandwidth_max and peaking at every corner and N (model
+       bench).
+     - not built yet
+   * - P2
+     - The lock figures came from the run started 100 ps from lock, where any
+       stable loop stays under 100 ps, so lock_phase could not fail for a loop
+       that settles badly.
+     - serious
+     - Take the lock figures from the settling run, and stop the bench when
+       the transistor run shows a wrong count or no correction.
+     - loop bench, lock_tt_phase, lock_tt_freq, lock_phase and lock_freq.
+     - built
+   * - P3
+     - The correction check compared VCTRL at the window's ends, which a
+       0.05% frequency offset outweighs, and gated nothing.
+     - minor
+     - Require the phase error to shrink over the transistor run, and stop
+       the bench otherwise.
+     - loop bench.
+     - built
+   * - P4
+     - At ss_105C_1v71 the behavioural ring's gain along the bias path came
+       14% below the KVCO used to turn drift into current.
+     - minor
+     - Scale the fitted VBN and VBP gains to the measured static gain, and
+       stop the bench when the scale lies outside 0.5 to 2.
+     - loop bench, leak_drift.
+     - built
+   * - P5
+     - The bench accepted a start delay of -11.8 ns at ss_105C_1v71, where
+       the RUN flip-flop powered up set because REF had not yet clocked START
+       in.
+     - minor
+     - START low now clears RUN at once, REF runs for two cycles before the
+       release, and the bench stops on a delay outside 0 to 10 ns.
+     - loop bench.
+     - built
+   * - P6
+     - Pump bias mismatch moves Ii/Ip from 0.20 to 0.37 over ten samples,
+       which moves the crossover and the zero.
+     - minor
+     - Enlarge the pump's VBN mirror and share one bias chain between the
+       two pumps.
+     - pump_mismatch (pump bench).
+     - not built yet
+   * - P7
+     - Above the VBP pole only the VBN path acts, so the ring's gain at the
+       reference frequency is 1.4 to 1.8 times KVCO, which moves the
+       predicted spur by 2.7 to 4.9 dB.
+     - minor
+     - Fit the ripple gain G for each M from spur runs.
+     - spur_prediction (spur_match bench).
+     - not built yet
+   * - P8
+     - PRESET charges C1 from 0 V through the VPRE buffer in about 0.7 us at
+       tt, so a band-search trial started with PRESET counts a ring that is
+       still settling.
+     - minor
+     - Wait for VCTRL to settle before the first trial.
+     - logic bench case.
+     - not built yet

@@ -295,6 +295,24 @@ def test_spur_separates_first_and_second_harmonic(beta_ref, beta_second):
     assert spur.second_dbc == pytest.approx(20 * math.log10(beta_second / 2), abs=0.05)
 
 
+@pytest.mark.parametrize("walk", [300e-12, -300e-12], ids=["lagging", "leading"])
+def test_spur_ignores_a_loop_still_pulling_in(walk):
+    print("a frequency walk of 300 ps a reference period, decaying, leaves -46.0 dBc")
+    edges = clock_edges(800e6, 2e-6, [(0.01, 50e6, 0.3)])
+    t = np.maximum(edges - 1e-6, 0.0)
+    edges = edges + walk * 5e-8 * (1 - np.exp(-t / 100e-9)) / REF_PERIOD
+    spur = pm.spur_dbc(edges, 50e6, 1e-6, 1.2e-6)
+    assert spur.ref_dbc == pytest.approx(-46.02, abs=0.3)
+
+
+def test_spur_of_walking_clean_clock_is_below_minus_70dbc():
+    print("a decaying frequency walk alone is not a spur")
+    edges = clock_edges(800e6, 2e-6)
+    t = np.maximum(edges - 1e-6, 0.0)
+    edges = edges + 200e-12 * 5e-8 * (1 - np.exp(-t / 100e-9)) / REF_PERIOD
+    assert pm.spur_dbc(edges, 50e6, 1e-6, 1.2e-6).ref_dbc < -70
+
+
 def test_spur_rejects_window_of_fractional_periods():
     with pytest.raises(pm.MeasureError, match="not a whole number"):
         pm.spur_dbc(clock_edges(800e6, 2e-6), 50e6, 1e-6, 1.41e-6)
