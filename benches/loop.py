@@ -421,7 +421,6 @@ def main():
     c1 = c1_value(env)
     print(f"loop: C1 {c1 * 1e12:.2f} pF", flush=True)
     delay, f_start = start_delay(env, lock)
-    vctrl_start = lock["vctrl"] + (F_TARGET - f_start) / lock["kvco"]
 
     # settling run with the oscillator and dividers behavioural, then the leak windows
     t_settle_off = T_RELEASE + (SETTLE_CYCLES + 0.75) * T_REF
@@ -433,8 +432,12 @@ def main():
     # transistor run started in lock, with FB lagging by LOCK_OFFSET
     t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
     folder_t = env["dir"] / "loop" / "transistor"
-    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, delay - LOCK_OFFSET,
-                                          vctrl_start), folder_t)
+    # The transistor run starts from the start run's operating point, so that the output
+    # buffers' enable latches power up alike and its first FB edge lands where the start
+    # run's did. A different starting VCTRL let one buffer swallow a first pulse, which
+    # put the first comparison a VCO period late.
+    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, delay - LOCK_OFFSET),
+                          folder_t)
 
     finish(run_t, folder_t)
     print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
@@ -493,7 +496,7 @@ def main():
     print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.1f}")
     print(f"band = {lock['band']}")
     print(f"start_delay_ns = {delay * 1e9:.3f}")
-    print(f"start_vctrl_v = {vctrl_start:.5f}")
+    print(f"start_freq_mhz = {f_start / 1e6:.3f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

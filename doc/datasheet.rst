@@ -94,7 +94,8 @@ The block benches are plain ngspice decks in ``benches/`` that ``make blocks``
 runs outside sign-off at the three corners of the specification and at the
 crossings ss_n40C_1v71 and ff_105C_1v71. The figures below are from those decks
 on the schematic, without mismatch. The counter's START clear was added after
-its bench was run, and the counter bench was not run again.
+its bench had run at the five corners. The counter bench was run again at
+tt_025C_1v80 alone and gave the same figures.
 
 .. list-table:: PFD (benches/pfd.sp), 15 fF on each pump output
    :header-rows: 1

@@ -140,6 +140,14 @@ ring's frequency in the loop with the pumps off and moves the starting VCTRL by
 the difference over KVCO, and the check now requires the cycle-to-cycle walk of
 FB to fall to under half its starting value.
 
+The moved starting VCTRL then cost a whole VCO period. In the CI run the
+transistor run's ring started 1.16 ns later than the start run's, because the
+output buffers' enable latches power up in whatever state the operating point
+gives, and one of them swallowed the first pulse. The first comparison came
+1.3 ns late instead of 100 ps. The transistor run now starts from the start
+run's operating point, with the same VCTRL, and pulls the remaining frequency
+error in as it runs.
+
 Transistor loop too slow for a full leakage run
 -----------------------------------------------
 
