@@ -85,7 +85,97 @@ Ports
 Results against the specification
 ---------------------------------
 
-RESULTS_ROWS
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - Run and source
+     - Status
+   * - lock_phase
+     - 200 ps at most
+     - 55.1
+     - 114.7
+     - 69.0
+     - loop bench, settling run (schematic; ring, buffers and dividers behavioural)
+     - met
+   * - lock_freq
+     - 0.1% at most
+     - 0.0006
+     - 0.0007
+     - 0.0162
+     - loop bench, settling run (schematic; ring, buffers and dividers behavioural)
+     - met
+   * - leak_drift
+     - 25% at most
+     - 0.60
+     - 3.45
+     - 0.15
+     - loop bench, settling run (schematic; ring, buffers and dividers behavioural)
+     - met
+   * - power
+     - 16 mW at most, tt
+     - 3.81
+     - 
+     - 
+     - loop bench, transistor run (schematic, every block as transistors)
+     - met
+   * - spur
+     - -32 dBc at most
+     - -33.4
+     - -23.3
+     - -30.3
+     - loop bench, transistor run (schematic, every block as transistors)
+     - met at tt, missed at ss and ff, pending
+   * - pump_mismatch
+     - 10% at most over 10 samples
+     - 11.0
+     - 
+     - 
+     - pump bench (schematic, mismatch)
+     - missed, pending
+
+The figures are from the CI run of ``signoff run signoff/arihold.toml`` at commit 1bf43be.
+Kept bands and loop gains at the lock point, from the loop bench's own oscillator runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - band kept for 800 MHz
+     - 2
+     - 0
+     - 6
+   * - KVCO at 800 MHz (MHz/V)
+     - -1313
+     - -2017
+     - -969
+   * - start delay past N VCO periods (ns)
+     - 2.70
+     - 4.35
+     - 3.67
+   * - current found with the pumps off (nA)
+     - 0.08
+     - 1.75
+     - 0.87
+   * - injected current found (nA, 50 injected)
+     - 49.7
+     - 48.3
+     - 50.1
+
+The rows not listed above are not built yet and stand on the pending list, which
+gives the reason for each: range_low, range_high, band_overlap and temperature_margin
+(oscillator bench), wake_error (hold bench), relock and relock_phase (model with
+logic), leak_reading (leak bench), jitter (noise budget), bandwidth_min,
+bandwidth_max, peaking and model_agreement (loop model), the logic rows and the
+flow rows. The stretch row spur_prediction has no bench yet.
+
 
 Block benches
 -------------
@@ -222,9 +312,15 @@ nfet and pfet thresholds add up to more than the supply.
 
 The floor bench (``benches/floor.sp``, run by sign-off at every corner) starts
 the PFD, pumps, bias generator and hold cell with VCTRL at VDD and FB stopped.
-FLOOR_LINE
+At tt_025C_1v80 (``benches/rundeck``, schematic) VBN still sits at 0.56 V with
+VCTRL at VDD, UP stays on, and the pump current pulls VCTRL down to 1.0 V in
+8.0 us and to VPRE in 9.0 us. The other corners were not run.
 
 Run times
 ---------
 
-RUN_TIMES
+The loop bench took 16.4, 14.8, 23.2 minutes at tt_025C_1v80, ss_105C_1v71 and
+ff_n40C_1v89 in that run, each corner on its own two cores, and the whole of .ci/run took
+23 minutes on 8 cores. The transistor run of 16 reference cycles is the longest part. A whole
+transistor run of the settling and the leakage windows was not made, because 1.5 us at
+tt_025C_1v80 had not finished after 26 minutes.

@@ -148,6 +148,17 @@ gives, and one of them swallowed the first pulse. The first comparison came
 run's operating point, with the same VCTRL, and pulls the remaining frequency
 error in as it runs.
 
+Open: VCTRL rises for the first cycles of the transistor run
+------------------------------------------------------------
+
+In the transistor runs of the last CI run, with FB lagging by 80 to 270 ps,
+VCTRL rose by 0.4 to 0.8 mV over the first five comparisons at every corner
+before it turned down as a lagging FB requires. The FB walk shrinks over the run
+at every corner, so the bench's check passes, but part of that may be the band
+bank settling rather than the loop. The cause of the first rise is not found
+yet. Charge sharing in the pump switches on the first pulses after PUMP_EN rises
+is the first suspect.
+
 Transistor loop too slow for a full leakage run
 -----------------------------------------------
 

@@ -15,7 +15,16 @@ Every block is a hand-written SPICE subcircuit in `analog/` on the kit's nfet_01
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Run and source | Status |
+|---|---|---|---|---|---|---|
+| lock_phase | 200 ps at most | 55.1 | 114.7 | 69.0 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
+| lock_freq | 0.1% at most | 0.0006 | 0.0007 | 0.0162 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
+| leak_drift | 25% at most | 0.60 | 3.45 | 0.15 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
+| power | 16 mW at most, tt | 3.81 |  |  | loop bench, transistor run (schematic, every block as transistors) | met |
+| spur | -32 dBc at most | -33.4 | -23.3 | -30.3 | loop bench, transistor run (schematic, every block as transistors) | met at tt, missed at ss and ff, pending |
+| pump_mismatch | 10% at most over 10 samples | 11.0 |  |  | pump bench (schematic, mismatch) | missed, pending |
+
+lock_tt_phase and lock_tt_freq are the tt columns of lock_phase and lock_freq. All figures are from the CI run of `signoff run signoff/arihold.toml` at commit 1bf43be (.ci/run took 23 minutes on 8 cores). Transistor-run figures for information: phase error over its window 176, 768, 191 ps, FB walk 29, 152, 20 ps a cycle at the start and 4, 23, 0 ps at the end (tt, ss, ff). Every other row of the specification (range, band overlap, temperature margin, wake error, relock, leak reading, jitter, bandwidth, peaking, model agreement, logic and flow) is not built yet and stands on `signoff/pending`.
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its source, and the block benches' figures.
 
@@ -38,7 +47,7 @@ make check    # pytest, then signoff run on every configuration, then signoff/pe
 |---|---|
 | `signoff` | The project's sign-off. `signoff run signoff/arihold.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 | Every simulation, one thread a run |
-| Python 3 with numpy, scipy, control, matplotlib and pytest | Bench scripts, measurements, plots and tests (from PyPI by name) |
+| Python 3 with numpy, matplotlib and pytest | Bench scripts, measurements, plots and tests, installed from PyPI by name. scipy and control join them with the loop model and noise budget, which are not built yet. |
 
 ## Repository
 
@@ -52,4 +61,4 @@ make check    # pytest, then signoff run on every configuration, then signoff/pe
 
 ## Verification status
 
-The loop bench runs the closed loop in two parts because the whole transistor loop is too slow for a leakage run at every corner. The settling run keeps the PFD, pumps, bias generator and hold cell as transistors, replaces the ring, buffers and dividers by a phase integrator fitted to the bench's own transistor oscillator runs at that corner, applies a 2 ns phase step and runs to lock, then holds the pumps off for 1.5 us and for 1.5 us more with 50 nA injected into C1. The transistor run has every block as transistors and starts in lock, 100 ps from alignment, for twelve reference cycles. Lock, spur and power come from its last ten cycles, and the bench checks that each FB period holds exactly 16 VCO periods and that VCTRL moves the right way.
+The whole transistor loop is too slow for a settling and leakage run at every corner, so the loop bench uses the specification's two-run form. The settling run keeps the PFD, pumps, bias generator and hold cell as transistors, replaces the ring, buffers and dividers by a phase integrator fitted to the bench's own transistor oscillator runs at that corner, applies a 2 ns phase step and runs 75 reference cycles. Its last ten cycles give the lock figures. It then holds the pumps off for 1.5 us and for 1.5 us more with 50 nA injected into C1, and the change in the drift of the FB period gives the leak figure. The transistor run has every block as transistors and starts 100 ps from lock for twelve reference cycles. The bench stops unless every FB period holds exactly 16 VCO periods and the loop pulls the cycle-to-cycle walk of FB in, and the spur and power come from its last ten cycles.
