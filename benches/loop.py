@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
-DIVM = 4
 F_TARGET = N_DIV * F_REF
 PHASE_STEP = 2e-9
 T_RELEASE = 50e-9
@@ -103,8 +102,8 @@ def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
         f"VCTRL vctrl 0 {vctrl}",
         "VPD pd 0 0",
         "VRUN run 0 pwl(0 0 1n 0 1.1n {vdd})",
-        f"VDIVM0 divm0 0 0",
-        f"VDIVM1 divm1 0 0",
+        "VDIVM0 divm0 0 0",
+        "VDIVM1 divm1 0 0",
         f"VDIVM2 divm2 0 {vdd}",
     ]
     lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
