@@ -5,11 +5,14 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop blocks standby leak noise layout logic test check plots
+.PHONY: all deps loop blocks standby leak noise layout logic test check plots
 
 all: check
 
-loop:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+
+loop: deps
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
 
 BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor
@@ -25,7 +28,7 @@ standby leak noise layout logic:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
-test:
+test: deps
 	$(PYTHON) -m pytest -v tests
 
 plots:
