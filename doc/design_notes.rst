@@ -174,6 +174,72 @@ at that corner, gives the lock figures and the leakage windows. The transistor
 run of every block, started in lock, gives the count, the sign of the
 correction, the spur and the power.
 
+Block cells
+-----------
+
+These failures were met while the PFD, output buffer, dividers and hold cell
+were designed on their own block decks.
+
+PFD output stage hung on the flip-flop
+   The pass gate feeding UPB loaded the flip-flop output, giving 460 ps clock
+   to output and a 700 ps reset pulse. An inverter now isolates the flip-flop
+   before the split into the true and complement paths.
+
+PFD static offset from a lone wire load
+   A wire capacitor on UP alone gave 3 to 4 ps of UP minus DN offset. All four
+   pump outputs now carry the same wire load.
+
+PFD gates sensitive to input order
+   The reset gate's stack order and an AOI difference detector made the WIDE
+   threshold differ by 100 ps between signs. The pull-downs are now split into
+   two stacks of opposite order, and each side has its own NAND with the same
+   input order. The signs now differ by 8 to 18 ps.
+
+PFD gain rose near zero phase error
+   Output chains slower than the reset pulse shortened the later flip-flop's
+   pulse, giving a slope of up to 1.45 and 13 ps of gain error at 20 ps
+   (ss_105C_1v71). A balanced, faster output chain brought the slope to 1.09 to
+   1.10.
+
+WIDE threshold spread over the corners
+   An RC delay of res_high_po and MIM gave a threshold of 0.18 to 0.39 ns. An
+   eight-inverter delay line with a coincidence NAND gives 0.19 to 0.35 ns.
+
+PFD reset pulse long at the cold slow corner
+   ss_n40C_1v71 gave 304 ps against the 300 ps plan. Resizing brought the range
+   over the five corners to 172 to 270 ps.
+
+Output buffer enable passed with no clock
+   The synchroniser's power-down clear stored a 1 in its master, so EN passed
+   as soon as PD fell. The master now clears through a NAND with PD inverted,
+   and OUT starts on the third clock edge after PD falls.
+
+CLKOUT duty low at the cold slow corner
+   The 200 fF load rose slowly and the duty cycle was 47.7% at ss_n40C_1v71.
+   The final pfet went from 12 to 14 um, giving 49.1 to 50.9%.
+
+Divider resets disagreed with the clock level
+   A counter flip-flop that reset both latches low, and a div2 that forced only
+   its output, could produce an edge with no clock when released while the
+   clock was high. The master now resets high and the slave low, and div2 holds
+   its internal node low with a RUN-gated pfet in series with the precharge.
+   These were found while writing the netlists and confirmed by the benches'
+   releases at either clock level.
+
+Hold switch drop near 1 V
+   A hold pfet at L = 0.25 um dropped 35 to 44 mV at 10 uA near VCTRL = 1.1 V.
+   L = 0.15 um brought the drop to at most 10.6 mV except at ss_n40C_1v71. A
+   dummy pfet of two thirds the width cancels the larger pfet's charge, keeping
+   the pedestal at or below 0.17 mV.
+
+C1 short at the low capacitor corner
+   Four plates of 87 um gave 54 pF at ff. Plates of 92 um give 60.4 pF.
+
+Hold buffer headroom
+   A cascode bias at L = 4 um left 0.36 V on the top current sources at 105 C
+   and a 2.2 mV follow error at 1.5 V. L = 2 um keeps the error at 1.2 mV or
+   less from 0.3 to 1.4 V.
+
 Inline comments
 ---------------
 
