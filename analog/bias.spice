@@ -36,7 +36,9 @@ XN MID EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 XP MID ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias_rx_segment
 
-.subckt bias VCTRL VX VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDD VSS
+.subckt bias VCTRL VX VCB VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDD VSS
+* VX is the replica's reference, fed by the proportional pump; VCB is the follower of VCTRL that
+* VX returns to through the M resistor units, and takes the proportional pump's idle current.
 * power-down rails
 XPDI PD PDB VDD VSS bias_gate_inv
 

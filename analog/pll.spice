@@ -7,17 +7,19 @@
 XPFD REF FB PUMP_EN WIDE_CLR UP UPB DN DNB WIDE VDDA VSSA pfd
 
 * integral pump, two fixed segments onto C1 through the hold switch; its replica
-* references VBP, the buffered copy of VCTRL, so that the replica load draws nothing from C1
-XPI UP DNB PUMPI VBP VBN VDDA VDDA VSSA VSSA VSSA VSSA VSSA VSSA VDDA VSSA pump
+* references VBP, the buffered copy of VCTRL, so that the replica load draws nothing from C1,
+* and its idle current is steered into VBP too
+XPI UP UPB DN DNB PUMPI VBP VBP VBN VDDA VDDA VSSA VSSA VSSA VSSA VSSA VSSA VDDA VSSA pump
 
 * proportional pump, M segments, into the bias generator's reference VX
-XPP UP DNB VX VX VBN VDDA VDDA VDDA VDDA S4 S5 S6 S7 VDDA VSSA pump
+* its idle current is steered into VCB, the follower that VX returns to
+XPP UP UPB DN DNB VX VX VCB VBN VDDA VDDA VDDA VDDA S4 S5 S6 S7 VDDA VSSA pump
 
 * filter and hold
 XHOLD PUMPI VCTRL VPRE HOLD PRESET VDDA VSSA hold
 
 * bias generator
-XBIAS VCTRL VX VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDDA VSSA bias
+XBIAS VCTRL VX VCB VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDDA VSSA bias
 
 * oscillator and buffers
 XRING VBN VBP RUN BAND0 BAND1 BAND2 BAND3 OUTP OUTN VDDA VSSA ring

@@ -1,20 +1,27 @@
 * arihold replica-biased charge pump
 
-.subckt pump_segment UP DNB EN VNP VPB OUT VDD VSS
+.subckt pump_segment UP UPB DN DNB EN VNP VPB OUT DUMP VDD VSS
+* Current steering: each source runs all the time, into OUT while its switch is on and into
+* DUMP, held near OUT, while it is off. The source nodes then stay near OUT and share no charge
+* with it when a switch turns on.
 * unit sink and source, long L and area for output resistance and matching
 XNS NSRC VNP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNE NSW EN NSRC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNW OUT UP NSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNE NSW EN NSRC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ segment enable, wide for a small drop
+XNW OUT UP NSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, least charge into OUT
+XND DUMP UPB NSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XNW, so NSW sits alike in both states
 XPS PSRC VPB PEN VDD sky130_fd_pr__pfet_01v8 w=3 l=1.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPE PEN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XPW OUT DNB PSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPE PEN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ segment enable, wide for a small drop
+XPW OUT DNB PSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XNW for the pfet's mobility
+XPD DUMP DN PSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XPW
 
 * enable inverter
 XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends pump_segment
 
-.subckt pump UP DNB OUT VREF VBN E0 E1 E2 E3 E4 E5 E6 E7 VDD VSS
+.subckt pump UP UPB DN DNB OUT VREF DUMP VBN E0 E1 E2 E3 E4 E5 E6 E7 VDD VSS
+* UP sinks from OUT and DN sources into it; UPB and DNB are their complements from the PFD.
+* VREF is the level the replica holds the sources at; DUMP takes the idle current.
 * sink bias from VBN, one twelfth of a ring tail
 XB1 BMIR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB2 BMIR BMIR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.10 ps=3.10
@@ -49,16 +56,18 @@ XAM2 VPB AMIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26
 XCP VPB VDD sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
 * eight unit segments
-XS0 UP DNB E0 VNP VPB OUT VDD VSS pump_segment
-XS1 UP DNB E1 VNP VPB OUT VDD VSS pump_segment
-XS2 UP DNB E2 VNP VPB OUT VDD VSS pump_segment
-XS3 UP DNB E3 VNP VPB OUT VDD VSS pump_segment
-XS4 UP DNB E4 VNP VPB OUT VDD VSS pump_segment
-XS5 UP DNB E5 VNP VPB OUT VDD VSS pump_segment
-XS6 UP DNB E6 VNP VPB OUT VDD VSS pump_segment
-XS7 UP DNB E7 VNP VPB OUT VDD VSS pump_segment
+XS0 UP UPB DN DNB E0 VNP VPB OUT DUMP VDD VSS pump_segment
+XS1 UP UPB DN DNB E1 VNP VPB OUT DUMP VDD VSS pump_segment
+XS2 UP UPB DN DNB E2 VNP VPB OUT DUMP VDD VSS pump_segment
+XS3 UP UPB DN DNB E3 VNP VPB OUT DUMP VDD VSS pump_segment
+XS4 UP UPB DN DNB E4 VNP VPB OUT DUMP VDD VSS pump_segment
+XS5 UP UPB DN DNB E5 VNP VPB OUT DUMP VDD VSS pump_segment
+XS6 UP UPB DN DNB E6 VNP VPB OUT DUMP VDD VSS pump_segment
+XS7 UP UPB DN DNB E7 VNP VPB OUT DUMP VDD VSS pump_segment
 
 * wire
 * about 100 um of met2 to the filter
 CWOUT OUT VSS 10f
+* about 50 um of met2 to the dump node's driver
+CWDUMP DUMP VSS 5f
 .ends pump

@@ -14,10 +14,10 @@ VDIVM2 divm2 0 {vdd}
 
 * the ring is stopped at this VCTRL, so FB stays low and UP stays on
 XPFD ref zero pump_en zero up upb dn dnb wide vdda 0 pfd
-XPI up dnb pumpi vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump
-XPP up dnb vx vx vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump
+XPI up upb dn dnb pumpi vbp vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump
+XPP up upb dn dnb vx vx vcb vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump
 XHOLD pumpi vctrl vpre zero zero vdda 0 hold
-XBIAS vctrl vx vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
+XBIAS vctrl vx vcb vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
 .ic v(vctrl)={vdd}
 
 .control

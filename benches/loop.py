@@ -7,8 +7,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeasure as pm  # noqa: E402
 
@@ -20,11 +18,14 @@ F_TARGET = N_DIV * F_REF
 PHASE_STEP = 2e-9
 T_RELEASE = 50e-9
 SETTLE_CYCLES = 75
-LOCK_CYCLES = 12
+LOCK_CYCLES = 10
 LOCK_OFFSET = 100e-12
 LEAK_WINDOW = 1.5e-6
 LEAK_INJECT = 50e-9
 MAX_STEP = 1 / F_TARGET / 50
+OSC_SETTLE = 8e-9
+OSC_PERIODS = 5
+FREQ_TOLERANCE = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -55,6 +56,7 @@ def preamble(title, env):
         f".temp {env['temp']}",
         f".param vdd={env['vdd']}",
         ".option method=trap",
+        ".option klu",
         "",
     ])
 
@@ -93,13 +95,15 @@ def printed(text, name):
 
 # Oscillator runs
 
-def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
+def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
+    # vctrl is a voltage, or "vpre" to follow the bias generator's VPRE as the band search does
     vdd = env["vdd"]
     bits = band_bits(band, vdd)
+    t_stop = OSC_SETTLE + (OSC_PERIODS + 1) / f_min
     lines = [preamble("loop bench oscillator run", env)]
     lines += [
         "VDDA vdda 0 {vdd}",
-        f"VCTRL vctrl 0 {vctrl}",
+        "EVCTRL vctrl 0 vpre 0 1" if vctrl == "vpre" else f"VCTRL vctrl 0 {vctrl}",
         "VPD pd 0 0",
         "VRUN run 0 pwl(0 0 1n 0 1.1n {vdd})",
         "VDIVM0 divm0 0 0",
@@ -108,15 +112,14 @@ def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
     ]
     lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
     if vbp_force is None:
-        lines.append("XBIAS vctrl vx vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
-        ring_bias = "vbn vbp"
+        lines.append("XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
     else:
-        lines.append("XBIAS vctrl vx vbnb vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
-        lines.append(f"VBNF vbnf 0 {vbn_force}")
-        lines.append(f"VBPF vbpf 0 {vbp_force}")
-        ring_bias = "vbnf vbpf"
+        # the ring's bias forced, the bias generator's own outputs left on their nodes
+        lines.append("XBIAS vctrl vx vcb vbnb vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
+        lines.append(f"VBNF vbn 0 {vbn_force}")
+        lines.append(f"VBPF vbp 0 {vbp_force}")
     lines += [
-        f"XRING {ring_bias} run band0 band1 band2 band3 outp outn vdda 0 ring",
+        "XRING vbn vbp run band0 band1 band2 band3 outp outn vdda 0 ring",
         "XBUFO outp outn vdda pd clkout vdda 0 outbuf",
         "XBUFD outp outn vdda pd ckdiv vdda 0 outbuf",
         "XDIV2 ckdiv run ckhalf ckhalfb vdda 0 div2",
@@ -125,12 +128,12 @@ def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
         ".control",
         "set num_threads=1",
         "op",
-        "print v(vpre) v(vbn) v(vbp)",
-        f"tran 10p 30n 0 {MAX_STEP:.4g}",
-        "meas tran t1 when v(outp)=v(outn) rise=1 td=10n",
-        "meas tran t2 when v(outp)=v(outn) rise=6 td=10n",
+        "print v(vpre) v(vctrl) v(vbn) v(vbp)",
+        f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
+        f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
+        f"meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={OSC_SETTLE:.4g}",
         "if t2 > t1",
-        "  let freq = 5/(t2-t1)",
+        f"  let freq = {OSC_PERIODS}/(t2-t1)",
         "else",
         "  let freq = 0",
         "end",
@@ -141,69 +144,95 @@ def osc_deck(env, band, vctrl, vbp_force=None, vbn_force=None):
     return "\n".join(lines) + "\n"
 
 
-def osc_frequency(env, band, vctrl, tag, vbp_force=None, vbn_force=None, slow_ok=False):
-    folder = env["dir"] / "loop" / f"osc_{tag}"
-    text = run_ngspice(osc_deck(env, band, vctrl, vbp_force, vbn_force), folder)
+def osc_values(text, tag):
     values = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vbn)", "v(vbp)", "freq"):
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"):
             values.setdefault(fields[0], float(fields[2]))
-    if "freq" not in values:
-        raise BenchError(f"oscillator run {tag} printed no frequency")
-    if values["freq"] <= 0:
-        # fewer than six periods in 20 ns counts as below any band's target
-        if not slow_ok:
-            raise BenchError(f"oscillator run {tag} gave no frequency")
-        print(f"loop: band {band} at {vctrl:.3f} V runs below 250 MHz", flush=True)
+    missing = {"v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"} - set(values)
+    if missing:
+        raise BenchError(f"oscillator run {tag} printed no {', '.join(sorted(missing))}")
     return values
 
 
+def osc_runs(env, runs, slow_ok=False):
+    # runs: {tag: (band, vctrl, f_min, vbp_force, vbn_force)}, started side by side
+    started = {}
+    for tag, (band, vctrl, f_min, vbp_force, vbn_force) in runs.items():
+        folder = env["dir"] / "loop" / f"osc_{tag}"
+        started[tag] = (folder, start_ngspice(osc_deck(env, band, vctrl, f_min, vbp_force, vbn_force), folder))
+    results = {}
+    for tag, (folder, process) in started.items():
+        values = osc_values(finish(process, folder), tag)
+        if values["freq"] <= 0:
+            # fewer periods than counted in the run counts as below any band's target
+            if not slow_ok:
+                raise BenchError(f"oscillator run {tag} gave no frequency")
+            print(f"loop: band {runs[tag][0]} at {values['v(vctrl)']:.3f} V runs below "
+                  f"{runs[tag][2] / 1e6:.0f} MHz", flush=True)
+        results[tag] = values
+    return results
+
+
+def osc_run(env, tag, band, vctrl, f_min=0.6 * F_TARGET, vbp_force=None, vbn_force=None, slow_ok=False):
+    return osc_runs(env, {tag: (band, vctrl, f_min, vbp_force, vbn_force)}, slow_ok)[tag]
+
+
 def find_lock_point(env):
-    # choose the band as the logic does, by successive approximation at VPRE
-    probe = osc_frequency(env, 0, 0.6, "probe")
-    vpre = probe["v(vpre)"]
-    print(f"loop: VPRE {vpre:.3f} V", flush=True)
+    # choose the band as the logic does, by successive approximation with VCTRL at VPRE
+    search = {}
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        freq = osc_frequency(env, trial, vpre, f"search_{trial}", slow_ok=True)["freq"]
-        print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
+        search[trial] = osc_run(env, f"search_{trial}", trial, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
+        freq = search[trial]["freq"]
+        if freq > 0:
+            print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
         if freq >= F_TARGET:
             band = trial
-    candidates = {band: osc_frequency(env, band, vpre, f"final_{band}")["freq"]}
-    if band < 15:
-        candidates[band + 1] = osc_frequency(env, band + 1, vpre, f"final_{band + 1}", slow_ok=True)["freq"]
+    vpre = search[8]["v(vpre)"]
+    print(f"loop: VPRE {vpre:.3f} V", flush=True)
+    # the search has run band and band + 1 already, but for band 0
+    if band not in search:
+        search[band] = osc_run(env, f"search_{band}", band, "vpre")
+    candidates = {code: search[code]["freq"] for code in (band, band + 1) if code in search}
     band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
     print(f"loop: band {band} kept, {candidates[band] / 1e6:.1f} MHz at VPRE", flush=True)
+    if candidates[band] <= 0:
+        raise BenchError(f"band {band} does not oscillate at VPRE")
 
-    # find the control voltage for the target by secant steps
-    v_low, v_high = vpre - 0.05, vpre + 0.05
-    low = osc_frequency(env, band, v_low, "secant_low")
-    high = osc_frequency(env, band, v_high, "secant_high")
-    f_low, f_high = low["freq"], high["freq"]
+    # find the control voltage for the target by secant steps from VPRE
+    low = search[band]
+    high = osc_run(env, "secant_high", band, vpre + 0.05)
+    v_low, f_low, v_high, f_high = vpre, low["freq"], vpre + 0.05, high["freq"]
     slope_bn = (high["v(vbn)"] - low["v(vbn)"]) / (v_high - v_low)
     slope_bp = (high["v(vbp)"] - low["v(vbp)"]) / (v_high - v_low)
-    vctrl = v_low
-    for step in range(3):
+    result = high
+    for step in range(4):
+        if abs(f_high / F_TARGET - 1) < FREQ_TOLERANCE:
+            break
         slope = (f_high - f_low) / (v_high - v_low)
         vctrl = v_high + (F_TARGET - f_high) / slope
         vctrl = min(max(vctrl, 0.1), env["vdd"] - 0.1)
-        result = osc_frequency(env, band, vctrl, f"secant_{step}")
+        result = osc_run(env, f"secant_{step}", band, vctrl)
         v_low, f_low, v_high, f_high = v_high, f_high, vctrl, result["freq"]
-        print(f"loop: VCTRL {vctrl:.4f} V gives {result['freq'] / 1e6:.2f} MHz", flush=True)
-        if abs(result["freq"] / F_TARGET - 1) < 2e-4:
-            break
+        print(f"loop: VCTRL {vctrl:.4f} V gives {f_high / 1e6:.2f} MHz", flush=True)
+    if abs(f_high / F_TARGET - 1) >= FREQ_TOLERANCE:
+        raise BenchError(f"no VCTRL found for {F_TARGET / 1e6:.0f} MHz: best {f_high / 1e6:.2f} MHz")
     kvco = (f_high - f_low) / (v_high - v_low)
+    vctrl = v_high
 
-    # gains of VBN and VBP apart, each moved about the bias point with the other held
+    # gains of VBN and VBP apart, each moved from the forced bias point with the other held
     vbn0, vbp0 = result["v(vbn)"], result["v(vbp)"]
-    f_bp_low = osc_frequency(env, band, vctrl, "vbp_low", vbp0 - 0.02, vbn0)["freq"]
-    f_bp_high = osc_frequency(env, band, vctrl, "vbp_high", vbp0 + 0.02, vbn0)["freq"]
-    f_bn_low = osc_frequency(env, band, vctrl, "vbn_low", vbp0, vbn0 - 0.01)["freq"]
-    f_bn_high = osc_frequency(env, band, vctrl, "vbn_high", vbp0, vbn0 + 0.01)["freq"]
-    kvbp = (f_bp_high - f_bp_low) / 0.04
-    kvbn = (f_bn_high - f_bn_low) / 0.02
+    gains = osc_runs(env, {
+        "forced": (band, vctrl, 0.6 * F_TARGET, vbp0, vbn0),
+        "vbp_step": (band, vctrl, 0.6 * F_TARGET, vbp0 + 0.02, vbn0),
+        "vbn_step": (band, vctrl, 0.6 * F_TARGET, vbp0, vbn0 + 0.01),
+    })
+    f_forced = gains["forced"]["freq"]
+    kvbp = (gains["vbp_step"]["freq"] - f_forced) / 0.02
+    kvbn = (gains["vbn_step"]["freq"] - f_forced) / 0.01
 
     # scale both so that the bias path reproduces the measured static gain
     k_model = kvbn * slope_bn + kvbp * slope_bp
@@ -214,7 +243,7 @@ def find_lock_point(env):
     print(f"loop: KVCO {kvco / 1e6:.0f} MHz/V, VBN gain {kvbn / 1e6:.0f} MHz/V, "
           f"VBP gain {kvbp / 1e6:.0f} MHz/V after scaling by {scale:.3f}", flush=True)
     return {"band": band, "vctrl": vctrl, "vpre": vpre, "kvco": kvco, "kvbp": kvbp, "kvbn": kvbn,
-            "vbp0": vbp0, "vbn0": vbn0, "f0": result["freq"]}
+            "vbp0": vbp0, "vbn0": vbn0, "f0": f_high}
 
 
 def c1_value(env):
@@ -243,8 +272,8 @@ def c1_value(env):
         raise BenchError(f"C1 measured as {value:.3e} F")
     return value
 
-
 # Closed-loop runs
+
 
 def reference_edges(t_stop, shift, t_hold=None):
     # two edges clock START in low, the next releases it, and the later ones move by shift
@@ -303,7 +332,19 @@ def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=Non
     return lines
 
 
-def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl=None):
+def buffer_state(vdd):
+    # Both output buffers start enabled, as in lock: their EN retiming flip-flops hold a 1.
+    # Left to the operating point they power up either way, and one that powers up
+    # disabled swallows the ring's first pulses.
+    nodes = []
+    for buffer in ("xbufo", "xbufd"):
+        for node, high in (("f1m", True), ("f1mb", False), ("f1s", False), ("en1", True),
+                           ("f2m", True), ("f2mb", False), ("f2s", False), ("en2", True)):
+            nodes.append(f"v(xpll.{buffer}.{node})={vdd if high else 0}")
+    return "\n".join(".ic " + node for node in nodes)
+
+
+def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl):
     lines = [preamble("loop bench transistor run", env)]
     lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
     lines += [
@@ -311,7 +352,8 @@ def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl=None):
         "+ pump_en hold preset pd start clk_en vctrl pll",
         "CLOAD clkout 0 200f",
         "CFB fb 0 20f",
-        f".ic v(vctrl)={lock['vctrl'] if vctrl is None else vctrl:.5f}",
+        f".ic v(vctrl)={vctrl:.5f}",
+        buffer_state(env["vdd"]),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -335,10 +377,10 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
     lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
     lines += [
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
-        "XPI up dnb pumpi vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump",
-        "XPP up dnb vx vx vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
+        "XPI up upb dn dnb pumpi vbp vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump",
+        "XPP up upb dn dnb vx vx vcb vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
-        "XBIAS vctrl vx vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
+        "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
         "* gate load of the ring's loads and tails",
         "CRINGVBP vbp 0 0.1p",
         "CRINGVBN vbn 0 0.1p",
@@ -367,21 +409,17 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
 
 
 def start_delay(env, lock):
-    # the ring's own frequency in the loop with the pumps off, and the delay from the
+    # the ring's own frequency in the loop with the pumps off, once the bias generator has
+    # settled from the ring's start (about 30 ns at ss_105C_1v71), and the delay from the
     # releasing REF edge to the first FB edge, less N of its periods
-    t_stop = T_RELEASE + 2.5 * T_REF
-    deck = transistor_deck(env, lock, t_stop, None, 0.0)
+    t_stop = T_RELEASE + 2 * T_REF + 10e-9
+    deck = transistor_deck(env, lock, t_stop, None, 0.0, lock["vctrl"])
     folder = env["dir"] / "loop" / "start"
     run_ngspice(deck.replace("loop_t.txt", "start.txt"), folder)
     data = pm.read_wrdata(folder / "start.txt", ["v(fb)", "v(clkout)"])
-    edges = pm.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > T_RELEASE]
+    fb = pm.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
     clock = pm.crossings(data["time"], data["v(clkout)"], env["vdd"] / 2, "rise")
-    clock = clock[clock > t_stop - 20e-9]
-    if len(edges) == 0 or len(clock) < 5:
-        raise BenchError("no FB edge, or too few CLKOUT edges, after START was released")
-    freq = (len(clock) - 1) / (clock[-1] - clock[0])
-    delay = edges[0] - T_RELEASE - N_DIV / freq
+    delay, freq = pm.start_delay(fb, clock, T_RELEASE, N_DIV, T_RELEASE + 30e-9)
     print(f"loop: in the loop with the pumps off the ring runs at {freq / 1e6:.2f} MHz", flush=True)
     print(f"loop: first FB edge {delay * 1e9:.3f} ns after N VCO periods", flush=True)
     if not 0 < delay < 10e-9:
@@ -391,7 +429,7 @@ def start_delay(env, lock):
 
 def lock_figures(env, folder, t_pump_off):
     # lock, spur and power from the ten cycles before PUMP_EN falls
-    data = pm.read_wrdata(folder / "loop_t.txt", ["v(ref)", "v(fb)", "v(clkout)", "v(vctrl)", "i(vdda)"])
+    data = pm.read_wrdata(folder / "loop_t.txt", ["v(ref)", "v(fb)", "v(clkout)", "i(vdda)"])
     vdd = env["vdd"]
     t = data["time"]
     ref_edges = pm.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -403,13 +441,10 @@ def lock_figures(env, folder, t_pump_off):
     freq = pm.freq_error_pct(fb_edges, T_REF, *window)
     spur = pm.spur_dbc(clk_edges, F_REF, window[0], window[0] + 10 * T_REF)
     power = pm.power_mw(t, data["i(vdda)"], vdd, *window)
-    inside = fb_edges[(fb_edges > window[0]) & (fb_edges < window[1])]
-    counts = [np.count_nonzero((clk_edges > a) & (clk_edges <= b)) for a, b in zip(inside[:-1], inside[1:])]
-    offsets = [pm.phase_error_ps([r], fb_edges, r - T_REF / 2, r + T_REF / 2, T_REF).mean_signed_ps
-               for r in ref_edges[(ref_edges > window[0]) & (ref_edges < window[1])]]
-    vctrl = np.interp(window, t, data["v(vctrl)"])
+    counts = pm.divider_counts(clk_edges, fb_edges, *window)
+    offsets = pm.edge_offsets_ps(ref_edges, fb_edges, *window, T_REF)
     return {"window": window, "phase": phase, "freq": freq, "spur": spur, "power": power,
-            "counts": counts, "offsets": offsets, "vctrl": vctrl}
+            "counts": counts, "offsets": offsets}
 
 
 def main():
@@ -419,24 +454,27 @@ def main():
     lock = find_lock_point(env)
     c1 = c1_value(env)
     print(f"loop: C1 {c1 * 1e12:.2f} pF", flush=True)
-    delay, f_start = start_delay(env, lock)
 
-    # settling run with the oscillator and dividers behavioural, then the leak windows
+    # settling run with the oscillator and dividers behavioural, then the leak windows;
+    # it runs beside the two transistor runs
     t_settle_off = T_RELEASE + (SETTLE_CYCLES + 0.75) * T_REF
     t_inject = t_settle_off + LEAK_WINDOW
     t_stop_b = t_inject + LEAK_WINDOW
     folder_b = env["dir"] / "loop" / "behavioural"
     run_b = start_ngspice(behavioural_deck(env, lock, t_stop_b, t_settle_off, t_inject), folder_b)
+    delay, f_start = start_delay(env, lock)
 
-    # transistor run started in lock, with FB lagging by LOCK_OFFSET
+    # transistor run started in lock, with FB lagging by LOCK_OFFSET: VCTRL moved by the
+    # start run's frequency error over KVCO, and REF placed on the first FB edge that the
+    # start run gave, its time from the release scaled to the moved frequency
+    vctrl_t = lock["vctrl"] + (F_TARGET - f_start) / lock["kvco"]
+    first_fb = (delay + N_DIV / f_start) * f_start / F_TARGET
+    shift = first_fb - T_REF - LOCK_OFFSET
+    print(f"loop: transistor run starts at VCTRL {vctrl_t:.5f} V, first FB edge expected "
+          f"{first_fb * 1e9:.3f} ns after the release", flush=True)
     t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
     folder_t = env["dir"] / "loop" / "transistor"
-    # The transistor run starts from the start run's operating point, so that the output
-    # buffers' enable latches power up alike and its first FB edge lands where the start
-    # run's did. A different starting VCTRL let one buffer swallow a first pulse, which
-    # put the first comparison a VCO period late.
-    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, delay - LOCK_OFFSET),
-                          folder_t)
+    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, shift, vctrl_t), folder_t)
 
     finish(run_t, folder_t)
     print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
@@ -455,11 +493,8 @@ def main():
     if any(count != N_DIV for count in figures["counts"]):
         raise BenchError(f"the divider counted {figures['counts']}, not {N_DIV}")
     # the correction must drive the cycle-to-cycle walk of FB towards zero
-    steps = np.diff(offsets)
-    start_walk = float(np.mean(steps[:3]))
-    end_walk = float(np.mean(steps[-3:]))
-    settled = abs(start_walk) < 5 and abs(end_walk) < 5
-    if not (settled or abs(end_walk) < 0.5 * abs(start_walk)):
+    start_walk, end_walk = pm.walk_ps(offsets)
+    if not pm.corrects(start_walk, end_walk):
         raise BenchError(f"the transistor loop did not correct: FB walked {start_walk:.1f} ps a cycle, "
                          f"then {end_walk:.1f} ps")
     print(f"transistor_window_start_us = {window[0] * 1e6:.4f}")

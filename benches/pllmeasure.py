@@ -338,3 +338,65 @@ def pump_mismatch_pct(points):
             mean = (abs(up) + abs(down)) / 2
             worst = max(worst, abs(abs(up) - abs(down)) / mean * 100)
     return worst
+
+
+def edge_offsets_ps(ref_edges, fb_edges, t_start, t_end, ref_period):
+    """Signed offset of the nearest FB edge from each REF edge in the window, in ps.
+
+    Positive when FB lags REF; one value a REF edge, in time order.
+    """
+    ref = _inside(_edges(ref_edges, "ref_edges"), t_start, t_end)
+    return np.array([phase_error_ps([r], fb_edges, r - ref_period / 2, r + ref_period / 2,
+                                    ref_period).mean_signed_ps for r in ref])
+
+
+def divider_counts(clk_edges, fb_edges, t_start, t_end):
+    """Number of CLKOUT rising edges in each FB period that lies inside the window.
+
+    An FB period runs from one FB rising edge (open) to the next (closed).
+    """
+    clk = _edges(clk_edges, "clk_edges")
+    fb = _inside(_edges(fb_edges, "fb_edges"), t_start, t_end)
+    if fb.size < 2:
+        raise MeasureError(f"fewer than two FB edges between {t_start:.6e} and {t_end:.6e} s")
+    return [int(np.count_nonzero((clk > a) & (clk <= b))) for a, b in zip(fb[:-1], fb[1:])]
+
+
+def walk_ps(offsets, cycles=3):
+    """Mean cycle-to-cycle change of FB against REF over the first and the last cycles.
+
+    Returns (start, end) in the units of offsets; positive when FB drifts later.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or not np.all(np.isfinite(offsets)):
+        raise MeasureError("offsets must be a 1-D array of finite values")
+    if offsets.size < 2 * cycles + 1:
+        raise MeasureError(f"{offsets.size} offsets: at least {2 * cycles + 1} are needed")
+    steps = np.diff(offsets)
+    return float(np.mean(steps[:cycles])), float(np.mean(steps[-cycles:]))
+
+
+def corrects(start_walk, end_walk, settled=5.0):
+    """True when the loop corrects: both walks are within settled, or the walk has
+    at least halved in size. A walk that grows or turns into a larger one fails."""
+    if abs(start_walk) < settled and abs(end_walk) < settled:
+        return True
+    return abs(end_walk) < 0.5 * abs(start_walk)
+
+
+def start_delay(fb_edges, clk_edges, t_release, n_div, t_clock_from):
+    """Delay of the first FB edge after the releasing REF edge, less N VCO periods.
+
+    The VCO period is the mean CLKOUT period from t_clock_from on. Returns
+    (delay in s, CLKOUT frequency in Hz).
+    """
+    fb = _edges(fb_edges, "fb_edges")
+    clk = _edges(clk_edges, "clk_edges")
+    fb = fb[fb > t_release]
+    clk = clk[clk > t_clock_from]
+    if fb.size == 0:
+        raise MeasureError(f"no FB edge after {t_release:.6e} s")
+    if clk.size < 10:
+        raise MeasureError(f"{clk.size} CLKOUT edges after {t_clock_from:.6e} s: at least 10 are needed")
+    freq = (clk.size - 1) / (clk[-1] - clk[0])
+    return float(fb[0] - t_release - n_div / freq), float(freq)

@@ -148,16 +148,75 @@ gives, and one of them swallowed the first pulse. The first comparison came
 run's operating point, with the same VCTRL, and pulls the remaining frequency
 error in as it runs.
 
-Open: VCTRL rises for the first cycles of the transistor run
-------------------------------------------------------------
+Pump switches shared charge with the filter
+-------------------------------------------
 
-In the transistor runs of the last CI run, with FB lagging by 80 to 270 ps,
-VCTRL rose by 0.4 to 0.8 mV over the first five comparisons at every corner
-before it turned down as a lagging FB requires. The FB walk shrinks over the run
-at every corner, so the bench's check passes, but part of that may be the band
-bank settling rather than the loop. The cause of the first rise is not found
-yet. Charge sharing in the pump switches on the first pulses after PUMP_EN rises
-is the first suspect.
+In the transistor runs VCTRL rose by 0.4 to 0.8 mV over the first five
+comparisons at every corner, against a lagging FB that needs it to fall. A PFD
+and integral-pump deck with C1 replaced by a source at 0.68 V
+(tt_025C_1v80) found +9.6 fC a comparison at zero phase error, and zero net
+charge only with FB 500 ps late. Each segment's switches opened onto OUT from
+source nodes parked at the rails: the pfet source node sat near VDD and gave up
+about 1.1 V of its charge, more than the nfet side took. The loop settled at a
+static phase offset instead, 166 ps at ss_105C_1v71 in the settling run.
+
+Each segment now steers its current: the source runs all the time, into OUT
+while its switch is on and into a dump node through a matching switch driven by
+the complement while it is off. The integral pump dumps into VBP, the buffered
+copy of VCTRL, and the proportional pump into VCB, the follower that VX returns
+to. The same deck found +1.0 fC at zero phase error, zero net charge at
+60 ps, and a slope of 16 fC/ns. In the loop bench (schematic) VCTRL no longer
+rises first, the settling run's phase error fell from 55, 166 and 60 ps to 9,
+22 and 11 ps (tt, ss, ff), and the spur from -33.4, -23.3 and -30.3 dBc to
+-42.0, -42.2 and -42.8 dBc. The pump bench's worst mismatch over ten samples
+went from 11.0% to 12.4% at tt_025C_1v80; it was pending before and stays so.
+
+Loop bench over its time-out in CI
+----------------------------------
+
+The CI run of the first submission stopped the loop bench at ff_n40C_1v89 after
+the 40 minutes set for it; the same bench took 23 minutes on this machine. The
+bench ran fifteen oscillator runs one after another (8.5 minutes), a start run
+of 2.5 reference cycles (4 minutes) and the transistor run of 12.75 cycles (12
+minutes). Each ngspice run spends 10 to 50 s reading the kit's models before it
+simulates. Now:
+
+- the band search runs with VCTRL following VPRE, so no run is needed first to
+  find VPRE, and the search's own runs at the kept band and the next one are
+  reused instead of being run again;
+- the secant search starts from the kept band's search run, and stops at 0.1%
+  of the target instead of 0.02%, well inside the frequency the start run
+  corrects afterwards;
+- the VBN and VBP gains come from one-sided steps about a forced base point,
+  three runs side by side instead of four;
+- the oscillator runs stop after five periods past an 8 ns settling time;
+- every deck uses KLU, which cut the transistor run by about 20% in a
+  100 ns trial (tt_025C_1v80: 257 s against 329 s, the same 4138 time points);
+- the transistor run has the ten cycles of its window and the release cycle,
+  not twelve, and the settling run starts beside the start run.
+
+The bench then took 9.7, 9.7 and 13.8 minutes (tt, ss, ff), the three corners
+side by side on this machine.
+
+Output buffers powered up either way
+------------------------------------
+
+The retiming flip-flops of both output buffers take whatever state the
+operating point gives, and one that powers up disabled swallows the ring's
+first pulses. The transistor runs now start with both buffers' flip-flops set
+through .ic, as they are in lock.
+
+Oscillator runs timed the ring before the bias generator settled
+----------------------------------------------------------------
+
+After the ring starts, VBP dips by 8 mV and the ring runs up to 15% fast for
+some 30 ns at ss_105C_1v71 while the bias generator settles (transistor run,
+schematic). The oscillator runs time the ring 8 ns after its start, so they read
+it fast, and the in-loop frequency with the pumps off came 0.8% below them at
+ss_105C_1v71. The start run now times the ring from 30 ns after the release to
+two reference cycles on, the transistor run starts at the VCTRL that this
+frequency gives, and its REF edges sit on the first FB edge that the start run
+gave, scaled to the moved frequency.
 
 Transistor loop too slow for a full leakage run
 -----------------------------------------------

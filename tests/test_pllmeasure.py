@@ -369,3 +369,100 @@ def test_drift_current_rejects_window_with_few_edges():
     fb = drift_edges([10e-9, 10e-9], 3e-6, 6e-6)
     with pytest.raises(pm.MeasureError, match="fewer than four FB edges"):
         pm.drift_current(fb, [(1e-6, 1.05e-6)], 16, -2e9, 60e-12)
+
+
+# Loop bench checks: FB against REF edge by edge, the divider's count, the walk and the start delay
+
+def test_edge_offsets_follow_each_ref_edge_with_sign():
+    ref = np.arange(1, 6) * REF_PERIOD
+    fb = ref + np.array([100, 60, 20, -20, -60]) * 1e-12
+    offsets = pm.edge_offsets_ps(ref, fb, 0.5 * REF_PERIOD, 5.5 * REF_PERIOD, REF_PERIOD)
+    assert offsets == pytest.approx([100, 60, 20, -20, -60], abs=1e-6)
+
+
+def test_edge_offsets_keep_only_ref_edges_in_window():
+    ref = np.arange(1, 6) * REF_PERIOD
+    fb = ref + 50e-12
+    offsets = pm.edge_offsets_ps(ref, fb, 1.5 * REF_PERIOD, 3.5 * REF_PERIOD, REF_PERIOD)
+    assert len(offsets) == 2
+
+
+def test_divider_counts_sixteen_clock_edges_a_fb_period():
+    clk = np.arange(1, 16 * 6) * 1.25e-9
+    fb = clk[15::16]
+    assert pm.divider_counts(clk, fb, 0, 1e-6) == [16] * (len(fb) - 1)
+
+
+@pytest.mark.parametrize("n", [8, 15, 17, 32])
+def test_divider_counts_other_ratios(n):
+    clk = np.arange(1, n * 5) * 1.25e-9
+    fb = clk[n - 1::n]
+    assert pm.divider_counts(clk, fb, 0, 1e-6) == [n] * (len(fb) - 1)
+
+
+def test_divider_counts_a_swallowed_edge():
+    clk = np.arange(1, 16 * 4) * 1.25e-9
+    fb = clk[15::16]
+    clk = np.delete(clk, 20)
+    assert pm.divider_counts(clk, fb, 0, 1e-6) == [15, 16]
+
+
+def test_divider_counts_rejects_window_with_one_fb_edge():
+    clk = np.arange(1, 40) * 1.25e-9
+    with pytest.raises(pm.MeasureError, match="fewer than two FB edges"):
+        pm.divider_counts(clk, [20e-9, 40e-9], 30e-9, 50e-9)
+
+
+def test_walk_takes_first_and_last_three_steps_with_sign():
+    offsets = [0, 10, 20, 30, 32, 34, 36, 37, 38, 39]
+    start, end = pm.walk_ps(offsets)
+    assert start == pytest.approx(10)
+    assert end == pytest.approx(1)
+    start, end = pm.walk_ps(offsets[::-1])
+    assert start == pytest.approx(-1)
+    assert end == pytest.approx(-10)
+
+
+@pytest.mark.parametrize("offsets", [[1, 2, 3, 4, 5, 6], [1, 2, float("nan"), 4, 5, 6, 7], [[1, 2], [3, 4]]])
+def test_walk_rejects_short_or_garbled_offsets(offsets):
+    with pytest.raises(pm.MeasureError):
+        pm.walk_ps(offsets)
+
+
+@pytest.mark.parametrize("start, end, expected", [
+    (100, 30, True),      # slowing down: corrects
+    (-100, -30, True),    # slowing down from the other side
+    (30, 100, False),     # speeding up: the sign of the correction is wrong
+    (100, -80, False),    # overshooting into a walk nearly as large
+    (3, -4, True),        # settled
+    (3, 40, False),       # settled, then walking away
+])
+def test_corrects_only_when_the_walk_shrinks(start, end, expected):
+    assert pm.corrects(start, end) is expected
+
+
+def test_start_delay_recovers_delay_after_n_periods():
+    f_vco = 800e6
+    clk = 50e-9 + 0.3e-9 + np.arange(40) / f_vco
+    fb = np.array([50e-9 + 16 / f_vco + 0.7e-9])
+    delay, freq = pm.start_delay(fb, clk, 50e-9, 16, 58e-9)
+    assert delay == pytest.approx(0.7e-9, abs=1e-13)
+    assert freq == pytest.approx(f_vco, rel=1e-9)
+    # with N = 8 the same edge is eight periods later than eight periods
+    delay, _ = pm.start_delay(fb, clk, 50e-9, 8, 58e-9)
+    assert delay == pytest.approx(0.7e-9 + 8 / f_vco, abs=1e-13)
+
+
+def test_start_delay_ignores_fb_edges_before_release():
+    clk = 50e-9 + np.arange(40) / 800e6
+    fb = np.array([30e-9, 50e-9 + 20e-9 + 1e-9])
+    delay, _ = pm.start_delay(fb, clk, 50e-9, 16, 58e-9)
+    assert delay == pytest.approx(1e-9, abs=1e-13)
+
+
+def test_start_delay_rejects_missing_fb_edge_or_few_clock_edges():
+    clk = 50e-9 + np.arange(40) / 800e6
+    with pytest.raises(pm.MeasureError, match="no FB edge"):
+        pm.start_delay([30e-9], clk, 50e-9, 16, 58e-9)
+    with pytest.raises(pm.MeasureError, match="CLKOUT edges"):
+        pm.start_delay([71e-9], clk[:12], 50e-9, 16, 58e-9)
