@@ -4,12 +4,13 @@
 * Current steering: each source runs all the time, into OUT while its switch is on and into
 * DUMP, held near OUT, while it is off. The source nodes then stay near OUT and share no charge
 * with it when a switch turns on.
-* unit sink and source, long L and area for output resistance and matching
-XNS NSRC VNP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit sink and source, long L for output resistance; 4.8 um2 and 14.4 um2 of gate keep the
+* up/down difference under 10% over ten mismatch samples at every corner
+XNS NSRC VNP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNE NSW EN NSRC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ segment enable, wide for a small drop
 XNW OUT UP NSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size, least charge into OUT
 XND DUMP UPB NSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XNW, so NSW sits alike in both states
-XPS PSRC VPB PEN VDD sky130_fd_pr__pfet_01v8 w=3 l=1.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPS PSRC VPB PEN VDD sky130_fd_pr__pfet_01v8 w=6 l=2.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPE PEN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ segment enable, wide for a small drop
 XPW OUT DNB PSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XNW for the pfet's mobility
 XPD DUMP DN PSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XPW
@@ -26,16 +27,16 @@ XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XB1 BMIR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB2 BMIR BMIR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.10 ps=3.10
 XB3 VNP BMIR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.10 ps=3.10
-XB4 VNP VNP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB4 VNP VNP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice a sink at the same L, so each sink carries half
 
 * current floor, keeps UP alive when VBN has collapsed
 XFL VDD VNP VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * replica branch, switches on, node held at VREF by the amplifier
-XRNS RNSRC VNP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNS RNSRC VNP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRNE RNSW VDD RNSRC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRNW REP VDD RNSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRPS RPSRC VPB RPEN VDD sky130_fd_pr__pfet_01v8 w=3 l=1.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRPS RPSRC VPB RPEN VDD sky130_fd_pr__pfet_01v8 w=6 l=2.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRPE RPEN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XRPW REP VSS RPSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -43,7 +44,7 @@ XRPW REP VSS RPSRC VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 XRX REP VREF VSS sky130_fd_pr__res_high_po w=0.35 l=540
 
 * amplifier tail from the floor-inclusive sink bias
-XT1 TMIR VNP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1 TMIR VNP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same L as the sinks
 XT2 TMIR TMIR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.10 ps=3.10
 XT3 ATAIL TMIR VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.10 ps=3.10
 

@@ -10,12 +10,16 @@ from schematic simulation unless it says otherwise.
 Operation
 ---------
 
-The tri-state PFD drives two replica-biased charge pumps. The integral pump
-(two unit segments) charges C1 (68 pF at tt, cap_mim_m3_1) through the
-transmission-gate hold switch. The proportional pump (M = N/2 unit segments)
-drives VX, the reference input of the bias generator. VX is connected to a
-follower of VCTRL through M parallel res_high_po units, so Ip R is the same for
-every N and the proportional charge never reaches C1. The bias generator's
+The tri-state PFD drives two replica-biased charge pumps. Each pump segment
+keeps its sink and source running and steers them, with the PFD's true and
+complement outputs, into the output while on and into a dump node near the
+output while off, so no switch opens onto the output from a node at a rail.
+The integral pump (two unit segments) charges C1 (68 pF at tt, cap_mim_m3_1)
+through the transmission-gate hold switch and dumps into VBP. The proportional
+pump (M = N/2 unit segments) drives VX, the reference input of the bias
+generator, and dumps into VCB. VX is connected to VCB, a follower of VCTRL,
+through M parallel res_high_po units, so Ip R is the same for every N and the
+proportional charge never reaches C1. The bias generator's
 replica and amplifier set VBN so that a ring half-stage with its load gate at VX
 swings down to VX, and the VBP output stage of M segments copies that level
 onto the ring's load gates. The frequency falls as VCTRL rises.
@@ -310,7 +314,7 @@ The hold cell misses two of its own targets. The preset settles in 1.5 to
 closed hold switch drops up to 162 mV at 10 uA near VCTRL = 0.9 V, where the
 nfet and pfet thresholds add up to more than the supply.
 
-The floor bench (``benches/floor.sp``, run by sign-off at every corner) starts
+The floor bench (``benches/floor.sp``, run by ``make blocks``, not by sign-off) starts
 the PFD, pumps, bias generator and hold cell with VCTRL at VDD and FB stopped.
 At tt_025C_1v80 (``benches/rundeck``, schematic) VBN still sits at 0.56 V with
 VCTRL at VDD, UP stays on, and the pump current pulls VCTRL down to 1.0 V in

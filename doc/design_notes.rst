@@ -68,15 +68,19 @@ none of it reaches C1, and Ip R stays constant over N because the resistor has
 M units in parallel. The integral pump went from four segments to two to keep
 the zero near a seventh of the crossover.
 
-Pump mismatch, two attempts
----------------------------
+Pump mismatch, three attempts
+-----------------------------
 
-The pump_mismatch row (10% over ten mismatch samples) is missed. The first
-pumps, with W = 0.42 um sinks at L = 0.5 um, reached 19.5% in the second of two
-samples. Sinks of 1 x 1.2 um and sources of 3 x 1.2 um brought the worst of four
-samples to 13.9% with the four-segment integral pump. Both attempts are counted
-towards the three that the pending row needs before it can stand as out of
-reach.
+The pump_mismatch row (10% over ten mismatch samples) was missed by the first
+two cuts. The first pumps, with W = 0.42 um sinks at L = 0.5 um, reached 19.5%
+in the second of two samples. Sinks of 1 x 1.2 um and sources of 3 x 1.2 um
+brought the worst of four samples to 13.9% with the four-segment integral pump,
+and 11.0% of ten at tt_025C_1v80 with two segments (12.4% once the segments
+steered their current). The third cut quadrupled the gate area at the same W/L:
+sinks of 2 x 2.4 um and sources of 6 x 2.4 um, with the VNP diode and the
+amplifier's tail mirror taken to L = 2.4 um alike. The pump bench (signoff sim,
+schematic, ten samples a corner) then gave 7.9%, 8.0% and 9.6% at
+tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89.
 
 Pump replica loop with too little gain
 --------------------------------------
