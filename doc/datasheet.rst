@@ -101,49 +101,51 @@ Results against the specification
      - Status
    * - lock_phase
      - 200 ps at most
-     - 55.1
-     - 114.7
-     - 69.0
+     - 9.3
+     - 23.0
+     - 11.1
      - loop bench, settling run (schematic; ring, buffers and dividers behavioural)
      - met
    * - lock_freq
      - 0.1% at most
-     - 0.0006
-     - 0.0007
-     - 0.0162
+     - 0.0015
+     - 0.0015
+     - 0.0040
      - loop bench, settling run (schematic; ring, buffers and dividers behavioural)
      - met
    * - leak_drift
      - 25% at most
-     - 0.60
-     - 3.45
-     - 0.15
+     - 1.12
+     - 5.85
+     - 1.48
      - loop bench, settling run (schematic; ring, buffers and dividers behavioural)
      - met
    * - power
      - 16 mW at most, tt
-     - 3.81
+     - 3.97
      - 
      - 
      - loop bench, transistor run (schematic, every block as transistors)
      - met
    * - spur
      - -32 dBc at most
-     - -33.4
-     - -23.3
-     - -30.3
+     - -45.6
+     - -50.2
+     - -63.1
      - loop bench, transistor run (schematic, every block as transistors)
-     - met at tt, missed at ss and ff, pending
+     - met
    * - pump_mismatch
      - 10% at most over 10 samples
-     - 11.0
-     - 
-     - 
-     - pump bench (schematic, mismatch)
-     - missed, pending
+     - 7.87
+     - 8.00
+     - 9.63
+     - pump bench (schematic, ten fixed-seed mismatch samples a corner)
+     - met
 
-The figures are from the CI run of ``signoff run signoff/arihold.toml`` at commit 1bf43be.
-Kept bands and loop gains at the lock point, from the loop bench's own oscillator runs:
+The figures are from ``signoff sim signoff/arihold.toml loop`` and ``... pump``
+at each corner on the code of commit e30e13c; the CI run of ``signoff run``
+runs the same benches on the same netlists. Kept bands and loop gains at the
+lock point, from the loop bench's own oscillator runs and its start run:
 
 .. list-table::
    :header-rows: 1
@@ -154,24 +156,48 @@ Kept bands and loop gains at the lock point, from the loop bench's own oscillato
      - ff_n40C_1v89
    * - band kept for 800 MHz
      - 2
-     - 0
+     - 1
      - 6
    * - KVCO at 800 MHz (MHz/V)
-     - -1313
-     - -2017
-     - -969
+     - -1398
+     - -1919
+     - -959
+   * - ring in the loop, pumps off, 30 to 60 ns after the release (MHz)
+     - 801.6
+     - 786.4
+     - 797.9
    * - start delay past N VCO periods (ns)
-     - 2.70
-     - 4.35
-     - 3.67
+     - 1.44
+     - 1.38
+     - 1.17
    * - current found with the pumps off (nA)
-     - 0.08
-     - 1.75
-     - 0.87
+     - -0.02
+     - -0.06
+     - 0.02
    * - injected current found (nA, 50 injected)
-     - 49.7
-     - 48.3
-     - 50.1
+     - 50.6
+     - 52.9
+     - 50.7
+
+The transistor run (every block as transistors, started in lock with FB about
+50 to 100 ps late) counted 16 VCO periods in each of its nine FB periods at
+every corner. FB against REF over its ten cycles, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FB - REF at each REF edge (ps)
+     - walk, first and last three cycles (ps a cycle)
+   * - tt_025C_1v80
+     - 48 4 11 25 34 40 48 51 54 53
+     - -7.8, 1.8
+   * - ss_105C_1v71
+     - 84 38 18 -6 -26 -39 -47 -51 -53 -52
+     - -30.1, -1.7
+   * - ff_n40C_1v89
+     - 45 22 10 1 -9 -12 -14 -15 -15 -15
+     - -14.7, -0.1
 
 The rows not listed above are not built yet and stand on the pending list, which
 gives the reason for each: range_low, range_high, band_overlap and temperature_margin
@@ -316,15 +342,20 @@ nfet and pfet thresholds add up to more than the supply.
 
 The floor bench (``benches/floor.sp``, run by ``make blocks``, not by sign-off) starts
 the PFD, pumps, bias generator and hold cell with VCTRL at VDD and FB stopped.
-At tt_025C_1v80 (``benches/rundeck``, schematic) VBN still sits at 0.56 V with
-VCTRL at VDD, UP stays on, and the pump current pulls VCTRL down to 1.0 V in
-8.0 us and to VPRE in 9.0 us. The other corners were not run.
+At tt_025C_1v80 (``benches/rundeck`` on the code of commit e30e13c, schematic)
+VBN still sits at 0.56 V with VCTRL at VDD, UP stays on, and the pump current
+pulls VCTRL down to 1.0 V in 7.8 us and to VPRE in 9.2 us. The other corners
+were not run.
 
 Run times
 ---------
 
-The loop bench took 16.4, 14.8, 23.2 minutes at tt_025C_1v80, ss_105C_1v71 and
-ff_n40C_1v89 in that run, each corner on its own two cores, and the whole of .ci/run took
-23 minutes on 8 cores. The transistor run of 16 reference cycles is the longest part. A whole
-transistor run of the settling and the leakage windows was not made, because 1.5 us at
-tt_025C_1v80 had not finished after 26 minutes.
+The loop bench took 9.9, 9.7 and 14.2 minutes at tt_025C_1v80, ss_105C_1v71 and
+ff_n40C_1v89 under ``signoff sim`` on this machine (8 cores), the three corners
+side by side with a floor deck, each corner using at most three cores at a time.
+Before the changes that the design notes list, it took 23 minutes at
+ff_n40C_1v89 on this machine, and in CI it ran past its 40-minute time-out. The
+transistor run of the release cycle and ten reference cycles is the longest
+part (8 to 11 minutes). A whole transistor run of the settling and the leakage
+windows was not made, because 1.5 us at tt_025C_1v80 had not finished after 26
+minutes.

@@ -169,11 +169,13 @@ while its switch is on and into a dump node through a matching switch driven by
 the complement while it is off. The integral pump dumps into VBP, the buffered
 copy of VCTRL, and the proportional pump into VCB, the follower that VX returns
 to. The same deck found +1.0 fC at zero phase error, zero net charge at
-60 ps, and a slope of 16 fC/ns. In the loop bench (schematic) VCTRL no longer
-rises first, the settling run's phase error fell from 55, 166 and 60 ps to 9,
-22 and 11 ps (tt, ss, ff), and the spur from -33.4, -23.3 and -30.3 dBc to
--42.0, -42.2 and -42.8 dBc. The pump bench's worst mismatch over ten samples
-went from 11.0% to 12.4% at tt_025C_1v80; it was pending before and stays so.
+60 ps, and a slope of 16 fC/ns. In the loop bench (signoff sim at each corner,
+schematic, with the start run of that time) VCTRL no longer rises first. The
+settling run's phase error fell to 9, 22 and 11 ps (tt, ss, ff), from 55, 166
+and 60 ps in the run just before, and the spur to -42.0, -42.2 and -42.8 dBc,
+from -33.4, -23.3 and -30.3 dBc in the CI run of commit 1bf43be. The pump
+bench's worst mismatch over ten samples went from 11.0% to 12.4% at
+tt_025C_1v80; "Pump mismatch, three attempts" above gives the third attempt on that row.
 
 Loop bench over its time-out in CI
 ----------------------------------
@@ -199,8 +201,8 @@ simulates. Now:
 - the transistor run has the ten cycles of its window and the release cycle,
   not twelve, and the settling run starts beside the start run.
 
-The bench then took 9.7, 9.7 and 13.8 minutes (tt, ss, ff), the three corners
-side by side on this machine.
+The bench then took 9.9, 9.7 and 14.2 minutes (tt, ss, ff) under signoff sim,
+the three corners side by side on this machine.
 
 Output buffers powered up either way
 ------------------------------------
