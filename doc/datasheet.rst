@@ -139,12 +139,14 @@ Results against the specification
      - 7.87
      - 8.00
      - 9.63
-     - pump bench (schematic, ten fixed-seed mismatch samples a corner)
+     - pump bench (schematic, ten fixed-seed mismatch samples; sign-off takes them at tt_025C_1v80, the ss and ff figures are from signoff sim at those corners)
      - met
 
 The figures are from ``signoff sim signoff/arihold.toml loop`` and ``... pump``
-at each corner on the code of commit e30e13c; the CI run of ``signoff run``
-runs the same benches on the same netlists. Kept bands and loop gains at the
+at each corner on the code of commit e30e13c. ``.ci/run`` on a clean clone of
+commit 4fa3515, which changed only documents since, gave the same figures for
+every row that sign-off runs, ended SIGNOFF OPEN and took 16.5 minutes on this
+machine (8 cores), the loop bench 11.1 to 16.4 minutes a corner within it. Kept bands and loop gains at the
 lock point, from the loop bench's own oscillator runs and its start run:
 
 .. list-table::

@@ -22,9 +22,9 @@ Every block is a hand-written SPICE subcircuit in `analog/` on the kit's nfet_01
 | leak_drift | 25% at most | 1.12 | 5.85 | 1.48 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
 | power | 16 mW at most, tt | 3.97 |  |  | loop bench, transistor run (schematic, every block as transistors) | met |
 | spur | -32 dBc at most | -45.6 | -50.2 | -63.1 | loop bench, transistor run (schematic, every block as transistors) | met |
-| pump_mismatch | 10% at most over 10 samples | 7.87 | 8.00 | 9.63 | pump bench (schematic, ten fixed-seed mismatch samples a corner) | met |
+| pump_mismatch | 10% at most over 10 samples | 7.87 | 8.00 | 9.63 | pump bench (schematic, ten fixed-seed mismatch samples; sign-off takes them at tt, the ss and ff figures are from `signoff sim`) | met |
 
-lock_tt_phase and lock_tt_freq are the tt columns of lock_phase and lock_freq. All figures are from `signoff sim` of the loop and pump benches at each corner on the code of commit e30e13c. Transistor-run figures for information: phase error over its window 37, 41, 16 ps, FB walk -7.8, -30.1, -14.7 ps a cycle at the start and 1.8, -1.7, -0.1 ps at the end (tt, ss, ff). Every other row of the specification (range, band overlap, temperature margin, wake error, relock, leak reading, jitter, bandwidth, peaking, model agreement, logic and flow) is not built yet and stands on `signoff/pending`.
+lock_tt_phase and lock_tt_freq are the tt columns of lock_phase and lock_freq. All figures are from `signoff sim` of the loop and pump benches at each corner on the code of commit e30e13c; `.ci/run` on a clean clone of commit 4fa3515 (documents changed only) gave the same figures for the rows that sign-off runs, ended SIGNOFF OPEN and took 16.5 minutes on 8 cores. Transistor-run figures for information: phase error over its window 37, 41, 16 ps, FB walk -7.8, -30.1, -14.7 ps a cycle at the start and 1.8, -1.7, -0.1 ps at the end (tt, ss, ff). Every other row of the specification (range, band overlap, temperature margin, wake error, relock, leak reading, jitter, bandwidth, peaking, model agreement, logic and flow) is not built yet and stands on `signoff/pending`.
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its source, and the block benches' figures.
 
