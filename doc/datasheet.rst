@@ -146,7 +146,9 @@ The figures are from ``signoff sim signoff/arihold.toml loop`` and ``... pump``
 at each corner on the code of commit e30e13c. ``.ci/run`` on a clean clone of
 commit 4fa3515, which changed only documents since, gave the same figures for
 every row that sign-off runs, ended SIGNOFF OPEN and took 16.5 minutes on this
-machine (8 cores), the loop bench 11.1 to 16.4 minutes a corner within it. Kept bands and loop gains at the
+machine (8 cores), the loop bench 11.1 to 16.4 minutes a corner within it. The
+loop bench's time-out went from 40 to 60 minutes after that run, as a guard
+against a hung run on the slower CI machine. Kept bands and loop gains at the
 lock point, from the loop bench's own oscillator runs and its start run:
 
 .. list-table::
