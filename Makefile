@@ -15,7 +15,7 @@ deps:
 loop: deps
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
 
-BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor
+BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge
 BLOCK_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89 ss_n40C_1v71 ff_105C_1v71
 
 blocks:

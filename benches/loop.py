@@ -272,8 +272,8 @@ def c1_value(env):
         raise BenchError(f"C1 measured as {value:.3e} F")
     return value
 
-# Closed-loop runs
 
+# Closed-loop runs
 
 def reference_edges(t_stop, shift, t_hold=None):
     # two edges clock START in low, the next releases it, and the later ones move by shift

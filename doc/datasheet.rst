@@ -166,7 +166,7 @@ lock point, from the loop bench's own oscillator runs and its start run:
      - -1398
      - -1919
      - -959
-   * - ring in the loop, pumps off, 30 to 60 ns after the release (MHz)
+   * - ring in the loop, pumps off, 30 to 50 ns after the release (MHz)
      - 801.6
      - 786.4
      - 797.9

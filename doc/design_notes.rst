@@ -157,9 +157,10 @@ Pump switches shared charge with the filter
 
 In the transistor runs VCTRL rose by 0.4 to 0.8 mV over the first five
 comparisons at every corner, against a lagging FB that needs it to fall. A PFD
-and integral-pump deck with C1 replaced by a source at 0.68 V
-(tt_025C_1v80) found +9.6 fC a comparison at zero phase error, and zero net
-charge only with FB 500 ps late. Each segment's switches opened onto OUT from
+and integral-pump deck with C1 replaced by a source at 0.68 V (the deck that is
+now benches/pump_charge.sp, run on the old pump at tt_025C_1v80, schematic)
+found +9.6 fC a comparison at zero phase error, and zero net charge only with
+FB 500 ps late. Each segment's switches opened onto OUT from
 source nodes parked at the rails: the pfet source node sat near VDD and gave up
 about 1.1 V of its charge, more than the nfet side took. The loop settled at a
 static phase offset instead, 166 ps at ss_105C_1v71 in the settling run.
@@ -168,8 +169,9 @@ Each segment now steers its current: the source runs all the time, into OUT
 while its switch is on and into a dump node through a matching switch driven by
 the complement while it is off. The integral pump dumps into VBP, the buffered
 copy of VCTRL, and the proportional pump into VCB, the follower that VX returns
-to. The same deck found +1.0 fC at zero phase error, zero net charge at
-60 ps, and a slope of 16 fC/ns. In the loop bench (signoff sim at each corner,
+to. benches/pump_charge.sp on the final pump (``benches/rundeck`` at
+tt_025C_1v80, schematic) finds +1.07 fC at zero phase error, zero net charge at
+about 60 ps, and a slope of 16 fC/ns. In the loop bench (signoff sim at each corner,
 schematic, with the start run of that time) VCTRL no longer rises first. The
 settling run's phase error fell to 9, 22 and 11 ps (tt, ss, ff), from 55, 166
 and 60 ps in the run just before, and the spur to -42.0, -42.2 and -42.8 dBc,
@@ -219,10 +221,14 @@ After the ring starts, VBP dips by 8 mV and the ring runs up to 15% fast for
 some 30 ns at ss_105C_1v71 while the bias generator settles (transistor run,
 schematic). The oscillator runs time the ring 8 ns after its start, so they read
 it fast, and the in-loop frequency with the pumps off came 0.8% below them at
-ss_105C_1v71. The start run now times the ring from 30 ns after the release to
-two reference cycles on, the transistor run starts at the VCTRL that this
-frequency gives, and its REF edges sit on the first FB edge that the start run
-gave, scaled to the moved frequency.
+ss_105C_1v71. The start run now times the ring from 30 to 50 ns after the
+release, the transistor run starts at the VCTRL that this frequency gives, and
+its REF edges sit on the first FB edge that the start run gave, scaled to the
+moved frequency. The oscillator runs themselves still time the ring 8 ns after
+its start, so the band, VCTRL and gains they give carry that error; the loop
+bench corrects only the starting VCTRL. The oscillator bench, not built yet,
+must time the ring after the bias generator has settled (its pending row says
+so).
 
 Transistor loop too slow for a full leakage run
 -----------------------------------------------

@@ -39,7 +39,7 @@ make loop     # the transistor loop bench at tt_025C_1v80, about 10 minutes
 make check    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`make check` is also the test command that CI runs (`.ci/run`, which installs make if it is missing; `make check` installs the Python packages). Set `CORNER=ss_105C_1v71` or `CORNER=ff_n40C_1v89` to run `make loop` at another corner. `make blocks` runs the block benches of the PFD, output buffer, dividers and hold cell at the five corners and crossings, outside sign-off.
+`make check` is also the test command that CI runs (`.ci/run`, which installs make if it is missing; `make check` installs the Python packages). Set `CORNER=ss_105C_1v71` or `CORNER=ff_n40C_1v89` to run `make loop` at another corner. `make blocks` runs the block benches of the PFD, output buffer, dividers, hold cell, pump current floor and pump charge a comparison at the five corners and crossings, outside sign-off.
 
 ### Tools
 
