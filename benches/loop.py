@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 # Transistor loop bench
 
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pllmeasure as pm  # noqa: E402
+from spicerun import (BenchError, corner, finish, preamble, printed,  # noqa: E402
+                      run_ngspice, start_ngspice)
 
-ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
@@ -28,69 +27,8 @@ OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: missing " + ", ".join(missing))
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ.get("SIGNOFF_CORNER", "corner"),
-    }
-
-
-def preamble(title, env):
-    return "\n".join([
-        title,
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT / 'analog' / 'pll.spice'}",
-        f".temp {env['temp']}",
-        f".param vdd={env['vdd']}",
-        ".option method=trap",
-        ".option klu",
-        "",
-    ])
-
-
 def band_bits(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
-
-
-def start_ngspice(deck, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(process, folder):
-    code = process.wait()
-    text = (folder / "run.log").read_text(errors="replace")
-    if code != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed in {folder} (exit {code}):\n{tail}")
-    return text
-
-
-def run_ngspice(deck, folder):
-    return finish(start_ngspice(deck, folder), folder)
-
-
-def printed(text, name):
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
-            return float(fields[2])
-    raise BenchError(f"ngspice printed no value for {name}")
 
 
 # Oscillator runs

@@ -1,0 +1,75 @@
+# ngspice runs for the bench scripts
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ.get("SIGNOFF_CORNER", "corner"),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+    }
+
+
+def preamble(title, env, top=True, klu=True, temp=None):
+    # the listed cells come from the netlist; pll.spice holds only the level above them
+    lines = [
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+    ]
+    if top:
+        lines.append(f".include {ROOT / 'analog' / 'pll.spice'}")
+    lines += [
+        f".temp {env['temp'] if temp is None else temp}",
+        f".param vdd={env['vdd']}",
+        ".option method=trap",
+    ]
+    if klu:
+        lines.append(".option klu")
+    return "\n".join(lines) + "\n"
+
+
+def start_ngspice(deck, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, folder):
+    code = process.wait()
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    if code != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {folder} (exit {code}):\n{tail}")
+    return text
+
+
+def run_ngspice(deck, folder):
+    return finish(start_ngspice(deck, folder), folder)
+
+
+def printed(text, name):
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
+            return float(fields[2])
+    raise BenchError(f"ngspice printed no value for {name}")
