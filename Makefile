@@ -33,6 +33,7 @@ test: deps
 
 plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/arihold/spec/loop/tt_025C_1v80
+	$(PYTHON) doc/plots/tuning_curves.py build/signoff/arihold/spec/osc
 
 check: test
 	@for config in $(CONFIGS); do \

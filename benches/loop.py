@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscmeasure as om  # noqa: E402
 import pllmeasure as pm  # noqa: E402
 from spicerun import (BenchError, corner, finish, preamble, printed,  # noqa: E402
                       run_ngspice, start_ngspice)
@@ -27,8 +28,12 @@ OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
 
 
+BAND_BITS = 6
+BAND_NODES = " ".join(f"band{bit}" for bit in range(BAND_BITS))
+
+
 def band_bits(band, vdd):
-    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(BAND_BITS)]
 
 
 # Oscillator runs
@@ -48,7 +53,7 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         "VDIVM1 divm1 0 0",
         f"VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     if vbp_force is None:
         lines.append("XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
     else:
@@ -57,7 +62,7 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         lines.append(f"VBNF vbn 0 {vbn_force}")
         lines.append(f"VBPF vbp 0 {vbp_force}")
     lines += [
-        "XRING vbn vbp run band0 band1 band2 band3 outp outn vdda 0 ring",
+        f"XRING vbn vbp run {BAND_NODES} outp outn vdda 0 ring",
         "XBUFO outp outn vdda pd clkout vdda 0 outbuf",
         "XBUFD outp outn vdda pd ckdiv vdda 0 outbuf",
         "XDIV2 ckdiv run ckhalf ckhalfb vdda 0 div2",
@@ -118,26 +123,21 @@ def osc_run(env, tag, band, vctrl, f_min=0.6 * F_TARGET, vbp_force=None, vbn_for
 
 
 def find_lock_point(env):
-    # choose the band as the logic does, by successive approximation with VCTRL at VPRE
+    # choose the band as the logic does: successive approximation over every band bit with
+    # VCTRL at VPRE, the final code counted too, and the measured band nearest the target kept
     search = {}
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        search[trial] = osc_run(env, f"search_{trial}", trial, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
-        freq = search[trial]["freq"]
+    while True:
+        state, band = om.search({code: run["freq"] for code, run in search.items()}, F_TARGET, BAND_BITS)
+        if state == "kept":
+            break
+        search[band] = osc_run(env, f"search_{band}", band, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
+        freq = search[band]["freq"]
         if freq > 0:
-            print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
-        if freq >= F_TARGET:
-            band = trial
-    vpre = search[8]["v(vpre)"]
+            print(f"loop: band {band} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
+    vpre = search[band]["v(vpre)"]
     print(f"loop: VPRE {vpre:.3f} V", flush=True)
-    # the search has run band and band + 1 already, but for band 0
-    if band not in search:
-        search[band] = osc_run(env, f"search_{band}", band, "vpre")
-    candidates = {code: search[code]["freq"] for code in (band, band + 1) if code in search}
-    band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
-    print(f"loop: band {band} kept, {candidates[band] / 1e6:.1f} MHz at VPRE", flush=True)
-    if candidates[band] <= 0:
+    print(f"loop: band {band} kept, {search[band]['freq'] / 1e6:.1f} MHz at VPRE", flush=True)
+    if search[band]["freq"] <= 0:
         raise BenchError(f"band {band} does not oscillate at VPRE")
 
     # find the control voltage for the target by secant steps from VPRE
@@ -264,7 +264,7 @@ def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=Non
         "VDIVM1 divm1 0 0",
         "VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     if t_inject is not None:
         lines.append(f"IINJ 0 vctrl pwl(0 0 {t_inject:.6e} 0 {t_inject + 1e-9:.6e} {LEAK_INJECT:.4g})")
     return lines
@@ -286,7 +286,7 @@ def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl):
     lines = [preamble("loop bench transistor run", env)]
     lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
     lines += [
-        "XPLL vdda 0 ref clkout fb wide wide_clr band0 band1 band2 band3 divm0 divm1 divm2",
+        f"XPLL vdda 0 ref clkout fb wide wide_clr {BAND_NODES} divm0 divm1 divm2",
         "+ pump_en hold preset pd start clk_en vctrl pll",
         "CLOAD clkout 0 200f",
         "CFB fb 0 20f",
