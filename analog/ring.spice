@@ -17,9 +17,9 @@ XIN2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XTAIL TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ring_stage
 
-* unit capacitor, 1.25 um square, about 3.9 fF at tt
+* unit capacitor, 1.5 um square, about 5.4 fF at tt
 .subckt ring_unit TOP BOT
-XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .ends ring_unit
 
 * binary weights as arrays of the unit, so that the ratios hold at every corner
@@ -57,8 +57,8 @@ XC3 NODE BOT3 ring_cap8
 XC4 NODE BOT4 ring_cap16
 XC5 NODE BOT5 ring_cap32
 
-* Bottom-plate switches at about 0.1 um per unit. Every fF on an off plate adds to the fastest
-* band's load, so the switches are as small as about 100 ps of RC at ss_105C_1v71 allows.
+* Bottom-plate switches at about 0.09 um per unit. Every fF on an off plate adds to the fastest
+* band's load, so the switches are as small as about 120 ps of RC at ss_105C_1v71 allows.
 XS0 BOT0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1 BOT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2 BOT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -76,13 +76,13 @@ XK3 BOT3 B3B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4
 XK4 BOT4 B4B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK5 BOT5 B5B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bottom plates, met3 over field at about 0.15 fF a unit with its spacing, and 0.2 fF of wire to the switch
-CWB0 BOT0 VSS 0.35f
-CWB1 BOT1 VSS 0.5f
-CWB2 BOT2 VSS 0.8f
-CWB3 BOT3 VSS 1.4f
-CWB4 BOT4 VSS 2.6f
-CWB5 BOT5 VSS 5f
+* bottom plates, met3 over field at about 0.22 fF a unit with its spacing, and 0.2 fF of wire to the switch
+CWB0 BOT0 VSS 0.42f
+CWB1 BOT1 VSS 0.63f
+CWB2 BOT2 VSS 1.06f
+CWB3 BOT3 VSS 1.93f
+CWB4 BOT4 VSS 3.66f
+CWB5 BOT5 VSS 7.1f
 .ends ring_bank
 
 .subckt ring VBN VBP RUN B0 B1 B2 B3 B4 B5 OUTP OUTN VDD VSS

@@ -86,7 +86,7 @@ def sweep_deck(env, points, temp):
             name = f"p{index}r{rise}"
             lines.append(f"meas tran {name} when v(outp)=v(outn) rise={rise} td={settle:.3e}")
             names.append(f"$&{name}")
-        lines.append(f"meas tran p{index}swing pp v(outp,outn) from={settle:.3e} to={t_stop:.4e}")
+        lines.append(f"meas tran p{index}swing pp v(outp) from={settle:.3e} to={t_stop:.4e}")
         names.append(f"$&p{index}swing")
         # a failed meas prints nothing in its place, so the line has too few fields
         lines.append(f'echo "point {index} {band} {vctrl} ' + " ".join(names) + '"')

@@ -316,3 +316,63 @@ Inline comments
 
 An asterisk after a device on the same line stops ngspice with "unknown
 parameter (*)". Inline notes use a dollar sign.
+
+Band bank too coarse, with no room for layout at the top
+--------------------------------------------------------
+
+The first cut's 4-bit bank stepped by up to 24% between adjacent codes, and its
+fastest band reached only about 950 MHz at ss_105C_1v71 at VPRE, against the
+1040 MHz that an extracted ring needs in the schematic. The bank now has six
+binary bits, and the ring stage is twice the bias replica's half-stage. The
+figures below come from ngspice runs of the schematic (bias generator, ring,
+both output buffers and div2, VCTRL at VPRE, timed from 40 ns after the start)
+made while the bank was sized, outside sign-off.
+
+- Six bits of 1 um unit MIM capacitors on the first-cut stage ran at 750 MHz in
+  code 0 at ss_105C_1v71, slower than the 4-bit bank (900 MHz in the same run).
+  The off plates' switches, keepers and bottom plates add about as much as the
+  node's own load, and the same stage with no bank ran at 1745 MHz.
+- Doubling every stage device, with the bank's switches cut to about 0.1 um a
+  unit, gave 1292 MHz in code 0 at ss_105C_1v71, but code 63 still ran at
+  528 MHz at ff_n40C_1v89 with VCTRL at 1.0 V, so range_low would fail.
+- A 1.25 um unit gave 1166 MHz and 365 MHz. The control window then had to end
+  at 0.85 V (next entry), where code 63 at ff_n40C_1v89 ran at 471 MHz.
+- The 1.5 um unit kept gives 1073 MHz in code 0 at ss_105C_1v71 and 345 MHz in
+  code 63 at ff_n40C_1v89 with VCTRL at 0.85 V.
+
+Both ends are now held by rows (top_margin at ss_105C_1v71, range_low), and the
+osc bench gives the figures of record.
+
+Ring stops near the top of the pumps' compliance
+------------------------------------------------
+
+At tt_025C_1v80 in code 0 with VCTRL at 1.0 V the ring started, then its
+differential swing shrank to under 1 mV by 80 ns while the frequency crept
+up (schematic, bias generator and loads as in the loop). The loads are then
+within about 0.1 V of their threshold, and the stage's small-signal gain falls
+to about 2, which three stages cannot sustain. The swing of OUTP over 38 to
+50 ns and over 88 to 100 ns after the start, in code 0:
+
+======================  ========  ==============  ==============
+Corner                  VCTRL     Early (V p-p)   Late (V p-p)
+======================  ========  ==============  ==============
+ss_105C_1v71            0.85 V    0.355           0.332
+ss_105C_1v71            0.90 V    0.275           0.246
+ss_105C_1v71            0.95 V    0.215           0.173
+tt_025C_1v80            0.85 V    0.250           0.250
+tt_025C_1v80            0.90 V    0.169           0.162
+======================  ========  ==============  ==============
+
+The control window is now 0.45 to 0.85 V, and the osc bench fails a run whose
+OUTP swing falls under 100 mV after the settling time. The pumps and the hold
+cell need not serve lock points above 0.85 V.
+
+Oscillator runs at the top of the window settle slowly
+------------------------------------------------------
+
+In code 0 at 1.0 V (tt_025C_1v80) the period still moved by 0.84% between the
+first and second half of its timing window 40 ns after the start. VBP follows
+VCTRL through its 2 pF decoupling with a time constant of tens of ns: after a
+step of VCTRL from 0.69 to 0.45 V at ss_105C_1v71, VBP was still moving 40 ns
+later. The osc bench therefore checks that the period has stopped moving, and
+runs a point again with twice the settling time when it has not.
