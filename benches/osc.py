@@ -41,7 +41,7 @@ def sweep_deck(env, points, temp):
     # points: [(band, vctrl or "vpre", f_low, f_high, settle)], f_low and f_high bounding the
     # frequency expected, for the run length and the time step
     vdd = env["vdd"]
-    lines = [preamble("oscillator bench sweep", env, temp=temp)]
+    lines = [preamble("oscillator bench sweep", env, top=False, temp=temp)]
     lines += [
         "VDDA vdda 0 {vdd}",
         "VCSRC vcsrc 0 0.7",
