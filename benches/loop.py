@@ -319,9 +319,9 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
         "XPP up upb dn dnb vx vx vcb vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
-        "* gate load of the ring's loads and tails",
-        "CRINGVBP vbp 0 0.1p",
-        "CRINGVBN vbn 0 0.1p",
+        "* gate load of the ring's loads and tails, doubled with the ring stage",
+        "CRINGVBP vbp 0 0.2p",
+        "CRINGVBN vbn 0 0.2p",
         "VRUNREF runsrc 0 pwl(0 0 {0:.6e} 0 {1:.6e} 1)".format(T_RELEASE, T_RELEASE + 1e-12),
         f"BFREQ 0 phase i = v(runsrc) * ({lock['f0']:.8e} + {lock['kvbn']:.8e}*(v(vbn)-{lock['vbn0']:.6f})"
         f" + {lock['kvbp']:.8e}*(v(vbp)-{lock['vbp0']:.6f})) / {N_DIV}",

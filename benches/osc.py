@@ -19,8 +19,10 @@ F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
 T_SETTLE = 40e-9
+# VBP follows a high VCTRL slowly, so those runs start with twice the settling time
+SLOW_FROM = 0.8
 PERIODS = 6
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 30
 SETTLE_TOLERANCE = 0.005
 KR_STEP = 0.02
 PLOT_BANDS = (0, 63)
@@ -156,7 +158,8 @@ def measure(env, requests, folder, estimate, optional=False):
     found = {}
     vpres = {}
     call = next(CALLS)
-    pending = [(request, (1.0, T_SETTLE)) for request in requests]
+    pending = [(request, (1.0, 2 * T_SETTLE if request[2] != "vpre" and request[2] >= SLOW_FROM else T_SETTLE))
+               for request in requests]
     round_number = 0
     while pending:
         round_number += 1
@@ -177,7 +180,7 @@ def measure(env, requests, folder, estimate, optional=False):
                 points = []
                 for (temp_, band, vctrl), (stretch, settle) in chunk:
                     guess = estimate(temp_, band, vctrl)
-                    points.append((band, vctrl, 0.6 * guess / stretch, 1.15 * guess, settle))
+                    points.append((band, vctrl, 0.8 * guess / stretch, 1.15 * guess, settle))
                 batches[f"m{call}_r{round_number}_t{temp:g}_{part}"] = (temp, chunk, points)
         results = run_sweeps(env, {tag: (temp, points) for tag, (temp, _, points) in batches.items()}, folder)
         pending = []

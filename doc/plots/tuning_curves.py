@@ -59,7 +59,7 @@ def main():
     figure.suptitle("Ring tuning curves, bands 0 (top) to 63, shaded control window, VPRE dashed "
                     "(schematic, osc bench)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=72)
     print(f"tuning_curves: wrote {out}", flush=True)
     return 0
 
