@@ -17,9 +17,9 @@ XIN2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XTAIL TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ring_stage
 
-* unit capacitor, 1.5 um square, about 5.4 fF at tt
+* unit capacitor, 1.35 um square, about 4.5 fF at tt
 .subckt ring_unit TOP BOT
-XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 .ends ring_unit
 
 * binary weights as arrays of the unit, so that the ratios hold at every corner
@@ -57,14 +57,16 @@ XC3 NODE BOT3 ring_cap8
 XC4 NODE BOT4 ring_cap16
 XC5 NODE BOT5 ring_cap32
 
-* Bottom-plate switches at about 0.09 um per unit. Every fF on an off plate adds to the fastest
-* band's load, so the switches are as small as about 120 ps of RC at ss_105C_1v71 allows.
+* Bottom-plate switches. An on switch's RC must stay near a twentieth of the stage delay at the
+* fastest band that uses it: at about 65 ps a 4-unit bit behind a minimum switch lowered the swing
+* and ran the ring faster than with the bit off. Slower bits get less width per fF, because every
+* fF of switch on an off plate adds to the fastest band's load.
 XS0 BOT0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1 BOT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2 BOT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3 BOT3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XS4 BOT4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XS5 BOT5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1 BOT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92
+XS2 BOT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 ad=0.34 as=0.34 pd=2.94 ps=2.94
+XS3 BOT3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.54 as=0.54 pd=4.28 ps=4.28
+XS4 BOT4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.77 l=0.15 ad=0.8 as=0.8 pd=6.12 ps=6.12
+XS5 BOT5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.07 as=1.07 pd=7.98 ps=7.98
 
 * Keepers hold an off plate near VBP, where its swing forward-biases no junction.
 * A floating plate charged through the switch junction instead and drifted the
@@ -76,13 +78,13 @@ XK3 BOT3 B3B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4
 XK4 BOT4 B4B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK5 BOT5 B5B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bottom plates, met3 over field at about 0.22 fF a unit with its spacing, and 0.2 fF of wire to the switch
-CWB0 BOT0 VSS 0.42f
-CWB1 BOT1 VSS 0.63f
-CWB2 BOT2 VSS 1.06f
-CWB3 BOT3 VSS 1.93f
-CWB4 BOT4 VSS 3.66f
-CWB5 BOT5 VSS 7.1f
+* bottom plates, met3 over field at about 0.18 fF a unit with its spacing, and 0.2 fF of wire to the switch
+CWB0 BOT0 VSS 0.38f
+CWB1 BOT1 VSS 0.55f
+CWB2 BOT2 VSS 0.9f
+CWB3 BOT3 VSS 1.6f
+CWB4 BOT4 VSS 3f
+CWB5 BOT5 VSS 5.8f
 .ends ring_bank
 
 .subckt ring VBN VBP RUN B0 B1 B2 B3 B4 B5 OUTP OUTN VDD VSS

@@ -376,3 +376,18 @@ VCTRL through its 2 pF decoupling with a time constant of tens of ns: after a
 step of VCTRL from 0.69 to 0.45 V at ss_105C_1v71, VBP was still moving 40 ns
 later. The osc bench therefore checks that the period has stopped moving, and
 runs a point again with twice the settling time when it has not.
+
+Bank switches too small for their capacitors
+--------------------------------------------
+
+The first osc bench run of the 1.5 um unit bank (signoff sim at ss_105C_1v71,
+schematic, stopped after 33 of 192 sweep points) read 1072 MHz in code 0 at
+VPRE and 1093 MHz in code 4, so adding bit 2 made the ring faster, and code 8
+ran faster than code 7. The switches had been cut to about 0.014 um per fF to
+keep the off plates light, which put about 65 ps of RC behind bit 2's 27 fF
+against a stage delay near 190 ps. An ngspice run of codes 0, 3 and 4 (same
+corner and schematic) showed bit 2's grounded plate still swinging by 0.22 V
+peak to peak and the ring node's swing falling from 0.66 to 0.44 V, so the
+lossy load ran the ring faster instead of slower. The switches are now sized
+from the stage delay at the fastest band that first uses each bit, from about
+0.06 um per fF in bit 0 to 0.02 um per fF in bit 5.
