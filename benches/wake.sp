@@ -13,7 +13,7 @@ RREF refsrc ref 200
 * later, released by the next REF edge, then HOLD low and PUMP_EN high on the falling edge after
 VPD pdsrc 0 pwl(0 0 {t_entry} 0 {t_entry+100p} {vdd} {t_wake} {vdd} {t_wake+100p} 0)
 VHOLD holdsrc 0 pwl(0 0 {t_entry} 0 {t_entry+100p} {vdd} {t_wake+340n} {vdd} {t_wake+340.1n} 0)
-VSTART startsrc 0 pwl(0 0 15n 0 15.1n {vdd} {t_entry} {vdd} {t_entry+100p} 0 {t_wake+320n} 0 {t_wake+320.1n} {vdd})
+VSTART startsrc 0 pwl(0 0 {t_wake+320n} 0 {t_wake+320.1n} {vdd})
 RPD pdsrc pd 500
 RHOLD holdsrc hold 500
 RSTART startsrc start 500
@@ -40,7 +40,8 @@ set num_threads=1
 option method=trap
 tran 100p 50.55u 0 2u
 
-* Read the locked values over the ring's last 40 ns before standby
+* Read the locked values before standby, with the ring stopped because its running average
+* moves VBP by well under 0.1 mV
 meas tran vx_lock avg v(xpll.vx) from=150n to=190n
 meas tran vcb_lock avg v(xpll.vcb) from=150n to=190n
 meas tran vbn_lock avg v(xpll.vbn) from=150n to=190n

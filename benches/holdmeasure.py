@@ -1,0 +1,60 @@
+# Hold bench measurements
+
+import math
+
+
+class MeasureError(ValueError):
+    """Bench output that cannot be read or measured."""
+
+
+def osc_points(text):
+    """Rows 'osc_point VCTRL FREQ' from a bench log, sorted by VCTRL; FREQ 0 means no oscillation."""
+    points = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "osc_point":
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"line {number}: osc_point needs VCTRL and a frequency")
+        try:
+            vctrl, freq = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"line {number}: osc_point holds a non-number") from None
+        if not (math.isfinite(vctrl) and math.isfinite(freq)) or freq < 0:
+            raise MeasureError(f"line {number}: osc_point holds a bad value")
+        points[vctrl] = freq
+    if len(points) < 2:
+        raise MeasureError("fewer than two osc_point rows")
+    return sorted(points.items())
+
+
+def lock_point(points, v_top, f_min):
+    """The highest-gain VCTRL at or below v_top where the ring still reaches f_min.
+
+    The relative gain |d ln f / dV| is taken over each pair of neighbouring points; in the pair
+    with the highest gain, the lock point is the highest VCTRL that still gives f_min or more,
+    found by log-linear interpolation where the pair crosses f_min. Returns (vctrl, gain).
+    """
+    best = None
+    inside = [(v, f) for v, f in points if v <= v_top + 1e-9]
+    for (v1, f1), (v2, f2) in zip(inside, inside[1:]):
+        if f1 < f_min or f2 <= 0:
+            continue
+        gain = abs(math.log(f2 / f1)) / (v2 - v1)
+        if f2 >= f_min:
+            vctrl = v2
+        else:
+            vctrl = v1 + (v2 - v1) * math.log(f_min / f1) / math.log(f2 / f1)
+        # prefer the higher VCTRL on a tie, the point nearer the top of the window
+        if best is None or gain > best[1] * (1 + 1e-9) or (gain >= best[1] * (1 - 1e-9) and vctrl > best[0]):
+            best = (vctrl, gain)
+    if best is None:
+        raise MeasureError(f"no pair of points at or above {f_min / 1e6:.0f} MHz below {v_top:.3f} V")
+    return best
+
+
+def wake_error_pct(f_wake, f_locked):
+    for name, value in (("wake", f_wake), ("locked", f_locked)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"no {name} frequency ({value})")
+    return abs(f_wake / f_locked - 1) * 100

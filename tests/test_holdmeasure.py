@@ -1,0 +1,78 @@
+# Hold bench measurements
+
+import math
+
+import pytest
+
+import holdmeasure as hm
+
+
+def log(*rows):
+    return "\n".join(["ngspice chatter", *rows, "more chatter"])
+
+
+def test_points_sorted():
+    print("osc_point rows come back sorted by VCTRL")
+    points = hm.osc_points(log("osc_point 0.9 5e8", "osc_point 0.7 8e8", "osc_point 0.8 7e8"))
+    assert [v for v, _ in points] == [0.7, 0.8, 0.9]
+    assert points[0][1] == 8e8
+
+
+def test_lock_point_known_gain():
+    print("f = 1 GHz exp(-2 V): the gain is 2 /V and the lock point sits at F_MIN")
+    rows = [f"osc_point {v} {1e9 * math.exp(-2 * v)}" for v in (0.2, 0.4, 0.6)]
+    vctrl, gain = hm.lock_point(hm.osc_points(log(*rows)), 1.5, 1e9 * math.exp(-1.0))
+    assert gain == pytest.approx(2.0, rel=1e-9)
+    assert vctrl == pytest.approx(0.5, rel=1e-9)
+
+
+def test_lock_point_highest_gain_in_both_orders():
+    print("the steeper pair wins wherever it stands in the log")
+    rows = ["osc_point 0.5 1000e6", "osc_point 0.6 900e6", "osc_point 0.7 600e6", "osc_point 0.8 550e6"]
+    forward = hm.lock_point(hm.osc_points(log(*rows)), 1.5, 400e6)
+    backward = hm.lock_point(hm.osc_points(log(*reversed(rows))), 1.5, 400e6)
+    assert forward == backward
+    assert forward[0] == pytest.approx(0.7)
+    assert forward[1] == pytest.approx(math.log(900 / 600) / 0.1)
+
+
+def test_lock_point_stays_in_window():
+    print("a steeper pair above the window's top is not used")
+    rows = ["osc_point 0.5 1000e6", "osc_point 0.6 900e6", "osc_point 0.7 450e6"]
+    vctrl, gain = hm.lock_point(hm.osc_points(log(*rows)), 0.65, 400e6)
+    assert vctrl == pytest.approx(0.6)
+    assert gain == pytest.approx(math.log(1000 / 900) / 0.1)
+
+
+def test_lock_point_none_fast_enough():
+    print("a ring that never reaches F_MIN has no lock point")
+    with pytest.raises(hm.MeasureError):
+        hm.lock_point(hm.osc_points(log("osc_point 0.5 300e6", "osc_point 0.6 200e6")), 1.5, 400e6)
+
+
+def test_wake_error_known_and_symmetric():
+    print("0.5% fast and 0.5% slow read alike, and a doubled error reads doubled")
+    assert hm.wake_error_pct(804e6, 800e6) == pytest.approx(0.5)
+    assert hm.wake_error_pct(796e6, 800e6) == pytest.approx(0.5)
+    assert hm.wake_error_pct(808e6, 800e6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("pair", [(0.0, 800e6), (800e6, 0.0), (float("nan"), 800e6), (800e6, -1.0)])
+def test_wake_error_refuses_missing(pair):
+    print(f"no frequency in {pair} fails")
+    with pytest.raises(hm.MeasureError):
+        hm.wake_error_pct(*pair)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    log("osc_point 0.5 8e8"),
+    log("osc_point 0.5 8e8", "osc_point 0.6"),
+    log("osc_point 0.5 8e8", "osc_point 0.6 fast"),
+    log("osc_point 0.5 8e8", "osc_point 0.6 -1"),
+    log("osc_point 0.5 8e8", "osc_point 0.6 nan"),
+])
+def test_garbled_log_fails(text):
+    print("a missing or garbled scan fails")
+    with pytest.raises(hm.MeasureError):
+        hm.osc_points(text)
