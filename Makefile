@@ -15,7 +15,7 @@ deps:
 loop: deps
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
 
-BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge
+BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge wake
 BLOCK_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89 ss_n40C_1v71 ff_105C_1v71
 
 blocks:
@@ -24,7 +24,10 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-standby leak noise layout logic:
+standby: deps
+	signoff sim signoff/arihold.toml hold --corner $(CORNER)
+
+leak noise layout logic:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

@@ -13,9 +13,10 @@ from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  #
 F_MIN = 400e6
 MAX_STEP = 25e-12
 OSC_SETTLE = 40e-9
-OSC_PERIODS = 10
-SCAN_START = 0.55
-SCAN_STEP = 0.1
+SCAN_PERIODS = 5
+RING_PERIODS = 10
+SCAN_START = 0.75
+SCAN_STEP = 0.15
 BISECTIONS = 3
 T_ENTRY = 0.5e-6
 T_STANDBY = 50e-6
@@ -59,18 +60,18 @@ def ring_lines(bands):
     return lines
 
 
-def osc_measure(t_stop):
+def osc_measure(t_stop, periods):
     # the ring is timed once the bias generator has settled from its start
     return [
         f"  tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
         "  let t1 = -1",
         "  let t2 = -1",
         f"  meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
-        f"  meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={OSC_SETTLE:.4g}",
+        f"  meas tran t2 when v(outp)=v(outn) rise={periods + 1} td={OSC_SETTLE:.4g}",
         "  let freq = 0",
         "  if t1 > 0",
         "    if t2 > t1",
-        f"      let freq = {OSC_PERIODS}/(t2-t1)",
+        f"      let freq = {periods}/(t2-t1)",
         "    end",
         "  end",
     ]
@@ -80,7 +81,7 @@ def scan_deck(env, bands):
     # step VCTRL up until the fastest band falls below F_MIN or the window ends,
     # then bisect the last step
     v_top = 0.9 * env["vdd"]
-    t_stop = OSC_SETTLE + (OSC_PERIODS + 1.5) / (0.5 * F_MIN)
+    t_stop = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
     lines = [preamble("hold bench VCTRL scan of the fastest band", env, top=False)]
     lines += ring_lines(bands)
     lines += [
@@ -92,7 +93,7 @@ def scan_deck(env, bands):
         f"while vtest < {v_top + 1e-6:.6f}",
         "  alter vctrl dc=$&vtest",
     ]
-    lines += osc_measure(t_stop)
+    lines += osc_measure(t_stop, SCAN_PERIODS)
     lines += [
         "  echo \"osc_point $&vtest $&freq\"",
         f"  if freq < {F_MIN:.4e}",
@@ -107,7 +108,7 @@ def scan_deck(env, bands):
         f"    let vtest = {v_top:.6f}",
         "    alter vctrl dc=$&vtest",
     ]
-    lines += ["  " + line for line in osc_measure(t_stop)]
+    lines += ["  " + line for line in osc_measure(t_stop, SCAN_PERIODS)]
     lines += [
         "    echo \"osc_point $&vtest $&freq\"",
         "    if freq < " + f"{F_MIN:.4e}",
@@ -117,12 +118,12 @@ def scan_deck(env, bands):
         "end",
         "if vbad > 0",
         "  if vgood > 0",
-        f"    let count = {BISECTIONS}",
-        "    while count > 0",
+        f"    let remaining = {BISECTIONS}",
+        "    while remaining > 0",
         "      let vtest = (vgood + vbad) / 2",
         "      alter vctrl dc=$&vtest",
     ]
-    lines += ["    " + line for line in osc_measure(t_stop)]
+    lines += ["    " + line for line in osc_measure(t_stop, SCAN_PERIODS)]
     lines += [
         "      echo \"osc_point $&vtest $&freq\"",
         f"      if freq < {F_MIN:.4e}",
@@ -130,7 +131,7 @@ def scan_deck(env, bands):
         "      else",
         "        let vgood = vtest",
         "      end",
-        "      let count = count - 1",
+        "      let remaining = remaining - 1",
         "    end",
         "  end",
         "end",
@@ -168,7 +169,7 @@ def standby_deck(env, vlock):
         "VDIVM1 divm1 0 0",
         "VDIVM2 divm2 0 {vdd}",
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
-        "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda 0 0 0 0 0 0 vdda 0 pump",
+        "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda 0 0 0 0 0 vdda 0 pump",
         "XPP up upb dn dnb vx vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
@@ -185,7 +186,7 @@ def standby_deck(env, vlock):
         "let v_held = -1",
         "let leak = 1",
         f"meas tran v_locked find v(vctrl) at={T_ENTRY - 10e-9:.6e}",
-        f"meas tran v_held find v(vctrl) at={t_end:.6e}",
+        f"meas tran v_held find v(vctrl) at={t_end - 1e-9:.6e}",
         f"meas tran leak avg into_c1 from={T_ENTRY + WINDOW_FRACTION * T_STANDBY:.6e} to={t_wake - 10e-9:.6e}",
         "if v_locked < 0 | v_held < 0 | leak = 1",
         "  echo \"standby: a measurement failed\"",
@@ -215,13 +216,13 @@ def standby_deck(env, vlock):
 
 
 def ring_deck(env, bands, v_locked, v_held):
-    t_stop = OSC_SETTLE + (OSC_PERIODS + 1.5) / (0.8 * F_MIN)
+    t_stop = OSC_SETTLE + (RING_PERIODS + 1.5) / (0.8 * F_MIN)
     lines = [preamble("hold bench ring at the locked and held VCTRL", env, top=False)]
     lines += ring_lines(bands)
     lines += [".control", "set num_threads=1"]
     for name, value in (("locked", v_locked), ("wake", v_held)):
         lines.append(f"alter vctrl dc={value:.7f}")
-        lines += [line.strip() for line in osc_measure(t_stop)]
+        lines += [line.strip() for line in osc_measure(t_stop, RING_PERIODS)]
         lines.append(f"echo \"f_{name} = $&freq\"")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

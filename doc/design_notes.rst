@@ -316,3 +316,33 @@ Inline comments
 
 An asterisk after a device on the same line stops ngspice with "unknown
 parameter (*)". Inline notes use a dollar sign.
+
+Pump sources too weak for the first reference current
+------------------------------------------------------
+
+The first resistor reference for the pump unit current used one res_high_po
+unit of w = 0.5 um and l = 18 um per loop resistor unit and set about 8.5 uA a
+segment, so that Iu Ru came to 0.117 V with the 16 kohm unit. The pump bench
+(``benches/rundeck`` at tt_025C_1v80, schematic) gave 17.0 uA up and 7.9 uA down
+for the two-segment integral pump at VCTRL = 0.6 V. The replica amplifier had
+driven VPB down to 0.44 V, and a w = 6 um, l = 2.4 um pfet_01v8 source still
+carried only about 4 uA, because its threshold is high at that length. The loop
+resistor unit is now two pieces of w = 0.5 um and l = 18 um in series (29.3
+kohm with its gate at tt), and the unit current is about 4 uA, so the sources
+and sinks keep the gate area that holds pump_mismatch.
+
+Standby left the bias generator to restart from nothing
+-------------------------------------------------------
+
+In the first cut, PD switched off the VCTRL follower and the proportional
+resistor, and the pump floor kept dumping into VCB, so VCB and VX fell to
+0.03 V in standby and took about 1 us to return (design review of the first
+transistor cut, finding T5, a wake transient at ss_105C_1v71 on the
+schematic). Now the follower's tail and a 9 uA load stay on in power-down, the
+four fixed resistor units stay connected, and PD cuts each pump's reference
+and sources, so VCB and VX sit at the held VCTRL less the follower's offset at
+low current. The integral pump's replica and dump node moved from VBP, which
+PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
+ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
+VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
+PUMP_EN would rise, 340 ns after PD falls.
