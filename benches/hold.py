@@ -79,7 +79,8 @@ def osc_measure(t_stop, periods):
 
 def scan_deck(env, bands):
     # step VCTRL up until the fastest band falls below F_MIN or the window ends,
-    # then bisect the last step
+    # then bisect the last step; every vector that the loops update is made before the first
+    # tran, in the constant plot, because a vector made later is lost with its plot
     v_top = 0.9 * env["vdd"]
     t_stop = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
     lines = [preamble("hold bench VCTRL scan of the fastest band", env, top=False)]
@@ -90,6 +91,8 @@ def scan_deck(env, bands):
         f"let vtest = {SCAN_START}",
         "let vgood = -1",
         "let vbad = -1",
+        f"let remaining = {BISECTIONS}",
+        "let freq = 0",
         f"while vtest < {v_top + 1e-6:.6f}",
         "  alter vctrl dc=$&vtest",
     ]
@@ -118,7 +121,6 @@ def scan_deck(env, bands):
         "end",
         "if vbad > 0",
         "  if vgood > 0",
-        f"    let remaining = {BISECTIONS}",
         "    while remaining > 0",
         "      let vtest = (vgood + vbad) / 2",
         "      alter vctrl dc=$&vtest",

@@ -57,6 +57,7 @@ meas tran vctrl_wake find v(vctrl) at=50.535u
 meas tran vx_standby find v(xpll.vx) at=50.19u
 meas tran vcb_standby find v(xpll.vcb) at=50.19u
 meas tran vctrl_standby find v(vctrl) at=50.19u
+meas tran vcb_swing pp v(xpll.vcb) from=5u to=50.19u
 
 * Time the settling of the bias and pump references after PD falls, to 5 mV of the value
 * 315 ns later, just before the ring starts
@@ -92,6 +93,8 @@ let dvctrl_mv = (vctrl_wake - vctrl_lock) * 1e3
 echo "wake: locked VX $&vx_lock VCB $&vcb_lock VBN $&vbn_lock VBP $&vbp_lock VCTRL $&vctrl_lock"
 echo "wake: end of standby VX $&vx_standby VCB $&vcb_standby VCTRL $&vctrl_standby"
 echo "wake: at PUMP_EN VX $&vx_wake VCB $&vcb_wake VBN $&vbn_wake VBP $&vbp_wake VCTRL $&vctrl_wake"
+let vcb_swing_mv = vcb_swing * 1e3
+echo "vcb_standby_pp_mv = $&vcb_swing_mv"
 echo "dvx_mv = $&dvx_mv"
 echo "dvbn_mv = $&dvbn_mv"
 echo "dvbp_mv = $&dvbp_mv"
