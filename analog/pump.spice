@@ -35,7 +35,8 @@ XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * resistor, two pieces a unit. Iu Ru = 2 (VDD - Vgs) / NREF then does not follow the sheet
 * resistance. The loop crossover is fc = Iu Ru Kr fREF / (2 pi). NREF = 20 puts Iu Ru near
 * 0.117 V, for fc = 1.6 MHz at Kr = 1.71 /V, the geometric mean of the corners' Kr at VPRE.
-* The diode is one sink, so each sink carries the reference current.
+* The diode is one sink, so each sink carries the reference current. Nothing here comes from
+* VBN, so UP keeps its current when VBN has collapsed and no separate floor is needed.
 XREN RT0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV at 5 uA
 XR1 RT0 RT1 VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XR2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.5 l=18

@@ -346,3 +346,12 @@ PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
 ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
 VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
 PUMP_EN would rise, 340 ns after PD falls.
+
+Hold bench lost its bisection counter
+-------------------------------------
+
+The first hold bench run (``signoff sim`` at ss_105C_1v71) stopped its VCTRL
+bisection after one step with ``RHS "count - 1" invalid``. A vector that an
+ngspice control block makes after a tran belongs to that tran's plot, and the
+next tran leaves it out of reach. Every vector that the scan loops update is now
+made before the first tran, in the constant plot.
