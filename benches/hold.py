@@ -181,6 +181,7 @@ def standby_deck(env, vlock):
         f".ic v(vctrl)={vlock:.6f}",
         ".control",
         "set num_threads=1",
+        "set numdgt=10",
         f"save v(vctrl) v(vx) v(vcb) v(hold) v(pd) {saves}",
         f"tran 1n {t_end:.6e} 0 0.5u",
         f"let into_c1 = {probes}",
@@ -193,10 +194,12 @@ def standby_deck(env, vlock):
         "if v_locked < 0 | v_held < 0 | leak = 1",
         "  echo \"standby: a measurement failed\"",
         "else",
-        "  let leak_na = leak * 1e9",
-        "  echo \"vctrl_locked_v = $&v_locked\"",
-        "  echo \"vctrl_held_v = $&v_held\"",
-        "  echo \"leak_standby_na = $&leak_na\"",
+        "  let vctrl_locked_v = v_locked",
+        "  let vctrl_held_v = v_held",
+        "  let leak_standby_na = leak * 1e9",
+        "  print vctrl_locked_v",
+        "  print vctrl_held_v",
+        "  print leak_standby_na",
         "end",
         "alterparam entry=0",
         "reset",
@@ -208,8 +211,8 @@ def standby_deck(env, vlock):
         "if leak = 1",
         "  echo \"standby: the open-switch measurement failed\"",
         "else",
-        "  let leak_na = leak * 1e9",
-        "  echo \"leak_open_standby_na = $&leak_na\"",
+        "  let leak_open_standby_na = leak * 1e9",
+        "  print leak_open_standby_na",
         "end",
         ".endc",
         ".end",
@@ -221,11 +224,13 @@ def ring_deck(env, bands, v_locked, v_held):
     t_stop = OSC_SETTLE + (RING_PERIODS + 1.5) / (0.8 * F_MIN)
     lines = [preamble("hold bench ring at the locked and held VCTRL", env, top=False)]
     lines += ring_lines(bands)
-    lines += [".control", "set num_threads=1"]
+    # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
     for name, value in (("locked", v_locked), ("wake", v_held)):
-        lines.append(f"alter vctrl dc={value:.7f}")
+        lines.append(f"alter vctrl dc={value:.9f}")
         lines += [line.strip() for line in osc_measure(t_stop, RING_PERIODS)]
-        lines.append(f"echo \"f_{name} = $&freq\"")
+        lines.append(f"let f_{name} = freq")
+        lines.append(f"print f_{name}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -263,13 +268,13 @@ def main():
 
     print(f"vctrl_lock_v = {v_locked:.6f}")
     print(f"vctrl_held_v = {v_held:.6f}")
-    print(f"droop_mv = {(v_held - v_locked) * 1e3:.4f}")
+    print(f"droop_uv = {(v_held - v_locked) * 1e6:.3f}")
     print(f"gain_per_v = {gain:.3f}")
     print(f"f_locked_mhz = {f_locked / 1e6:.3f}")
     print(f"f_wake_mhz = {f_wake / 1e6:.3f}")
     print(f"leak_na = {leak:.4f}")
     print(f"leak_open_na = {leak_open:.4f}")
-    print(f"wake_error_pct = {error:.4f}")
+    print(f"wake_error_pct = {error:.6f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 
