@@ -345,7 +345,10 @@ low current. The integral pump's replica and dump node moved from VBP, which
 PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
 ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
 VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
-PUMP_EN would rise, 340 ns after PD falls.
+PUMP_EN would rise, 340 ns after PD falls. The slowest node after PD falls is
+the integral pump's VPB, within 5 mV of its final level after 120, 92 and 70 ns
+at ss_105C_1v71, tt_025C_1v80 and ff_n40C_1v89 (the same deck at each corner),
+and VBN takes 94, 73 and 53 ns.
 
 Hold bench lost its bisection counter
 -------------------------------------
