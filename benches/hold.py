@@ -191,7 +191,11 @@ def standby_deck(env, vlock):
         f"meas tran v_locked find v(vctrl) at={T_ENTRY - 10e-9:.6e}",
         f"meas tran v_held find v(vctrl) at={t_end - 1e-9:.6e}",
         f"meas tran leak avg into_c1 from={T_ENTRY + WINDOW_FRACTION * T_STANDBY:.6e} to={t_wake - 10e-9:.6e}",
-        "if v_locked < 0 | v_held < 0 | leak = 1",
+        "let v_start = -1",
+        "let v_stop = -1",
+        f"meas tran v_start find v(vctrl) at={T_ENTRY + WINDOW_FRACTION * T_STANDBY:.6e}",
+        f"meas tran v_stop find v(vctrl) at={t_wake - 10e-9:.6e}",
+        "if v_locked < 0 | v_held < 0 | leak = 1 | v_start < 0 | v_stop < 0",
         "  echo \"standby: a measurement failed\"",
         "else",
         "  let vctrl_locked_v = v_locked",
@@ -200,6 +204,8 @@ def standby_deck(env, vlock):
         "  print vctrl_locked_v",
         "  print vctrl_held_v",
         "  print leak_standby_na",
+        "  let drift_standby_uv = (v_stop - v_start) * 1e6",
+        "  print drift_standby_uv",
         "end",
         "alterparam entry=0",
         "reset",
@@ -257,6 +263,7 @@ def main():
     v_locked = printed(text, "vctrl_locked_v")
     v_held = printed(text, "vctrl_held_v")
     leak = printed(text, "leak_standby_na")
+    drift = printed(text, "drift_standby_uv")
     leak_open = printed(text, "leak_open_standby_na")
     print(f"hold: VCTRL {v_locked:.6f} V locked, {v_held:.6f} V at the wake", flush=True)
 
@@ -273,6 +280,7 @@ def main():
     print(f"f_locked_mhz = {f_locked / 1e6:.3f}")
     print(f"f_wake_mhz = {f_wake / 1e6:.3f}")
     print(f"leak_na = {leak:.4f}")
+    print(f"standby_drift_uv = {drift:.3f}")
     print(f"leak_open_na = {leak_open:.4f}")
     print(f"wake_error_pct = {error:.6f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
