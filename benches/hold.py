@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import holdmeasure as hm  # noqa: E402
+from osc import CONTROL_WINDOW  # noqa: E402
 from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
 
 F_MIN = 400e6
@@ -15,8 +16,7 @@ MAX_STEP = 25e-12
 OSC_SETTLE = 40e-9
 SCAN_PERIODS = 5
 RING_PERIODS = 10
-SCAN_START = 0.75
-SCAN_STEP = 0.15
+SCAN_STEP = 0.1
 BISECTIONS = 3
 T_ENTRY = 0.5e-6
 T_STANDBY = 50e-6
@@ -81,14 +81,14 @@ def scan_deck(env, bands):
     # step VCTRL up until the fastest band falls below F_MIN or the window ends,
     # then bisect the last step; every vector that the loops update is made before the first
     # tran, in the constant plot, because a vector made later is lost with its plot
-    v_top = 0.9 * env["vdd"]
+    v_bottom, v_top = CONTROL_WINDOW
     t_stop = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
     lines = [preamble("hold bench VCTRL scan of the fastest band", env, top=False)]
     lines += ring_lines(bands)
     lines += [
         ".control",
         "set num_threads=1",
-        f"let vtest = {SCAN_START}",
+        f"let vtest = {v_bottom}",
         "let vgood = -1",
         "let vbad = -1",
         f"let remaining = {BISECTIONS}",
@@ -107,7 +107,7 @@ def scan_deck(env, bands):
         f"  let vtest = vtest + {SCAN_STEP}",
         "end",
         "if vbad < 0",
-        "  if vgood > 0",
+        f"  if vgood < {v_top - 1e-6:.6f}",
         f"    let vtest = {v_top:.6f}",
         "    alter vctrl dc=$&vtest",
     ]
@@ -254,8 +254,7 @@ def main():
     points = hm.osc_points(text)
     for vctrl, freq in points:
         print(f"hold: fastest band at VCTRL {vctrl:.4f} V runs at {freq / 1e6:.1f} MHz", flush=True)
-    v_top = 0.9 * env["vdd"]
-    vlock, gain = hm.lock_point(points, v_top, F_MIN)
+    vlock, gain = hm.lock_point(points, CONTROL_WINDOW[1], F_MIN)
     print(f"hold: lock point VCTRL {vlock:.4f} V, relative gain {gain:.2f} /V", flush=True)
 
     # hold it through standby
