@@ -30,17 +30,18 @@ XTAIL TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.36 as=0.36 pd=3
 .ends bias_vbp_segment
 
 .subckt bias_rx_segment A B MID EN ENB VDD VSS
-* one unit of the proportional resistor, two res_high_po pieces and a gate, about 30 kohm at tt
+* one unit of the proportional resistor, three res_high_po pieces and a gate, about 44 kohm at tt
 * The pump's reference is built of the same pieces, so keep their size and orientation alike.
-XRA A HALF VSS sky130_fd_pr__res_high_po w=0.5 l=18
-XRB HALF MID VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XRA A P1 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XRB P1 P2 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XRC P2 MID VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XN MID EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP MID ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias_rx_segment
 
 .subckt bias_c2_segment VX EN VSS
-* one unit of C2, 0.8 pF; the switch's 1 kohm adds 1 ns against a 17 ns pole
-XC VX BOT sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* one unit of C2, about 0.2 pF; the switch's 1 kohm adds 0.2 ns against a 9 ns pole
+XC VX BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XS BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_c2_segment
 

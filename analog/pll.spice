@@ -6,10 +6,10 @@
 * phase detector
 XPFD REF FB PUMP_EN WIDE_CLR UP UPB DN DNB WIDE VDDA VSSA pfd
 
-* integral pump, three fixed segments onto C1 through the hold switch, zero near a seventh of the crossover
+* integral pump, four fixed segments onto C1 through the hold switch, zero near a seventh of the crossover
 * Its replica references VCB, the follower of VCTRL, so that the replica load draws nothing
 * from C1 and PD leaves the reference in place, and its idle current is steered into VCB too.
-XPI UP UPB DN DNB PUMPI VCB VCB PD VDDA VDDA VDDA VSSA VSSA VSSA VSSA VSSA VDDA VSSA pump
+XPI UP UPB DN DNB PUMPI VCB VCB PD VDDA VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VSSA pump
 
 * proportional pump, M segments, into the bias generator's reference VX
 * its idle current is steered into VCB, the follower that VX returns to

@@ -32,9 +32,10 @@ XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * Set the unit current from the loop resistor's own unit
 * The sink bias is VDD less a diode drop across NREF pieces of the res_high_po piece (w = 0.5 um,
 * l = 18 um, same orientation) of which the bias cell builds each unit of the proportional
-* resistor, two pieces a unit. Iu Ru = 2 (VDD - Vgs) / NREF then does not follow the sheet
-* resistance. The loop crossover is fc = Iu Ru Kr fREF / (2 pi). NREF = 20 puts Iu Ru near
-* 0.117 V, for fc = 1.6 MHz at Kr = 1.71 /V, the geometric mean of the corners' Kr at VPRE.
+* resistor, three pieces a unit. Iu Ru = 3 (VDD - Vgs) / NREF then does not follow the sheet
+* resistance. The loop crossover is fc = Iu Ru Kr fREF / (2 pi). NREF = 21 puts Iu Ru near
+* 0.164 V, for fc = 1.6 MHz at Kr = 1.23 /V, the geometric mean of the ring's Kr at VPRE over
+* the corners (1.05, 1.53 and 1.15 /V at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89).
 * The diode is one sink, so each sink carries the reference current. Nothing here comes from
 * VBN, so UP keeps its current when VBN has collapsed and no separate floor is needed.
 XREN RT0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV at 5 uA
@@ -57,7 +58,8 @@ XR16 RT15 RT16 VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XR17 RT16 RT17 VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XR18 RT17 RT18 VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XR19 RT18 RT19 VSS sky130_fd_pr__res_high_po w=0.5 l=18
-XR20 RT19 VNP VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XR20 RT19 RT20 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XR21 RT20 VNP VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XB4 VNP VNP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sink
 XBOFF VNP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

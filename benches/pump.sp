@@ -8,7 +8,7 @@ VPD pd 0 0
 VDIVM2 divm2 0 {vdd}
 XBIAS vctrl vx vcb vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
 
-* integral pump of three segments and proportional pump at M = 8, one switch on at a time
+* integral pump of four segments and proportional pump at M = 8, one switch on at a time
 * Both are referenced as in the loop: the integral pump to VCB, the proportional pump to the
 * bias generator's VX, and both steer their idle current into VCB.
 VUP up 0 0
@@ -17,7 +17,7 @@ VDN dn 0 0
 VDNB dnb 0 {vdd}
 VIOUT iout 0 0.6
 VPOUT pout 0 0.6
-XPI up upb dn dnb iout vcb vcb pd vdda vdda vdda 0 0 0 0 0 vdda 0 pump
+XPI up upb dn dnb iout vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump
 XPP up upb dn dnb pout vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump
 
 * test current into VX, for the loop resistor
@@ -46,7 +46,7 @@ alter itest dc=0
 alter vup dc=$supply
 alter vupb dc=0
 op
-let iu_ua = -i(viout) / 3 * 1e6
+let iu_ua = -i(viout) / 4 * 1e6
 let iu_ru_mv = iu_ua * $ru_kohm
 echo "vpre_v = $vpre"
 echo "iu_ua = $&iu_ua"
