@@ -418,3 +418,21 @@ bisection after one step with ``RHS "count - 1" invalid``. A vector that an
 ngspice control block makes after a tran belongs to that tran's plot, and the
 next tran leaves it out of reach. Every vector that the scan loops update is now
 made before the first tran, in the constant plot.
+
+Loop gain fell with the six-bit ring
+------------------------------------
+
+The pump reference was first centred on the first cut's Kr at VPRE (1.75, 2.40
+and 1.20 /V at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89), with Iu Ru at
+118.7 mV (pump bench, ``benches/rundeck`` at tt and ss, schematic). The six-bit
+ring runs at a lower relative gain at VPRE: 1.05, 1.53 and 1.15 /V at the same
+corners, measured in code 16 at VPRE +/- 20 mV 40 ns after the start (a deck of
+the bias generator, ring, both output buffers and div2 through
+``benches/rundeck``, schematic). The linear loop model, run by hand with the
+pump bench's Iu and Ru, C1 from the hold bench and a 4.3 ns bias pole, then
+gave a -3 dB bandwidth of 1.34 MHz at tt_025C_1v80, under the 1.5 MHz of
+bandwidth_min. Each loop resistor unit is now three res_high_po pieces, the
+reference has 21 pieces, so Iu Ru is 162.9 mV at tt_025C_1v80 (pump bench,
+schematic) and fc is 1.59 MHz at the corners' geometric mean Kr of 1.23 /V.
+The C2 unit went down to 0.21 pF to keep the third pole, and the integral pump
+went to four segments to keep the zero near a seventh of the crossover.
