@@ -429,7 +429,8 @@ ring runs at a lower relative gain at VPRE: 1.05, 1.53 and 1.15 /V at the same
 corners, measured in code 16 at VPRE +/- 20 mV 40 ns after the start (a deck of
 the bias generator, ring, both output buffers and div2 through
 ``benches/rundeck``, schematic). The linear loop model, run by hand with the
-pump bench's Iu and Ru, C1 from the hold bench and a 4.3 ns bias pole, then
+pump bench's Iu and Ru, C1 from the loop bench and a 4.3 ns bias pole (an AC run of the bias
+generator from VX to VBP at ss_105C_1v71, schematic), then
 gave a -3 dB bandwidth of 1.34 MHz at tt_025C_1v80, under the 1.5 MHz of
 bandwidth_min. Each loop resistor unit is now three res_high_po pieces, the
 reference has 21 pieces, so Iu Ru is 162.9 mV at tt_025C_1v80 (pump bench,
