@@ -391,3 +391,63 @@ peak to peak and the ring node's swing falling from 0.66 to 0.44 V, so the
 lossy load ran the ring faster instead of slower. The switches are now sized
 from the stage delay at the fastest band that first uses each bit, from about
 0.06 um per fF in bit 0 to 0.02 um per fF in bit 5.
+Pump sources too weak for the first reference current
+------------------------------------------------------
+
+The first resistor reference for the pump unit current used one res_high_po
+unit of w = 0.5 um and l = 18 um per loop resistor unit and set about 8.5 uA a
+segment, so that Iu Ru came to 0.117 V with the 16 kohm unit. The pump bench
+(``benches/rundeck`` at tt_025C_1v80, schematic) gave 17.0 uA up and 7.9 uA down
+for the two-segment integral pump at VCTRL = 0.6 V. The replica amplifier had
+driven VPB down to 0.44 V, and a w = 6 um, l = 2.4 um pfet_01v8 source still
+carried only about 4 uA, because its threshold is high at that length. The loop
+resistor unit is now two pieces of w = 0.5 um and l = 18 um in series (29.3
+kohm with its gate at tt), and the unit current is about 4 uA, so the sources
+and sinks keep the gate area that holds pump_mismatch.
+
+Standby left the bias generator to restart from nothing
+-------------------------------------------------------
+
+In the first cut, PD switched off the VCTRL follower and the proportional
+resistor, and the pump floor kept dumping into VCB, so VCB and VX fell to
+0.03 V in standby and took about 1 us to return (design review of the first
+transistor cut, finding T5, a wake transient at ss_105C_1v71 on the
+schematic). Now the follower's tail and a 9 uA load stay on in power-down, the
+four fixed resistor units stay connected, and PD cuts each pump's reference
+and sources, so VCB and VX sit at the held VCTRL less the follower's offset at
+low current. The integral pump's replica and dump node moved from VBP, which
+PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
+ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
+VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
+PUMP_EN would rise, 340 ns after PD falls. The slowest node after PD falls is
+the integral pump's VPB, within 5 mV of its final level after 120, 92 and 70 ns
+at ss_105C_1v71, tt_025C_1v80 and ff_n40C_1v89 (the same deck at each corner),
+and VBN takes 94, 73 and 53 ns.
+
+Hold bench lost its bisection counter
+-------------------------------------
+
+The first hold bench run (``signoff sim`` at ss_105C_1v71) stopped its VCTRL
+bisection after one step with ``RHS "count - 1" invalid``. A vector that an
+ngspice control block makes after a tran belongs to that tran's plot, and the
+next tran leaves it out of reach. Every vector that the scan loops update is now
+made before the first tran, in the constant plot.
+
+Loop gain fell with the six-bit ring
+------------------------------------
+
+The pump reference was first centred on the first cut's Kr at VPRE (1.75, 2.40
+and 1.20 /V at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89), with Iu Ru at
+118.7 mV (pump bench, ``benches/rundeck`` at tt and ss, schematic). The six-bit
+ring runs at a lower relative gain at VPRE: 1.05, 1.53 and 1.15 /V at the same
+corners, measured in code 16 at VPRE +/- 20 mV 40 ns after the start (a deck of
+the bias generator, ring, both output buffers and div2 through
+``benches/rundeck``, schematic). The linear loop model, run by hand with the
+pump bench's Iu and Ru, C1 from the loop bench and a 4.3 ns bias pole (an AC run of the bias
+generator from VX to VBP at ss_105C_1v71, schematic), then
+gave a -3 dB bandwidth of 1.34 MHz at tt_025C_1v80, under the 1.5 MHz of
+bandwidth_min. Each loop resistor unit is now three res_high_po pieces, the
+reference has 21 pieces, so Iu Ru is 162.9 mV at tt_025C_1v80 (pump bench,
+schematic) and fc is 1.59 MHz at the corners' geometric mean Kr of 1.23 /V.
+The C2 unit went down to 0.21 pF to keep the third pole, and the integral pump
+went to four segments to keep the zero near a seventh of the crossover.
