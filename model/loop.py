@@ -65,7 +65,8 @@ def magnitude(system, freq):
 
 def bandwidth_peaking(system, f_low=1e3, f_high=1e10):
     # -3 dB frequency against the DC gain, and the peaking above it in dB
-    dc = abs(complex(system(0j if system.isctime() else 1)))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        dc = abs(complex(system(0j)))
     if not np.isfinite(dc) or dc <= 0:
         raise LoopError("the closed loop has no finite DC gain")
     freqs = np.logspace(math.log10(f_low), math.log10(f_high), 4000)

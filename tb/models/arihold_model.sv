@@ -58,8 +58,15 @@ module arihold_model (
     marker = 1'b0;
   end
 
+  // Copy the filter's state out, unless vctrl was written from outside since the last copy;
+  // the filter then adopts the written value and the copies resume
+  real copied = 0.0;
+
   always @(vctrl_next)
-    vctrl = vctrl_next;
+    if (vctrl == copied || vctrl == vctrl_next) begin
+      vctrl = vctrl_next;
+      copied = vctrl_next;
+    end
 
   // Release the ring and dividers on a REF edge; START low or PD high stops them at once
   always @(posedge ref_clk)

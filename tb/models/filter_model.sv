@@ -19,7 +19,7 @@ module filter_model (
   parameter real STEP = 1.0;
 
   real c1, c2_fixed, c2_unit, r_unit, r_preset, vpre, leak_hold, leak_run, pedestal;
-  real v1, vp, t_last, t_published;
+  real v1, vp, t_last;
   real held_int, held_prop, held_inject;
   logic held_hold, held_preset;
   int segments;
@@ -28,9 +28,6 @@ module filter_model (
   task automatic advance();
     real h, i1, r, c2, v_start, v_inf, target;
     h = ($realtime - t_last) * 1e-9;
-    // adopt a value written into vctrl from outside since the last step
-    if ($realtime > t_published && vctrl_set != v1)
-      v1 = vctrl_set;
     if (h > 0) begin
       i1 = held_inject + (held_hold ? leak_hold : leak_run + held_int);
       v_start = v1;
@@ -50,7 +47,6 @@ module filter_model (
   task automatic publish();
     vctrl = v1;
     vx = vp;
-    t_published = $realtime;
     t_out = $realtime;
   endtask
 
@@ -88,6 +84,14 @@ module filter_model (
     advance();
     publish();
   end
+
+  // Adopt a value written into vctrl from outside
+  always @(vctrl_set)
+    if (vctrl_set != v1) begin
+      advance();
+      v1 = vctrl_set;
+      publish();
+    end
 
   always @(hold or preset or divm or i_int or i_prop or i_inject) begin
     advance();
