@@ -1,0 +1,602 @@
+#!/usr/bin/env python3
+# Loop model fit from block runs at one corner
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import fitmeasure as fm  # noqa: E402
+import loop  # noqa: E402
+import paramset  # noqa: E402
+import pllmeasure as pm  # noqa: E402
+from spicerun import BenchError, corner, finish, preamble, printed, start_ngspice  # noqa: E402
+
+F_REF = 50e6
+MAX_STEP = 25e-12
+BAND_SETTLE = 30e-9
+BAND_STOP = 45e-9
+VX_STEP_AT = 50e-9
+VX_STEP_STOP = 110e-9
+VX_STEP_CURRENT = 5e-6
+SWEEP_OFFSETS = [-0.15, -0.08, 0.0, 0.05, 0.10, 0.15]
+SWEEP_FIRST = 45e-9
+SWEEP_PLATEAU = 40e-9
+SWEEP_WINDOW = 10e-9
+RELEASE = 2e-9
+FIT_DIVM = 4
+SEGMENT_RANGE = range(4, 9)
+PD_FALL = 100e-9
+PD_STOP = 3e-6
+HOLD_RISE = 5e-9
+PRESET_OFFSET = 0.05
+PFD_CYCLE = 2.5e-9
+PFD_LAGS = [0.10e-9 + 0.04e-9 * k for k in range(9)]
+SETTLE_TOLERANCE = 2e-3
+INPUT_PORTS = {"VDDA": "{vdd}", "VSSA": "0", "REF": "0", "WIDE_CLR": "0", "PUMP_EN": "0", "HOLD": "0",
+               "PRESET": "0", "PD": "0", "START": "0", "CLK_EN": "{vdd}"}
+OUTPUT_PORTS = {"CLKOUT", "FB", "WIDE", "VCTRL"}
+
+
+# Netlist of the level above the cells
+
+def joined_lines(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(path, name):
+    for line in joined_lines(path):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [field.upper() for field in fields[2:]]
+    raise BenchError(f"no subcircuit {name} in {path}")
+
+
+class Top:
+    # the pll subcircuit's ports and instances, each instance's nodes named by its cell's ports
+    def __init__(self, root=ROOT):
+        path = root / "analog" / "pll.spice"
+        self.ports = subckt_ports(path, "pll")
+        self.instances = {}
+        inside = False
+        for line in joined_lines(path):
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                inside = fields[1].lower() == "pll"
+            elif fields[0].lower() == ".ends":
+                inside = False
+            elif inside and fields[0][0] in "xX":
+                cell = fields[-1].lower()
+                cell_ports = subckt_ports(root / "analog" / f"{cell}.spice", cell)
+                nodes = [node.upper() for node in fields[1:-1]]
+                if len(nodes) != len(cell_ports):
+                    raise BenchError(f"{fields[0]} has {len(nodes)} nodes, {cell} has {len(cell_ports)} ports")
+                self.instances[fields[0].upper()] = {"cell": cell, "nodes": dict(zip(cell_ports, nodes)),
+                                                     "order": cell_ports}
+        self.bands = sorted(port for port in self.ports if port.startswith("BAND"))
+        self.divm = sorted(port for port in self.ports if port.startswith("DIVM"))
+        unknown = [port for port in self.ports if port not in INPUT_PORTS and port not in OUTPUT_PORTS
+                   and port not in self.bands and port not in self.divm]
+        if unknown:
+            raise BenchError(f"the fit does not know how to drive the pll ports {', '.join(unknown)}")
+        if len(self.divm) != 3:
+            raise BenchError(f"the pll has {len(self.divm)} DIVM bits, not 3")
+
+    def find(self, cell):
+        names = [name for name, item in self.instances.items() if item["cell"] == cell]
+        if not names:
+            raise BenchError(f"the pll has no {cell} instance")
+        return names
+
+    def node(self, name, port):
+        return self.instances[name]["nodes"][port]
+
+    def line(self, name, rename=None):
+        item = self.instances[name]
+        nodes = [(rename or {}).get(port, item["nodes"][port]) for port in item["order"]]
+        return f"{name} {' '.join(nodes)} {item['cell']}"
+
+    def lines(self, skip, rename=None):
+        return [self.line(name, (rename or {}).get(name)) for name in self.instances if name not in skip]
+
+    def port_sources(self, band, divm, overrides=None):
+        overrides = overrides or {}
+        lines = []
+        for port in self.ports:
+            if port in OUTPUT_PORTS:
+                continue
+            if port in overrides:
+                value = overrides[port]
+            elif port in self.bands:
+                value = "{vdd}" if (band >> int(port[4:])) & 1 else "0"
+            elif port in self.divm:
+                value = "{vdd}" if (divm >> int(port[4:])) & 1 else "0"
+            else:
+                value = INPUT_PORTS[port]
+            if value is not None:
+                lines.append(f"V{port} {port} 0 {value}")
+        return lines
+
+
+def control_head():
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+
+
+def vctrl_sources(offset):
+    # VCTRL is VPRE plus an offset; the offset source also reads the current into VCTRL
+    return ["EVPRE vpre_copy 0 VPRE 0 1", f"VOFF VCTRL vpre_copy {offset}"]
+
+
+# Ring runs: band factors at VPRE and the bias generator's step response
+
+def skip_for_ring(top, keep_dividers):
+    # the ring runs leave out the PFD, the integral pump and the hold cell, which are idle, to
+    # save time; the proportional pump stays for its load on VX
+    bias = top.find("bias")[0]
+    vx = top.node(bias, "VX")
+    skip = set(top.find("pfd")) | set(top.find("hold"))
+    skip |= {name for name in top.find("pump") if top.node(name, "OUT") != vx}
+    if not keep_dividers:
+        skip |= set(top.find("counter")) | set(top.find("div2"))
+    return skip
+
+
+def ring_deck(env, top, sweep_band):
+    vdd = env["vdd"]
+    pfd = top.find("pfd")[0]
+    ring = top.find("ring")[0]
+    up, upb, dn, dnb = (top.node(pfd, port) for port in ("UP", "UPB", "DN", "DNB"))
+    run = top.node(ring, "RUN")
+    outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
+    bias = top.find("bias")[0]
+    vx = top.node(bias, "VX")
+    codes = [0] + [1 << bit for bit in range(len(top.bands))] + [(1 << len(top.bands)) - 1]
+    lines = [preamble("model fit ring runs", env, top=False)]
+    lines += top.port_sources(0, FIT_DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
+    lines += vctrl_sources(0)
+    lines += [f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
+              f"VRUN {run} 0 pwl(0 0 1n 0 1.1n {{vdd}})",
+              f"IVX 0 {vx} pwl(0 0 {VX_STEP_AT:.4e} 0 {VX_STEP_AT + 0.1e-9:.4e} {VX_STEP_CURRENT:.4g})",
+              "CLOAD CLKOUT 0 200f"]
+    lines += top.lines(skip_for_ring(top, keep_dividers=False))
+    lines += control_head()
+    lines += ["op", "echo \"vpre = $&v(VPRE)\""]
+    for code in codes:
+        lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
+                  for port in top.bands]
+        lines += [f"tran 10p {BAND_STOP:.4e} 0 {MAX_STEP:.4g}",
+                  f"let ring = v({outp}) - v({outn})",
+                  f"wrdata band_{code}.txt ring"]
+    lines += [f"alter v{port.lower()} dc={vdd if (sweep_band >> int(port[4:])) & 1 else 0}"
+              for port in top.bands]
+    lines += [f"tran 10p {VX_STEP_STOP:.4e} 0 {MAX_STEP:.4g}",
+              f"let ring = v({outp}) - v({outn})",
+              "wrdata vx_step.txt ring", ".endc", ".end"]
+    return "\n".join(lines) + "\n", codes
+
+
+def pfd_probe(top, pfd):
+    # a second PFD, run once with FB lagging REF and then REF lagging FB by PFD_LAGS; WIDE is
+    # cleared between cases
+    cycles = [(lag, sign) for sign in (1, -1) for lag in PFD_LAGS]
+    ref, fb, clear = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)]
+    for index, (lag, sign) in enumerate(cycles):
+        start = index * PFD_CYCLE + 0.5e-9
+        t_ref = start + (0 if sign > 0 else lag)
+        t_fb = start + (lag if sign > 0 else 0)
+        for points, at in ((ref, t_ref), (fb, t_fb)):
+            points += [(at, 0), (at + 50e-12, 1), (at + 0.8e-9, 1), (at + 0.85e-9, 0)]
+        clear_at = index * PFD_CYCLE + 2.0e-9
+        clear += [(clear_at, 0), (clear_at + 50e-12, 1), (clear_at + 0.3e-9, 1), (clear_at + 0.35e-9, 0)]
+
+    def pwl(points):
+        return " ".join(f"{t:.5e} {'{vdd}' if v else 0}" for t, v in points)
+    item = top.instances[pfd]
+    rename = {"REF": "tref", "FB": "tfb", "PUMP_EN": "VDDA", "WIDE_CLR": "tclr", "UP": "tup", "UPB": "tupb",
+              "DN": "tdn", "DNB": "tdnb", "WIDE": "twide"}
+    nodes = [rename.get(port, item["nodes"][port]) for port in item["order"]]
+    return [
+        f"VTREF trefs 0 pwl({pwl(ref)})", "RTREF trefs tref 200",
+        f"VTFB tfbs 0 pwl({pwl(fb)})", "RTFB tfbs tfb 200",
+        f"VTCLR tclrs 0 pwl({pwl(clear)})", "RTCLR tclrs tclr 500",
+        f"XPFDPROBE {' '.join(nodes)} {item['cell']}",
+        "* the pump switches' gates",
+        "CTUP tup 0 5f", "CTUPB tupb 0 5f", "CTDN tdn 0 5f", "CTDNB tdnb 0 5f",
+    ], cycles
+
+
+# Tuning sweep with the real start: VCTRL in plateaus about VPRE, the ring released by START
+
+def sweep_deck(env, top, sweep_band):
+    pfd = top.find("pfd")[0]
+    ring = top.find("ring")[0]
+    up, upb, dn, dnb = (top.node(pfd, port) for port in ("UP", "UPB", "DN", "DNB"))
+    outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
+    points = []
+    t = 0.0
+    for index, offset in enumerate(SWEEP_OFFSETS):
+        length = SWEEP_FIRST if index == 0 else SWEEP_PLATEAU
+        points += [(t + (0.5e-9 if index else 0.0), offset), (t + length, offset)]
+        t += length
+    t_stop = t
+    pwl = " ".join(f"{at:.5e} {value:.4f}" for at, value in points)
+    lines = [preamble("model fit tuning sweep", env, top=False)]
+    lines += top.port_sources(sweep_band, FIT_DIVM, {"HOLD": "{vdd}", "START": "{vdd}", "REF": None})
+    lines += ["EVPRE vpre_copy 0 VPRE 0 1", f"VOFF VCTRL vpre_copy pwl({pwl})",
+              f"VREFS refs 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})", "RREF refs REF 200",
+              f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
+              "CLOAD CLKOUT 0 200f", "CFB FB 0 20f"]
+    lines += top.lines(skip_for_ring(top, keep_dividers=True))
+    lines += control_head()
+    lines += [f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
+              f"let ring = v({outp}) - v({outn})",
+              "wrdata sweep.txt ring v(FB) v(VCTRL)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop
+
+
+def sweep_windows():
+    windows = []
+    t = 0.0
+    for index, offset in enumerate(SWEEP_OFFSETS):
+        t += SWEEP_FIRST if index == 0 else SWEEP_PLATEAU
+        windows.append((offset, t - SWEEP_WINDOW, t))
+    return windows
+
+
+# Pumps, loop resistor and C2, C1, leakage, preset, pedestal and the wake
+
+def blocks_deck(env, top):
+    vdd = env["vdd"]
+    pfd = top.find("pfd")[0]
+    counter = top.find("counter")[0]
+    divider = top.find("div2")[0]
+    ring = top.find("ring")[0]
+    bias = top.find("bias")[0]
+    pumps = top.find("pump")
+    hold_cell = top.find("hold")[0]
+    up, upb, dn, dnb = (top.node(pfd, port) for port in ("UP", "UPB", "DN", "DNB"))
+    vx = top.node(bias, "VX")
+    integral = [name for name in pumps if top.node(name, "OUT") == top.node(hold_cell, "PUMP")]
+    proportional = [name for name in pumps if top.node(name, "OUT") == vx]
+    if len(integral) != 1 or len(proportional) != 1:
+        raise BenchError("cannot tell the integral pump from the proportional one")
+    rename = {integral[0]: {"OUT": "out_int"}, proportional[0]: {"OUT": "out_prop"}}
+    lines = [preamble("model fit block runs", env, top=False)]
+    lines += top.port_sources(0, FIT_DIVM, {"PD": None, "HOLD": None, "PRESET": None})
+    lines += [
+        "VPDDC pd_dc 0 0", f"VPDT PD pd_dc pwl(0 0 {PD_FALL:.4e} 0 {PD_FALL + 0.1e-9:.4e} {{-vdd}})",
+        "VHOLD HOLD 0 0", "VPRESET PRESET 0 0",
+        "EVPRE vpre_copy 0 VPRE 0 1", "VOFF VCTRL vpre_copy 0",
+        f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
+        f"VRUN {top.node(ring, 'RUN')} 0 0",
+        f"VAINT out_int {top.node(hold_cell, 'PUMP')} 0",
+        f"VAPROP out_prop {vx} 0",
+        f"IACVX 0 {vx} dc 0 ac 1",
+        "CLOAD CLKOUT 0 200f",
+    ]
+    lines += top.lines({pfd, counter, divider}, rename)
+    lines += hold_probes(top, hold_cell)
+    lines += pfd_probe(top, pfd)[0]
+    lines += control_head()
+    lines += ["op", "echo \"vpre = $&v(VPRE)\""]
+    for segments in SEGMENT_RANGE:
+        code = segments - 4
+        lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
+                  for port in top.divm]
+        for state, settings in (("off", (0, 1, 0, 1)), ("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
+            lines += [f"alter {source} dc={vdd if level else 0}"
+                      for source, level in zip(("vup", "vupb", "vdn", "vdnb"), settings)]
+            lines += ["op",
+                      f"echo \"int_{state}_{segments} = $&i(vaint)\"",
+                      f"echo \"prop_{state}_{segments} = $&i(vaprop)\"",
+                      f"echo \"vctrl_current_{state}_{segments} = $&i(voff)\""]
+        lines += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+                  "ac dec 10 1e3 1e9",
+                  f"meas ac zr_low find vr({vx}) at=1e3", f"meas ac zi_low find vi({vx}) at=1e3",
+                  f"meas ac zr_high find vr({vx}) at=2e8", f"meas ac zi_high find vi({vx}) at=2e8",
+                  "meas ac c1r find vr(vctrlc) at=1e6", "meas ac c1i find vi(vctrlc) at=1e6",
+                  f"echo \"zr_low_{segments} = $&zr_low\"", f"echo \"zi_low_{segments} = $&zi_low\"",
+                  f"echo \"zr_high_{segments} = $&zr_high\"", f"echo \"zi_high_{segments} = $&zi_high\"",
+                  f"echo \"c1r_{segments} = $&c1r\"", f"echo \"c1i_{segments} = $&c1i\""]
+
+    # standby: bias down, switch open
+    lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}", "op",
+              "echo \"leak_hold_current = $&i(voff)\""]
+    # the preset switch, VCTRL held above VPRE
+    lines += ["alter vpddc dc=0", "alter vhold dc=0", f"alter vpreset dc={vdd}",
+              f"alter voff dc={PRESET_OFFSET}", "op", "echo \"preset_current = $&i(voff)\"",
+              "alter vpreset dc=0", "alter voff dc=0"]
+    # the wake from standby, and the probe switch's pedestal
+    lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}",
+              f"tran 1n {PD_STOP:.4e} 0 2n",
+              f"wrdata wake.txt v({vx}) v({top.node(bias, 'VBN')}) v({top.node(bias, 'VBP')}) v(vctrlp)",
+              "wrdata pfd.txt v(tup) v(tdn) v(twide)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_probes(top, hold_cell):
+    # two more hold cells: one held open for C1, one whose switch opens at HOLD_RISE for the pedestal
+    item = top.instances[hold_cell]
+    ports = item["order"]
+
+    def instance(name, mapping):
+        missing = [port for port in ports if port not in mapping]
+        if missing:
+            raise BenchError(f"hold cell port {', '.join(missing)} is new to the fit")
+        return f"{name} {' '.join(mapping[port] for port in ports)} {item['cell']}"
+    return [
+        instance("XHOLDC", {"PUMP": "pumpc", "VCTRL": "vctrlc", "VPRE": "VPRE", "HOLD": "VDDA", "PRESET": "VSSA",
+                            "VDD": "VDDA", "VSS": "VSSA"}),
+        "RHOLDC vctrlc VPRE 1g",
+        "IHOLDC 0 vctrlc dc 0 ac 1",
+        instance("XHOLDP", {"PUMP": "pumpp", "VCTRL": "vctrlp", "VPRE": "VPRE", "HOLD": "holdp",
+                            "PRESET": "VSSA", "VDD": "VDDA", "VSS": "VSSA"}),
+        "* the integral pump's output node, estimate",
+        "CPUMPP pumpp 0 50f",
+        "RHOLDP vctrlp VPRE 1e12",
+        f"VHOLDP holdps 0 pwl(0 0 {HOLD_RISE:.4e} 0 {HOLD_RISE + 0.1e-9:.4e} {{vdd}})",
+        "RHOLDPS holdps holdp 500",
+    ]
+
+
+# Analysis
+
+def ring_edges(path):
+    data = pm.read_wrdata(path, ["ring"])
+    return pm.crossings(data["time"], data["ring"], 0.0, "rise")
+
+
+def analyse_ring(folder, codes, sweep_band):
+    freqs = {}
+    for code in codes:
+        edges = ring_edges(folder / f"band_{code}.txt")
+        freqs[code] = fm.window_frequency(edges, BAND_SETTLE, BAND_STOP)
+        print(f"fit: band {code} at VPRE runs at {freqs[code] / 1e6:.1f} MHz", flush=True)
+    bits = len([code for code in codes if code and code & (code - 1) == 0])
+    loads = fm.band_loads(freqs, bits)
+    additivity = fm.additivity_error(freqs, loads)
+    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, "
+          f"sum of bits off by {additivity * 100:.2f}% at most", flush=True)
+    times, step_freqs = fm.period_frequencies(ring_edges(folder / "vx_step.txt"))
+    keep = times > BAND_SETTLE
+    return {"freqs": freqs, "loads": loads, "additivity": additivity,
+            "step_times": times[keep], "step_freqs": step_freqs[keep]}
+
+
+def analyse_pfd(folder, vdd):
+    data = pm.read_wrdata(folder / "pfd.txt", ["v(tup)", "v(tdn)", "v(twide)"])
+    t = data["time"]
+    cycles = [(lag, sign) for sign in (1, -1) for lag in PFD_LAGS]
+    widths_up = fm.pulse_widths(t, data["v(tup)"], vdd / 2)
+    widths_dn = fm.pulse_widths(t, data["v(tdn)"], vdd / 2)
+    if len(widths_up) < len(cycles) or len(widths_dn) < len(cycles):
+        raise BenchError(f"the PFD probe gave {len(widths_up)} UP and {len(widths_dn)} DN pulses "
+                         f"for {len(cycles)} cases")
+    # the later output's pulse is the reset pulse; take it at the shortest lag of each sign
+    resets = []
+    for index, (lag, sign) in enumerate(cycles):
+        if lag == PFD_LAGS[0]:
+            resets.append(widths_dn[index] if sign > 0 else widths_up[index])
+    flags = {1: [], -1: []}
+    for index, (lag, sign) in enumerate(cycles):
+        at = index * PFD_CYCLE + 1.9e-9
+        flags[sign].append((lag, float(np.interp(at, t, data["v(twide)"])) > vdd / 2))
+    thresholds = [fm.wide_threshold([lag for lag, _ in flags[sign]], [flag for _, flag in flags[sign]])
+                  for sign in (1, -1)]
+    return {"t_reset": float(np.mean(resets)), "wide_threshold": float(np.mean(thresholds)),
+            "wide_by_sign": thresholds}
+
+
+def analyse_sweep(folder, vpre):
+    data = pm.read_wrdata(folder / "sweep.txt", ["ring", "v(fb)", "v(vctrl)"])
+    t = data["time"]
+    edges = pm.crossings(t, data["ring"], 0.0, "rise")
+    volts, freqs = [], []
+    for offset, start, end in sweep_windows():
+        freqs.append(fm.window_frequency(edges, start, end))
+        volts.append(float(np.mean(data["v(vctrl)"][(t >= start) & (t <= end)])))
+        print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
+    vdd = float(np.max(data["v(fb)"]))
+    fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    delay, _ = pm.start_delay(fb, edges, RELEASE, 2 * (FIT_DIVM + 4), SWEEP_FIRST - SWEEP_WINDOW)
+    fit = fm.tuning_fit(volts, freqs, vpre)
+    return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay}
+
+
+def analyse_blocks(text, folder, vdd):
+    values = {}
+    for segments in SEGMENT_RANGE:
+        for pump in ("int", "prop"):
+            off = printed(text, f"{pump}_off_{segments}")
+            up = -(printed(text, f"{pump}_up_{segments}") - off)
+            dn = printed(text, f"{pump}_dn_{segments}") - off
+            if up <= 0 or dn <= 0:
+                raise BenchError(f"{pump} pump at M = {segments}: UP {up:.3e} A, DN {dn:.3e} A")
+            values[f"{pump}_{segments}"] = 0.5 * (up + dn)
+            values[f"{pump}_mismatch_{segments}"] = (up - dn) / (0.5 * (up + dn))
+        z_low = complex(printed(text, f"zr_low_{segments}"), printed(text, f"zi_low_{segments}"))
+        z_high = complex(printed(text, f"zr_high_{segments}"), printed(text, f"zi_high_{segments}"))
+        values[f"r_{segments}"], values[f"c2_{segments}"] = fm.resistor_and_capacitor(1e3, z_low, 2e8, z_high)
+        y_c1 = 1 / complex(printed(text, f"c1r_{segments}"), printed(text, f"c1i_{segments}"))
+        values["c1"] = y_c1.imag / (2 * math.pi * 1e6)
+        print(f"fit: M = {segments}: integral pump {values[f'int_{segments}'] * 1e6:.2f} uA, proportional "
+              f"{values[f'prop_{segments}'] * 1e6:.2f} uA, R {values[f'r_{segments}'] / 1e3:.3f} kohm, "
+              f"C2 {values[f'c2_{segments}'] * 1e12:.3f} pF", flush=True)
+    values["leak_run"] = printed(text, "vctrl_current_off_8")
+    values["leak_hold"] = printed(text, "leak_hold_current")
+    preset = printed(text, "preset_current")
+    if preset >= 0:
+        raise BenchError(f"the preset switch carried {preset:.3e} A with VCTRL above VPRE")
+    values["r_preset"] = PRESET_OFFSET / -preset
+
+    data = pm.read_wrdata(folder / "wake.txt", ["v(vx)", "v(vbn)", "v(vbp)", "v(vctrlp)"])
+    t = data["time"]
+    values["pedestal"] = float(np.interp(HOLD_RISE + 20e-9, t, data["v(vctrlp)"])
+                               - np.interp(HOLD_RISE - 0.5e-9, t, data["v(vctrlp)"]))
+    settle = [fm.settling_time(t, data[name], PD_FALL, SETTLE_TOLERANCE) for name in ("v(vx)", "v(vbn)", "v(vbp)")]
+    values["t_bias"] = max(settle)
+    values["settle_by_node"] = settle
+    values["bias_wake_error"] = float(np.interp(PD_FALL, t, data["v(vx)"]) - data["v(vx)"][-1])
+    return values
+
+
+def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
+    params = {"f_ref": F_REF, "vpre": vpre}
+    segments = list(SEGMENT_RANGE)
+
+    # pumps: the integral pump is fixed, the proportional one has M units
+    params["i_int"] = float(np.mean([blocks[f"int_{m}"] for m in segments]))
+    params["ip_unit"] = float(np.mean([blocks[f"prop_{m}"] / m for m in segments]))
+
+    # loop resistor R = Ru / M, and C2 = fixed + M units
+    params["r_unit"] = float(np.mean([blocks[f"r_{m}"] * m for m in segments]))
+    params["c2_fixed"], params["c2_unit"] = fm.unit_fit(segments, [blocks[f"c2_{m}"] for m in segments])
+    for name in ("c1", "r_preset", "leak_hold", "leak_run", "pedestal", "t_bias", "bias_wake_error"):
+        params[name] = blocks[name]
+    params["t_reset"] = pfd["t_reset"]
+    params["wide_threshold"] = pfd["wide_threshold"]
+    params["fb_delay"] = sweep["fb_delay"]
+
+    # ring: band 0 at VPRE, the bank's loads, and ln f about VPRE from the sweep band
+    params["ring_f0"] = ring["freqs"][0]
+    params["ring_v0"] = vpre
+    params["ring_vmin"] = min(sweep["volts"])
+    params["ring_vmax"] = max(sweep["volts"])
+    for name in ("a1", "a2", "a3"):
+        params[f"ring_{name}"] = float(sweep["fit"][name])
+    for bit in range(paramset.BAND_BITS):
+        params[f"ring_cu{bit}"] = float(ring["loads"][bit]) if bit < len(ring["loads"]) else 0.0
+
+    # bias pole, with R C2 at the sweep's M known
+    m = FIT_DIVM + 4
+    tau_rc = blocks[f"r_{m}"] * blocks[f"c2_{m}"]
+    tau, f_before, f_after, worst = fm.bias_pole(ring["step_times"], ring["step_freqs"], VX_STEP_AT, tau_rc)
+    params["t_bias_pole"] = tau
+
+    # register values: the Kr table and the ripple gain at N = 16
+    for index, (ratio, kr) in enumerate(loop.kr_table(params)):
+        params[f"kr_r{index}"] = ratio
+        params[f"kr_{index}"] = kr
+    params["ripple_gain"] = loop.ripple_gain(params, 8)
+
+    separable = paramset.frequency(params, sweep_band, vpre) / math.exp(sweep["fit"]["constant"]) - 1
+    checks = {"tau_rc": tau_rc, "step_f_before": f_before, "step_f_after": f_after, "step_fit_error": worst,
+              "separable_error": separable, "tuning_residual": sweep["fit"]["residual"],
+              "band_additivity_error": ring["additivity"],
+              "vx_step_gain": (f_after - f_before) / (VX_STEP_CURRENT * blocks[f"r_{m}"])}
+    return params, checks
+
+
+# Runs
+
+def standalone_env(name, folder):
+    # the header and netlist that signoff would give, for a run outside it (as benches/rundeck builds them)
+    process, rest = name.split("_", 1)
+    temp_text, vdd_text = rest.split("C_")
+    temp = float(temp_text.replace("n", "-"))
+    vdd = float(vdd_text.replace("v", "."))
+    rc, rp, cp = {"tt": ("typical", "nom", "nom"), "ss": ("high", "high", "high"), "ff": ("low", "low", "low")}[process]
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for part in (f"parameters_fet_{process}", f"parameters_res_{rp}", f"parameters_cap_{cp}", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {lib / 'continuous' / (part + '.spice')}")
+    lines += [f".include {lib / 'corners' / (process + '.spice')}",
+              f".include {lib / 'corners' / process / 'specialized_cells.spice'}",
+              f".include {lib / 'rescap' / f'res_{rc}__cap_{rc}.spice'}",
+              f".include {lib / 'rescap' / f'res_{rc}__cap_{rc}__lin.spice'}",
+              ".option seed=1"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    cells = [path for path in sorted((ROOT / "analog").glob("*.spice")) if path.name != "pll.spice"]
+    (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in cells))
+    return {"header": str(folder / "header.spice"), "netlist": str(folder / "netlist.spice"), "dir": folder,
+            "temp": temp, "vdd": vdd, "name": name, "process": process}
+
+
+def run_fit(env, folder):
+    started = time.time()
+    top = Top()
+    sweep_band = 1 << max(len(top.bands) - 3, 0)
+    print(f"fit: corner {env['name']}, {len(top.bands)} band bits, tuning sweep in band {sweep_band}", flush=True)
+    ring_text, codes = ring_deck(env, top, sweep_band)
+    sweep_text, _ = sweep_deck(env, top, sweep_band)
+    ring_folder, sweep_folder, blocks_folder = folder / "ring", folder / "sweep", folder / "blocks"
+
+    # two ngspice runs at a time: the ring and the sweep, then the blocks
+    ring_run = start_ngspice(ring_text, ring_folder)
+    sweep_run = start_ngspice(sweep_text, sweep_folder)
+    ring_log = finish(ring_run, ring_folder)
+    print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
+    blocks_run = start_ngspice(blocks_deck(env, top), blocks_folder)
+    finish(sweep_run, sweep_folder)
+    print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
+    blocks_log = finish(blocks_run, blocks_folder)
+    print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
+
+    vpre = printed(ring_log, "vpre")
+    ring = analyse_ring(ring_folder, codes, sweep_band)
+    pfd = analyse_pfd(blocks_folder, env["vdd"])
+    sweep = analyse_sweep(sweep_folder, vpre)
+    blocks = analyse_blocks(blocks_log, blocks_folder, env["vdd"])
+    params, checks = fit_params(ring, pfd, sweep, blocks, vpre, sweep_band)
+    record = {"corner": env["name"], "band_bits": len(top.bands), "checks": checks,
+              "ring_freqs": {str(code): value for code, value in ring["freqs"].items()},
+              "sweep": {"volts": sweep["volts"], "freqs": sweep["freqs"]},
+              "blocks": {key: value for key, value in blocks.items()},
+              "wide_by_sign": pfd["wide_by_sign"], "seconds": time.time() - started}
+    paramset.write_json(folder / "params.json", params, record)
+    header = f"generated by model/fit.py at {env['name']} from block runs (schematic)"
+    paramset.write_text(folder / "params.txt", params, header)
+    return params, checks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the loop model at one corner")
+    parser.add_argument("--corner", help="build the corner's header here instead of taking signoff's "
+                        "(tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89)")
+    parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR/model_fit)")
+    parser.add_argument("--write", default=None, help="also write the parameter file here (tb/params_tt.txt)")
+    args = parser.parse_args(argv)
+    if args.corner:
+        folder = Path(args.out or ROOT / "build" / "model_fit" / args.corner).resolve()
+        env = standalone_env(args.corner, folder)
+    else:
+        env = corner()
+        folder = Path(args.out).resolve() if args.out else env["dir"] / "model_fit"
+    params, checks = run_fit(env, folder)
+    for name in paramset.NAMES:
+        print(f"fit: {name} {params[name]:.6g}")
+    for name, value in checks.items():
+        print(f"fit: check {name} {value:.6g}")
+    if args.write:
+        paramset.write_text(args.write, params,
+                            f"generated by model/fit.py at {env['name']} from block runs (schematic)")
+        print(f"fit: wrote {args.write}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, fm.FitError, pm.MeasureError, paramset.ParamError, FileNotFoundError) as error:
+        print(f"fit: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,128 @@
+# Measurements of the model fit
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import fitmeasure as fm  # noqa: E402
+
+
+def test_window_frequency():
+    print("edges every 1.25 ns read as 800 MHz inside the window only")
+    edges = np.arange(0, 60e-9, 1.25e-9)
+    assert fm.window_frequency(edges, 30e-9, 45e-9) == pytest.approx(800e6, rel=1e-9)
+    slow = np.concatenate([np.arange(0, 30e-9, 2.5e-9), np.arange(30e-9, 60e-9, 1.25e-9)])
+    assert fm.window_frequency(slow, 30e-9, 45e-9) == pytest.approx(800e6, rel=1e-9)
+    with pytest.raises(fm.FitError):
+        fm.window_frequency(edges, 30e-9, 32e-9)
+
+
+def test_period_frequencies():
+    print("each period's frequency at its middle; edges out of order fail")
+    times, freqs = fm.period_frequencies([0, 1e-9, 3e-9])
+    assert list(times) == pytest.approx([0.5e-9, 2e-9])
+    assert list(freqs) == pytest.approx([1e9, 0.5e9])
+    with pytest.raises(fm.FitError):
+        fm.period_frequencies([0, 2e-9, 1e-9])
+
+
+def test_band_loads_and_additivity():
+    print("binary loads from single-bit bands, checked on the all-ones code")
+    loads = [0.05, 0.1, 0.2, 0.4]
+    f0 = 1.6e9
+    freqs = {code: f0 / (1 + sum(load for bit, load in enumerate(loads) if code >> bit & 1))
+             for code in (0, 1, 2, 4, 8, 15)}
+    assert fm.band_loads(freqs, 4) == pytest.approx(loads)
+    assert fm.additivity_error(freqs, loads) == pytest.approx(0, abs=1e-12)
+    freqs[15] *= 1.02
+    assert fm.additivity_error(freqs, loads) == pytest.approx(0.02 / 1.02, rel=1e-6)
+    with pytest.raises(fm.FitError):
+        fm.band_loads({0: 1e9, 1: 0.9e9}, 2)
+    with pytest.raises(fm.FitError):
+        fm.band_loads({0: 1e9, 1: 1.1e9}, 1)
+
+
+def test_tuning_fit_recovers_cubic():
+    print("ln f cubic in V about v0 comes back exactly")
+    v0 = 0.68
+    volts = v0 + np.array([-0.15, -0.08, 0.0, 0.05, 0.1, 0.15])
+    freqs = 8e8 * np.exp(-1.75 * (volts - v0) - 2.0 * (volts - v0) ** 2 + 3.0 * (volts - v0) ** 3)
+    fit = fm.tuning_fit(volts, freqs, v0)
+    assert fit["a1"] == pytest.approx(-1.75, rel=1e-6)
+    assert fit["a2"] == pytest.approx(-2.0, rel=1e-6)
+    assert fit["a3"] == pytest.approx(3.0, rel=1e-6)
+    assert math.exp(fit["constant"]) == pytest.approx(8e8, rel=1e-9)
+    with pytest.raises(fm.FitError):
+        fm.tuning_fit(volts[:4], freqs[:4], v0)
+
+
+@pytest.mark.parametrize("tau_bias", [3e-9, 12e-9])
+def test_bias_pole_from_step(tau_bias):
+    print(f"two-pole step with R C2 8 ns and a bias pole of {tau_bias * 1e9:.0f} ns")
+    t_step = 50e-9
+    times = np.arange(30e-9, 110e-9, 1.25e-9)
+    freqs = 8e8 + 1.2e7 * fm.two_pole_step(times - t_step, 8e-9, tau_bias) * (times >= t_step)
+    tau, before, after, worst = fm.bias_pole(times, freqs, t_step, 8e-9)
+    assert tau == pytest.approx(tau_bias, rel=0.02)
+    assert before == pytest.approx(8e8)
+    assert worst < 0.01
+
+
+def test_bias_pole_needs_a_step():
+    print("no frequency change, no pole")
+    times = np.arange(30e-9, 110e-9, 1.25e-9)
+    with pytest.raises(fm.FitError):
+        fm.bias_pole(times, np.full(times.size, 8e8), 50e-9, 8e-9)
+
+
+def test_settling_time():
+    print("0.1 V decaying with 100 ns settles to 2 mV after 100 ns ln 50")
+    times = np.linspace(0, 2e-6, 20001)
+    values = 1 + 0.1 * np.exp(-times / 100e-9)
+    values[-1] = 1.0
+    assert fm.settling_time(times, values, 0.0, 2e-3) == pytest.approx(100e-9 * math.log(50), rel=1e-3)
+    print("a ramp to the end of the run has not settled")
+    with pytest.raises(fm.FitError):
+        fm.settling_time(times, times / 2e-6, 0.0, 2e-3)
+
+
+def test_pulse_widths():
+    print("two pulses of 200 ps and 450 ps")
+    times = np.arange(0, 3e-9, 1e-12)
+    values = ((times > 0.5e-9) & (times < 0.7e-9)) | ((times > 1.5e-9) & (times < 1.95e-9))
+    widths = fm.pulse_widths(times, values * 1.8, 0.9)
+    assert widths == pytest.approx([0.2e-9, 0.45e-9], abs=2e-12)
+
+
+def test_wide_threshold_any_order():
+    print("WIDE threshold between the last clear and the first set lag, in either order")
+    lags = [0.1e-9, 0.2e-9, 0.3e-9, 0.4e-9]
+    flags = [False, False, True, True]
+    assert fm.wide_threshold(lags, flags) == pytest.approx(0.25e-9)
+    assert fm.wide_threshold(lags[::-1], flags[::-1]) == pytest.approx(0.25e-9)
+    with pytest.raises(fm.FitError):
+        fm.wide_threshold(lags, [False, True, False, True])
+    with pytest.raises(fm.FitError):
+        fm.wide_threshold(lags, [False] * 4)
+
+
+def test_resistor_and_capacitor():
+    print("R 2 kohm parallel 4 pF from its impedance at 1 kHz and 200 MHz")
+    r, c = 2e3, 4e-12
+
+    def z(f):
+        return r / (1 + 2j * math.pi * f * r * c)
+    found_r, found_c = fm.resistor_and_capacitor(1e3, z(1e3), 2e8, z(2e8))
+    assert found_r == pytest.approx(r, rel=1e-6)
+    assert found_c == pytest.approx(c, rel=1e-6)
+
+
+def test_unit_fit():
+    print("C2 = 1 pF + M x 0.5 pF")
+    fixed, unit = fm.unit_fit([4, 5, 6, 7, 8], [1e-12 + m * 0.5e-12 for m in range(4, 9)])
+    assert fixed == pytest.approx(1e-12)
+    assert unit == pytest.approx(0.5e-12)
