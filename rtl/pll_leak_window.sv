@@ -1,0 +1,104 @@
+// Leak reading windows
+
+module pll_leak_window (
+    input  logic               clk_ref,
+    input  logic               rst_n,
+    input  logic               run,
+    input  logic [5:0]         fb_delta,
+    input  logic [15:0]        window_min,
+    input  logic [15:0]        window_max,
+    output logic               done,
+    output logic [15:0]        count_first,
+    output logic [15:0]        count_second,
+    output logic [15:0]        window,
+    output logic signed [15:0] drift
+);
+
+    localparam logic signed [18:0] THRESHOLD = 19'sd32;
+
+    // Window grid: 64, 76, 91 and 108 cycles times a power of two
+    // Four steps an octave put 2W on the grid four points after W, so one
+    // continuous count serves every window length.
+    function automatic logic [16:0] grid(input logic [5:0] index);
+        logic [16:0] base;
+        case (index[1:0])
+            2'd0: base = 17'd64;
+            2'd1: base = 17'd76;
+            2'd2: base = 17'd91;
+            default: base = 17'd108;
+        endcase
+        return base << index[5:2];
+    endfunction
+
+    logic [16:0] cycles;
+    logic [17:0] total;
+    logic [5:0]  index;
+    logic [17:0] history [4];
+    logic        first;
+
+    logic [16:0]        cycles_next;
+    logic [17:0]        total_next;
+    logic [17:0]        half;
+    logic [16:0]        length;
+    logic [16:0]        length_next;
+    logic signed [18:0] difference;
+    logic               at_grid;
+    logic               judged;
+    logic               enough;
+
+    always_comb begin
+        cycles_next = cycles + 17'd1;
+        total_next  = total + {12'd0, fb_delta};
+        half        = history[index[1:0]];
+        length      = grid(index - 6'd4);
+        length_next = grid(index - 6'd3);
+        difference  = $signed({1'b0, total_next}) - $signed({half, 1'b0});
+        at_grid     = (cycles_next == grid(index));
+        judged      = at_grid && index >= 6'd4 && length >= {1'b0, window_min};
+        enough      = difference >= THRESHOLD || difference <= -THRESHOLD
+                      || length >= {1'b0, window_max} || length_next > {1'b0, window_max};
+    end
+
+    // Count FB periods from the start of the run, latching at each grid point
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            cycles       <= '0;
+            total        <= '0;
+            index        <= '0;
+            first        <= 1'b1;
+            done         <= 1'b0;
+            count_first  <= '0;
+            count_second <= '0;
+            window       <= '0;
+            drift        <= '0;
+            for (int i = 0; i < 4; i++)
+                history[i] <= '0;
+        end else if (!run) begin
+            cycles <= '0;
+            total  <= '0;
+            index  <= '0;
+            first  <= 1'b1;
+            done   <= 1'b0;
+        end else if (!done) begin
+            cycles <= cycles_next;
+            total  <= total_next;
+            if (at_grid) begin
+                history[index[1:0]] <= total_next;
+                index <= index + 6'd1;
+            end
+            if (judged) begin
+                if (first) begin
+                    drift <= difference[15:0];
+                    first <= 1'b0;
+                end
+                if (enough) begin
+                    done         <= 1'b1;
+                    count_first  <= half[15:0];
+                    count_second <= total_next[15:0] - half[15:0];
+                    window       <= length[15:0];
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,215 @@
+// APB3 register block
+
+module pll_regs (
+    input  logic               clk_ref,
+    input  logic               rst_n,
+    input  logic               psel,
+    input  logic               penable,
+    input  logic               pwrite,
+    input  logic [5:0]         paddr,
+    input  logic [15:0]        pwdata,
+    output logic [15:0]        prdata,
+    output logic               pready,
+    output logic               pslverr,
+    input  logic [5:0]         band,
+    input  logic               lock,
+    input  logic               cal_fail,
+    input  logic               search_done,
+    input  logic               reading_done,
+    input  logic               reading_busy,
+    input  logic               standby,
+    input  logic               codes_kept,
+    input  logic signed [15:0] leak,
+    input  logic signed [15:0] spur,
+    input  logic [15:0]        hold_result,
+    input  logic [15:0]        count_first,
+    input  logic [15:0]        count_second,
+    input  logic signed [15:0] drift,
+    input  logic [15:0]        window,
+    input  logic [7:0]         band_count,
+    input  logic [15:0]        kr_used,
+    input  logic [15:0]        ratio,
+    output logic [4:0]         n_value,
+    output logic               band_force,
+    output logic [5:0]         band_forced,
+    output logic [15:0]        c1,
+    output logic [15:0]        ripple_gain,
+    output logic [15:0]        pedestal,
+    output logic [15:0]        window_min,
+    output logic [15:0]        window_max,
+    output logic [11:0]        bias_wait,
+    output logic [11:0]        settle,
+    output logic [15:0]        hold_limit,
+    output logic [15:0]        kr_r [4],
+    output logic [15:0]        kr [4],
+    output logic               restart,
+    output logic               read_start,
+    output logic               read_hold
+);
+
+    // Register addresses (byte addresses of 16-bit registers)
+    localparam logic [4:0] A_N           = 5'h00;
+    localparam logic [4:0] A_BAND        = 5'h01;
+    localparam logic [4:0] A_STATUS      = 5'h02;
+    localparam logic [4:0] A_READ        = 5'h03;
+    localparam logic [4:0] A_C1          = 5'h04;
+    localparam logic [4:0] A_GAIN        = 5'h05;
+    localparam logic [4:0] A_PEDESTAL    = 5'h06;
+    localparam logic [4:0] A_WINDOW_MIN  = 5'h07;
+    localparam logic [4:0] A_WINDOW_MAX  = 5'h08;
+    localparam logic [4:0] A_BIAS_WAIT   = 5'h09;
+    localparam logic [4:0] A_SETTLE      = 5'h0a;
+    localparam logic [4:0] A_HOLD_TIME   = 5'h0b;
+    localparam logic [4:0] A_KR_R0       = 5'h0c;
+    localparam logic [4:0] A_KR_0        = 5'h10;
+    localparam logic [4:0] A_LEAK        = 5'h14;
+    localparam logic [4:0] A_SPUR        = 5'h15;
+    localparam logic [4:0] A_HOLD_RESULT = 5'h16;
+    localparam logic [4:0] A_COUNT1      = 5'h17;
+    localparam logic [4:0] A_COUNT2      = 5'h18;
+    localparam logic [4:0] A_DRIFT       = 5'h19;
+    localparam logic [4:0] A_WINDOW      = 5'h1a;
+    localparam logic [4:0] A_BAND_COUNT  = 5'h1b;
+    localparam logic [4:0] A_KR          = 5'h1c;
+    localparam logic [4:0] A_RATIO       = 5'h1d;
+
+    localparam logic [15:0] WINDOW_LOW  = 16'd64;
+    localparam logic [15:0] WINDOW_HIGH = 16'd16384;
+
+    logic [4:0] index;
+    logic       access;
+    logic       known;
+    logic       valid;
+    logic [15:0] value;
+
+    assign index  = paddr[5:1];
+    assign access = psel && penable;
+    assign pready = 1'b1;
+    assign value  = pwdata;
+
+    // Decide whether a write is in range
+    always_comb begin
+        valid = 1'b0;
+        case (index)
+            A_N:          valid = value >= 16'd8 && value <= 16'd16 && !value[0];
+            A_BAND:       valid = value[14:6] == '0;
+            A_READ:       valid = value[15:2] == '0 && value[0] && lock && !reading_busy;
+            A_C1:         valid = value != '0;
+            A_GAIN:       valid = value != '0;
+            A_PEDESTAL:   valid = value <= 16'd10000;
+            A_WINDOW_MIN: valid = value >= WINDOW_LOW && value <= WINDOW_HIGH && value <= window_max;
+            A_WINDOW_MAX: valid = value >= WINDOW_LOW && value <= WINDOW_HIGH && value >= window_min;
+            A_BIAS_WAIT:  valid = value != '0 && value[15:12] == '0;
+            A_SETTLE:     valid = value != '0 && value[15:12] == '0;
+            A_HOLD_TIME:  valid = 1'b1;
+            default:      valid = (index >= A_KR_R0 && index < A_LEAK) && value != '0;
+        endcase
+        if (paddr[0])
+            valid = 1'b0;
+    end
+
+    // Read back
+    always_comb begin
+        known  = 1'b1;
+        prdata = '0;
+        case (index)
+            A_N:           prdata = {11'd0, n_value};
+            A_BAND:        prdata = {band_force, 9'd0, band};
+            A_STATUS:      prdata = {9'd0, codes_kept, standby, reading_busy, reading_done,
+                                     search_done, cal_fail, lock};
+            A_READ:        prdata = {14'd0, read_hold, 1'b0};
+            A_C1:          prdata = c1;
+            A_GAIN:        prdata = ripple_gain;
+            A_PEDESTAL:    prdata = pedestal;
+            A_WINDOW_MIN:  prdata = window_min;
+            A_WINDOW_MAX:  prdata = window_max;
+            A_BIAS_WAIT:   prdata = {4'd0, bias_wait};
+            A_SETTLE:      prdata = {4'd0, settle};
+            A_HOLD_TIME:   prdata = hold_limit;
+            A_LEAK:        prdata = leak;
+            A_SPUR:        prdata = spur;
+            A_HOLD_RESULT: prdata = hold_result;
+            A_COUNT1:      prdata = count_first;
+            A_COUNT2:      prdata = count_second;
+            A_DRIFT:       prdata = drift;
+            A_WINDOW:      prdata = window;
+            A_BAND_COUNT:  prdata = {8'd0, band_count};
+            A_KR:          prdata = kr_used;
+            A_RATIO:       prdata = ratio;
+            default:
+                if (index >= A_KR_R0 && index < A_KR_0)
+                    prdata = kr_r[index[1:0]];
+                else if (index >= A_KR_0 && index < A_LEAK)
+                    prdata = kr[index[1:0]];
+                else
+                    known = 1'b0;
+        endcase
+        if (!psel || pwrite || paddr[0] || !known)
+            prdata = '0;
+    end
+
+    // Refuse writes out of range, to read-only or unknown registers, and odd addresses
+    assign pslverr = access && (paddr[0] || !known || (pwrite && !valid));
+
+    // Registers on the rising edge, as APB expects
+    // The sequencer runs on the falling edge, so each one-cycle pulse below
+    // is seen by exactly one of its edges.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            n_value     <= 5'd16;
+            band_force  <= 1'b0;
+            band_forced <= '0;
+            c1          <= 16'd600;
+            ripple_gain <= 16'd4000;
+            pedestal    <= 16'd500;
+            window_min  <= 16'd64;
+            window_max  <= 16'd16384;
+            bias_wait   <= 12'd16;
+            settle      <= 12'd64;
+            hold_limit  <= 16'd50;
+            kr_r[0]     <= 16'd3277;
+            kr_r[1]     <= 16'd3686;
+            kr_r[2]     <= 16'd4506;
+            kr_r[3]     <= 16'd4915;
+            for (int i = 0; i < 4; i++)
+                kr[i] <= 16'd1792;
+            restart     <= 1'b0;
+            read_start  <= 1'b0;
+            read_hold   <= 1'b0;
+        end else begin
+            restart    <= 1'b0;
+            read_start <= 1'b0;
+            if (access && pwrite && valid) begin
+                case (index)
+                    A_N: begin
+                        n_value <= value[4:0];
+                        restart <= 1'b1;
+                    end
+                    A_BAND: begin
+                        band_force  <= value[15];
+                        band_forced <= value[5:0];
+                        restart     <= 1'b1;
+                    end
+                    A_READ: begin
+                        read_hold  <= value[1];
+                        read_start <= 1'b1;
+                    end
+                    A_C1:         c1 <= value;
+                    A_GAIN:       ripple_gain <= value;
+                    A_PEDESTAL:   pedestal <= value;
+                    A_WINDOW_MIN: window_min <= value;
+                    A_WINDOW_MAX: window_max <= value;
+                    A_BIAS_WAIT:  bias_wait <= value[11:0];
+                    A_SETTLE:     settle <= value[11:0];
+                    A_HOLD_TIME:  hold_limit <= value;
+                    default:
+                        if (index < A_KR_0)
+                            kr_r[index[1:0]] <= value;
+                        else
+                            kr[index[1:0]] <= value;
+                endcase
+            end
+        end
+    end
+
+endmodule

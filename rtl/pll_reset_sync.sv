@@ -1,0 +1,22 @@
+// Reference-domain reset
+
+module pll_reset_sync (
+    input  logic clk_ref,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+
+    logic stage;
+
+    // Assert at once, release on the second falling edge
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            stage      <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            stage      <= 1'b1;
+            rst_sync_n <= stage;
+        end
+    end
+
+endmodule
