@@ -24,9 +24,12 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-standby leak noise layout logic:
+standby leak noise layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
+
+logic:
+	signoff sim signoff/arihold.toml logic --corner tt_025C_1v80
 
 test: deps
 	$(PYTHON) -m pytest -v tests

@@ -158,7 +158,7 @@ module pll_ctrl_tb;
             if (pd && start)
                 monitor_fail("pd_start", "START high with PD");
             if ((^{pump_en, hold, preset, pd, start, clk_en, wide_clr, lock, cal_fail, band, divm}) === 1'bx)
-                begin monitor_fail("unknown", "an output is x or z"); if (printed < 3) $display("debug %b %b %b %b %b %b %b %b %b %b %b %0d %b", pump_en, hold, preset, pd, start, clk_en, wide_clr, lock, cal_fail, band, divm, ctrl.sequencer.state, ctrl.fb_delta); end
+                monitor_fail("unknown", "an output is x or z");
         end
         clk_en_before = clk_en;
     end
@@ -343,7 +343,7 @@ module pll_ctrl_tb;
         logic error;
         power_up(n);
         wait_lock(3000, reached, at);
-        expect_true(reached, "lock", $sformatf("lock at N = %0d after %.2f us", n, at / 1000.0));
+        expect_true(reached, "lock", $sformatf("lock at N %0d after %.2f us", n, at / 1000.0));
         apb_read(R_STATUS, status, error);
         expect_true(status[0] && status[2] && !status[1], "status", $sformatf("status 0x%04h", status));
         apb_read(R_BAND_COUNT, count, error);
@@ -362,7 +362,15 @@ module pll_ctrl_tb;
                     $sformatf("VCO %.3f MHz", model.f_vco / 1e6));
     endtask
 
-    // Case: a band search that keeps a given band, or fails
+    // Record the bands tried with PRESET high
+    logic [63:0] bands_tried = '0;
+    always @(negedge clk_ref)
+        if (preset === 1'b1 && start === 1'b1)
+            bands_tried[band] = 1'b1;
+
+    // Case: a band search that must reach a given band, keeping it or failing
+    // Adjacent slow bands differ by about one count, so any band within a count
+    // of the best is accepted, provided the search counted the given one.
     task automatic case_band(input int n, input int expected, input logic fail_expected);
         logic reached;
         real at;
@@ -375,7 +383,9 @@ module pll_ctrl_tb;
             apb_read(R_BAND_COUNT, count, error);
             expect_true(status[1] && status[2] && cal_fail, "cal_fail",
                         $sformatf("status 0x%04h, band %0d, count %0d", status, band, count));
-            expect_true(band == expected, "band", $sformatf("band %0d kept, %0d expected", band, expected));
+            expect_true(bands_tried[expected] && magnitude(band_count_at(band, n) - 64.0) <= best_error(n) + 1.0,
+                        "band", $sformatf("band %0d kept, model count %.2f, band %0d counted", band,
+                                          band_count_at(band, n), expected));
             expect_true(!pump_en && preset && !clk_en && !lock, "open",
                         "loop left open at VPRE with CLK_EN low");
             wait_cycles(300);
@@ -384,8 +394,9 @@ module pll_ctrl_tb;
             wait_lock(3000, reached, at);
             apb_read(R_BAND_COUNT, count, error);
             expect_true(reached && !cal_fail, "lock", $sformatf("lock after %.2f us", at / 1000.0));
-            expect_true(band == expected, "band", $sformatf("band %0d kept with count %0d, %0d expected",
-                                                            band, count, expected));
+            expect_true(bands_tried[expected] && magnitude(band_count_at(band, n) - 64.0) <= best_error(n) + 1.0,
+                        "band", $sformatf("band %0d kept with count %0d, model count %.2f, band %0d counted",
+                                          band, count, band_count_at(band, n), expected));
         end
     endtask
 
@@ -446,16 +457,21 @@ module pll_ctrl_tb;
         @(posedge start);
         @(posedge model_ref);
         ref_after = $realtime + period;
-        @(posedge fb);
-        fb_first = $realtime;
-        @(posedge pump_en);
-        v_before = model.vctrl;
-        @(posedge model_ref);
-        #(period - 1.0);
+        fork
+            begin
+                @(posedge fb);
+                fb_first = $realtime;
+            end
+            begin
+                @(posedge pump_en);
+                v_before = model.vctrl;
+            end
+        join
+        #(ref_after + 0.9 * period - $realtime);
         v_after = model.vctrl;
         expect_true(early ? fb_first < ref_after : fb_first > ref_after, "order",
                     $sformatf("first FB edge %.2f ns from its REF edge", fb_first - ref_after));
-        expect_true(magnitude(v_after - v_before) < 5e-3, "first_step",
+        expect_true(magnitude(v_after - v_before) < 1e-3, "first_step",
                     $sformatf("VCTRL moved %.2f mV in the first compared cycle", (v_after - v_before) * 1e3));
         expect_true(preset_rises == 1, "no_search", "woke without PRESET");
         wait_lock(500, reached, at);
@@ -499,7 +515,7 @@ module pll_ctrl_tb;
         expect_true(!pd, "held_off", "standby held off during the search");
         wait_lock(3000, reached, at);
         kept = band;
-        expect_true(reached, "lock", "lock at N = 12 before standby");
+        expect_true(reached, "lock", "lock at N 12 before standby");
         wait_cycles(20);
         expect_true(pd && band == kept, "taken", $sformatf("standby after lock with band %0d kept", band));
         wait_cycles(100);
@@ -535,23 +551,32 @@ module pll_ctrl_tb;
 
     // Case: standby requested during a leak reading
     task automatic case_standby_reading();
-        logic reached, finished;
-        real at, current_true, drift_mv;
+        logic reached, error;
+        logic [15:0] status;
+        real at, run_at, request_at, relock_at, standby_at;
         power_up(16);
         wait_lock(3000, reached, at);
         expect_true(reached, "lock", "first lock");
         model.i_inject = 20e-9;
-        fork
-            run_reading(1'b1, 20000, finished, current_true, drift_mv);
-            begin
-                @(negedge pump_en);
-                wait_cycles(50);
-                standby_req = 1'b1;
-            end
-        join
-        expect_true(finished, "finished", "reading finished and relocked before standby");
-        wait_cycles(20);
-        expect_true(pd, "taken", "standby taken after the relock");
+        apb_write(R_READ, 16'h0003, error);
+        expect_true(!error, "command", "reading accepted");
+        @(negedge pump_en);
+        run_at = $realtime;
+        wait_cycles(50);
+        standby_req = 1'b1;
+        request_at = $realtime;
+        @(posedge lock);
+        relock_at = $realtime;
+        @(posedge pd);
+        standby_at = $realtime;
+        expect_true(relock_at > request_at && standby_at > relock_at, "held_off",
+                    $sformatf("request %.1f us into the run, relock %.1f us and standby %.1f us after it",
+                              (request_at - run_at) / 1000.0, (relock_at - request_at) / 1000.0,
+                              (standby_at - request_at) / 1000.0));
+        wait_cycles(1000);
+        apb_read(R_STATUS, status, error);
+        expect_true(status[3] && status[5] && !status[4], "results",
+                    $sformatf("reading done in standby, status 0x%04h", status));
     endtask
 
     // Case: a short standby wakes quickly, one beyond the hold time runs the search
@@ -607,12 +632,12 @@ module pll_ctrl_tb;
         real at;
         power_up(16);
         wait_lock(3000, reached, at);
-        expect_true(reached, "lock", "lock at N = 16");
+        expect_true(reached, "lock", "lock at N 16");
         write_ok(R_N, 10);
         wait_cycles(3);
         expect_true(!clk_en && !lock, "clk_en_low", "CLK_EN low after the write");
         wait_lock(3000, reached, at);
-        expect_true(reached && divm == 3'd1, "lock", "lock at N = 10");
+        expect_true(reached && divm == 3'd1, "lock", "lock at N 10");
         wait_cycles(50);
         expect_true(magnitude(model.f_vco / (10 * p_f_ref) - 1.0) < 0.001, "frequency",
                     $sformatf("VCO %.3f MHz", model.f_vco / 1e6));
@@ -639,7 +664,7 @@ module pll_ctrl_tb;
 
     // Case: writes out of range are refused and change nothing
     task automatic case_registers();
-        logic reached, error;
+        logic reached, error, refused;
         real at;
         logic [15:0] old_value, new_value;
         int rises, falls;
@@ -659,9 +684,9 @@ module pll_ctrl_tb;
                         16'd20000, 16'd20000, 16'd0, 16'h1000, 16'd0, 16'd0, 16'h0001, 16'd5};
             for (int i = 0; i < 18; i++) begin
                 apb_read(address[i], old_value, error);
-                apb_write(address[i], value[i], error);
+                apb_write(address[i], value[i], refused);
                 apb_read(address[i], new_value, error);
-                expect_true(error && old_value == new_value, "refused",
+                expect_true(refused && old_value == new_value, "refused",
                             $sformatf("write of 0x%04h to 0x%02h refused, register 0x%04h", value[i], address[i], new_value));
             end
         end
@@ -682,7 +707,7 @@ module pll_ctrl_tb;
         apb_read(R_HOLD_TIME, new_value, error);
         expect_true(!error && new_value == 16'd123, "accepted", "a write in range is taken");
         apb_write(R_N, 16'd14, error);
-        expect_true(!error, "n_accepted", "N = 14 accepted");
+        expect_true(!error, "n_accepted", "N 14 accepted");
         wait_cycles(3);
         expect_true(!clk_en, "n_restart", "N write restarts the search");
     endtask
