@@ -41,6 +41,7 @@ CASES = [
     ("leak_50n", None, 1500),
     ("leak_50n_spur", None, 1500),
     ("leak_minus_20n", None, 1500),
+    ("leak_shifted", None, 1500),
 ]
 
 WORKERS = 2

@@ -7,7 +7,81 @@ module pll_log2 (
 
     logic [4:0]  msb;
     logic [31:0] normal;
-    logic [7:0]  fraction;
+    logic [8:0]  lower;
+    logic [8:0]  upper;
+    logic [14:0] step;
+
+    // Look up 256 log2(1 + m/64)
+    function automatic logic [8:0] table_value(input logic [6:0] index);
+        case (index)
+            7'd0: table_value = 9'd0;
+            7'd1: table_value = 9'd6;
+            7'd2: table_value = 9'd11;
+            7'd3: table_value = 9'd17;
+            7'd4: table_value = 9'd22;
+            7'd5: table_value = 9'd28;
+            7'd6: table_value = 9'd33;
+            7'd7: table_value = 9'd38;
+            7'd8: table_value = 9'd44;
+            7'd9: table_value = 9'd49;
+            7'd10: table_value = 9'd54;
+            7'd11: table_value = 9'd59;
+            7'd12: table_value = 9'd63;
+            7'd13: table_value = 9'd68;
+            7'd14: table_value = 9'd73;
+            7'd15: table_value = 9'd78;
+            7'd16: table_value = 9'd82;
+            7'd17: table_value = 9'd87;
+            7'd18: table_value = 9'd92;
+            7'd19: table_value = 9'd96;
+            7'd20: table_value = 9'd100;
+            7'd21: table_value = 9'd105;
+            7'd22: table_value = 9'd109;
+            7'd23: table_value = 9'd113;
+            7'd24: table_value = 9'd118;
+            7'd25: table_value = 9'd122;
+            7'd26: table_value = 9'd126;
+            7'd27: table_value = 9'd130;
+            7'd28: table_value = 9'd134;
+            7'd29: table_value = 9'd138;
+            7'd30: table_value = 9'd142;
+            7'd31: table_value = 9'd146;
+            7'd32: table_value = 9'd150;
+            7'd33: table_value = 9'd154;
+            7'd34: table_value = 9'd157;
+            7'd35: table_value = 9'd161;
+            7'd36: table_value = 9'd165;
+            7'd37: table_value = 9'd169;
+            7'd38: table_value = 9'd172;
+            7'd39: table_value = 9'd176;
+            7'd40: table_value = 9'd179;
+            7'd41: table_value = 9'd183;
+            7'd42: table_value = 9'd186;
+            7'd43: table_value = 9'd190;
+            7'd44: table_value = 9'd193;
+            7'd45: table_value = 9'd197;
+            7'd46: table_value = 9'd200;
+            7'd47: table_value = 9'd203;
+            7'd48: table_value = 9'd207;
+            7'd49: table_value = 9'd210;
+            7'd50: table_value = 9'd213;
+            7'd51: table_value = 9'd216;
+            7'd52: table_value = 9'd220;
+            7'd53: table_value = 9'd223;
+            7'd54: table_value = 9'd226;
+            7'd55: table_value = 9'd229;
+            7'd56: table_value = 9'd232;
+            7'd57: table_value = 9'd235;
+            7'd58: table_value = 9'd238;
+            7'd59: table_value = 9'd241;
+            7'd60: table_value = 9'd244;
+            7'd61: table_value = 9'd247;
+            7'd62: table_value = 9'd250;
+            7'd63: table_value = 9'd253;
+            7'd64: table_value = 9'd256;
+            default: table_value = 9'd256;
+        endcase
+    endfunction
 
     // Find the leading one
     always_comb begin
@@ -18,76 +92,12 @@ module pll_log2 (
         normal = value << (5'd31 - msb);
     end
 
-    // Look up log2(1 + m/64) in units of 1/256
+    // Interpolate between table entries on the next six bits
     always_comb begin
-        case (normal[30:25])
-            6'd0: fraction = 8'd0;
-            6'd1: fraction = 8'd6;
-            6'd2: fraction = 8'd11;
-            6'd3: fraction = 8'd17;
-            6'd4: fraction = 8'd22;
-            6'd5: fraction = 8'd28;
-            6'd6: fraction = 8'd33;
-            6'd7: fraction = 8'd38;
-            6'd8: fraction = 8'd44;
-            6'd9: fraction = 8'd49;
-            6'd10: fraction = 8'd54;
-            6'd11: fraction = 8'd59;
-            6'd12: fraction = 8'd63;
-            6'd13: fraction = 8'd68;
-            6'd14: fraction = 8'd73;
-            6'd15: fraction = 8'd78;
-            6'd16: fraction = 8'd82;
-            6'd17: fraction = 8'd87;
-            6'd18: fraction = 8'd92;
-            6'd19: fraction = 8'd96;
-            6'd20: fraction = 8'd100;
-            6'd21: fraction = 8'd105;
-            6'd22: fraction = 8'd109;
-            6'd23: fraction = 8'd113;
-            6'd24: fraction = 8'd118;
-            6'd25: fraction = 8'd122;
-            6'd26: fraction = 8'd126;
-            6'd27: fraction = 8'd130;
-            6'd28: fraction = 8'd134;
-            6'd29: fraction = 8'd138;
-            6'd30: fraction = 8'd142;
-            6'd31: fraction = 8'd146;
-            6'd32: fraction = 8'd150;
-            6'd33: fraction = 8'd154;
-            6'd34: fraction = 8'd157;
-            6'd35: fraction = 8'd161;
-            6'd36: fraction = 8'd165;
-            6'd37: fraction = 8'd169;
-            6'd38: fraction = 8'd172;
-            6'd39: fraction = 8'd176;
-            6'd40: fraction = 8'd179;
-            6'd41: fraction = 8'd183;
-            6'd42: fraction = 8'd186;
-            6'd43: fraction = 8'd190;
-            6'd44: fraction = 8'd193;
-            6'd45: fraction = 8'd197;
-            6'd46: fraction = 8'd200;
-            6'd47: fraction = 8'd203;
-            6'd48: fraction = 8'd207;
-            6'd49: fraction = 8'd210;
-            6'd50: fraction = 8'd213;
-            6'd51: fraction = 8'd216;
-            6'd52: fraction = 8'd220;
-            6'd53: fraction = 8'd223;
-            6'd54: fraction = 8'd226;
-            6'd55: fraction = 8'd229;
-            6'd56: fraction = 8'd232;
-            6'd57: fraction = 8'd235;
-            6'd58: fraction = 8'd238;
-            6'd59: fraction = 8'd241;
-            6'd60: fraction = 8'd244;
-            6'd61: fraction = 8'd247;
-            6'd62: fraction = 8'd250;
-            6'd63: fraction = 8'd253;
-            default: fraction = 8'd0;
-        endcase
-        result = {1'b0, msb, fraction};
+        lower  = table_value({1'b0, normal[30:25]});
+        upper  = table_value({1'b0, normal[30:25]} + 7'd1);
+        step   = (upper - lower) * normal[24:19];
+        result = {1'b0, msb, 8'd0} + {5'd0, lower} + {5'd0, step[14:6]};
     end
 
 endmodule

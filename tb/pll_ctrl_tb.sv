@@ -714,14 +714,38 @@ module pll_ctrl_tb;
 
     // Case: a leak reading with a known current injected into C1
     task automatic case_leak(input real injected, input logic hold_reading);
-        logic reached, finished, error;
-        real at, current_true, drift_mv, reading, spur, hold_us, expected, kr, r, kvco, spur_expected,
-             hold_expected;
-        logic [15:0] leak_q, spur_q, hold_q, count1, count2, drift, window, band_count, kr_q;
+        logic reached;
+        real at;
         power_up(16);
         wait_lock(3000, reached, at);
         expect_true(reached, "lock", "first lock");
         wait_cycles(50);
+        leak_reading(injected, hold_reading);
+    endtask
+
+    // Case: the ring slows by 7% after the search, as it would from cold to hot
+    // The reading must take Kr from a recount of the kept band, not from the search.
+    task automatic case_leak_shifted();
+        logic reached, error;
+        real at;
+        logic [15:0] count;
+        power_up(16);
+        wait_lock(3000, reached, at);
+        expect_true(reached, "lock", "first lock");
+        model.ring.f0 = 0.93 * model.ring.f0;
+        wait_cycles(300);
+        expect_true(lock, "relock", "locked again on the slower ring");
+        leak_reading(20e-9, 1'b1);
+        apb_read(R_BAND_COUNT, count, error);
+        expect_true(magnitude(count - 0.93 * 64.0) <= 1.5, "recount",
+                    $sformatf("kept band recounted at %0d, %.1f expected", count, 0.93 * 64.0));
+    endtask
+
+    // Read the leak and check it against the model and the formulas
+    task automatic leak_reading(input real injected, input logic hold_reading);
+        logic finished, error;
+        real current_true, drift_mv, reading, spur, hold_us, expected, kr, kvco, spur_expected, hold_expected;
+        logic [15:0] leak_q, spur_q, hold_q, count1, count2, drift, window, band_count, kr_q;
         model.i_inject = injected;
         run_reading(hold_reading, 40000, finished, current_true, drift_mv);
         expect_true(finished, "finished", "reading finished and relocked");
@@ -753,7 +777,7 @@ module pll_ctrl_tb;
                     $sformatf("%.4f nA against %.4f nA from the counts", reading * 1e9, expected * 1e9));
         kvco = 16 * p_f_ref * kr;
         spur_expected = 20.0 * $log10(kvco * (p_gain) * magnitude(reading) / p_f_ref);
-        expect_true(magnitude(spur - spur_expected) <= 0.2, "arith_spur",
+        expect_true(magnitude(spur - spur_expected) <= 0.15, "arith_spur",
                     $sformatf("%.1f dBc against %.2f dBc", spur, spur_expected));
         hold_expected = (0.01 / kr - $rtoi(p_pedestal / 1e-6 + 0.5) * 1e-6) * $rtoi(p_c1 / 1e-13 + 0.5) * 1e-13
                         / magnitude(reading) * 1e6;
@@ -811,6 +835,8 @@ module pll_ctrl_tb;
             case_leak(50e-9, 1'b1);
         else if (case_name == "leak_50n_spur")
             case_leak(50e-9, 1'b0);
+        else if (case_name == "leak_shifted")
+            case_leak_shifted();
         else if (case_name == "leak_minus_20n")
             case_leak(-20e-9, 1'b1);
         else
