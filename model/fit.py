@@ -146,12 +146,8 @@ def vctrl_sources(offset):
 # Ring runs: band factors at VPRE and the bias generator's step response
 
 def skip_for_ring(top, keep_dividers):
-    # the ring runs leave out the PFD, the integral pump and the hold cell, which are idle, to
-    # save time; the proportional pump stays for its load on VX
-    bias = top.find("bias")[0]
-    vx = top.node(bias, "VX")
-    skip = set(top.find("pfd")) | set(top.find("hold"))
-    skip |= {name for name in top.find("pump") if top.node(name, "OUT") != vx}
+    # the ring runs leave out the PFD, the pumps and the hold cell, which are idle, to save time
+    skip = set(top.find("pfd")) | set(top.find("hold")) | set(top.find("pump"))
     if not keep_dividers:
         skip |= set(top.find("counter")) | set(top.find("div2"))
     return skip
@@ -288,9 +284,9 @@ def blocks_deck(env, top):
         f"VAINT out_int {top.node(hold_cell, 'PUMP')} 0",
         f"VAPROP out_prop {vx} 0",
         f"IACVX 0 {vx} dc 0 ac 1",
-        "CLOAD CLKOUT 0 200f",
     ]
-    lines += top.lines({pfd, counter, divider}, rename)
+    # the buffers and dividers are left out: the ring is stopped and they only slow the runs
+    lines += top.lines({pfd, counter, divider} | set(top.find("outbuf")), rename)
     lines += hold_probes(top, hold_cell)
     lines += pfd_probe(top, pfd)[0]
     lines += control_head()
@@ -484,7 +480,7 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     for bit in range(paramset.BAND_BITS):
         params[f"ring_cu{bit}"] = float(ring["loads"][bit]) if bit < len(ring["loads"]) else 0.0
 
-    # bias pole, with R C2 at the sweep's M known
+    # bias pole from the ring's response to a current step into VX, with R C2 known
     m = FIT_DIVM + 4
     tau_rc = blocks[f"r_{m}"] * blocks[f"c2_{m}"]
     tau, f_before, f_after, worst = fm.bias_pole(ring["step_times"], ring["step_freqs"], VX_STEP_AT, tau_rc)
@@ -541,16 +537,23 @@ def run_fit(env, folder):
     sweep_text, _ = sweep_deck(env, top, sweep_band)
     ring_folder, sweep_folder, blocks_folder = folder / "ring", folder / "sweep", folder / "blocks"
 
-    # two ngspice runs at a time: the ring and the sweep, then the blocks
-    ring_run = start_ngspice(ring_text, ring_folder)
-    sweep_run = start_ngspice(sweep_text, sweep_folder)
-    ring_log = finish(ring_run, ring_folder)
-    print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
-    blocks_run = start_ngspice(blocks_deck(env, top), blocks_folder)
-    finish(sweep_run, sweep_folder)
-    print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
-    blocks_log = finish(blocks_run, blocks_folder)
-    print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
+    # two ngspice runs at a time: the ring and the sweep, then the blocks; a failure stops the others
+    runs = []
+    try:
+        runs.append(start_ngspice(ring_text, ring_folder))
+        runs.append(start_ngspice(sweep_text, sweep_folder))
+        ring_log = finish(runs[0], ring_folder)
+        print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
+        runs.append(start_ngspice(blocks_deck(env, top), blocks_folder))
+        finish(runs[1], sweep_folder)
+        print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
+        blocks_log = finish(runs[2], blocks_folder)
+        print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
     vpre = printed(ring_log, "vpre")
     ring = analyse_ring(ring_folder, codes, sweep_band)

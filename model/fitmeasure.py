@@ -10,7 +10,7 @@ class FitError(ValueError):
     pass
 
 
-def window_frequency(edges, t_start, t_end, least=4):
+def window_frequency(edges, t_start, t_end, least=3):
     # mean frequency of the rising edges inside a window
     edges = np.asarray(edges, dtype=float)
     inside = edges[(edges >= t_start) & (edges <= t_end)]
@@ -99,7 +99,7 @@ def bias_pole(times, freqs, t_step, tau_rc):
         model = f_before + (f_after - f_before) * two_pole_step(times[after] - t_step, tau_rc, tau)
         return (model - freqs[after]) / abs(f_end - f_before)
 
-    starts = [math.log(tau_rc * factor) for factor in (0.1, 1.0, 10.0)]
+    starts = [math.log(value) for value in (0.3e-9, 3e-9, 30e-9)]
     best = min((least_squares(residual, [start, 1.0]) for start in starts), key=lambda result: result.cost)
     f_after = f_before + best.x[1] * (f_end - f_before)
     return math.exp(best.x[0]), f_before, f_after, float(np.max(np.abs(best.fun)))

@@ -55,7 +55,9 @@ module filter_model (
     held_prop = i_prop;
     held_inject = i_inject;
     held_preset = preset;
-    segments = divm + 4;
+    // an unknown DIVM keeps the last segment count, so no NaN enters the state
+    if (!$isunknown(divm))
+      segments = divm + 4;
     // the hold switch leaves its pedestal on C1 as it opens
     if (hold === 1'b1 && held_hold !== 1'b1)
       v1 = v1 + pedestal;
@@ -74,6 +76,7 @@ module filter_model (
     pedestal = param("pedestal");
     v1 = vpre;
     vp = vpre;
+    segments = 4;
     t_last = 0;
     held_hold = 1'b0;
     latch();

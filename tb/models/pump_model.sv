@@ -17,7 +17,8 @@ module pump_model (
 
   // Drive both pumps; UP sinks from the output and lowers VCTRL
   task automatic update();
-    segments = divm + 4;
+    if (!$isunknown(divm))
+      segments = divm + 4;
     i_int = int_current * (real'(dn) - real'(up));
     i_prop = segments * prop_unit * (real'(dn) - real'(up));
   endtask
@@ -25,6 +26,7 @@ module pump_model (
   initial begin
     int_current = param("i_int");
     prop_unit = param("ip_unit");
+    segments = 4;
     update();
   end
 
