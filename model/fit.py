@@ -27,9 +27,9 @@ BAND_STOP = 45e-9
 VX_STEP_AT = 50e-9
 VX_STEP_STOP = 110e-9
 VX_STEP_CURRENT = 5e-6
-SWEEP_OFFSETS = [-0.15, -0.08, 0.0, 0.05, 0.10, 0.15]
-SWEEP_FIRST = 45e-9
-SWEEP_PLATEAU = 40e-9
+# VCTRL about VPRE, and each plateau's length; the first starts at VPRE for the start delay and
+# the long one follows the largest step
+SWEEP = [(0.0, 45e-9), (0.05, 40e-9), (0.10, 40e-9), (0.15, 40e-9), (-0.08, 55e-9), (-0.15, 40e-9)]
 SWEEP_WINDOW = 10e-9
 RELEASE = 2e-9
 FIT_DIVM = 4
@@ -162,7 +162,8 @@ def ring_deck(env, top, sweep_band):
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
     bias = top.find("bias")[0]
     vx = top.node(bias, "VX")
-    codes = [0] + [1 << bit for bit in range(len(top.bands))] + [(1 << len(top.bands)) - 1]
+    bits = len(top.bands)
+    codes = [0] + [1 << bit for bit in range(bits)] + [(1 << bits) - 1, (1 << (bits - 1)) - 1]
     lines = [preamble("model fit ring runs", env, top=False)]
     lines += top.port_sources(0, FIT_DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
     lines += vctrl_sources(0)
@@ -226,8 +227,7 @@ def sweep_deck(env, top, sweep_band):
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
     points = []
     t = 0.0
-    for index, offset in enumerate(SWEEP_OFFSETS):
-        length = SWEEP_FIRST if index == 0 else SWEEP_PLATEAU
+    for index, (offset, length) in enumerate(SWEEP):
         points += [(t + (0.5e-9 if index else 0.0), offset), (t + length, offset)]
         t += length
     t_stop = t
@@ -249,8 +249,8 @@ def sweep_deck(env, top, sweep_band):
 def sweep_windows():
     windows = []
     t = 0.0
-    for index, offset in enumerate(SWEEP_OFFSETS):
-        t += SWEEP_FIRST if index == 0 else SWEEP_PLATEAU
+    for offset, length in SWEEP:
+        t += length
         windows.append((offset, t - SWEEP_WINDOW, t))
     return windows
 
@@ -366,13 +366,13 @@ def analyse_ring(folder, codes, sweep_band):
         freqs[code] = fm.window_frequency(edges, BAND_SETTLE, BAND_STOP)
         print(f"fit: band {code} at VPRE runs at {freqs[code] / 1e6:.1f} MHz", flush=True)
     bits = len([code for code in codes if code and code & (code - 1) == 0])
-    loads = fm.band_loads(freqs, bits)
-    additivity = fm.additivity_error(freqs, loads)
-    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, "
-          f"sum of bits off by {additivity * 100:.2f}% at most", flush=True)
+    loads, exponent = fm.band_loads(freqs, bits)
+    additivity = fm.additivity_error(freqs, loads, exponent)
+    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, exponent {exponent:.3f}, "
+          f"largest error over the codes run {additivity * 100:.2f}%", flush=True)
     times, step_freqs = fm.period_frequencies(ring_edges(folder / "vx_step.txt"))
     keep = times > BAND_SETTLE
-    return {"freqs": freqs, "loads": loads, "additivity": additivity,
+    return {"freqs": freqs, "loads": loads, "exponent": exponent, "additivity": additivity,
             "step_times": times[keep], "step_freqs": step_freqs[keep]}
 
 
@@ -411,7 +411,7 @@ def analyse_sweep(folder, vpre):
         print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
     vdd = float(np.max(data["v(fb)"]))
     fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    delay, _ = pm.start_delay(fb, edges, RELEASE, 2 * (FIT_DIVM + 4), SWEEP_FIRST - SWEEP_WINDOW)
+    delay, _ = pm.start_delay(fb, edges, RELEASE, 2 * (FIT_DIVM + 4), SWEEP[0][1] - SWEEP_WINDOW)
     fit = fm.tuning_fit(volts, freqs, vpre)
     return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay}
 
@@ -477,6 +477,7 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     params["ring_vmax"] = max(sweep["volts"])
     for name in ("a1", "a2", "a3"):
         params[f"ring_{name}"] = float(sweep["fit"][name])
+    params["ring_p"] = ring["exponent"]
     for bit in range(paramset.BAND_BITS):
         params[f"ring_cu{bit}"] = float(ring["loads"][bit]) if bit < len(ring["loads"]) else 0.0
 

@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 
 class FitError(ValueError):
@@ -32,27 +32,40 @@ def period_frequencies(edges):
 
 
 def band_loads(freqs, bits):
-    # relative capacitance of each bank bit, from f(0) / f(bit) = 1 + cu
+    # f = f0 / (1 + sum of the bits' loads) ** p: the loads from the single-bit codes and p from
+    # the all-ones code
     if 0 not in freqs:
         raise FitError("band 0 was not measured")
-    loads = []
+    ratios = []
     for bit in range(bits):
         code = 1 << bit
         if code not in freqs:
             raise FitError(f"band {code} was not measured")
-        if not 0 < freqs[code] <= freqs[0]:
+        if not 0 < freqs[code] < freqs[0]:
             raise FitError(f"band {code} runs at {freqs[code] / 1e6:.1f} MHz against "
                            f"{freqs[0] / 1e6:.1f} MHz in band 0")
-        loads.append(freqs[0] / freqs[code] - 1)
-    return loads
+        ratios.append(freqs[0] / freqs[code])
+    full = (1 << bits) - 1
+    if full not in freqs or not 0 < freqs[full] < min(freqs[1 << bit] for bit in range(bits)):
+        raise FitError(f"band {full} was not measured or is not the slowest")
+
+    def loads(exponent):
+        return [ratio ** (1 / exponent) - 1 for ratio in ratios]
+
+    def error(exponent):
+        return math.log(freqs[0] / freqs[full]) - exponent * math.log(1 + sum(loads(exponent)))
+    if error(0.3) * error(3.0) > 0:
+        raise FitError("no exponent from 0.3 to 3 fits the all-ones band")
+    exponent = brentq(error, 0.3, 3.0)
+    return loads(exponent), exponent
 
 
-def additivity_error(freqs, loads):
-    # largest error of f(0) / (1 + sum of the bits' loads) over the other codes measured
+def additivity_error(freqs, loads, exponent=1.0):
+    # largest error of f(0) / (1 + sum of the bits' loads) ** p over the codes measured
     worst = 0.0
     for code, freq in freqs.items():
         load = 1 + sum(value for bit, value in enumerate(loads) if (code >> bit) & 1)
-        worst = max(worst, abs(freqs[0] / load / freq - 1))
+        worst = max(worst, abs(freqs[0] / load ** exponent / freq - 1))
     return worst
 
 

@@ -11,7 +11,7 @@ NAMES = [
     "f_ref", "c1", "vpre", "r_preset", "leak_hold", "leak_run", "pedestal",
     "i_int", "ip_unit", "r_unit", "c2_fixed", "c2_unit", "t_bias_pole", "t_bias", "bias_wake_error",
     "t_reset", "wide_threshold", "fb_delay",
-    "ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a2", "ring_a3",
+    "ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a2", "ring_a3", "ring_p",
 ] + [f"ring_cu{bit}" for bit in range(BAND_BITS)] + [
     "kr_r0", "kr_r1", "kr_r2", "kr_r3", "kr_0", "kr_1", "kr_2", "kr_3", "ripple_gain",
 ]
@@ -76,7 +76,7 @@ def log_gain(params, v):
 
 
 def frequency(params, band, v):
-    return params["ring_f0"] * math.exp(log_gain(params, v)) / band_load(params, band)
+    return params["ring_f0"] * math.exp(log_gain(params, v)) / band_load(params, band) ** params["ring_p"]
 
 
 def relative_gain(params, v):

@@ -60,8 +60,8 @@ def test_missing_cell_fails(tmp_path):
 def test_sweep_windows_end_each_plateau():
     print("each tuning window is the last part of its plateau")
     windows = fit.sweep_windows()
-    assert len(windows) == len(fit.SWEEP_OFFSETS)
-    assert windows[0][2] == pytest.approx(fit.SWEEP_FIRST)
-    assert windows[1][2] - windows[0][2] == pytest.approx(fit.SWEEP_PLATEAU)
+    assert len(windows) == len(fit.SWEEP)
+    assert windows[0][2] == pytest.approx(fit.SWEEP[0][1])
+    assert windows[1][2] - windows[0][2] == pytest.approx(fit.SWEEP[1][1])
     for offset, start, end in windows:
         assert end - start == pytest.approx(fit.SWEEP_WINDOW)

@@ -30,20 +30,31 @@ def test_period_frequencies():
         fm.period_frequencies([0, 2e-9, 1e-9])
 
 
-def test_band_loads_and_additivity():
-    print("binary loads from single-bit bands, checked on the all-ones code")
+@pytest.mark.parametrize("exponent", [1.0, 0.8])
+def test_band_loads_and_additivity(exponent):
+    print(f"binary loads from single-bit bands and the exponent {exponent} from the all-ones code")
     loads = [0.05, 0.1, 0.2, 0.4]
     f0 = 1.6e9
-    freqs = {code: f0 / (1 + sum(load for bit, load in enumerate(loads) if code >> bit & 1))
-             for code in (0, 1, 2, 4, 8, 15)}
-    assert fm.band_loads(freqs, 4) == pytest.approx(loads)
-    assert fm.additivity_error(freqs, loads) == pytest.approx(0, abs=1e-12)
-    freqs[15] *= 1.02
-    assert fm.additivity_error(freqs, loads) == pytest.approx(0.02 / 1.02, rel=1e-6)
+
+    def freq(code):
+        return f0 / (1 + sum(load for bit, load in enumerate(loads) if code >> bit & 1)) ** exponent
+    freqs = {code: freq(code) for code in (0, 1, 2, 4, 8, 15, 7)}
+    found, found_exponent = fm.band_loads(freqs, 4)
+    assert found == pytest.approx(loads, rel=1e-6)
+    assert found_exponent == pytest.approx(exponent, rel=1e-6)
+    assert fm.additivity_error(freqs, found, found_exponent) == pytest.approx(0, abs=1e-9)
+    freqs[7] *= 1.02
+    assert fm.additivity_error(freqs, found, found_exponent) == pytest.approx(0.02 / 1.02, rel=1e-5)
+
+
+def test_band_loads_need_the_codes():
+    print("a missing or out-of-order band fails")
     with pytest.raises(fm.FitError):
         fm.band_loads({0: 1e9, 1: 0.9e9}, 2)
     with pytest.raises(fm.FitError):
-        fm.band_loads({0: 1e9, 1: 1.1e9}, 1)
+        fm.band_loads({0: 1e9, 1: 1.1e9, 2: 0.8e9, 3: 0.7e9}, 2)
+    with pytest.raises(fm.FitError):
+        fm.band_loads({0: 1e9, 1: 0.9e9, 2: 0.8e9, 3: 0.85e9}, 2)
 
 
 def test_tuning_fit_recovers_cubic():

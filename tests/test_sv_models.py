@@ -34,14 +34,16 @@ def checks(tmp_path_factory):
     return run
 
 
-def test_first_fb_edge_after_release(checks):
-    print("first FB edge N VCO periods plus the divider delay after the releasing REF edge")
-    params = paramset.read_text(PARAMS)
-    values = checks("start")
-    expected = 12 / values["f_vco"] * 1e9 + params["fb_delay"] * 1e9
+@pytest.mark.parametrize("delay", [1.44e-9, -1.5e-9])
+def test_first_fb_edge_after_release(checks, tmp_path, delay):
+    print(f"first FB edge N VCO periods plus {delay * 1e9:.2f} ns after the releasing REF edge, none once stopped")
+    path = tmp_path / "params.txt"
+    path.write_text(PARAMS.read_text().replace("fb_delay 1.44e-9", f"fb_delay {delay}"))
+    values = checks("start", path)
+    expected = 12 / values["f_vco"] * 1e9 + delay * 1e9
     assert values["first_fb_ns"] == pytest.approx(expected, abs=0.002)
     assert values["stopped_f_vco"] == 0
-    assert values["fb_after_stop"] == 1
+    assert values["fb_after_stop"] == values["fb_at_stop"]
 
 
 def test_hold_slopes_and_pedestal(checks):

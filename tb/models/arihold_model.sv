@@ -75,15 +75,19 @@ module arihold_model (
   always @(negedge start or posedge pd)
     run <= 1'b0;
 
-  // Divider: FB rises each N VCO cycles, placed between steps by the cycle rate
+  // Divider: FB rises each N VCO cycles, placed between steps by the cycle rate. The start
+  // delay is a shift of every threshold by fb_delay at the first frequency, so it may be negative.
   longint generation = 0;
   longint index = 1;
   longint rise_token, fall_token, marker_token;
   int ratio;
+  real shift;
+  logic shifted = 1'b0;
 
   always @(posedge run) begin
     generation = generation + 1;
     index = 1;
+    shifted = 1'b0;
   end
 
   always @(negedge run) begin
@@ -96,11 +100,17 @@ module arihold_model (
     real ahead;
     ratio = 2 * (divm + 4);
     if (run === 1'b1 && f_vco > 0) begin
-      ahead = (index * ratio - cycles) / f_vco * 1e9;
+      if (!shifted) begin
+        shift = fb_delay * f_vco;
+        if (shift < 1.0 - ratio)
+          shift = 1.0 - ratio;
+        shifted = 1'b1;
+      end
+      ahead = (index * ratio + shift - cycles) / f_vco * 1e9;
       if (ahead <= 1.5 * STEP) begin
         if (ahead < 0)
           ahead = 0;
-        rise_token <= #(ahead + fb_delay * 1e9) (generation << 32) | index;
+        rise_token <= #(ahead) (generation << 32) | index;
         index = index + 1;
       end
     end

@@ -37,6 +37,7 @@ module check_bench;
       #1 $display("f_vco %.9e", dut.f_vco);
       @(posedge fb) $display("first_fb_ns %.6f", $realtime - release_ns);
       @(negedge ref_clk) start = 1'b0;
+      $display("fb_at_stop %0d", fb_count);
       #1 $display("stopped_f_vco %.9e", dut.f_vco);
       #100 $display("fb_after_stop %0d", fb_count);
     end

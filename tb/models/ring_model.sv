@@ -14,7 +14,7 @@ module ring_model (
   `include "model_params.svh"
 
   real f0, v0, vmin, vmax;
-  real a1, a2, a3;
+  real a1, a2, a3, exponent;
   real cu[6];
   real t_last, f_held;
   logic running;
@@ -36,7 +36,7 @@ module ring_model (
     for (int bit_index = 0; bit_index < 6; bit_index++)
       if (code[bit_index])
         load = load + cu[bit_index];
-    return f0 * $exp(log_gain) / load;
+    return f0 * $exp(log_gain) / $pow(load, exponent);
   endfunction
 
   // Count VCO cycles up to now at the frequency held since the last call
@@ -68,6 +68,7 @@ module ring_model (
     a1 = param("ring_a1");
     a2 = param("ring_a2");
     a3 = param("ring_a3");
+    exponent = param("ring_p");
     cu[0] = param("ring_cu0");
     cu[1] = param("ring_cu1");
     cu[2] = param("ring_cu2");
