@@ -6,6 +6,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import agreement  # noqa: E402
 import pllmeasure as pm  # noqa: E402
 from spicerun import (BenchError, corner, finish, preamble, printed,  # noqa: E402
                       run_ngspice, start_ngspice)
@@ -469,6 +471,11 @@ def main():
     print(f"band = {lock['band']}")
     print(f"start_delay_ns = {delay * 1e9:.3f}")
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")
+
+    # the loop model from the settling run's start, over the cycles with the pumps on
+    model_error = agreement.loop_bench_error(env, lock["band"], lock["vctrl"], -PHASE_STEP, ref_b, fb_b,
+                                             T_RELEASE, t_settle_off, env["dir"] / "loop" / "model")
+    print(f"model_error_pct = {model_error:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

@@ -27,6 +27,8 @@ BAND_STOP = 45e-9
 VX_STEP_AT = 50e-9
 VX_STEP_STOP = 110e-9
 VX_STEP_CURRENT = 5e-6
+# the pole is fitted over the first part of the step; the VCB follower's slower recovery is left out
+BIAS_SPAN = 20e-9
 # VCTRL about VPRE, and each plateau's length; the first starts at VPRE for the start delay and
 # the long one follows the largest step
 SWEEP = [(0.0, 45e-9), (0.05, 40e-9), (0.10, 40e-9), (0.15, 40e-9), (-0.08, 55e-9), (-0.15, 40e-9)]
@@ -484,7 +486,8 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     # bias pole from the ring's response to a current step into VX, with R C2 known
     m = FIT_DIVM + 4
     tau_rc = blocks[f"r_{m}"] * blocks[f"c2_{m}"]
-    tau, f_before, f_after, worst = fm.bias_pole(ring["step_times"], ring["step_freqs"], VX_STEP_AT, tau_rc)
+    tau, f_before, f_after, worst = fm.bias_pole(ring["step_times"], ring["step_freqs"], VX_STEP_AT, tau_rc,
+                                                 span=BIAS_SPAN)
     params["t_bias_pole"] = tau
 
     # register values: the Kr table and the ripple gain at N = 16

@@ -92,14 +92,15 @@ def two_pole_step(t, tau_rc, tau_bias):
     return 1 - (tau_rc * np.exp(-t / tau_rc) - tau_bias * np.exp(-t / tau_bias)) / (tau_rc - tau_bias)
 
 
-def bias_pole(times, freqs, t_step, tau_rc):
+def bias_pole(times, freqs, t_step, tau_rc, span=None):
     # the bias generator's time constant from the ring's frequency after a current step into
-    # VX, with the pole of the loop resistor and C2 known
+    # VX, with the pole of the loop resistor and C2 known; span limits the fit to the first part
+    # of the response, before slower effects
     times = np.asarray(times, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     before = freqs[times < t_step]
-    after = times >= t_step
-    if before.size < 3 or np.count_nonzero(after) < 10:
+    after = (times >= t_step) & (times <= t_step + (span if span else np.inf))
+    if before.size < 3 or np.count_nonzero(after) < 6:
         raise FitError("too few periods around the VX step")
     f_before = float(np.mean(before[-5:]))
     f_end = float(np.mean(freqs[after][-5:]))

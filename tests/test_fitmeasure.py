@@ -83,6 +83,17 @@ def test_bias_pole_from_step(tau_bias):
     assert worst < 0.01
 
 
+def test_bias_pole_early_span():
+    print("a slow tail after the first 25 ns does not move the pole fitted over that span")
+    t_step = 50e-9
+    times = np.arange(30e-9, 150e-9, 1.25e-9)
+    fast = fm.two_pole_step(times - t_step, 8e-9, 4e-9) * (times >= t_step)
+    tail = 0.1 * (1 - np.exp(-np.maximum(times - t_step - 25e-9, 0) / 30e-9))
+    freqs = 8e8 - 2.5e7 * (fast - tail)
+    tau, _, _, _ = fm.bias_pole(times, freqs, t_step, 8e-9, span=25e-9)
+    assert tau == pytest.approx(4e-9, rel=0.03)
+
+
 def test_bias_pole_needs_a_step():
     print("no frequency change, no pole")
     times = np.arange(30e-9, 110e-9, 1.25e-9)
