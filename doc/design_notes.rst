@@ -346,3 +346,49 @@ PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
 ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
 VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
 PUMP_EN would rise, 340 ns after PD falls.
+
+Loop model
+----------
+
+These failures were met while the loop model was fitted and joined to
+pll_ctrl. Figures are from the model fit's block runs (schematic) at
+tt_025C_1v80 unless an entry says otherwise.
+
+Model fit too slow on the whole pll
+   A ring timing run through the whole pll took 109 s for 100 ns of
+   transient, because the PFD, the counter and both pumps stay in the matrix.
+   The fit's ring runs now leave out the PFD, the pumps and the hold cell,
+   which are idle there (about 15 s a band), and only the tuning sweep keeps
+   div2 and the counter for the start delay.
+
+Band bank not additive in 1/f
+   With f proportional to 1 / (1 + sum of the bits' loads), the single-bit
+   bands predicted band 15 at 222 MHz at VPRE against 188.5 MHz measured, an
+   error of 17.9%. The ring model now raises the load to an exponent p fitted on
+   the all-ones code (1.43 after the bias merge), and code 7 checks it: 369.5 MHz
+   measured, 2.3% from the model.
+
+Pump up and down currents apart in the loop's own configuration
+   With the first-cut pumps the fit's operating points, taken with the pump
+   outputs held at VCTRL = VPRE = 0.679 V and the replicas referenced as in the
+   pll (VBP for the integral pump, VX for the proportional one), gave 22.9 uA
+   up and 13.3 uA down for the integral pump, 53% apart. The pump bench did not
+   see it because it referenced both pumps to VCTRL. The re-centred pumps, with
+   the integral pump referenced to VCB, give 1.7% (integral) and 0.5%
+   (proportional). The model averages the two currents.
+
+Bias pole fit collapsed to zero
+   After a 5 uA step into VX the ring's frequency falls with the time constant
+   of R C2 (8.3 ns at M = 8), overshoots by about 9% and recovers over about
+   30 ns as the VCB follower takes the current. A two-pole fit over 60 ns had
+   no better answer than a bias pole of zero (17.5% worst error). The pole is
+   now fitted over the first 20 ns only, giving 0.33 ns with a 5.4% worst
+   error, and the follower's recovery is left out of the model.
+
+Model never locked with the controller
+   In the first wake bench the band search wrote unknown codes and the loop
+   never locked (Icarus, hand-made tt set). DIVM was unknown until pll_ctrl
+   left reset, so R = Ru / M put a NaN into VX that stayed in the state, and
+   the bench's reset started low with no edge, so pll_ctrl's feedback counter
+   never reset. The filter and pump models now keep the last known segment
+   count, and the bench drives reset low from an unknown at time 0.
