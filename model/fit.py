@@ -35,7 +35,8 @@ SWEEP = [(0.0, 45e-9), (0.05, 40e-9), (0.10, 40e-9), (0.15, 40e-9), (-0.08, 55e-
 SWEEP_WINDOW = 10e-9
 RELEASE = 2e-9
 FIT_DIVM = 4
-SEGMENT_RANGE = range(4, 9)
+# the pumps, R and C2 are measured at the ends of M and fitted as units in between
+SEGMENT_RANGE = (4, 8)
 PD_FALL = 100e-9
 PD_STOP = 3e-6
 HOLD_RISE = 5e-9
@@ -175,7 +176,7 @@ def ring_deck(env, top, sweep_band):
               "CLOAD CLKOUT 0 200f"]
     lines += top.lines(skip_for_ring(top, keep_dividers=False))
     lines += control_head()
-    lines += ["op", "echo \"vpre = $&v(VPRE)\""]
+    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
     for code in codes:
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
                   for port in top.bands]
@@ -292,7 +293,7 @@ def blocks_deck(env, top):
     lines += hold_probes(top, hold_cell)
     lines += pfd_probe(top, pfd)[0]
     lines += control_head()
-    lines += ["op", "echo \"vpre = $&v(VPRE)\""]
+    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
     for segments in SEGMENT_RANGE:
         code = segments - 4
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
@@ -301,24 +302,27 @@ def blocks_deck(env, top):
             lines += [f"alter {source} dc={vdd if level else 0}"
                       for source, level in zip(("vup", "vupb", "vdn", "vdnb"), settings)]
             lines += ["op",
-                      f"echo \"int_{state}_{segments} = $&i(vaint)\"",
-                      f"echo \"prop_{state}_{segments} = $&i(vaprop)\"",
-                      f"echo \"vctrl_current_{state}_{segments} = $&i(voff)\""]
+                      f"echo \"int_{state}_{segments} = $&i(vaint)\" >> values.txt",
+                      f"echo \"prop_{state}_{segments} = $&i(vaprop)\" >> values.txt",
+                      f"echo \"vctrl_current_{state}_{segments} = $&i(voff)\" >> values.txt"]
         lines += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
                   "ac dec 10 1e3 1e9",
                   f"meas ac zr_low find vr({vx}) at=1e3", f"meas ac zi_low find vi({vx}) at=1e3",
                   f"meas ac zr_high find vr({vx}) at=2e8", f"meas ac zi_high find vi({vx}) at=2e8",
                   "meas ac c1r find vr(vctrlc) at=1e6", "meas ac c1i find vi(vctrlc) at=1e6",
-                  f"echo \"zr_low_{segments} = $&zr_low\"", f"echo \"zi_low_{segments} = $&zi_low\"",
-                  f"echo \"zr_high_{segments} = $&zr_high\"", f"echo \"zi_high_{segments} = $&zi_high\"",
-                  f"echo \"c1r_{segments} = $&c1r\"", f"echo \"c1i_{segments} = $&c1i\""]
+                  f"echo \"zr_low_{segments} = $&zr_low\" >> values.txt",
+                  f"echo \"zi_low_{segments} = $&zi_low\" >> values.txt",
+                  f"echo \"zr_high_{segments} = $&zr_high\" >> values.txt",
+                  f"echo \"zi_high_{segments} = $&zi_high\" >> values.txt",
+                  f"echo \"c1r_{segments} = $&c1r\" >> values.txt",
+                  f"echo \"c1i_{segments} = $&c1i\" >> values.txt"]
 
     # standby: bias down, switch open
     lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}", "op",
-              "echo \"leak_hold_current = $&i(voff)\""]
+              "echo \"leak_hold_current = $&i(voff)\" >> values.txt"]
     # the preset switch, VCTRL held above VPRE
     lines += ["alter vpddc dc=0", "alter vhold dc=0", f"alter vpreset dc={vdd}",
-              f"alter voff dc={PRESET_OFFSET}", "op", "echo \"preset_current = $&i(voff)\"",
+              f"alter voff dc={PRESET_OFFSET}", "op", "echo \"preset_current = $&i(voff)\" >> values.txt",
               "alter vpreset dc=0", "alter voff dc=0"]
     # the wake from standby, and the probe switch's pedestal
     lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}",
@@ -546,12 +550,12 @@ def run_fit(env, folder):
     try:
         runs.append(start_ngspice(ring_text, ring_folder))
         runs.append(start_ngspice(sweep_text, sweep_folder))
-        ring_log = finish(runs[0], ring_folder)
+        finish(runs[0], ring_folder)
         print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
         runs.append(start_ngspice(blocks_deck(env, top), blocks_folder))
         finish(runs[1], sweep_folder)
         print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
-        blocks_log = finish(runs[2], blocks_folder)
+        finish(runs[2], blocks_folder)
         print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
     finally:
         for process in runs:
@@ -559,11 +563,13 @@ def run_fit(env, folder):
                 process.kill()
                 process.wait()
 
-    vpre = printed(ring_log, "vpre")
+    # the decks write their values to a file of their own, since ngspice's notes on stderr can
+    # break a line of the log
+    vpre = printed((ring_folder / "values.txt").read_text(), "vpre")
     ring = analyse_ring(ring_folder, codes, sweep_band)
     pfd = analyse_pfd(blocks_folder, env["vdd"])
     sweep = analyse_sweep(sweep_folder, vpre)
-    blocks = analyse_blocks(blocks_log, blocks_folder, env["vdd"])
+    blocks = analyse_blocks((blocks_folder / "values.txt").read_text(), blocks_folder, env["vdd"])
     params, checks = fit_params(ring, pfd, sweep, blocks, vpre, sweep_band)
     record = {"corner": env["name"], "band_bits": len(top.bands), "checks": checks,
               "ring_freqs": {str(code): value for code, value in ring["freqs"].items()},
