@@ -14,7 +14,7 @@ module step_bench;
   int band_code, divm_code, settle_cycles, record_cycles;
   real vctrl_start, step_ns, period_ns;
 
-  // Drive REF, moving its edges later by step_ns from the edge after the settling cycles
+  // Drive REF, moving its edges later by step_ns (either sign) from the edge after the settling cycles
   initial begin
     if (!$value$plusargs("band=%d", band_code) || !$value$plusargs("divm=%d", divm_code)
         || !$value$plusargs("vctrl=%f", vctrl_start) || !$value$plusargs("step_ns=%f", step_ns)
@@ -24,12 +24,12 @@ module step_bench;
     divm = divm_code;
     period_ns = 1e9 / dut.param("f_ref");
     #(0.25 * period_ns);
+    if (step_ns <= -0.5 * period_ns || step_ns >= 0.5 * period_ns)
+      $fatal(1, "step_bench: the step must be under half a REF period");
     for (int cycle = 0; cycle < settle_cycles + record_cycles + 1; cycle++) begin
-      if (cycle == settle_cycles + 1)
-        #(step_ns);
       ref_clk = 1'b1;
       #(0.5 * period_ns) ref_clk = 1'b0;
-      #(0.5 * period_ns);
+      #(0.5 * period_ns + (cycle == settle_cycles ? step_ns : 0.0));
     end
     $finish;
   end
