@@ -101,13 +101,13 @@ SystemVerilog models read it at time 0 from the file named by
      - transient of a hold cell
    * - i_int, ip_unit
      - integral pump current, proportional pump current a unit (A)
-     - operating points with UP and DN on in turn, mean of the two, M = 4 to 8
+     - operating points with UP and DN on in turn, mean of the two, at M = 4 and 8
    * - r_unit, c2_fixed, c2_unit
      - loop resistor unit, C2 fixed part and unit (ohm, F)
-     - AC impedance of VX at 1 kHz and 200 MHz, M = 4 to 8
+     - AC impedance of VX at 1 kHz and 200 MHz, at M = 4 and 8
    * - t_bias_pole
      - bias generator's time constant from VX to the ring (s)
-     - ring frequency a period at a time after a 5 uA step into VX, fitted with R C2
+     - ring frequency a period at a time over the first 20 ns after a 5 uA step into VX, fitted with R C2 known
    * - t_bias, bias_wake_error
      - time from PD falling until VX, VBN and VBP stay within 2 mV, and VX's error as PD falls
      - transient from standby, ring stopped
@@ -143,7 +143,8 @@ Limits of the model
 - The pumps' up and down currents are averaged. Their difference, printed by
   the fit, is not modelled, so the model has no static phase offset.
 - The bias generator is one pole, and the VCB follower's own dynamics are
-  left out.
+  left out. After a current step into VX the transistors overshoot by about
+  9% and recover over about 30 ns as the follower takes the current (tt).
 - Each band is the same tuning curve scaled by its load, so the model's Kr at
   the lock depends on VCTRL alone.
 - The PFD is ideal apart from its reset pulse and WIDE threshold. There is no
