@@ -10,7 +10,7 @@ class FitError(ValueError):
     pass
 
 
-def window_frequency(edges, t_start, t_end, least=3):
+def window_frequency(edges, t_start, t_end, least=2):
     # mean frequency of the rising edges inside a window
     edges = np.asarray(edges, dtype=float)
     inside = edges[(edges >= t_start) & (edges <= t_end)]
