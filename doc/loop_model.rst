@@ -92,7 +92,7 @@ SystemVerilog models read it at time 0 from the file named by
      - operating point of the bias generator
    * - r_preset
      - resistance from VCTRL to VPRE with PRESET high (ohm)
-     - current with VCTRL 50 mV above VPRE
+     - AC impedance at 1 kHz of a hold cell's VCTRL with PRESET high
    * - leak_hold, leak_run
      - current into C1 with the pumps off, HOLD high in standby and HOLD low (A)
      - current of the source holding VCTRL at VPRE

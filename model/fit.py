@@ -40,7 +40,6 @@ SEGMENT_RANGE = (4, 8)
 PD_FALL = 100e-9
 PD_STOP = 3e-6
 HOLD_RISE = 5e-9
-PRESET_OFFSET = 0.05
 PFD_CYCLE = 2.5e-9
 PFD_LAGS = [0.10e-9 + 0.04e-9 * k for k in range(9)]
 SETTLE_TOLERANCE = 2e-3
@@ -320,10 +319,10 @@ def blocks_deck(env, top):
     # standby: bias down, switch open
     lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}", "op",
               "echo \"leak_hold_current = $&i(voff)\" >> values.txt"]
-    # the preset switch, VCTRL held above VPRE
-    lines += ["alter vpddc dc=0", "alter vhold dc=0", f"alter vpreset dc={vdd}",
-              f"alter voff dc={PRESET_OFFSET}", "op", "echo \"preset_current = $&i(voff)\" >> values.txt",
-              "alter vpreset dc=0", "alter voff dc=0"]
+    # the preset switch: the probe hold cell's impedance to VPRE with PRESET high
+    lines += ["alter vpddc dc=0", "alter vhold dc=0", f"alter vpresetc dc={vdd}",
+              "ac dec 10 1e3 1e4", "meas ac presetr find vr(vctrlc) at=1e3",
+              "echo \"preset_resistance = $&presetr\" >> values.txt", "alter vpresetc dc=0"]
     # the wake from standby, and the probe switch's pedestal
     lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}",
               f"tran 1n {PD_STOP:.4e} 0 2n",
@@ -344,8 +343,9 @@ def hold_probes(top, hold_cell):
             raise BenchError(f"hold cell port {', '.join(missing)} is new to the fit")
         return f"{name} {' '.join(mapping[port] for port in ports)} {item['cell']}"
     return [
-        instance("XHOLDC", {"PUMP": "pumpc", "VCTRL": "vctrlc", "VPRE": "VPRE", "HOLD": "VDDA", "PRESET": "VSSA",
+        instance("XHOLDC", {"PUMP": "pumpc", "VCTRL": "vctrlc", "VPRE": "VPRE", "HOLD": "VDDA", "PRESET": "presetc",
                             "VDD": "VDDA", "VSS": "VSSA"}),
+        "VPRESETC presetc 0 0",
         "RHOLDC vctrlc VPRE 1g",
         "IHOLDC 0 vctrlc dc 0 ac 1",
         instance("XHOLDP", {"PUMP": "pumpp", "VCTRL": "vctrlp", "VPRE": "VPRE", "HOLD": "holdp",
@@ -443,10 +443,9 @@ def analyse_blocks(text, folder, vdd):
               f"C2 {values[f'c2_{segments}'] * 1e12:.3f} pF", flush=True)
     values["leak_run"] = printed(text, "vctrl_current_off_8")
     values["leak_hold"] = printed(text, "leak_hold_current")
-    preset = printed(text, "preset_current")
-    if preset >= 0:
-        raise BenchError(f"the preset switch carried {preset:.3e} A with VCTRL above VPRE")
-    values["r_preset"] = PRESET_OFFSET / -preset
+    values["r_preset"] = printed(text, "preset_resistance")
+    if not 0 < values["r_preset"] < 1e6:
+        raise BenchError(f"the preset switch measured {values['r_preset']:.3e} ohm")
 
     data = pm.read_wrdata(folder / "wake.txt", ["v(vx)", "v(vbn)", "v(vbp)", "v(vctrlp)"])
     t = data["time"]

@@ -18,7 +18,7 @@ def test_window_frequency():
     slow = np.concatenate([np.arange(0, 30e-9, 2.5e-9), np.arange(30e-9, 60e-9, 1.25e-9)])
     assert fm.window_frequency(slow, 30e-9, 45e-9) == pytest.approx(800e6, rel=1e-9)
     with pytest.raises(fm.FitError):
-        fm.window_frequency(edges, 30e-9, 32e-9)
+        fm.window_frequency(edges, 30e-9, 31e-9)
 
 
 def test_period_frequencies():
