@@ -385,6 +385,14 @@ Bias pole fit collapsed to zero
    now fitted over the first 20 ns only, giving 0.33 ns with a 5.4% worst
    error, and the follower's recovery is left out of the model.
 
+Preset resistance from a moving VPRE
+   The first fit held VCTRL 50 mV above VPRE with a source that followed VPRE,
+   and read the preset switch's resistance from its current. At ss_105C_1v71
+   the loaded VPRE buffer and the source ran away together and the current
+   came out positive (261 uA into VCTRL), so the fit stopped. The resistance
+   is now the real part of the probe hold cell's impedance at 1 kHz with
+   PRESET high.
+
 Model never locked with the controller
    In the first wake bench the band search wrote unknown codes and the loop
    never locked (Icarus, hand-made tt set). DIVM was unknown until pll_ctrl
