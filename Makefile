@@ -27,9 +27,12 @@ blocks:
 standby: deps
 	signoff sim signoff/arihold.toml hold --corner $(CORNER)
 
-leak noise layout logic:
+leak noise layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
+
+logic:
+	signoff sim signoff/arihold.toml logic --corner tt_025C_1v80
 
 test: deps
 	$(PYTHON) -m pytest -v tests
