@@ -1,0 +1,409 @@
+pll_ctrl
+========
+
+pll_ctrl is the controller of the arihold PLL. It powers the loop up, finds the
+band, closes the loop and reports lock, puts the loop into standby and wakes it,
+and measures the forward-path leakage of the loop filter. It is synthesisable
+SystemVerilog for sky130_fd_sc_hd, clocked by the 50 MHz reference, and you
+reach it through a 16-bit APB3 port.
+
+The reference domain runs on the falling edge of clk_ref, half a period away
+from the REF edges where the phase detector works. Every loop control is
+launched there, and WIDE and the feedback count are sampled there. The APB
+registers use the rising edge, as APB expects. The only logic clocked by FB is a
+6-bit Gray-coded counter, read through a two-stage synchroniser on the falling
+edge. The arithmetic assumes a 50 MHz reference.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 6 72
+
+   * - Port
+     - Dir
+     - Width
+     - Description
+   * - clk_ref
+     - in
+     - 1
+     - 50 MHz reference, the same clock as the macro's REF
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low, released on the second falling edge
+   * - psel, penable, pwrite, paddr, pwdata
+     - in
+     - 1, 1, 1, 6, 16
+     - APB3 requester signals, sampled on the rising edge of clk_ref
+   * - prdata, pready, pslverr
+     - out
+     - 16, 1, 1
+     - APB3 completer signals; pready is always high
+   * - standby_req
+     - in
+     - 1
+     - Standby request, level sensitive, synchronised inside
+   * - lock
+     - out
+     - 1
+     - Loop locked
+   * - cal_fail
+     - out
+     - 1
+     - Band search failed, the loop is left open
+   * - band
+     - out
+     - 6
+     - Band code to the macro, 0 is the fastest band
+   * - divm
+     - out
+     - 3
+     - M - 4, with N = 2M
+   * - pump_en, hold, preset, pd, start, clk_en, wide_clr
+     - out
+     - 1 each
+     - Loop controls to the macro
+   * - wide
+     - in
+     - 1
+     - Phase error over 0.25 ns seen since the last WIDE_CLR
+   * - fb_clk
+     - in
+     - 1
+     - FB, the divided clock
+
+Start-up
+--------
+
+After reset the controller lowers PD and waits BIAS_WAIT reference cycles with
+START low and PRESET high, so that the bias settles and VCTRL charges to VPRE.
+It then raises START and waits SETTLE cycles more before the first band trial,
+so that the ring runs from a settled VCTRL.
+
+The band search is a successive approximation over the six band bits, most
+significant first. Each trial counts FB periods over 64 reference cycles after a
+3-cycle pause for the ring and the synchroniser. A count of 64 or more keeps the
+bit, because the band still runs fast. The final code is counted as a seventh
+trial, and of all the codes counted the one whose count is nearest 64 is kept.
+Its count is the band count (BAND_COUNT). The search takes 476 reference cycles
+(9.5 us). When the kept count lies outside 51 to 85, cal_fail is set, the loop
+is left open with PRESET high, and the controller waits for a write of N or
+BAND.
+
+To close the loop, the controller stops the ring for one cycle with PRESET
+released, raises START, and raises PUMP_EN on the next falling edge. START takes
+effect on the next REF rising edge, so the first FB edge comes N VCO periods
+after it and the first comparison starts near zero phase. lock rises when a
+window of 16 reference cycles has passed with WIDE clear and an FB count of
+exactly 16. CLK_EN rises with lock.
+
+In lock, WIDE is judged over two-cycle windows, one with WIDE_CLR high and one
+watched, so that a comparison made while WIDE_CLR holds the detector clear is
+never counted. A window is bad when WIDE was set, or when the last 16-cycle FB
+count was off by 2 or more. Four bad windows in a row drop lock and CLK_EN. If
+lock does not return within 200 reference cycles (4 us), the controller drops
+back to PRESET and a new band search.
+
+A write of N, or of BAND, lowers CLK_EN at once and changes DIVM, PRESET and the
+band only on the next cycle, so CLK_EN is always low before any of them moves.
+The search then runs again from PRESET. A BAND write with the force bit set
+replaces the search by a single count of the forced band, with no cal_fail
+check.
+
+Standby
+-------
+
+Raise standby_req to enter standby. The request is taken only when the loop is
+locked and no leak reading is pending or running. A request during a band
+search or a relock waits for lock, and one during a leak reading waits for the
+reading to finish and the loop to relock. On entry the controller lowers CLK_EN,
+then PUMP_EN with HOLD raised on the next cycle, then START with PD raised on
+the cycle after. The band and DIVM are kept, and VCTRL is held on C1.
+
+Lower standby_req to wake. PD falls, the controller waits BIAS_WAIT cycles with
+HOLD high, raises START, and on the next falling edge lowers HOLD and raises
+PUMP_EN. CLK_EN rises once lock does. With the default BIAS_WAIT of 16 cycles
+the first comparison comes about 0.4 us after standby_req falls.
+
+Two cases wake through PRESET and a full band search instead:
+
+* a standby longer than HOLD_TIME microseconds, because VCTRL may have drifted
+  too far;
+* a request taken before the first lock since reset, which keeps no codes. This
+  request is taken at once, whatever the controller is doing.
+
+A write of N during standby also clears the kept codes.
+
+Leak reading
+------------
+
+A reading measures the current into C1 from the drift of the FB frequency with
+the pumps off. Write READ with bit 0 set while the loop is locked. Bit 1 sets
+HOLD for the run: set it for the hold-time reading, which sees the same leakage
+as standby, and clear it for the spur reading, which keeps the pump outputs on
+C1. The controller lowers CLK_EN, then PUMP_EN, and counts FB periods from that
+edge in one continuous run.
+
+The count is latched at every point of a grid of window lengths, 64, 76, 91 and
+108 reference cycles times a power of two, so that 2W lies on the grid four
+points after W. At the grid point 2W the controller forms the counts of the two
+windows, c1 over the first W cycles and c2 over the next W. The first window
+length at or above WINDOW_MIN gives the first drift estimate (DRIFT). The run
+stops at the shortest W whose count difference is 32 or more, or at the last
+grid point not above WINDOW_MAX. WINDOW_MIN and WINDOW_MAX are rounded up to the
+grid. In the 50 nA case of the testbench the run stopped at W = 1,216 cycles
+with VCTRL 35.7 mV from its start.
+
+After the run the controller ties VCTRL to VPRE, waits SETTLE cycles and
+recounts the kept band over 64 cycles. That count replaces BAND_COUNT, so that
+Kr follows the ring as the temperature moves. The loop then relocks as after a
+search, and the results are computed while it does. STATUS bit 3 is set when
+they are ready.
+
+The results are:
+
+.. math::
+
+   r = 64 / c_\mathrm{band}, \qquad K_\mathrm{VCO} = f_\mathrm{OUT} K_r(r)
+
+   I = \frac{C_1 N f_\mathrm{REF}^2 (c_1 - c_2)}{K_\mathrm{VCO} W^2}
+
+   \mathrm{spur} = 20 \log_{10} \frac{K_\mathrm{VCO} G |I|}{f_\mathrm{REF}}, \qquad
+   t_\mathrm{hold} = \left(\frac{0.01 f_\mathrm{OUT}}{K_\mathrm{VCO}} - V_\mathrm{ped}\right) \frac{C_1}{|I|}
+
+I is positive into C1. Kr is interpolated linearly in the KR_R and KR table and
+held at the end entries outside it. The arithmetic uses a sequential 64-bit
+divider, a sequential 32-bit multiplier and a 65-entry logarithm table with
+linear interpolation, and takes about 610 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Result
+     - Resolution
+     - Notes
+   * - LEAK
+     - 10 pA
+     - Signed, saturates at +/-327.67 nA. The counts are whole FB periods, so
+       the count difference carries up to about 2 counts of quantisation, 6% at
+       the 32-count threshold.
+   * - SPUR
+     - 0.1 dB
+     - Within 0.15 dB of the formula on the register values. 0x8000 when the
+       current reads zero.
+   * - HOLD_RESULT
+     - 1 us
+     - Truncated, saturates at 65,535 us, and 0 when the pedestal exceeds the
+       allowed droop.
+   * - KR
+     - 1/1024 per V
+     - Kr used by the last reading
+   * - RATIO
+     - 1/4096
+     - r used by the last reading
+
+The count has no finer resolution than one FB period, because the controller
+sees FB alone and not the divider's state.
+
+Registers
+---------
+
+Registers are 16 bits wide at even byte addresses. A write that is out of range,
+to a read-only or unknown address, or to an odd address is refused with pslverr
+and changes nothing. A read of an unknown or odd address also gives pslverr.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 10 60
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Description
+   * - 0x00
+     - N
+     - rw
+     - 16
+     - Division ratio, even, 8 to 16. A write restarts the band search.
+   * - 0x02
+     - BAND
+     - rw
+     - 0
+     - Bits 5:0 read the band in use. A write sets bit 15 (force) and bits 5:0
+       (forced band), bits 14:6 must be zero, and restarts the search.
+   * - 0x04
+     - STATUS
+     - r
+     - 0
+     - Bit 0 lock, 1 cal_fail, 2 search done, 3 reading done, 4 reading busy,
+       5 standby, 6 codes kept
+   * - 0x06
+     - READ
+     - rw
+     - 0
+     - Write 0x1 (spur reading, HOLD low) or 0x3 (hold-time reading, HOLD
+       high). Refused unless locked with no reading busy. Bit 1 reads the last
+       HOLD setting.
+   * - 0x08
+     - C1
+     - rw
+     - 600
+     - C1 in 0.1 pF, not zero
+   * - 0x0A
+     - GAIN
+     - rw
+     - 4000
+     - Ripple gain G in ohms, not zero
+   * - 0x0C
+     - PEDESTAL
+     - rw
+     - 500
+     - Hold pedestal in uV, 0 to 10,000
+   * - 0x0E
+     - WINDOW_MIN
+     - rw
+     - 64
+     - Shortest window W in reference cycles, 64 to 16,384, at most WINDOW_MAX
+   * - 0x10
+     - WINDOW_MAX
+     - rw
+     - 16384
+     - Longest window W in reference cycles, 64 to 16,384, at least WINDOW_MIN
+   * - 0x12
+     - BIAS_WAIT
+     - rw
+     - 16
+     - Bias wait after PD falls, 1 to 4,095 reference cycles
+   * - 0x14
+     - SETTLE
+     - rw
+     - 64
+     - Settling time at VPRE before a band count, 1 to 4,095 reference cycles
+   * - 0x16
+     - HOLD_TIME
+     - rw
+     - 50
+     - Longest standby, in us, that wakes without a band search
+   * - 0x18 to 0x1E
+     - KR_R0 to KR_R3
+     - rw
+     - 0.8, 0.9, 1.1, 1.2
+     - Table points r in 1/4096, not zero, ascending
+   * - 0x20 to 0x26
+     - KR_0 to KR_3
+     - rw
+     - 1.75 each
+     - Kr at those points in 1/1024 per V, not zero
+   * - 0x28
+     - LEAK
+     - r
+     - 0
+     - Current into C1, signed, 10 pA
+   * - 0x2A
+     - SPUR
+     - r
+     - 0
+     - Predicted reference spur, signed, 0.1 dBc
+   * - 0x2C
+     - HOLD_RESULT
+     - r
+     - 0
+     - Safe hold time, us
+   * - 0x2E
+     - COUNT1
+     - r
+     - 0
+     - FB periods in the first window, c1
+   * - 0x30
+     - COUNT2
+     - r
+     - 0
+     - FB periods in the second window, c2
+   * - 0x32
+     - DRIFT
+     - r
+     - 0
+     - c2 - c1 of the first window judged, signed
+   * - 0x34
+     - WINDOW
+     - r
+     - 0
+     - Window W used, reference cycles
+   * - 0x36
+     - BAND_COUNT
+     - r
+     - 0
+     - Count of the kept band at VPRE over 64 cycles
+   * - 0x38
+     - KR
+     - r
+     - 0
+     - Kr used, 1/1024 per V
+   * - 0x3A
+     - RATIO
+     - r
+     - 0
+     - r used, 1/4096
+
+Program C1, GAIN, PEDESTAL, BIAS_WAIT and the Kr table from the parameter set of
+your corner before you take a reading. BIAS_WAIT must cover the bias settling
+time t_bias at the slowest corner, because START is released only after it.
+
+Verification
+------------
+
+The testbench (tb/pll_ctrl_tb.sv) closes the loop around the real-number model
+of the macro and runs one case a simulation. benches/logic.py compiles it with
+Icarus, writes the ring variants of the parameter set that the band cases need
+into its run folder, runs the cases two at a time, runs the reset test, and
+prints the failures, the cases and the unknown output bits. Run it with
+``make logic``. Every case also carries these checks throughout: every loop
+control changes on a falling edge of clk_ref, CLK_EN is high only with lock and
+was low for a cycle before any change of N, PRESET or band, PUMP_EN is never
+high with PRESET, with START low or with PD, and no output is unknown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - What it checks
+   * - cold_n16, cold_n8
+     - Cold start, band nearest 64 counts, phase under 0.4 ns after lock, VCO
+       at N times 50 MHz
+   * - band_zero, band_last
+     - Ring variants that need band 0 at N = 16 and band 63 at N = 8. The search
+       must count that band and keep a band within one count of the best.
+   * - band_zero_beyond, band_last_beyond
+     - The same bands counting 48 and 90: cal_fail, the loop left open
+   * - fb_sweep
+     - FB moved from -1 ns to +1 ns about clk_ref in lock, lock held
+   * - wake_early, wake_late
+     - Wake with the first FB edge before or after its REF edge, VCTRL step in
+       the first compared cycle under 1 mV
+   * - standby_first, standby_search, standby_reading
+     - Standby requested before the first lock, during a search after a change
+       of N, and during a leak reading
+   * - standby_long, watchdog
+     - A short standby wakes without PRESET and one longer than HOLD_TIME
+       through it; a relock that never completes restarts 4 to 4.8 us after the
+       wake
+   * - change_n, freq_step
+     - A change of N in lock with CLK_EN low through the search; a 4% reference
+       step that must drop lock
+   * - registers
+     - Writes out of range, to read-only, unknown and odd addresses, and
+       readings refused, with nothing changed and lock undisturbed
+   * - leak_5n, leak_50n, leak_50n_spur, leak_minus_20n, leak_shifted
+     - Readings with 5, 50 and -20 nA injected, with HOLD high and low, and with
+       the ring slowed by 7% after the search. Each prints its window, counts,
+       drift and current, and holds the reading within 25% of the model's own
+       C1 dV/dt and the register arithmetic to the formulas.
+
+The reset test (tb/pll_ctrl_reset_tb.sv) runs pll_ctrl alone, with every input
+known, and reports each output bit that is x or z in reset and eight cycles
+after its release.
