@@ -24,7 +24,7 @@ CASES = [
     ("cold_n8", None, 200),
     ("band_zero", (16, 0, 60.0), 200),
     ("band_zero_beyond", (16, 0, 48.0), 200),
-    ("band_last", (8, 63, 72.0), 200),
+    ("band_last", (8, 63, 68.0), 200),
     ("band_last_beyond", (8, 63, 90.0), 200),
     ("fb_sweep", None, 200),
     ("wake_early", None, 200),

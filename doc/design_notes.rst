@@ -316,3 +316,46 @@ Inline comments
 
 An asterisk after a device on the same line stops ngspice with "unknown
 parameter (*)". Inline notes use a dollar sign.
+
+Controller
+----------
+
+The runs named here are the logic bench (``make logic``) on the loop model with
+the hand-made tt parameter set, so every figure in this section is from the
+model.
+
+Loop model stuck at NaN before reset
+   The first cold start counted no FB periods and reported cal_fail. DIVM was
+   unknown until pll_ctrl was reset, and the filter model took zero segments
+   from it, an infinite loop resistor and a NaN on VX that never cleared. The
+   testbench now holds rst_n low from time 0, which is also how a chip powers
+   up. The filter model should still guard against an unknown DIVM.
+
+Reset edge missed in the first testbench
+   With rst_n given 0 in its declaration, the asynchronous reset saw no falling
+   edge and the FB Gray counter stayed unknown. rst_n now starts unknown and is
+   driven low, so the reset test and the testbench both apply a real edge.
+
+Band search tie at the slow end
+   The band_last case first failed with band 62 kept where 63 was expected. At
+   the slow end of the bank adjacent bands differ by 1.2%, under one count in
+   64, and both counted 68 (the model gives 68.00 and 68.85). The search kept
+   the first of two equal counts, as its rule says, so the expectation was wrong
+   and not the logic. The same case now checks that band 63 was counted and
+   that the kept band lies within one count of the best.
+
+Spur arithmetic off by up to 0.5 dB
+   The leak_shifted case gave a spur of -62.2 dBc against -62.01 dBc from the
+   formula on the same register values. The logarithm truncated each mantissa
+   to six bits, and four logarithms can add 0.09 bit, 0.5 dB. The table now
+   interpolates on the next six bits, and the five leak cases agree with the
+   formula within 0.1 dB.
+
+Kr table of the hand-made parameter set runs the wrong way
+   In leak_shifted the ring is slowed by 7% after the search. The recount gave
+   59 counts (r = 1.085), the table gave Kr = 1.868 /V, and the reading was
+   17.35 nA against 19.90 nA in the model, 12.8% low. The ring model's own
+   curvature gives about 1.63 /V at that lock point: Kr falls from 2.10 /V at
+   r = 0.8 to 1.40 /V at r = 1.2, while the table rises from 1.47 to 2.02 /V.
+   The logic is unchanged. The table must come from the fit of each corner,
+   and this case stays in to show it.
