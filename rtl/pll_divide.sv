@@ -12,11 +12,11 @@ module pll_divide (
 
     logic [63:0] dividend;
     logic [47:0] divisor;
-    logic [48:0] remainder;
+    logic [47:0] remainder;
     logic [6:0]  steps;
     logic [48:0] shifted;
 
-    assign shifted = {remainder[47:0], dividend[63]};
+    assign shifted = {remainder, dividend[63]};
 
     // Restoring division, one quotient bit a cycle
     // A zero divisor gives an all-ones quotient, which callers treat as overflow.
@@ -39,10 +39,10 @@ module pll_divide (
             end else if (steps != 0) begin
                 dividend <= dividend << 1;
                 if (shifted >= {1'b0, divisor}) begin
-                    remainder <= shifted - {1'b0, divisor};
+                    remainder <= 48'(shifted - {1'b0, divisor});
                     quotient  <= {quotient[62:0], 1'b1};
                 end else begin
-                    remainder <= shifted;
+                    remainder <= shifted[47:0];
                     quotient  <= {quotient[62:0], 1'b0};
                 end
                 steps <= steps - 7'd1;

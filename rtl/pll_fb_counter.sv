@@ -11,9 +11,8 @@ module pll_fb_counter (
 
     // Decode the Gray state
     always_comb begin
-        binary[5] = gray[5];
-        for (int i = 4; i >= 0; i--)
-            binary[i] = binary[i + 1] ^ gray[i];
+        for (int i = 0; i < 6; i++)
+            binary[i] = ^(gray >> i);
         binary_next = binary + 6'd1;
     end
 

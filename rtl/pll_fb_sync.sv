@@ -14,9 +14,8 @@ module pll_fb_sync (
 
     // Decode the synchronised Gray count
     always_comb begin
-        binary[5] = stage2[5];
-        for (int i = 4; i >= 0; i--)
-            binary[i] = binary[i + 1] ^ stage2[i];
+        for (int i = 0; i < 6; i++)
+            binary[i] = ^(stage2 >> i);
     end
 
     // Synchronise on the falling edge, away from the FB edges

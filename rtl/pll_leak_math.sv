@@ -65,7 +65,7 @@ module pll_leak_math (
     logic [15:0] change;
     logic        current_negative;
     logic [63:0] charge;
-    logic [63:0] square;
+    logic [31:0] square;
     logic [14:0] current;
     logic [31:0] swing;
     logic [63:0] hold_numerator;
@@ -252,14 +252,14 @@ module pll_leak_math (
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
-                        square   <= product;
+                        square   <= product[31:0];
                         step     <= GAIN_MUL;
                         launched <= 1'b0;
                     end
 
                 GAIN_MUL:
                     if (!launched) begin
-                        mul_left  <= square[31:0];
+                        mul_left  <= square;
                         mul_right <= {16'd0, gain};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;

@@ -11,6 +11,7 @@ module pll_lock_detect (
 );
 
     localparam logic [4:0] ACQUIRE_CYCLES = 5'd16;
+    localparam logic [4:0] DECIDE_STEP    = ACQUIRE_CYCLES + 5'd2;
     localparam logic [2:0] BAD_WINDOWS    = 3'd4;
 
     logic [4:0] step;
@@ -53,9 +54,9 @@ module pll_lock_detect (
                     count    <= '0;
                     step     <= 5'd1;
                 end
-                5'd17: step <= 5'd18;
-                5'd18: begin
-                    if (!wide_sync && count == 10'd16) begin
+                ACQUIRE_CYCLES + 5'd1: step <= DECIDE_STEP;
+                DECIDE_STEP: begin
+                    if (!wide_sync && count == {5'd0, ACQUIRE_CYCLES}) begin
                         locked       <= 1'b1;
                         wide_clr     <= 1'b1;
                         observe      <= 1'b0;

@@ -96,7 +96,7 @@ module pll_log2 (
     always_comb begin
         lower  = table_value({1'b0, normal[30:25]});
         upper  = table_value({1'b0, normal[30:25]} + 7'd1);
-        step   = (upper - lower) * normal[24:19];
+        step   = 15'(upper - lower) * 15'(normal[24:19]);
         result = {1'b0, msb, 8'd0} + {5'd0, lower} + {5'd0, step[14:6]};
     end
 
