@@ -26,6 +26,7 @@ CASES = [
     ("band_zero_beyond", (16, 0, 48.0), 200),
     ("band_last", (8, 63, 68.0), 200),
     ("band_last_beyond", (8, 63, 90.0), 200),
+    ("band_forced", None, 200),
     ("fb_sweep", None, 200),
     ("wake_early", None, 200),
     ("wake_late", None, 200),

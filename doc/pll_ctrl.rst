@@ -380,6 +380,9 @@ high with PRESET, with START low or with PD, and no output is unknown.
        must count that band and keep a band within one count of the best.
    * - band_zero_beyond, band_last_beyond
      - The same bands counting 48 and 90: cal_fail, the loop left open
+   * - band_forced
+     - A forced band replaces the search, and a write that clears the force
+       searches again
    * - fb_sweep
      - FB moved from -1 ns to +1 ns about clk_ref in lock, lock held
    * - wake_early, wake_late

@@ -643,6 +643,28 @@ module pll_ctrl_tb;
                     $sformatf("VCO %.3f MHz", model.f_vco / 1e6));
     endtask
 
+    // Case: a forced band replaces the search, and clearing the force searches again
+    task automatic case_band_forced();
+        logic reached, error;
+        real at;
+        logic [5:0] searched;
+        logic [15:0] value;
+        power_up(16);
+        wait_lock(3000, reached, at);
+        expect_true(reached, "lock", "lock after the search");
+        searched = band;
+        write_ok(R_BAND, 16'h8000 | (searched + 6'd1));
+        wait_cycles(3);
+        expect_true(!clk_en, "clk_en_low", "CLK_EN low after the write");
+        wait_lock(3000, reached, at);
+        apb_read(R_BAND, value, error);
+        expect_true(reached && band == searched + 6'd1 && value == (16'h8000 | (searched + 6'd1)), "forced",
+                    $sformatf("locked on forced band %0d, BAND reads 0x%04h", band, value));
+        write_ok(R_BAND, 16'h0000);
+        wait_lock(3000, reached, at);
+        expect_true(reached && band == searched, "searched", $sformatf("search again keeps band %0d", band));
+    endtask
+
     // Case: a 4% reference step must drop lock
     task automatic case_step();
         logic reached;
@@ -825,6 +847,8 @@ module pll_ctrl_tb;
             case_watchdog();
         else if (case_name == "change_n")
             case_change_n();
+        else if (case_name == "band_forced")
+            case_band_forced();
         else if (case_name == "freq_step")
             case_step();
         else if (case_name == "registers")
