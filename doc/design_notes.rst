@@ -359,7 +359,8 @@ Loop model stuck at NaN before reset
    unknown until pll_ctrl was reset, and the filter model took zero segments
    from it, an infinite loop resistor and a NaN on VX that never cleared. The
    testbench now holds rst_n low from time 0, which is also how a chip powers
-   up. The filter model should still guard against an unknown DIVM.
+   up, and the filter model has since been given a guard against an unknown
+   DIVM.
 
 Reset edge missed in the first testbench
    With rst_n given 0 in its declaration, the asynchronous reset saw no falling
