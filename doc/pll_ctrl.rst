@@ -404,8 +404,9 @@ high with PRESET, with START low or with PD, and no output is unknown.
    * - leak_5n, leak_50n, leak_50n_spur, leak_minus_20n, leak_shifted
      - Readings with 5, 50 and -20 nA injected, with HOLD high and low, and with
        the ring slowed by 7% after the search. Each prints its window, counts,
-       drift and current, and holds the reading within 25% of the model's own
-       C1 dV/dt and the register arithmetic to the formulas.
+       drift and current. The reading must lie within 25% of the model's own
+       C1 dV/dt, W must be the shortest grid window for 32 counts, VCTRL must
+       move 40 mV at most, and the register arithmetic must match the formulas.
 
 The reset test (tb/pll_ctrl_reset_tb.sv) runs pll_ctrl alone, with every input
 known, and reports each output bit that is x or z in reset and eight cycles

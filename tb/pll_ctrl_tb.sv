@@ -536,6 +536,8 @@ module pll_ctrl_tb;
         #(period);
         t0 = $realtime;
         v0 = model.vctrl;
+        apb_write(R_READ, 16'h0001, error);
+        expect_true(error, "busy", "a second reading refused while the first runs");
         @(posedge preset);
         t1 = $realtime;
         v1 = model.vctrl;
@@ -763,9 +765,16 @@ module pll_ctrl_tb;
                     $sformatf("kept band recounted at %0d, %.1f expected", count, 0.93 * 64.0));
     endtask
 
+    // Window grid of the leak reading
+    function automatic int grid_length(input int index);
+        int base [4] = '{64, 76, 91, 108};
+        return base[index % 4] << (index / 4);
+    endfunction
+
     // Read the leak and check it against the model and the formulas
     task automatic leak_reading(input real injected, input logic hold_reading);
         logic finished, error;
+        int shorter;
         real current_true, drift_mv, reading, spur, hold_us, expected, kr, kvco, spur_expected, hold_expected;
         logic [15:0] leak_q, spur_q, hold_q, count1, count2, drift, window, band_count, kr_q;
         model.i_inject = injected;
@@ -792,6 +801,14 @@ module pll_ctrl_tb;
         expect_true(magnitude(drift_mv) <= 40.0, "drift", $sformatf("VCTRL moved %.2f mV", drift_mv));
         expect_true($signed(count1) - $signed(count2) >= 32 || $signed(count2) - $signed(count1) >= 32
                     || window == 16384, "counts", "count difference of 32 or more");
+        // The grid point below W, scaled by the square law, must fall short of 32 counts
+        shorter = 0;
+        for (int k = 0; k < 40; k++)
+            if (grid_length(k) < window)
+                shorter = grid_length(k);
+        expect_true(shorter < 64 || magnitude(1.0 * count1 - 1.0 * count2) * shorter * shorter
+                                    / (1.0 * window * window) < 34.0, "shortest",
+                    $sformatf("W %0d is the shortest grid window for 32 counts, %0d is below it", window, shorter));
         // The register arithmetic against the formulas in real numbers
         kr = kr_q / 1024.0;
         expected = p_c1 * p_f_ref * (1.0 * count1 - 1.0 * count2) / (kr * window * window);
