@@ -16,7 +16,19 @@ module pll_divide (
     logic [6:0]  steps;
     logic [48:0] shifted;
 
+    logic [48:0] difference;
+    logic        fits;
+
     assign shifted = {remainder, dividend[63]};
+
+    // Subtract the divisor; a carry out means it fits
+    pll_adder #(.WIDTH(49)) subtract (
+        .left      (shifted),
+        .right     (~{1'b0, divisor}),
+        .carry_in  (1'b1),
+        .sum       (difference),
+        .carry_out (fits)
+    );
 
     // Restoring division, one quotient bit a cycle
     // A zero divisor gives an all-ones quotient, which callers treat as overflow.
@@ -38,8 +50,8 @@ module pll_divide (
                 steps     <= 7'd64;
             end else if (steps != 0) begin
                 dividend <= dividend << 1;
-                if (shifted >= {1'b0, divisor}) begin
-                    remainder <= 48'(shifted - {1'b0, divisor});
+                if (fits) begin
+                    remainder <= difference[47:0];
                     quotient  <= {quotient[62:0], 1'b1};
                 end else begin
                     remainder <= shifted[47:0];

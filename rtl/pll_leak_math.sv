@@ -35,9 +35,9 @@ module pll_leak_math (
     localparam logic [31:0] DB_SCALE     = 32'd15413;
 
     typedef enum logic [4:0] {
-        IDLE, RATIO_DIV, SEGMENT, SLOPE_MUL, SLOPE_DIV, CHARGE_MUL, CURRENT_MUL,
+        IDLE, RATIO_DIV, PICK, SEGMENT, SLOPE_MUL, SLOPE_DIV, CHARGE_MUL, CURRENT_MUL,
         SQUARE_MUL, GAIN_MUL, CURRENT_DIV, SWING_DIV, HOLD_MUL, SCALE_MUL,
-        HOLD_DIV, LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT, SPUR_MUL, FINISH
+        HOLD_DIV, LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT, LOG_SUM, SPUR_MUL, FINISH
     } step_t;
 
     step_t       step;
@@ -72,6 +72,7 @@ module pll_leak_math (
     logic [31:0] log_input;
     logic [13:0] log_result;
     logic [15:0] log_sum;
+    logic [13:0] log_term;
     logic [15:0] log_below;
 
     pll_multiply multiply (
@@ -102,30 +103,14 @@ module pll_leak_math (
     assign count_change = $signed({1'b0, count_first}) - $signed({1'b0, count_second});
     assign change       = count_change[16] ? 16'(-count_change) : count_change[15:0];
 
-    // Pick the Kr table segment that holds r
+    // Table entries around r, with segment registered in PICK
     always_comb begin
-        if (r >= kr_r[2])
-            segment = 2'd2;
-        else if (r >= kr_r[1])
-            segment = 2'd1;
-        else
-            segment = 2'd0;
         span           = kr_r[segment + 2'd1] - kr_r[segment];
         offset         = r - kr_r[segment];
         slope_negative = kr[segment + 2'd1] < kr[segment];
         rise           = slope_negative ? kr[segment] - kr[segment + 2'd1]
                                         : kr[segment + 2'd1] - kr[segment];
         slope_kr       = kr[segment];
-    end
-
-    // Operand of the logarithm
-    always_comb begin
-        case (step)
-            LOG_N:    log_input = {27'd0, n_value};
-            LOG_KR:   log_input = {16'd0, gain};
-            LOG_GAIN: log_input = {16'd0, ripple_gain};
-            default:  log_input = {17'd0, current};
-        endcase
     end
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -139,6 +124,7 @@ module pll_leak_math (
             div_numerator    <= '0;
             div_denominator  <= '0;
             r                <= '0;
+            segment          <= '0;
             gain             <= '0;
             current_negative <= 1'b0;
             charge           <= '0;
@@ -147,6 +133,8 @@ module pll_leak_math (
             swing            <= '0;
             hold_numerator   <= '0;
             log_sum          <= '0;
+            log_term         <= '0;
+            log_input        <= '0;
             log_below        <= '0;
             leak             <= '0;
             spur             <= '0;
@@ -175,9 +163,20 @@ module pll_leak_math (
                         launched        <= 1'b1;
                     end else if (div_done) begin
                         r        <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
-                        step     <= SEGMENT;
+                        step     <= PICK;
                         launched <= 1'b0;
                     end
+
+                // Pick the Kr table segment that holds r
+                PICK: begin
+                    if (r >= kr_r[2])
+                        segment <= 2'd2;
+                    else if (r >= kr_r[1])
+                        segment <= 2'd1;
+                    else
+                        segment <= 2'd0;
+                    step <= SEGMENT;
+                end
 
                 // Clamp to the ends of the table or interpolate
                 SEGMENT:
@@ -325,20 +324,27 @@ module pll_leak_math (
                         launched        <= 1'b1;
                     end else if (div_done) begin
                         hold_time <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
-                        log_sum   <= '0;
+                        log_input <= {27'd0, n_value};
                         step      <= LOG_N;
                         launched  <= 1'b0;
                     end
 
                 // Spur: 20 log10(N Kr G |I|) with the units taken out
-                LOG_N, LOG_KR, LOG_GAIN: begin
-                    log_sum <= log_sum + {2'd0, log_result};
-                    step    <= step_t'(step + 5'd1);
+                // Each logarithm is registered before it is summed, to keep the
+                // table and the adder in separate cycles.
+                LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT: begin
+                    log_term <= log_result;
+                    log_sum  <= (step == LOG_N) ? 16'd0 : log_sum + {2'd0, log_term};
+                    case (step)
+                        LOG_N:    log_input <= {16'd0, gain};
+                        LOG_KR:   log_input <= {16'd0, ripple_gain};
+                        default:  log_input <= {17'd0, current};
+                    endcase
+                    step <= step_t'(step + 5'd1);
                 end
 
-                LOG_CURRENT: begin
-                    log_sum   <= log_sum + {2'd0, log_result};
-                    log_below <= LOG_OFFSET - (log_sum + {2'd0, log_result});
+                LOG_SUM: begin
+                    log_below <= LOG_OFFSET - (log_sum + {2'd0, log_term});
                     step      <= SPUR_MUL;
                 end
 

@@ -35,37 +35,39 @@ module pll_leak_window (
     logic [5:0]  index;
     logic [17:0] history [4];
     logic        first;
+    logic        judging;
+    logic [17:0] half;
+    logic [16:0] length;
+    logic [16:0] length_next;
 
     logic [16:0]        cycles_next;
     logic [17:0]        total_next;
-    logic [17:0]        half;
-    logic [16:0]        length;
-    logic [16:0]        length_next;
     logic signed [18:0] difference;
     logic               at_grid;
-    logic               judged;
     logic               enough;
 
     always_comb begin
         cycles_next = cycles + 17'd1;
         total_next  = total + {12'd0, fb_delta};
-        half        = history[index[1:0]];
-        length      = grid(index - 6'd4);
-        length_next = grid(index - 6'd3);
-        difference  = $signed({1'b0, total_next}) - $signed({half, 1'b0});
         at_grid     = (cycles_next == grid(index));
-        judged      = at_grid && index >= 6'd4 && length >= {1'b0, window_min};
+        difference  = $signed({1'b0, total}) - $signed({half, 1'b0});
         enough      = difference >= THRESHOLD || difference <= -THRESHOLD
                       || length >= {1'b0, window_max} || length_next > {1'b0, window_max};
     end
 
     // Count FB periods from the start of the run, latching at each grid point
+    // A window is judged on the cycle after its grid point, from the registered
+    // count, to keep the subtraction out of the counting path.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             cycles       <= '0;
             total        <= '0;
             index        <= '0;
             first        <= 1'b1;
+            judging      <= 1'b0;
+            half         <= '0;
+            length       <= '0;
+            length_next  <= '0;
             done         <= 1'b0;
             count_first  <= '0;
             count_second <= '0;
@@ -74,19 +76,27 @@ module pll_leak_window (
             for (int i = 0; i < 4; i++)
                 history[i] <= '0;
         end else if (!run) begin
-            cycles <= '0;
-            total  <= '0;
-            index  <= '0;
-            first  <= 1'b1;
-            done   <= 1'b0;
+            cycles  <= '0;
+            total   <= '0;
+            index   <= '0;
+            first   <= 1'b1;
+            judging <= 1'b0;
+            done    <= 1'b0;
         end else if (!done) begin
-            cycles <= cycles_next;
-            total  <= total_next;
+            cycles  <= cycles_next;
+            total   <= total_next;
+            judging <= 1'b0;
             if (at_grid) begin
                 history[index[1:0]] <= total_next;
                 index <= index + 6'd1;
+                if (index >= 6'd4 && grid(index - 6'd4) >= {1'b0, window_min}) begin
+                    judging     <= 1'b1;
+                    half        <= history[index[1:0]];
+                    length      <= grid(index - 6'd4);
+                    length_next <= grid(index - 6'd3);
+                end
             end
-            if (judged) begin
+            if (judging) begin
                 if (first) begin
                     drift <= difference[15:0];
                     first <= 1'b0;
@@ -94,7 +104,7 @@ module pll_leak_window (
                 if (enough) begin
                     done         <= 1'b1;
                     count_first  <= half[15:0];
-                    count_second <= total_next[15:0] - half[15:0];
+                    count_second <= total[15:0] - half[15:0];
                     window       <= length[15:0];
                 end
             end

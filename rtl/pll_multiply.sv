@@ -10,32 +10,45 @@ module pll_multiply (
     output logic        done
 );
 
-    logic [63:0] addend;
-    logic [31:0] bits;
+    logic [31:0] multiplicand;
+    logic [31:0] upper;
+    logic [31:0] lower;
     logic [5:0]  steps;
+    logic [31:0] sum;
+    logic        carry;
 
-    // Shift and add, one bit of the right operand a cycle
+    // Add the multiplicand into the upper half when the next bit is set
+    // The running product shifts right, so the adder is 32 bits wide, not 64.
+    pll_adder #(.WIDTH(32)) accumulate (
+        .left      (upper),
+        .right     (lower[0] ? multiplicand : 32'd0),
+        .carry_in  (1'b0),
+        .sum       (sum),
+        .carry_out (carry)
+    );
+
+    assign product = {upper, lower};
+
+    // One bit of the right operand a cycle
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            addend  <= '0;
-            bits    <= '0;
-            product <= '0;
-            steps   <= '0;
-            done    <= 1'b0;
+            multiplicand <= '0;
+            upper        <= '0;
+            lower        <= '0;
+            steps        <= '0;
+            done         <= 1'b0;
         end else begin
             done <= 1'b0;
             if (go) begin
-                addend  <= {32'd0, left};
-                bits    <= right;
-                product <= '0;
-                steps   <= 6'd32;
+                multiplicand <= left;
+                upper        <= '0;
+                lower        <= right;
+                steps        <= 6'd32;
             end else if (steps != 0) begin
-                if (bits[0])
-                    product <= product + addend;
-                addend <= addend << 1;
-                bits   <= bits >> 1;
-                steps  <= steps - 6'd1;
-                done   <= (steps == 6'd1);
+                upper <= {carry, sum[31:1]};
+                lower <= {sum[0], lower[31:1]};
+                steps <= steps - 6'd1;
+                done  <= (steps == 6'd1);
             end
         end
     end

@@ -76,16 +76,30 @@ module pll_regs (
     localparam logic [15:0] WINDOW_LOW  = 16'd64;
     localparam logic [15:0] WINDOW_HIGH = 16'd16384;
 
-    logic [4:0] index;
-    logic       access;
-    logic       known;
-    logic       valid;
+    logic [5:0]  address;
     logic [15:0] value;
+    logic        writing;
+    logic [4:0]  index;
+    logic        access;
+    logic        known;
+    logic        valid;
 
-    assign index  = paddr[5:1];
+    assign index  = address[5:1];
     assign access = psel && penable;
     assign pready = 1'b1;
-    assign value  = pwdata;
+
+    // Hold the address and data from the setup phase
+    // The access phase then decodes them over a whole period, although the
+    // requester drives them from the rising edge and the writes happen on the
+    // falling edge. These flops have no reset, so that a transfer set up while
+    // the reset synchroniser is still releasing is not turned into a read.
+    always_ff @(negedge clk_ref) begin
+        if (psel && !penable) begin
+            address <= paddr;
+            value   <= pwdata;
+            writing <= pwrite;
+        end
+    end
 
     // Decide whether a write is in range
     always_comb begin
@@ -104,7 +118,7 @@ module pll_regs (
             A_HOLD_TIME:  valid = 1'b1;
             default:      valid = (index >= A_KR_R0 && index < A_LEAK) && value != '0;
         endcase
-        if (paddr[0])
+        if (address[0])
             valid = 1'b0;
     end
 
@@ -144,17 +158,21 @@ module pll_regs (
                 else
                     known = 1'b0;
         endcase
-        if (!psel || pwrite || paddr[0] || !known)
+        if (!psel || writing || address[0] || !known)
             prdata = '0;
     end
 
     // Refuse writes out of range, to read-only or unknown registers, and odd addresses
-    assign pslverr = access && (paddr[0] || !known || (pwrite && !valid));
+    // The decision is registered with the write, so that pslverr still tells
+    // what happened if lock changes before the requester samples it.
+    logic refused;
+    assign pslverr = access && refused;
 
-    // Registers on the rising edge, as APB expects
-    // The sequencer runs on the falling edge, so each one-cycle pulse below
-    // is seen by exactly one of its edges.
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    // Write on the falling edge inside the access phase
+    // The registers share the sequencer's edge, so that no path from them into
+    // the arithmetic gets only half a period. The requester still samples
+    // prdata and pslverr on its rising edge.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             n_value     <= 5'd16;
             band_force  <= 1'b0;
@@ -176,10 +194,12 @@ module pll_regs (
             restart     <= 1'b0;
             read_start  <= 1'b0;
             read_hold   <= 1'b0;
+            refused     <= 1'b0;
         end else begin
             restart    <= 1'b0;
             read_start <= 1'b0;
-            if (access && pwrite && valid) begin
+            refused    <= access && (address[0] || !known || (writing && !valid));
+            if (access && writing && valid) begin
                 case (index)
                     A_N: begin
                         n_value <= value[4:0];

@@ -207,9 +207,13 @@ module pll_ctrl_tb;
 
     task automatic write_ok(input logic [5:0] address, input logic [15:0] data);
         logic error;
+        logic [15:0] value;
         apb_write(address, data, error);
         if (error)
             monitor_fail("write", $sformatf("write of %0d to 0x%02h refused", data, address));
+        apb_read(address, value, error);
+        if (error || value != data)
+            monitor_fail("readback", $sformatf("0x%02h reads %0d after a write of %0d", address, value, data));
     endtask
 
     // Parameters, read through the model's own reader
@@ -655,14 +659,16 @@ module pll_ctrl_tb;
         wait_lock(3000, reached, at);
         expect_true(reached, "lock", "lock after the search");
         searched = band;
-        write_ok(R_BAND, 16'h8000 | (searched + 6'd1));
+        // BAND reads the band in use, so these writes are not read back
+        apb_write(R_BAND, 16'h8000 | (searched + 6'd1), error);
+        expect_true(!error, "force_write", "forced band accepted");
         wait_cycles(3);
         expect_true(!clk_en, "clk_en_low", "CLK_EN low after the write");
         wait_lock(3000, reached, at);
         apb_read(R_BAND, value, error);
         expect_true(reached && band == searched + 6'd1 && value == (16'h8000 | (searched + 6'd1)), "forced",
                     $sformatf("locked on forced band %0d, BAND reads 0x%04h", band, value));
-        write_ok(R_BAND, 16'h0000);
+        apb_write(R_BAND, 16'h0000, error);
         wait_lock(3000, reached, at);
         expect_true(reached && band == searched, "searched", $sformatf("search again keeps band %0d", band));
     endtask
