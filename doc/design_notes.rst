@@ -390,3 +390,26 @@ Kr table of the hand-made parameter set runs the wrong way
    r = 0.8 to 1.40 /V at r = 1.2, while the table rises from 1.47 to 2.02 /V.
    The logic is unchanged. The table must come from the fit of each corner,
    and this case stays in to show it.
+
+pll_ctrl missed the period at the slow corner
+   A trial timing run (Yosys synth and abc on the sky130_fd_sc_hd
+   ss_100C_1v60 Liberty, then OpenROAD repair_design and repair_timing with
+   ideal clocks, no placement and 2 ns on every port) gave -8.7 ns of setup
+   slack on the 20 ns period. The APB registers on the rising edge left half a
+   period for the Kr table's comparisons and subtractions into the arithmetic,
+   and the 64-bit accumulator, the divider's 49-bit subtraction, the leak
+   window's count difference and the logarithm each needed 17 to 27 ns. The
+   registers now share the falling edge and decode an address and data held
+   from the setup phase, the adders are Kogge-Stone trees, the multiplier
+   shifts its product right so that it adds 32 bits a cycle, a window is judged
+   on the cycle after its grid point, and the Kr segment and each logarithm
+   operand are registered. The same run now gives +1.59 ns, the worst path
+   being prdata against the 2 ns output budget. This is not the sign-off flow,
+   which is still to be built.
+
+APB write lost while the reset synchroniser released
+   With the setup-phase address and data registers under reset, a write set up
+   in the two cycles after rst_n rose was decoded as a read of N, with no
+   pslverr. The leak cases then read 44.05 nA against 49.93 nA, because C1 kept
+   its reset value of 600 (60 pF) where 680 had been written. Those registers
+   now have no reset, and the testbench reads back every register it writes.

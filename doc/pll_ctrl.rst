@@ -9,10 +9,13 @@ reach it through a 16-bit APB3 port.
 
 The reference domain runs on the falling edge of clk_ref, half a period away
 from the REF edges where the phase detector works. Every loop control is
-launched there, and WIDE and the feedback count are sampled there. The APB
-registers use the rising edge, as APB expects. The only logic clocked by FB is a
-6-bit Gray-coded counter, read through a two-stage synchroniser on the falling
-edge. The arithmetic assumes a 50 MHz reference.
+launched there, and WIDE and the feedback count are sampled there. The
+registers are on the same edge: the address and data are held on the falling
+edge of the APB setup phase and written on the falling edge of the access
+phase, while your requester drives and samples the bus on the rising edge as
+usual. The only logic clocked by FB is a 6-bit Gray-coded counter, read through
+a two-stage synchroniser on the falling edge. The arithmetic assumes a 50 MHz
+reference.
 
 Ports
 -----
@@ -36,11 +39,12 @@ Ports
    * - psel, penable, pwrite, paddr, pwdata
      - in
      - 1, 1, 1, 6, 16
-     - APB3 requester signals, sampled on the rising edge of clk_ref
+     - APB3 requester signals, driven from the rising edge of clk_ref
    * - prdata, pready, pslverr
      - out
      - 16, 1, 1
-     - APB3 completer signals; pready is always high
+     - APB3 completer signals, valid at the rising edge that ends the access
+       phase; pready is always high
    * - standby_req
      - in
      - 1
@@ -176,7 +180,7 @@ The results are:
 I is positive into C1. Kr is interpolated linearly in the KR_R and KR table and
 held at the end entries outside it. The arithmetic uses a sequential 64-bit
 divider, a sequential 32-bit multiplier and a 65-entry logarithm table with
-linear interpolation, and takes about 610 reference cycles.
+linear interpolation, and takes about 620 reference cycles.
 
 .. list-table::
    :header-rows: 1
