@@ -434,8 +434,9 @@ Kr table of the hand-made parameter set runs the wrong way
    17.35 nA against 19.90 nA in the model, 12.8% low. The ring model's own
    curvature gives about 1.63 /V at that lock point: Kr falls from 2.10 /V at
    r = 0.8 to 1.40 /V at r = 1.2, while the table rises from 1.47 to 2.02 /V.
-   The logic is unchanged. The table must come from the fit of each corner,
-   and this case stays in to show it.
+   The logic is unchanged. With the generated tt set from model/fit.py, whose
+   table falls from 2.02 /V at r = 0.8 to 1.76 /V at r = 1.2, the same case
+   reads 19.21 nA against 20.00 nA, 4% low.
 
 pll_ctrl missed the period at the slow corner
    A trial timing run (Yosys synth and abc on the sky130_fd_sc_hd
@@ -459,3 +460,10 @@ APB write lost while the reset synchroniser released
    pslverr. The leak cases then read 44.05 nA against 49.93 nA, because C1 kept
    its reset value of 600 (60 pF) where 680 had been written. Those registers
    now have no reset, and the testbench reads back every register it writes.
+
+Negative pedestal in the generated parameter set
+   The generated tt set gives the hold pedestal as -0.109 mV. The testbench
+   wrote it into PEDESTAL as 65,428 uV, which was refused, and every case
+   failed its register write. PEDESTAL now holds the size of the step, the
+   testbench writes the magnitude, and the hold time subtracts it whichever
+   way the switch kicks.

@@ -157,8 +157,9 @@ windows, c1 over the first W cycles and c2 over the next W. The first window
 length at or above WINDOW_MIN gives the first drift estimate (DRIFT). The run
 stops at the shortest W whose count difference is 32 or more, or at the last
 grid point not above WINDOW_MAX. WINDOW_MIN and WINDOW_MAX are rounded up to the
-grid. In the 50 nA case of the testbench the run stopped at W = 1,216 cycles
-with VCTRL 35.7 mV from its start.
+grid. In the 50 nA case of the testbench, on the generated tt parameter set of
+the loop model, the run stopped at W = 1,216 cycles with VCTRL 35.8 mV from its
+start.
 
 After the run the controller ties VCTRL to VPRE, waits SETTLE cycles and
 recounts the kept band over 64 cycles. That count replaces BAND_COUNT, so that
@@ -266,7 +267,7 @@ and changes nothing. A read of an unknown or odd address also gives pslverr.
      - PEDESTAL
      - rw
      - 500
-     - Hold pedestal in uV, 0 to 10,000
+     - Size of the hold pedestal in uV, whichever way it steps, 0 to 10,000
    * - 0x0E
      - WINDOW_MIN
      - rw

@@ -226,7 +226,8 @@ module pll_ctrl_tb;
         p_c1       = model.param("c1");
         p_vpre     = model.param("vpre");
         p_t_bias   = model.param("t_bias");
-        p_pedestal = model.param("pedestal");
+        // PEDESTAL holds the size of the step, whichever way the switch kicks
+        p_pedestal = magnitude(model.param("pedestal"));
         p_gain     = model.param("ripple_gain");
         p_kr_r[0]  = model.param("kr_r0");
         p_kr_r[1]  = model.param("kr_r1");
@@ -450,11 +451,19 @@ module pll_ctrl_tb;
     // Case: wake with the first FB edge before or after its REF edge
     task automatic case_wake(input logic early);
         logic ok, reached;
-        real at, wake_at, fb_first, ref_after, v_before, v_after;
+        real at, wake_at, fb_first, ref_after, v_before, v_after, target, low, high;
         lock_then_standby(ok);
         expect_true(ok, "standby", "locked, then standby entered");
-        // Move the held VCTRL so that the first FB edge lands on the chosen side
-        model.vctrl = model.vctrl + (early ? -0.08 : 0.03);
+        // Move the held VCTRL so that the first FB edge lands 1 ns early or 2 ns late
+        target = 16.0e9 / (period + (early ? -1.0 : 2.0) - model.param("fb_delay") * 1e9);
+        low = 0.0;
+        high = 1.8;
+        for (int i = 0; i < 50; i++)
+            if (model.ring.frequency(band, 0.5 * (low + high)) > target)
+                low = 0.5 * (low + high);
+            else
+                high = 0.5 * (low + high);
+        model.vctrl = 0.5 * (low + high);
         wait_cycles(100);
         standby_req = 1'b0;
         wake_at = $realtime;
