@@ -467,3 +467,10 @@ Negative pedestal in the generated parameter set
    failed its register write. PEDESTAL now holds the size of the step, the
    testbench writes the magnitude, and the hold time subtracts it whichever
    way the switch kicks.
+
+Early wake case came out late on the generated parameter set
+   wake_early moved the held VCTRL down by a fixed 80 mV. On the generated tt
+   set, with FB 3.4 ns behind the divider (fb_delay) against 1.44 ns in the
+   hand-made set, the first FB edge still came 0.78 ns after its REF edge, so
+   the case failed its order check. The case now finds from the ring model the
+   VCTRL that puts the first edge 1 ns early (2 ns late for wake_late).
