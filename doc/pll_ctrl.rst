@@ -156,8 +156,7 @@ points after W. At the grid point 2W the controller forms the counts of the two
 windows, c1 over the first W cycles and c2 over the next W. The first window
 length at or above WINDOW_MIN gives the first drift estimate (DRIFT). The run
 stops at the shortest W whose count difference is 32 or more, or at the last
-grid point not above WINDOW_MAX. WINDOW_MIN and WINDOW_MAX are rounded up to the
-grid. In the 50 nA case of the testbench, on the generated tt parameter set of
+grid point not above WINDOW_MAX. WINDOW_MIN is rounded up to the grid. In the 50 nA case of the testbench, on the generated tt parameter set of
 the loop model, the run stopped at W = 1,216 cycles with VCTRL 35.8 mV from its
 start.
 
@@ -416,3 +415,65 @@ high with PRESET, with START low or with PD, and no output is unknown.
 The reset test (tb/pll_ctrl_reset_tb.sv) runs pll_ctrl alone, with every input
 known, and reports each output bit that is x or z in reset and eight cycles
 after its release.
+
+In the logic bench's run on the generated tt parameter set of the loop model,
+all 23 cases passed and the reset test found no unknown output bit. The leak
+cases read as follows (model with logic). The model current is C1 times the
+slope of VCTRL in the model over the run, and the drift is VCTRL's move over
+the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 12 12 12 12
+
+   * - Case
+     - W
+     - c1
+     - c2
+     - Drift (mV)
+     - Kr (/V)
+     - Reading (nA)
+     - Model (nA)
+   * - leak_5n
+     - 4096
+     - 4076
+     - 4033
+     - 12.05
+     - 1.768
+     - 4.93
+     - 5.00
+   * - leak_50n
+     - 1216
+     - 1197
+     - 1161
+     - 35.76
+     - 1.776
+     - 46.59
+     - 50.00
+   * - leak_50n_spur
+     - 1216
+     - 1197
+     - 1160
+     - 35.77
+     - 1.768
+     - 48.13
+     - 50.01
+   * - leak_minus_20n
+     - 2048
+     - 2070
+     - 2115
+     - -24.08
+     - 1.768
+     - -20.63
+     - -20.00
+   * - leak_shifted
+     - 2048
+     - 2027
+     - 1986
+     - 24.09
+     - 1.729
+     - 19.21
+     - 20.00
+
+A count of one in the difference is 2.7% of the 50 nA reading, which is why
+leak_50n and leak_50n_spur differ.
