@@ -156,9 +156,7 @@ points after W. At the grid point 2W the controller forms the counts of the two
 windows, c1 over the first W cycles and c2 over the next W. The first window
 length at or above WINDOW_MIN gives the first drift estimate (DRIFT). The run
 stops at the shortest W whose count difference is 32 or more, or at the last
-grid point not above WINDOW_MAX. WINDOW_MIN is rounded up to the grid. In the 50 nA case of the testbench, on the generated tt parameter set of
-the loop model, the run stopped at W = 1,216 cycles with VCTRL 35.8 mV from its
-start.
+grid point not above WINDOW_MAX. WINDOW_MIN is rounded up to the grid.
 
 After the run the controller ties VCTRL to VPRE, waits SETTLE cycles and
 recounts the kept band over 64 cycles. That count replaces BAND_COUNT, so that
