@@ -386,7 +386,8 @@ high with PRESET, with START low or with PD, and no output is unknown.
      - A forced band replaces the search, and a write that clears the force
        searches again
    * - fb_sweep
-     - FB moved from -1 ns to +1 ns about clk_ref in lock, lock held
+     - FB moved from -1 ns to +1 ns about clk_ref in lock, lock held and
+       every cycle's synchronised FB count exactly one
    * - wake_early, wake_late
      - Wake with the first FB edge before or after its REF edge, VCTRL step in
        the first compared cycle under 1 mV

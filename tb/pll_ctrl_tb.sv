@@ -329,6 +329,14 @@ module pll_ctrl_tb;
     // FB edges against the controller's clk_ref
     real fb_offset_min = 1e9, fb_offset_max = -1e9;
     logic watch_offset = 1'b0;
+    int uneven_counts = 0;
+
+    // Count the cycles whose synchronised FB count is not exactly one
+    // Sampled away from the FB edges, the count never races; sampled near
+    // them, a cycle reads 0 or 2 as FB crosses the sampling edge.
+    always @(negedge clk_ref)
+        if (watch_offset && ctrl.fb_delta != 6'd1)
+            uneven_counts++;
 
     always @(posedge fb)
         if (watch_offset) begin
@@ -433,6 +441,8 @@ module pll_ctrl_tb;
         expect_true(lock_falls == falls && lock && clk_en, "held",
                     $sformatf("lock held, FB from %.2f to %.2f ns about clk_ref", fb_offset_min, fb_offset_max));
         expect_true(fb_offset_min <= -0.9 && fb_offset_max >= 0.9, "span", "FB covered -0.9 to +0.9 ns");
+        expect_true(uneven_counts == 0, "count_per_cycle",
+                    $sformatf("%0d cycles whose FB count was not one", uneven_counts));
     endtask
 
     // Lock, then enter standby
