@@ -103,6 +103,71 @@ module pll_leak_math (
     assign count_change = $signed({1'b0, count_first}) - $signed({1'b0, count_second});
     assign change       = count_change[16] ? 16'(-count_change) : count_change[15:0];
 
+    // Operands of each step
+    // They are held steady by the step and the results before it, so the units
+    // take them straight from here on the cycle after their go pulse.
+    always_comb begin
+        mul_left        = '0;
+        mul_right       = '0;
+        div_numerator   = '0;
+        div_denominator = '0;
+        case (step)
+            RATIO_DIV: begin
+                div_numerator   = {32'd0, RATIO_ONE};
+                div_denominator = {40'd0, band_count};
+            end
+            SLOPE_MUL: begin
+                mul_left  = {16'd0, rise};
+                mul_right = {16'd0, offset};
+            end
+            SLOPE_DIV: begin
+                div_numerator   = product;
+                div_denominator = {32'd0, span};
+            end
+            CHARGE_MUL: begin
+                mul_left  = {16'd0, c1};
+                mul_right = {16'd0, change};
+            end
+            CURRENT_MUL: begin
+                mul_left  = product[31:0];
+                mul_right = CURRENT_UNIT;
+            end
+            SQUARE_MUL: begin
+                mul_left  = {16'd0, window};
+                mul_right = {16'd0, window};
+            end
+            GAIN_MUL: begin
+                mul_left  = square;
+                mul_right = {16'd0, gain};
+            end
+            CURRENT_DIV: begin
+                div_numerator   = charge;
+                div_denominator = product[47:0];
+            end
+            SWING_DIV: begin
+                div_numerator   = {32'd0, SWING_UNIT};
+                div_denominator = {32'd0, gain};
+            end
+            HOLD_MUL: begin
+                mul_left  = swing;
+                mul_right = {16'd0, c1};
+            end
+            SCALE_MUL: begin
+                mul_left  = {17'd0, current};
+                mul_right = HOLD_UNIT;
+            end
+            HOLD_DIV: begin
+                div_numerator   = hold_numerator;
+                div_denominator = product[47:0];
+            end
+            SPUR_MUL: begin
+                mul_left  = {16'd0, log_below[15] ? 16'(-log_below) : log_below};
+                mul_right = DB_SCALE;
+            end
+            default: ;
+        endcase
+    end
+
     // Table entries around r, with segment registered in PICK
     always_comb begin
         span           = kr_r[segment + 2'd1] - kr_r[segment];
@@ -119,10 +184,6 @@ module pll_leak_math (
             launched         <= 1'b0;
             mul_go           <= 1'b0;
             div_go           <= 1'b0;
-            mul_left         <= '0;
-            mul_right        <= '0;
-            div_numerator    <= '0;
-            div_denominator  <= '0;
             r                <= '0;
             segment          <= '0;
             gain             <= '0;
@@ -157,8 +218,6 @@ module pll_leak_math (
                 // Take r = 64 / c_band
                 RATIO_DIV:
                     if (!launched) begin
-                        div_numerator   <= {32'd0, RATIO_ONE};
-                        div_denominator <= {40'd0, band_count};
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -195,8 +254,6 @@ module pll_leak_math (
 
                 SLOPE_MUL:
                     if (!launched) begin
-                        mul_left  <= {16'd0, rise};
-                        mul_right <= {16'd0, offset};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -206,8 +263,6 @@ module pll_leak_math (
 
                 SLOPE_DIV:
                     if (!launched) begin
-                        div_numerator   <= product;
-                        div_denominator <= {32'd0, span};
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -223,8 +278,6 @@ module pll_leak_math (
                 CHARGE_MUL:
                     if (!launched) begin
                         current_negative <= count_change[16];
-                        mul_left         <= {16'd0, c1};
-                        mul_right        <= {16'd0, change};
                         mul_go           <= 1'b1;
                         launched         <= 1'b1;
                     end else if (mul_done) begin
@@ -234,8 +287,6 @@ module pll_leak_math (
 
                 CURRENT_MUL:
                     if (!launched) begin
-                        mul_left  <= product[31:0];
-                        mul_right <= CURRENT_UNIT;
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -246,8 +297,6 @@ module pll_leak_math (
 
                 SQUARE_MUL:
                     if (!launched) begin
-                        mul_left  <= {16'd0, window};
-                        mul_right <= {16'd0, window};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -258,8 +307,6 @@ module pll_leak_math (
 
                 GAIN_MUL:
                     if (!launched) begin
-                        mul_left  <= square;
-                        mul_right <= {16'd0, gain};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -269,8 +316,6 @@ module pll_leak_math (
 
                 CURRENT_DIV:
                     if (!launched) begin
-                        div_numerator   <= charge;
-                        div_denominator <= product[47:0];
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -282,8 +327,6 @@ module pll_leak_math (
                 // Allowed droop 0.01 / Kr less the pedestal, in uV
                 SWING_DIV:
                     if (!launched) begin
-                        div_numerator   <= {32'd0, SWING_UNIT};
-                        div_denominator <= {32'd0, gain};
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -295,8 +338,6 @@ module pll_leak_math (
                 // Hold time: swing * C1 / (100 |I|) in us
                 HOLD_MUL:
                     if (!launched) begin
-                        mul_left  <= swing;
-                        mul_right <= {16'd0, c1};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -307,8 +348,6 @@ module pll_leak_math (
 
                 SCALE_MUL:
                     if (!launched) begin
-                        mul_left  <= {17'd0, current};
-                        mul_right <= HOLD_UNIT;
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -318,8 +357,6 @@ module pll_leak_math (
 
                 HOLD_DIV:
                     if (!launched) begin
-                        div_numerator   <= hold_numerator;
-                        div_denominator <= product[47:0];
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -350,8 +387,6 @@ module pll_leak_math (
 
                 SPUR_MUL:
                     if (!launched) begin
-                        mul_left  <= {16'd0, log_below[15] ? 16'(-log_below) : log_below};
-                        mul_right <= DB_SCALE;
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
