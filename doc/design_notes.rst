@@ -450,8 +450,8 @@ pll_ctrl missed the period at the slow corner
    from the setup phase, the adders are Kogge-Stone trees, the multiplier
    shifts its product right so that it adds 32 bits a cycle, a window is judged
    on the cycle after its grid point, and the Kr segment and each logarithm
-   operand are registered. The same run, with FB taken at 200 MHz (the
-   fastest band at N = 8 runs FB near 190 MHz during a search), now gives at
+   operand are registered. The same run, with FB taken at 200 MHz (band 0 at
+   VPRE and N = 8 gives FB 165 MHz in the generated tt set), now gives at
    least +2.84 ns on every path that ends at a clk_ref register, +0.95 ns in
    the FB counter and +0.95 ns from a register to prdata against the 2 ns
    output budget. This is not the sign-off flow, which is still to be built.
