@@ -375,8 +375,9 @@ high with PRESET, with START low or with PD, and no output is unknown.
    * - Case
      - What it checks
    * - cold_n16, cold_n8
-     - Cold start, band nearest 64 counts, phase under 0.4 ns after lock, VCO
-       at N times 50 MHz
+     - Cold start from a discharged C1: VCTRL within 2 mV of VPRE when the
+       first trial counts, band nearest 64 counts, phase under 0.4 ns after
+       lock, VCO at N times 50 MHz
    * - band_zero, band_last
      - Ring variants that need band 0 at N = 16 and band 63 at N = 8. The search
        must count that band and keep a band within one count of the best.

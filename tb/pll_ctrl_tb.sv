@@ -348,12 +348,23 @@ module pll_ctrl_tb;
             if (offset > fb_offset_max) fb_offset_max = offset;
         end
 
+    // Record VCTRL when the first band trial starts counting
+    real  first_trial_vctrl = 0.0;
+    logic first_trial_seen = 1'b0;
+    always @(ctrl.sequencer.state)
+        if (!first_trial_seen && ctrl.sequencer.state == ctrl.sequencer.TRIAL_COUNT) begin
+            first_trial_vctrl = model.vctrl;
+            first_trial_seen = 1'b1;
+        end
+
     // Case: cold start at N and the band it keeps
     task automatic case_cold(input int n);
         logic reached;
         real at, error_kept;
         logic [15:0] status, count;
         logic error;
+        // Start from a discharged C1, as at power-up
+        model.vctrl = 0.0;
         power_up(n);
         wait_lock(3000, reached, at);
         expect_true(reached, "lock", $sformatf("lock at N %0d after %.2f us", n, at / 1000.0));
@@ -365,6 +376,9 @@ module pll_ctrl_tb;
                     $sformatf("band %0d kept, count %0d, model count %.2f, best error %.2f", band, count,
                               band_count_at(band, n), best_error(n)));
         expect_true(divm == n / 2 - 4, "divm", $sformatf("DIVM %0d", divm));
+        expect_true(first_trial_seen && magnitude(first_trial_vctrl - p_vpre) < 2e-3, "settled",
+                    $sformatf("VCTRL %.1f mV from VPRE as the first trial counts",
+                              (first_trial_vctrl - p_vpre) * 1e3));
         watch_phase = 1'b1;
         worst_phase = 0.0;
         wait_cycles(100);
