@@ -35,9 +35,9 @@ module pll_leak_math (
     localparam logic [31:0] DB_SCALE     = 32'd15413;
 
     typedef enum logic [4:0] {
-        IDLE, RATIO_DIV, SEGMENT, SLOPE_MUL, SLOPE_DIV, CHARGE_MUL, CURRENT_MUL,
+        IDLE, RATIO_DIV, PICK, SEGMENT, SLOPE_MUL, SLOPE_DIV, CHARGE_MUL, CURRENT_MUL,
         SQUARE_MUL, GAIN_MUL, CURRENT_DIV, SWING_DIV, HOLD_MUL, SCALE_MUL,
-        HOLD_DIV, LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT, SPUR_MUL, FINISH
+        HOLD_DIV, LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT, LOG_SUM, SPUR_MUL, FINISH
     } step_t;
 
     step_t       step;
@@ -65,13 +65,14 @@ module pll_leak_math (
     logic [15:0] change;
     logic        current_negative;
     logic [63:0] charge;
-    logic [63:0] square;
+    logic [31:0] square;
     logic [14:0] current;
     logic [31:0] swing;
     logic [63:0] hold_numerator;
     logic [31:0] log_input;
     logic [13:0] log_result;
     logic [15:0] log_sum;
+    logic [13:0] log_term;
     logic [15:0] log_below;
 
     pll_multiply multiply (
@@ -102,14 +103,73 @@ module pll_leak_math (
     assign count_change = $signed({1'b0, count_first}) - $signed({1'b0, count_second});
     assign change       = count_change[16] ? 16'(-count_change) : count_change[15:0];
 
-    // Pick the Kr table segment that holds r
+    // Operands of each step
+    // They are held steady by the step and the results before it, so the units
+    // take them straight from here on the cycle after their go pulse.
     always_comb begin
-        if (r >= kr_r[2])
-            segment = 2'd2;
-        else if (r >= kr_r[1])
-            segment = 2'd1;
-        else
-            segment = 2'd0;
+        mul_left        = '0;
+        mul_right       = '0;
+        div_numerator   = '0;
+        div_denominator = '0;
+        case (step)
+            RATIO_DIV: begin
+                div_numerator   = {32'd0, RATIO_ONE};
+                div_denominator = {40'd0, band_count};
+            end
+            SLOPE_MUL: begin
+                mul_left  = {16'd0, rise};
+                mul_right = {16'd0, offset};
+            end
+            SLOPE_DIV: begin
+                div_numerator   = product;
+                div_denominator = {32'd0, span};
+            end
+            CHARGE_MUL: begin
+                mul_left  = {16'd0, c1};
+                mul_right = {16'd0, change};
+            end
+            CURRENT_MUL: begin
+                mul_left  = product[31:0];
+                mul_right = CURRENT_UNIT;
+            end
+            SQUARE_MUL: begin
+                mul_left  = {16'd0, window};
+                mul_right = {16'd0, window};
+            end
+            GAIN_MUL: begin
+                mul_left  = square;
+                mul_right = {16'd0, gain};
+            end
+            CURRENT_DIV: begin
+                div_numerator   = charge;
+                div_denominator = product[47:0];
+            end
+            SWING_DIV: begin
+                div_numerator   = {32'd0, SWING_UNIT};
+                div_denominator = {32'd0, gain};
+            end
+            HOLD_MUL: begin
+                mul_left  = swing;
+                mul_right = {16'd0, c1};
+            end
+            SCALE_MUL: begin
+                mul_left  = {17'd0, current};
+                mul_right = HOLD_UNIT;
+            end
+            HOLD_DIV: begin
+                div_numerator   = hold_numerator;
+                div_denominator = product[47:0];
+            end
+            SPUR_MUL: begin
+                mul_left  = {16'd0, log_below[15] ? 16'(-log_below) : log_below};
+                mul_right = DB_SCALE;
+            end
+            default: ;
+        endcase
+    end
+
+    // Table entries around r, with segment registered in PICK
+    always_comb begin
         span           = kr_r[segment + 2'd1] - kr_r[segment];
         offset         = r - kr_r[segment];
         slope_negative = kr[segment + 2'd1] < kr[segment];
@@ -118,27 +178,14 @@ module pll_leak_math (
         slope_kr       = kr[segment];
     end
 
-    // Operand of the logarithm
-    always_comb begin
-        case (step)
-            LOG_N:    log_input = {27'd0, n_value};
-            LOG_KR:   log_input = {16'd0, gain};
-            LOG_GAIN: log_input = {16'd0, ripple_gain};
-            default:  log_input = {17'd0, current};
-        endcase
-    end
-
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             step             <= IDLE;
             launched         <= 1'b0;
             mul_go           <= 1'b0;
             div_go           <= 1'b0;
-            mul_left         <= '0;
-            mul_right        <= '0;
-            div_numerator    <= '0;
-            div_denominator  <= '0;
             r                <= '0;
+            segment          <= '0;
             gain             <= '0;
             current_negative <= 1'b0;
             charge           <= '0;
@@ -147,6 +194,8 @@ module pll_leak_math (
             swing            <= '0;
             hold_numerator   <= '0;
             log_sum          <= '0;
+            log_term         <= '0;
+            log_input        <= '0;
             log_below        <= '0;
             leak             <= '0;
             spur             <= '0;
@@ -169,15 +218,24 @@ module pll_leak_math (
                 // Take r = 64 / c_band
                 RATIO_DIV:
                     if (!launched) begin
-                        div_numerator   <= {32'd0, RATIO_ONE};
-                        div_denominator <= {40'd0, band_count};
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
                         r        <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
-                        step     <= SEGMENT;
+                        step     <= PICK;
                         launched <= 1'b0;
                     end
+
+                // Pick the Kr table segment that holds r
+                PICK: begin
+                    if (r >= kr_r[2])
+                        segment <= 2'd2;
+                    else if (r >= kr_r[1])
+                        segment <= 2'd1;
+                    else
+                        segment <= 2'd0;
+                    step <= SEGMENT;
+                end
 
                 // Clamp to the ends of the table or interpolate
                 SEGMENT:
@@ -196,8 +254,6 @@ module pll_leak_math (
 
                 SLOPE_MUL:
                     if (!launched) begin
-                        mul_left  <= {16'd0, rise};
-                        mul_right <= {16'd0, offset};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -207,8 +263,6 @@ module pll_leak_math (
 
                 SLOPE_DIV:
                     if (!launched) begin
-                        div_numerator   <= product;
-                        div_denominator <= {32'd0, span};
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -224,8 +278,6 @@ module pll_leak_math (
                 CHARGE_MUL:
                     if (!launched) begin
                         current_negative <= count_change[16];
-                        mul_left         <= {16'd0, c1};
-                        mul_right        <= {16'd0, change};
                         mul_go           <= 1'b1;
                         launched         <= 1'b1;
                     end else if (mul_done) begin
@@ -235,8 +287,6 @@ module pll_leak_math (
 
                 CURRENT_MUL:
                     if (!launched) begin
-                        mul_left  <= product[31:0];
-                        mul_right <= CURRENT_UNIT;
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -247,20 +297,16 @@ module pll_leak_math (
 
                 SQUARE_MUL:
                     if (!launched) begin
-                        mul_left  <= {16'd0, window};
-                        mul_right <= {16'd0, window};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
-                        square   <= product;
+                        square   <= product[31:0];
                         step     <= GAIN_MUL;
                         launched <= 1'b0;
                     end
 
                 GAIN_MUL:
                     if (!launched) begin
-                        mul_left  <= square[31:0];
-                        mul_right <= {16'd0, gain};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -270,8 +316,6 @@ module pll_leak_math (
 
                 CURRENT_DIV:
                     if (!launched) begin
-                        div_numerator   <= charge;
-                        div_denominator <= product[47:0];
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -283,8 +327,6 @@ module pll_leak_math (
                 // Allowed droop 0.01 / Kr less the pedestal, in uV
                 SWING_DIV:
                     if (!launched) begin
-                        div_numerator   <= {32'd0, SWING_UNIT};
-                        div_denominator <= {32'd0, gain};
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
@@ -296,8 +338,6 @@ module pll_leak_math (
                 // Hold time: swing * C1 / (100 |I|) in us
                 HOLD_MUL:
                     if (!launched) begin
-                        mul_left  <= swing;
-                        mul_right <= {16'd0, c1};
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -308,8 +348,6 @@ module pll_leak_math (
 
                 SCALE_MUL:
                     if (!launched) begin
-                        mul_left  <= {17'd0, current};
-                        mul_right <= HOLD_UNIT;
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin
@@ -319,33 +357,36 @@ module pll_leak_math (
 
                 HOLD_DIV:
                     if (!launched) begin
-                        div_numerator   <= hold_numerator;
-                        div_denominator <= product[47:0];
                         div_go          <= 1'b1;
                         launched        <= 1'b1;
                     end else if (div_done) begin
                         hold_time <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
-                        log_sum   <= '0;
+                        log_input <= {27'd0, n_value};
                         step      <= LOG_N;
                         launched  <= 1'b0;
                     end
 
                 // Spur: 20 log10(N Kr G |I|) with the units taken out
-                LOG_N, LOG_KR, LOG_GAIN: begin
-                    log_sum <= log_sum + {2'd0, log_result};
-                    step    <= step_t'(step + 5'd1);
+                // Each logarithm is registered before it is summed, to keep the
+                // table and the adder in separate cycles.
+                LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT: begin
+                    log_term <= log_result;
+                    log_sum  <= (step == LOG_N) ? 16'd0 : log_sum + {2'd0, log_term};
+                    case (step)
+                        LOG_N:    log_input <= {16'd0, gain};
+                        LOG_KR:   log_input <= {16'd0, ripple_gain};
+                        default:  log_input <= {17'd0, current};
+                    endcase
+                    step <= step_t'(step + 5'd1);
                 end
 
-                LOG_CURRENT: begin
-                    log_sum   <= log_sum + {2'd0, log_result};
-                    log_below <= LOG_OFFSET - (log_sum + {2'd0, log_result});
+                LOG_SUM: begin
+                    log_below <= LOG_OFFSET - (log_sum + {2'd0, log_term});
                     step      <= SPUR_MUL;
                 end
 
                 SPUR_MUL:
                     if (!launched) begin
-                        mul_left  <= {16'd0, log_below[15] ? 16'(-log_below) : log_below};
-                        mul_right <= DB_SCALE;
                         mul_go    <= 1'b1;
                         launched  <= 1'b1;
                     end else if (mul_done) begin

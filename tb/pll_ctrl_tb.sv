@@ -207,9 +207,13 @@ module pll_ctrl_tb;
 
     task automatic write_ok(input logic [5:0] address, input logic [15:0] data);
         logic error;
+        logic [15:0] value;
         apb_write(address, data, error);
         if (error)
             monitor_fail("write", $sformatf("write of %0d to 0x%02h refused", data, address));
+        apb_read(address, value, error);
+        if (error || value != data)
+            monitor_fail("readback", $sformatf("0x%02h reads %0d after a write of %0d", address, value, data));
     endtask
 
     // Parameters, read through the model's own reader
@@ -222,7 +226,8 @@ module pll_ctrl_tb;
         p_c1       = model.param("c1");
         p_vpre     = model.param("vpre");
         p_t_bias   = model.param("t_bias");
-        p_pedestal = model.param("pedestal");
+        // PEDESTAL holds the size of the step, whichever way the switch kicks
+        p_pedestal = magnitude(model.param("pedestal"));
         p_gain     = model.param("ripple_gain");
         p_kr_r[0]  = model.param("kr_r0");
         p_kr_r[1]  = model.param("kr_r1");
@@ -324,6 +329,14 @@ module pll_ctrl_tb;
     // FB edges against the controller's clk_ref
     real fb_offset_min = 1e9, fb_offset_max = -1e9;
     logic watch_offset = 1'b0;
+    int uneven_counts = 0;
+
+    // Count the cycles whose synchronised FB count is not exactly one
+    // Sampled away from the FB edges, the count never races; sampled near
+    // them, a cycle reads 0 or 2 as FB crosses the sampling edge.
+    always @(negedge clk_ref)
+        if (watch_offset && ctrl.fb_delta != 6'd1)
+            uneven_counts++;
 
     always @(posedge fb)
         if (watch_offset) begin
@@ -335,12 +348,23 @@ module pll_ctrl_tb;
             if (offset > fb_offset_max) fb_offset_max = offset;
         end
 
+    // Record VCTRL when the first band trial starts counting
+    real  first_trial_vctrl = 0.0;
+    logic first_trial_seen = 1'b0;
+    always @(ctrl.sequencer.state)
+        if (!first_trial_seen && ctrl.sequencer.state == ctrl.sequencer.TRIAL_COUNT) begin
+            first_trial_vctrl = model.vctrl;
+            first_trial_seen = 1'b1;
+        end
+
     // Case: cold start at N and the band it keeps
     task automatic case_cold(input int n);
         logic reached;
         real at, error_kept;
         logic [15:0] status, count;
         logic error;
+        // Start from a discharged C1, as at power-up
+        model.vctrl = 0.0;
         power_up(n);
         wait_lock(3000, reached, at);
         expect_true(reached, "lock", $sformatf("lock at N %0d after %.2f us", n, at / 1000.0));
@@ -352,6 +376,9 @@ module pll_ctrl_tb;
                     $sformatf("band %0d kept, count %0d, model count %.2f, best error %.2f", band, count,
                               band_count_at(band, n), best_error(n)));
         expect_true(divm == n / 2 - 4, "divm", $sformatf("DIVM %0d", divm));
+        expect_true(first_trial_seen && magnitude(first_trial_vctrl - p_vpre) < 2e-3, "settled",
+                    $sformatf("VCTRL %.1f mV from VPRE as the first trial counts",
+                              (first_trial_vctrl - p_vpre) * 1e3));
         watch_phase = 1'b1;
         worst_phase = 0.0;
         wait_cycles(100);
@@ -428,6 +455,8 @@ module pll_ctrl_tb;
         expect_true(lock_falls == falls && lock && clk_en, "held",
                     $sformatf("lock held, FB from %.2f to %.2f ns about clk_ref", fb_offset_min, fb_offset_max));
         expect_true(fb_offset_min <= -0.9 && fb_offset_max >= 0.9, "span", "FB covered -0.9 to +0.9 ns");
+        expect_true(uneven_counts == 0, "count_per_cycle",
+                    $sformatf("%0d cycles whose FB count was not one", uneven_counts));
     endtask
 
     // Lock, then enter standby
@@ -446,11 +475,19 @@ module pll_ctrl_tb;
     // Case: wake with the first FB edge before or after its REF edge
     task automatic case_wake(input logic early);
         logic ok, reached;
-        real at, wake_at, fb_first, ref_after, v_before, v_after;
+        real at, wake_at, fb_first, ref_after, v_before, v_after, target, low, high;
         lock_then_standby(ok);
         expect_true(ok, "standby", "locked, then standby entered");
-        // Move the held VCTRL so that the first FB edge lands on the chosen side
-        model.vctrl = model.vctrl + (early ? -0.08 : 0.03);
+        // Move the held VCTRL so that the first FB edge lands 1 ns early or 2 ns late
+        target = 16.0e9 / (period + (early ? -1.0 : 2.0) - model.param("fb_delay") * 1e9);
+        low = 0.0;
+        high = 1.8;
+        for (int i = 0; i < 50; i++)
+            if (model.ring.frequency(band, 0.5 * (low + high)) > target)
+                low = 0.5 * (low + high);
+            else
+                high = 0.5 * (low + high);
+        model.vctrl = 0.5 * (low + high);
         wait_cycles(100);
         standby_req = 1'b0;
         wake_at = $realtime;
@@ -536,6 +573,8 @@ module pll_ctrl_tb;
         #(period);
         t0 = $realtime;
         v0 = model.vctrl;
+        apb_write(R_READ, 16'h0001, error);
+        expect_true(error, "busy", "a second reading refused while the first runs");
         @(posedge preset);
         t1 = $realtime;
         v1 = model.vctrl;
@@ -643,6 +682,30 @@ module pll_ctrl_tb;
                     $sformatf("VCO %.3f MHz", model.f_vco / 1e6));
     endtask
 
+    // Case: a forced band replaces the search, and clearing the force searches again
+    task automatic case_band_forced();
+        logic reached, error;
+        real at;
+        logic [5:0] searched;
+        logic [15:0] value;
+        power_up(16);
+        wait_lock(3000, reached, at);
+        expect_true(reached, "lock", "lock after the search");
+        searched = band;
+        // BAND reads the band in use, so these writes are not read back
+        apb_write(R_BAND, 16'h8000 | (searched + 6'd1), error);
+        expect_true(!error, "force_write", "forced band accepted");
+        wait_cycles(3);
+        expect_true(!clk_en, "clk_en_low", "CLK_EN low after the write");
+        wait_lock(3000, reached, at);
+        apb_read(R_BAND, value, error);
+        expect_true(reached && band == searched + 6'd1 && value == (16'h8000 | (searched + 6'd1)), "forced",
+                    $sformatf("locked on forced band %0d, BAND reads 0x%04h", band, value));
+        apb_write(R_BAND, 16'h0000, error);
+        wait_lock(3000, reached, at);
+        expect_true(reached && band == searched, "searched", $sformatf("search again keeps band %0d", band));
+    endtask
+
     // Case: a 4% reference step must drop lock
     task automatic case_step();
         logic reached;
@@ -741,9 +804,16 @@ module pll_ctrl_tb;
                     $sformatf("kept band recounted at %0d, %.1f expected", count, 0.93 * 64.0));
     endtask
 
+    // Window grid of the leak reading
+    function automatic int grid_length(input int index);
+        int base [4] = '{64, 76, 91, 108};
+        return base[index % 4] << (index / 4);
+    endfunction
+
     // Read the leak and check it against the model and the formulas
     task automatic leak_reading(input real injected, input logic hold_reading);
         logic finished, error;
+        int shorter;
         real current_true, drift_mv, reading, spur, hold_us, expected, kr, kvco, spur_expected, hold_expected;
         logic [15:0] leak_q, spur_q, hold_q, count1, count2, drift, window, band_count, kr_q;
         model.i_inject = injected;
@@ -770,6 +840,14 @@ module pll_ctrl_tb;
         expect_true(magnitude(drift_mv) <= 40.0, "drift", $sformatf("VCTRL moved %.2f mV", drift_mv));
         expect_true($signed(count1) - $signed(count2) >= 32 || $signed(count2) - $signed(count1) >= 32
                     || window == 16384, "counts", "count difference of 32 or more");
+        // The grid point below W, scaled by the square law, must fall short of 32 counts
+        shorter = 0;
+        for (int k = 0; k < 40; k++)
+            if (grid_length(k) < window)
+                shorter = grid_length(k);
+        expect_true(shorter < 64 || magnitude(1.0 * count1 - 1.0 * count2) * shorter * shorter
+                                    / (1.0 * window * window) < 34.0, "shortest",
+                    $sformatf("W %0d is the shortest grid window for 32 counts, %0d is below it", window, shorter));
         // The register arithmetic against the formulas in real numbers
         kr = kr_q / 1024.0;
         expected = p_c1 * p_f_ref * (1.0 * count1 - 1.0 * count2) / (kr * window * window);
@@ -825,6 +903,8 @@ module pll_ctrl_tb;
             case_watchdog();
         else if (case_name == "change_n")
             case_change_n();
+        else if (case_name == "band_forced")
+            case_band_forced();
         else if (case_name == "freq_step")
             case_step();
         else if (case_name == "registers")
