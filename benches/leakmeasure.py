@@ -1,0 +1,130 @@
+# Leak bench measurements
+
+import math
+import re
+
+LEAK_UNIT = 1e-11
+KR_UNIT = 1 / 1024
+RATIO_UNIT = 1 / 4096
+RANGE_LOW = 5e-9
+RANGE_HIGH = 50e-9
+
+FIELD = re.compile(r"([a-z_0-9]+)=(\S+)")
+KINDS = {
+    "locked": ["band", "band_count", "vctrl", "gain", "time_us"],
+    "ramped": ["band", "preset_rises", "vctrl", "gain", "f_vco_mhz"],
+    "reading": ["hold", "band", "window", "count1", "count2", "drift", "band_count", "kr", "ratio", "leak",
+                "drift_mv", "model_na", "gain"],
+    "end": [],
+}
+REGISTERS = ["hold", "band", "window", "count1", "count2", "drift", "band_count", "kr", "ratio", "leak",
+             "preset_rises"]
+
+
+class MeasureError(ValueError):
+    """Testbench output that cannot be read or judged."""
+
+
+def signed16(value):
+    """A 16-bit register read as two's complement."""
+    if not (isinstance(value, int) and 0 <= value <= 0xFFFF):
+        raise MeasureError(f"{value!r} is not a 16-bit register value")
+    return value - 0x10000 if value & 0x8000 else value
+
+
+def parse_run(text, case):
+    """The locked, ramped and reading records of one testbench run, keyed by kind.
+
+    Every line must be one of the testbench's own, and name the case; an error line, a missing
+    record or a repeated one fails.
+    """
+    records = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        kind, _, rest = line.partition(" ")
+        pairs = FIELD.findall(rest)
+        if " ".join(f"{key}={value}" for key, value in pairs) != rest.strip():
+            raise MeasureError(f"{case}: unparsed line {number}: {line!r}")
+        fields = dict(pairs)
+        if len(fields) != len(pairs):
+            raise MeasureError(f"{case}: line {number} repeats a field")
+        if fields.get("case") != case:
+            raise MeasureError(f"{case}: line {number} names another case: {line!r}")
+        if kind == "error":
+            raise MeasureError(f"{case}: the testbench stopped: {fields.get('reason', '?')}")
+        if kind not in KINDS:
+            raise MeasureError(f"{case}: unparsed line {number}: {line!r}")
+        if kind in records:
+            raise MeasureError(f"{case}: more than one {kind} line")
+        expected = set(KINDS[kind]) | {"case"}
+        if set(fields) != expected:
+            raise MeasureError(f"{case}: {kind} line {number} has fields {sorted(fields)}, "
+                               f"expected {sorted(expected)}")
+        record = {}
+        for key in KINDS[kind]:
+            try:
+                record[key] = int(fields[key]) if key in REGISTERS else float(fields[key])
+            except ValueError:
+                raise MeasureError(f"{case}: {key}={fields[key]} on line {number} is not a number") from None
+            if not math.isfinite(record[key]):
+                raise MeasureError(f"{case}: {key} on line {number} is not finite")
+        records[kind] = record
+    for kind in ("locked", "reading", "end"):
+        if kind not in records:
+            raise MeasureError(f"{case}: no {kind} line")
+    return records
+
+
+def reading_values(record):
+    """The register fields of a reading in physical units."""
+    for key in ("window", "count1", "count2", "band_count", "kr", "ratio", "leak", "drift"):
+        signed16(record[key])
+    if record["window"] == 0 or record["kr"] == 0:
+        raise MeasureError("the reading has no window or no Kr")
+    return {
+        "current": signed16(record["leak"]) * LEAK_UNIT,
+        "counts": record["count2"] - record["count1"],
+        "first_drift": signed16(record["drift"]),
+        "kr": record["kr"] * KR_UNIT,
+        "ratio": record["ratio"] * RATIO_UNIT,
+    }
+
+
+def in_range(current, low=RANGE_LOW, high=RANGE_HIGH):
+    """Whether a current's magnitude lies in the judged range, compared at 1 pA."""
+    if not math.isfinite(current):
+        raise MeasureError(f"current {current} is not finite")
+    magnitude = round(abs(current) * 1e12)
+    return round(low * 1e12) <= magnitude <= round(high * 1e12)
+
+
+def read_error_pct(read, true):
+    if not (math.isfinite(read) and math.isfinite(true)) or true == 0:
+        raise MeasureError(f"cannot compare a reading of {read} A with {true} A")
+    return abs(read / true - 1) * 100
+
+
+def worst_error(pairs, low=RANGE_LOW, high=RANGE_HIGH):
+    """Largest |read / true - 1| in % over the (read, true) pairs whose true current is in range.
+
+    Returns (error, index of that pair); fails when no pair is in range.
+    """
+    worst = None
+    for index, (read, true) in enumerate(pairs):
+        error = read_error_pct(read, true)
+        if not in_range(true, low, high):
+            continue
+        if worst is None or error > worst[0]:
+            worst = (error, index)
+    if worst is None:
+        raise MeasureError(f"no reading with a true current from {low * 1e9:g} to {high * 1e9:g} nA")
+    return worst
+
+
+def counts_current(c1, f_ref, count1, count2, kr, window):
+    """Current into C1 from the two window counts, the formula the logic evaluates."""
+    if c1 <= 0 or f_ref <= 0 or kr <= 0 or window <= 0:
+        raise MeasureError("C1, the reference, Kr and the window must be positive")
+    return c1 * f_ref * (count1 - count2) / (kr * window * window)

@@ -1,0 +1,154 @@
+# Leak bench measurements
+
+from pathlib import Path
+
+import pytest
+
+import leakmeasure as lm
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run_text(name):
+    return (CASES / name).read_text()
+
+
+def test_reading_known_answer():
+    print("LEAK 4929 is 49.29 nA, and the counts give the same current by the formula")
+    records = lm.parse_run(run_text("leak_reading.txt"), "hold_p50")
+    reading = records["reading"]
+    values = lm.reading_values(reading)
+    assert values["current"] == pytest.approx(49.29e-9, abs=1e-12)
+    assert values["counts"] == -38
+    assert values["kr"] == pytest.approx(1815 / 1024)
+    assert reading["window"] == 1216 and reading["hold"] == 1
+    assert reading["model_na"] == pytest.approx(49.901)
+    formula = lm.counts_current(68e-12, 50e6, reading["count1"], reading["count2"], values["kr"], reading["window"])
+    assert formula == pytest.approx(49.29e-9, rel=2e-3)
+
+
+def test_reading_negative_sign():
+    print("LEAK 63545 reads as -19.91 nA, a current out of C1, and the counts rise")
+    records = lm.parse_run(run_text("leak_reading_negative.txt"), "open_m20")
+    values = lm.reading_values(records["reading"])
+    assert values["current"] == pytest.approx(-19.91e-9, abs=1e-12)
+    assert values["counts"] == 43
+    formula = lm.counts_current(68e-12, 50e6, 2070, 2113, values["kr"], 2048)
+    assert formula < 0
+    assert formula == pytest.approx(values["current"], rel=0.01)
+
+
+def test_signed16():
+    print("two's complement at both ends and around zero")
+    assert lm.signed16(0) == 0
+    assert lm.signed16(0x7FFF) == 32767
+    assert lm.signed16(0x8000) == -32768
+    assert lm.signed16(0xFFFF) == -1
+    for bad in (-1, 0x10000, 1.5):
+        with pytest.raises(lm.MeasureError):
+            lm.signed16(bad)
+
+
+def test_error_known_answer():
+    print("a reading of half or twice the truth is 50% or 100% off; a swapped sign is 200% off")
+    assert lm.read_error_pct(10e-9, 10e-9) == 0
+    assert lm.read_error_pct(5e-9, 10e-9) == pytest.approx(50)
+    assert lm.read_error_pct(20e-9, 10e-9) == pytest.approx(100)
+    assert lm.read_error_pct(-20e-9, 20e-9) == pytest.approx(200)
+    assert lm.read_error_pct(49.29e-9, 49.901e-9) == pytest.approx(1.2244, abs=1e-3)
+
+
+def test_worst_in_both_orders():
+    print("the worst reading is found wherever it stands in the list")
+    pairs = [(5.5e-9, 5e-9), (14e-9, 15e-9), (-21e-9, -20e-9)]
+    forward = lm.worst_error(pairs)
+    backward = lm.worst_error(list(reversed(pairs)))
+    assert forward[0] == pytest.approx(10)
+    assert backward[0] == pytest.approx(10)
+    assert forward[1] == 0 and backward[1] == 2
+
+
+def test_worst_skips_out_of_range():
+    print("a reading whose true current lies outside 5 to 50 nA is printed but not judged")
+    pairs = [(9e-9, 4.9e-9), (48e-9, 50e-9), (80e-9, 50.2e-9)]
+    error, index = lm.worst_error(pairs)
+    assert index == 1
+    assert error == pytest.approx(4)
+
+
+def test_range_edges():
+    print("5 and 50 nA are in range at either sign, 4.99 and 50.01 nA are not")
+    assert lm.in_range(5e-9) and lm.in_range(-50e-9) and lm.in_range(50e-9)
+    assert not lm.in_range(4.99e-9) and not lm.in_range(-50.01e-9)
+
+
+def test_worst_none_in_range():
+    print("no reading in range fails rather than passing on nothing")
+    with pytest.raises(lm.MeasureError):
+        lm.worst_error([(1e-9, 1e-9), (60e-9, 70e-9)])
+    with pytest.raises(lm.MeasureError):
+        lm.worst_error([])
+
+
+@pytest.mark.parametrize("pair", [(10e-9, 0.0), (float("nan"), 10e-9), (10e-9, float("inf"))])
+def test_error_bad_input(pair):
+    print(f"{pair} cannot be judged")
+    with pytest.raises(lm.MeasureError):
+        lm.read_error_pct(*pair)
+
+
+def test_parse_missing_reading():
+    print("a run that locked but never reported its reading fails")
+    text = "\n".join(run_text("leak_reading.txt").splitlines()[:1] + ["end case=hold_p50"])
+    with pytest.raises(lm.MeasureError, match="no reading"):
+        lm.parse_run(text, "hold_p50")
+
+
+def test_parse_empty():
+    print("an empty log fails")
+    with pytest.raises(lm.MeasureError):
+        lm.parse_run("", "hold_p50")
+
+
+def test_parse_error_line():
+    print("the testbench's own stop is a failure")
+    text = "locked case=a band=1 band_count=64 vctrl=0.7 gain=1.7 time_us=12\nerror case=a reason=reading_incomplete\n"
+    with pytest.raises(lm.MeasureError, match="reading_incomplete"):
+        lm.parse_run(text, "a")
+
+
+@pytest.mark.parametrize("garble", [
+    ("leak=4929", "leak=49x9"),
+    ("leak=4929 ", ""),
+    ("drift_mv=35.6939", "drift_mv=nan"),
+    ("case=hold_p50 hold", "case=other hold"),
+    ("reading case", "readings case"),
+    ("window=1216", "window=1216 window=1216"),
+])
+def test_parse_garbled(garble):
+    print(f"a reading line with {garble[0]!r} changed to {garble[1]!r} fails")
+    text = run_text("leak_reading.txt").replace(*garble, 1)
+    with pytest.raises(lm.MeasureError):
+        lm.parse_run(text, "hold_p50")
+
+
+def test_parse_stray_line():
+    print("a line the testbench does not print fails, for example a simulator warning")
+    text = run_text("leak_reading.txt") + "VCD warning: something\n"
+    with pytest.raises(lm.MeasureError, match="unparsed"):
+        lm.parse_run(text, "hold_p50")
+
+
+def test_reading_values_reject_empty_window():
+    print("a window of zero cannot give a current")
+    record = lm.parse_run(run_text("leak_reading.txt"), "hold_p50")["reading"]
+    with pytest.raises(lm.MeasureError):
+        lm.reading_values(dict(record, window=0))
+
+
+def test_counts_current_rejects_bad_input():
+    print("a zero Kr or window cannot give a current")
+    with pytest.raises(lm.MeasureError):
+        lm.counts_current(60e-12, 50e6, 100, 60, 0.0, 1000)
+    with pytest.raises(lm.MeasureError):
+        lm.counts_current(60e-12, 50e6, 100, 60, 1.7, 0)
