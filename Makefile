@@ -24,7 +24,10 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-standby leak noise layout:
+leak: deps
+	signoff sim signoff/arihold.toml leak --corner $(CORNER)
+
+standby noise layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

@@ -361,4 +361,12 @@ module leak_tb;
         $finish(0);
     end
 
+    // Stop a run that outlasts every wait above
+    initial begin
+        #1;
+        wait (limit_cycles > 0);
+        #((limit_cycles + ramp_cycles + 3 * LOCK_CYCLES + 2000) * PERIOD);
+        stop("time_limit");
+    end
+
 endmodule

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# Leak bench
+
+import math
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import fitmeasure as fm  # noqa: E402
+import hold  # noqa: E402
+import holdmeasure as hm  # noqa: E402
+import leakmeasure as lm  # noqa: E402
+import paramset  # noqa: E402
+import pllmeasure as pm  # noqa: E402
+from spicerun import BenchError, corner, finish, printed, start_ngspice  # noqa: E402
+
+N_DIV = 16
+INJECTED = [5e-9, 15e-9, 50e-9, -20e-9]
+TEMPERATURE_INJECTED = 15e-9
+COLD, HOT = -40.0, 105.0
+RAMP_CYCLES = 5000
+LIMIT_CYCLES = 40000
+SIMULATORS = 3
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODELS = sorted((ROOT / "tb" / "models").glob("*model.sv"))
+TESTBENCH = ROOT / "tb" / "leak_tb.sv"
+RING_NAMES = ["ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a2", "ring_a3"] + \
+    [f"ring_cu{bit}" for bit in range(paramset.BAND_BITS)] + ["vpre"]
+
+
+# Ring at another temperature, from the fit's tuning sweep
+
+def ring_at(env, params, sweep_band, folder):
+    """The ring's parameters from a tuning sweep at env's temperature, with the corner's band loads.
+
+    The band loads are the corner fit's, because the sweep runs one band only.
+    """
+    sweep = fit.analyse_sweep(folder, params["vpre"])
+    vpre = sweep["volts"][fit.SWEEP_OFFSETS.index(0.0)]
+    tuning = fm.tuning_fit(sweep["volts"], sweep["freqs"], vpre)
+    ring = {name: params[name] for name in RING_NAMES}
+    ring.update({
+        "vpre": vpre, "ring_v0": vpre,
+        "ring_vmin": min(sweep["volts"]), "ring_vmax": max(sweep["volts"]),
+        "ring_a1": tuning["a1"], "ring_a2": tuning["a2"], "ring_a3": tuning["a3"],
+        "ring_f0": math.exp(tuning["constant"]) * paramset.band_load(params, sweep_band),
+    })
+    print(f"leak: ring at {env['temp']:g} C: VPRE {vpre:.4f} V, band 0 at VPRE {ring['ring_f0'] / 1e6:.1f} MHz, "
+          f"Kr at VPRE {-tuning['a1']:.3f} /V, fit residual {tuning['residual']:.2e}", flush=True)
+    return ring
+
+
+def ring_of(params):
+    return {name: params[name] for name in RING_NAMES}
+
+
+# Icarus runs
+
+def compile_bench(folder):
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb" / "models"), "-s", "leak_tb", "-o", "leak.vvp",
+               *map(str, RTL + MODELS), str(TESTBENCH)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed, see {folder / 'compile.log'}:\n{done.stderr[-2000:]}")
+
+
+def run_case(folder, case):
+    command = ["vvp", "-N", "leak.vvp", f"+case={case['name']}", f"+params={case['params']}",
+               f"+inject_na={case['injected'] * 1e9:.6f}", f"+hold={case['hold']}",
+               f"+limit_cycles={LIMIT_CYCLES}"]
+    if case.get("hot"):
+        command.append(f"+ramp_cycles={RAMP_CYCLES}")
+        command += [f"+hot_{name}={value:.9g}" for name, value in case["hot"].items()]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{case['name']}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{case['name']}: simulator exit {done.returncode}, see {folder / (case['name'] + '.log')}")
+    if done.stderr.strip():
+        raise BenchError(f"{case['name']}: simulator wrote to stderr: {done.stderr.strip()[:500]}")
+    return lm.parse_run(done.stdout, case["name"])
+
+
+def label(current):
+    return f"{'p' if current >= 0 else 'm'}{abs(current) * 1e9:g}".replace(".", "_")
+
+
+def cases_for(measured, params_path):
+    # the brief's injections in both HOLD settings; where the measured current pushes a range end
+    # out of 5 to 50 nA, one more reading puts the true current on that end
+    cases = []
+    for hold_setting, name in ((1, "hold"), (0, "open")):
+        base = measured[hold_setting]
+        injections = list(INJECTED)
+        for end in (lm.RANGE_LOW, lm.RANGE_HIGH):
+            if not lm.in_range(base + end):
+                injections.append(end - base)
+        for injected in injections:
+            cases.append({"name": f"{name}_{label(injected)}", "hold": hold_setting, "injected": injected,
+                          "true": base + injected, "params": params_path})
+    return cases
+
+
+# Report
+
+def report(case, records, params):
+    reading = records["reading"]
+    values = lm.reading_values(reading)
+    read, true = values["current"], case["true"]
+    formula = lm.counts_current(round(params["c1"] / 1e-13) * 1e-13, params["f_ref"], reading["count1"],
+                                reading["count2"], values["kr"], reading["window"])
+    print(f"leak: {case['name']}: HOLD {'high' if case['hold'] else 'low'}, band {reading['band']}, "
+          f"W {reading['window']} cycles, counts {reading['count1']} and {reading['count2']} "
+          f"(c2 - c1 {values['counts']}, first estimate {values['first_drift']}), drift {reading['drift_mv']:.2f} mV "
+          f"(model), recount {reading['band_count']}, r {values['ratio']:.4f}, Kr {values['kr']:.4f} /V "
+          f"(ring at lock {reading['gain']:.4f} /V), read {read * 1e9:.3f} nA against {true * 1e9:.3f} nA true "
+          f"(model C1 dV/dt {reading['model_na']:.3f} nA, counts by formula {formula * 1e9:.3f} nA), "
+          f"error {lm.read_error_pct(read, true):.2f}%", flush=True)
+    if "ramped" in records:
+        ramped = records["ramped"]
+        print(f"leak: {case['name']}: searched at {COLD:g} C into band {records['locked']['band']} "
+              f"(count {records['locked']['band_count']}), relocked at {HOT:g} C in band {ramped['band']} "
+              f"with VCTRL {ramped['vctrl']:.4f} V and no new search", flush=True)
+    return read, true
+
+
+def main():
+    env = corner()
+    started = time.time()
+    folder = env["dir"] / "leak"
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"leak: corner {env['name']} at {env['temp']:g} C and {env['vdd']:g} V", flush=True)
+
+    # fit the model at the corner
+    params, _ = fit.run_fit(env, folder / "fit")
+    sweep_band = 1 << max(len(fit.Top().bands) - 3, 0)
+    lock = paramset.lock_point(params, N_DIV)
+    print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
+          f"Kr {lock['kr']:.3f} /V ({(time.time() - started) / 60:.1f} min)", flush=True)
+
+    # measure the hold node at the lock point, and sweep the ring at the other temperature extremes
+    standby_folder = folder / "standby"
+    standby = start_ngspice(hold.standby_deck(env, lock["vctrl"]), standby_folder)
+    rings = {}
+    for temperature in (COLD, HOT):
+        if temperature == env["temp"]:
+            rings[temperature] = ring_of(params)
+            continue
+        other = dict(env, temp=temperature)
+        sweep_folder = folder / f"sweep_{temperature:g}C"
+        text, _ = fit.sweep_deck(other, fit.Top(), sweep_band)
+        finish(start_ngspice(text, sweep_folder), sweep_folder)
+        rings[temperature] = ring_at(other, params, sweep_band, sweep_folder)
+    text = finish(standby, standby_folder)
+    measured = {1: printed(text, "leak_standby_na") * 1e-9, 0: printed(text, "leak_open_standby_na") * 1e-9}
+    print(f"leak: hold node at VCTRL {lock['vctrl']:.4f} V: {measured[1] * 1e9:.4f} nA with HOLD high, "
+          f"{measured[0] * 1e9:.4f} nA with HOLD low and the pumps off (schematic, "
+          f"{(time.time() - started) / 60:.1f} min)", flush=True)
+
+    # write the parameter sets: the corner's with the measured leakage, and one with the cold ring
+    params = dict(params, leak_hold=measured[1], leak_run=measured[0])
+    params_path = folder / "params.txt"
+    paramset.write_text(params_path, params, f"model/fit.py at {env['name']}, with the leak bench's measured "
+                        "hold-node currents (schematic)")
+    cold_path = folder / "params_cold.txt"
+    paramset.write_text(cold_path, dict(params, **rings[COLD]),
+                        f"{params_path.name} with the ring swept at {COLD:g} C")
+    cases = cases_for(measured, params_path)
+    cases.append({"name": f"temperature_hold_{label(TEMPERATURE_INJECTED)}", "hold": 1,
+                  "injected": TEMPERATURE_INJECTED, "true": measured[1] + TEMPERATURE_INJECTED,
+                  "params": cold_path, "hot": rings[HOT]})
+
+    # run the logic on the model
+    compile_bench(folder)
+    print(f"leak: compiled the testbench, running {len(cases)} readings", flush=True)
+    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
+        results = list(pool.map(lambda case: run_case(folder, case), cases))
+    pairs = [report(case, records, params) for case, records in zip(cases, results)]
+    error, worst = lm.worst_error(pairs)
+    print(f"leak: worst reading {cases[worst]['name']}", flush=True)
+
+    print(f"leak_na = {measured[1] * 1e9:.4f}")
+    print(f"leak_open_na = {measured[0] * 1e9:.4f}")
+    print(f"readings = {len(pairs)}")
+    print(f"error_pct = {error:.3f}")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, lm.MeasureError, hm.MeasureError, fm.FitError, pm.MeasureError, paramset.ParamError,
+            OSError) as error:
+        print(f"leak: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)
