@@ -15,7 +15,7 @@ deps:
 loop: deps
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
 
-BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge
+BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge wake
 BLOCK_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89 ss_n40C_1v71 ff_105C_1v71
 
 blocks:
@@ -27,7 +27,10 @@ blocks:
 leak: deps
 	signoff sim signoff/arihold.toml leak --corner $(CORNER)
 
-standby noise layout:
+standby: deps
+	signoff sim signoff/arihold.toml hold --corner $(CORNER)
+
+noise layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
