@@ -27,13 +27,16 @@ BAND_STOP = 45e-9
 VX_STEP_AT = 50e-9
 VX_STEP_STOP = 110e-9
 VX_STEP_CURRENT = 5e-6
-SWEEP_OFFSETS = [-0.15, -0.08, 0.0, 0.05, 0.10, 0.15]
-SWEEP_FIRST = 45e-9
-SWEEP_PLATEAU = 40e-9
+# the pole is fitted over the first part of the step; the VCB follower's slower recovery is left out
+BIAS_SPAN = 20e-9
+# VCTRL about VPRE, and each plateau's length; the first starts at VPRE for the start delay and
+# the long one follows the largest step
+SWEEP = [(0.0, 45e-9), (0.05, 40e-9), (0.10, 40e-9), (0.15, 40e-9), (-0.08, 55e-9), (-0.15, 40e-9)]
 SWEEP_WINDOW = 10e-9
 RELEASE = 2e-9
 FIT_DIVM = 4
-SEGMENT_RANGE = range(4, 9)
+# the pumps, R and C2 are measured at the ends of M and fitted as units in between
+SEGMENT_RANGE = (4, 8)
 PD_FALL = 100e-9
 PD_STOP = 3e-6
 HOLD_RISE = 5e-9
@@ -146,12 +149,8 @@ def vctrl_sources(offset):
 # Ring runs: band factors at VPRE and the bias generator's step response
 
 def skip_for_ring(top, keep_dividers):
-    # the ring runs leave out the PFD, the integral pump and the hold cell, which are idle, to
-    # save time; the proportional pump stays for its load on VX
-    bias = top.find("bias")[0]
-    vx = top.node(bias, "VX")
-    skip = set(top.find("pfd")) | set(top.find("hold"))
-    skip |= {name for name in top.find("pump") if top.node(name, "OUT") != vx}
+    # the ring runs leave out the PFD, the pumps and the hold cell, which are idle, to save time
+    skip = set(top.find("pfd")) | set(top.find("hold")) | set(top.find("pump"))
     if not keep_dividers:
         skip |= set(top.find("counter")) | set(top.find("div2"))
     return skip
@@ -166,7 +165,8 @@ def ring_deck(env, top, sweep_band):
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
     bias = top.find("bias")[0]
     vx = top.node(bias, "VX")
-    codes = [0] + [1 << bit for bit in range(len(top.bands))] + [(1 << len(top.bands)) - 1]
+    bits = len(top.bands)
+    codes = [0] + [1 << bit for bit in range(bits)] + [(1 << bits) - 1, (1 << (bits - 1)) - 1]
     lines = [preamble("model fit ring runs", env, top=False)]
     lines += top.port_sources(0, FIT_DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
     lines += vctrl_sources(0)
@@ -176,7 +176,7 @@ def ring_deck(env, top, sweep_band):
               "CLOAD CLKOUT 0 200f"]
     lines += top.lines(skip_for_ring(top, keep_dividers=False))
     lines += control_head()
-    lines += ["op", "echo \"vpre = $&v(VPRE)\""]
+    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
     for code in codes:
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
                   for port in top.bands]
@@ -230,8 +230,7 @@ def sweep_deck(env, top, sweep_band):
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
     points = []
     t = 0.0
-    for index, offset in enumerate(SWEEP_OFFSETS):
-        length = SWEEP_FIRST if index == 0 else SWEEP_PLATEAU
+    for index, (offset, length) in enumerate(SWEEP):
         points += [(t + (0.5e-9 if index else 0.0), offset), (t + length, offset)]
         t += length
     t_stop = t
@@ -253,8 +252,8 @@ def sweep_deck(env, top, sweep_band):
 def sweep_windows():
     windows = []
     t = 0.0
-    for index, offset in enumerate(SWEEP_OFFSETS):
-        t += SWEEP_FIRST if index == 0 else SWEEP_PLATEAU
+    for offset, length in SWEEP:
+        t += length
         windows.append((offset, t - SWEEP_WINDOW, t))
     return windows
 
@@ -288,13 +287,13 @@ def blocks_deck(env, top):
         f"VAINT out_int {top.node(hold_cell, 'PUMP')} 0",
         f"VAPROP out_prop {vx} 0",
         f"IACVX 0 {vx} dc 0 ac 1",
-        "CLOAD CLKOUT 0 200f",
     ]
-    lines += top.lines({pfd, counter, divider}, rename)
+    # the buffers and dividers are left out: the ring is stopped and they only slow the runs
+    lines += top.lines({pfd, counter, divider} | set(top.find("outbuf")), rename)
     lines += hold_probes(top, hold_cell)
     lines += pfd_probe(top, pfd)[0]
     lines += control_head()
-    lines += ["op", "echo \"vpre = $&v(VPRE)\""]
+    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
     for segments in SEGMENT_RANGE:
         code = segments - 4
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
@@ -303,24 +302,27 @@ def blocks_deck(env, top):
             lines += [f"alter {source} dc={vdd if level else 0}"
                       for source, level in zip(("vup", "vupb", "vdn", "vdnb"), settings)]
             lines += ["op",
-                      f"echo \"int_{state}_{segments} = $&i(vaint)\"",
-                      f"echo \"prop_{state}_{segments} = $&i(vaprop)\"",
-                      f"echo \"vctrl_current_{state}_{segments} = $&i(voff)\""]
+                      f"echo \"int_{state}_{segments} = $&i(vaint)\" >> values.txt",
+                      f"echo \"prop_{state}_{segments} = $&i(vaprop)\" >> values.txt",
+                      f"echo \"vctrl_current_{state}_{segments} = $&i(voff)\" >> values.txt"]
         lines += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
                   "ac dec 10 1e3 1e9",
                   f"meas ac zr_low find vr({vx}) at=1e3", f"meas ac zi_low find vi({vx}) at=1e3",
                   f"meas ac zr_high find vr({vx}) at=2e8", f"meas ac zi_high find vi({vx}) at=2e8",
                   "meas ac c1r find vr(vctrlc) at=1e6", "meas ac c1i find vi(vctrlc) at=1e6",
-                  f"echo \"zr_low_{segments} = $&zr_low\"", f"echo \"zi_low_{segments} = $&zi_low\"",
-                  f"echo \"zr_high_{segments} = $&zr_high\"", f"echo \"zi_high_{segments} = $&zi_high\"",
-                  f"echo \"c1r_{segments} = $&c1r\"", f"echo \"c1i_{segments} = $&c1i\""]
+                  f"echo \"zr_low_{segments} = $&zr_low\" >> values.txt",
+                  f"echo \"zi_low_{segments} = $&zi_low\" >> values.txt",
+                  f"echo \"zr_high_{segments} = $&zr_high\" >> values.txt",
+                  f"echo \"zi_high_{segments} = $&zi_high\" >> values.txt",
+                  f"echo \"c1r_{segments} = $&c1r\" >> values.txt",
+                  f"echo \"c1i_{segments} = $&c1i\" >> values.txt"]
 
     # standby: bias down, switch open
     lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}", "op",
-              "echo \"leak_hold_current = $&i(voff)\""]
+              "echo \"leak_hold_current = $&i(voff)\" >> values.txt"]
     # the preset switch, VCTRL held above VPRE
     lines += ["alter vpddc dc=0", "alter vhold dc=0", f"alter vpreset dc={vdd}",
-              f"alter voff dc={PRESET_OFFSET}", "op", "echo \"preset_current = $&i(voff)\"",
+              f"alter voff dc={PRESET_OFFSET}", "op", "echo \"preset_current = $&i(voff)\" >> values.txt",
               "alter vpreset dc=0", "alter voff dc=0"]
     # the wake from standby, and the probe switch's pedestal
     lines += [f"alter vpddc dc={vdd}", f"alter vhold dc={vdd}",
@@ -370,13 +372,13 @@ def analyse_ring(folder, codes, sweep_band):
         freqs[code] = fm.window_frequency(edges, BAND_SETTLE, BAND_STOP)
         print(f"fit: band {code} at VPRE runs at {freqs[code] / 1e6:.1f} MHz", flush=True)
     bits = len([code for code in codes if code and code & (code - 1) == 0])
-    loads = fm.band_loads(freqs, bits)
-    additivity = fm.additivity_error(freqs, loads)
-    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, "
-          f"sum of bits off by {additivity * 100:.2f}% at most", flush=True)
+    loads, exponent = fm.band_loads(freqs, bits)
+    additivity = fm.additivity_error(freqs, loads, exponent)
+    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, exponent {exponent:.3f}, "
+          f"largest error over the codes run {additivity * 100:.2f}%", flush=True)
     times, step_freqs = fm.period_frequencies(ring_edges(folder / "vx_step.txt"))
     keep = times > BAND_SETTLE
-    return {"freqs": freqs, "loads": loads, "additivity": additivity,
+    return {"freqs": freqs, "loads": loads, "exponent": exponent, "additivity": additivity,
             "step_times": times[keep], "step_freqs": step_freqs[keep]}
 
 
@@ -415,7 +417,7 @@ def analyse_sweep(folder, vpre):
         print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
     vdd = float(np.max(data["v(fb)"]))
     fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    delay, _ = pm.start_delay(fb, edges, RELEASE, 2 * (FIT_DIVM + 4), SWEEP_FIRST - SWEEP_WINDOW)
+    delay, _ = pm.start_delay(fb, edges, RELEASE, 2 * (FIT_DIVM + 4), SWEEP[0][1] - SWEEP_WINDOW)
     fit = fm.tuning_fit(volts, freqs, vpre)
     return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay}
 
@@ -481,13 +483,15 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     params["ring_vmax"] = max(sweep["volts"])
     for name in ("a1", "a2", "a3"):
         params[f"ring_{name}"] = float(sweep["fit"][name])
+    params["ring_p"] = ring["exponent"]
     for bit in range(paramset.BAND_BITS):
         params[f"ring_cu{bit}"] = float(ring["loads"][bit]) if bit < len(ring["loads"]) else 0.0
 
-    # bias pole, with R C2 at the sweep's M known
+    # bias pole from the ring's response to a current step into VX, with R C2 known
     m = FIT_DIVM + 4
     tau_rc = blocks[f"r_{m}"] * blocks[f"c2_{m}"]
-    tau, f_before, f_after, worst = fm.bias_pole(ring["step_times"], ring["step_freqs"], VX_STEP_AT, tau_rc)
+    tau, f_before, f_after, worst = fm.bias_pole(ring["step_times"], ring["step_freqs"], VX_STEP_AT, tau_rc,
+                                                 span=BIAS_SPAN)
     params["t_bias_pole"] = tau
 
     # register values: the Kr table and the ripple gain at N = 16
@@ -541,22 +545,31 @@ def run_fit(env, folder):
     sweep_text, _ = sweep_deck(env, top, sweep_band)
     ring_folder, sweep_folder, blocks_folder = folder / "ring", folder / "sweep", folder / "blocks"
 
-    # two ngspice runs at a time: the ring and the sweep, then the blocks
-    ring_run = start_ngspice(ring_text, ring_folder)
-    sweep_run = start_ngspice(sweep_text, sweep_folder)
-    ring_log = finish(ring_run, ring_folder)
-    print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
-    blocks_run = start_ngspice(blocks_deck(env, top), blocks_folder)
-    finish(sweep_run, sweep_folder)
-    print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
-    blocks_log = finish(blocks_run, blocks_folder)
-    print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
+    # two ngspice runs at a time: the ring and the sweep, then the blocks; a failure stops the others
+    runs = []
+    try:
+        runs.append(start_ngspice(ring_text, ring_folder))
+        runs.append(start_ngspice(sweep_text, sweep_folder))
+        finish(runs[0], ring_folder)
+        print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
+        runs.append(start_ngspice(blocks_deck(env, top), blocks_folder))
+        finish(runs[1], sweep_folder)
+        print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
+        finish(runs[2], blocks_folder)
+        print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
-    vpre = printed(ring_log, "vpre")
+    # the decks write their values to a file of their own, since ngspice's notes on stderr can
+    # break a line of the log
+    vpre = printed((ring_folder / "values.txt").read_text(), "vpre")
     ring = analyse_ring(ring_folder, codes, sweep_band)
     pfd = analyse_pfd(blocks_folder, env["vdd"])
     sweep = analyse_sweep(sweep_folder, vpre)
-    blocks = analyse_blocks(blocks_log, blocks_folder, env["vdd"])
+    blocks = analyse_blocks((blocks_folder / "values.txt").read_text(), blocks_folder, env["vdd"])
     params, checks = fit_params(ring, pfd, sweep, blocks, vpre, sweep_band)
     record = {"corner": env["name"], "band_bits": len(top.bands), "checks": checks,
               "ring_freqs": {str(code): value for code, value in ring["freqs"].items()},
