@@ -30,26 +30,26 @@ SIMULATORS = 3
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "tb" / "models").glob("*model.sv"))
 TESTBENCH = ROOT / "tb" / "leak_tb.sv"
-RING_NAMES = ["ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a2", "ring_a3"] + \
+RING_NAMES = ["ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a2", "ring_a3", "ring_p"] + \
     [f"ring_cu{bit}" for bit in range(paramset.BAND_BITS)] + ["vpre"]
 
 
 # Ring at another temperature, from the fit's tuning sweep
 
 def ring_at(env, params, sweep_band, folder):
-    """The ring's parameters from a tuning sweep at env's temperature, with the corner's band loads.
+    """The ring's parameters from a tuning sweep at env's temperature.
 
-    The band loads are the corner fit's, because the sweep runs one band only.
+    The band loads and their exponent are the corner fit's, because the sweep runs one band only.
     """
     sweep = fit.analyse_sweep(folder, params["vpre"])
-    vpre = sweep["volts"][fit.SWEEP_OFFSETS.index(0.0)]
+    vpre = sweep["volts"][[offset for offset, _ in fit.SWEEP].index(0.0)]
     tuning = fm.tuning_fit(sweep["volts"], sweep["freqs"], vpre)
     ring = {name: params[name] for name in RING_NAMES}
     ring.update({
         "vpre": vpre, "ring_v0": vpre,
         "ring_vmin": min(sweep["volts"]), "ring_vmax": max(sweep["volts"]),
         "ring_a1": tuning["a1"], "ring_a2": tuning["a2"], "ring_a3": tuning["a3"],
-        "ring_f0": math.exp(tuning["constant"]) * paramset.band_load(params, sweep_band),
+        "ring_f0": math.exp(tuning["constant"]) * paramset.band_load(params, sweep_band) ** params["ring_p"],
     })
     print(f"leak: ring at {env['temp']:g} C: VPRE {vpre:.4f} V, band 0 at VPRE {ring['ring_f0'] / 1e6:.1f} MHz, "
           f"Kr at VPRE {-tuning['a1']:.3f} /V, fit residual {tuning['residual']:.2e}", flush=True)
@@ -97,13 +97,13 @@ def cases_for(measured, params_path):
     cases = []
     for hold_setting, name in ((1, "hold"), (0, "open")):
         base = measured[hold_setting]
-        injections = list(INJECTED)
-        for end in (lm.RANGE_LOW, lm.RANGE_HIGH):
-            if not lm.in_range(base + end):
-                injections.append(end - base)
-        for injected in injections:
+        for injected in INJECTED:
             cases.append({"name": f"{name}_{label(injected)}", "hold": hold_setting, "injected": injected,
                           "true": base + injected, "params": params_path})
+        for end in (lm.RANGE_LOW, lm.RANGE_HIGH):
+            if not lm.in_range(base + end):
+                cases.append({"name": f"{name}_true_{label(end)}", "hold": hold_setting, "injected": end - base,
+                              "true": end, "params": params_path})
     return cases
 
 
@@ -130,38 +130,8 @@ def report(case, records, params):
     return read, true
 
 
-def main():
-    env = corner()
-    started = time.time()
-    folder = env["dir"] / "leak"
-    folder.mkdir(parents=True, exist_ok=True)
-    print(f"leak: corner {env['name']} at {env['temp']:g} C and {env['vdd']:g} V", flush=True)
-
-    # fit the model at the corner
-    params, _ = fit.run_fit(env, folder / "fit")
-    sweep_band = 1 << max(len(fit.Top().bands) - 3, 0)
-    lock = paramset.lock_point(params, N_DIV)
-    print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
-          f"Kr {lock['kr']:.3f} /V ({(time.time() - started) / 60:.1f} min)", flush=True)
-
-    # measure the hold node at the lock point, and sweep the ring at the other temperature extremes
-    standby_folder = folder / "standby"
-    standby = start_ngspice(hold.standby_deck(env, lock["vctrl"]), standby_folder)
-    rings = {}
-    for temperature in (COLD, HOT):
-        if temperature == env["temp"]:
-            rings[temperature] = ring_of(params)
-            continue
-        other = dict(env, temp=temperature)
-        sweep_folder = folder / f"sweep_{temperature:g}C"
-        text, _ = fit.sweep_deck(other, fit.Top(), sweep_band)
-        finish(start_ngspice(text, sweep_folder), sweep_folder)
-        rings[temperature] = ring_at(other, params, sweep_band, sweep_folder)
-    text = finish(standby, standby_folder)
-    measured = {1: printed(text, "leak_standby_na") * 1e-9, 0: printed(text, "leak_open_standby_na") * 1e-9}
-    print(f"leak: hold node at VCTRL {lock['vctrl']:.4f} V: {measured[1] * 1e9:.4f} nA with HOLD high, "
-          f"{measured[0] * 1e9:.4f} nA with HOLD low and the pumps off (schematic, "
-          f"{(time.time() - started) / 60:.1f} min)", flush=True)
+def read_on_model(folder, env, params, measured, rings):
+    """Every reading's (read, true) current, from the logic on the model with the measured leakage."""
 
     # write the parameter sets: the corner's with the measured leakage, and one with the cold ring
     params = dict(params, leak_hold=measured[1], leak_run=measured[0])
@@ -181,13 +151,51 @@ def main():
     print(f"leak: compiled the testbench, running {len(cases)} readings", flush=True)
     with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
         results = list(pool.map(lambda case: run_case(folder, case), cases))
-    pairs = [report(case, records, params) for case, records in zip(cases, results)]
-    error, worst = lm.worst_error(pairs)
-    print(f"leak: worst reading {cases[worst]['name']}", flush=True)
+    return [(case["name"],) + report(case, records, params) for case, records in zip(cases, results)]
+
+
+def main():
+    env = corner()
+    started = time.time()
+    folder = env["dir"] / "leak"
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"leak: corner {env['name']} at {env['temp']:g} C and {env['vdd']:g} V", flush=True)
+
+    # fit the model at the corner
+    params, _ = fit.run_fit(env, folder / "fit")
+    sweep_band = 1 << max(len(fit.Top().bands) - 3, 0)
+    lock = paramset.lock_point(params, N_DIV)
+    print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
+          f"Kr {lock['kr']:.3f} /V ({(time.time() - started) / 60:.1f} min)", flush=True)
+
+    # measure the hold node at the lock point, and sweep the ring at the other temperature extremes,
+    # two ngspice runs at a time
+    jobs = {"standby": (hold.standby_deck(env, lock["vctrl"]), folder / "standby")}
+    for temperature in (COLD, HOT):
+        if temperature != env["temp"]:
+            text, _ = fit.sweep_deck(dict(env, temp=temperature), fit.Top(), sweep_band)
+            jobs[temperature] = (text, folder / f"sweep_{temperature:g}C")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = dict(zip(jobs, pool.map(lambda job: finish(start_ngspice(*job), job[1]), jobs.values())))
+    rings = {}
+    for temperature in (COLD, HOT):
+        if temperature in jobs:
+            rings[temperature] = ring_at(dict(env, temp=temperature), params, sweep_band, jobs[temperature][1])
+        else:
+            rings[temperature] = ring_of(params)
+    text = logs["standby"]
+    measured = {1: printed(text, "leak_standby_na") * 1e-9, 0: printed(text, "leak_open_standby_na") * 1e-9}
+    print(f"leak: hold node at VCTRL {lock['vctrl']:.4f} V: {measured[1] * 1e9:.4f} nA with HOLD high, "
+          f"{measured[0] * 1e9:.4f} nA with HOLD low and the pumps off (schematic, "
+          f"{(time.time() - started) / 60:.1f} min)", flush=True)
+
+    readings = read_on_model(folder, env, params, measured, rings)
+    error, worst = lm.worst_error([(read, true) for _, read, true in readings])
+    print(f"leak: worst reading {readings[worst][0]}", flush=True)
 
     print(f"leak_na = {measured[1] * 1e9:.4f}")
     print(f"leak_open_na = {measured[0] * 1e9:.4f}")
-    print(f"readings = {len(pairs)}")
+    print(f"readings = {len(readings)}")
     print(f"error_pct = {error:.3f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0

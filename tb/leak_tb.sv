@@ -29,7 +29,7 @@ module leak_tb;
     localparam int  RAMP_STEPS = 100;
 
     // Ring parameters that the temperature ramp moves
-    localparam int  RING_COUNT = 14;
+    localparam int  RING_COUNT = 15;
 
     function automatic string ring_name(input int index);
         case (index)
@@ -41,6 +41,7 @@ module leak_tb;
             5: return "ring_a2";
             6: return "ring_a3";
             13: return "vpre";
+            14: return "ring_p";
             default: return $sformatf("ring_cu%0d", index - 7);
         endcase
     endfunction
@@ -176,11 +177,13 @@ module leak_tb;
 
     // Program the registers from the parameter set, as a user would
     task automatic program_registers();
-        real f_ref;
+        real f_ref, pedestal;
         f_ref = model.param("f_ref");
         write_ok(R_C1, $rtoi(model.param("c1") / 1e-13 + 0.5));
         write_ok(R_GAIN, $rtoi(model.param("ripple_gain") + 0.5));
-        write_ok(R_PEDESTAL, $rtoi(model.param("pedestal") / 1e-6 + 0.5));
+        // the register takes 0 to 10,000 uV, so a negative pedestal is programmed as zero
+        pedestal = model.param("pedestal");
+        write_ok(R_PEDESTAL, pedestal > 0.0 ? $rtoi(pedestal / 1e-6 + 0.5) : 0);
         write_ok(R_BIAS_WAIT, $rtoi(model.param("t_bias") * f_ref + 0.999) + 1);
         for (int i = 0; i < 4; i++) begin
             write_ok(R_KR_R0 + 2 * i, $rtoi(model.param($sformatf("kr_r%0d", i)) * 4096.0 + 0.5));
@@ -232,6 +235,7 @@ module leak_tb;
             5: return model.ring.a2;
             6: return model.ring.a3;
             13: return model.filter.vpre;
+            14: return model.ring.exponent;
             default: return model.ring.cu[index - 7];
         endcase
     endfunction
@@ -246,6 +250,7 @@ module leak_tb;
             5: model.ring.a2 = value;
             6: model.ring.a3 = value;
             13: model.filter.vpre = value;
+            14: model.ring.exponent = value;
             default: model.ring.cu[index - 7] = value;
         endcase
     endtask
