@@ -16,6 +16,7 @@ import fitmeasure as fm  # noqa: E402
 import hold  # noqa: E402
 import holdmeasure as hm  # noqa: E402
 import leakmeasure as lm  # noqa: E402
+import loop  # noqa: E402
 import paramset  # noqa: E402
 import pllmeasure as pm  # noqa: E402
 from spicerun import BenchError, corner, finish, printed, start_ngspice  # noqa: E402
@@ -115,18 +116,24 @@ def report(case, records, params):
     read, true = values["current"], case["true"]
     formula = lm.counts_current(round(params["c1"] / 1e-13) * 1e-13, params["f_ref"], reading["count1"],
                                 reading["count2"], values["kr"], reading["window"])
-    print(f"leak: {case['name']}: HOLD {'high' if case['hold'] else 'low'}, band {reading['band']}, "
-          f"W {reading['window']} cycles, counts {reading['count1']} and {reading['count2']} "
-          f"(c2 - c1 {values['counts']}, first estimate {values['first_drift']}), drift {reading['drift_mv']:.2f} mV "
-          f"(model), recount {reading['band_count']}, r {values['ratio']:.4f}, Kr {values['kr']:.4f} /V "
-          f"(ring at lock {reading['gain']:.4f} /V), read {read * 1e9:.3f} nA against {true * 1e9:.3f} nA true "
-          f"(model C1 dV/dt {reading['model_na']:.3f} nA, counts by formula {formula * 1e9:.3f} nA), "
-          f"error {lm.read_error_pct(read, true):.2f}%", flush=True)
+    name = case["name"]
+    print(f"leak: {name} (HOLD {'high' if case['hold'] else 'low'}): band {reading['band']}, "
+          f"W {reading['window']} cycles, counts {reading['count1']} and {reading['count2']}, "
+          f"difference {values['counts']}, first estimate {values['first_drift']}, "
+          f"drift {reading['drift_mv']:.2f} mV on the model", flush=True)
+    print(f"leak: {name}: recount {reading['band_count']}, r {values['ratio']:.4f}, Kr {values['kr']:.4f} /V "
+          f"(ring {reading['gain']:.4f} /V at the lock), read {read * 1e9:.3f} nA, true {true * 1e9:.3f} nA, "
+          f"error {lm.read_error_pct(read, true):.2f}% (model C1 dV/dt {reading['model_na']:.3f} nA, "
+          f"formula on the counts {formula * 1e9:.3f} nA)", flush=True)
     if "ramped" in records:
         ramped = records["ramped"]
-        print(f"leak: {case['name']}: searched at {COLD:g} C into band {records['locked']['band']} "
+        print(f"leak: {name}: searched at {COLD:g} C into band {records['locked']['band']} "
               f"(count {records['locked']['band_count']}), relocked at {HOT:g} C in band {ramped['band']} "
               f"with VCTRL {ramped['vctrl']:.4f} V and no new search", flush=True)
+        print(f"leak: {name}: the Kr table of the corner gives {values['kr']:.4f} /V at r "
+              f"{values['ratio']:.4f}, the {HOT:g} C ring has {reading['gain']:.4f} /V at the lock, and a table "
+              f"fitted to the {HOT:g} C ring would give {lm.table_kr(case['hot_table'], values['ratio']):.4f} /V",
+              flush=True)
     return read, true
 
 
@@ -144,7 +151,8 @@ def read_on_model(folder, env, params, measured, rings):
     cases = cases_for(measured, params_path)
     cases.append({"name": f"temperature_hold_{label(TEMPERATURE_INJECTED)}", "hold": 1,
                   "injected": TEMPERATURE_INJECTED, "true": measured[1] + TEMPERATURE_INJECTED,
-                  "params": cold_path, "hot": rings[HOT]})
+                  "params": cold_path, "hot": rings[HOT],
+                  "hot_table": loop.kr_table(dict(params, **rings[HOT]))})
 
     # run the logic on the model
     compile_bench(folder)

@@ -128,3 +128,16 @@ def counts_current(c1, f_ref, count1, count2, kr, window):
     if c1 <= 0 or f_ref <= 0 or kr <= 0 or window <= 0:
         raise MeasureError("C1, the reference, Kr and the window must be positive")
     return c1 * f_ref * (count1 - count2) / (kr * window * window)
+
+
+def table_kr(table, ratio):
+    """Kr from a table of (r, Kr) points, linear between them and held at the end points."""
+    points = sorted(table)
+    if len(points) < 2 or any(not (math.isfinite(r) and math.isfinite(kr)) for r, kr in points):
+        raise MeasureError("a Kr table needs two finite points or more")
+    if ratio <= points[0][0]:
+        return points[0][1]
+    for (r1, kr1), (r2, kr2) in zip(points, points[1:]):
+        if ratio <= r2:
+            return kr1 + (kr2 - kr1) * (ratio - r1) / (r2 - r1)
+    return points[-1][1]

@@ -152,3 +152,20 @@ def test_counts_current_rejects_bad_input():
         lm.counts_current(60e-12, 50e6, 100, 60, 0.0, 1000)
     with pytest.raises(lm.MeasureError):
         lm.counts_current(60e-12, 50e6, 100, 60, 1.7, 0)
+
+
+def test_table_kr_known_answer():
+    print("halfway between 0.93 and 1.07 in a falling table, and held beyond either end")
+    table = [(1.2, 1.4), (0.8, 2.0), (0.93, 1.8), (1.07, 1.6)]
+    assert lm.table_kr(table, 1.0) == pytest.approx(1.7)
+    assert lm.table_kr(table, 0.5) == pytest.approx(2.0)
+    assert lm.table_kr(table, 1.5) == pytest.approx(1.4)
+    assert lm.table_kr(table, 0.93) == pytest.approx(1.8)
+
+
+def test_table_kr_bad_table():
+    print("a table of one point or with a NaN cannot be read")
+    with pytest.raises(lm.MeasureError):
+        lm.table_kr([(1.0, 1.7)], 1.0)
+    with pytest.raises(lm.MeasureError):
+        lm.table_kr([(0.8, 2.0), (1.2, float("nan"))], 1.0)
