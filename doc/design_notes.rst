@@ -317,49 +317,6 @@ Inline comments
 An asterisk after a device on the same line stops ngspice with "unknown
 parameter (*)". Inline notes use a dollar sign.
 
-Controller
-----------
-
-The runs named here are the logic bench (``make logic``) on the loop model with
-the hand-made tt parameter set, so every figure in this section is from the
-model.
-
-Loop model stuck at NaN before reset
-   The first cold start counted no FB periods and reported cal_fail. DIVM was
-   unknown until pll_ctrl was reset, and the filter model took zero segments
-   from it, an infinite loop resistor and a NaN on VX that never cleared. The
-   testbench now holds rst_n low from time 0, which is also how a chip powers
-   up. The filter model should still guard against an unknown DIVM.
-
-Reset edge missed in the first testbench
-   With rst_n given 0 in its declaration, the asynchronous reset saw no falling
-   edge and the FB Gray counter stayed unknown. rst_n now starts unknown and is
-   driven low, so the reset test and the testbench both apply a real edge.
-
-Band search tie at the slow end
-   The band_last case first failed with band 62 kept where 63 was expected. At
-   the slow end of the bank adjacent bands differ by 1.2%, under one count in
-   64, and both counted 68 (the model gives 68.00 and 68.85). The search kept
-   the first of two equal counts, as its rule says, so the expectation was wrong
-   and not the logic. The same case now checks that band 63 was counted and
-   that the kept band lies within one count of the best.
-
-Spur arithmetic off by up to 0.5 dB
-   The leak_shifted case gave a spur of -62.2 dBc against -62.01 dBc from the
-   formula on the same register values. The logarithm truncated each mantissa
-   to six bits, and four logarithms can add 0.09 bit, 0.5 dB. The table now
-   interpolates on the next six bits, and the five leak cases agree with the
-   formula within 0.1 dB.
-
-Kr table of the hand-made parameter set runs the wrong way
-   In leak_shifted the ring is slowed by 7% after the search. The recount gave
-   59 counts (r = 1.085), the table gave Kr = 1.868 /V, and the reading was
-   17.35 nA against 19.90 nA in the model, 12.8% low. The ring model's own
-   curvature gives about 1.63 /V at that lock point: Kr falls from 2.10 /V at
-   r = 0.8 to 1.40 /V at r = 1.2, while the table rises from 1.47 to 2.02 /V.
-   The logic is unchanged. The table must come from the fit of each corner,
-   and this case stays in to show it.
-
 Pump sources too weak for the first reference current
 ------------------------------------------------------
 
@@ -443,3 +400,87 @@ Model never locked with the controller
    the bench's reset started low with no edge, so pll_ctrl's feedback counter
    never reset. The filter and pump models now keep the last known segment
    count, and the bench drives reset low from an unknown at time 0.
+
+Controller
+----------
+
+The runs named here are the logic bench (``make logic``) on the loop model with
+the hand-made tt parameter set, so every figure in this section is from the
+model.
+
+Loop model stuck at NaN before reset
+   The first cold start counted no FB periods and reported cal_fail. DIVM was
+   unknown until pll_ctrl was reset, and the filter model took zero segments
+   from it, an infinite loop resistor and a NaN on VX that never cleared. The
+   testbench now holds rst_n low from time 0, which is also how a chip powers
+   up, and the filter model has since been given a guard against an unknown
+   DIVM.
+
+Reset edge missed in the first testbench
+   With rst_n given 0 in its declaration, the asynchronous reset saw no falling
+   edge and the FB Gray counter stayed unknown. rst_n now starts unknown and is
+   driven low, so the reset test and the testbench both apply a real edge.
+
+Band search tie at the slow end
+   The band_last case first failed with band 62 kept where 63 was expected. At
+   the slow end of the bank adjacent bands differ by 1.2%, under one count in
+   64, and both counted 68 (the model gives 68.00 and 68.85). The search kept
+   the first of two equal counts, as its rule says, so the expectation was wrong
+   and not the logic. The same case now checks that band 63 was counted and
+   that the kept band lies within one count of the best.
+
+Spur arithmetic off by up to 0.5 dB
+   The leak_shifted case gave a spur of -62.2 dBc against -62.01 dBc from the
+   formula on the same register values. The logarithm truncated each mantissa
+   to six bits, and four logarithms can add 0.09 bit, 0.5 dB. The table now
+   interpolates on the next six bits, and the five leak cases agree with the
+   formula within 0.1 dB.
+
+Kr table of the hand-made parameter set runs the wrong way
+   In leak_shifted the ring is slowed by 7% after the search. The recount gave
+   59 counts (r = 1.085), the table gave Kr = 1.868 /V, and the reading was
+   17.35 nA against 19.90 nA in the model, 12.8% low. The ring model's own
+   curvature gives about 1.63 /V at that lock point: Kr falls from 2.10 /V at
+   r = 0.8 to 1.40 /V at r = 1.2, while the table rises from 1.47 to 2.02 /V.
+   The logic is unchanged. With the generated tt set from model/fit.py, whose
+   table falls from 2.02 /V at r = 0.8 to 1.76 /V at r = 1.2, the same case
+   reads 19.21 nA against 20.00 nA, 4% low.
+
+pll_ctrl missed the period at the slow corner
+   A trial timing run (Yosys synth and abc on the sky130_fd_sc_hd
+   ss_100C_1v60 Liberty, then OpenROAD repair_design and repair_timing with
+   ideal clocks, no placement and 2 ns on every port) gave -8.7 ns of setup
+   slack on the 20 ns period. The APB registers on the rising edge left half a
+   period for the Kr table's comparisons and subtractions into the arithmetic,
+   and the 64-bit accumulator, the divider's 49-bit subtraction, the leak
+   window's count difference and the logarithm each needed 17 to 27 ns. The
+   registers now share the falling edge and decode an address and data held
+   from the setup phase, the adders are Kogge-Stone trees, the multiplier
+   shifts its product right so that it adds 32 bits a cycle, a window is judged
+   on the cycle after its grid point, and the Kr segment and each logarithm
+   operand are registered. The same run, with FB taken at 200 MHz (band 0 at
+   VPRE and N = 8 gives FB 165 MHz in the generated tt set), now gives at
+   least +2.84 ns on every path that ends at a clk_ref register, +0.95 ns in
+   the FB counter and +0.95 ns from a register to prdata against the 2 ns
+   output budget. This is not the sign-off flow, which is still to be built.
+
+APB write lost while the reset synchroniser released
+   With the setup-phase address and data registers under reset, a write set up
+   in the two cycles after rst_n rose was decoded as a read of N, with no
+   pslverr. The leak cases then read 44.05 nA against 49.93 nA, because C1 kept
+   its reset value of 600 (60 pF) where 680 had been written. Those registers
+   now have no reset, and the testbench reads back every register it writes.
+
+Negative pedestal in the generated parameter set
+   The generated tt set gives the hold pedestal as -0.109 mV. The testbench
+   wrote it into PEDESTAL as 65,428 uV, which was refused, and every case
+   failed its register write. PEDESTAL now holds the size of the step, the
+   testbench writes the magnitude, and the hold time subtracts it whichever
+   way the switch kicks.
+
+Early wake case came out late on the generated parameter set
+   wake_early moved the held VCTRL down by a fixed 80 mV. On the generated tt
+   set, with FB 3.4 ns behind the divider (fb_delay) against 1.44 ns in the
+   hand-made set, the first FB edge still came 0.78 ns after its REF edge, so
+   the case failed its order check. The case now finds from the ring model the
+   VCTRL that puts the first edge 1 ns early (2 ns late for wake_late).

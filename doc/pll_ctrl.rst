@@ -9,10 +9,13 @@ reach it through a 16-bit APB3 port.
 
 The reference domain runs on the falling edge of clk_ref, half a period away
 from the REF edges where the phase detector works. Every loop control is
-launched there, and WIDE and the feedback count are sampled there. The APB
-registers use the rising edge, as APB expects. The only logic clocked by FB is a
-6-bit Gray-coded counter, read through a two-stage synchroniser on the falling
-edge. The arithmetic assumes a 50 MHz reference.
+launched there, and WIDE and the feedback count are sampled there. The
+registers are on the same edge: the address and data are held on the falling
+edge of the APB setup phase and written on the falling edge of the access
+phase, while your requester drives and samples the bus on the rising edge as
+usual. The only logic clocked by FB is a 6-bit Gray-coded counter, read through
+a two-stage synchroniser on the falling edge. The arithmetic assumes a 50 MHz
+reference.
 
 Ports
 -----
@@ -36,11 +39,12 @@ Ports
    * - psel, penable, pwrite, paddr, pwdata
      - in
      - 1, 1, 1, 6, 16
-     - APB3 requester signals, sampled on the rising edge of clk_ref
+     - APB3 requester signals, driven from the rising edge of clk_ref
    * - prdata, pready, pslverr
      - out
      - 16, 1, 1
-     - APB3 completer signals; pready is always high
+     - APB3 completer signals, valid at the rising edge that ends the access
+       phase; pready is always high
    * - standby_req
      - in
      - 1
@@ -152,9 +156,7 @@ points after W. At the grid point 2W the controller forms the counts of the two
 windows, c1 over the first W cycles and c2 over the next W. The first window
 length at or above WINDOW_MIN gives the first drift estimate (DRIFT). The run
 stops at the shortest W whose count difference is 32 or more, or at the last
-grid point not above WINDOW_MAX. WINDOW_MIN and WINDOW_MAX are rounded up to the
-grid. In the 50 nA case of the testbench the run stopped at W = 1,216 cycles
-with VCTRL 35.7 mV from its start.
+grid point not above WINDOW_MAX. WINDOW_MIN is rounded up to the grid.
 
 After the run the controller ties VCTRL to VPRE, waits SETTLE cycles and
 recounts the kept band over 64 cycles. That count replaces BAND_COUNT, so that
@@ -176,7 +178,7 @@ The results are:
 I is positive into C1. Kr is interpolated linearly in the KR_R and KR table and
 held at the end entries outside it. The arithmetic uses a sequential 64-bit
 divider, a sequential 32-bit multiplier and a 65-entry logarithm table with
-linear interpolation, and takes about 610 reference cycles.
+linear interpolation, and takes about 620 reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +264,7 @@ and changes nothing. A read of an unknown or odd address also gives pslverr.
      - PEDESTAL
      - rw
      - 500
-     - Hold pedestal in uV, 0 to 10,000
+     - Size of the hold pedestal in uV, whichever way it steps, 0 to 10,000
    * - 0x0E
      - WINDOW_MIN
      - rw
@@ -373,15 +375,20 @@ high with PRESET, with START low or with PD, and no output is unknown.
    * - Case
      - What it checks
    * - cold_n16, cold_n8
-     - Cold start, band nearest 64 counts, phase under 0.4 ns after lock, VCO
-       at N times 50 MHz
+     - Cold start from a discharged C1: VCTRL within 2 mV of VPRE when the
+       first trial counts, band nearest 64 counts, phase under 0.4 ns after
+       lock, VCO at N times 50 MHz
    * - band_zero, band_last
      - Ring variants that need band 0 at N = 16 and band 63 at N = 8. The search
        must count that band and keep a band within one count of the best.
    * - band_zero_beyond, band_last_beyond
      - The same bands counting 48 and 90: cal_fail, the loop left open
+   * - band_forced
+     - A forced band replaces the search, and a write that clears the force
+       searches again
    * - fb_sweep
-     - FB moved from -1 ns to +1 ns about clk_ref in lock, lock held
+     - FB moved from -1 ns to +1 ns about clk_ref in lock, lock held and
+       every cycle's synchronised FB count exactly one
    * - wake_early, wake_late
      - Wake with the first FB edge before or after its REF edge, VCTRL step in
        the first compared cycle under 1 mV
@@ -401,9 +408,72 @@ high with PRESET, with START low or with PD, and no output is unknown.
    * - leak_5n, leak_50n, leak_50n_spur, leak_minus_20n, leak_shifted
      - Readings with 5, 50 and -20 nA injected, with HOLD high and low, and with
        the ring slowed by 7% after the search. Each prints its window, counts,
-       drift and current, and holds the reading within 25% of the model's own
-       C1 dV/dt and the register arithmetic to the formulas.
+       drift and current. The reading must lie within 25% of the model's own
+       C1 dV/dt, W must be the shortest grid window for 32 counts, VCTRL must
+       move 40 mV at most, and the register arithmetic must match the formulas.
 
 The reset test (tb/pll_ctrl_reset_tb.sv) runs pll_ctrl alone, with every input
 known, and reports each output bit that is x or z in reset and eight cycles
 after its release.
+
+In the logic bench's run on the generated tt parameter set of the loop model,
+all 23 cases passed and the reset test found no unknown output bit. The leak
+cases read as follows (model with logic). The model current is C1 times the
+slope of VCTRL in the model over the run, and the drift is VCTRL's move over
+the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 12 12 12 12
+
+   * - Case
+     - W
+     - c1
+     - c2
+     - Drift (mV)
+     - Kr (/V)
+     - Reading (nA)
+     - Model (nA)
+   * - leak_5n
+     - 4096
+     - 4076
+     - 4033
+     - 12.05
+     - 1.768
+     - 4.93
+     - 5.00
+   * - leak_50n
+     - 1216
+     - 1197
+     - 1161
+     - 35.76
+     - 1.776
+     - 46.59
+     - 50.00
+   * - leak_50n_spur
+     - 1216
+     - 1197
+     - 1160
+     - 35.77
+     - 1.768
+     - 48.13
+     - 50.01
+   * - leak_minus_20n
+     - 2048
+     - 2070
+     - 2115
+     - -24.08
+     - 1.768
+     - -20.63
+     - -20.00
+   * - leak_shifted
+     - 2048
+     - 2027
+     - 1986
+     - 24.09
+     - 1.729
+     - 19.21
+     - 20.00
+
+A count of one in the difference is 2.7% of the 50 nA reading, which is why
+leak_50n and leak_50n_spur differ.
