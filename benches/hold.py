@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import holdmeasure as hm  # noqa: E402
+from osc import CONTROL_WINDOW  # noqa: E402
 from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
 
 F_MIN = 400e6
@@ -15,8 +16,7 @@ MAX_STEP = 25e-12
 OSC_SETTLE = 40e-9
 SCAN_PERIODS = 5
 RING_PERIODS = 10
-SCAN_START = 0.75
-SCAN_STEP = 0.15
+SCAN_STEP = 0.1
 BISECTIONS = 3
 T_ENTRY = 0.5e-6
 T_STANDBY = 50e-6
@@ -81,14 +81,14 @@ def scan_deck(env, bands):
     # step VCTRL up until the fastest band falls below F_MIN or the window ends,
     # then bisect the last step; every vector that the loops update is made before the first
     # tran, in the constant plot, because a vector made later is lost with its plot
-    v_top = 0.9 * env["vdd"]
+    v_bottom, v_top = CONTROL_WINDOW
     t_stop = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
     lines = [preamble("hold bench VCTRL scan of the fastest band", env, top=False)]
     lines += ring_lines(bands)
     lines += [
         ".control",
         "set num_threads=1",
-        f"let vtest = {SCAN_START}",
+        f"let vtest = {v_bottom}",
         "let vgood = -1",
         "let vbad = -1",
         f"let remaining = {BISECTIONS}",
@@ -107,7 +107,7 @@ def scan_deck(env, bands):
         f"  let vtest = vtest + {SCAN_STEP}",
         "end",
         "if vbad < 0",
-        "  if vgood > 0",
+        f"  if vgood < {v_top - 1e-6:.6f}",
         f"    let vtest = {v_top:.6f}",
         "    alter vctrl dc=$&vtest",
     ]
@@ -171,7 +171,7 @@ def standby_deck(env, vlock):
         "VDIVM1 divm1 0 0",
         "VDIVM2 divm2 0 {vdd}",
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
-        "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda 0 0 0 0 0 vdda 0 pump",
+        "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
         "XPP up upb dn dnb vx vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
@@ -181,6 +181,7 @@ def standby_deck(env, vlock):
         f".ic v(vctrl)={vlock:.6f}",
         ".control",
         "set num_threads=1",
+        "set numdgt=10",
         f"save v(vctrl) v(vx) v(vcb) v(hold) v(pd) {saves}",
         f"tran 1n {t_end:.6e} 0 0.5u",
         f"let into_c1 = {probes}",
@@ -190,13 +191,21 @@ def standby_deck(env, vlock):
         f"meas tran v_locked find v(vctrl) at={T_ENTRY - 10e-9:.6e}",
         f"meas tran v_held find v(vctrl) at={t_end - 1e-9:.6e}",
         f"meas tran leak avg into_c1 from={T_ENTRY + WINDOW_FRACTION * T_STANDBY:.6e} to={t_wake - 10e-9:.6e}",
-        "if v_locked < 0 | v_held < 0 | leak = 1",
+        "let v_start = -1",
+        "let v_stop = -1",
+        f"meas tran v_start find v(vctrl) at={T_ENTRY + WINDOW_FRACTION * T_STANDBY:.6e}",
+        f"meas tran v_stop find v(vctrl) at={t_wake - 10e-9:.6e}",
+        "if v_locked < 0 | v_held < 0 | leak = 1 | v_start < 0 | v_stop < 0",
         "  echo \"standby: a measurement failed\"",
         "else",
-        "  let leak_na = leak * 1e9",
-        "  echo \"vctrl_locked_v = $&v_locked\"",
-        "  echo \"vctrl_held_v = $&v_held\"",
-        "  echo \"leak_standby_na = $&leak_na\"",
+        "  let vctrl_locked_v = v_locked",
+        "  let vctrl_held_v = v_held",
+        "  let leak_standby_na = leak * 1e9",
+        "  print vctrl_locked_v",
+        "  print vctrl_held_v",
+        "  print leak_standby_na",
+        "  let drift_standby_uv = (v_stop - v_start) * 1e6",
+        "  print drift_standby_uv",
         "end",
         "alterparam entry=0",
         "reset",
@@ -208,8 +217,8 @@ def standby_deck(env, vlock):
         "if leak = 1",
         "  echo \"standby: the open-switch measurement failed\"",
         "else",
-        "  let leak_na = leak * 1e9",
-        "  echo \"leak_open_standby_na = $&leak_na\"",
+        "  let leak_open_standby_na = leak * 1e9",
+        "  print leak_open_standby_na",
         "end",
         ".endc",
         ".end",
@@ -221,11 +230,13 @@ def ring_deck(env, bands, v_locked, v_held):
     t_stop = OSC_SETTLE + (RING_PERIODS + 1.5) / (0.8 * F_MIN)
     lines = [preamble("hold bench ring at the locked and held VCTRL", env, top=False)]
     lines += ring_lines(bands)
-    lines += [".control", "set num_threads=1"]
+    # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
     for name, value in (("locked", v_locked), ("wake", v_held)):
-        lines.append(f"alter vctrl dc={value:.7f}")
+        lines.append(f"alter vctrl dc={value:.9f}")
         lines += [line.strip() for line in osc_measure(t_stop, RING_PERIODS)]
-        lines.append(f"echo \"f_{name} = $&freq\"")
+        lines.append(f"let f_{name} = freq")
+        lines.append(f"print f_{name}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -243,8 +254,7 @@ def main():
     points = hm.osc_points(text)
     for vctrl, freq in points:
         print(f"hold: fastest band at VCTRL {vctrl:.4f} V runs at {freq / 1e6:.1f} MHz", flush=True)
-    v_top = 0.9 * env["vdd"]
-    vlock, gain = hm.lock_point(points, v_top, F_MIN)
+    vlock, gain = hm.lock_point(points, CONTROL_WINDOW[1], F_MIN)
     print(f"hold: lock point VCTRL {vlock:.4f} V, relative gain {gain:.2f} /V", flush=True)
 
     # hold it through standby
@@ -252,6 +262,7 @@ def main():
     v_locked = printed(text, "vctrl_locked_v")
     v_held = printed(text, "vctrl_held_v")
     leak = printed(text, "leak_standby_na")
+    drift = printed(text, "drift_standby_uv")
     leak_open = printed(text, "leak_open_standby_na")
     print(f"hold: VCTRL {v_locked:.6f} V locked, {v_held:.6f} V at the wake", flush=True)
 
@@ -263,13 +274,14 @@ def main():
 
     print(f"vctrl_lock_v = {v_locked:.6f}")
     print(f"vctrl_held_v = {v_held:.6f}")
-    print(f"droop_mv = {(v_held - v_locked) * 1e3:.4f}")
+    print(f"droop_uv = {(v_held - v_locked) * 1e6:.3f}")
     print(f"gain_per_v = {gain:.3f}")
     print(f"f_locked_mhz = {f_locked / 1e6:.3f}")
     print(f"f_wake_mhz = {f_wake / 1e6:.3f}")
     print(f"leak_na = {leak:.4f}")
+    print(f"standby_drift_uv = {drift:.3f}")
     print(f"leak_open_na = {leak_open:.4f}")
-    print(f"wake_error_pct = {error:.4f}")
+    print(f"wake_error_pct = {error:.6f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

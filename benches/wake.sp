@@ -28,8 +28,10 @@ VB0 band0 0 0
 VB1 band1 0 0
 VB2 band2 0 0
 VB3 band3 0 0
+VB4 band4 0 0
+VB5 band5 0 0
 
-XPLL vdda 0 ref clkout fb wide wide_clr band0 band1 band2 band3 divm0 divm1 divm2
+XPLL vdda 0 ref clkout fb wide wide_clr band0 band1 band2 band3 band4 band5 divm0 divm1 divm2
 + pump_en hold preset pd start clk_en vctrl pll
 CLOAD clkout 0 200f
 CFB fb 0 20f
