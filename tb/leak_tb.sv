@@ -170,9 +170,13 @@ module leak_tb;
 
     task automatic write_ok(input logic [5:0] address, input logic [15:0] data);
         logic error;
+        logic [15:0] value;
         apb_write(address, data, error);
         if (error)
             stop($sformatf("write_refused_0x%02h", address));
+        apb_read(address, value);
+        if (value != data)
+            stop($sformatf("readback_0x%02h", address));
     endtask
 
     // Program the registers from the parameter set, as a user would
@@ -181,9 +185,8 @@ module leak_tb;
         f_ref = model.param("f_ref");
         write_ok(R_C1, $rtoi(model.param("c1") / 1e-13 + 0.5));
         write_ok(R_GAIN, $rtoi(model.param("ripple_gain") + 0.5));
-        // the register takes 0 to 10,000 uV, so a negative pedestal is programmed as zero
         pedestal = model.param("pedestal");
-        write_ok(R_PEDESTAL, pedestal > 0.0 ? $rtoi(pedestal / 1e-6 + 0.5) : 0);
+        write_ok(R_PEDESTAL, $rtoi((pedestal < 0.0 ? -pedestal : pedestal) / 1e-6 + 0.5));
         write_ok(R_BIAS_WAIT, $rtoi(model.param("t_bias") * f_ref + 0.999) + 1);
         for (int i = 0; i < 4; i++) begin
             write_ok(R_KR_R0 + 2 * i, $rtoi(model.param($sformatf("kr_r%0d", i)) * 4096.0 + 0.5));
