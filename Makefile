@@ -24,10 +24,13 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
+leak: deps
+	signoff sim signoff/arihold.toml leak --corner $(CORNER)
+
 standby: deps
 	signoff sim signoff/arihold.toml hold --corner $(CORNER)
 
-leak noise layout:
+noise layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
