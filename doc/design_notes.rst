@@ -391,3 +391,31 @@ peak to peak and the ring node's swing falling from 0.66 to 0.44 V, so the
 lossy load ran the ring faster instead of slower. The switches are now sized
 from the stage delay at the fastest band that first uses each bit, from about
 0.06 um per fF in bit 0 to 0.02 um per fF in bit 5.
+
+Band chosen cold needs VCTRL above the window when hot
+------------------------------------------------------
+
+The osc bench run at ss_105C_1v71 (signoff sim, schematic, stopped in its
+temperature cases) found VPRE at 0.691 V at 105 C and 0.513 V at -40 C, with
+the process and supply of that corner. The band search at -40 C keeps bands 11,
+8, 5, 3 and 1 for N = 8 to 16, which run at 412 to 821 MHz at VPRE there. At
+105 C those bands reach their targets only above VCTRL = 0.85 V (band 1 runs at
+840 MHz at 0.85 V against 800 MHz, band 11 at 470 MHz against 400 MHz), where
+the ring is close to stopping (see "Ring stops near the top of the pumps'
+compliance"). The same run at -40 C and VCTRL = 0.85 V saw periods of 14 to
+16 ns that wandered from cycle to cycle. The reverse direction holds: the bands
+kept at 105 C (19, 13, 9, 7 and 4) reach their targets at -40 C near 0.41 to
+0.43 V. The temperature_margin row cannot be met while VPRE moves by 0.18 V
+over temperature and the ring stops near 0.9 V. VPRE and the stage's gain at
+low load current are the open items, and the bank's step size does not help.
+
+Most significant bit ran the ring faster
+----------------------------------------
+
+In the same run code 32 ran at 270.4 MHz at VPRE against 261.4 MHz in code 31.
+The bit 5 switch has about 0.017 um per fF, the least of the bank, and its RC
+weakens the 32-unit capacitor as the 65 ps behind bit 2 did in the earlier cut.
+The largest step elsewhere is 9.4% (code 3 to 4), and adjacent bands still
+overlap by 91% of the narrower span, so the search still lands within one step.
+The bit 5 switch needs about twice its width, at the cost of about 4 fF on the
+fastest band's nodes, and has not been rerun.
