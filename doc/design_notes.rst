@@ -419,3 +419,30 @@ The largest step elsewhere is 9.4% (code 3 to 4), and adjacent bands still
 overlap by 91% of the narrower span, so the search still lands within one step.
 The bit 5 switch needs about twice its width, at the cost of about 4 fF on the
 fastest band's nodes, and has not been rerun.
+
+Loop bench stopped in its lock-point fit with the new ring
+----------------------------------------------------------
+
+signoff sim of the loop bench at tt_025C_1v80 on the six-bit ring (schematic)
+kept band 12 at 809.4 MHz at VPRE (0.679 V) and found 800.74 MHz at VCTRL =
+0.6865 V, then stopped: the VBN and VBP gains from its forced-bias runs give
+-546 MHz/V against the -1242 MHz/V that its secant runs measured, outside the
+bench's factor-of-two guard. Those oscillator runs still time the ring 8 ns
+after its start and take the VBN and VBP slopes from the operating point with
+the ring stopped, and the doubled ring pulls VBP further once it runs, so the
+fit's two halves no longer agree. The loop figures (lock_phase, lock_freq,
+leak_drift, spur, power) were not produced with this ring. The oscillator runs
+of the loop bench need the osc bench's settled timing before the fit is judged
+again.
+
+Oscillator bench over its time-out
+----------------------------------
+
+The first whole osc bench run (signoff sim at ss_105C_1v71, schematic) was
+stopped by its 60 minute time-out in the temperature cases. The probe took 5
+minutes, the 198-point sweep 33 minutes at two ngspice processes, and the band
+searches at -40 C 4 minutes. The temperature cases then reran points at -40 C
+and VCTRL = 0.85 V with up to nine times the run length, because the ring there
+gave too few periods. The time-out is now 150 minutes. The bench is far from
+the 10 minutes a corner aimed at, because each of its about 260 runs must time
+the ring 40 ns after its start, and runs at the top of the window need 80 ns.
