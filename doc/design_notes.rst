@@ -337,8 +337,12 @@ made while the bank was sized, outside sign-off.
   528 MHz at ff_n40C_1v89 with VCTRL at 1.0 V, so range_low would fail.
 - A 1.25 um unit gave 1166 MHz and 365 MHz. The control window then had to end
   at 0.85 V (next entry), where code 63 at ff_n40C_1v89 ran at 471 MHz.
-- The 1.5 um unit kept gives 1073 MHz in code 0 at ss_105C_1v71 and 345 MHz in
-  code 63 at ff_n40C_1v89 with VCTRL at 0.85 V.
+- A 1.5 um unit gave 345 MHz in code 63 at ff_n40C_1v89 with VCTRL at 0.85 V,
+  and 324 MHz once its switches were widened (next entries but one), with
+  995 MHz in code 0 at ss_105C_1v71, under the 1040 MHz needed.
+- The 1.35 um unit kept gives 1069 MHz in code 0 at ss_105C_1v71 at VPRE, in
+  the sweep of the osc bench's run at that corner. Its code 63 at ff_n40C_1v89
+  has not been run; scaling from the 1.5 um runs puts it near 375 MHz at 0.85 V.
 
 Both ends are now held by rows (top_margin at ss_105C_1v71, range_low), and the
 osc bench gives the figures of record.
