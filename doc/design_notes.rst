@@ -337,8 +337,12 @@ made while the bank was sized, outside sign-off.
   528 MHz at ff_n40C_1v89 with VCTRL at 1.0 V, so range_low would fail.
 - A 1.25 um unit gave 1166 MHz and 365 MHz. The control window then had to end
   at 0.85 V (next entry), where code 63 at ff_n40C_1v89 ran at 471 MHz.
-- The 1.5 um unit kept gives 1073 MHz in code 0 at ss_105C_1v71 and 345 MHz in
-  code 63 at ff_n40C_1v89 with VCTRL at 0.85 V.
+- A 1.5 um unit gave 345 MHz in code 63 at ff_n40C_1v89 with VCTRL at 0.85 V,
+  and 324 MHz once its switches were widened (next entries but one), with
+  995 MHz in code 0 at ss_105C_1v71, under the 1040 MHz needed.
+- The 1.35 um unit kept gives 1069 MHz in code 0 at ss_105C_1v71 at VPRE, in
+  the sweep of the osc bench's run at that corner. Its code 63 at ff_n40C_1v89
+  has not been run; scaling from the 1.5 um runs puts it near 375 MHz at 0.85 V.
 
 Both ends are now held by rows (top_margin at ss_105C_1v71, range_low), and the
 osc bench gives the figures of record.
@@ -623,3 +627,58 @@ reference has 21 pieces, so Iu Ru is 162.9 mV at tt_025C_1v80 (pump bench,
 schematic) and fc is 1.59 MHz at the corners' geometric mean Kr of 1.23 /V.
 The C2 unit went down to 0.21 pF to keep the third pole, and the integral pump
 went to four segments to keep the zero near a seventh of the crossover.
+
+Band chosen cold needs VCTRL above the window when hot
+------------------------------------------------------
+
+The osc bench run at ss_105C_1v71 (signoff sim, schematic, stopped in its
+temperature cases) found VPRE at 0.691 V at 105 C and 0.513 V at -40 C, with
+the process and supply of that corner. The band search at -40 C keeps bands 11,
+8, 5, 3 and 1 for N = 8 to 16, which run at 412 to 821 MHz at VPRE there. At
+105 C those bands reach their targets only above VCTRL = 0.85 V (band 1 runs at
+840 MHz at 0.85 V against 800 MHz, band 11 at 470 MHz against 400 MHz), where
+the ring is close to stopping (see "Ring stops near the top of the pumps'
+compliance"). The same run at -40 C and VCTRL = 0.85 V saw periods of 14 to
+16 ns that wandered from cycle to cycle. The reverse direction holds: the bands
+kept at 105 C (19, 13, 9, 7 and 4) reach their targets at -40 C near 0.41 to
+0.43 V. The temperature_margin row cannot be met while VPRE moves by 0.18 V
+over temperature and the ring stops near 0.9 V. VPRE and the stage's gain at
+low load current are the open items, and the bank's step size does not help.
+
+Most significant bit ran the ring faster
+----------------------------------------
+
+In the same run code 32 ran at 270.4 MHz at VPRE against 261.4 MHz in code 31.
+The bit 5 switch has about 0.017 um per fF, the least of the bank, and its RC
+weakens the 32-unit capacitor as the 65 ps behind bit 2 did in the earlier cut.
+The largest step elsewhere is 9.4% (code 3 to 4), and adjacent bands still
+overlap by 91% of the narrower span, so the search still lands within one step.
+The bit 5 switch needs about twice its width, at the cost of about 4 fF on the
+fastest band's nodes, and has not been rerun.
+
+Loop bench stopped in its lock-point fit with the new ring
+----------------------------------------------------------
+
+signoff sim of the loop bench at tt_025C_1v80 on the six-bit ring (schematic)
+kept band 12 at 809.4 MHz at VPRE (0.679 V) and found 800.74 MHz at VCTRL =
+0.6865 V, then stopped: the VBN and VBP gains from its forced-bias runs give
+-546 MHz/V against the -1242 MHz/V that its secant runs measured, outside the
+bench's factor-of-two guard. Those oscillator runs still time the ring 8 ns
+after its start and take the VBN and VBP slopes from the operating point with
+the ring stopped, and the doubled ring pulls VBP further once it runs, so the
+fit's two halves no longer agree. The loop figures (lock_phase, lock_freq,
+leak_drift, spur, power) were not produced with this ring. The oscillator runs
+of the loop bench need the osc bench's settled timing before the fit is judged
+again.
+
+Oscillator bench over its time-out
+----------------------------------
+
+The first whole osc bench run (signoff sim at ss_105C_1v71, schematic) was
+stopped by its 60 minute time-out in the temperature cases. The probe took 5
+minutes, the 198-point sweep 33 minutes at two ngspice processes, and the band
+searches at -40 C 4 minutes. The temperature cases then reran points at -40 C
+and VCTRL = 0.85 V with up to nine times the run length, because the ring there
+gave too few periods. The time-out is now 150 minutes. The bench is far from
+the 10 minutes a corner aimed at, because each of its about 260 runs must time
+the ring 40 ns after its start, and runs at the top of the window need 80 ns.
