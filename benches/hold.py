@@ -12,6 +12,7 @@ from osc import CONTROL_WINDOW  # noqa: E402
 from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
 
 F_MIN = 400e6
+F_MAX = 800e6
 MAX_STEP = 25e-12
 OSC_SETTLE = 40e-9
 SCAN_PERIODS = 5
@@ -38,7 +39,7 @@ def band_count():
 
 
 def ring_lines(bands):
-    # fastest band, bias at M = 8, both output buffers and div2 as loads
+    # fastest band until set, bias at M = 8, both output buffers and div2 as loads
     ports = " ".join(f"band{bit}" for bit in range(bands))
     lines = [f"VB{bit} band{bit} 0 0" for bit in range(bands)]
     lines += [
@@ -227,11 +228,38 @@ def standby_deck(env, vlock):
 
 
 def ring_deck(env, bands, v_locked, v_held):
+    # find the band that runs nearest F_MAX without passing it at the locked VCTRL, by successive
+    # approximation as the logic searches, then time that band at the locked and held VCTRL
+    vdd = env["vdd"]
+    t_scan = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
     t_stop = OSC_SETTLE + (RING_PERIODS + 1.5) / (0.8 * F_MIN)
     lines = [preamble("hold bench ring at the locked and held VCTRL", env, top=False)]
     lines += ring_lines(bands)
     # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
-    lines += [".control", "set num_threads=1", "set numdgt=10"]
+    lines += [".control", "set num_threads=1", "set numdgt=10", f"alter vctrl dc={v_locked:.9f}"]
+    lines += ["let code = 0", f"let weight = {1 << (bands - 1)}", "let trial = 0", "let freq = 0"]
+    lines += [f"let bit{bit} = 0" for bit in range(bands)]
+    lines += ["while weight > 0.5", "  let trial = code + weight"]
+    for bit in range(bands):
+        lines += [f"  let bit{bit} = ({vdd}) * (floor(trial / {1 << bit}) - 2 * floor(trial / {1 << (bit + 1)}))",
+                  f"  alter vb{bit} dc=$&bit{bit}"]
+    lines += osc_measure(t_scan, SCAN_PERIODS)
+    lines += [
+        "  echo \"band_trial $&trial $&freq\"",
+        f"  if freq >= {F_MAX:.4e}",
+        "    let code = trial",
+        "  end",
+        "  let weight = weight / 2",
+        "end",
+        f"if code < {(1 << bands) - 1}",
+        "  let code = code + 1",
+        "end",
+    ]
+    for bit in range(bands):
+        lines += [f"let bit{bit} = ({vdd}) * (floor(code / {1 << bit}) - 2 * floor(code / {1 << (bit + 1)}))",
+                  f"alter vb{bit} dc=$&bit{bit}"]
+    lines.append("let band_kept = code")
+    lines.append("print band_kept")
     for name, value in (("locked", v_locked), ("wake", v_held)):
         lines.append(f"alter vctrl dc={value:.9f}")
         lines += [line.strip() for line in osc_measure(t_stop, RING_PERIODS)]
@@ -270,12 +298,14 @@ def main():
     text = run_ngspice(ring_deck(env, bands, v_locked, v_held), folder / "ring")
     f_locked = printed(text, "f_locked")
     f_wake = printed(text, "f_wake")
+    band = printed(text, "band_kept")
     error = hm.wake_error_pct(f_wake, f_locked)
 
     print(f"vctrl_lock_v = {v_locked:.6f}")
     print(f"vctrl_held_v = {v_held:.6f}")
     print(f"droop_uv = {(v_held - v_locked) * 1e6:.3f}")
     print(f"gain_per_v = {gain:.3f}")
+    print(f"band = {band:.0f}")
     print(f"f_locked_mhz = {f_locked / 1e6:.3f}")
     print(f"f_wake_mhz = {f_wake / 1e6:.3f}")
     print(f"leak_na = {leak:.4f}")
