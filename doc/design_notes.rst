@@ -437,3 +437,19 @@ reference has 21 pieces, so Iu Ru is 162.9 mV at tt_025C_1v80 (pump bench,
 schematic) and fc is 1.59 MHz at the corners' geometric mean Kr of 1.23 /V.
 The C2 unit went down to 0.21 pF to keep the third pole, and the integral pump
 went to four segments to keep the zero near a seventh of the crossover.
+
+Loop bench stops at the gain check with the six-bit ring
+--------------------------------------------------------
+
+With the six-bit ring merged, ``signoff sim`` of the loop bench at
+tt_025C_1v80 (schematic) stopped before its closed-loop runs with "the VBN and
+VBP gains give -650 MHz/V against KVCO -1444". The secant runs, timed 8 ns
+after the ring starts, give KVCO = -1444 MHz/V in band 15, while the runs with
+VBN and VBP forced add up to -650 MHz/V, a ratio outside the bench's 0.5 to 2.
+A copy of the ring's own tree, without the pump and bias changes above, stops
+at the same check (-1463 against -650 MHz/V), so the cause lies with the new
+ring's start-up in the bench's 8 ns oscillator timing, not with the pumps or
+the bias generator. It is not fixed yet. The same bench on the first-cut ring,
+with the final pumps, bias generator and hold cell, meets lock_phase (33.1 ps),
+lock_freq (0.0066%), leak_drift (1.45%), spur (-44.3 dBc) and power (3.735 mW)
+at tt_025C_1v80.
