@@ -448,8 +448,9 @@ after the ring starts, give KVCO = -1444 MHz/V in band 15, while the runs with
 VBN and VBP forced add up to -650 MHz/V, a ratio outside the bench's 0.5 to 2.
 A copy of the ring's own tree, without the pump and bias changes above, stops
 at the same check (-1463 against -650 MHz/V), so the cause lies with the new
-ring's start-up in the bench's 8 ns oscillator timing, not with the pumps or
-the bias generator. It is not fixed yet. The same bench on the first-cut ring,
+ring or with the bench's handling of it (its oscillator runs are timed 8 ns
+after the start), not with the pumps or the bias generator. It is not fixed
+yet. The same bench on the first-cut ring,
 with the final pumps, bias generator and hold cell, meets lock_phase (33.1 ps),
 lock_freq (0.0066%), leak_drift (1.45%), spur (-44.3 dBc) and power (3.735 mW)
 at tt_025C_1v80.
