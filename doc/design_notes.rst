@@ -403,12 +403,12 @@ four fixed resistor units stay connected, and PD cuts each pump's reference
 and sources, so VCB and VX sit at the held VCTRL less the follower's offset at
 low current. The integral pump's replica and dump node moved from VBP, which
 PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
-ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
-VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
-PUMP_EN would rise, 340 ns after PD falls. The slowest node after PD falls is
-the integral pump's VPB, within 5 mV of its final level after 120, 92 and 70 ns
-at ss_105C_1v71, tt_025C_1v80 and ff_n40C_1v89 (the same deck at each corner),
-and VBN takes 94, 73 and 53 ns.
+ss_105C_1v71, schematic with the six-bit ring, VCTRL held at 0.69 V) gives VX
+14 mV below the held VCTRL at the end of 50 us of standby, and 4.5 uV from its
+locked value when PUMP_EN would rise, 340 ns after PD falls. After PD falls,
+VBN is within 5 mV of its final level in 98 ns, the pumps' VPB in 100 ns and
+VBP in 154 ns. VBP is then 16 mV below its locked level, because the ring
+started 10 ns earlier and its start dips VBP for some tens of ns.
 
 Hold bench lost its bisection counter
 -------------------------------------
