@@ -406,9 +406,20 @@ PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
 ss_105C_1v71, schematic with the six-bit ring, VCTRL held at 0.69 V) gives VX
 14 mV below the held VCTRL at the end of 50 us of standby, and 4.5 uV from its
 locked value when PUMP_EN would rise, 340 ns after PD falls. After PD falls,
-VBN is within 5 mV of its final level in 98 ns, the pumps' VPB in 100 ns and
-VBP in 154 ns. VBP is then 16 mV below its locked level, because the ring
-started 10 ns earlier and its start dips VBP for some tens of ns.
+the nodes come within 5 mV of their final level in these times (the same deck
+at each corner):
+
+=============  ========  ========  ==========  ===================
+Corner         VBN (ns)  VBP (ns)  VPB (ns)    VBP at PUMP_EN (mV)
+=============  ========  ========  ==========  ===================
+ss_105C_1v71   98        154       100         -16.3
+tt_025C_1v80   74        100       93          -11.2
+ff_n40C_1v89   55        47        71          -4.6
+=============  ========  ========  ==========  ===================
+
+VPB is the slower of the two pumps' replica nodes. VBP is below its locked
+level when PUMP_EN rises because the ring started 10 ns earlier, and its start
+dips VBP for some tens of ns.
 
 Hold bench lost its bisection counter
 -------------------------------------
