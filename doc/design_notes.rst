@@ -421,12 +421,23 @@ four fixed resistor units stay connected, and PD cuts each pump's reference
 and sources, so VCB and VX sit at the held VCTRL less the follower's offset at
 low current. The integral pump's replica and dump node moved from VBP, which
 PD clamps to VDD, to VCB. ``benches/wake.sp`` (``benches/rundeck`` at
-ss_105C_1v71, schematic, VCTRL held at 0.69 V) gives VX 14 mV below the held
-VCTRL at the end of 50 us of standby, and 3.8 uV from its locked value when
-PUMP_EN would rise, 340 ns after PD falls. The slowest node after PD falls is
-the integral pump's VPB, within 5 mV of its final level after 120, 92 and 70 ns
-at ss_105C_1v71, tt_025C_1v80 and ff_n40C_1v89 (the same deck at each corner),
-and VBN takes 94, 73 and 53 ns.
+ss_105C_1v71, schematic with the six-bit ring, VCTRL held at 0.69 V) gives VX
+14 mV below the held VCTRL at the end of 50 us of standby, and 4.5 uV from its
+locked value when PUMP_EN would rise, 340 ns after PD falls. After PD falls,
+the nodes come within 5 mV of their final level in these times (the same deck
+at each corner):
+
+=============  ========  ========  ==========  ===================
+Corner         VBN (ns)  VBP (ns)  VPB (ns)    VBP at PUMP_EN (mV)
+=============  ========  ========  ==========  ===================
+ss_105C_1v71   98        154       100         -16.3
+tt_025C_1v80   74        100       93          -11.2
+ff_n40C_1v89   55        47        71          -4.6
+=============  ========  ========  ==========  ===================
+
+VPB is the slower of the two pumps' replica nodes. VBP is below its locked
+level when PUMP_EN rises because the ring started 10 ns earlier, and its start
+dips VBP for some tens of ns.
 
 Hold bench lost its bisection counter
 -------------------------------------
@@ -682,3 +693,20 @@ and VCTRL = 0.85 V with up to nine times the run length, because the ring there
 gave too few periods. The time-out is now 150 minutes. The bench is far from
 the 10 minutes a corner aimed at, because each of its about 260 runs must time
 the ring 40 ns after its start, and runs at the top of the window need 80 ns.
+
+Loop bench stops at the gain check with the six-bit ring
+--------------------------------------------------------
+
+With the six-bit ring merged, ``signoff sim`` of the loop bench at
+tt_025C_1v80 (schematic) stopped before its closed-loop runs with "the VBN and
+VBP gains give -650 MHz/V against KVCO -1444". The secant runs, timed 8 ns
+after the ring starts, give KVCO = -1444 MHz/V in band 15, while the runs with
+VBN and VBP forced add up to -650 MHz/V, a ratio outside the bench's 0.5 to 2.
+A copy of the ring's own tree, without the pump and bias changes above, stops
+at the same check (-1463 against -650 MHz/V), so the cause lies with the new
+ring or with the bench's handling of it (its oscillator runs are timed 8 ns
+after the start), not with the pumps or the bias generator. It is not fixed
+yet. The same bench on the first-cut ring,
+with the final pumps, bias generator and hold cell, meets lock_phase (33.1 ps),
+lock_freq (0.0066%), leak_drift (1.45%), spur (-44.3 dBc) and power (3.735 mW)
+at tt_025C_1v80.
