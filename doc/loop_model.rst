@@ -137,6 +137,73 @@ which builds the corner's model header as ``benches/rundeck`` does.
 ``python3 model/loop.py PARAMS`` prints the linear model's figures for a
 parameter file.
 
+Results
+-------
+
+The model bench ran once at each corner under ``signoff sim``, with the loop
+model fitted to the schematic (four band bits, the re-centred pumps and bias
+generator). The bandwidth and peaking are the extremes over N = 8 to 16, and
+the wake figures the worse of N = 16 and N = 8 after 50 us of standby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - Limit
+   * - lowest -3 dB bandwidth (MHz)
+     - 2.023
+     - 2.009
+     - 1.538
+     - 1.5 at least
+   * - highest -3 dB bandwidth (MHz)
+     - 2.047
+     - 2.592
+     - 1.642
+     - 3.5 at most
+   * - largest peaking (dB)
+     - 0.87
+     - 0.677
+     - 1.415
+     - 2 at most
+   * - relock, wake request to lock (us)
+     - 1.52
+     - 1.28
+     - 1.78
+     - 2 at most
+   * - largest phase error over 2 us after lock (ns)
+     - 0.104
+     - 0.181
+     - 0.072
+     - 0.4 at most
+   * - Kr at the lock, N = 16 (/V)
+     - 1.75
+     - 2.17
+     - 1.20
+     -
+   * - SystemVerilog against linear step response (% of the step)
+     - 1.34
+     - 1.58
+     - 0.78
+     - 5 in the unit test
+   * - bias settling after PD falls (us)
+     - 0.245
+     - 0.395
+     - 0.138
+     -
+   * - bench time (minutes, loaded machine)
+     - 8.5
+     - 6.2
+     - 10.4
+     -
+
+The lowest bandwidth sits at ff_n40C_1v89, where Kr at the lock is 1.2 /V
+against 1.75 /V at tt, and is 2.5% above its limit. The ring's four-bit bank
+puts the lock up to 0.065 V from VPRE (ss_105C_1v71, N = 16 in band 0), which
+moves Kr with it.
+
 Limits of the model
 -------------------
 
