@@ -199,6 +199,15 @@ the wake figures the worse of N = 16 and N = 8 after 50 us of standby.
      - 10.4
      -
 
+The loop bench at tt_025C_1v80 (``signoff sim``, settling run with the PFD,
+pumps, bias generator and hold cell as transistors) compared its 75 cycles of
+phase error from a 2 ns step with the SystemVerilog model's from the same band
+and VCTRL. The largest difference was 12.3% of the initial error (-1.926 ns in
+the transistors, -1.952 ns in the model), against the specification's 20%. The
+transistor loop settles to -52 ps of static phase error, which the model, with
+its averaged pump currents, does not have. The loop bench was not run at
+ss_105C_1v71 or ff_n40C_1v89.
+
 The lowest bandwidth sits at ff_n40C_1v89, where Kr at the lock is 1.2 /V
 against 1.75 /V at tt, and is 2.5% above its limit. The ring's four-bit bank
 puts the lock up to 0.065 V from VPRE (ss_105C_1v71, N = 16 in band 0), which
@@ -212,6 +221,10 @@ Limits of the model
 - The bias generator is one pole, and the VCB follower's own dynamics are
   left out. After a current step into VX the transistors overshoot by about
   9% and recover over about 30 ns as the follower takes the current (tt).
+- fb_delay comes from the tuning sweep, which leaves out the pumps and holds
+  VCTRL with a source. It reads 3.38 ns at tt_025C_1v80, where the loop
+  bench's start run, with every block, reads 1.44 ns. The model's first FB edge
+  after a wake is therefore about 2 ns later than the transistors'.
 - Each band is the same tuning curve scaled by its load, so the model's Kr at
   the lock depends on VCTRL alone.
 - The PFD is ideal apart from its reset pulse and WIDE threshold. There is no
