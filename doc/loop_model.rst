@@ -96,8 +96,8 @@ SystemVerilog models read it at time 0 from the file named by
    * - leak_hold, leak_run
      - current into C1 with the pumps off, HOLD high in standby and HOLD low (A)
      - current of the source holding VCTRL at VPRE
-   * - pedestal
-     - step on VCTRL as the hold switch opens (V)
+   * - hold_step, pedestal
+     - step on VCTRL as the hold switch opens, signed, and its size for pll_ctrl's register (V)
      - transient of a hold cell
    * - i_int, ip_unit
      - integral pump current, proportional pump current a unit (A)

@@ -469,8 +469,12 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     # loop resistor R = Ru / M, and C2 = fixed + M units
     params["r_unit"] = float(np.mean([blocks[f"r_{m}"] * m for m in segments]))
     params["c2_fixed"], params["c2_unit"] = fm.unit_fit(segments, [blocks[f"c2_{m}"] for m in segments])
-    for name in ("c1", "r_preset", "leak_hold", "leak_run", "pedestal", "t_bias", "bias_wake_error"):
+    for name in ("c1", "r_preset", "leak_hold", "leak_run", "t_bias", "bias_wake_error"):
         params[name] = blocks[name]
+
+    # the switch's step on VCTRL as it opens, signed for the model, and its size for the register
+    params["hold_step"] = blocks["pedestal"]
+    params["pedestal"] = abs(blocks["pedestal"])
     params["t_reset"] = pfd["t_reset"]
     params["wide_threshold"] = pfd["wide_threshold"]
     params["fb_delay"] = sweep["fb_delay"]

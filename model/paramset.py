@@ -8,7 +8,7 @@ BAND_BITS = 6
 
 # names the SystemVerilog models and the logic bench read, in file order
 NAMES = [
-    "f_ref", "c1", "vpre", "r_preset", "leak_hold", "leak_run", "pedestal",
+    "f_ref", "c1", "vpre", "r_preset", "leak_hold", "leak_run", "pedestal", "hold_step",
     "i_int", "ip_unit", "r_unit", "c2_fixed", "c2_unit", "t_bias_pole", "t_bias", "bias_wake_error",
     "t_reset", "wide_threshold", "fb_delay",
     "ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a2", "ring_a3", "ring_p",

@@ -55,7 +55,7 @@ def test_hold_slopes_and_pedestal(checks):
     assert closed == pytest.approx((50e-9 + params["leak_run"]) / params["c1"], rel=1e-3)
     assert opened == pytest.approx((50e-9 + params["leak_hold"]) / params["c1"], rel=1e-3)
     step = values["v_open_0"] - values["v_closed_1"] - 10e-9 * closed
-    assert step == pytest.approx(params["pedestal"], abs=0.05 * params["pedestal"] + 1e-7)
+    assert step == pytest.approx(params["hold_step"], abs=0.05 * abs(params["hold_step"]) + 1e-7)
 
 
 def test_preset_pulls_to_vpre(checks):

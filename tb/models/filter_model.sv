@@ -18,7 +18,7 @@ module filter_model (
 
   parameter real STEP = 1.0;
 
-  real c1, c2_fixed, c2_unit, r_unit, r_preset, vpre, leak_hold, leak_run, pedestal;
+  real c1, c2_fixed, c2_unit, r_unit, r_preset, vpre, leak_hold, leak_run, hold_step;
   real v1, vp, t_last;
   real held_int, held_prop, held_inject;
   logic held_hold, held_preset;
@@ -58,9 +58,9 @@ module filter_model (
     // an unknown DIVM keeps the last segment count, so no NaN enters the state
     if (!$isunknown(divm))
       segments = divm + 4;
-    // the hold switch leaves its pedestal on C1 as it opens
+    // the hold switch leaves its step on C1 as it opens
     if (hold === 1'b1 && held_hold !== 1'b1)
-      v1 = v1 + pedestal;
+      v1 = v1 + hold_step;
     held_hold = hold;
   endtask
 
@@ -73,7 +73,7 @@ module filter_model (
     vpre = param("vpre");
     leak_hold = param("leak_hold");
     leak_run = param("leak_run");
-    pedestal = param("pedestal");
+    hold_step = param("hold_step");
     v1 = vpre;
     vp = vpre;
     segments = 4;

@@ -77,9 +77,7 @@ module wake_bench;
     string names[4];
     apb_write(R_C1, $rtoi(model.param("c1") / 1e-13 + 0.5));
     apb_write(R_GAIN, $rtoi(model.param("ripple_gain") + 0.5));
-    // the register holds the pedestal's size; the fitted pedestal may be negative
-    apb_write(R_PEDESTAL, $rtoi((model.param("pedestal") < 0 ? -model.param("pedestal") : model.param("pedestal"))
-                                / 1e-6 + 0.5));
+    apb_write(R_PEDESTAL, $rtoi(model.param("pedestal") / 1e-6 + 0.5));
     apb_write(R_BIAS_WAIT, $rtoi(model.param("t_bias") * model.param("f_ref") + 0.999) + 1);
     names = '{"0", "1", "2", "3"};
     for (int i = 0; i < 4; i++) begin
