@@ -2,7 +2,6 @@
 # Loop model fit from block runs at one corner
 
 import argparse
-import json
 import math
 import os
 import sys
