@@ -96,8 +96,8 @@ SystemVerilog models read it at time 0 from the file named by
    * - leak_hold, leak_run
      - current into C1 with the pumps off, HOLD high in standby and HOLD low (A)
      - current of the source holding VCTRL at VPRE
-   * - pedestal
-     - step on VCTRL as the hold switch opens (V)
+   * - hold_step, pedestal
+     - step on VCTRL as the hold switch opens, signed, and its size for pll_ctrl's register (V)
      - transient of a hold cell
    * - i_int, ip_unit
      - integral pump current, proportional pump current a unit (A)
@@ -137,6 +137,82 @@ which builds the corner's model header as ``benches/rundeck`` does.
 ``python3 model/loop.py PARAMS`` prints the linear model's figures for a
 parameter file.
 
+Results
+-------
+
+The model bench ran once at each corner under ``signoff sim``, with the loop
+model fitted to the schematic (four band bits, the re-centred pumps and bias
+generator). The bandwidth and peaking are the extremes over N = 8 to 16, and
+the wake figures the worse of N = 16 and N = 8 after 50 us of standby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - Limit
+   * - lowest -3 dB bandwidth (MHz)
+     - 2.023
+     - 2.009
+     - 1.538
+     - 1.5 at least
+   * - highest -3 dB bandwidth (MHz)
+     - 2.047
+     - 2.592
+     - 1.642
+     - 3.5 at most
+   * - largest peaking (dB)
+     - 0.87
+     - 0.677
+     - 1.415
+     - 2 at most
+   * - relock, wake request to lock (us)
+     - 1.52
+     - 1.28
+     - 1.78
+     - 2 at most
+   * - largest phase error over 2 us after lock (ns)
+     - 0.104
+     - 0.181
+     - 0.072
+     - 0.4 at most
+   * - Kr at the lock, N = 16 (/V)
+     - 1.75
+     - 2.17
+     - 1.20
+     -
+   * - SystemVerilog against linear step response (% of the step)
+     - 1.34
+     - 1.58
+     - 0.78
+     - 5 in the unit test
+   * - bias settling after PD falls (us)
+     - 0.245
+     - 0.395
+     - 0.138
+     -
+   * - bench time (minutes, loaded machine)
+     - 8.5
+     - 6.2
+     - 10.4
+     -
+
+The loop bench at tt_025C_1v80 (``signoff sim``, settling run with the PFD,
+pumps, bias generator and hold cell as transistors) compared its 75 cycles of
+phase error from a 2 ns step with the SystemVerilog model's from the same band
+and VCTRL. The largest difference was 12.3% of the initial error (-1.926 ns in
+the transistors, -1.952 ns in the model), against the specification's 20%. The
+transistor loop settles to -52 ps of static phase error, which the model, with
+its averaged pump currents, does not have. The loop bench was not run at
+ss_105C_1v71 or ff_n40C_1v89.
+
+The lowest bandwidth sits at ff_n40C_1v89, where Kr at the lock is 1.2 /V
+against 1.75 /V at tt, and is 2.5% above its limit. The ring's four-bit bank
+puts the lock up to 0.065 V from VPRE (ss_105C_1v71, N = 16 in band 0), which
+moves Kr with it.
+
 Limits of the model
 -------------------
 
@@ -145,6 +221,10 @@ Limits of the model
 - The bias generator is one pole, and the VCB follower's own dynamics are
   left out. After a current step into VX the transistors overshoot by about
   9% and recover over about 30 ns as the follower takes the current (tt).
+- fb_delay comes from the tuning sweep, which leaves out the pumps and holds
+  VCTRL with a source. It reads 3.38 ns at tt_025C_1v80, where the loop
+  bench's start run, with every block, reads 1.44 ns. The model's first FB edge
+  after a wake is therefore about 2 ns later than the transistors'.
 - Each band is the same tuning curve scaled by its load, so the model's Kr at
   the lock depends on VCTRL alone.
 - The PFD is ideal apart from its reset pulse and WIDE threshold. There is no
