@@ -577,3 +577,17 @@ reference has 21 pieces, so Iu Ru is 162.9 mV at tt_025C_1v80 (pump bench,
 schematic) and fc is 1.59 MHz at the corners' geometric mean Kr of 1.23 /V.
 The C2 unit went down to 0.21 pF to keep the third pole, and the integral pump
 went to four segments to keep the zero near a seventh of the crossover.
+Bank switches too small for their capacitors
+--------------------------------------------
+
+The first osc bench run of the 1.5 um unit bank (signoff sim at ss_105C_1v71,
+schematic, stopped after 33 of 192 sweep points) read 1072 MHz in code 0 at
+VPRE and 1093 MHz in code 4, so adding bit 2 made the ring faster, and code 8
+ran faster than code 7. The switches had been cut to about 0.014 um per fF to
+keep the off plates light, which put about 65 ps of RC behind bit 2's 27 fF
+against a stage delay near 190 ps. An ngspice run of codes 0, 3 and 4 (same
+corner and schematic) showed bit 2's grounded plate still swinging by 0.22 V
+peak to peak and the ring node's swing falling from 0.66 to 0.44 V, so the
+lossy load ran the ring faster instead of slower. The switches are now sized
+from the stage delay at the fastest band that first uses each bit, from about
+0.06 um per fF in bit 0 to 0.02 um per fF in bit 5.
