@@ -1,0 +1,100 @@
+Leak bench
+==========
+
+The leak bench holds pll_ctrl's leakage reading against the current that the
+schematic puts on the hold node. At one corner it measures that current with
+the real bias generator, pumps and hold cell, fits the loop model with the
+measured current in it, and closes pll_ctrl around the model in Icarus. Each
+reading injects a known current into C1 on top of the measured one, and the
+current that the logic reports through its registers is compared with the sum.
+The bench is ``benches/leak.py`` (``[[bench]] name = "leak"``), and you run it
+with::
+
+   make leak CORNER=tt_025C_1v80
+
+or ``signoff sim signoff/arihold.toml leak --corner NAME``.
+
+Steps
+-----
+
+The bench runs these steps at the corner, two ngspice runs at a time:
+
+#. ``model/fit.py`` fits the loop model's parameter set from block runs of the
+   schematic. The model's lock point at N = 16 gives the band and the VCTRL of
+   the readings.
+#. The hold bench's standby run (``standby_deck`` in ``benches/hold.py``)
+   starts from that VCTRL. It gives the current into C1 with HOLD high in the
+   standby state (leak_na), and with HOLD low, PD low and the pumps off
+   (leak_open_na).
+#. The fit's tuning sweep runs again at -40 C and at 105 C, where the corner is
+   not already at that temperature, for the temperature case.
+#. The measured currents replace leak_hold and leak_run in the parameter set,
+   and ``tb/leak_tb.sv`` runs one reading a simulation, three at a time.
+
+Each reading starts from reset, programs C1, GAIN, PEDESTAL, BIAS_WAIT and the
+Kr table from the parameter set as a user would, waits for lock at N = 16,
+injects the current, writes READ and polls STATUS until the result is ready,
+then reads LEAK, COUNT1, COUNT2, DRIFT, WINDOW, BAND_COUNT, KR and RATIO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Reading
+     - Injected current
+   * - hold_p5, hold_p15, hold_p50, hold_m20
+     - 5, 15, 50 and -20 nA with HOLD high
+   * - open_p5, open_p15, open_p50, open_m20
+     - The same with HOLD low
+   * - hold_true_p5, hold_true_p50 and the open pair
+     - Added only where the measured current moves a range end out of 5 to
+       50 nA, so that the true current sits on that end
+   * - temperature_hold_p15
+     - 15 nA with HOLD high, band searched on the -40 C ring, read on the
+       105 C ring
+
+The true current of a reading is the measured current of its HOLD setting
+plus the injected one. error_pct is the largest \|read / true - 1\| over the
+readings whose true current lies from 5 to 50 nA in magnitude, -20 nA
+included, compared at 1 pA.
+
+In the temperature case the ring model's parameters (f0, VPRE, the tuning
+polynomial and its range) move from their -40 C values to their 105 C values
+in 100 steps over 100 us after the first lock, the loop relocks without a new
+search, and only then is the current injected and the reading taken. The
+reading's recount of the kept band at VPRE is what must absorb the change.
+The Kr table stays the one fitted at the corner's own temperature. The
+sweeps run one band, so the band loads and their exponent at -40 C and 105 C
+are taken from the corner fit.
+
+Output
+------
+
+For every reading the bench prints the band, W, both counts and their
+difference, the first estimate (DRIFT), the VCTRL drift over the run on the
+model, the recount, r, Kr from the table against the ring's own Kr at the
+lock, and the current read against the true one. It also prints the model's
+own C1 dV/dt and the current from the counts by the formula, as checks on
+the model and on the logic's arithmetic. The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - leak_na
+     - Current into C1 in standby with HOLD high (schematic), nA
+   * - leak_open_na
+     - Current into C1 with HOLD low and the pumps off (schematic), nA
+   * - readings
+     - Number of readings taken
+   * - error_pct
+     - Worst reading error over the judged range (model with logic), %
+   * - run_minutes
+     - Wall time of the bench
+
+A failed compile, a stop of the testbench (no lock, a refused write, a
+reading that does not finish within 40,000 reference cycles, a new band
+search in the temperature case), an unparsed line or a failed ngspice run
+fails the bench.
