@@ -93,8 +93,8 @@ def label(current):
 
 
 def cases_for(measured, params_path):
-    # the brief's injections in both HOLD settings; where the measured current pushes a range end
-    # out of 5 to 50 nA, one more reading puts the true current on that end
+    # the injections in both HOLD settings, and two readings more in each that put the true current
+    # on the ends of the range, which the measured current would otherwise move
     cases = []
     for hold_setting, name in ((1, "hold"), (0, "open")):
         base = measured[hold_setting]
@@ -102,9 +102,8 @@ def cases_for(measured, params_path):
             cases.append({"name": f"{name}_{label(injected)}", "hold": hold_setting, "injected": injected,
                           "true": base + injected, "params": params_path})
         for end in (lm.RANGE_LOW, lm.RANGE_HIGH):
-            if not lm.in_range(base + end):
-                cases.append({"name": f"{name}_true_{label(end)}", "hold": hold_setting, "injected": end - base,
-                              "true": end, "params": params_path})
+            cases.append({"name": f"{name}_true_{label(end)}", "hold": hold_setting, "injected": end - base,
+                          "true": end, "params": params_path})
     return cases
 
 
@@ -158,8 +157,32 @@ def read_on_model(folder, env, params, measured, rings):
     compile_bench(folder)
     print(f"leak: compiled the testbench, running {len(cases)} readings", flush=True)
     with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
-        results = list(pool.map(lambda case: run_case(folder, case), cases))
-    return [(case["name"],) + report(case, records, params) for case, records in zip(cases, results)]
+        results = list(pool.map(lambda case: attempt(folder, case), cases))
+    readings = [(case["name"],) + report(case, records, params)
+                for case, (records, _) in zip(cases, results) if records]
+
+    # a case that stopped fails the bench, once every reading that finished has been printed
+    failed = [(case, error) for case, (_, error) in zip(cases, results) if error]
+    if failed:
+        if readings:
+            error, worst = lm.worst_error([(read, true) for _, read, true in readings])
+            print(f"leak: worst of the finished readings {error:.2f}% in {readings[worst][0]}", flush=True)
+        for case, error in failed:
+            print(f"leak: {case['name']} stopped: {error}", flush=True)
+            log = folder / f"{case['name']}.log"
+            if log.exists():
+                for line in log.read_text().splitlines():
+                    print(f"leak:   {line.replace('=', ' ')}", flush=True)
+        raise BenchError(f"{len(failed)} of {len(cases)} readings did not finish: "
+                         + ", ".join(case["name"] for case, _ in failed))
+    return readings
+
+
+def attempt(folder, case):
+    try:
+        return run_case(folder, case), None
+    except (BenchError, lm.MeasureError) as error:
+        return None, str(error)
 
 
 def main():
