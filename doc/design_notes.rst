@@ -591,3 +591,55 @@ peak to peak and the ring node's swing falling from 0.66 to 0.44 V, so the
 lossy load ran the ring faster instead of slower. The switches are now sized
 from the stage delay at the fastest band that first uses each bit, from about
 0.06 um per fF in bit 0 to 0.02 um per fF in bit 5.
+
+Leak reading
+------------
+
+The runs named here are the leak bench (``make leak``, ``signoff sim`` of bench
+leak) on the code of the leak branch after the six-bit ring was merged. The
+hold-node currents come from the schematic and every reading from pll_ctrl on
+the loop model fitted at the corner.
+
+Reading after a temperature change misses by 39%
+   At tt_025C_1v80 the band searched on the -40 C ring (band 12, count 65) and
+   read on the 105 C ring gave 20.83 nA against 15.00 nA. The recount at VPRE
+   followed the ring (71 counts, r = 0.901), but the Kr table fitted at 25 C
+   gave 1.245 /V there while the 105 C ring runs at 1.805 /V at the lock. A
+   table fitted to the 105 C ring gives 1.802 /V at the same r, which would
+   read 14.39 nA, 4% low. VPRE tracks the ring's frequency over temperature
+   (the recount moved by 9% from -40 to 105 C) but not its gain (Kr at VPRE
+   1.37 /V at -40 C and 1.79 /V at 105 C), so r cannot carry the temperature.
+   The logic is unchanged, and the case stays in. It needs either a table
+   chosen by the die temperature, written by the user, or a measured Kr, for
+   example a second count of the kept band at a preset a known step from
+   VPRE.
+
+Band kept from -40 C lost at 105 C at the slow corner
+   At ss_105C_1v71 the -40 C ring runs at 775.6 MHz in band 0 at VPRE, so the
+   search kept band 0 (count 63) with VCTRL at 0.489 V. Moved to the 105 C ring
+   the loop lost lock, the watchdog restarted the search seven times, and the
+   loop ended in band 4. The temperature case cannot be read there, so the
+   bench fails at that corner. The band chosen at either extreme must hold lock
+   at the other (the specification's first row), which the ring and the
+   preset must give at ss.
+
+Standby current at the slow corner
+   The hold bench's standby run at the model's lock point (VCTRL 0.704 V,
+   ss_105C_1v71) gave -4.73 nA into C1 with HOLD high, against the 1.5 nA of
+   the hold budget, and 0.159 nA with HOLD low and the pumps off. At tt it gave
+   0.0032 and 0.0072 nA.
+
+Drift over 40 mV at 50 nA
+   At tt_025C_1v80 Kr at the lock is 1.358 /V. W = 1,216 gives about 29.5
+   counts at 50 nA, under the threshold of 32, so the run went on to W = 1,456
+   and VCTRL drifted 42.8 mV against the 40 mV of the leak budget. Whole FB
+   periods cannot give 32 counts within 40 mV below about 1.4 /V. Finer
+   resolution of the count, as the review of the first cut proposed, would
+   keep the drift down.
+
+Kr table too coarse for the slow corner's curve
+   At ss_105C_1v71 the fitted table gives 1.385 /V at r = 0.93 and 1.517 /V at
+   r = 1.07, and interpolates 1.436 /V at r = 0.984, where the ring runs at
+   1.346 /V. Every reading there came out 5 to 9% low. With six band bits the
+   lock stays within a few percent of VPRE, so table points nearer r = 1 (for
+   example 0.9, 0.97, 1.03 and 1.1) would follow the curve where it is used.
