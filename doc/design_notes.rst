@@ -609,7 +609,9 @@ Reading after a temperature change misses by 39%
    read 14.39 nA, 4% low. VPRE tracks the ring's frequency over temperature
    (the recount moved by 9% from -40 to 105 C) but not its gain (Kr at VPRE
    1.37 /V at -40 C and 1.79 /V at 105 C), so r cannot carry the temperature.
-   The logic is unchanged, and the case stays in. It needs either a table
+   At ff_n40C_1v89, whose table is fitted at -40 C, the same case read 22.53
+   nA against 15.00 nA (50%), with 1.150 /V from the table against 1.686 /V
+   at the lock. The logic is unchanged, and the case stays in. It needs either a table
    chosen by the die temperature, written by the user, or a measured Kr, for
    example a second count of the kept band at a preset a known step from
    VPRE.
@@ -632,7 +634,8 @@ Standby current at the slow corner
 Drift over 40 mV at 50 nA
    At tt_025C_1v80 Kr at the lock is 1.358 /V. W = 1,216 gives about 29.5
    counts at 50 nA, under the threshold of 32, so the run went on to W = 1,456
-   and VCTRL drifted 42.8 mV against the 40 mV of the leak budget. Whole FB
+   and VCTRL drifted 42.8 mV against the 40 mV of the leak budget. At
+   ff_n40C_1v89 (Kr 1.144 /V) the 50 nA readings drifted 48.2 mV. Whole FB
    periods cannot give 32 counts within 40 mV below about 1.4 /V. Finer
    resolution of the count, as the review of the first cut proposed, would
    keep the drift down.
