@@ -611,10 +611,10 @@ Reading after a temperature change misses by 39%
    1.37 /V at -40 C and 1.79 /V at 105 C), so r cannot carry the temperature.
    At ff_n40C_1v89, whose table is fitted at -40 C, the same case read 22.53
    nA against 15.00 nA (50%), with 1.150 /V from the table against 1.686 /V
-   at the lock. The logic is unchanged, and the case stays in. It needs either a table
-   chosen by the die temperature, written by the user, or a measured Kr, for
-   example a second count of the kept band at a preset a known step from
-   VPRE.
+   at the lock. The logic is unchanged, and the case stays in. It needs
+   either a table chosen by the die temperature, written by the user, or a
+   measured Kr, for example a second count of the kept band at a preset a
+   known step from VPRE.
 
 Band kept from -40 C lost at 105 C at the slow corner
    At ss_105C_1v71 the -40 C ring runs at 775.6 MHz in band 0 at VPRE, so the

@@ -98,3 +98,40 @@ A failed compile, a stop of the testbench (no lock, a refused write, a
 reading that does not finish within 40,000 reference cycles, a new band
 search in the temperature case), an unparsed line or a failed ngspice run
 fails the bench.
+
+Results
+-------
+
+The figures below are from ``signoff sim`` of bench leak at each corner on the
+schematic (leak_na, leak_open_na) and on the loop model with pll_ctrl
+(error_pct). The limit is the specification's leak_reading row, 25% at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 14 34
+
+   * - Corner
+     - leak_na
+     - leak_open_na
+     - error_pct
+     - Worst reading
+   * - tt_025C_1v80
+     - 0.0032
+     - 0.0072
+     - 38.8 (missed)
+     - temperature case; the others 5.3% at most
+   * - ss_105C_1v71
+     - -4.73
+     - 0.159
+     - none (fails)
+     - temperature case lost its band and searched again; the others 9.5% at most
+   * - ff_n40C_1v89
+     - 0.0035
+     - 0.0089
+     - 50.2 (missed)
+     - temperature case; the others 4.9% at most
+
+The tt figures come from the run before the two readings on the range ends
+were made unconditional, and the ss readings other than the temperature case
+were rerun in Icarus from that corner's saved fit and standby run with the
+final bench. The design notes give the causes of each miss.
