@@ -25,7 +25,7 @@ LOCK_OFFSET = 100e-12
 LEAK_WINDOW = 1.5e-6
 LEAK_INJECT = 50e-9
 MAX_STEP = 1 / F_TARGET / 50
-OSC_SETTLE = 8e-9
+OSC_SETTLE = 40e-9
 OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
 
@@ -77,6 +77,10 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
         f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
         f"meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={OSC_SETTLE:.4g}",
+        f"meas tran vbn_run avg v(vbn) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
+        f"meas tran vbp_run avg v(vbp) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
+        "echo \"vbn_run = $&vbn_run\"",
+        "echo \"vbp_run = $&vbp_run\"",
         "if t2 > t1",
         f"  let freq = {OSC_PERIODS}/(t2-t1)",
         "else",
@@ -90,14 +94,19 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
 
 
 def osc_values(text, tag):
+    # VBN and VBP are taken with the ring running, since the ring's own current pulls VBP
+    # well away from its operating point with the ring stopped
+    names = ("v(vpre)", "v(vctrl)", "vbn_run", "vbp_run", "freq")
     values = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"):
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
             values.setdefault(fields[0], float(fields[2]))
-    missing = {"v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"} - set(values)
+    missing = set(names) - set(values)
     if missing:
         raise BenchError(f"oscillator run {tag} printed no {', '.join(sorted(missing))}")
+    values["v(vbn)"] = values.pop("vbn_run")
+    values["v(vbp)"] = values.pop("vbp_run")
     return values
 
 
