@@ -5,12 +5,12 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps loop blocks standby leak noise layout logic test check plots
+.PHONY: all deps loop blocks standby leak model osc crossings noise layout logic test check plots
 
 all: check
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy control matplotlib pytest
 
 loop: deps
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
@@ -29,6 +29,18 @@ leak: deps
 
 standby: deps
 	signoff sim signoff/arihold.toml hold --corner $(CORNER)
+
+model: deps
+	signoff sim signoff/arihold.toml model --corner $(CORNER)
+
+osc: deps
+	signoff sim signoff/arihold.toml osc --corner $(CORNER)
+
+CROSSINGS := ss_n40C_1v71,ff_105C_1v71,ff_025C_1v80_rchigh,ss_025C_1v80_rclow
+CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge wake pump osc
+
+crossings: deps
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 noise layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
