@@ -400,3 +400,13 @@ Model never locked with the controller
    the bench's reset started low with no edge, so pll_ctrl's feedback counter
    never reset. The filter and pump models now keep the last known segment
    count, and the bench drives reset low from an unknown at time 0.
+
+Model ring slow at ss_105C_1v71
+   The loop bench's model agreement at ss_105C_1v71 (signoff sim, schematic)
+   gave 218.55% against the 20% limit: started from band 1 at 0.6258 V with
+   the loop's 2 ns step, the model's first phase error was -3.996 ns and the
+   transistors' -1.960 ns, a ring about 10% slower in the model. At
+   tt_025C_1v80 the same comparison gave 12.3%. The fit's ring runs leave out
+   the pumps and hold cell and force VCTRL with a source, which also puts the
+   fit's start delay at 3.38 ns against the loop bench's 1.44 ns at tt. Not
+   mended yet: the fit's ring runs must keep the pumps on VX and VCB.

@@ -205,8 +205,15 @@ phase error from a 2 ns step with the SystemVerilog model's from the same band
 and VCTRL. The largest difference was 12.3% of the initial error (-1.926 ns in
 the transistors, -1.952 ns in the model), against the specification's 20%. The
 transistor loop settles to -52 ps of static phase error, which the model, with
-its averaged pump currents, does not have. The loop bench was not run at
-ss_105C_1v71 or ff_n40C_1v89.
+its averaged pump currents, does not have.
+
+At ss_105C_1v71 the same comparison missed: 218.55%. From band 1 at the loop
+bench's VCTRL of 0.6258 V the model's first error was -3.996 ns against
+-1.960 ns in the transistors, so the model's ring runs about 10% slower there
+than the loop's (786.2 MHz in the loop bench's start run). The fit's ring
+runs leave out the pumps and hold VCTRL with a source, and this is the likely
+cause, as it is for fb_delay below. It is not mended yet. The loop bench was
+not run at ff_n40C_1v89.
 
 The lowest bandwidth sits at ff_n40C_1v89, where Kr at the lock is 1.2 /V
 against 1.75 /V at tt, and is 2.5% above its limit. The ring's four-bit bank
