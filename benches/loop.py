@@ -2,12 +2,14 @@
 # Transistor loop bench
 
 import sys
+import threading
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import agreement  # noqa: E402
+import fit  # noqa: E402
 import oscmeasure as om  # noqa: E402
 import pllmeasure as pm  # noqa: E402
 from spicerun import (BenchError, corner, finish, preamble, printed,  # noqa: E402
@@ -21,6 +23,7 @@ PHASE_STEP = 2e-9
 T_RELEASE = 50e-9
 SETTLE_CYCLES = 75
 LOCK_CYCLES = 10
+START_CYCLES = 4
 LOCK_OFFSET = 100e-12
 LEAK_WINDOW = 1.5e-6
 LEAK_INJECT = 50e-9
@@ -421,9 +424,22 @@ def main():
     shift = first_fb - T_REF - LOCK_OFFSET
     print(f"loop: transistor run starts at VCTRL {vctrl_t:.5f} V, first FB edge expected "
           f"{first_fb * 1e9:.3f} ns after the release", flush=True)
-    t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
+    # the ring's own start pulls VBP for about 100 ns, so the window starts after START_CYCLES
+    t_lock_off = T_RELEASE + (START_CYCLES + LOCK_CYCLES + 0.75) * T_REF
     folder_t = env["dir"] / "loop" / "transistor"
     run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, shift, vctrl_t), folder_t)
+
+    # fit the loop model's parameters beside the transistor run
+    fitted = {}
+
+    def fit_model():
+        try:
+            fitted["params"], _ = fit.run_fit(env, env["dir"] / "loop" / "model" / "fit")
+        except Exception as error:  # reported after the transistor run
+            fitted["error"] = error
+
+    fitter = threading.Thread(target=fit_model, daemon=True)
+    fitter.start()
 
     finish(run_t, folder_t)
     print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
@@ -482,8 +498,12 @@ def main():
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")
 
     # the loop model from the settling run's start, over the cycles with the pumps on
+    fitter.join()
+    if "error" in fitted:
+        raise BenchError(f"the loop model's fit failed: {fitted['error']}")
     model_error = agreement.loop_bench_error(env, lock["band"], lock["vctrl"], -PHASE_STEP, ref_b, fb_b,
-                                             T_RELEASE, t_settle_off, env["dir"] / "loop" / "model")
+                                             T_RELEASE, t_settle_off, env["dir"] / "loop" / "model",
+                                             params=fitted["params"])
     print(f"model_error_pct = {model_error:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0

@@ -27,7 +27,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        the REF falling edge.
      - Logic bench case that sweeps FB from -1 ns to +1 ns about REF and
        must keep lock.
-     - not built yet
+     - built (logic bench case fb_sweep)
    * - R2
      - The band search puts every N at about the same VCTRL, so KVCO/N is
        already constant. With M = N/2 segments in both pumps the bandwidth
@@ -40,7 +40,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        times it or more.
      - bandwidth_min, bandwidth_max and peaking over every N at every corner
        (model bench).
-     - not built yet
+     - built
    * - R3
      - A preset at VDD/2 gives the pfet_01v8 loads 0.855 V of gate drive at
        ss_105C_1v71, against a threshold of 0.8 to 1.0 V. The ring nearly
@@ -51,7 +51,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        offset, at 0.4 V of load overdrive below VDD - \|Vtp\|.
      - osc bench, temperature_margin at every corner and the ss_n40C_1v71
        crossing run.
-     - VPRE generator built, first cut. The osc bench is not built yet.
+     - built. temperature_margin is missed at ss_105C_1v71, see the pending list
    * - R4
      - The wake budget assumes a Kr that no lock point has and left out the
        pedestal. At Kr of 2.2 to 3 /V, 3.3 mV of droop and a 2 mV pedestal
@@ -61,7 +61,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        pedestal of at most 0.5 mV. The hold bench runs at the worst lock point
        that temperature_margin allows.
      - Hold bench, wake_error at 105 C at every corner.
-     - not built yet
+     - built
    * - R5
      - Lock rises on the count alone, 0.34 us after loop closure, with 0.45 to
        1.06 ns of phase error left against the 0.4 ns of relock_phase. The
@@ -74,7 +74,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - PFD bench (WIDE threshold) and divider block benches, and the loop
        bench. The relock and relock_phase rows (model with logic) are not
        built yet.
-     - built, first cut
+     - built
    * - R6
      - REF keeps running through standby while FB is stopped. The first
        enabled cycle gives a 10 to 20 ns UP pulse, a 10.7 mV step on C1 and a
@@ -86,7 +86,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - PFD bench with no output pulse while PUMP_EN is low, divider block
        benches, and the loop bench. The relock rows and a logic case with
        both orders of the first FB edge are not built yet.
-     - built, first cut
+     - built (logic bench cases wake_early and wake_late)
    * - R7
      - An upward leak over a long standby (2.3 ms at 5 nA) takes VCTRL past
        VDD - \|Vtp\|. The loads turn off, VBN falls to zero and both pumps,
@@ -100,7 +100,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - floor bench, which starts the PFD, pumps, bias and hold cell with
        VCTRL at VDD and FB stopped. Logic cases for a long standby, the
        watchdog and a change of N are not built yet.
-     - built, first cut
+     - built (logic bench cases standby_long, watchdog and change_n)
    * - R8
      - A 4-step binary search ends on code 0 without counting it, so band 0
        is never kept. At ss_105C_1v71 with N = 16 it settles on band 1, which
@@ -110,7 +110,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        counts. Set cal_fail when that count lies outside 51 to 85.
      - Logic cases that need band 0 and band 15, one just beyond each, and
        one that cannot succeed.
-     - not built yet
+     - built (logic bench cases band_zero, band_last and one beyond each)
    * - R9
      - standby_req is taken in any state. A request during the search freezes
        a trial band, one during a 40 nA leak measurement freezes 55 mV of
@@ -119,7 +119,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Take standby only when locked and idle. Finish a measurement and
        relock first. A request before the first lock keeps no codes.
      - Logic cases for each of the three requests.
-     - not built yet
+     - built (logic bench cases standby_first, standby_search and standby_reading)
    * - R10
      - Two leak windows of 1,024 to 2,048 REF cycles on transistors are 41 to
        82 us, some 2 to 3 million steps and hours a corner.
@@ -140,7 +140,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Latch the count every 2^k cycles in one run and choose W from a short
        first estimate, with a 32-count threshold and at most 40 mV of drift.
      - Leak bench, leak_reading at 5 and 50 nA.
-     - not built yet
+     - built
    * - M2
      - A single KVCO register reads 43% high with the lock point away from the
        preset.
@@ -148,7 +148,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Take KVCO at the lock point from a 4-entry table of Kr against
        r = 64 / c_band.
      - Leak case with the lock point half a band step from the preset.
-     - not built yet
+     - built
    * - M3
      - With the hold switch closed the pumps' off-leakage reaches C1, and in
        standby it does not, so the reading and standby see different
@@ -158,13 +158,13 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        HOLD low. leak_reading compares the HOLD-high reading with the hold
        bench.
      - Leak bench, leak_reading in both configurations.
-     - not built yet
+     - built
    * - M4
      - The hold time leaves out the pedestal.
      - minor
      - Hold the pedestal in a register and subtract it.
      - Logic bench, hold-time result.
-     - not built yet
+     - built
    * - M5
      - KVCO in Hz/V needs 31 bits, and the register units and signs are
        unusable.
@@ -172,7 +172,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - KVCO in MHz/V as a magnitude, C1 in 0.1 pF, current positive into C1.
        Out-of-range writes are refused with pslverr.
      - Logic bench register cases.
-     - not built yet
+     - built. KVCO is held as a table of Kr in 1/1024 per V
    * - M6
      - No bench produces the spur_prediction figure.
      - minor
@@ -192,7 +192,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        to observe it. Ignore WIDE while WIDE_CLR is high, since pfd holds its
        WIDE latch clear then. Drop lock after four bad windows in a row.
      - Logic bench case with a 4% frequency error.
-     - not built yet
+     - built (logic bench case freq_step)
    * - S2
      - CLKOUT stays enabled when a running loop repeats its band search after
        a write of N or a watchdog restart. Trial bands then drive the cores
@@ -201,7 +201,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Drop CLK_EN before any change of N, PRESET or band search, and raise
        it only after lock.
      - Logic bench assertion that CLK_EN is never high during a search.
-     - not built yet
+     - built (logic bench case change_n)
    * - S3
      - The hold-time reading is taken with PD low, but standby runs with PD
        high. If the VPRE source and the pump-side driver of hold turn off in
@@ -213,8 +213,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        low-current generator that stays on while PD is high. The hold bench
        runs both in their real standby state.
      - Hold bench standby run, wake_error and leak_reading.
-     - Buffer and VPRE generator built, first cut. Hold bench standby run
-       not built yet.
+     - built
    * - S4
      - Kr is taken from the band search count. With the band searched at
        -40 C and the leak read at 105 C, the reading is divided by a Kr near
@@ -224,7 +223,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Recount the kept band at VPRE after each leak run and take Kr from
        that count. Allow time for the larger relock that follows.
      - Leak case searched at -40 C and read at 105 C.
-     - not built yet
+     - built. The recount follows the frequency but not Kr, so the case misses leak_reading by 39 to 50%
 
 Review of the proportional-path change
 --------------------------------------
@@ -256,7 +255,7 @@ the runs whose figures the datasheet gives.
        widen the resistor's gate.
      - bandwidth_min, bandwidth_max and peaking at every corner and N (model
        bench).
-     - not built yet
+     - built (T2)
    * - P2
      - The lock figures came from the run started 100 ps from lock, where any
        stable loop stays under 100 ps, so lock_phase could not fail for a loop
@@ -314,4 +313,86 @@ the runs whose figures the datasheet gives.
      - minor
      - Wait for VCTRL to settle before the first trial.
      - logic bench case.
-     - not built yet
+     - built (logic bench cold start cases)
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut, with its cells and benches, was reviewed by reading,
+hand calculation and one wake transient at ss_105C_1v71. The findings below
+were fixed in the second cut. The datasheet gives the figures of the runs
+that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 17 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The 4-bit bank's first step is about 39% and its steps at the fast end
+       22 to 24%, so a lock lands up to 11% from the preset, and only bands 0
+       and 1 reach 800 MHz at ss_105C_1v71. An extracted ring at 0.45 to 0.8
+       of the schematic then misses range_high there.
+     - serious
+     - Six binary bits of unit capacitors, the largest step near 10%, and a
+       ring stage twice the replica so that the fastest band at ss_105C_1v71
+       runs at least 30% above 800 MHz at VPRE.
+     - Osc bench: range_low, range_high, band_overlap and the project row
+       top_margin at ss_105C_1v71.
+     - built
+   * - T2
+     - The loop gain is Iu Ru Kr fREF. Iu followed VBN while Ru is
+       res_high_po, so the bandwidth left its window at ss_105C_1v71
+       (3.9 MHz) and fell under 1 MHz where Kr is low.
+     - serious
+     - Take the pump unit current from VDD through 21 pieces of the same
+       res_high_po unit that builds the loop resistor, so Iu Ru is set by
+       the ratio, and centre it on the corners' Kr at VPRE.
+     - Pump bench (Iu, Ru and Iu Ru printed), bandwidth_min, bandwidth_max
+       and peaking on the model bench at every N.
+     - built
+   * - T3
+     - C2 was fixed while the loop resistor falls as 1/M, so the third pole
+       came within 2.6 times the crossover at M = 4.
+     - serious
+     - C2 as eight switched units on the same code as the resistor units.
+     - bandwidth_max and peaking at N = 8 on the model bench.
+     - built
+   * - T4
+     - Where Kr at the lock is low, 32 counts in whole FB periods need more
+       than 40 mV of drift, and the tuning curve's curvature over that drift
+       over-reads the current.
+     - serious
+     - Keep the lock near VPRE with the finer bank, and choose W on a grid
+       finer than powers of two. A count finer than one FB period is not
+       built.
+     - leak_reading at every corner, each reading's drift and counts printed.
+     - partly built: the 50 nA readings drift 43 to 48 mV at Kr of 1.1 to
+       1.4 /V (leak bench)
+   * - T5
+     - In standby the floor current dumped into VCB, which PD left floating,
+       so VX and VCB fell to 0.03 V and the integral pump's reference was
+       clamped. At wake VX took about 1 us to return.
+     - serious
+     - PD cuts the pump references and sources. The VCB follower and four
+       resistor units stay on at low current, so VX and VCB hold the held
+       level. The integral pump takes VCB as its reference. The logic waits
+       BIAS_WAIT (16 cycles) before START.
+     - Wake deck at ss_105C_1v71, hold bench (wake_error), relock rows.
+     - built
+   * - T6
+     - leak_drift could not see the tuning curve's curvature, the oscillator
+       runs timed the ring 8 ns after its start, the hold bench drove the pump
+       side from an ideal source, and the pump bench referenced an ideal
+       VCTRL.
+     - minor
+     - The osc bench and the loop bench's oscillator runs time the ring
+       after the bias settles, the hold bench runs the real bias, pumps and
+       hold cell in standby, and the pump bench references VCB and VX.
+     - Osc, loop, hold and pump benches.
+     - built

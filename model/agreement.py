@@ -57,10 +57,12 @@ def model_response(params, band, vctrl, step, n_div, cycles, folder):
     return np.array(result["errors"])
 
 
-def loop_bench_error(env, band, vctrl, step, ref_edges, fb_edges, t_release, t_pumps_off, folder, n_div=16):
-    # fit the corner's parameters, run the model from the settling run's start, and compare the
-    # phase errors at the REF edges after the release, over at most WINDOW while the pumps run
-    params, _ = fit.run_fit(env, Path(folder) / "fit")
+def loop_bench_error(env, band, vctrl, step, ref_edges, fb_edges, t_release, t_pumps_off, folder, n_div=16,
+                     params=None):
+    # fit the corner's parameters unless given, run the model from the settling run's start, and
+    # compare the phase errors at the REF edges after the release, over at most WINDOW while the pumps run
+    if params is None:
+        params, _ = fit.run_fit(env, Path(folder) / "fit")
     half = 0.5 / params["f_ref"]
     measured = edge_errors(ref_edges, fb_edges, t_release + half, min(t_pumps_off, t_release + half + WINDOW))
     model = model_response(params, band, vctrl, step, n_div, measured.size, Path(folder) / "step")
