@@ -61,12 +61,15 @@ XC5 NODE BOT5 ring_cap32
 * fastest band that uses it: at about 65 ps a 4-unit bit behind a minimum switch lowered the swing
 * and ran the ring faster than with the bit off. Slower bits get less width per fF, because every
 * fF of switch on an off plate adds to the fastest band's load.
+* Bit 5 at 3.7 um still ran code 32 faster than code 31 at ss_105C_1v71, so its width is doubled.
+* It is drawn as two fingers around one drain, which keeps the off plate's junction at the old
+* switch's and adds only gate overlap to the fastest band.
 XS0 BOT0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1 BOT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92
 XS2 BOT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 ad=0.34 as=0.34 pd=2.94 ps=2.94
 XS3 BOT3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.54 as=0.54 pd=4.28 ps=4.28
 XS4 BOT4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.77 l=0.15 ad=0.8 as=0.8 pd=6.12 ps=6.12
-XS5 BOT5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=3.7 l=0.15 ad=1.07 as=1.07 pd=7.98 ps=7.98
+XS5 BOT5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=7.4 l=0.15 ad=1.07 as=2.15 pd=7.98 ps=15.96
 
 * Keepers hold an off plate near VBP, where its swing forward-biases no junction.
 * A floating plate charged through the switch junction instead and drifted the
