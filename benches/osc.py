@@ -2,10 +2,13 @@
 # Oscillator bench
 
 import itertools
+import math
 import json
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import oscmeasure as om  # noqa: E402
@@ -18,18 +21,22 @@ CONTROL_WINDOW = (0.45, 0.85)
 F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
-T_SETTLE = 40e-9
+T_START = 40e-9
 # VBP follows a high VCTRL slowly, so those runs start with twice the settling time
 SLOW_FROM = 0.8
-PERIODS = 6
-STEPS_PER_CYCLE = 30
-SETTLE_TOLERANCE = 0.005
+# VBP follows VCTRL through the bias decoupling with a time constant of tens of ns
+T_VSTEP = 60e-9
+SETTLE_PERIODS = 2
+PERIODS = 4
+STEPS_PER_CYCLE = 50
+SETTLE_TOLERANCE = 0.002
+EDGE = 0.1e-9
+SPAN_RATIO = 2.5
 KR_STEP = 0.02
-PLOT_BANDS = (0, 63)
-PLOT_VOLTAGES = (0.35, 0.55, 0.75)
 MIN_SWING = 0.1
 VCTRL_REACH = (0.25, 1.0)
-PROCESSES = 2
+VCTRL_STRIDE = 0.05
+PROCESSES = 3
 CALLS = itertools.count(1)
 
 
@@ -37,16 +44,57 @@ def band_bits(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(BAND_BITS)]
 
 
-# Oscillator decks
+# Stepped oscillator decks
 
-def sweep_deck(env, points, temp):
-    # points: [(band, vctrl or "vpre", f_low, f_high, settle)], f_low and f_high bounding the
-    # frequency expected, for the run length and the time step
+def schedule(points):
+    """Segment times for [(band, vctrl, f_low, stretch)] run in order in one transient.
+
+    The first point waits out the start-up, a VCTRL step waits T_VSTEP, and a code
+    step waits SETTLE_PERIODS, each times stretch. Returns [(t_begin, t_measure, t_end)] and the stop time.
+    """
+    segments = []
+    now = 0.0
+    previous = None
+    for band, vctrl, f_low, stretch in points:
+        if previous is None:
+            settle = T_START * (2 if vctrl != "vpre" and vctrl >= SLOW_FROM else 1)
+        elif previous[1] != vctrl:
+            settle = T_VSTEP + SETTLE_PERIODS / f_low
+        else:
+            settle = SETTLE_PERIODS / f_low
+        if previous is not None and bin(previous[0] ^ band).count("1") > 1:
+            settle += T_VSTEP
+        measure_time = now + settle * stretch
+        end = measure_time + (PERIODS + 1.5) / f_low
+        segments.append((now, measure_time, end))
+        now = end
+        previous = (band, vctrl)
+    return segments, now
+
+
+def pwl(times, levels):
+    # hold each level to the next change, then move within EDGE
+    values = [f"0 {levels[0]:.4f}"]
+    for t_change, before, after in zip(times[1:], levels, levels[1:]):
+        if after != before:
+            values.append(f"{t_change:.5e} {before:.4f} {t_change + EDGE:.5e} {after:.4f}")
+    return "pwl(" + " ".join(values) + ")"
+
+
+def stepped_deck(env, points, temp, max_step):
+    # points: [(band, vctrl or "vpre", f_low)], run in order after one start-up
     vdd = env["vdd"]
-    lines = [preamble("oscillator bench sweep", env, top=False, temp=temp)]
+    segments, t_stop = schedule(points)
+    begins = [segment[0] for segment in segments]
+    lines = [preamble("oscillator bench stepped sweep", env, top=False, temp=temp)]
+    select = [1.0 if vctrl == "vpre" else 0.0 for _, vctrl, _, _ in points]
+    setting = [0.0 if vctrl == "vpre" else float(vctrl) for _, vctrl, _, _ in points]
     lines += [
         "VDDA vdda 0 {vdd}",
-        "VCSRC vcsrc 0 0.7",
+        "* VCTRL from a set level or from the bias's own VPRE",
+        f"VCSEL vcsel 0 {pwl(begins, select)}",
+        f"VCSET vcset 0 {pwl(begins, setting)}",
+        "BCSRC vcsrc 0 v = v(vcsel) * v(vpre) + (1 - v(vcsel)) * v(vcset)",
         "RCTRL vcsrc vctrl 2k",
         "VPD pd 0 0",
         "VRUNSRC runsrc 0 pwl(0 0 1n 0 1.1n {vdd})",
@@ -57,7 +105,8 @@ def sweep_deck(env, points, temp):
         "VCLKEN clk_en 0 {vdd}",
     ]
     for bit in range(BAND_BITS):
-        lines += [f"VB{bit} bandsrc{bit} 0 0", f"RB{bit} bandsrc{bit} band{bit} 1k"]
+        levels = [band_bits(band, vdd)[bit] for band, _, _, _ in points]
+        lines += [f"VB{bit} bandsrc{bit} 0 {pwl(begins, levels)}", f"RB{bit} bandsrc{bit} band{bit} 1k"]
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS))
     lines += [
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
@@ -70,134 +119,157 @@ def sweep_deck(env, points, temp):
         "CLOAD clkout 0 200f",
         ".control",
         "set num_threads=1",
-        "op",
-        "let vpre_op = v(vpre)",
-        'echo "vpre = $&vpre_op"',
-        "* keep VPRE in a variable, since every run's vectors are destroyed",
-        'set vpre_value = "$&vpre_op"',
+        f"tran {max_step / 2:.3e} {t_stop:.5e} 0 {max_step:.3e}",
+        "let diff = v(outp) - v(outn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt diff v(outp) v(vpre)",
+        'echo "stepped run done"',
+        ".endc",
+        ".end",
     ]
-    for index, (band, vctrl, f_low, f_high, settle) in enumerate(points):
-        t_stop = settle + (PERIODS + 1.5) / f_low
-        max_step = 1 / (STEPS_PER_CYCLE * f_high)
-        for bit, level in enumerate(band_bits(band, vdd)):
-            lines.append(f"alter vb{bit} dc = {level}")
-        lines.append("alter vcsrc dc = $vpre_value" if vctrl == "vpre" else f"alter vcsrc dc = {vctrl:.4f}")
-        lines.append(f"tran {max_step / 2:.3e} {t_stop:.4e} 0 {max_step:.3e}")
-        names = []
-        for rise in range(1, PERIODS + 2):
-            name = f"p{index}r{rise}"
-            lines.append(f"meas tran {name} when v(outp)=v(outn) rise={rise} td={settle:.3e}")
-            names.append(f"$&{name}")
-        lines.append(f"meas tran p{index}swing pp v(outp) from={settle:.3e} to={t_stop:.4e}")
-        names.append(f"$&p{index}swing")
-        # a failed meas prints nothing in its place, so the line has too few fields
-        lines.append(f'echo "point {index} {band} {vctrl} ' + " ".join(names) + '"')
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", segments
 
 
-def read_points(text, points):
-    vpre = None
-    crossings = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "vpre" and fields[1] == "=":
-            vpre = float(fields[2])
-        if len(fields) == 4 + PERIODS + 2 and fields[0] == "point":
-            try:
-                crossings[int(fields[1])] = [float(value) for value in fields[4:]]
-            except ValueError:
-                continue
-    if vpre is None:
-        raise BenchError("the sweep printed no VPRE")
-    results = {}
-    for index, (band, vctrl, _, _, settle) in enumerate(points):
-        if index not in crossings:
-            results[index] = "short"
-            continue
-        *times, swing = crossings[index]
+def read_wave(path):
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 4 or data.shape[0] < 100:
+        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected 4")
+    return data
+
+
+def read_segments(data, points, segments, f_high):
+    """One result a point: a frequency, or "dead", "short", "moving" or "coarse"."""
+    times = data[:, 0]
+    crossings = om.rising_crossings(times, data[:, 1])
+    results = []
+    for (band, vctrl, _, _), (_, t_measure, t_end) in zip(points, segments):
+        inside = (times >= t_measure) & (times <= t_end)
+        swing = np.ptp(data[inside, 2]) if inside.any() else 0.0
         if swing < MIN_SWING:
             print(f"osc: band {band} at VCTRL {vctrl}: the ring's swing fell to {swing * 1e3:.0f} mV", flush=True)
-            results[index] = "dead"
+            results.append("dead")
             continue
+        window = crossings[(crossings >= t_measure) & (crossings <= t_end)]
         try:
-            freq, _ = om.settled_frequency(times, settle, SETTLE_TOLERANCE)
+            freq, _ = om.settled_frequency(window, t_measure, SETTLE_TOLERANCE)
         except om.MeasureError as error:
-            if "still moving" not in str(error):
-                raise BenchError(f"band {band} at VCTRL {vctrl}: {error}") from error
-            print(f"osc: band {band} at VCTRL {vctrl}: {error}", flush=True)
-            results[index] = "moving"
+            if "still moving" in str(error):
+                print(f"osc: band {band} at VCTRL {vctrl}: {error}", flush=True)
+                results.append("moving")
+            else:
+                results.append("short")
             continue
-        results[index] = freq
+        if om.steps_per_cycle(times, window[0], window[-1], freq) < 0.95 * STEPS_PER_CYCLE and freq > f_high:
+            results.append(("coarse", freq))
+            continue
+        results.append(freq)
+    vpre = float(data[-1, 3])
     return vpre, results
 
 
-def run_sweeps(env, batches, folder):
-    # batches: {tag: (temp, points)}, each one ngspice process, all side by side
-    started = {}
-    for tag, (temp, points) in batches.items():
-        path = Path(folder) / tag
-        started[tag] = (path, start_ngspice(sweep_deck(env, points, temp), path))
+def chunks(ordered, estimate):
+    # split an ordered run at every VCTRL change and where the frequency spread would pass
+    # SPAN_RATIO, because a fresh start-up settles the bias in less time than a VCTRL step
+    parts = [[]]
+    for item in ordered:
+        freqs = [estimate(item)] + [estimate(other) for other in parts[-1]]
+        if parts[-1] and (max(freqs) / min(freqs) > SPAN_RATIO or parts[-1][-1][2] != item[2]):
+            parts.append([])
+        parts[-1].append(item)
+    return [part for part in parts if part]
+
+
+def run_jobs(env, jobs, folder):
+    # jobs: {tag: (temp, points, max_step)}, at most PROCESSES ngspice runs at once
+    queue = list(jobs.items())
+    running = {}
     results = {}
-    for tag, (path, process) in started.items():
-        results[tag] = read_points(finish(process, path), batches[tag][1])
+    while queue or running:
+        while queue and len(running) < PROCESSES:
+            tag, (temp, points, max_step) = queue.pop(0)
+            deck, segments = stepped_deck(env, points, temp, max_step)
+            path = Path(folder) / tag
+            running[tag] = (path, segments, start_ngspice(deck, path))
+        for tag in list(running):
+            path, segments, process = running[tag]
+            if process.poll() is None:
+                continue
+            del running[tag]
+            finish(process, path)
+            temp, points, max_step = jobs[tag]
+            f_high = 1 / (STEPS_PER_CYCLE * max_step)
+            results[tag] = read_segments(read_wave(path / "wave.txt"), points, segments, f_high)
+        time.sleep(0.5)
     return results
 
 
 def measure(env, requests, folder, estimate, optional=False):
-    """Frequencies at [(temp, band, vctrl)], in up to PROCESSES ngspice runs a round.
+    """Frequencies at [(temp, band, vctrl)], stepped through in few long transients.
 
-    estimate(temp, band, vctrl) gives a rough frequency for the run length and time
-    step. A point that gives too few periods is run again three times longer, and one
-    whose period is still moving is run again with twice the settling time. A point
-    where the ring stops, or that never settles, fails the bench unless optional is set,
-    and is then returned as None.
-    Returns ({(temp, band, vctrl): frequency}, {temp: vpre}).
+    Each temperature's points run in Gray order of the code within each VCTRL, split
+    where the frequency spread would waste time steps, after one start-up a run.
+    estimate(temp, band, vctrl) sets the dwell and the time step. A point with too
+    few periods or too coarse a step runs again with a new estimate, one still moving
+    with a longer settling. A stopped ring fails the bench unless optional is set,
+    and is then returned as None. Returns ({request: frequency}, {temp: vpre}).
     """
     found = {}
     vpres = {}
     call = next(CALLS)
-    pending = [(request, (1.0, 2 * T_SETTLE if request[2] != "vpre" and request[2] >= SLOW_FROM else T_SETTLE))
-               for request in requests]
+    dwell = {request: 1.0 for request in requests}
+    settle = {request: 1.0 for request in requests}
+    seen = {}
+    pending = list(dict.fromkeys(requests))
     round_number = 0
     while pending:
         round_number += 1
         if round_number > 4:
             if not optional:
-                raise BenchError(f"no settled frequency for {[request for request, _ in pending]}")
-            found.update({request: None for request, _ in pending})
+                raise BenchError(f"no settled frequency for {pending}")
+            found.update({request: None for request in pending})
             break
-        temps = sorted({request[0] for request, _ in pending})
-        shares = max(1, PROCESSES // len(temps))
-        batches = {}
-        for temp in temps:
-            mine = [(request, stretch) for request, stretch in pending if request[0] == temp]
-            for part in range(shares):
-                chunk = mine[part::shares]
-                if not chunk:
-                    continue
-                points = []
-                for (temp_, band, vctrl), (stretch, settle) in chunk:
-                    guess = estimate(temp_, band, vctrl)
-                    points.append((band, vctrl, 0.8 * guess / stretch, 1.15 * guess, settle))
-                batches[f"m{call}_r{round_number}_t{temp:g}_{part}"] = (temp, chunk, points)
-        results = run_sweeps(env, {tag: (temp, points) for tag, (temp, _, points) in batches.items()}, folder)
+        jobs = {}
+        owners = {}
+        guess = lambda request: seen.get(request) or estimate(*request)
+        for temp in sorted({request[0] for request in pending}):
+            mine = [request for request in pending if request[0] == temp]
+            voltages = sorted({request[2] for request in mine}, key=lambda v: -1.0 if v == "vpre" else v)
+            ordered = []
+            for index, vctrl in enumerate(voltages):
+                codes = om.gray_order([band for _, band, v in mine if v == vctrl])
+                ordered += [(temp, band, vctrl) for band in (codes if index % 2 == 0 else codes[::-1])]
+            for part_number, part in enumerate(chunks(ordered, guess)):
+                f_top = max(guess(request) for request in part)
+                points = [(band, vctrl, 0.8 * guess(request) / dwell[request], settle[request])
+                          for request in part for _, band, vctrl in [request]]
+                tag = f"m{call}_r{round_number}_t{temp:g}_{part_number}"
+                jobs[tag] = (temp, points, 1 / (STEPS_PER_CYCLE * 1.15 * f_top))
+                owners[tag] = part
+        results = run_jobs(env, jobs, folder)
         pending = []
-        for tag, (temp, chunk, points) in batches.items():
+        for tag, part in owners.items():
             vpre, freqs = results[tag]
-            vpres[temp] = vpre
-            for index, (request, (stretch, settle)) in enumerate(chunk):
-                if freqs[index] == "dead":
+            vpres[part[0][0]] = vpre
+            for request, result in zip(part, freqs):
+                if result == "dead":
                     if not optional:
                         raise BenchError(f"the ring stops at {request}")
                     found[request] = None
-                elif freqs[index] == "short":
-                    pending.append((request, (stretch * 3, settle)))
-                elif freqs[index] == "moving":
-                    pending.append((request, (stretch, settle * 2)))
+                elif result == "short":
+                    dwell[request] *= 2.5
+                    pending.append(request)
+                elif result == "moving":
+                    settle[request] *= 2
+                    pending.append(request)
+                elif isinstance(result, tuple):
+                    seen[request] = result[1]
+                    pending.append(request)
                 else:
-                    found[request] = freqs[index]
+                    found[request] = result
     return found, vpres
 
 
@@ -209,7 +281,7 @@ def tuning_curves(env, bands, voltages, temp=None, folder=None, estimate=None):
     """
     temp = env["temp"] if temp is None else temp
     folder = env["dir"] / (folder or "curves")
-    guess = estimate or (lambda temp_, band, vctrl: 3e9 / (1 + 0.05 * band))
+    guess = estimate or Estimate()
     found, vpres = measure(env, [(temp, band, vctrl) for band in bands for vctrl in voltages],
                            folder, guess)
     return {"vpre": vpres[temp], "freq": {(band, vctrl): found[(temp, band, vctrl)]
@@ -219,17 +291,28 @@ def tuning_curves(env, bands, voltages, temp=None, folder=None, estimate=None):
 # Estimates for run lengths
 
 class Estimate:
-    """1/f taken as linear in the band code between measured codes 0 and 63."""
+    """Rough frequencies from the points measured so far.
+
+    Along VCTRL a band's log frequency is read linearly through its measured
+    points, and across the bank 1/f is taken as linear in the code.
+    """
 
     def __init__(self):
         self.known = {}
 
     def add(self, found):
-        self.known.update(found)
+        self.known.update({key: freq for key, freq in found.items() if freq})
 
     def __call__(self, temp, band, vctrl):
         if (temp, band, vctrl) in self.known:
             return self.known[(temp, band, vctrl)]
+        if vctrl != "vpre":
+            for same_temp in (True, False):
+                curve = sorted((v, f) for (t, b, v), f in self.known.items()
+                               if b == band and v != "vpre" and (t == temp or not same_temp))
+                volts = sorted({v for v, _ in curve})
+                if len(volts) >= 2:
+                    return self._along(curve, vctrl)
         for key in ((temp, vctrl), (None, vctrl), (temp, "vpre"), (None, "vpre")):
             ends = self._ends(*key)
             if ends:
@@ -237,7 +320,25 @@ class Estimate:
                 scale = 1.0 if key[1] == vctrl else 1.5
                 period = 1 / fast + band / (CODES - 1) * (1 / slow - 1 / fast)
                 return scale / period
-        return 2e9 / (1 + 0.06 * band)
+        level = 0.65 if vctrl == "vpre" else float(vctrl)
+        return 1.8e9 * (1 - 1.4 * (level - 0.45)) / (1 + 0.1 * band)
+
+    @staticmethod
+    def _along(curve, vctrl):
+        low = min(curve)
+        high = max(curve)
+        below = [point for point in curve if point[0] <= vctrl]
+        above = [point for point in curve if point[0] > vctrl]
+        if below and above:
+            low, high = below[-1], above[0]
+        elif below and len(below) > 1:
+            low, high = below[-2], below[-1]
+        elif above and len(above) > 1:
+            low, high = above[0], above[1]
+        if high[0] == low[0]:
+            return low[1]
+        slope = math.log(high[1] / low[1]) / (high[0] - low[0])
+        return low[1] * math.exp(slope * (vctrl - low[0]))
 
     def _ends(self, temp, vctrl):
         fast = [f for (t, b, v), f in self.known.items() if b == 0 and v == vctrl and temp in (None, t)]
@@ -268,145 +369,138 @@ def main():
     temp0 = env["temp"]
     estimate = Estimate()
     every = {}
+    vpres = {}
 
     def run(requests, optional=False):
         found_now, vpres_now = measure(env, requests, env["dir"] / "osc", estimate, optional)
         every.update(found_now)
-        estimate.add({key: freq for key, freq in found_now.items() if freq})
-        return found_now, vpres_now
+        vpres.update(vpres_now)
+        estimate.add(found_now)
+        return found_now
+
+    def elapsed():
+        return f"{time.time() - started:.0f} s"
 
     print(f"osc: corner {env['name']}, control window {v_min} to {v_max} V", flush=True)
 
-    # probe the ends of the bank for run lengths
-    probe = [(temp0, band, vctrl) for band in (0, CODES - 1) for vctrl in (v_min, "vpre", v_max)]
-    found, vpres = run(probe)
-    print(f"osc: probe done after {time.time() - started:.0f} s", flush=True)
-
-    # every band at the window's ends and at VPRE, a denser grid on a few bands
-    sweep = [(temp0, band, vctrl) for band in range(CODES) for vctrl in ("vpre", v_min, v_max)]
-    sweep += [(temp0, band, vctrl) for band in PLOT_BANDS for vctrl in PLOT_VOLTAGES]
-    more, _ = run([request for request in sweep if request not in found])
-    found.update(more)
+    # every band at the window's ends, and the fastest band at VPRE
+    spans = [(temp0, band, vctrl) for vctrl in (v_min, v_max) for band in range(CODES)]
+    found = run(spans + [(temp0, 0, "vpre")])
     vpre = vpres[temp0]
-    print(f"osc: sweep of {len(sweep)} points done after {time.time() - started:.0f} s", flush=True)
+    print(f"osc: spans of {CODES} bands done after {elapsed()}", flush=True)
 
-    # range, steps and overlap at the corner
-    at_vpre = [found[(temp0, band, "vpre")] for band in range(CODES)]
     at_min = [found[(temp0, band, v_min)] for band in range(CODES)]
     at_max = [found[(temp0, band, v_max)] for band in range(CODES)]
     for band in range(CODES):
-        if not at_min[band] > at_vpre[band] > at_max[band]:
-            raise BenchError(f"band {band} does not slow as VCTRL rises: {at_min[band] / 1e6:.1f}, "
-                             f"{at_vpre[band] / 1e6:.1f}, {at_max[band] / 1e6:.1f} MHz")
+        if not at_min[band] > at_max[band]:
+            raise BenchError(f"band {band} does not slow as VCTRL rises: {at_min[band] / 1e6:.1f} "
+                             f"against {at_max[band] / 1e6:.1f} MHz")
+    faster = []
+    for label, freqs in ((v_min, at_min), (v_max, at_max)):
+        for band in om.codes_not_slower(freqs):
+            faster.append(band)
+            print(f"osc: code {band} runs at or above code {band - 1} at VCTRL {label} V: "
+                  f"{freqs[band] / 1e6:.2f} against {freqs[band - 1] / 1e6:.2f} MHz", flush=True)
     overlap, overlap_band = om.overlap_pct(list(zip(at_max, at_min)))
-    step, step_band = om.largest_step_pct(at_vpre)
+    step, step_band, step_curve = om.worst_step_pct([at_min, at_max])
+    print(f"osc: largest step {step:.2f}% from code {step_band} at VCTRL {CONTROL_WINDOW[step_curve]} V", flush=True)
 
-    # band choice at either temperature extreme, and the VCTRL it needs at the other
+    # every band at VPRE at the corner and at both temperature extremes, for the band searches
+    temps = sorted({temp0, *TEMPERATURES})
+    run([(temp, band, "vpre") for temp in temps for band in range(CODES)
+         if (temp, band, "vpre") not in every])
+    known = {temp: {band: every[(temp, band, "vpre")] for band in range(CODES)} for temp in temps}
     chosen = {}
-    known = {temp0: {band: at_vpre[band] for band in range(CODES)}}
-    for temp in TEMPERATURES:
-        known.setdefault(temp, {})
-    while True:
-        needed = []
-        for temp in TEMPERATURES:
-            for n_div in DIVIDERS:
-                state, code = om.search(known[temp], n_div * F_REF, BAND_BITS)
-                if state == "need" and (temp, code, "vpre") not in needed:
-                    needed.append((temp, code, "vpre"))
-        if not needed:
-            break
-        more, more_vpres = run(needed)
-        vpres.update(more_vpres)
-        for (temp, code, _), freq in more.items():
-            known[temp][code] = freq
-    for temp in TEMPERATURES:
+    for temp in temps:
         chosen[temp] = searches(known[temp], temp)
-    print(f"osc: band searches done after {time.time() - started:.0f} s", flush=True)
+        if chosen[temp] is None:
+            raise BenchError(f"the band search at {temp:g} C keeps no band")
+        print(f"osc: VPRE {vpres[temp]:.4f} V at {temp:g} C, bands kept "
+              + ", ".join(f"N {n_div}: {band}" for n_div, band in chosen[temp].items()), flush=True)
+    at_vpre = [known[temp0][band] for band in range(CODES)]
+    print(f"osc: band searches done after {elapsed()}", flush=True)
 
-    margins = {}
-    curves = {}
-    for temp in TEMPERATURES:
-        for (t, band, vctrl), freq in found.items():
-            if t == temp:
-                curves.setdefault((temp, band), {})[vctrl] = freq
-        for band, freq in known[temp].items():
-            curves.setdefault((temp, band), {})["vpre"] = freq
-    cases = []
-    for temp_from, temp_to in zip(TEMPERATURES, TEMPERATURES[::-1]):
-        for n_div in DIVIDERS:
-            cases.append((n_div, temp_from, temp_to, chosen[temp_from][n_div]))
-    limits = list(VCTRL_REACH)
-    dead = set()
-    for attempt in range(4):
-        needed = []
-        for n_div, _, temp_to, band in cases:
-            points = curves.setdefault((temp_to, band), {})
-            numeric = {v: f for v, f in points.items() if v != "vpre"}
-            if "vpre" in points and temp_to in vpres:
-                numeric[vpres[temp_to]] = points["vpre"]
-            target = n_div * F_REF
-            if attempt == 0:
-                wanted = [v_min, v_max]
-            else:
-                found_v = om.vctrl_for(list(numeric.items()), target) if len(numeric) > 1 else None
-                if found_v is None:
-                    wanted = limits if attempt == 1 else []
-                else:
-                    wanted = [round(found_v, 4)]
-            for vctrl in wanted:
-                if vctrl not in numeric and (temp_to, band, vctrl) not in needed and (temp_to, band, vctrl) not in dead:
-                    needed.append((temp_to, band, vctrl))
-        if not needed:
-            break
-        more, more_vpres = run(needed, optional=True)
-        vpres.update(more_vpres)
-        for (temp, band, vctrl), freq in more.items():
-            if freq:
-                curves.setdefault((temp, band), {})[vctrl] = freq
-            else:
-                dead.add((temp, band, vctrl))
+    # the bands kept at one extreme on a VCTRL grid at the other, near the VCTRL that their
+    # VPRE frequency and the corner's slope predict, and the gain points at the corner
+    cases = [(n_div, temp_from, temp_to, chosen[temp_from][n_div])
+             for temp_from, temp_to in zip(TEMPERATURES, TEMPERATURES[::-1]) for n_div in DIVIDERS]
+    steps = round((VCTRL_REACH[1] - VCTRL_REACH[0]) / VCTRL_STRIDE)
+    grid = [round(VCTRL_REACH[0] + index * VCTRL_STRIDE, 4) for index in range(steps + 1)]
+
+    def curve_of(temp_to, band):
+        points = [(vctrl, every[(temp_to, band, vctrl)]) for vctrl in grid if every.get((temp_to, band, vctrl))]
+        points.append((vpres[temp_to], known[temp_to][band]))
+        return sorted(dict(points).items())
+
+    wanted = []
+    for n_div, _, temp_to, band in cases:
+        slope = math.log(at_min[band] / at_max[band]) / (v_max - v_min)
+        guess = vpres[temp_to] + math.log(known[temp_to][band] / (n_div * F_REF)) / slope
+        guess = min(max(guess, VCTRL_REACH[0]), VCTRL_REACH[1])
+        wanted += [(temp_to, band, vctrl) for vctrl in grid if abs(vctrl - guess) <= 2 * VCTRL_STRIDE]
+    wanted += [(temp0, band, round(vpre + sign * KR_STEP, 4))
+               for band in sorted(set(chosen[temp0].values())) for sign in (-1, 1)]
+    run([request for request in dict.fromkeys(wanted) if request not in every], optional=True)
+
+    # reach further along the grid where a case is not bracketed yet and the ring still runs
+    wanted = []
+    for n_div, _, temp_to, band in cases:
+        curve = curve_of(temp_to, band)
+        if om.vctrl_for(curve, n_div * F_REF) is not None:
+            continue
+        upward = curve[-1][1] > n_div * F_REF
+        tried = [vctrl for vctrl in grid if (temp_to, band, vctrl) in every]
+        edge = max(tried) if upward else min(tried)
+        if every[(temp_to, band, edge)] is None:
+            continue
+        further = [vctrl for vctrl in grid if (vctrl > edge if upward else vctrl < edge)]
+        wanted += [(temp_to, band, vctrl) for vctrl in (further[:3] if upward else further[-3:])]
+    if wanted:
+        run(list(dict.fromkeys(wanted)), optional=True)
+    print(f"osc: VCTRL grids done after {elapsed()}", flush=True)
+
+    margins = []
+    unreached = 0
     for n_div, temp_from, temp_to, band in cases:
-        points = {v: f for v, f in curves[(temp_to, band)].items() if v != "vpre"}
-        if "vpre" in curves[(temp_to, band)]:
-            points[vpres[temp_to]] = curves[(temp_to, band)]["vpre"]
-        vctrl = om.vctrl_for(list(points.items()), n_div * F_REF)
+        target = n_div * F_REF
+        curve = curve_of(temp_to, band)
+        vctrl = om.vctrl_for(curve, target)
         if vctrl is None:
+            unreached += 1
+            furthest, freq = curve[-1] if curve[-1][1] > target else curve[0]
             print(f"osc: N = {n_div}, band {band} chosen at {temp_from:g} C does not reach "
-                  f"{n_div * F_REF / 1e6:.0f} MHz at {temp_to:g} C within {limits[0]:.3f} to "
-                  f"{limits[1]:.3f} V", flush=True)
-            margin = 0.0
+                  f"{target / 1e6:.0f} MHz at {temp_to:g} C anywhere the ring runs; at VCTRL {furthest:.3f} V, "
+                  f"the furthest it runs, {om.rail_margin_pct(furthest, vdd):.2f}% from the rail, it runs at "
+                  f"{freq / 1e6:.1f} MHz, so the case counts as no margin", flush=True)
+            margins.append(0.0)
         else:
             margin = om.rail_margin_pct(vctrl, vdd)
-            print(f"osc: N = {n_div}, band {band} chosen at {temp_from:g} C reaches "
-                  f"{n_div * F_REF / 1e6:.0f} MHz at {temp_to:g} C at VCTRL {vctrl:.3f} V", flush=True)
-        margins[(n_div, temp_from)] = margin
-    print(f"osc: temperature cases done after {time.time() - started:.0f} s", flush=True)
-
-    # relative gain at VPRE of the bands kept at the corner
-    kept = searches(known[temp0], temp0)
-    gain_points = [(temp0, band, round(vpre + sign * KR_STEP, 4))
-                   for band in sorted(set(kept.values())) for sign in (-1, 1)]
-    more, _ = run(gain_points)
-    found.update(more)
+            print(f"osc: N = {n_div}, band {band} chosen at {temp_from:g} C reaches {target / 1e6:.0f} MHz "
+                  f"at {temp_to:g} C at VCTRL {vctrl:.3f} V, {margin:.2f}% from the rail", flush=True)
+            margins.append(margin)
 
     # figures
     print(f"f_low_mhz = {min(at_max) / 1e6:.2f}")
     print(f"f_high_mhz = {max(at_min) / 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
-    print(f"vctrl_margin_pct = {min(margins.values()):.2f}")
-    print(f"top_margin_pct = {(max(at_vpre) / 800e6 - 1) * 100:.2f}")
+    print(f"vctrl_margin_pct = {min(margins):.2f}")
+    print(f"unreached_cases = {unreached}")
+    print(f"top_margin_pct = {(every[(temp0, 0, 'vpre')] / 800e6 - 1) * 100:.2f}")
     print(f"overlap_band = {overlap_band}")
     print(f"largest_step_pct = {step:.2f}")
     print(f"largest_step_band = {step_band}")
+    print(f"codes_not_slower = {len(faster)}")
     print(f"vpre_v = {vpre:.4f}")
     print(f"vctrl_min_v = {v_min}")
     print(f"vctrl_max_v = {v_max}")
-    print(f"f_fast_vpre_mhz = {max(at_vpre) / 1e6:.2f}")
+    print(f"f_fast_vpre_mhz = {every[(temp0, 0, 'vpre')] / 1e6:.2f}")
     print(f"f_slow_vpre_mhz = {min(at_vpre) / 1e6:.2f}")
     for n_div in DIVIDERS:
-        band = kept[n_div]
-        low = found[(temp0, band, round(vpre - KR_STEP, 4))]
-        high = found[(temp0, band, round(vpre + KR_STEP, 4))]
+        band = chosen[temp0][n_div]
+        low = every.get((temp0, band, round(vpre - KR_STEP, 4)))
+        high = every.get((temp0, band, round(vpre + KR_STEP, 4)))
+        if not (low and high):
+            raise BenchError(f"no gain points for band {band} around VPRE")
         print(f"band_n{n_div} = {band}")
         print(f"kr_n{n_div}_per_v = {om.relative_gain(vpre - KR_STEP, low, vpre + KR_STEP, high):.3f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")

@@ -137,3 +137,54 @@ def relative_gain(v_low, f_low, v_high, f_high):
     if not v_high > v_low or f_low <= 0 or f_high <= 0:
         raise MeasureError("need two positive frequencies at rising control voltages")
     return -(f_high - f_low) / (v_high - v_low) / ((f_high + f_low) / 2)
+
+
+def rising_crossings(times, values):
+    """Times at which values cross zero going up, read linearly between samples."""
+    times = _finite(times, "times")
+    values = _finite(values, "values")
+    if times.size != values.size or times.size < 2:
+        raise MeasureError("times and values must be two arrays of one length, at least 2")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must be strictly increasing")
+    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    share = -values[index] / (values[index + 1] - values[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def gray_order(codes):
+    """codes sorted by their place in the reflected binary Gray sequence."""
+    def place(code):
+        rank = 0
+        while code:
+            rank ^= code
+            code >>= 1
+        return rank
+    if any(code < 0 for code in codes):
+        raise ValueError("codes must not be negative")
+    return sorted(codes, key=place)
+
+
+def steps_per_cycle(times, t_from, t_to, frequency):
+    """Simulator time points per period between t_from and t_to."""
+    times = _finite(times, "times")
+    if not t_to > t_from or frequency <= 0:
+        raise MeasureError("need a window of positive length and a positive frequency")
+    count = np.count_nonzero((times >= t_from) & (times < t_to))
+    return count / ((t_to - t_from) * frequency)
+
+
+def worst_step_pct(curves):
+    """Largest adjacent-code step over several curves, as (percent, lower code, curve)."""
+    if not curves:
+        raise MeasureError("need at least one curve")
+    steps = [largest_step_pct(freqs) + (index,) for index, freqs in enumerate(curves)]
+    return max(steps, key=lambda step: step[0])
+
+
+def codes_not_slower(freqs):
+    """Codes that run at or above the code below them."""
+    freqs = _finite(freqs, "frequencies")
+    if freqs.size < 2 or np.any(freqs <= 0):
+        raise MeasureError("need at least two positive frequencies")
+    return [int(code) + 1 for code in np.nonzero(freqs[1:] >= freqs[:-1])[0]]

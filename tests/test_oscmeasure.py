@@ -175,3 +175,74 @@ def test_relative_gain_sign_and_size():
     assert kr == pytest.approx(1.5)
     with pytest.raises(om.MeasureError):
         om.relative_gain(0.71, 985e6, 0.69, 1015e6)
+
+
+def test_rising_crossings_of_a_known_sine():
+    print("rising crossings: 1 GHz sine sampled 50 times a period")
+    times = np.arange(0, 10e-9, 20e-12)
+    crossings = om.rising_crossings(times, np.sin(2 * np.pi * 1e9 * times - 0.3))
+    expected = (0.3 / (2 * np.pi) + np.arange(10)) * 1e-9
+    assert crossings.size == 10
+    assert crossings == pytest.approx(expected[:crossings.size], abs=2e-12)
+
+
+def test_rising_crossings_skip_falling_edges():
+    print("rising crossings: a falling edge is not counted")
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([1.0, -1.0, -1.0, 3.0, 1.0])
+    assert om.rising_crossings(times, values) == pytest.approx([2.25])
+
+
+def test_rising_crossings_reject_garbled_input():
+    print("rising crossings: NaN, uneven lengths and time going back fail")
+    with pytest.raises(om.MeasureError):
+        om.rising_crossings([0.0, 1.0, 2.0], [1.0, np.nan, -1.0])
+    with pytest.raises(om.MeasureError):
+        om.rising_crossings([0.0, 1.0, 2.0], [1.0, -1.0])
+    with pytest.raises(om.MeasureError):
+        om.rising_crossings([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0])
+    with pytest.raises(om.MeasureError):
+        om.rising_crossings([], [])
+
+
+def test_gray_order_moves_one_bit_a_step():
+    print("Gray order: 0 to 7 and one bit a step over six bits")
+    assert om.gray_order(range(8)) == [0, 1, 3, 2, 6, 7, 5, 4]
+    order = om.gray_order(range(64))
+    assert sorted(order) == list(range(64))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    with pytest.raises(ValueError):
+        om.gray_order([3, -1])
+
+
+def test_steps_per_cycle_known_answer():
+    print("steps per cycle: 10 ps steps at 2 GHz give 50")
+    times = np.arange(0, 20e-9, 10e-12)
+    assert om.steps_per_cycle(times, 5e-9, 15e-9, 2e9) == pytest.approx(50, rel=0.01)
+    assert om.steps_per_cycle(times, 5e-9, 15e-9, 1e9) == pytest.approx(100, rel=0.01)
+    with pytest.raises(om.MeasureError):
+        om.steps_per_cycle(times, 15e-9, 5e-9, 1e9)
+    with pytest.raises(om.MeasureError):
+        om.steps_per_cycle([0.0, np.inf], 0.0, 1.0, 1e9)
+
+
+def test_worst_step_picks_the_larger_in_either_order():
+    print("worst step: the larger step wins whichever curve holds it")
+    small = [100.0, 95.0, 90.0]
+    large = [100.0, 80.0, 76.0]
+    assert om.worst_step_pct([small, large]) == pytest.approx((25.0, 0, 1))
+    assert om.worst_step_pct([large, small]) == pytest.approx((25.0, 0, 0))
+    with pytest.raises(om.MeasureError):
+        om.worst_step_pct([])
+    with pytest.raises(om.MeasureError):
+        om.worst_step_pct([[100.0, np.nan]])
+
+
+def test_codes_not_slower_finds_the_carry():
+    print("codes not slower: code 2 faster than code 1, code 3 equal to code 2")
+    assert om.codes_not_slower([400.0, 300.0, 310.0, 310.0, 200.0]) == [2, 3]
+    assert om.codes_not_slower([400.0, 300.0, 200.0]) == []
+    with pytest.raises(om.MeasureError):
+        om.codes_not_slower([400.0])
+    with pytest.raises(om.MeasureError):
+        om.codes_not_slower([400.0, -1.0])
