@@ -31,7 +31,10 @@ PERIODS = 4
 STEPS_PER_CYCLE = 50
 SETTLE_TOLERANCE = 0.002
 EDGE = 0.1e-9
-SPAN_RATIO = 2.5
+SPAN_RATIO = 1.7
+# dwell for a ring this much slower than its estimate
+DWELL_MARGIN = 0.85
+SEARCH_SPREAD = (0.95, 1.0, 1.05)
 KR_STEP = 0.02
 MIN_SWING = 0.1
 VCTRL_REACH = (0.25, 1.0)
@@ -244,7 +247,7 @@ def measure(env, requests, folder, estimate, optional=False):
                 ordered += [(temp, band, vctrl) for band in (codes if index % 2 == 0 else codes[::-1])]
             for part_number, part in enumerate(chunks(ordered, guess)):
                 f_top = max(guess(request) for request in part)
-                points = [(band, vctrl, 0.8 * guess(request) / dwell[request], settle[request])
+                points = [(band, vctrl, DWELL_MARGIN * guess(request) / dwell[request], settle[request])
                           for request in part for _, band, vctrl in [request]]
                 tag = f"m{call}_r{round_number}_t{temp:g}_{part_number}"
                 jobs[tag] = (temp, points, 1 / (STEPS_PER_CYCLE * 1.15 * f_top))
@@ -299,6 +302,7 @@ class Estimate:
 
     def __init__(self):
         self.known = {}
+        self.vpres = {}
 
     def add(self, found):
         self.known.update({key: freq for key, freq in found.items() if freq})
@@ -313,6 +317,14 @@ class Estimate:
                 volts = sorted({v for v, _ in curve})
                 if len(volts) >= 2:
                     return self._along(curve, vctrl)
+        if vctrl == "vpre" and (temp, 0, "vpre") in self.known:
+            # the shape across the bank from the corner's curves, scaled by the fastest band
+            for reference, vpre in self.vpres.items():
+                curve = self._curve(reference, band)
+                fast = self._curve(reference, 0)
+                if len(curve) >= 2 and len(fast) >= 2:
+                    ratio = self.known[(temp, 0, "vpre")] / self._along(fast, vpre)
+                    return self._along(curve, vpre) * ratio
         for key in ((temp, vctrl), (None, vctrl), (temp, "vpre"), (None, "vpre")):
             ends = self._ends(*key)
             if ends:
@@ -322,6 +334,9 @@ class Estimate:
                 return scale / period
         level = 0.65 if vctrl == "vpre" else float(vctrl)
         return 1.8e9 * (1 - 1.4 * (level - 0.45)) / (1 + 0.1 * band)
+
+    def _curve(self, temp, band):
+        return sorted((v, f) for (t, b, v), f in self.known.items() if t == temp and b == band and v != "vpre")
 
     @staticmethod
     def _along(curve, vctrl):
@@ -384,9 +399,11 @@ def main():
     print(f"osc: corner {env['name']}, control window {v_min} to {v_max} V", flush=True)
 
     # every band at the window's ends, and the fastest band at VPRE
+    temps = sorted({temp0, *TEMPERATURES})
     spans = [(temp0, band, vctrl) for vctrl in (v_min, v_max) for band in range(CODES)]
-    found = run(spans + [(temp0, 0, "vpre")])
+    found = run(spans + [(temp, 0, "vpre") for temp in temps])
     vpre = vpres[temp0]
+    estimate.vpres = {temp0: vpre}
     print(f"osc: spans of {CODES} bands done after {elapsed()}", flush=True)
 
     at_min = [found[(temp0, band, v_min)] for band in range(CODES)]
@@ -405,11 +422,27 @@ def main():
     step, step_band, step_curve = om.worst_step_pct([at_min, at_max])
     print(f"osc: largest step {step:.2f}% from code {step_band} at VCTRL {CONTROL_WINDOW[step_curve]} V", flush=True)
 
-    # every band at VPRE at the corner and at both temperature extremes, for the band searches
-    temps = sorted({temp0, *TEMPERATURES})
-    run([(temp, band, "vpre") for temp in temps for band in range(CODES)
-         if (temp, band, "vpre") not in every])
-    known = {temp: {band: every[(temp, band, "vpre")] for band in range(CODES)} for temp in temps}
+    # the band searches at VPRE at the corner and at both temperature extremes, first on the
+    # codes that the estimates and a spread around them would visit, then on any code missed
+    requests = []
+    for temp in temps:
+        for spread in SEARCH_SPREAD:
+            guessed = {band: spread * estimate(temp, band, "vpre") for band in range(CODES)}
+            requests += [(temp, band, "vpre") for band in om.visited(guessed, [n * F_REF for n in DIVIDERS], BAND_BITS)]
+    known = {temp: {} for temp in temps}
+    for attempt in range(BAND_BITS + 2):
+        run([request for request in dict.fromkeys(requests) if request not in every])
+        for (temp, band, vctrl), freq in every.items():
+            if vctrl == "vpre" and temp in known:
+                known[temp][band] = freq
+        requests = []
+        for temp in temps:
+            for n_div in DIVIDERS:
+                state, code = om.search(known[temp], n_div * F_REF, BAND_BITS)
+                if state == "need":
+                    requests.append((temp, code, "vpre"))
+        if not requests:
+            break
     chosen = {}
     for temp in temps:
         chosen[temp] = searches(known[temp], temp)
@@ -417,8 +450,8 @@ def main():
             raise BenchError(f"the band search at {temp:g} C keeps no band")
         print(f"osc: VPRE {vpres[temp]:.4f} V at {temp:g} C, bands kept "
               + ", ".join(f"N {n_div}: {band}" for n_div, band in chosen[temp].items()), flush=True)
-    at_vpre = [known[temp0][band] for band in range(CODES)]
-    print(f"osc: band searches done after {elapsed()}", flush=True)
+    print(f"osc: band searches done after {elapsed()}, {sum(len(codes) for codes in known.values())} "
+          f"codes measured at VPRE", flush=True)
 
     # the bands kept at one extreme on a VCTRL grid at the other, near the VCTRL that their
     # VPRE frequency and the corner's slope predict, and the gain points at the corner
@@ -494,7 +527,6 @@ def main():
     print(f"vctrl_min_v = {v_min}")
     print(f"vctrl_max_v = {v_max}")
     print(f"f_fast_vpre_mhz = {every[(temp0, 0, 'vpre')] / 1e6:.2f}")
-    print(f"f_slow_vpre_mhz = {min(at_vpre) / 1e6:.2f}")
     for n_div in DIVIDERS:
         band = chosen[temp0][n_div]
         low = every.get((temp0, band, round(vpre - KR_STEP, 4)))

@@ -188,3 +188,17 @@ def codes_not_slower(freqs):
     if freqs.size < 2 or np.any(freqs <= 0):
         raise MeasureError("need at least two positive frequencies")
     return [int(code) + 1 for code in np.nonzero(freqs[1:] >= freqs[:-1])[0]]
+
+
+def visited(freqs, targets, bits):
+    """Codes that the band search visits for each target, given every code's frequency."""
+    codes = set()
+    for target in targets:
+        measured = {}
+        while True:
+            state, code = search(measured, target, bits)
+            codes.add(code)
+            if state == "kept":
+                break
+            measured[code] = freqs[code]
+    return sorted(codes)

@@ -246,3 +246,12 @@ def test_codes_not_slower_finds_the_carry():
         om.codes_not_slower([400.0])
     with pytest.raises(om.MeasureError):
         om.codes_not_slower([400.0, -1.0])
+
+
+def test_visited_codes_of_a_known_bank():
+    print("visited: the search path of two targets on a 3-bit bank")
+    freqs = {code: 1000.0 / (1 + code) for code in range(8)}
+    assert om.visited(freqs, [300.0], 3) == [2, 3, 4]
+    assert om.visited(freqs, [300.0, 130.0], 3) == [2, 3, 4, 6, 7]
+    with pytest.raises(KeyError):
+        om.visited({0: 1.0}, [300.0], 3)
