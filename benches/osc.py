@@ -31,7 +31,7 @@ PERIODS = 4
 STEPS_PER_CYCLE = 50
 SETTLE_TOLERANCE = 0.002
 EDGE = 0.1e-9
-SPAN_RATIO = 1.7
+SPAN_RATIO = 2.0
 # dwell for a ring this much slower than its estimate
 DWELL_MARGIN = 0.85
 SEARCH_SPREAD = (0.95, 1.0, 1.05)
@@ -64,9 +64,8 @@ def schedule(points):
         elif previous[1] != vctrl:
             settle = T_VSTEP + SETTLE_PERIODS / f_low
         else:
-            settle = SETTLE_PERIODS / f_low
-        if previous is not None and bin(previous[0] ^ band).count("1") > 1:
-            settle += T_VSTEP
+            # a jump over several bits moves several plates and their keepers' charge at once
+            settle = SETTLE_PERIODS * max(1, bin(previous[0] ^ band).count("1")) / f_low
         measure_time = now + settle * stretch
         end = measure_time + (PERIODS + 1.5) / f_low
         segments.append((now, measure_time, end))
@@ -175,15 +174,16 @@ def read_segments(data, points, segments, f_high):
 
 
 def chunks(ordered, estimate):
-    # split an ordered run at every VCTRL change and where the frequency spread would pass
-    # SPAN_RATIO, because a fresh start-up settles the bias in less time than a VCTRL step
-    parts = [[]]
-    for item in ordered:
-        freqs = [estimate(item)] + [estimate(other) for other in parts[-1]]
-        if parts[-1] and (max(freqs) / min(freqs) > SPAN_RATIO or parts[-1][-1][2] != item[2]):
-            parts.append([])
-        parts[-1].append(item)
-    return [part for part in parts if part]
+    # one run for each VCTRL and each SPAN_RATIO of frequency below the fastest point, in the
+    # order given, because a fresh start-up settles the bias in less time than a VCTRL step
+    parts = {}
+    for vctrl in dict.fromkeys(item[2] for item in ordered):
+        group = [item for item in ordered if item[2] == vctrl]
+        top = max(estimate(item) for item in group)
+        for item in group:
+            share = math.floor(math.log(top / estimate(item)) / math.log(SPAN_RATIO) + 1e-9)
+            parts.setdefault((vctrl, share), []).append(item)
+    return list(parts.values())
 
 
 def run_jobs(env, jobs, folder):

@@ -116,3 +116,9 @@ def test_estimate_reads_along_vctrl():
     estimate.add({(25.0, 0, "vpre"): 1e9, (25.0, 63, "vpre"): 0.2e9})
     assert estimate(25.0, 63, "vpre") == pytest.approx(0.2e9)
     assert 1 / estimate(25.0, 21, "vpre") == pytest.approx(1e-9 + (5e-9 - 1e-9) / 3)
+
+
+def test_schedule_waits_longer_after_a_jump_over_several_bits():
+    print("schedule: codes 1 to 6 move three plates and wait three times as long")
+    segments, _ = osc.schedule([(1, 0.45, 1e9, 1.0), (6, 0.45, 1e9, 1.0)])
+    assert segments[1][1] - segments[1][0] == pytest.approx(3 * osc.SETTLE_PERIODS / 1e9)
