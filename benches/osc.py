@@ -40,6 +40,7 @@ MIN_SWING = 0.1
 VCTRL_REACH = (0.25, 1.0)
 VCTRL_STRIDE = 0.05
 PROCESSES = 3
+MAX_STEPS = 10000
 CALLS = itertools.count(1)
 
 
@@ -188,7 +189,8 @@ def chunks(ordered, estimate):
 
 def run_jobs(env, jobs, folder):
     # jobs: {tag: (temp, points, max_step)}, at most PROCESSES ngspice runs at once
-    queue = list(jobs.items())
+    # start the runs with the most time steps first
+    queue = sorted(jobs.items(), key=lambda job: -schedule(job[1][1])[1] / job[1][2])
     running = {}
     results = {}
     while queue or running:
@@ -245,13 +247,18 @@ def measure(env, requests, folder, estimate, optional=False):
             for index, vctrl in enumerate(voltages):
                 codes = om.gray_order([band for _, band, v in mine if v == vctrl])
                 ordered += [(temp, band, vctrl) for band in (codes if index % 2 == 0 else codes[::-1])]
-            for part_number, part in enumerate(chunks(ordered, guess)):
+            for part in chunks(ordered, guess):
                 f_top = max(guess(request) for request in part)
+                max_step = 1 / (STEPS_PER_CYCLE * 1.15 * f_top)
                 points = [(band, vctrl, DWELL_MARGIN * guess(request) / dwell[request], settle[request])
                           for request in part for _, band, vctrl in [request]]
-                tag = f"m{call}_r{round_number}_t{temp:g}_{part_number}"
-                jobs[tag] = (temp, points, 1 / (STEPS_PER_CYCLE * 1.15 * f_top))
-                owners[tag] = part
+                # split a long run so that the runs side by side end together
+                pieces = max(1, math.ceil(schedule(points)[1] / max_step / MAX_STEPS))
+                size = math.ceil(len(points) / pieces)
+                for start in range(0, len(points), size):
+                    tag = f"m{call}_r{round_number}_t{temp:g}_{len(jobs)}"
+                    jobs[tag] = (temp, points[start:start + size], max_step)
+                    owners[tag] = part[start:start + size]
         results = run_jobs(env, jobs, folder)
         pending = []
         for tag, part in owners.items():
