@@ -29,7 +29,7 @@ T_VSTEP = 60e-9
 SETTLE_PERIODS = 2
 PERIODS = 4
 STEPS_PER_CYCLE = 50
-SETTLE_TOLERANCE = 0.002
+SETTLE_TOLERANCE = 0.005
 EDGE = 0.1e-9
 SPAN_RATIO = 2.0
 # dwell for a ring this much slower than its estimate
@@ -67,6 +67,10 @@ def schedule(points):
         else:
             # a jump over several bits moves several plates and their keepers' charge at once
             settle = SETTLE_PERIODS * max(1, bin(previous[0] ^ band).count("1")) / f_low
+            # at the top of the window the bias current is low, and VBP takes longer to recover
+            # from the keepers' charge when a plate switches
+            if vctrl != "vpre" and vctrl >= SLOW_FROM:
+                settle *= 4
         measure_time = now + settle * stretch
         end = measure_time + (PERIODS + 1.5) / f_low
         segments.append((now, measure_time, end))
