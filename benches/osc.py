@@ -490,7 +490,7 @@ def main():
     wanted = []
     for n_div, _, temp_to, band in cases:
         curve = curve_of(temp_to, band)
-        if om.vctrl_for(curve, n_div * F_REF) is not None:
+        if len(curve) > 1 and om.vctrl_for(curve, n_div * F_REF) is not None:
             continue
         upward = curve[-1][1] > n_div * F_REF
         tried = [vctrl for vctrl in grid if (temp_to, band, vctrl) in every]
@@ -508,7 +508,7 @@ def main():
     for n_div, temp_from, temp_to, band in cases:
         target = n_div * F_REF
         curve = curve_of(temp_to, band)
-        vctrl = om.vctrl_for(curve, target)
+        vctrl = om.vctrl_for(curve, target) if len(curve) > 1 else None
         if vctrl is None:
             unreached += 1
             furthest, freq = curve[-1] if curve[-1][1] > target else curve[0]

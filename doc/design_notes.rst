@@ -422,7 +422,11 @@ weakens the 32-unit capacitor as the 65 ps behind bit 2 did in the earlier cut.
 The largest step elsewhere is 9.4% (code 3 to 4), and adjacent bands still
 overlap by 91% of the narrower span, so the search still lands within one step.
 The bit 5 switch needs about twice its width, at the cost of about 4 fF on the
-fastest band's nodes, and has not been rerun.
+fastest band's nodes.
+
+The bit 5 switch is now 7.4 um, drawn as two fingers on either side of one drain.
+The off plate then sees the drain junction of the old 3.7 um switch, and the
+fastest band gains only the second finger's gate overlap. RESULT_XS5
 
 Loop bench stopped in its lock-point fit with the new ring
 ----------------------------------------------------------
@@ -450,3 +454,39 @@ and VCTRL = 0.85 V with up to nine times the run length, because the ring there
 gave too few periods. The time-out is now 150 minutes. The bench is far from
 the 10 minutes a corner aimed at, because each of its about 260 runs must time
 the ring 40 ns after its start, and runs at the top of the window need 80 ns.
+
+Oscillator bench in long stepped runs
+-------------------------------------
+
+The osc bench now keeps the ring running and steps the band code inside one
+transient, in Gray order so that one plate moves at a time. The 40 ns start-up
+is paid once a run (80 ns at VCTRL of 0.8 V and above), each code step waits two
+periods (one more per extra bit that moves, and four times as long at the top of
+the window), and the frequency comes from the next four periods when their two
+halves agree within 0.5%. Points that fail the check run again with twice the
+settling time, and points with too few periods or too coarse a time step run
+again with a new estimate.
+
+Three findings set this form, all from ngspice runs at tt_025C_1v80 in code 0
+or 8 (schematic):
+
+- At 30 steps a period code 0 at VCTRL = 0.6 V read 1716.55 MHz against
+  1721.46 MHz at 50 steps, 0.29% low, so the bench keeps 50 steps a period.
+- After a 0.05 V VCTRL step (0.6 to 0.65 V, code 8) the period moved from
+  898.5 ps to 937 ps over the first 18 ns and was still moving, because VBP
+  follows VCTRL through the bias decoupling. Each VCTRL level therefore gets a
+  run of its own, whose start-up settles the bias in less time than a step.
+- With a 0.2% tolerance on four periods, 6 of 64 codes at 0.45 V and 24 of 64
+  at 0.85 V failed the check at ss_105C_1v71. At 0.85 V the period still moved
+  by up to 11% a few periods after a code step, where the bias current is low.
+
+Runs side by side are split by frequency, one run for each octave below the
+fastest point at a VCTRL, and long runs are split in two, so that up to three
+ngspice processes end together. RESULT_TIME
+
+The temperature cases take the band that the search keeps at each extreme and
+run it at the other on a 50 mV VCTRL grid near the VCTRL that its VPRE
+frequency and the corner's slope predict, reaching further along the grid up to
+1.0 V while the ring runs. A case whose band does not reach its frequency
+anywhere the ring runs is printed with the furthest VCTRL at which it runs and
+counts as no margin in vctrl_margin_pct.
