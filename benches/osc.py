@@ -473,13 +473,15 @@ def main():
 
     def curve_of(temp_to, band):
         points = [(vctrl, every[(temp_to, band, vctrl)]) for vctrl in grid if every.get((temp_to, band, vctrl))]
-        points.append((vpres[temp_to], known[temp_to][band]))
+        if every.get((temp_to, band, "vpre")):
+            points.append((vpres[temp_to], every[(temp_to, band, "vpre")]))
         return sorted(dict(points).items())
 
-    wanted = []
+    wanted = [(temp_to, band, "vpre") for _, _, temp_to, band in cases]
     for n_div, _, temp_to, band in cases:
         slope = math.log(at_min[band] / at_max[band]) / (v_max - v_min)
-        guess = vpres[temp_to] + math.log(known[temp_to][band] / (n_div * F_REF)) / slope
+        at_vpre = every.get((temp_to, band, "vpre")) or estimate(temp_to, band, "vpre")
+        guess = vpres[temp_to] + math.log(at_vpre / (n_div * F_REF)) / slope
         guess = min(max(guess, VCTRL_REACH[0]), VCTRL_REACH[1])
         wanted += [(temp_to, band, vctrl) for vctrl in grid if abs(vctrl - guess) <= 2 * VCTRL_STRIDE]
     wanted += [(temp0, band, round(vpre + sign * KR_STEP, 4))
