@@ -426,7 +426,12 @@ fastest band's nodes.
 
 The bit 5 switch is now 7.4 um, drawn as two fingers on either side of one drain.
 The off plate then sees the drain junction of the old 3.7 um switch, and the
-fastest band gains only the second finger's gate overlap. RESULT_XS5
+fastest band gains only the second finger's gate overlap. In the osc bench run
+at ss_105C_1v71 (signoff sim, schematic) every code ran slower than the code
+below it at both ends of the control window. Code 32 ran at 445.8 MHz against
+475.0 MHz in code 31 at 0.45 V, and code 16 at 785.0 MHz against 804.5 MHz in
+code 15. Code 0 at VPRE (0.6906 V) ran at 1045.5 MHz, so top_margin fell from
+33.7% to 30.7%, against its floor of 30%.
 
 Loop bench stopped in its lock-point fit with the new ring
 ----------------------------------------------------------
@@ -482,7 +487,15 @@ or 8 (schematic):
 
 Runs side by side are split by frequency, one run for each octave below the
 fastest point at a VCTRL, and long runs are split in two, so that up to three
-ngspice processes end together. RESULT_TIME
+ngspice processes end together. The run at ss_105C_1v71 still took 14.6
+minutes for the 128 span points and 19.9 minutes up to the end of the band
+searches, on a machine shared with other ngspice runs (load average 9 to 12 on
+8 cores). Each time step of the ring, bias, buffers and divider costs about
+10 ms, and the spans alone need about 160,000 steps at 50 a period. That run
+then stopped in its temperature cases on a band that it had not measured at
+VPRE at the other temperature, which is now measured first. Its figures above
+were read from the run's own waveforms. It has not been rerun, and neither
+tt_025C_1v80 nor ff_n40C_1v89 has been run with this bench.
 
 The temperature cases take the band that the search keeps at each extreme and
 run it at the other on a 50 mV VCTRL grid near the VCTRL that its VPRE
