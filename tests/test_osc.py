@@ -122,3 +122,31 @@ def test_schedule_waits_longer_after_a_jump_over_several_bits():
     print("schedule: codes 1 to 6 move three plates and wait three times as long")
     segments, _ = osc.schedule([(1, 0.45, 1e9, 1.0), (6, 0.45, 1e9, 1.0)])
     assert segments[1][1] - segments[1][0] == pytest.approx(3 * osc.SETTLE_PERIODS / 1e9)
+
+
+def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
+    print("main: the whole bench on a model ring that stops above 0.9 V")
+    vpres = {-40.0: 0.51, 25.0: 0.6, 105.0: 0.69}
+
+    def model(temp, band, vctrl):
+        volts = vpres[temp] if vctrl == "vpre" else vctrl
+        if volts > 0.9:
+            return None
+        return 2.2e9 * np.exp(-2.5 * (volts - 0.45)) * (1 - 0.0012 * (temp - 25)) / (1 + 0.1 * band)
+
+    def fake_measure(env, requests, folder, estimate, optional=False):
+        found = {request: model(*request) for request in requests}
+        if not optional and None in found.values():
+            raise BenchError("the ring stops")
+        return found, {request[0]: vpres[request[0]] for request in requests}
+
+    monkeypatch.setattr(osc, "measure", fake_measure)
+    monkeypatch.setattr(osc, "corner", lambda: {"header": "h", "netlist": "n", "dir": tmp_path,
+                                                "temp": 105.0, "vdd": 1.71, "name": "model"})
+    assert osc.main() == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("osc"))
+    assert float(figures["f_low_mhz"]) == pytest.approx(model(105.0, 63, 0.85) / 1e6, rel=1e-3)
+    assert float(figures["top_margin_pct"]) == pytest.approx((model(105.0, 0, "vpre") / 800e6 - 1) * 100, abs=0.01)
+    assert "vctrl_margin_pct" in figures and "kr_n16_per_v" in figures
+    assert (tmp_path / "sweep.json").is_file()
