@@ -665,7 +665,16 @@ weakens the 32-unit capacitor as the 65 ps behind bit 2 did in the earlier cut.
 The largest step elsewhere is 9.4% (code 3 to 4), and adjacent bands still
 overlap by 91% of the narrower span, so the search still lands within one step.
 The bit 5 switch needs about twice its width, at the cost of about 4 fF on the
-fastest band's nodes, and has not been rerun.
+fastest band's nodes.
+
+The bit 5 switch is now 7.4 um, drawn as two fingers on either side of one drain.
+The off plate then sees the drain junction of the old 3.7 um switch, and the
+fastest band gains only the second finger's gate overlap. In the osc bench run
+at ss_105C_1v71 (signoff sim, schematic) every code ran slower than the code
+below it at both ends of the control window. Code 32 ran at 445.8 MHz against
+475.0 MHz in code 31 at 0.45 V, and code 16 at 785.0 MHz against 804.5 MHz in
+code 15. Code 0 at VPRE (0.6906 V) ran at 1045.5 MHz, so top_margin fell from
+33.7% to 30.7%, against its floor of 30%.
 
 Loop bench stopped in its lock-point fit with the new ring
 ----------------------------------------------------------
@@ -785,3 +794,46 @@ Model ring slow at ss_105C_1v71
    the pumps and hold cell and force VCTRL with a source, which also puts the
    fit's start delay at 3.38 ns against the loop bench's 1.44 ns at tt. Not
    mended yet: the fit's ring runs must keep the pumps on VX and VCB.
+Oscillator bench in long stepped runs
+-------------------------------------
+
+The osc bench now keeps the ring running and steps the band code inside one
+transient, in Gray order so that one plate moves at a time. The 40 ns start-up
+is paid once a run (80 ns at VCTRL of 0.8 V and above), each code step waits two
+periods (one more per extra bit that moves, and four times as long at the top of
+the window), and the frequency comes from the next four periods when their two
+halves agree within 0.5%. Points that fail the check run again with twice the
+settling time, and points with too few periods or too coarse a time step run
+again with a new estimate.
+
+Three findings set this form, all from ngspice runs at tt_025C_1v80 in code 0
+or 8 (schematic):
+
+- At 30 steps a period code 0 at VCTRL = 0.6 V read 1716.55 MHz against
+  1721.46 MHz at 50 steps, 0.29% low, so the bench keeps 50 steps a period.
+- After a 0.05 V VCTRL step (0.6 to 0.65 V, code 8) the period moved from
+  898.5 ps to 937 ps over the first 18 ns and was still moving, because VBP
+  follows VCTRL through the bias decoupling. Each VCTRL level therefore gets a
+  run of its own, whose start-up settles the bias in less time than a step.
+- With a 0.2% tolerance on four periods, 6 of 64 codes at 0.45 V and 24 of 64
+  at 0.85 V failed the check at ss_105C_1v71. At 0.85 V the period still moved
+  by up to 11% a few periods after a code step, where the bias current is low.
+
+Runs side by side are split by frequency, one run for each octave below the
+fastest point at a VCTRL, and long runs are split in two, so that up to three
+ngspice processes end together. The run at ss_105C_1v71 still took 14.6
+minutes for the 128 span points and 19.9 minutes up to the end of the band
+searches, on a machine shared with other ngspice runs (load average 9 to 12 on
+8 cores). Each time step of the ring, bias, buffers and divider costs about
+10 ms, and the spans alone need about 160,000 steps at 50 a period. That run
+then stopped in its temperature cases on a band that it had not measured at
+VPRE at the other temperature, which is now measured first. Its figures above
+were read from the run's own waveforms. It has not been rerun, and neither
+tt_025C_1v80 nor ff_n40C_1v89 has been run with this bench.
+
+The temperature cases take the band that the search keeps at each extreme and
+run it at the other on a 50 mV VCTRL grid near the VCTRL that its VPRE
+frequency and the corner's slope predict, reaching further along the grid up to
+1.0 V while the ring runs. A case whose band does not reach its frequency
+anywhere the ring runs is printed with the furthest VCTRL at which it runs and
+counts as no margin in vctrl_margin_pct.
