@@ -1,6 +1,6 @@
 * arihold PLL top level
 
-.subckt pll VDDA VSSA REF CLKOUT FB WIDE WIDE_CLR BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 DIVM0 DIVM1 DIVM2
+.subckt pll VDDA VSSA REF CLKOUT FB WIDE WIDE_CLR BAND0 BAND1 BAND2 BAND3 DIVM0 DIVM1 DIVM2
 + PUMP_EN HOLD PRESET PD START CLK_EN VCTRL
 
 * phase detector
@@ -22,7 +22,7 @@ XHOLD PUMPI VCTRL VPRE HOLD PRESET VDDA VSSA hold
 XBIAS VCTRL VX VCB VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDDA VSSA bias
 
 * oscillator and buffers
-XRING VBN VBP RUN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 OUTP OUTN VDDA VSSA ring
+XRING VBN VBP RUN BAND0 BAND1 BAND2 BAND3 OUTP OUTN VDDA VSSA ring
 XBUFO OUTP OUTN CLK_EN PD CLKOUT VDDA VSSA outbuf
 XBUFD OUTP OUTN VDDA PD CKDIV VDDA VSSA outbuf
 

@@ -33,7 +33,7 @@ OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
 
 
-BAND_BITS = 6
+BAND_BITS = 4
 BAND_NODES = " ".join(f"band{bit}" for bit in range(BAND_BITS))
 
 

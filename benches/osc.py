@@ -4,6 +4,7 @@
 import itertools
 import math
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,9 +13,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import oscmeasure as om  # noqa: E402
-from spicerun import BenchError, corner, finish, preamble, start_ngspice  # noqa: E402
+from spicerun import ROOT, BenchError, corner, finish, preamble, start_ngspice  # noqa: E402
 
-BAND_BITS = 6
+
+def ring_band_bits():
+    # the band port width is read from the ring, so the bench follows the bank in analog/
+    text = (ROOT / "analog" / "ring.spice").read_text()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].lower() == "ring":
+            return sum(1 for port in fields[2:] if re.fullmatch(r"B\d+", port, re.IGNORECASE))
+    raise BenchError("analog/ring.spice has no ring subcircuit")
+
+
+BAND_BITS = ring_band_bits()
 CODES = 1 << BAND_BITS
 # VCTRL_MIN and VCTRL_MAX: inside the pumps' compliance and over 10% of VDD from either rail
 CONTROL_WINDOW = (0.45, 0.85)

@@ -837,3 +837,25 @@ frequency and the corner's slope predict, reaching further along the grid up to
 1.0 V while the ring runs. A case whose band does not reach its frequency
 anywhere the ring runs is printed with the furthest VCTRL at which it runs and
 counts as no margin in vctrl_margin_pct.
+
+Loop bench with the six-bit ring
+--------------------------------
+
+With the six-bit ring the loop bench first stopped in its gain check at every
+corner it reached: the VBN and VBP gains from its forced-bias oscillator runs
+gave -546 MHz/V against a measured KVCO of -1242 MHz/V at tt_025C_1v80
+(``signoff sim`` loop bench, schematic). The runs took VBN and VBP from the
+operating point with the ring stopped and timed the ring 8 ns after its start.
+The doubled ring pulls VBP well away from that point once it runs. The
+oscillator runs now time the ring 40 ns after its start and take VBN and VBP as
+averages over the timed periods, and the scale came to 1.39, 1.73 and 1.56 (tt,
+ss, ff).
+
+The transistor run then failed its correction check at tt_025C_1v80 and
+ss_105C_1v71. FB walked later by 18 ps a cycle at first and 29 ps at the end
+(tt), because the ring's own start pulls VBP down by about 7 mV at tt and the
+bias takes about 100 ns to recover. The ring ran 2.4 MHz slow at 110 ns and was
+back within 0.3 MHz of 800 MHz at 250 ns, with VCTRL moving the right way
+throughout, so the loop was correcting a start-up disturbance that a locked loop
+never sees. The transistor run now lets four reference cycles pass after the
+release before its ten-cycle window. The check itself is unchanged.

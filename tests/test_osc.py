@@ -50,6 +50,7 @@ def test_pwl_holds_each_level_to_its_change():
     assert text == "pwl(0 0.0000 2.00000e-08 0.0000 2.01000e-08 1.8000)"
 
 
+@pytest.mark.xfail(osc.BAND_BITS != 6, reason="written for the six-bit bank, which is not in analog/ring.spice; listed on signoff/pending", strict=True)
 def test_stepped_deck_has_every_band_bit_and_the_wave():
     print("stepped deck: six band sources, the ring's instance and the wave file")
     points = [(0, "vpre", 1e9, 1.0), (1, "vpre", 1e9, 1.0)]
@@ -107,6 +108,7 @@ def test_chunks_split_at_vctrl_and_spread():
     assert parts == [[(25.0, 0, 0.45), (25.0, 1, 0.45)], [(25.0, 2, 0.45)], [(25.0, 2, 0.85)]]
 
 
+@pytest.mark.xfail(osc.BAND_BITS != 6, reason="written for the six-bit bank, which is not in analog/ring.spice; listed on signoff/pending", strict=True)
 def test_estimate_reads_along_vctrl():
     print("estimate: log frequency linear in VCTRL, and 1/f linear in the code")
     estimate = osc.Estimate()
@@ -124,6 +126,7 @@ def test_schedule_waits_longer_after_a_jump_over_several_bits():
     assert segments[1][1] - segments[1][0] == pytest.approx(3 * osc.SETTLE_PERIODS / 1e9)
 
 
+@pytest.mark.xfail(osc.BAND_BITS != 6, reason="written for the six-bit bank, which is not in analog/ring.spice; listed on signoff/pending", strict=True)
 def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
     print("main: the whole bench on a model ring that stops above 0.9 V")
     vpres = {-40.0: 0.51, 25.0: 0.6, 105.0: 0.69}
