@@ -29,15 +29,18 @@ bias generator's replica and amplifier set VBN so that a ring half-stage with
 its load gate at VX swings down to VX, and its VBP stage copies that level onto
 the ring's load gates. The frequency falls as VCTRL rises.
 
-The ring has three differential stages with symmetric loads and a 6-bit binary
-band bank of unit MIM capacitors on each of its six nodes (band 0 is the
-fastest). An off capacitor's plate is held at VBP through a long-channel keeper.
-START is sampled on the rising edge of REF, and the resulting RUN releases the
-ring, the TSPC divide-by-2 and the counter together, so the first FB edge
-follows the releasing REF edge by N VCO periods plus a fixed delay.
+The ring has three differential stages with symmetric loads and a 4-bit binary
+band bank on each of its six nodes (band 0 is the fastest). An off capacitor's
+plate is held at VBP through a long-channel keeper. START is sampled on the
+rising edge of REF, and the resulting RUN releases the ring, the TSPC divide-by-2
+and the counter together, so the first FB edge follows the releasing REF edge
+by N VCO periods plus a fixed delay. A six-bit bank on a ring stage of twice the
+size was designed for the band steps and top margin that the design review asks
+for (T1), but it is not in this edition, because the loop bench could not start
+its transistor run in lock on it. The design notes give its figures.
 
 pll_ctrl, clocked by the reference, powers the loop up, finds the band by a
-6-bit successive approximation with VCTRL at VPRE, closes the loop and reports
+successive approximation with VCTRL at VPRE, closes the loop and reports
 lock. In standby it keeps the band and M, opens the hold switch and powers the
 bias, ring and dividers down. The VCB follower and four resistor units stay on
 at low current, so VX and VCB hold the held level, and after the wake the
@@ -73,7 +76,7 @@ Ports
    * - WIDE_CLR
      - in
      - clears WIDE and holds it clear while high
-   * - BAND0 to BAND5
+   * - BAND0 to BAND3
      - in
      - band code, 0 is the fastest band
    * - DIVM0 to DIVM2
@@ -101,8 +104,8 @@ Ports
      - analog
      - control voltage on C1, brought out for test and for the benches
 
-The control window is 0.45 to 0.85 V. Above about 0.85 to 0.9 V the ring's
-swing collapses.
+pll_ctrl drives a 6-bit band code. The top two bits are left open with this
+edition's 4-bit bank.
 
 Results against the specification
 ---------------------------------

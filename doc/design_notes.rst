@@ -859,3 +859,15 @@ back within 0.3 MHz of 800 MHz at 250 ns, with VCTRL moving the right way
 throughout, so the loop was correcting a start-up disturbance that a locked loop
 never sees. The transistor run now lets four reference cycles pass after the
 release before its ten-cycle window. The check itself is unchanged.
+
+With that window the check passed at tt_025C_1v80 and ss_105C_1v71, but the
+loop was still 330 ps (tt) and 232 ps (ss) from lock in the window, and its
+pump pulses of that width gave a -30.3 dBc reference spur at tt, against -32
+dBc and the first cut's -45.6 dBc (``signoff sim`` loop bench, schematic, with
+the model bench beside it). Starting the transistor run nearer lock needs the
+ring's frequency after the bias has recovered from the ring's start, about
+200 ns, which the start run cannot reach within the bench's time. The six-bit
+ring was therefore taken out of analog/ring.spice again, and the first cut's
+4-bit ring is back in the loop. The fix to carry forward is a bias that
+recovers from the ring's start within a few reference cycles, or a start run
+that times the ring after it has.
