@@ -15,7 +15,7 @@ deps:
 loop: deps
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
 
-BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge wake
+BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge
 BLOCK_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89 ss_n40C_1v71 ff_105C_1v71
 
 blocks:
@@ -37,7 +37,7 @@ osc: deps
 	signoff sim signoff/arihold.toml osc --corner $(CORNER)
 
 CROSSINGS := ss_n40C_1v71,ff_105C_1v71,ff_025C_1v80_rchigh,ss_025C_1v80_rclow
-CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge wake pump osc
+CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge pump
 
 crossings: deps
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings

@@ -6,14 +6,14 @@
 * phase detector
 XPFD REF FB PUMP_EN WIDE_CLR UP UPB DN DNB WIDE VDDA VSSA pfd
 
-* integral pump, four fixed segments onto C1 through the hold switch, zero near a seventh of the crossover
-* Its replica references VCB, the follower of VCTRL, so that the replica load draws nothing
-* from C1 and PD leaves the reference in place, and its idle current is steered into VCB too.
-XPI UP UPB DN DNB PUMPI VCB VCB PD VDDA VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VSSA pump
+* integral pump, two fixed segments onto C1 through the hold switch; its replica
+* references VBP, the buffered copy of VCTRL, so that the replica load draws nothing from C1,
+* and its idle current is steered into VBP too
+XPI UP UPB DN DNB PUMPI VBP VBP VBN VDDA VDDA VSSA VSSA VSSA VSSA VSSA VSSA VDDA VSSA pump
 
 * proportional pump, M segments, into the bias generator's reference VX
 * its idle current is steered into VCB, the follower that VX returns to
-XPP UP UPB DN DNB VX VX VCB PD VDDA VDDA VDDA VDDA S4 S5 S6 S7 VDDA VSSA pump
+XPP UP UPB DN DNB VX VX VCB VBN VDDA VDDA VDDA VDDA S4 S5 S6 S7 VDDA VSSA pump
 
 * filter and hold
 XHOLD PUMPI VCTRL VPRE HOLD PRESET VDDA VSSA hold

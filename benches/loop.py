@@ -2,15 +2,10 @@
 # Transistor loop bench
 
 import sys
-import threading
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import agreement  # noqa: E402
-import fit  # noqa: E402
-import oscmeasure as om  # noqa: E402
 import pllmeasure as pm  # noqa: E402
 from spicerun import (BenchError, corner, finish, preamble, printed,  # noqa: E402
                       run_ngspice, start_ngspice)
@@ -23,22 +18,17 @@ PHASE_STEP = 2e-9
 T_RELEASE = 50e-9
 SETTLE_CYCLES = 75
 LOCK_CYCLES = 10
-START_CYCLES = 4
 LOCK_OFFSET = 100e-12
 LEAK_WINDOW = 1.5e-6
 LEAK_INJECT = 50e-9
 MAX_STEP = 1 / F_TARGET / 50
-OSC_SETTLE = 40e-9
+OSC_SETTLE = 8e-9
 OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
 
 
-BAND_BITS = 4
-BAND_NODES = " ".join(f"band{bit}" for bit in range(BAND_BITS))
-
-
 def band_bits(band, vdd):
-    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(BAND_BITS)]
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
 
 
 # Oscillator runs
@@ -58,7 +48,7 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         "VDIVM1 divm1 0 0",
         f"VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
     if vbp_force is None:
         lines.append("XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
     else:
@@ -67,7 +57,7 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         lines.append(f"VBNF vbn 0 {vbn_force}")
         lines.append(f"VBPF vbp 0 {vbp_force}")
     lines += [
-        f"XRING vbn vbp run {BAND_NODES} outp outn vdda 0 ring",
+        "XRING vbn vbp run band0 band1 band2 band3 outp outn vdda 0 ring",
         "XBUFO outp outn vdda pd clkout vdda 0 outbuf",
         "XBUFD outp outn vdda pd ckdiv vdda 0 outbuf",
         "XDIV2 ckdiv run ckhalf ckhalfb vdda 0 div2",
@@ -80,10 +70,6 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
         f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
         f"meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={OSC_SETTLE:.4g}",
-        f"meas tran vbn_run avg v(vbn) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
-        f"meas tran vbp_run avg v(vbp) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
-        "echo \"vbn_run = $&vbn_run\"",
-        "echo \"vbp_run = $&vbp_run\"",
         "if t2 > t1",
         f"  let freq = {OSC_PERIODS}/(t2-t1)",
         "else",
@@ -97,19 +83,14 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
 
 
 def osc_values(text, tag):
-    # VBN and VBP are taken with the ring running, since the ring's own current pulls VBP
-    # well away from its operating point with the ring stopped
-    names = ("v(vpre)", "v(vctrl)", "vbn_run", "vbp_run", "freq")
     values = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"):
             values.setdefault(fields[0], float(fields[2]))
-    missing = set(names) - set(values)
+    missing = {"v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"} - set(values)
     if missing:
         raise BenchError(f"oscillator run {tag} printed no {', '.join(sorted(missing))}")
-    values["v(vbn)"] = values.pop("vbn_run")
-    values["v(vbp)"] = values.pop("vbp_run")
     return values
 
 
@@ -137,21 +118,26 @@ def osc_run(env, tag, band, vctrl, f_min=0.6 * F_TARGET, vbp_force=None, vbn_for
 
 
 def find_lock_point(env):
-    # choose the band as the logic does: successive approximation over every band bit with
-    # VCTRL at VPRE, the final code counted too, and the measured band nearest the target kept
+    # choose the band as the logic does, by successive approximation with VCTRL at VPRE
     search = {}
-    while True:
-        state, band = om.search({code: run["freq"] for code, run in search.items()}, F_TARGET, BAND_BITS)
-        if state == "kept":
-            break
-        search[band] = osc_run(env, f"search_{band}", band, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
-        freq = search[band]["freq"]
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        search[trial] = osc_run(env, f"search_{trial}", trial, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
+        freq = search[trial]["freq"]
         if freq > 0:
-            print(f"loop: band {band} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
-    vpre = search[band]["v(vpre)"]
+            print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
+        if freq >= F_TARGET:
+            band = trial
+    vpre = search[8]["v(vpre)"]
     print(f"loop: VPRE {vpre:.3f} V", flush=True)
-    print(f"loop: band {band} kept, {search[band]['freq'] / 1e6:.1f} MHz at VPRE", flush=True)
-    if search[band]["freq"] <= 0:
+    # the search has run band and band + 1 already, but for band 0
+    if band not in search:
+        search[band] = osc_run(env, f"search_{band}", band, "vpre")
+    candidates = {code: search[code]["freq"] for code in (band, band + 1) if code in search}
+    band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
+    print(f"loop: band {band} kept, {candidates[band] / 1e6:.1f} MHz at VPRE", flush=True)
+    if candidates[band] <= 0:
         raise BenchError(f"band {band} does not oscillate at VPRE")
 
     # find the control voltage for the target by secant steps from VPRE
@@ -278,7 +264,7 @@ def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=Non
         "VDIVM1 divm1 0 0",
         "VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
     if t_inject is not None:
         lines.append(f"IINJ 0 vctrl pwl(0 0 {t_inject:.6e} 0 {t_inject + 1e-9:.6e} {LEAK_INJECT:.4g})")
     return lines
@@ -300,7 +286,7 @@ def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl):
     lines = [preamble("loop bench transistor run", env)]
     lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
     lines += [
-        f"XPLL vdda 0 ref clkout fb wide wide_clr {BAND_NODES} divm0 divm1 divm2",
+        "XPLL vdda 0 ref clkout fb wide wide_clr band0 band1 band2 band3 divm0 divm1 divm2",
         "+ pump_en hold preset pd start clk_en vctrl pll",
         "CLOAD clkout 0 200f",
         "CFB fb 0 20f",
@@ -329,8 +315,8 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
     lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
     lines += [
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
-        "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
-        "XPP up upb dn dnb vx vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
+        "XPI up upb dn dnb pumpi vbp vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump",
+        "XPP up upb dn dnb vx vx vcb vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
         "* gate load of the ring's loads and tails",
@@ -424,22 +410,9 @@ def main():
     shift = first_fb - T_REF - LOCK_OFFSET
     print(f"loop: transistor run starts at VCTRL {vctrl_t:.5f} V, first FB edge expected "
           f"{first_fb * 1e9:.3f} ns after the release", flush=True)
-    # the ring's own start pulls VBP for about 100 ns, so the window starts after START_CYCLES
-    t_lock_off = T_RELEASE + (START_CYCLES + LOCK_CYCLES + 0.75) * T_REF
+    t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
     folder_t = env["dir"] / "loop" / "transistor"
     run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, shift, vctrl_t), folder_t)
-
-    # fit the loop model's parameters beside the transistor run
-    fitted = {}
-
-    def fit_model():
-        try:
-            fitted["params"], _ = fit.run_fit(env, env["dir"] / "loop" / "model" / "fit")
-        except Exception as error:  # reported after the transistor run
-            fitted["error"] = error
-
-    fitter = threading.Thread(target=fit_model, daemon=True)
-    fitter.start()
 
     finish(run_t, folder_t)
     print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
@@ -496,15 +469,6 @@ def main():
     print(f"band = {lock['band']}")
     print(f"start_delay_ns = {delay * 1e9:.3f}")
     print(f"start_freq_mhz = {f_start / 1e6:.3f}")
-
-    # the loop model from the settling run's start, over the cycles with the pumps on
-    fitter.join()
-    if "error" in fitted:
-        raise BenchError(f"the loop model's fit failed: {fitted['error']}")
-    model_error = agreement.loop_bench_error(env, lock["band"], lock["vctrl"], -PHASE_STEP, ref_b, fb_b,
-                                             T_RELEASE, t_settle_off, env["dir"] / "loop" / "model",
-                                             params=fitted["params"])
-    print(f"model_error_pct = {model_error:.2f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

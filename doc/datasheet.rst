@@ -2,52 +2,34 @@ arihold datasheet
 =================
 
 arihold is a self-biased ring PLL for SKY130 at 1.8 V that multiplies a 50 MHz
-reference by N = 8 to 16 (even) to 400 to 800 MHz. It holds its control voltage
-through standby, so a wake needs no new band search, and with the pumps held
-off its controller reads the loop's own forward-path leakage from the drift of
-the divided clock. This edition covers the second transistor cut of the analog
-blocks, the controller pll_ctrl and the loop model. The noise budget, the ring
-layout and the controller's place-and-route flow are not built yet. Every
-figure names its run and says whether it comes from the schematic or the model.
+reference by N = 8 to 16 (even) to 400 to 800 MHz. This edition covers the
+first transistor cut of the analog blocks. The controller, the loop model, the
+noise budget and the layout are not built yet, and every figure below comes
+from schematic simulation unless it says otherwise.
 
 Operation
 ---------
 
 The tri-state PFD drives two replica-biased charge pumps. Each pump segment
-keeps its sink and source running and steers them into the output while on and
-into a dump node near the output while off, so no switch opens onto the output
-from a node at a rail. The pumps' unit current Iu is set by VDD less a diode
-drop across 21 pieces of the same res_high_po piece that builds the loop
-resistor, so the product of Iu and the resistor unit Ru follows neither the
-sheet resistance nor VBN. The integral pump (four segments) charges C1 (68 pF at
-tt, cap_mim_m3_1) through the transmission-gate hold switch. The proportional
-pump (M = N/2 segments) drives VX, the reference input of the bias generator,
-which returns to VCB, a follower of VCTRL, through M parallel resistor units
-with M switched C2 units on the same code. The loop is then the same for every
-N: the crossover is Iu Ru Kr fREF / 2 pi, with Kr the ring's relative gain. The
-bias generator's replica and amplifier set VBN so that a ring half-stage with
-its load gate at VX swings down to VX, and its VBP stage copies that level onto
-the ring's load gates. The frequency falls as VCTRL rises.
+keeps its sink and source running and steers them, with the PFD's true and
+complement outputs, into the output while on and into a dump node near the
+output while off, so no switch opens onto the output from a node at a rail.
+The integral pump (two unit segments) charges C1 (68 pF at tt, cap_mim_m3_1)
+through the transmission-gate hold switch and dumps into VBP. The proportional
+pump (M = N/2 unit segments) drives VX, the reference input of the bias
+generator, and dumps into VCB. VX is connected to VCB, a follower of VCTRL,
+through M parallel res_high_po units, so Ip R is the same for every N and the
+proportional charge never reaches C1. The bias generator's
+replica and amplifier set VBN so that a ring half-stage with its load gate at VX
+swings down to VX, and the VBP output stage of M segments copies that level
+onto the ring's load gates. The frequency falls as VCTRL rises.
 
 The ring has three differential stages with symmetric loads and a 4-bit binary
 band bank on each of its six nodes (band 0 is the fastest). An off capacitor's
 plate is held at VBP through a long-channel keeper. START is sampled on the
 rising edge of REF, and the resulting RUN releases the ring, the TSPC divide-by-2
 and the counter together, so the first FB edge follows the releasing REF edge
-by N VCO periods plus a fixed delay. A six-bit bank on a ring stage of twice the
-size was designed for the band steps and top margin that the design review asks
-for (T1), but it is not in this edition, because the loop bench could not start
-its transistor run in lock on it. The design notes give its figures.
-
-pll_ctrl, clocked by the reference, powers the loop up, finds the band by a
-successive approximation with VCTRL at VPRE, closes the loop and reports
-lock. In standby it keeps the band and M, opens the hold switch and powers the
-bias, ring and dividers down. The VCB follower and four resistor units stay on
-at low current, so VX and VCB hold the held level, and after the wake the
-controller waits 16 reference cycles (BIAS_WAIT) for the bias before it
-releases START. A leak reading counts FB periods over a grid of windows with the
-pumps off and turns the drift into a current, a predicted reference spur and a
-hold time. The pll_ctrl user guide gives its ports, registers and sequences.
+by N VCO periods plus a fixed delay.
 
 Ports
 -----
@@ -81,7 +63,7 @@ Ports
      - band code, 0 is the fastest band
    * - DIVM0 to DIVM2
      - in
-     - M - 4, also selects the proportional segments, resistor units and C2 units
+     - M - 4, also selects the proportional segments
    * - PUMP_EN
      - in
      - low holds the PFD in reset, so both pumps are off
@@ -93,7 +75,7 @@ Ports
      - high ties VCTRL to VPRE
    * - PD
      - in
-     - high powers down the pumps, bias generator, ring and buffers
+     - high powers down the bias generator, ring and buffers
    * - START
      - in
      - low stops the ring and resets the dividers; its rise takes effect on the next REF edge
@@ -103,9 +85,6 @@ Ports
    * - VCTRL
      - analog
      - control voltage on C1, brought out for test and for the benches
-
-pll_ctrl drives a 6-bit band code. The top two bits are left open with this
-edition's 4-bit bank.
 
 Results against the specification
 ---------------------------------

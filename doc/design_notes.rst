@@ -867,7 +867,18 @@ dBc and the first cut's -45.6 dBc (``signoff sim`` loop bench, schematic, with
 the model bench beside it). Starting the transistor run nearer lock needs the
 ring's frequency after the bias has recovered from the ring's start, about
 200 ns, which the start run cannot reach within the bench's time. The six-bit
-ring was therefore taken out of analog/ring.spice again, and the first cut's
-4-bit ring is back in the loop. The fix to carry forward is a bias that
-recovers from the ring's start within a few reference cycles, or a start run
-that times the ring after it has.
+ring was therefore taken out of analog/ring.spice again.
+
+With the first cut's 4-bit ring back and the second-cut pumps and bias kept,
+the same happened at ss_105C_1v71 in a clean-clone run of .ci/run: VBP rose
+from 0.788 to 0.795 V over the first 60 ns after the ring's start and then fell
+back slowly, the ring ran at 794.4 MHz at 130 ns, and the window saw 525 ps of
+mean phase error and a -26.3 dBc spur. tt_025C_1v80 met every loop row in that
+run (spur -42.1 dBc). The first cut had shown 18 to 84 ps at ss, so the slow
+recovery comes with the second-cut bias (the follower kept alive, the integral
+pump referenced to VCB, or the resistor reference). The pumps and bias were
+taken back to the first cut as well, so this edition's analog blocks are the
+first cut's, and every entry above that describes the second cut describes
+cells that are in the history of main, not in analog/. The fix to carry
+forward is a bias that recovers from the ring's start within a few reference
+cycles, found with a deck of the ring's start alone, before the loop bench.
