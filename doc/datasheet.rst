@@ -3,9 +3,10 @@ arihold datasheet
 
 arihold is a self-biased ring PLL for SKY130 at 1.8 V that multiplies a 50 MHz
 reference by N = 8 to 16 (even) to 400 to 800 MHz. This edition covers the
-first transistor cut of the analog blocks. The controller, the loop model, the
-noise budget and the layout are not built yet, and every figure below comes
-from schematic simulation unless it says otherwise.
+first transistor cut of the analog blocks, the controller pll_ctrl and the loop
+model. The noise budget, the layout and the controller's place-and-route flow
+are not built yet. Every figure below comes from schematic simulation unless it
+says otherwise.
 
 Operation
 ---------
@@ -203,13 +204,81 @@ every corner. FB against REF over its ten cycles, in ps:
      - 45 22 10 1 -9 -12 -14 -15 -15 -15
      - -14.7, -0.1
 
-The rows not listed above are not built yet and stand on the pending list, which
-gives the reason for each: range_low, range_high, band_overlap and temperature_margin
-(oscillator bench), wake_error (hold bench), relock and relock_phase (model with
-logic), leak_reading (leak bench), jitter (noise budget), bandwidth_min,
-bandwidth_max, peaking and model_agreement (loop model), the logic rows and the
-flow rows. The stretch row spur_prediction has no bench yet.
+The logic rows come from the logic bench, which runs pll_ctrl on the
+SystemVerilog models with the tt parameter set (model with logic): 23 cases, no
+failure, and no unknown output after reset in the Icarus reset test. The pll_ctrl
+user guide lists the cases, the registers and the sequences.
 
+The rows not listed above stand on the pending list, which gives the reason for
+each: range_low, range_high, band_overlap, temperature_margin and top_margin
+(oscillator bench), wake_error (hold bench), relock, relock_phase,
+bandwidth_min, bandwidth_max and peaking (model bench), leak_reading (leak
+bench), model_agreement, jitter (noise budget) and the flow rows. The stretch
+row spur_prediction has no bench yet.
+
+Second cut, not in this edition
+-------------------------------
+
+A second cut of the analog blocks repaired the design review's findings T1 to
+T5: a six-bit bank of unit capacitors on a ring stage of twice the size, the
+pump unit current from VDD through 21 pieces of the loop resistor's res_high_po
+piece, C2 in M switched units, and a VCB follower and resistor units kept alive
+in standby. It was merged and then taken out of analog/ again, because the loop
+bench's transistor run could not start in lock on it at ss_105C_1v71 (spur -26.3
+dBc with the 4-bit ring, -30.3 dBc at tt with the six-bit ring). The oscillator,
+hold, model and leak benches were written and run on it. Their figures, all on
+the schematic under ``signoff sim`` unless noted, are given here for the next
+cut and are not this edition's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+     - Run
+   * - Iu Ru (mV)
+     - 162.9
+     - 160.3
+     - 170.5
+     - pump deck through benches/rundeck
+   * - pump mismatch, worst of 10 samples (%)
+     - 6.39
+     - 5.96
+     - 7.39
+     - pump bench
+   * - wake error after 50 us at 105 C (%)
+     - 0.016
+     - 0.047
+     - 0.008
+     - hold bench, 4-bit ring
+   * - lowest and highest -3 dB bandwidth over N (MHz)
+     - 2.17, 2.23
+     - 2.15, 2.23
+     -
+     - model bench, six-bit ring
+   * - largest peaking (dB)
+     - 0.77
+     - 0.61
+     -
+     - model bench, six-bit ring
+   * - relock (us) and largest phase error after lock (ns)
+     - 1.14, 0.134
+     - 1.30, 0.229
+     -
+     - model bench, six-bit ring
+   * - leak reading, worst error (%)
+     - 38.8
+     - not measured
+     - 50.2
+     - leak bench, six-bit ring; every reading but the one across temperature within 9.5%
+
+On the six-bit bank at ss_105C_1v71 the oscillator's own runs gave 116 MHz for
+the slowest band at 0.85 V, 1699 MHz for the fastest at 0.45 V, a smallest
+overlap of 90.7% and 1045.5 MHz in band 0 at VPRE (30.7% above 800 MHz), read
+from the waveforms of a stepped run that stopped in its temperature cases. The
+design notes give the failures met on the way.
 
 Block benches
 -------------
