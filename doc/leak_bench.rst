@@ -102,6 +102,11 @@ fails the bench.
 Results
 -------
 
+These runs were made on the second cut of the analog blocks, which is not in
+the current edition (the datasheet explains why), and the bench is not in
+sign-off. Its fit reads the second-cut pump ports, and it was not run on the
+first-cut cells now in analog/.
+
 The figures below are from ``signoff sim`` of bench leak at each corner on the
 schematic (leak_na, leak_open_na) and on the loop model with pll_ctrl
 (error_pct). The limit is the specification's leak_reading row, 25% at most.
