@@ -104,8 +104,7 @@ Results
 
 These runs were made on the second cut of the analog blocks, which is not in
 the current edition (the datasheet explains why), and the bench is not in
-sign-off. Its fit reads the second-cut pump ports, and it was not run on the
-first-cut cells now in analog/.
+sign-off. It was not run on the first-cut cells now in analog/.
 
 The figures below are from ``signoff sim`` of bench leak at each corner on the
 schematic (leak_na, leak_open_na) and on the loop model with pll_ctrl

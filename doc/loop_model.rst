@@ -142,8 +142,7 @@ Results
 
 These runs were made on the second cut of the analog blocks, which is not in
 the current edition (the datasheet explains why), and the bench is not in
-sign-off. Its fit reads the second-cut pump ports, and it was not run on the
-first-cut cells now in analog/.
+sign-off. It was not run on the first-cut cells now in analog/.
 
 The model bench ran once at each corner under ``signoff sim``, with the loop
 model fitted to the schematic (four band bits, the re-centred pumps and bias
