@@ -149,7 +149,8 @@ commit 4fa3515, which changed only documents since, gave the same figures for
 every row that sign-off runs, ended SIGNOFF OPEN and took 16.5 minutes on this
 machine (8 cores), the loop bench 11.1 to 16.4 minutes a corner within it. The
 loop bench's time-out went from 40 to 60 minutes after that run, as a guard
-against a hung run on the slower CI machine. Kept bands and loop gains at the
+against a hung run on the slower CI machine. In this edition ``.ci/run`` on a clean clone of commit b8b2962, with the same
+analog cells, gave exactly these figures in 19 minutes on this machine. Kept bands and loop gains at the
 lock point, from the loop bench's own oscillator runs and its start run:
 
 .. list-table::
@@ -419,6 +420,80 @@ At tt_025C_1v80 (``benches/rundeck`` on the code of commit e30e13c, schematic)
 VBN still sits at 0.56 V with VCTRL at VDD, UP stays on, and the pump current
 pulls VCTRL down to 1.0 V in 7.8 us and to VPRE in 9.2 us. The other corners
 were not run.
+
+Crossings
+---------
+
+``make crossings`` runs the block decks at the crossings that the
+specification's ranges allow. The figures below are from its run on the
+first-cut cells of this edition (``signoff sim benches/crossings.toml``,
+schematic, no mismatch). The pump bench's run at the crossings had not finished
+when this edition was closed and is not recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v71
+     - ff_105C_1v71
+     - ff, 25 C, 1.8 V, R and C high
+     - ss, 25 C, 1.8 V, R and C low
+   * - PFD reset pulse (ps), 150 to 300 planned
+     - 270
+     - 212
+     - 189
+     - 241
+   * - WIDE threshold (ns), 0.25 planned
+     - 0.342
+     - 0.227
+     - 0.205
+     - 0.313
+   * - CLKOUT duty cycle, worst (%)
+     - 49.0
+     - 50.4
+     - 49.4
+     - 50.3
+   * - output buffer current with PD high (nA)
+     - 0.2
+     - 3747
+     - 151
+     - 1.0
+   * - div2 highest working input (GHz)
+     - 3.0
+     - 4.5
+     - 4.5
+     - 3.5
+   * - counter highest clock (GHz)
+     - 0.8
+     - 1.4
+     - 1.6
+     - 1.0
+   * - hold switch drop at 10 uA, worst (mV)
+     - 162
+     - 4.4
+     - 5.9
+     - 20.0
+   * - hold-node leakage, worst (nA)
+     - 0.004
+     - 0.81
+     - 0.004
+     - 0.004
+   * - pedestal (mV)
+     - 0.10
+     - 0.14
+     - 0.13
+     - 0.15
+   * - preset settling (us)
+     - 7.06
+     - 1.53
+     - 2.00
+     - 1.86
+
+Every block kept working at the crossings. The known misses of the hold cell
+grow at ss_n40C_1v71: the closed switch drops 162 mV near VCTRL = 0.9 V and the
+preset takes 7.1 us to settle. The WIDE threshold is 0.34 ns at the cold slow
+crossing, and the output buffers draw 3.7 uA with PD high at ff_105C_1v71.
+These stand on the pending list.
 
 Run times
 ---------
