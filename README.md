@@ -50,7 +50,7 @@ make check    # pytest, then signoff run on every configuration, then signoff/pe
 | `make osc`, `make standby`, `make model`, `make leak` | the oscillator, hold, model and leak benches; written and run on the second-cut cells, not run on this edition's first-cut cells, and not in sign-off |
 | `make logic` | the pll_ctrl testbench and the Icarus reset test |
 | `make blocks` | the block decks (PFD, output buffer, dividers, hold cell, pump floor and charge) at five corners, outside sign-off |
-| `make crossings` | the block decks and the pump bench at the crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), outside sign-off; not yet run to the end |
+| `make crossings` | the block decks and the pump bench at the crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), outside sign-off; the datasheet gives the block decks' results |
 
 ### Tools
 
