@@ -27,7 +27,7 @@ Every block is a hand-written SPICE subcircuit in `analog/` on the kit's nfet_01
 | logic_cases | 6 at least | 23 |  |  | logic bench (model with logic) | met |
 | reset_unknowns | 0 | 0 |  |  | reset test of pll_ctrl alone in Icarus | met |
 
-lock_tt_phase and lock_tt_freq are the tt columns of lock_phase and lock_freq. The loop and pump figures are those of the first cut's analog blocks, unchanged in this edition. `.ci/run` on a clean clone of commit b8b2962 gave exactly the figures of the last edition's runs (commit e30e13c) for these rows, and the logic figures, in 19 minutes on 8 cores. Every other row of the specification stands on `signoff/pending` with its reason, and with the figures that the second-cut cells gave where they were run: range, band overlap, temperature margin and top margin (oscillator bench), wake error (hold bench), relock, relock phase, bandwidth and peaking (model bench), leak reading (leak bench), model agreement, jitter and the flow rows.
+lock_tt_phase and lock_tt_freq are the tt columns of lock_phase and lock_freq. The loop and pump figures are those of the first cut's analog blocks, unchanged in this edition. `.ci/run` on a clean clone of commit b8b2962 gave exactly the figures of the last edition's runs (commit e30e13c) for these rows, and the logic figures, in 19 minutes on 8 cores. `.ci/run` on a clean clone of commit 9c9e437, after which only documents changed, passed in 13 minutes and ended SIGNOFF OPEN, with every failing row on `signoff/pending`. Every other row of the specification stands on `signoff/pending` with its reason, and with the figures that the second-cut cells gave where they were run: range, band overlap, temperature margin and top margin (oscillator bench), wake error (hold bench), relock, relock phase, bandwidth and peaking (model bench), leak reading (leak bench), model agreement, jitter and the flow rows.
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its source, and the block benches' figures. The pll_ctrl user guide (`doc/pll_ctrl.rst`), the loop model (`doc/loop_model.rst`) and the leak bench (`doc/leak_bench.rst`) describe those parts.
 
