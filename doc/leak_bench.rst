@@ -131,7 +131,7 @@ schematic (leak_na, leak_open_na) and on the loop model with pll_ctrl
      - 50.2 (missed)
      - temperature case; the others 4.9% at most
 
-The tt figures come from the run before the two readings on the range ends
-were made unconditional, and the ss readings other than the temperature case
-were rerun in Icarus from that corner's saved fit and standby run with the
-final bench. The design notes give the causes of each miss.
+The tt and ff figures come from the final bench (13 readings each, 13.6 and
+18.6 minutes). The ss readings other than the temperature case were rerun in
+Icarus from that corner's saved fit and standby run with the final bench. The
+design notes give the causes of each miss.
