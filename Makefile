@@ -24,17 +24,9 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-leak: deps
-	signoff sim signoff/arihold.toml leak --corner $(CORNER)
-
-standby: deps
-	signoff sim signoff/arihold.toml hold --corner $(CORNER)
-
-model: deps
-	signoff sim signoff/arihold.toml model --corner $(CORNER)
-
-osc: deps
-	signoff sim signoff/arihold.toml osc --corner $(CORNER)
+standby leak model osc:
+	@echo "make $@: its bench was written for the second-cut cells and is not in signoff/arihold.toml (see signoff/pending)"
+	@exit 1
 
 CROSSINGS := ss_n40C_1v71,ff_105C_1v71,ff_025C_1v80_rchigh,ss_025C_1v80_rclow
 CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge pump
@@ -54,7 +46,6 @@ test: deps
 
 plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/arihold/spec/loop/tt_025C_1v80
-	$(PYTHON) doc/plots/tuning_curves.py build/signoff/arihold/spec/osc
 
 check: test
 	@for config in $(CONFIGS); do \

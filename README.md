@@ -47,7 +47,7 @@ make check    # pytest, then signoff run on every configuration, then signoff/pe
 | Target | Runs |
 |---|---|
 | `make loop` | the transistor loop bench |
-| `make osc`, `make standby`, `make model`, `make leak` | the oscillator, hold, model and leak benches; written and run on the second-cut cells, not run on this edition's first-cut cells, and not in sign-off |
+| `make osc`, `make standby`, `make model`, `make leak` | stop with a message: the oscillator, hold, model and leak benches were written and run on the second-cut cells and are not in `signoff/arihold.toml` in this edition |
 | `make logic` | the pll_ctrl testbench and the Icarus reset test |
 | `make blocks` | the block decks (PFD, output buffer, dividers, hold cell, pump floor and charge) at five corners, outside sign-off |
 | `make crossings` | the block decks and the pump bench at the crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), outside sign-off; the datasheet gives the block decks' results |
