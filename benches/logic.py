@@ -18,12 +18,13 @@ MODELS = sorted((ROOT / "tb" / "models").glob("*model.sv"))
 TESTBENCH = ROOT / "tb" / "pll_ctrl_tb.sv"
 RESET_TEST = ROOT / "tb" / "pll_ctrl_reset_tb.sv"
 
-# Cases: name, N for a ring variant, band and count it must give, limit in us
+# Cases: name, ring variant (N, band, the count it must give there, band bank if not the fitted one), limit in us
 CASES = [
     ("cold_n16", None, 200),
     ("cold_n8", None, 200),
     ("band_zero", (16, 0, 60.0), 200),
     ("band_zero_beyond", (16, 0, 48.0), 200),
+    ("band_zero_six_bit", (16, 0, 56.0, "six_bit"), 200),
     ("band_last", (8, 63, 68.0), 200),
     ("band_last_beyond", (8, 63, 90.0), 200),
     ("band_forced", None, 200),
@@ -121,9 +122,22 @@ def parse_reset(text):
 
 # Ring variants
 
-def ring_variant(base, n, band, count):
+def six_bit_bank(params):
+    """Bits 4 and 5 of the band bank carried on binary from bit 3."""
+    params["ring_cu4"] = 2 * params["ring_cu3"]
+    params["ring_cu5"] = 4 * params["ring_cu3"]
+
+
+BANKS = {"six_bit": six_bit_bank}
+
+
+def ring_variant(base, n, band, count, bank=None):
     """Copy of the parameter set whose ring gives band this count at VPRE."""
     params = dict(base)
+    if bank is not None:
+        if bank not in BANKS:
+            raise BenchError(f"unknown band bank {bank!r}")
+        BANKS[bank](params)
     present = 64 * paramset.frequency(params, band, params["vpre"]) / (n * params["f_ref"])
     params["ring_f0"] = params["ring_f0"] * count / present
     return params
@@ -153,8 +167,10 @@ def run_case(folder, base, case):
     params = PARAMS
     if variant:
         params = folder / f"params_{name}.txt"
+        bank = f", {variant[3]} band bank" if len(variant) > 3 else ""
         paramset.write_text(params, ring_variant(base, *variant),
-                            f"{PARAMS.name} with ring_f0 scaled for case {name}: N, band, count = {variant}")
+                            f"{PARAMS.name} with ring_f0 scaled for case {name}{bank}: "
+                            f"band {variant[1]} counts {variant[2]} at N {variant[0]}")
     command = ["vvp", "-N", "bench.vvp", f"+case={name}", f"+params={params}", f"+limit_us={limit_us}"]
     done = run(command, folder, f"case_{name}.log")
     if done.returncode != 0:

@@ -380,9 +380,14 @@ high with PRESET, with START low or with PD, and no output is unknown.
        lock, VCO at N times 50 MHz
    * - band_zero, band_last
      - Ring variants that need band 0 at N = 16 and band 63 at N = 8. The search
-       must count that band and keep a band within one count of the best.
+       must have counted that band in a trial and keep a band within one count of
+       the best.
    * - band_zero_beyond, band_last_beyond
      - The same bands counting 48 and 90: cal_fail, the loop left open
+   * - band_zero_six_bit
+     - Band 0 counting 56 on a variant whose band bits 4 and 5 carry on the
+       binary weights of bits 0 to 3, so that no code tried before the final
+       one lies within 51 to 85 and the search must count its final code to lock
    * - band_forced
      - A forced band replaces the search, and a write that clears the force
        searches again

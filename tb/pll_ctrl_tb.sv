@@ -389,10 +389,12 @@ module pll_ctrl_tb;
                     $sformatf("VCO %.3f MHz", model.f_vco / 1e6));
     endtask
 
-    // Record the bands tried with PRESET high
+    // Record the bands whose trial was counted
+    // BAND also sits at its reset value with PRESET and START high while VCTRL
+    // settles, so only the counting state marks a band as tried.
     logic [63:0] bands_tried = '0;
     always @(negedge clk_ref)
-        if (preset === 1'b1 && start === 1'b1)
+        if (ctrl.sequencer.state == ctrl.sequencer.TRIAL_COUNT)
             bands_tried[band] = 1'b1;
 
     // Case: a band search that must reach a given band, keeping it or failing
@@ -411,8 +413,9 @@ module pll_ctrl_tb;
             expect_true(status[1] && status[2] && cal_fail, "cal_fail",
                         $sformatf("status 0x%04h, band %0d, count %0d", status, band, count));
             expect_true(bands_tried[expected] && magnitude(band_count_at(band, n) - 64.0) <= best_error(n) + 1.0,
-                        "band", $sformatf("band %0d kept, model count %.2f, band %0d counted", band,
-                                          band_count_at(band, n), expected));
+                        "band", $sformatf("band %0d kept, model count %.2f, band %0d %s", band,
+                                          band_count_at(band, n), expected,
+                                          bands_tried[expected] ? "counted" : "never counted"));
             expect_true(!pump_en && preset && !clk_en && !lock, "open",
                         "loop left open at VPRE with CLK_EN low");
             wait_cycles(300);
@@ -420,10 +423,12 @@ module pll_ctrl_tb;
         end else begin
             wait_lock(3000, reached, at);
             apb_read(R_BAND_COUNT, count, error);
-            expect_true(reached && !cal_fail, "lock", $sformatf("lock after %.2f us", at / 1000.0));
+            expect_true(reached && !cal_fail, "lock",
+                        reached ? $sformatf("lock after %.2f us", at / 1000.0) : "no lock in 3000 cycles");
             expect_true(bands_tried[expected] && magnitude(band_count_at(band, n) - 64.0) <= best_error(n) + 1.0,
-                        "band", $sformatf("band %0d kept with count %0d, model count %.2f, band %0d counted",
-                                          band, count, band_count_at(band, n), expected));
+                        "band", $sformatf("band %0d kept with count %0d, model count %.2f, band %0d %s",
+                                          band, count, band_count_at(band, n), expected,
+                                          bands_tried[expected] ? "counted" : "never counted"));
         end
     endtask
 
@@ -881,6 +886,8 @@ module pll_ctrl_tb;
             case_band(16, 0, 1'b0);
         else if (case_name == "band_zero_beyond")
             case_band(16, 0, 1'b1);
+        else if (case_name == "band_zero_six_bit")
+            case_band(16, 0, 1'b0);
         else if (case_name == "band_last")
             case_band(8, 63, 1'b0);
         else if (case_name == "band_last_beyond")

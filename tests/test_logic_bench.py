@@ -85,3 +85,25 @@ def test_ring_variant_count(n, band, count):
     assert variant["ring_f0"] != base["ring_f0"]
     assert {key: value for key, value in variant.items() if key != "ring_f0"} == \
         {key: value for key, value in base.items() if key != "ring_f0"}
+
+
+def variant_count(params, band, n):
+    return 64 * paramset.frequency(params, band, params["vpre"]) / (n * params["f_ref"])
+
+
+def test_six_bit_variant_only_final_code_in_range():
+    print("six-bit bank: band 0 counts 56, and no code the search tries before it lies in 51 to 85")
+    base = paramset.read_text(logic.PARAMS)
+    variant = logic.ring_variant(base, 16, 0, 56.0, "six_bit")
+    assert variant_count(variant, 0, 16) == pytest.approx(56.0, rel=1e-9)
+    assert variant["ring_cu4"] == pytest.approx(2 * base["ring_cu3"])
+    assert variant["ring_cu5"] == pytest.approx(4 * base["ring_cu3"])
+    for code in (32, 16, 8, 4, 2, 1):
+        assert not 51 <= variant_count(variant, code, 16) <= 85, code
+
+
+def test_unknown_bank_fails():
+    print("a band bank the bench does not know is refused")
+    base = paramset.read_text(logic.PARAMS)
+    with pytest.raises(logic.BenchError):
+        logic.ring_variant(base, 16, 0, 56.0, "seven_bit")
