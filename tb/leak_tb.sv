@@ -4,25 +4,6 @@
 
 module leak_tb;
 
-    // Register addresses
-    localparam logic [5:0] R_BAND        = 6'h02;
-    localparam logic [5:0] R_STATUS      = 6'h04;
-    localparam logic [5:0] R_READ        = 6'h06;
-    localparam logic [5:0] R_C1          = 6'h08;
-    localparam logic [5:0] R_GAIN        = 6'h0a;
-    localparam logic [5:0] R_PEDESTAL    = 6'h0c;
-    localparam logic [5:0] R_BIAS_WAIT   = 6'h12;
-    localparam logic [5:0] R_KR_R0       = 6'h18;
-    localparam logic [5:0] R_KR_0        = 6'h20;
-    localparam logic [5:0] R_LEAK        = 6'h28;
-    localparam logic [5:0] R_COUNT1      = 6'h2e;
-    localparam logic [5:0] R_COUNT2      = 6'h30;
-    localparam logic [5:0] R_DRIFT       = 6'h32;
-    localparam logic [5:0] R_WINDOW      = 6'h34;
-    localparam logic [5:0] R_BAND_COUNT  = 6'h36;
-    localparam logic [5:0] R_KR          = 6'h38;
-    localparam logic [5:0] R_RATIO       = 6'h3a;
-
     localparam real PERIOD = 20.0;
     localparam int  LOCK_CYCLES = 3000;
     localparam int  POLL_CYCLES = 10;
@@ -50,63 +31,10 @@ module leak_tb;
     logic clk_ref = 1'b0;
     logic model_ref = 1'b0;
 
-    logic        rst_n;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [5:0]  paddr = '0;
-    logic [15:0] pwdata = '0;
-    logic [15:0] prdata;
-    logic        pready, pslverr;
-    logic        lock, cal_fail;
-    logic [5:0]  band;
-    logic [2:0]  divm;
-    logic        pump_en, hold, preset, pd, start, clk_en, wide_clr;
-    wire         wide, fb, clkout;
+    logic standby_req = 1'b0;
 
-    pll_ctrl ctrl (
-        .clk_ref     (clk_ref),
-        .rst_n       (rst_n),
-        .psel        (psel),
-        .penable     (penable),
-        .pwrite      (pwrite),
-        .paddr       (paddr),
-        .pwdata      (pwdata),
-        .prdata      (prdata),
-        .pready      (pready),
-        .pslverr     (pslverr),
-        .standby_req (1'b0),
-        .lock        (lock),
-        .cal_fail    (cal_fail),
-        .band        (band),
-        .divm        (divm),
-        .pump_en     (pump_en),
-        .hold        (hold),
-        .preset      (preset),
-        .pd          (pd),
-        .start       (start),
-        .clk_en      (clk_en),
-        .wide_clr    (wide_clr),
-        .wide        (wide),
-        .fb_clk      (fb)
-    );
-
-    arihold_model model (
-        .ref_clk  (model_ref),
-        .fb       (fb),
-        .wide     (wide),
-        .wide_clr (wide_clr),
-        .band     (band),
-        .divm     (divm),
-        .pump_en  (pump_en),
-        .hold     (hold),
-        .preset   (preset),
-        .pd       (pd),
-        .start    (start),
-        .clk_en   (clk_en),
-        .clkout   (clkout)
-    );
-
-    // Hold reset from time 0, so that the model never sees an unknown DIVM
-    initial rst_n = 1'b0;
+    `include "pll_ctrl_loop.svh"
+    `include "pll_ctrl_apb.svh"
 
     // Generate the reference, the same at the controller and the model
     initial begin
@@ -129,52 +57,22 @@ module leak_tb;
         $finish(0);
     endtask
 
-    // APB access on the rising edge
-    task automatic apb_write(input logic [5:0] address, input logic [15:0] data, output logic error);
-        @(posedge clk_ref);
-        #1;
-        psel    = 1'b1;
-        penable = 1'b0;
-        pwrite  = 1'b1;
-        paddr   = address;
-        pwdata  = data;
-        @(posedge clk_ref);
-        #1;
-        penable = 1'b1;
-        @(posedge clk_ref);
-        error = pslverr;
-        #1;
-        psel    = 1'b0;
-        penable = 1'b0;
-        pwrite  = 1'b0;
-    endtask
-
-    task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
-        @(posedge clk_ref);
-        #1;
-        psel    = 1'b1;
-        penable = 1'b0;
-        pwrite  = 1'b0;
-        paddr   = address;
-        @(posedge clk_ref);
-        #1;
-        penable = 1'b1;
-        @(posedge clk_ref);
-        data = prdata;
-        if (pslverr)
+    // Read a register, stopping on pslverr
+    task automatic read_ok(input logic [5:0] address, output logic [15:0] data);
+        logic error;
+        apb_read(address, data, error);
+        if (error)
             stop($sformatf("read_refused_0x%02h", address));
-        #1;
-        psel    = 1'b0;
-        penable = 1'b0;
     endtask
 
+    // Write a register and read it back
     task automatic write_ok(input logic [5:0] address, input logic [15:0] data);
         logic error;
         logic [15:0] value;
         apb_write(address, data, error);
         if (error)
             stop($sformatf("write_refused_0x%02h", address));
-        apb_read(address, value);
+        read_ok(address, value);
         if (value != data)
             stop($sformatf("readback_0x%02h", address));
     endtask
@@ -301,20 +199,20 @@ module leak_tb;
         polls = 0;
         while (!finished) begin
             wait_cycles(POLL_CYCLES);
-            apb_read(R_STATUS, status);
+            read_ok(R_STATUS, status);
             finished = status[3] && status[0];
             polls++;
             if (polls * POLL_CYCLES > limit)
                 stop("reading_incomplete");
         end
-        apb_read(R_LEAK, leak_q);
-        apb_read(R_COUNT1, count1);
-        apb_read(R_COUNT2, count2);
-        apb_read(R_DRIFT, drift);
-        apb_read(R_WINDOW, window);
-        apb_read(R_BAND_COUNT, band_count);
-        apb_read(R_KR, kr_q);
-        apb_read(R_RATIO, ratio_q);
+        read_ok(R_LEAK, leak_q);
+        read_ok(R_COUNT1, count1);
+        read_ok(R_COUNT2, count2);
+        read_ok(R_DRIFT, drift);
+        read_ok(R_WINDOW, window);
+        read_ok(R_BAND_COUNT, band_count);
+        read_ok(R_KR, kr_q);
+        read_ok(R_RATIO, ratio_q);
         $display("reading case=%s hold=%0d band=%0d window=%0d count1=%0d count2=%0d drift=%0d band_count=%0d kr=%0d ratio=%0d leak=%0d drift_mv=%.4f model_na=%.4f gain=%.4f",
                  case_name, hold_reading, band, window, count1, count2, drift, band_count, kr_q, ratio_q,
                  leak_q, (v1 - v0) * 1e3, model.param("c1") * (v1 - v0) / ((t1 - t0) * 1e-9) * 1e9,
@@ -345,7 +243,7 @@ module leak_tb;
 
         wait_lock("search");
         wait_cycles(50);
-        apb_read(R_BAND_COUNT, band_count_locked);
+        read_ok(R_BAND_COUNT, band_count_locked);
         band_locked = band;
         $display("locked case=%s band=%0d band_count=%0d vctrl=%.4f gain=%.4f time_us=%.2f",
                  case_name, band, band_count_locked, model.vctrl, ring_gain(), $realtime / 1000.0);

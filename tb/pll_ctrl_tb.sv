@@ -4,32 +4,6 @@
 
 module pll_ctrl_tb;
 
-    // Register addresses
-    localparam logic [5:0] R_N           = 6'h00;
-    localparam logic [5:0] R_BAND        = 6'h02;
-    localparam logic [5:0] R_STATUS      = 6'h04;
-    localparam logic [5:0] R_READ        = 6'h06;
-    localparam logic [5:0] R_C1          = 6'h08;
-    localparam logic [5:0] R_GAIN        = 6'h0a;
-    localparam logic [5:0] R_PEDESTAL    = 6'h0c;
-    localparam logic [5:0] R_WINDOW_MIN  = 6'h0e;
-    localparam logic [5:0] R_WINDOW_MAX  = 6'h10;
-    localparam logic [5:0] R_BIAS_WAIT   = 6'h12;
-    localparam logic [5:0] R_SETTLE      = 6'h14;
-    localparam logic [5:0] R_HOLD_TIME   = 6'h16;
-    localparam logic [5:0] R_KR_R0       = 6'h18;
-    localparam logic [5:0] R_KR_0        = 6'h20;
-    localparam logic [5:0] R_LEAK        = 6'h28;
-    localparam logic [5:0] R_SPUR        = 6'h2a;
-    localparam logic [5:0] R_HOLD_RESULT = 6'h2c;
-    localparam logic [5:0] R_COUNT1      = 6'h2e;
-    localparam logic [5:0] R_COUNT2      = 6'h30;
-    localparam logic [5:0] R_DRIFT       = 6'h32;
-    localparam logic [5:0] R_WINDOW      = 6'h34;
-    localparam logic [5:0] R_BAND_COUNT  = 6'h36;
-    localparam logic [5:0] R_KR          = 6'h38;
-    localparam logic [5:0] R_RATIO       = 6'h3a;
-
     // Clocks: one reference, delayed separately to the controller and the model
     logic reference = 1'b0;
     logic clk_ref = 1'b0;
@@ -37,64 +11,10 @@ module pll_ctrl_tb;
     real  period = 20.0;
     real  skew = 0.0;
 
-    logic        rst_n;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [5:0]  paddr = '0;
-    logic [15:0] pwdata = '0;
-    logic [15:0] prdata;
-    logic        pready, pslverr;
-    logic        standby_req = 1'b0;
-    logic        lock, cal_fail;
-    logic [5:0]  band;
-    logic [2:0]  divm;
-    logic        pump_en, hold, preset, pd, start, clk_en, wide_clr;
-    wire         wide, fb, clkout;
+    logic standby_req = 1'b0;
 
-    pll_ctrl ctrl (
-        .clk_ref     (clk_ref),
-        .rst_n       (rst_n),
-        .psel        (psel),
-        .penable     (penable),
-        .pwrite      (pwrite),
-        .paddr       (paddr),
-        .pwdata      (pwdata),
-        .prdata      (prdata),
-        .pready      (pready),
-        .pslverr     (pslverr),
-        .standby_req (standby_req),
-        .lock        (lock),
-        .cal_fail    (cal_fail),
-        .band        (band),
-        .divm        (divm),
-        .pump_en     (pump_en),
-        .hold        (hold),
-        .preset      (preset),
-        .pd          (pd),
-        .start       (start),
-        .clk_en      (clk_en),
-        .wide_clr    (wide_clr),
-        .wide        (wide),
-        .fb_clk      (fb)
-    );
-
-    arihold_model model (
-        .ref_clk  (model_ref),
-        .fb       (fb),
-        .wide     (wide),
-        .wide_clr (wide_clr),
-        .band     (band),
-        .divm     (divm),
-        .pump_en  (pump_en),
-        .hold     (hold),
-        .preset   (preset),
-        .pd       (pd),
-        .start    (start),
-        .clk_en   (clk_en),
-        .clkout   (clkout)
-    );
-
-    // Hold reset from time 0, so that the model never sees an unknown DIVM
-    initial rst_n = 1'b0;
+    `include "pll_ctrl_loop.svh"
+    `include "pll_ctrl_apb.svh"
 
     // Generate the reference
     initial begin
@@ -167,44 +87,7 @@ module pll_ctrl_tb;
         if (rst_n === 1'b1 && clk_en_before && $realtime > 0)
             monitor_fail("clk_en_first", "N, PRESET or band changed within a cycle of CLK_EN");
 
-    // APB access on the rising edge
-    task automatic apb_write(input logic [5:0] address, input logic [15:0] data, output logic error);
-        @(posedge clk_ref);
-        #1;
-        psel    = 1'b1;
-        penable = 1'b0;
-        pwrite  = 1'b1;
-        paddr   = address;
-        pwdata  = data;
-        @(posedge clk_ref);
-        #1;
-        penable = 1'b1;
-        @(posedge clk_ref);
-        error = pslverr;
-        #1;
-        psel    = 1'b0;
-        penable = 1'b0;
-        pwrite  = 1'b0;
-    endtask
-
-    task automatic apb_read(input logic [5:0] address, output logic [15:0] data, output logic error);
-        @(posedge clk_ref);
-        #1;
-        psel    = 1'b1;
-        penable = 1'b0;
-        pwrite  = 1'b0;
-        paddr   = address;
-        @(posedge clk_ref);
-        #1;
-        penable = 1'b1;
-        @(posedge clk_ref);
-        data  = prdata;
-        error = pslverr;
-        #1;
-        psel    = 1'b0;
-        penable = 1'b0;
-    endtask
-
+    // Write a register and read it back
     task automatic write_ok(input logic [5:0] address, input logic [15:0] data);
         logic error;
         logic [15:0] value;
@@ -415,7 +298,7 @@ module pll_ctrl_tb;
             expect_true(bands_tried[expected] && magnitude(band_count_at(band, n) - 64.0) <= best_error(n) + 1.0,
                         "band", $sformatf("band %0d kept, model count %.2f, band %0d %s", band,
                                           band_count_at(band, n), expected,
-                                          bands_tried[expected] ? "counted" : "never counted"));
+                                          bands_tried[expected] ? "counted" : "not counted"));
             expect_true(!pump_en && preset && !clk_en && !lock, "open",
                         "loop left open at VPRE with CLK_EN low");
             wait_cycles(300);
@@ -423,12 +306,11 @@ module pll_ctrl_tb;
         end else begin
             wait_lock(3000, reached, at);
             apb_read(R_BAND_COUNT, count, error);
-            expect_true(reached && !cal_fail, "lock",
-                        reached ? $sformatf("lock after %.2f us", at / 1000.0) : "no lock in 3000 cycles");
+            expect_true(reached && !cal_fail, "lock", $sformatf("lock after %.2f us", at / 1000.0));
             expect_true(bands_tried[expected] && magnitude(band_count_at(band, n) - 64.0) <= best_error(n) + 1.0,
                         "band", $sformatf("band %0d kept with count %0d, model count %.2f, band %0d %s",
                                           band, count, band_count_at(band, n), expected,
-                                          bands_tried[expected] ? "counted" : "never counted"));
+                                          bands_tried[expected] ? "counted" : "not counted"));
         end
     endtask
 

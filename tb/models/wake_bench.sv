@@ -3,41 +3,12 @@
 `timescale 1ns/1fs
 
 module wake_bench;
-  localparam logic [5:0] R_N = 6'h00;
-  localparam logic [5:0] R_C1 = 6'h08;
-  localparam logic [5:0] R_GAIN = 6'h0a;
-  localparam logic [5:0] R_PEDESTAL = 6'h0c;
-  localparam logic [5:0] R_BIAS_WAIT = 6'h12;
-  localparam logic [5:0] R_KR_R0 = 6'h18;
-  localparam logic [5:0] R_KR_0 = 6'h20;
-
   logic clk_ref = 1'b0;
-  logic rst_n;
-
-  // Drive reset low from an unknown, so the asynchronous resets see an edge
-  initial rst_n = 1'b0;
-
-  logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [5:0] paddr = '0;
-  logic [15:0] pwdata = '0;
-  logic [15:0] prdata;
-  logic pready, pslverr;
   logic standby_req = 1'b0;
-  logic lock, cal_fail;
-  logic [5:0] band;
-  logic [2:0] divm;
-  logic pump_en, hold, preset, pd, start, clk_en, wide_clr;
-  wire wide, fb, clkout;
+  wire  model_ref = clk_ref;
 
-  pll_ctrl ctrl (
-    .clk_ref(clk_ref), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
-    .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .standby_req(standby_req),
-    .lock(lock), .cal_fail(cal_fail), .band(band), .divm(divm), .pump_en(pump_en), .hold(hold),
-    .preset(preset), .pd(pd), .start(start), .clk_en(clk_en), .wide_clr(wide_clr), .wide(wide), .fb_clk(fb));
-
-  arihold_model model (
-    .ref_clk(clk_ref), .fb(fb), .wide(wide), .wide_clr(wide_clr), .band(band), .divm(divm),
-    .pump_en(pump_en), .hold(hold), .preset(preset), .pd(pd), .start(start), .clk_en(clk_en), .clkout(clkout));
+  `include "pll_ctrl_loop.svh"
+  `include "pll_ctrl_apb.svh"
 
   real period;
   int n_div, standby_us;
@@ -52,37 +23,28 @@ module wake_bench;
     end
   end
 
-  // Write one register over APB
-  task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
-    @(posedge clk_ref);
-    #1;
-    psel = 1'b1;
-    penable = 1'b0;
-    pwrite = 1'b1;
-    paddr = address;
-    pwdata = data;
-    @(posedge clk_ref);
-    #1 penable = 1'b1;
-    @(posedge clk_ref);
-    if (pslverr)
+  // Write one register, stopping on pslverr
+  task automatic write_register(input logic [5:0] address, input logic [15:0] data);
+    logic error;
+    apb_write(address, data, error);
+    if (error)
       $fatal(1, "wake_bench: write of %0d to 0x%02h refused", data, address);
-    #1;
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
   endtask
 
   // Program the registers from the parameter set
   task automatic program_registers();
     string names[4];
-    apb_write(R_C1, $rtoi(model.param("c1") / 1e-13 + 0.5));
-    apb_write(R_GAIN, $rtoi(model.param("ripple_gain") + 0.5));
-    apb_write(R_PEDESTAL, $rtoi(model.param("pedestal") / 1e-6 + 0.5));
-    apb_write(R_BIAS_WAIT, $rtoi(model.param("t_bias") * model.param("f_ref") + 0.999) + 1);
+    real pedestal;
+    write_register(R_C1, $rtoi(model.param("c1") / 1e-13 + 0.5));
+    write_register(R_GAIN, $rtoi(model.param("ripple_gain") + 0.5));
+    // PEDESTAL holds the size of the step, whichever way the switch kicks
+    pedestal = model.param("pedestal");
+    write_register(R_PEDESTAL, $rtoi((pedestal < 0.0 ? -pedestal : pedestal) / 1e-6 + 0.5));
+    write_register(R_BIAS_WAIT, $rtoi(model.param("t_bias") * model.param("f_ref") + 0.999) + 1);
     names = '{"0", "1", "2", "3"};
     for (int i = 0; i < 4; i++) begin
-      apb_write(R_KR_R0 + 2 * i, $rtoi(model.param({"kr_r", names[i]}) * 4096.0 + 0.5));
-      apb_write(R_KR_0 + 2 * i, $rtoi(model.param({"kr_", names[i]}) * 1024.0 + 0.5));
+      write_register(R_KR_R0 + 2 * i, $rtoi(model.param({"kr_r", names[i]}) * 4096.0 + 0.5));
+      write_register(R_KR_0 + 2 * i, $rtoi(model.param({"kr_", names[i]}) * 1024.0 + 0.5));
     end
   endtask
 
@@ -117,7 +79,7 @@ module wake_bench;
     #3 rst_n = 1'b1;
     program_registers();
     if (n_div != 16)
-      apb_write(R_N, n_div);
+      write_register(R_N, n_div);
 
     // lock from cold, then standby
     wait_lock(5000, locked_at);
