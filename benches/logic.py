@@ -44,6 +44,7 @@ CASES = [
     ("leak_50n_spur", None, 1500),
     ("leak_minus_20n", None, 1500),
     ("leak_shifted", None, 1500),
+    ("leak_hot", None, 1500),
 ]
 
 WORKERS = 2

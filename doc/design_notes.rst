@@ -882,3 +882,39 @@ first cut's, and every entry above that describes the second cut describes
 cells that are in the history of main, not in analog/. The fix to carry
 forward is a bias that recovers from the ring's start within a few reference
 cycles, found with a deck of the ring's start alone, before the loop bench.
+
+Controller, band cases and Kr sets
+----------------------------------
+
+The runs named here are the logic bench (``signoff sim signoff/arihold.toml
+logic --corner tt_025C_1v80``) on the generated tt parameter set of the loop
+model, so every figure is from the model with the logic.
+
+Band cases passed with the final code never counted
+   A copy with the planted fault tests/faults/logic_final_band_uncounted.patch,
+   whose search stops after the last bit decision, still passed band_zero. The
+   testbench marked a band as tried whenever PRESET and START were high, and
+   BAND sits at its reset value 0 while VCTRL settles before the first trial,
+   so band 0 always looked counted. Bits 4 and 5 of the fitted 4-bit bank carry
+   no load either, so code 32 counts exactly as band 0 does, and the faulty
+   search kept code 32 within one count of the best. A band is now marked only
+   while the sequencer counts its trial, and the new case band_zero_six_bit
+   runs a variant whose bits 4 and 5 carry on the binary weights, so that band
+   0 (56 counts) is the only code within 51 to 85. The patched copy then gave
+   four failed checks (band_zero, band_zero_beyond, and the lock and band of
+   band_zero_six_bit), and the clean tree none.
+
+One Kr table could not follow the temperature
+   The reading after a temperature change (see "Leak reading") missed because
+   Kr at the same r moves with temperature. pll_ctrl now holds four Kr sets on
+   the same KR_R points, and KR_SET selects the one for the die temperature,
+   which the user writes. In leak_hot the ring is slowed by 7% with 30% more
+   gain after the search. With set 1 written from the model's hot ring and
+   selected, the reading was 19.72 nA against 20.00 nA in the model (Kr 2.251
+   /V against 2.247 /V at the lock). A copy of the testbench that kept set 0
+   read 25.67 nA (Kr 1.729 /V), 28% high, and failed its current check. The
+   logic cannot tell the temperature by itself, so the leak bench needs a set
+   fitted to its hot ring and passed to leak_tb as +hot_kr_0 to +hot_kr_3.
+   A direct run of leak_tb with the tt ring moved the same way and 15 nA
+   injected read 14.40 nA with those arguments and 18.74 nA without them,
+   against 15.00 nA.

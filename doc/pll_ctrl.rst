@@ -160,9 +160,9 @@ grid point not above WINDOW_MAX. WINDOW_MIN is rounded up to the grid.
 
 After the run the controller ties VCTRL to VPRE, waits SETTLE cycles and
 recounts the kept band over 64 cycles. That count replaces BAND_COUNT, so that
-Kr follows the ring as the temperature moves. The loop then relocks as after a
-search, and the results are computed while it does. STATUS bit 3 is set when
-they are ready.
+r follows the ring's frequency as the temperature moves. The loop then relocks
+as after a search, and the results are computed while it does. STATUS bit 3 is
+set when they are ready.
 
 The results are:
 
@@ -175,10 +175,24 @@ The results are:
    \mathrm{spur} = 20 \log_{10} \frac{K_\mathrm{VCO} G |I|}{f_\mathrm{REF}}, \qquad
    t_\mathrm{hold} = \left(\frac{0.01 f_\mathrm{OUT}}{K_\mathrm{VCO}} - V_\mathrm{ped}\right) \frac{C_1}{|I|}
 
-I is positive into C1. Kr is interpolated linearly in the KR_R and KR table and
-held at the end entries outside it. The arithmetic uses a sequential 64-bit
+I is positive into C1. Kr is interpolated linearly in the KR_R points and the
+KR set in use, and held at the end entries outside them. The arithmetic uses a sequential 64-bit
 divider, a sequential 32-bit multiplier and a 65-entry logarithm table with
 linear interpolation, and takes about 620 reference cycles.
+
+The recount carries the ring's frequency but not its gain. VPRE tracks the
+ring's frequency over temperature, while Kr at the same r does not: the ring
+fitted at tt runs at 1.37 /V at VPRE at -40 C and at 1.79 /V at 105 C, so a
+single table read 39% high when the band was searched at -40 C and read at
+105 C (leak bench on the second-cut ring, model with logic). The controller
+therefore holds four sets of KR_0 to KR_3, which share the KR_R points. Fit a
+set at each of up to four temperatures, and write the set for the die
+temperature into KR_SET before you start a reading. The logic cannot measure
+the temperature, so the reading is as good as the set you choose. If Kr moves
+linearly between the two figures above, sets fitted 48 C apart leave the
+nearest one within about 5% of Kr at tt. The
+arithmetic reads the set in use while it runs, so change KR_SET or the table
+only after STATUS bit 3 is set.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +313,8 @@ and changes nothing. A read of an unknown or odd address also gives pslverr.
      - KR_0 to KR_3
      - rw
      - 1.75 each
-     - Kr at those points in 1/1024 per V, not zero
+     - Kr at those points in 1/1024 per V, not zero, in the set that KR_SET
+       bits 9:8 select
    * - 0x28
      - LEAK
      - r
@@ -350,9 +365,15 @@ and changes nothing. A read of an unknown or odd address also gives pslverr.
      - r
      - 0
      - r used, 1/4096
+   * - 0x3C
+     - KR_SET
+     - rw
+     - 0
+     - Bits 1:0 select the Kr set that readings use, bits 9:8 the set that
+       KR_0 to KR_3 read and write. The other bits must be zero.
 
-Program C1, GAIN, PEDESTAL, BIAS_WAIT and the Kr table from the parameter set of
-your corner before you take a reading. BIAS_WAIT must cover the bias settling
+Program C1, GAIN, PEDESTAL, BIAS_WAIT, the KR_R points and the Kr sets from the
+parameter sets of your corner before you take a reading. BIAS_WAIT must cover the bias settling
 time t_bias at the slowest corner, because START is released only after it.
 
 Verification
@@ -409,20 +430,27 @@ high with PRESET, with START low or with PD, and no output is unknown.
        step that must drop lock
    * - registers
      - Writes out of range, to read-only, unknown and odd addresses, and
-       readings refused, with nothing changed and lock undisturbed
+       readings refused, with nothing changed and lock undisturbed. A write of
+       KR_0 in set 3 leaves set 0 as it was.
    * - leak_5n, leak_50n, leak_50n_spur, leak_minus_20n, leak_shifted
      - Readings with 5, 50 and -20 nA injected, with HOLD high and low, and with
        the ring slowed by 7% after the search. Each prints its window, counts,
        drift and current. The reading must lie within 25% of the model's own
        C1 dV/dt, W must be the shortest grid window for 32 counts, VCTRL must
        move 40 mV at most, and the register arithmetic must match the formulas.
+   * - leak_hot
+     - The ring slowed by 7% with 30% more gain after the search, as from cold
+       to hot. The testbench writes set 1 from the model's hot ring and selects
+       it. The leak_5n checks apply, and KR must lie within 5% of the ring's
+       own Kr at the lock.
 
 The reset test (tb/pll_ctrl_reset_tb.sv) runs pll_ctrl alone, with every input
 known, and reports each output bit that is x or z in reset and eight cycles
 after its release.
 
-In the logic bench's run on the generated tt parameter set of the loop model,
-all 23 cases passed and the reset test found no unknown output bit. The leak
+In the logic bench's run (``signoff sim signoff/arihold.toml logic --corner
+tt_025C_1v80``) on the generated tt parameter set of the loop model, all 25
+cases passed and the reset test found no unknown output bit. The leak
 cases read as follows (model with logic). The model current is C1 times the
 slope of VCTRL in the model over the run, and the drift is VCTRL's move over
 the run.
@@ -452,8 +480,8 @@ the run.
      - 1197
      - 1161
      - 35.76
-     - 1.776
-     - 46.59
+     - 1.768
+     - 46.83
      - 50.00
    * - leak_50n_spur
      - 1216
@@ -479,6 +507,22 @@ the run.
      - 1.729
      - 19.21
      - 20.00
+   * - leak_hot
+     - 1728
+     - 1709
+     - 1670
+     - 20.33
+     - 2.251
+     - 19.72
+     - 20.00
 
 A count of one in the difference is 2.7% of the 50 nA reading, which is why
 leak_50n and leak_50n_spur differ.
+
+Two planted faults check that the bench catches slips in the logic. Each is a
+patch that signoff applies to a copy, and each must make logic_failures
+nonzero. tests/faults/logic_lock_rising_edge.patch samples the feedback count
+on the rising edge of clk_ref, where the FB edges sit in lock, and fb_sweep
+sees two cycles whose count is not one. tests/faults/logic_final_band_uncounted.patch
+stops the band search before it counts the final code, and band_zero,
+band_zero_beyond and band_zero_six_bit fail.

@@ -72,6 +72,7 @@ module pll_regs (
     localparam logic [4:0] A_BAND_COUNT  = 5'h1b;
     localparam logic [4:0] A_KR          = 5'h1c;
     localparam logic [4:0] A_RATIO       = 5'h1d;
+    localparam logic [4:0] A_KR_SET      = 5'h1e;
 
     localparam logic [15:0] WINDOW_LOW  = 16'd64;
     localparam logic [15:0] WINDOW_HIGH = 16'd16384;
@@ -83,6 +84,9 @@ module pll_regs (
     logic        access;
     logic        known;
     logic        valid;
+    logic [15:0] kr_sets [4][4];
+    logic [1:0]  kr_use;
+    logic [1:0]  kr_page;
 
     assign index  = address[5:1];
     assign access = psel && penable;
@@ -116,6 +120,7 @@ module pll_regs (
             A_BIAS_WAIT:  valid = value != '0 && value[15:12] == '0;
             A_SETTLE:     valid = value != '0 && value[15:12] == '0;
             A_HOLD_TIME:  valid = 1'b1;
+            A_KR_SET:     valid = value[15:10] == '0 && value[7:2] == '0;
             default:      valid = (index >= A_KR_R0 && index < A_LEAK) && value != '0;
         endcase
         if (address[0])
@@ -150,11 +155,12 @@ module pll_regs (
             A_BAND_COUNT:  prdata = {8'd0, band_count};
             A_KR:          prdata = kr_used;
             A_RATIO:       prdata = ratio;
+            A_KR_SET:      prdata = {6'd0, kr_page, 6'd0, kr_use};
             default:
                 if (index >= A_KR_R0 && index < A_KR_0)
                     prdata = kr_r[index[1:0]];
                 else if (index >= A_KR_0 && index < A_LEAK)
-                    prdata = kr[index[1:0]];
+                    prdata = kr_sets[kr_page][index[1:0]];
                 else
                     known = 1'b0;
         endcase
@@ -189,8 +195,11 @@ module pll_regs (
             kr_r[1]     <= 16'd3686;
             kr_r[2]     <= 16'd4506;
             kr_r[3]     <= 16'd4915;
-            for (int i = 0; i < 4; i++)
-                kr[i] <= 16'd1792;
+            for (int set = 0; set < 4; set++)
+                for (int i = 0; i < 4; i++)
+                    kr_sets[set][i] <= 16'd1792;
+            kr_use      <= '0;
+            kr_page     <= '0;
             restart     <= 1'b0;
             read_start  <= 1'b0;
             read_hold   <= 1'b0;
@@ -222,13 +231,30 @@ module pll_regs (
                     A_BIAS_WAIT:  bias_wait <= value[11:0];
                     A_SETTLE:     settle <= value[11:0];
                     A_HOLD_TIME:  hold_limit <= value;
+                    A_KR_SET: begin
+                        kr_use  <= value[1:0];
+                        kr_page <= value[9:8];
+                    end
                     default:
                         if (index < A_KR_0)
                             kr_r[index[1:0]] <= value;
                         else
-                            kr[index[1:0]] <= value;
+                            kr_sets[kr_page][index[1:0]] <= value;
                 endcase
             end
+        end
+    end
+
+    // Copy the set in use to the arithmetic
+    // The copy is registered, so that the set multiplexer adds no depth to the
+    // table paths of the arithmetic.
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int i = 0; i < 4; i++)
+                kr[i] <= 16'd1792;
+        end else begin
+            for (int i = 0; i < 4; i++)
+                kr[i] <= kr_sets[kr_use][i];
         end
     end
 

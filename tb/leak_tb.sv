@@ -178,6 +178,25 @@ module leak_tb;
         end
     endtask
 
+    // Program set 1 from +hot_kr_0 to +hot_kr_3 and select it, when they are given
+    task automatic select_hot_set();
+        real value;
+        int given;
+        given = 0;
+        for (int i = 0; i < 4; i++)
+            given += $value$plusargs($sformatf("hot_kr_%0d=%%f", i), value);
+        if (given == 0)
+            return;
+        if (given != 4)
+            stop("hot_kr_incomplete");
+        write_ok(R_KR_SET, 16'h0100);
+        for (int i = 0; i < 4; i++) begin
+            void'($value$plusargs($sformatf("hot_kr_%0d=%%f", i), value));
+            write_ok(R_KR_0 + 2 * i, $rtoi(value * 1024.0 + 0.5));
+        end
+        write_ok(R_KR_SET, 16'h0101);
+    endtask
+
     // Take one reading and report every register it set
     task automatic take_reading(input logic hold_reading, input int limit);
         logic error, finished;
@@ -257,6 +276,7 @@ module leak_tb;
                      case_name, band, preset_rises, model.vctrl, ring_gain(), model.f_vco / 1e6);
             if (band != band_locked || preset_rises != 0)
                 stop("band_searched_again");
+            select_hot_set();
         end
 
         model.i_inject = inject_na * 1e-9;

@@ -626,13 +626,15 @@ module pll_ctrl_tb;
         rises = preset_rises;
         falls = lock_falls;
         begin
-            logic [5:0]  address [18];
-            logic [15:0] value [18];
+            logic [5:0]  address [20];
+            logic [15:0] value [20];
             address = '{R_N, R_N, R_N, R_N, R_N, R_BAND, R_C1, R_GAIN, R_PEDESTAL, R_WINDOW_MIN,
-                        R_WINDOW_MIN, R_WINDOW_MAX, R_BIAS_WAIT, R_BIAS_WAIT, R_SETTLE, R_KR_0, R_STATUS, R_LEAK};
+                        R_WINDOW_MIN, R_WINDOW_MAX, R_BIAS_WAIT, R_BIAS_WAIT, R_SETTLE, R_KR_0, R_STATUS, R_LEAK,
+                        R_KR_SET, R_KR_SET};
             value   = '{16'd7, 16'd9, 16'd18, 16'd0, 16'hffff, 16'h0040, 16'd0, 16'd0, 16'd20000, 16'd32,
-                        16'd20000, 16'd20000, 16'd0, 16'h1000, 16'd0, 16'd0, 16'h0001, 16'd5};
-            for (int i = 0; i < 18; i++) begin
+                        16'd20000, 16'd20000, 16'd0, 16'h1000, 16'd0, 16'd0, 16'h0001, 16'd5,
+                        16'h0004, 16'h0400};
+            for (int i = 0; i < 20; i++) begin
                 apb_read(address[i], old_value, error);
                 apb_write(address[i], value[i], refused);
                 apb_read(address[i], new_value, error);
@@ -656,6 +658,14 @@ module pll_ctrl_tb;
         apb_write(R_HOLD_TIME, 16'd123, error);
         apb_read(R_HOLD_TIME, new_value, error);
         expect_true(!error && new_value == 16'd123, "accepted", "a write in range is taken");
+        // Write KR_0 of set 3 through its page, then read set 0 again
+        apb_read(R_KR_0, old_value, error);
+        write_ok(R_KR_SET, 16'h0300);
+        write_ok(R_KR_0, 16'd3000);
+        write_ok(R_KR_SET, 16'h0000);
+        apb_read(R_KR_0, new_value, error);
+        expect_true(!error && new_value == old_value, "kr_page",
+                    $sformatf("set 0 KR_0 reads 0x%04h after a write of 0x0bb8 to set 3", new_value));
         apb_write(R_N, 16'd14, error);
         expect_true(!error, "n_accepted", "N 14 accepted");
         wait_cycles(3);
@@ -689,6 +699,51 @@ module pll_ctrl_tb;
         apb_read(R_BAND_COUNT, count, error);
         expect_true(magnitude(count - 0.93 * 64.0) <= 1.5, "recount",
                     $sformatf("kept band recounted at %0d, %.1f expected", count, 0.93 * 64.0));
+    endtask
+
+    // Kr of the model's ring where the kept band runs r times its frequency at VPRE
+    function automatic real kr_at_ratio(input real r);
+        real target, low, high, v;
+        target = r * model.ring.frequency(band, p_vpre);
+        low = 0.0;
+        high = 1.8;
+        for (int i = 0; i < 50; i++)
+            if (model.ring.frequency(band, 0.5 * (low + high)) > target)
+                low = 0.5 * (low + high);
+            else
+                high = 0.5 * (low + high);
+        v = 0.5 * (low + high);
+        return $ln(model.ring.frequency(band, v - 1e-3) / model.ring.frequency(band, v + 1e-3)) / 2e-3;
+    endfunction
+
+    // Case: the ring moves from cold to hot after the search, slower and with 30% more gain
+    // The user then programs set 1 with the hot table and selects it before the reading.
+    task automatic case_leak_hot();
+        logic reached, error;
+        real at, kr_lock;
+        logic [15:0] kr_q;
+        power_up(16);
+        wait_lock(3000, reached, at);
+        expect_true(reached, "lock", "first lock");
+        model.ring.f0 = 0.93 * model.ring.f0;
+        model.ring.a1 = 1.3 * model.ring.a1;
+        model.ring.a2 = 1.3 * model.ring.a2;
+        model.ring.a3 = 1.3 * model.ring.a3;
+        wait_cycles(300);
+        expect_true(lock, "relock", "locked again on the hot ring");
+
+        // Program set 1 from the hot ring, then take it
+        write_ok(R_KR_SET, 16'h0100);
+        for (int i = 0; i < 4; i++)
+            write_ok(R_KR_0 + 2 * i, $rtoi(kr_at_ratio(p_kr_r[i]) * 1024.0 + 0.5));
+        write_ok(R_KR_SET, 16'h0101);
+
+        leak_reading(20e-9, 1'b1);
+        apb_read(R_KR, kr_q, error);
+        kr_lock = $ln(model.ring.frequency(band, model.vring - 1e-3)
+                      / model.ring.frequency(band, model.vring + 1e-3)) / 2e-3;
+        expect_true(magnitude(kr_q / 1024.0 - kr_lock) <= 0.05 * kr_lock, "kr_set",
+                    $sformatf("Kr %.3f /V from set 1 against %.3f /V of the ring at the lock", kr_q / 1024.0, kr_lock));
     endtask
 
     // Window grid of the leak reading
@@ -806,6 +861,8 @@ module pll_ctrl_tb;
             case_leak(50e-9, 1'b0);
         else if (case_name == "leak_shifted")
             case_leak_shifted();
+        else if (case_name == "leak_hot")
+            case_leak_hot();
         else if (case_name == "leak_minus_20n")
             case_leak(-20e-9, 1'b1);
         else

@@ -25,6 +25,7 @@ localparam logic [5:0] R_WINDOW      = 6'h34;
 localparam logic [5:0] R_BAND_COUNT  = 6'h36;
 localparam logic [5:0] R_KR          = 6'h38;
 localparam logic [5:0] R_RATIO       = 6'h3a;
+localparam logic [5:0] R_KR_SET      = 6'h3c;
 
 // Run one APB transfer from the rising edge of clk_ref
 task automatic apb_transfer(input logic write, input logic [5:0] address, input logic [15:0] data_in,
