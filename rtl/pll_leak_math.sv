@@ -168,6 +168,24 @@ module pll_leak_math (
         endcase
     end
 
+    // Steps that run on the multiplier or the divider
+    logic step_multiplies;
+    logic step_divides;
+    logic unit_done;
+
+    always_comb begin
+        step_multiplies = 1'b0;
+        step_divides    = 1'b0;
+        case (step)
+            SLOPE_MUL, CHARGE_MUL, CURRENT_MUL, SQUARE_MUL, GAIN_MUL, HOLD_MUL, SCALE_MUL, SPUR_MUL:
+                step_multiplies = 1'b1;
+            RATIO_DIV, SLOPE_DIV, CURRENT_DIV, SWING_DIV, HOLD_DIV:
+                step_divides = 1'b1;
+            default: ;
+        endcase
+        unit_done = step_multiplies ? mul_done : div_done;
+    end
+
     // Table entries around r, with segment registered in PICK
     always_comb begin
         span           = kr_r[segment + 2'd1] - kr_r[segment];
@@ -208,205 +226,116 @@ module pll_leak_math (
             div_go <= 1'b0;
             done   <= 1'b0;
 
-            case (step)
-                IDLE:
-                    if (go) begin
-                        step     <= RATIO_DIV;
-                        launched <= 1'b0;
-                    end
-
-                // Take r = 64 / c_band
-                RATIO_DIV:
-                    if (!launched) begin
-                        div_go          <= 1'b1;
-                        launched        <= 1'b1;
-                    end else if (div_done) begin
-                        r        <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
-                        step     <= PICK;
-                        launched <= 1'b0;
-                    end
-
-                // Pick the Kr table segment that holds r
-                PICK: begin
-                    if (r >= kr_r[2])
-                        segment <= 2'd2;
-                    else if (r >= kr_r[1])
-                        segment <= 2'd1;
-                    else
-                        segment <= 2'd0;
-                    step <= SEGMENT;
-                end
-
-                // Clamp to the ends of the table or interpolate
-                SEGMENT:
-                    if (r <= kr_r[0]) begin
-                        gain <= kr[0];
-                        step <= CHARGE_MUL;
-                    end else if (r >= kr_r[3]) begin
-                        gain <= kr[3];
-                        step <= CHARGE_MUL;
-                    end else if (span == 16'd0 || kr_r[segment + 2'd1] < kr_r[segment]) begin
-                        gain <= slope_kr;
-                        step <= CHARGE_MUL;
-                    end else begin
-                        step <= SLOPE_MUL;
-                    end
-
-                SLOPE_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        step     <= SLOPE_DIV;
-                        launched <= 1'b0;
-                    end
-
-                SLOPE_DIV:
-                    if (!launched) begin
-                        div_go          <= 1'b1;
-                        launched        <= 1'b1;
-                    end else if (div_done) begin
-                        if (slope_negative)
-                            gain <= (quotient[15:0] >= slope_kr) ? 16'd1 : slope_kr - quotient[15:0];
-                        else
-                            gain <= slope_kr + quotient[15:0];
-                        step     <= CHARGE_MUL;
-                        launched <= 1'b0;
-                    end
-
-                // Current: C1 * 512e6 * |c1 - c2| / (Kr * W^2)
-                CHARGE_MUL:
-                    if (!launched) begin
-                        current_negative <= count_change[16];
-                        mul_go           <= 1'b1;
-                        launched         <= 1'b1;
-                    end else if (mul_done) begin
-                        step     <= CURRENT_MUL;
-                        launched <= 1'b0;
-                    end
-
-                CURRENT_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        charge   <= product;
-                        step     <= SQUARE_MUL;
-                        launched <= 1'b0;
-                    end
-
-                SQUARE_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        square   <= product[31:0];
-                        step     <= GAIN_MUL;
-                        launched <= 1'b0;
-                    end
-
-                GAIN_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        step     <= CURRENT_DIV;
-                        launched <= 1'b0;
-                    end
-
-                CURRENT_DIV:
-                    if (!launched) begin
-                        div_go          <= 1'b1;
-                        launched        <= 1'b1;
-                    end else if (div_done) begin
-                        current  <= (quotient > 64'd32767) ? 15'h7fff : quotient[14:0];
-                        step     <= SWING_DIV;
-                        launched <= 1'b0;
-                    end
-
-                // Allowed droop 0.01 / Kr less the pedestal, in uV
-                SWING_DIV:
-                    if (!launched) begin
-                        div_go          <= 1'b1;
-                        launched        <= 1'b1;
-                    end else if (div_done) begin
-                        swing    <= (quotient[31:0] > {16'd0, pedestal}) ? quotient[31:0] - {16'd0, pedestal} : 32'd0;
-                        step     <= HOLD_MUL;
-                        launched <= 1'b0;
-                    end
-
-                // Hold time: swing * C1 / (100 |I|) in us
-                HOLD_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        hold_numerator <= product;
-                        step           <= SCALE_MUL;
-                        launched       <= 1'b0;
-                    end
-
-                SCALE_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        step     <= HOLD_DIV;
-                        launched <= 1'b0;
-                    end
-
-                HOLD_DIV:
-                    if (!launched) begin
-                        div_go          <= 1'b1;
-                        launched        <= 1'b1;
-                    end else if (div_done) begin
-                        hold_time <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
-                        log_input <= {27'd0, n_value};
-                        step      <= LOG_N;
-                        launched  <= 1'b0;
-                    end
-
-                // Spur: 20 log10(N Kr G |I|) with the units taken out
-                // Each logarithm is registered before it is summed, to keep the
-                // table and the adder in separate cycles.
-                LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT: begin
-                    log_term <= log_result;
-                    log_sum  <= (step == LOG_N) ? 16'd0 : log_sum + {2'd0, log_term};
+            if (step_multiplies || step_divides) begin
+                // Launch the step's unit, then take its result
+                // Each of these steps goes on to the one after it in step_t, so
+                // keep that order when a step is added.
+                if (!launched) begin
+                    mul_go   <= step_multiplies;
+                    div_go   <= step_divides;
+                    launched <= 1'b1;
+                end else if (unit_done) begin
+                    launched <= 1'b0;
+                    step     <= step_t'(step + 5'd1);
                     case (step)
-                        LOG_N:    log_input <= {16'd0, gain};
-                        LOG_KR:   log_input <= {16'd0, ripple_gain};
-                        default:  log_input <= {17'd0, current};
+                        // r = 64 / c_band
+                        RATIO_DIV:
+                            r <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
+
+                        SLOPE_DIV:
+                            if (slope_negative)
+                                gain <= (quotient[15:0] >= slope_kr) ? 16'd1 : slope_kr - quotient[15:0];
+                            else
+                                gain <= slope_kr + quotient[15:0];
+
+                        // Current: C1 * 512e6 * |c1 - c2| / (Kr * W^2)
+                        CHARGE_MUL:  current_negative <= count_change[16];
+                        CURRENT_MUL: charge <= product;
+                        SQUARE_MUL:  square <= product[31:0];
+                        CURRENT_DIV: current <= (quotient > 64'd32767) ? 15'h7fff : quotient[14:0];
+
+                        // Allowed droop 0.01 / Kr less the pedestal, in uV
+                        SWING_DIV:
+                            swing <= (quotient[31:0] > {16'd0, pedestal}) ? quotient[31:0] - {16'd0, pedestal}
+                                                                          : 32'd0;
+
+                        // Hold time: swing * C1 / (100 |I|) in us
+                        HOLD_MUL: hold_numerator <= product;
+                        HOLD_DIV: begin
+                            hold_time <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
+                            log_input <= {27'd0, n_value};
+                        end
+
+                        default: ;
                     endcase
-                    step <= step_t'(step + 5'd1);
                 end
+            end else begin
+                case (step)
+                    IDLE:
+                        if (go) begin
+                            step     <= RATIO_DIV;
+                            launched <= 1'b0;
+                        end
 
-                LOG_SUM: begin
-                    log_below <= LOG_OFFSET - (log_sum + {2'd0, log_term});
-                    step      <= SPUR_MUL;
-                end
-
-                SPUR_MUL:
-                    if (!launched) begin
-                        mul_go    <= 1'b1;
-                        launched  <= 1'b1;
-                    end else if (mul_done) begin
-                        step     <= FINISH;
-                        launched <= 1'b0;
+                    // Pick the Kr table segment that holds r
+                    PICK: begin
+                        if (r >= kr_r[2])
+                            segment <= 2'd2;
+                        else if (r >= kr_r[1])
+                            segment <= 2'd1;
+                        else
+                            segment <= 2'd0;
+                        step <= SEGMENT;
                     end
 
-                FINISH: begin
-                    leak      <= current_negative ? -$signed({1'b0, current}) : $signed({1'b0, current});
-                    spur      <= (current == 15'd0) ? 16'sh8000
-                               : log_below[15] ? $signed(16'((product + 64'd32768) >> 16))
-                                               : -$signed(16'((product + 64'd32768) >> 16));
-                    kr_used   <= gain;
-                    ratio     <= r;
-                    done      <= 1'b1;
-                    step      <= IDLE;
-                end
+                    // Clamp to the ends of the table or interpolate
+                    SEGMENT:
+                        if (r <= kr_r[0]) begin
+                            gain <= kr[0];
+                            step <= CHARGE_MUL;
+                        end else if (r >= kr_r[3]) begin
+                            gain <= kr[3];
+                            step <= CHARGE_MUL;
+                        end else if (span == 16'd0 || kr_r[segment + 2'd1] < kr_r[segment]) begin
+                            gain <= slope_kr;
+                            step <= CHARGE_MUL;
+                        end else begin
+                            step <= SLOPE_MUL;
+                        end
 
-                default: step <= IDLE;
-            endcase
+                    // Spur: 20 log10(N Kr G |I|) with the units taken out
+                    // Each logarithm is registered before it is summed, to keep the
+                    // table and the adder in separate cycles.
+                    LOG_N, LOG_KR, LOG_GAIN, LOG_CURRENT: begin
+                        log_term <= log_result;
+                        log_sum  <= (step == LOG_N) ? 16'd0 : log_sum + {2'd0, log_term};
+                        case (step)
+                            LOG_N:    log_input <= {16'd0, gain};
+                            LOG_KR:   log_input <= {16'd0, ripple_gain};
+                            default:  log_input <= {17'd0, current};
+                        endcase
+                        step <= step_t'(step + 5'd1);
+                    end
+
+                    LOG_SUM: begin
+                        log_below <= LOG_OFFSET - (log_sum + {2'd0, log_term});
+                        step      <= SPUR_MUL;
+                    end
+
+                    FINISH: begin
+                        leak      <= current_negative ? -$signed({1'b0, current}) : $signed({1'b0, current});
+                        spur      <= (current == 15'd0) ? 16'sh8000
+                                   : log_below[15] ? $signed(16'((product + 64'd32768) >> 16))
+                                                   : -$signed(16'((product + 64'd32768) >> 16));
+                        kr_used   <= gain;
+                        ratio     <= r;
+                        done      <= 1'b1;
+                        step      <= IDLE;
+                    end
+
+                    default: step <= IDLE;
+                endcase
+            end
         end
     end
 
