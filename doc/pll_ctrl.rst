@@ -180,20 +180,6 @@ KR set in use, and held at the end entries outside them. The arithmetic uses a s
 divider, a sequential 32-bit multiplier and a 65-entry logarithm table with
 linear interpolation, and takes about 620 reference cycles.
 
-The recount carries the ring's frequency but not its gain. VPRE tracks the
-ring's frequency over temperature, while Kr at the same r does not: the ring
-fitted at tt runs at 1.37 /V at VPRE at -40 C and at 1.79 /V at 105 C, so a
-single table read 39% high when the band was searched at -40 C and read at
-105 C (leak bench on the second-cut ring, model with logic). The controller
-therefore holds four sets of KR_0 to KR_3, which share the KR_R points. Fit a
-set at each of up to four temperatures, and write the set for the die
-temperature into KR_SET before you start a reading. The logic cannot measure
-the temperature, so the reading is as good as the set you choose. If Kr moves
-linearly between the two figures above, sets fitted 48 C apart leave the
-nearest one within about 5% of Kr at tt. The
-arithmetic reads the set in use while it runs, so change KR_SET or the table
-only after STATUS bit 3 is set.
-
 .. list-table::
    :header-rows: 1
    :widths: 20 20 60
@@ -223,6 +209,19 @@ only after STATUS bit 3 is set.
 
 The count has no finer resolution than one FB period, because the controller
 sees FB alone and not the divider's state.
+
+The recount carries the ring's frequency but not its gain. VPRE tracks the
+ring's frequency over temperature, while Kr at the same r does not. The
+second-cut ring at tt ran at 1.37 /V at VPRE at -40 C and at 1.79 /V at 105 C,
+and a single table read 39% high when the band was searched at -40 C and read at
+105 C (leak bench, model with logic). The controller therefore holds four sets
+of KR_0 to KR_3, which share the KR_R points. Fit a set at each of up to four
+temperatures, and write the set for the die temperature into KR_SET before you
+start a reading. The logic cannot measure the temperature, so the reading is as
+good as the set you choose. If Kr moves linearly between the two figures above,
+sets fitted 48 C apart leave the nearest one within about 5% of Kr at tt. The
+arithmetic reads the set in use while it runs, so leave KR_SET and the table
+alone from the READ write until STATUS bit 3 is set.
 
 Registers
 ---------
