@@ -30,15 +30,26 @@ XTAIL TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.36 as=0.36 pd=3
 .ends bias_vbp_segment
 
 .subckt bias_rx_segment A B MID EN ENB VDD VSS
-* one unit of the proportional resistor, about 16 kohm with its gate at tt
-XR A MID VSS sky130_fd_pr__res_high_po w=0.5 l=18
+* one unit of the proportional resistor, three res_high_po pieces and a gate, about 44 kohm at tt
+* The pump's reference is built of the same pieces, so keep their size and orientation alike.
+XRA A P1 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XRB P1 P2 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+XRC P2 MID VSS sky130_fd_pr__res_high_po w=0.5 l=18
 XN MID EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP MID ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias_rx_segment
 
+.subckt bias_c2_segment VX EN VSS
+* one unit of C2, about 0.2 pF; the switch's 1 kohm adds 0.2 ns against a 9 ns pole
+XC VX BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XS BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_c2_segment
+
 .subckt bias VCTRL VX VCB VBN VBP VPRE PD DIVM0 DIVM1 DIVM2 S4 S5 S6 S7 VDD VSS
 * VX is the replica's reference, fed by the proportional pump; VCB is the follower of VCTRL that
-* VX returns to through the M resistor units, and takes the proportional pump's idle current.
+* VX returns to through the M resistor units, and takes the pumps' idle current.
+* In power-down the follower stays on at low current, so VCB and VX hold the held VCTRL
+* and the replica loop restarts from its own reference at the wake.
 * power-down rails
 XPDI PD PDB VDD VSS bias_gate_inv
 
@@ -108,32 +119,44 @@ XV7 VBN E7 E7B VBP VDD VSS bias_vbp_segment
 XCBP VBP VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * VCTRL follower, the return path of the proportional current, so none of it reaches C1
-XFT FTAIL BBIAS FTOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFPD FTOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFT FTAIL BBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF1 FOUT VCTRL FTAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF2 FMIR VCB FTAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFM1 FMIR FMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFM2 FOUT FMIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFOFF FOUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFO VCB FOUT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * load of about 140 uA, enough to source the largest proportional pulse
 XFL VCB BBIAS FTOP2 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFPD2 FTOP2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* standby load of about 9 uA, keeps VCB at VCTRL while PD is high
+XFLS VCB BBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFCC FOUT VCB sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XFCL VCB VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * proportional resistor, M parallel units so that Ip R stays constant over N
-XRX0 VCB VX R0 PDB PD VDD VSS bias_rx_segment
-XRX1 VCB VX R1 PDB PD VDD VSS bias_rx_segment
-XRX2 VCB VX R2 PDB PD VDD VSS bias_rx_segment
-XRX3 VCB VX R3 PDB PD VDD VSS bias_rx_segment
-XRX4 VCB VX R4 S4 E4B VDD VSS bias_rx_segment
-XRX5 VCB VX R5 S5 E5B VDD VSS bias_rx_segment
-XRX6 VCB VX R6 S6 E6B VDD VSS bias_rx_segment
-XRX7 VCB VX R7 S7 E7B VDD VSS bias_rx_segment
+* on in power-down too, so VX stays at VCB
+XRX0 VCB VX R0 VDD VSS VDD VSS bias_rx_segment
+XRX1 VCB VX R1 VDD VSS VDD VSS bias_rx_segment
+XRX2 VCB VX R2 VDD VSS VDD VSS bias_rx_segment
+XRX3 VCB VX R3 VDD VSS VDD VSS bias_rx_segment
+XRX4 VCB VX R4 S4 S4B VDD VSS bias_rx_segment
+XRX5 VCB VX R5 S5 S5B VDD VSS bias_rx_segment
+XRX6 VCB VX R6 S6 S6B VDD VSS bias_rx_segment
+XRX7 VCB VX R7 S7 S7B VDD VSS bias_rx_segment
+XS4I S4 S4B VDD VSS bias_gate_inv
+XS5I S5 S5B VDD VSS bias_gate_inv
+XS6I S6 S6B VDD VSS bias_gate_inv
+XS7I S7 S7B VDD VSS bias_gate_inv
 
-* C2, third pole near five times the crossover at M = 4
-XC2 VX VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* C2, M units on the same code as the resistor, so Ru C2 / M and the third pole stay put
+XC20 VX VDD VSS bias_c2_segment
+XC21 VX VDD VSS bias_c2_segment
+XC22 VX VDD VSS bias_c2_segment
+XC23 VX VDD VSS bias_c2_segment
+XC24 VX S4 VSS bias_c2_segment
+XC25 VX S5 VSS bias_c2_segment
+XC26 VX S6 VSS bias_c2_segment
+XC27 VX S7 VSS bias_c2_segment
 
 * band-search preset, always on because standby leakage depends on it
 XPR1 PREA PREA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58

@@ -1,4 +1,4 @@
-pump current floor pulls a collapsed VCTRL back into the window
+pump current pulls a collapsed VCTRL back into the window
 .include ../analog/pfd.spice
 .include ../analog/pump.spice
 .include ../analog/bias.spice
@@ -14,8 +14,8 @@ VDIVM2 divm2 0 {vdd}
 
 * the ring is stopped at this VCTRL, so FB stays low and UP stays on
 XPFD ref zero pump_en zero up upb dn dnb wide vdda 0 pfd
-XPI up upb dn dnb pumpi vbp vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump
-XPP up upb dn dnb vx vx vcb vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump
+XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump
+XPP up upb dn dnb vx vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump
 XHOLD pumpi vctrl vpre zero zero vdda 0 hold
 XBIAS vctrl vx vcb vbn vbp vpre pd 0 0 divm2 s4 s5 s6 s7 vdda 0 bias
 .ic v(vctrl)={vdd}

@@ -17,7 +17,7 @@ VPEN pump_en 0 {vdd}
 VWC wide_clr 0 0
 XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd
 VOUT iout 0 0.68
-XPI up upb dn dnb iout vbp vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump
+XPI up upb dn dnb iout vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump
 
 .control
 set num_threads=1
