@@ -81,13 +81,7 @@ XK3 BOT3 B3B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4
 XK4 BOT4 B4B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK5 BOT5 B5B VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bottom plates, met3 over field at about 0.18 fF a unit with its spacing, and 0.2 fF of wire to the switch
-CWB0 BOT0 VSS 0.38f
-CWB1 BOT1 VSS 0.55f
-CWB2 BOT2 VSS 0.9f
-CWB3 BOT3 VSS 1.6f
-CWB4 BOT4 VSS 3f
-CWB5 BOT5 VSS 5.8f
+* bottom-plate wiring comes from the extracted layout (layout/ring.py)
 .ends ring_bank
 
 .subckt ring VBN VBP RUN B0 B1 B2 B3 B4 B5 OUTP OUTN VDD VSS
@@ -123,11 +117,5 @@ XRUNN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XRUNP RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSTOP A1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire, about 40 um of met1 from stage to stage and 15 um of met4 across the bank, 6 fF a node
-CWA1 A1 VSS 6f
-CWZ1 Z1 VSS 6f
-CWA2 A2 VSS 6f
-CWZ2 Z2 VSS 6f
-CWA3 OUTP VSS 6f
-CWZ3 OUTN VSS 6f
+* node wiring comes from the extracted layout (layout/ring.py)
 .ends ring
