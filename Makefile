@@ -34,9 +34,15 @@ CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge pump
 crossings: deps
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
-noise layout:
+noise:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/ring.py
+	signoff run signoff/ring.toml
 
 logic:
 	signoff sim signoff/arihold.toml logic --corner tt_025C_1v80
