@@ -447,15 +447,15 @@ def inverter(cv, x, y):
 
 # Floorplan
 
-X_BANK = 22.9
-LANES = (2.8, 3.65, 4.5)
+X_BANK = 23.1
+LANES = (2.8, 3.75, 4.7)
 VSS_STRAP = -1.8
 VDD_STRAP = 1.8
 VBN_X = 0.0
 VBP_X = 0.9
-STAGE_Y = [2.0 + 2 * BANK_PITCH, 2.0 + BANK_PITCH, 2.0]
-BANK_Y = [y - 2.0 for y in STAGE_Y]
-CONNECT_Y = 10.0
+STAGE_PITCH = 15.0
+STAGE_Y = [2.0 + BANK_PITCH + STAGE_PITCH, 2.0 + BANK_PITCH, 2.0 + BANK_PITCH - STAGE_PITCH]
+BANK_Y = [2 * BANK_PITCH, BANK_PITCH, 0.0]
 LINE_Y = {"VSS": 64.0, "VBP": 64.5}
 for bit in range(6):
     LINE_Y[f"B{bit}"] = 65.0 + 0.5 * bit
@@ -463,7 +463,7 @@ for bit in range(6):
 INVERTER_Y = 72.5
 INVERTER_X = [-11.0, -9.0, -7.0, 5.0, 7.0, 9.0]
 TOP = INVERTER_Y + 3.1
-BOTTOM = -4.0
+BOTTOM = 2.0
 
 
 def main():
@@ -485,18 +485,17 @@ def main():
         bank(Canvas(-X_BANK, y, 1), positions)
         bank(Canvas(X_BANK, y, -1), positions)
 
-    # Ring nodes: (side, lane, [(stage, stage-local y) of track ends], bank stage)
-    # stage-local side is -1 for the OUTN half of a normal stage
+    # Ring nodes: (side, lane, [(stage, stage-local y) of track ends], driving stage first)
     x1, x2, x3 = 0, 1, 2
     nodes = {
-        "A1": (-1, 2, [(x3, TRACK["in_outn"]), (x3, TRACK["p_outn"]), (x1, INP_Y)], x3),
-        "Z2": (-1, 1, [(x1, TRACK["in_outn"]), (x1, TRACK["p_outn"]), (x2, INN_Y)], x1),
-        "OUTP": (-1, 0, [(x2, TRACK["in_outp"]), (x2, TRACK["p_outp"]), (x3, INP_Y)], x2),
-        "Z1": (1, 2, [(x3, TRACK["in_outp"]), (x3, TRACK["p_outp"]), (x1, INN_Y)], x3),
-        "A2": (1, 1, [(x1, TRACK["in_outp"]), (x1, TRACK["p_outp"]), (x2, INP_Y)], x1),
-        "OUTN": (1, 0, [(x2, TRACK["in_outn"]), (x2, TRACK["p_outn"]), (x3, INN_Y)], x2),
+        "A1": (-1, 2, [(x3, TRACK["in_outn"]), (x3, TRACK["p_outn"]), (x1, INP_Y)]),
+        "Z2": (-1, 1, [(x1, TRACK["in_outn"]), (x1, TRACK["p_outn"]), (x2, INN_Y)]),
+        "OUTP": (-1, 0, [(x2, TRACK["in_outp"]), (x2, TRACK["p_outp"]), (x3, INP_Y)]),
+        "Z1": (1, 2, [(x3, TRACK["in_outp"]), (x3, TRACK["p_outp"]), (x1, INN_Y)]),
+        "A2": (1, 1, [(x1, TRACK["in_outp"]), (x1, TRACK["p_outp"]), (x2, INP_Y)]),
+        "OUTN": (1, 0, [(x2, TRACK["in_outn"]), (x2, TRACK["p_outn"]), (x3, INN_Y)]),
     }
-    for name, (side, lane, ends, bank_stage) in nodes.items():
+    for name, (side, lane, ends) in nodes.items():
         x_lane = side * LANES[lane]
         ys = []
         for index, y_local in ends:
@@ -504,15 +503,15 @@ def main():
             top.hwire("met2", side * STAGE_EDGE, x_lane, y, 0.26)
             top.via(x_lane, y, "met2", "met3")
             ys.append(y)
-        y_bank = STAGE_Y[bank_stage] + CONNECT_Y
-        ys.append(y_bank)
+        # the bank joins on the input pair's output track, where the lane already has a pad
+        y_bank = ys[0]
         top.via(x_lane, y_bank, "met3", "met4")
         top.hwire("met4", x_lane, side * (X_BANK - BAR_X[0]), y_bank, 0.5)
         if name == "A1":
             ys.append(STOP_Y)
-        top.vwire("met3", x_lane, min(ys) - 0.25, max(ys) + 0.25, 0.4)
+        top.vwire("met3", x_lane, min(ys) - 0.25, max(ys) + 0.25, 0.3)
         if name in ("OUTP", "OUTN"):
-            top.label("met3", name, x_lane, STAGE_Y[bank_stage] + CONNECT_Y - 1.0)
+            top.label("met3", name, x_lane, y_bank + 1.0)
 
     # Bias lines and supply straps
     top.vwire("met3", VBN_X, STAGE_Y[2] + VBN_Y - 0.25, TOP, 0.3)
@@ -557,7 +556,7 @@ def main():
     for index in (0, 2):
         stop.strap(index, STOP_RAIL)
     top.via(-3.3, STOP_Y, "met1", "met3")
-    top.hwire("met3", -3.3, -LANES[2], STOP_Y, 0.4)
+    top.hwire("met3", -3.3, -LANES[2], STOP_Y, 0.3)
     tap(top, -4.2, 3.6, STOP_RAIL, False)
     (x_in, y_in), (x_out, y_out) = inverter(top, 2.5, STOP_DIFF_Y)
     tap(top, 1.0, 3.6, STOP_DIFF_Y + 2.61, True)
@@ -573,10 +572,10 @@ def main():
     write()
 
 
-STOP_DIFF_Y = -2.9
-STOP_RAIL = -3.55
-STOP_Y = -1.9
-STOP_RUNB_Y = -1.3
+STOP_DIFF_Y = 3.3
+STOP_RAIL = 2.65
+STOP_Y = 4.3
+STOP_RUNB_Y = 4.9
 
 
 def write():
