@@ -893,13 +893,13 @@ signoff/ring.toml ring``, also 1238.0 MHz at tt_025C_1v80 and 1959.3 MHz at
 ff_n40C_1v89). Each node carried 32 to 37 fF of wiring, where the schematic
 had estimated 6 fF a node and 0.4 to 5.8 fF a bottom plate. Most of it is the
 bottom plates' own load in series with their capacitors at band 0 (3 to 6 fF a
-plate), and 12 to 15 fF a node of lanes and tracks. The A1 and Z1 lanes, which
+plate), and 11.5 to 15 fF a node of lanes and tracks. The A1 and Z1 lanes, which
 run from X3 back to X1, were the longest.
 
 The stages were moved to 15 um apart, centred on the middle bank row, and the
 stop switch was moved up under X3. The lanes were narrowed to 0.3 um and spread
 to 0.95 um, and each bank now joins its lane on the pair's output track. That
-took 1.1 to 2.1 fF off each node and gave 906.4 MHz at ss_105C_1v71 (1278.4 and
+took 1.1 to 2.2 fF off each node and gave 906.4 MHz at ss_105C_1v71 (1278.4 and
 2025.3 MHz at tt and ff) in the whole ``signoff run signoff/ring.toml``, 0.60
 of the bare schematic's 1506.8 MHz. Moving bits 0 and 1 next to their switches
 was estimated to gain nothing, because bit 2's longer wire would cost as much
