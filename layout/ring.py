@@ -16,9 +16,8 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
-# device pitch: source/drain width and gate contact offsets
+# source/drain width, and gate contact and bar offsets from the diffusion edge
 SD = 0.29
 GATE_NEAR = 0.30
 GATE_FAR = 0.47
@@ -58,8 +57,8 @@ class Canvas:
         gx, gy = self.at(x, y)
         texts.append((layer, text, nm(gx), nm(gy)))
 
-    # Vias with their pads
     def via(self, x, y, lower, upper):
+        """Stacked vias from layer lower to layer upper, with their pads."""
         steps = ["li", "met1", "met2", "met3", "met4"]
         for level in range(steps.index(lower), steps.index(upper)):
             layer = steps[level]
@@ -88,7 +87,7 @@ class Canvas:
 
 
 def column(low, high, size, pitch, margin):
-    # centres of a row of cuts of this size that fits in [low, high] with margin at each end
+    """Centres of a row of cuts that fits in [low, high] with a margin at each end."""
     room = high - low - 2 * margin
     count = int((room - size) / pitch + 1e-6) + 1
     span = (count - 1) * pitch + size
@@ -112,11 +111,11 @@ class Mos:
         x1 = x0 + len(self.regions) * SD + len(self.gates) * l
         top = y0 + w
 
-        # Diffusion and implant
+        # Draw diffusion and implant
         cv.rect("diff", x0, y0, x1, top)
         cv.rect("psdm" if ptype else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, top + 0.125)
 
-        # Gate fingers, and a bar over each run of one net on its side
+        # Draw fingers, one poly bar a run of one gate net
         runs = []
         start = 0
         for k in range(1, len(self.gates) + 1):
@@ -139,7 +138,7 @@ class Mos:
                         cv.rect("poly", g, bar[0], g + l, top + 0.13)
             self.pad_y[side] = edge + sign * (GATE_NEAR + GATE_FAR) / 2
 
-        # Source and drain contacts
+        # Contact every source and drain
         for x in self.xs:
             cuts = column(y0, top, 0.17, 0.34, 0.06)
             for y in cuts:
@@ -155,7 +154,7 @@ class Mos:
                 low, high = middle - 0.18, middle + 0.18
             cv.rect("met1", x - 0.13, low, x + 0.13, high)
 
-        # Gate contacts: a diode pad joins its drain in li, the others get met1
+        # Contact the gates; a diode pad joins its drain in li
         for x in pads:
             side = next(side for left, right, side in runs if left - 0.2 <= x <= right + 0.2)
             y = self.pad_y[side]
@@ -168,11 +167,9 @@ class Mos:
             else:
                 cv.square("mcon", x, y, 0.17)
                 cv.square("met1", x, y, 0.29)
-        if len(self.pad_y) == 1:
-            self.pad_y = next(iter(self.pad_y.values()))
 
     def strap(self, index, y):
-        # extend a source/drain met1 strip to y
+        """Extend a source/drain met1 strip to y."""
         x = self.xs[index]
         self.cv.vwire("met1", x, y, self.y0 + self.w / 2, 0.26)
 
@@ -181,7 +178,7 @@ class Mos:
 
 
 def tap(cv, x1, x2, y, ntype, vertical=False):
-    # substrate or well tap strip with its met1, centred on y (on x when vertical)
+    """Substrate or well tap strip with its met1, centred on y (on x when vertical)."""
     def box(layer, a1, b1, a2, b2):
         if vertical:
             cv.rect(layer, b1, a1, b2, a2)
@@ -214,20 +211,22 @@ STAGE_HEIGHT = 14.1
 
 def stage(cv):
     """One differential stage centred on x = 0; the OUTN half is at negative x."""
-    # Substrate tap and VSS rail
+    # Tap the substrate under the VSS rail
     tap(cv, -2.1, 2.1, VSS_Y, False)
 
-    # Tail, two fingers of 5 um
+    # Draw the tail, two fingers of 5 um
     tail = Mos(cv, -0.735, 1.2, 5.0, 0.3, ["VSS", "VBN", "TAIL", "VBN", "VSS"], False, "bottom", [0.0])
     tail.strap(0, VSS_Y)
     tail.strap(2, VSS_Y)
     cv.via(0.0, VBN_Y, "met1", "met2")
 
-    # Input pair, two fingers of 2 um each
+    # Draw the input pair, gates contacted on opposite sides
     pair = Mos(cv, -1.025, 7.3, 2.0, 0.15,
                ["TAIL", "INP", "OUTN", "INP", "TAIL", "INN", "OUTP", "INN", "TAIL"], False,
                {"INP": "bottom", "INN": "top"}, [-0.44, 0.44])
     cv.vwire("met1", 0.0, 6.0, 7.6, 0.26)
+
+    # Run the pair's drains to the column edges
     for index in (0, 2, 4):
         pair.via1(index, TRACK["in_tail"])
     cv.hwire("met2", -0.88, 0.88, TRACK["in_tail"], 0.26)
@@ -236,18 +235,21 @@ def stage(cv):
     pair.via1(3, TRACK["in_outp"])
     cv.hwire("met2", 0.44, STAGE_EDGE, TRACK["in_outp"], 0.26)
 
+    # Run the gates to the column edges
     cv.via(-0.44, INP_Y, "met1", "met2")
     cv.hwire("met2", -0.44, -STAGE_EDGE, INP_Y, 0.26)
     cv.via(0.44, INN_Y, "met1", "met2")
     cv.hwire("met2", 0.44, STAGE_EDGE, INN_Y, 0.26)
 
-    # Symmetric loads, two fingers of 2.5 um per device around each drain
+    # Draw the loads, two fingers of 2.5 um per device around one drain
     loads = Mos(cv, -1.905, 10.75, 2.5, 0.15,
                 ["VDD", "OUTN", "OUTN", "OUTN", "VDD", "VBP", "OUTN", "VBP", "VDD",
                  "VBP", "OUTP", "VBP", "VDD", "OUTP", "OUTP", "OUTP", "VDD"],
                 True, "bottom", [-1.32, 0.0, 1.32], diodes=(-1.32, 1.32))
     for index in (0, 2, 4, 6, 8):
         loads.strap(index, VDD_Y)
+
+    # Run the drains to the column edges and VBP to the middle
     for index in (1, 3):
         loads.via1(index, TRACK["p_outn"])
     cv.hwire("met2", -0.44, -STAGE_EDGE, TRACK["p_outn"], 0.26)
@@ -257,7 +259,7 @@ def stage(cv):
     cv.via(0.0, VBP_Y, "met1", "met2")
     cv.hwire("met2", -0.9, 0.9, VBP_Y, 0.26)
 
-    # Well tap and VDD rail
+    # Tap the well under the VDD rail
     tap(cv, -2.1, 2.1, VDD_Y, True)
     cv.rect("nwell", -2.35, 10.55, 2.35, STAGE_HEIGHT)
 
@@ -273,14 +275,14 @@ SWITCH_W = [0.42, 0.67, 1.18, 1.85, 2.77, 7.4]
 BANK_PITCH = 21.2
 BAR_X = (17.2, 17.7)
 
-# bank column lines, outward from the switches
+# bank column lines, outward from the switch cells
 LINE_X = {"VSS": -7.38, "VBP": -8.0}
 for bit in range(6):
     LINE_X[f"B{bit}B"] = -8.5 - 0.5 * bit
     LINE_X[f"B{bit}"] = -11.5 - 0.5 * bit
 LINES_OUTER = -14.2
 
-# plate tabs (bits 5 to 2) and via2 in the plate (bits 1 and 0)
+# plate tabs (bits 5 to 2), via2 inside the plate (bits 1 and 0), and the met2 lanes between
 TAB_Y = {5: 0.82, 4: 9.7, 3: 15.13, 2: 17.48}
 PLATE_VIA = {1: (11.19, 17.99), 0: (15.135, None)}
 LANE_X = {4: -0.95, 3: -1.45, 2: -1.95, 1: -2.45}
@@ -302,14 +304,14 @@ def units():
 def bank(cv, cell_b):
     placed = units()
 
-    # Capacitor units, top plate through via3
+    # Draw the capacitor units, top plates up through via3
     for bit, x, y in placed:
         cv.rect("capm", x, y, x + UNIT, y + UNIT)
         for dx in (0.335, 0.815):
             for dy in (0.335, 0.815):
                 cv.rect("via3", x + dx, y + dy, x + dx + 0.2, y + dy + 0.2)
 
-    # Bottom plates, one met3 rectangle a bit
+    # Draw one met3 bottom plate a bit
     plates = {}
     for bit, x, y in placed:
         box = plates.get(bit, [x, y, x + UNIT, y + UNIT])
@@ -317,12 +319,14 @@ def bank(cv, cell_b):
     for bit, (x1, y1, x2, y2) in plates.items():
         cv.rect("met3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
 
-    # Top plate met4, a strip a row and a bar on the inner side
+    # Join the top plates in met4, a strip a row and a bar on the inner side
     for y in ROW_Y:
         cv.rect("met4", 0.27, y + 0.27, BAR_X[1], y + 1.08)
     cv.rect("met4", BAR_X[0], ROW_Y[0] + 0.27, BAR_X[1], ROW_Y[7] + 1.08)
 
-    # Switch and keeper cells
+    # Wire each switch cell to its plate
+    # Bits 1 and 0 have no plate edge free, so their via2 sits inside the plate, where Magic's
+    # capm.8 asks 0.1 um of clearance from the capacitor.
     for bit in range(6):
         y_bot = switch_cell(cv, bit, cell_b[bit])
         if bit in TAB_Y:
@@ -357,8 +361,9 @@ def switch_cell(cv, bit, b):
     y_plate = b + 0.21
     y_vss = b - 0.45
 
-    # Switch: drain on the inner side; bit 5 is two fingers around one drain
+    # Draw the switch, drain on the inner side
     if bit == 5:
+        # the keeper's and switch's implants are closer than nsdm spacing here, so join them
         cv.rect("nsdm", -4.45, b - 0.125, -3.9, b + 0.545)
         switch = Mos(cv, -4.025, b, width / 2, 0.15, ["VSS", "B", "BOT", "B", "VSS"], False, "top", [-3.44])
         drains, sources, x_gate = [1], [0, 2], -3.44
@@ -367,26 +372,28 @@ def switch_cell(cv, bit, b):
         drains, sources, x_gate = [1], [0], -3.22
     for index in drains:
         switch.via1(index, y_plate)
+
+    # Run its sources to VSS
     for index in sources:
         switch.strap(index, y_vss - 0.16)
         switch.via1(index, y_vss)
     cv.hwire("met2", switch.xs[sources[-1]], LINE_X["VSS"], y_vss, 0.26)
     cv.via(LINE_X["VSS"], y_vss, "met1", "met2")
 
-    # Keeper, outward of the switch, drain on the same plate wire
+    # Draw the keeper outward of the switch, drain on the same plate wire
     keeper = Mos(cv, -6.905, b, 0.42, 2.0, ["VBP", "BB", "BOT"], False, "top", [-5.615])
     keeper.via1(1, y_plate)
     keeper.via1(0, y_plate)
     cv.hwire("met2", keeper.xs[0], LINE_X["VBP"], y_plate, 0.26)
     cv.via(LINE_X["VBP"], y_plate, "met1", "met2")
 
-    # Gate stubs to the code lines; the switch's runs above the keeper's
-    y_keeper = keeper.pad_y
+    # Run both gates to their code lines, the switch's above the keeper's
+    y_keeper = keeper.pad_y["top"]
     cv.via(-5.615, y_keeper, "met1", "met2")
     cv.hwire("met2", -5.615, LINE_X[f"B{bit}B"], y_keeper, 0.26)
     cv.via(LINE_X[f"B{bit}B"], y_keeper, "met1", "met2")
-    y_switch = max(switch.pad_y, y_keeper + 0.6)
-    cv.vwire("met1", x_gate, switch.pad_y, y_switch, 0.29)
+    y_switch = max(switch.pad_y["top"], y_keeper + 0.6)
+    cv.vwire("met1", x_gate, switch.pad_y["top"], y_switch, 0.29)
     cv.via(x_gate, y_switch, "met1", "met2")
     cv.hwire("met2", x_gate, LINE_X[f"B{bit}"], y_switch, 0.26)
     cv.via(LINE_X[f"B{bit}"], y_switch, "met1", "met2")
@@ -394,7 +401,7 @@ def switch_cell(cv, bit, b):
 
 
 def cell_positions():
-    # stack the six cells from bit 5 up, 0.4 um apart
+    """Bottom edges of the six switch cells, stacked from bit 5 up 0.4 um apart."""
     positions = {}
     top = -0.4
     for bit in (5, 4, 3, 2, 1, 0):
@@ -408,7 +415,7 @@ def cell_positions():
 
 
 def check_plate_wires(positions):
-    # the plate wires cross no lane of another bit only in this order
+    """Stop if a plate wire would cross another bit's lane, which the lane order avoids only for this stacking."""
     y = {bit: b + 0.21 for bit, b in positions.items()}
     checks = [
         y[5] == TAB_Y[5],
@@ -464,6 +471,10 @@ INVERTER_Y = 72.5
 INVERTER_X = [-11.0, -9.0, -7.0, 5.0, 7.0, 9.0]
 TOP = INVERTER_Y + 3.1
 BOTTOM = 2.0
+STOP_DIFF_Y = 3.3
+STOP_RAIL = 2.65
+STOP_Y = 4.3
+STOP_RUNB_Y = 4.9
 
 
 def main():
@@ -471,7 +482,8 @@ def main():
     positions = cell_positions()
     check_plate_wires(positions)
 
-    # Stages: X2 is mirrored so that every stage-to-stage wire stays on its own side
+    # Place the stages, X2 mirrored so that every stage-to-stage wire stays on one side
+    print("ring: drawing the stages")
     mirrored = [False, True, False]
     for y, flip in zip(STAGE_Y, mirrored):
         stage(Canvas(0.0, y, -1 if flip else 1))
@@ -480,12 +492,14 @@ def main():
         top.via(VBN_X, y + VBN_Y, "met2", "met3")
         top.via(VBP_X, y + VBP_Y, "met2", "met3")
 
-    # Banks, left and right, three high
+    # Place the banks, three on each side
+    print("ring: drawing the band banks")
     for y in BANK_Y:
         bank(Canvas(-X_BANK, y, 1), positions)
         bank(Canvas(X_BANK, y, -1), positions)
 
-    # Ring nodes: (side, lane, [(stage, stage-local y) of track ends], driving stage first)
+    # Wire the ring nodes: side, lane, and (stage, stage-local y) of track ends, driving stage first
+    print("ring: wiring the ring nodes")
     x1, x2, x3 = 0, 1, 2
     nodes = {
         "A1": (-1, 2, [(x3, TRACK["in_outn"]), (x3, TRACK["p_outn"]), (x1, INP_Y)]),
@@ -513,7 +527,7 @@ def main():
         if name in ("OUTP", "OUTN"):
             top.label("met3", name, x_lane, y_bank + 1.0)
 
-    # Bias lines and supply straps
+    # Run the bias lines and supply straps
     top.vwire("met3", VBN_X, STAGE_Y[2] + VBN_Y - 0.25, TOP, 0.3)
     top.vwire("met3", VBP_X, STAGE_Y[2] + VBP_Y - 0.25, TOP, 0.3)
     top.label("met3", "VBN", VBN_X, TOP - 0.3)
@@ -523,7 +537,7 @@ def main():
     top.label("met4", "VSS", VSS_STRAP, TOP - 0.3)
     top.label("met4", "VDD", VDD_STRAP, TOP - 0.3)
 
-    # Bank column lines and their feed across the top
+    # Run the bank column lines and their feed across the top
     for side in (-1, 1):
         column_cv = Canvas(side * X_BANK, 0.0, -side)
         for name, x in LINE_X.items():
@@ -537,7 +551,8 @@ def main():
     top.via(VSS_STRAP, LINE_Y["VSS"], "met2", "met4")
     top.via(VBP_X, LINE_Y["VBP"], "met2", "met3")
 
-    # Band code inverters above the feed
+    # Place the band code inverters above the feed
+    print("ring: drawing the band code inverters and the stop switch")
     tap(top, -12.0, 10.0, INVERTER_Y - 0.65, False)
     tap(top, -12.0, 10.0, INVERTER_Y + 2.61, True)
     top.rect("nwell", -12.3, INVERTER_Y + 1.12, 10.3, INVERTER_Y + 2.96)
@@ -551,7 +566,7 @@ def main():
             top.vwire("met3", x_drop, LINE_Y[line], y_drop, 0.3)
             top.via(x_drop, LINE_Y[line], "met2", "met3")
 
-    # Stop switch on A1 and its inverter, below the last stage
+    # Place the stop switch on A1 and its inverter below X3
     stop = Mos(top, -3.885, STOP_DIFF_Y, 2.0, 0.15, ["VSS", "RUNB", "A1", "RUNB", "VSS"], False, "top", [-3.3])
     for index in (0, 2):
         stop.strap(index, STOP_RAIL)
@@ -564,18 +579,12 @@ def main():
     top.label("met1", "RUN", x_in, y_in)
     top.via(x_out, STOP_RUNB_Y, "met1", "met2")
     top.hwire("met2", x_out, -3.3, STOP_RUNB_Y, 0.26)
-    top.vwire("met2", -3.3, STOP_RUNB_Y - 0.13, stop.pad_y, 0.26)
-    top.via(-3.3, stop.pad_y, "met1", "met2")
+    top.vwire("met2", -3.3, STOP_RUNB_Y - 0.13, stop.pad_y["top"], 0.26)
+    top.via(-3.3, stop.pad_y["top"], "met1", "met2")
     top.via(VSS_STRAP, STOP_RAIL, "met1", "met4")
     top.via(VDD_STRAP, STOP_DIFF_Y + 2.61, "met1", "met4")
 
     write()
-
-
-STOP_DIFF_Y = 3.3
-STOP_RAIL = 2.65
-STOP_Y = 4.3
-STOP_RUNB_Y = 4.9
 
 
 def write():
