@@ -4,15 +4,24 @@ PYTHON ?= python3
 CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON_EXE ?= /opt/eda/bin/python3
+RING_GDS := build/layout/ring.gds
+.DEFAULT_GOAL := all
 
-.PHONY: all deps loop blocks standby leak model osc crossings noise layout logic test check plots
+# the benches simulate the drawn ring's extracted netlist, so each needs the GDS
+gds: $(RING_GDS)
+
+$(RING_GDS): layout/ring.py
+	$(PYTHON_EXE) layout/ring.py
+
+.PHONY: all gds deps loop blocks standby leak model osc crossings noise layout logic test check plots
 
 all: check
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy control matplotlib pytest
 
-loop: deps
+loop: deps gds
 	signoff sim signoff/arihold.toml loop --corner $(CORNER)
 
 BLOCK_DECKS := pfd outbuf div2 counter hold_leak floor pump_charge
@@ -38,10 +47,7 @@ noise:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
-PYTHON_EXE ?= /opt/eda/bin/python3
-
-layout:
-	$(PYTHON_EXE) layout/ring.py
+layout: gds
 	signoff run signoff/ring.toml
 
 logic:
@@ -53,7 +59,7 @@ test: deps
 plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/arihold/spec/loop/tt_025C_1v80
 
-check: test
+check: test gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
