@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 # Transistor loop bench
 
+import re
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscmeasure as om  # noqa: E402
 import pllmeasure as pm  # noqa: E402
-from spicerun import (BenchError, corner, finish, preamble, printed,  # noqa: E402
+from spicerun import (ROOT, BenchError, corner, finish, preamble, printed,  # noqa: E402
                       run_ngspice, start_ngspice)
 
 F_REF = 50e6
@@ -22,13 +24,33 @@ LOCK_OFFSET = 100e-12
 LEAK_WINDOW = 1.5e-6
 LEAK_INJECT = 50e-9
 MAX_STEP = 1 / F_TARGET / 50
-OSC_SETTLE = 8e-9
+# the doubled ring pulls its bias once it runs, so it is timed after the bias has settled
+OSC_SETTLE = 40e-9
 OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
 
 
-def band_bits(band, vdd):
-    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+def ring_band_bits(text):
+    # the band port width is read from the ring, so the bench follows the bank in analog/
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].lower() == "ring":
+            bits = sum(1 for port in fields[2:] if re.fullmatch(r"B\d+", port, re.IGNORECASE))
+            if bits == 0:
+                raise BenchError("the ring subcircuit has no band ports")
+            return bits
+    raise BenchError("no ring subcircuit found")
+
+
+BAND_BITS = ring_band_bits((ROOT / "analog" / "ring.spice").read_text())
+BAND_NODES = " ".join(f"band{bit}" for bit in range(BAND_BITS))
+
+
+def band_bits(band, vdd, bits=None):
+    bits = BAND_BITS if bits is None else bits
+    if not 0 <= band < 1 << bits:
+        raise BenchError(f"band {band} is outside {bits} bits")
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(bits)]
 
 
 # Oscillator runs
@@ -48,7 +70,7 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         "VDIVM1 divm1 0 0",
         f"VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     if vbp_force is None:
         lines.append("XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
     else:
@@ -57,7 +79,7 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         lines.append(f"VBNF vbn 0 {vbn_force}")
         lines.append(f"VBPF vbp 0 {vbp_force}")
     lines += [
-        "XRING vbn vbp run band0 band1 band2 band3 outp outn vdda 0 ring",
+        f"XRING vbn vbp run {BAND_NODES} outp outn vdda 0 ring",
         "XBUFO outp outn vdda pd clkout vdda 0 outbuf",
         "XBUFD outp outn vdda pd ckdiv vdda 0 outbuf",
         "XDIV2 ckdiv run ckhalf ckhalfb vdda 0 div2",
@@ -70,6 +92,10 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
         f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
         f"meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={OSC_SETTLE:.4g}",
+        f"meas tran vbn_run avg v(vbn) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
+        f"meas tran vbp_run avg v(vbp) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
+        "echo \"vbn_run = $&vbn_run\"",
+        "echo \"vbp_run = $&vbp_run\"",
         "if t2 > t1",
         f"  let freq = {OSC_PERIODS}/(t2-t1)",
         "else",
@@ -83,14 +109,22 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
 
 
 def osc_values(text, tag):
+    # VBN and VBP are averages over the timed periods, since the running ring pulls them
+    # away from the operating point with the ring stopped
+    names = ("v(vpre)", "v(vctrl)", "vbn_run", "vbp_run", "freq")
     values = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[1] == "=" and fields[0] in ("v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"):
-            values.setdefault(fields[0], float(fields[2]))
-    missing = {"v(vpre)", "v(vctrl)", "v(vbn)", "v(vbp)", "freq"} - set(values)
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+            try:
+                values.setdefault(fields[0], float(fields[2]))
+            except ValueError:
+                raise BenchError(f"oscillator run {tag} printed {line.strip()!r}") from None
+    missing = set(names) - set(values)
     if missing:
         raise BenchError(f"oscillator run {tag} printed no {', '.join(sorted(missing))}")
+    values["v(vbn)"] = values.pop("vbn_run")
+    values["v(vbp)"] = values.pop("vbp_run")
     return values
 
 
@@ -118,26 +152,21 @@ def osc_run(env, tag, band, vctrl, f_min=0.6 * F_TARGET, vbp_force=None, vbn_for
 
 
 def find_lock_point(env):
-    # choose the band as the logic does, by successive approximation with VCTRL at VPRE
+    # choose the band as the logic does: successive approximation with VCTRL at VPRE,
+    # the final code counted too, and the measured band nearest the target kept
     search = {}
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        search[trial] = osc_run(env, f"search_{trial}", trial, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
-        freq = search[trial]["freq"]
+    while True:
+        state, band = om.search({code: run["freq"] for code, run in search.items()}, F_TARGET, BAND_BITS)
+        if state == "kept":
+            break
+        search[band] = osc_run(env, f"search_{band}", band, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
+        freq = search[band]["freq"]
         if freq > 0:
-            print(f"loop: band {trial} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
-        if freq >= F_TARGET:
-            band = trial
-    vpre = search[8]["v(vpre)"]
+            print(f"loop: band {band} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
+    vpre = search[band]["v(vpre)"]
     print(f"loop: VPRE {vpre:.3f} V", flush=True)
-    # the search has run band and band + 1 already, but for band 0
-    if band not in search:
-        search[band] = osc_run(env, f"search_{band}", band, "vpre")
-    candidates = {code: search[code]["freq"] for code in (band, band + 1) if code in search}
-    band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
-    print(f"loop: band {band} kept, {candidates[band] / 1e6:.1f} MHz at VPRE", flush=True)
-    if candidates[band] <= 0:
+    print(f"loop: band {band} kept, {search[band]['freq'] / 1e6:.1f} MHz at VPRE", flush=True)
+    if search[band]["freq"] <= 0:
         raise BenchError(f"band {band} does not oscillate at VPRE")
 
     # find the control voltage for the target by secant steps from VPRE
@@ -264,7 +293,7 @@ def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=Non
         "VDIVM1 divm1 0 0",
         "VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(4)]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     if t_inject is not None:
         lines.append(f"IINJ 0 vctrl pwl(0 0 {t_inject:.6e} 0 {t_inject + 1e-9:.6e} {LEAK_INJECT:.4g})")
     return lines
@@ -286,7 +315,7 @@ def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl):
     lines = [preamble("loop bench transistor run", env)]
     lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
     lines += [
-        "XPLL vdda 0 ref clkout fb wide wide_clr band0 band1 band2 band3 divm0 divm1 divm2",
+        f"XPLL vdda 0 ref clkout fb wide wide_clr {BAND_NODES} divm0 divm1 divm2",
         "+ pump_en hold preset pd start clk_en vctrl pll",
         "CLOAD clkout 0 200f",
         "CFB fb 0 20f",
@@ -315,8 +344,8 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
     lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
     lines += [
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
-        "XPI up upb dn dnb pumpi vbp vbp vbn vdda vdda 0 0 0 0 0 0 vdda 0 pump",
-        "XPP up upb dn dnb vx vx vcb vbn vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
+        "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
+        "XPP up upb dn dnb vx vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
         "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
         "* gate load of the ring's loads and tails",
