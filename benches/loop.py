@@ -28,6 +28,15 @@ MAX_STEP = 1 / F_TARGET / 50
 OSC_SETTLE = 40e-9
 OSC_PERIODS = 5
 FREQ_TOLERANCE = 1e-3
+# Transistor run: the ring runs with the pumps off until the band bank's off plates have
+# settled from its start (they take about 150 ns at ss_105C_1v71), then VCTRL is moved onto
+# the settled frequency and REF is placed on the FB edges that follow.
+PRE_ROLL = 150e-9
+FIX_TIME = 2e-9
+FIX_SETTLE = 60e-9
+COUNT_SPAN = 30e-9
+COUNT_PERIODS = 16
+EDGE = 100e-12
 
 
 def ring_band_bits(text):
@@ -311,29 +320,125 @@ def buffer_state(vdd):
     return "\n".join(".ic " + node for node in nodes)
 
 
-def transistor_deck(env, lock, t_stop, t_pump_off, shift, vctrl):
+def transistor_times():
+    # the pauses of the transistor run, from the release
+    settled = T_RELEASE + PRE_ROLL
+    fixed = settled + FIX_TIME
+    placed = fixed + FIX_SETTLE
+    # the last REF edge comes at most a period and a half after the last pause
+    latest_end = placed + 1e-9 + T_REF + (LOCK_CYCLES + 0.25) * T_REF + 10e-9
+    return settled, fixed, placed, latest_end
+
+
+def transistor_deck(env, lock, c1):
+    # REF releases START as in the other runs, then stays low until the last pause sets TON.
+    # PUMP_EN rises at TON, REF runs from half a period later and PUMP_EN falls after
+    # LOCK_CYCLES edges, so the window is the same as with fixed sources.
+    vdd = env["vdd"]
+    bits = band_bits(lock["band"], vdd)
+    settled, fixed, placed, latest_end = transistor_times()
+    release = [T_RELEASE + k * T_REF for k in (-2, -1, 0)]
+    phase = f"(time - v(ton) - {T_REF / 2:.6e}) / {T_REF:.6e}"
+    fraction = f"({phase} - floor({phase}))"
+    rise = EDGE / T_REF
+    pump_off = (LOCK_CYCLES + 0.25) * T_REF
     lines = [preamble("loop bench transistor run", env)]
-    lines += loop_sources(env, lock, t_stop, t_pump_off, shift)
+    lines += [
+        "VDDA vdda 0 {vdd}",
+        f"VREFA refa 0 pwl({pulse_pwl(release, T_REF / 2, latest_end, vdd)})",
+        "VTON ton 0 1",
+        f"BREF refsrc refa v = {vdd} * u({phase}) * min(1, max(0, min({fraction} / {rise:.6g}, "
+        f"(0.5 + {rise:.6g} - {fraction}) / {rise:.6g})))",
+        "RREF refsrc ref 200",
+        f"VSTART startsrc 0 pwl({step_pwl([(0, 0), (T_RELEASE - T_REF / 4, vdd)], latest_end)})",
+        "RSTART startsrc start 500",
+        f"BPUMP pumpsrc 0 v = {vdd} * min(1, max(0, (time - v(ton)) / {EDGE:.4g}))"
+        f" * min(1, max(0, (v(ton) + {pump_off:.6e} - time) / {EDGE:.4g}))",
+        "RPUMP pumpsrc pump_en 500",
+        "VHOLD hold 0 0",
+        "VPRESET preset 0 0",
+        "VPD pd 0 0",
+        "VCLKEN clk_en 0 {vdd}",
+        "VWCLR wide_clr 0 0",
+        "VDIVM0 divm0 0 0",
+        "VDIVM1 divm1 0 0",
+        "VDIVM2 divm2 0 {vdd}",
+        "IFIX 0 vctrl 0",
+    ]
+    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
+    level = vdd / 2
+    count = COUNT_PERIODS
+
+    def frequency(name, at):
+        return [
+            f"meas tran {name}_a when v(clkout)={level:.4g} rise=1 td={at - COUNT_SPAN:.6e}",
+            f"meas tran {name}_b when v(clkout)={level:.4g} rise={count + 1} td={at - COUNT_SPAN:.6e}",
+            f"let {name} = {count} / ({name}_b - {name}_a)",
+            f"print {name}",
+        ]
+
     lines += [
         f"XPLL vdda 0 ref clkout fb wide wide_clr {BAND_NODES} divm0 divm1 divm2",
         "+ pump_en hold preset pd start clk_en vctrl pll",
         "CLOAD clkout 0 200f",
         "CFB fb 0 20f",
-        f".ic v(vctrl)={vctrl:.5f}",
-        buffer_state(env["vdd"]),
+        f".ic v(vctrl)={lock['vctrl']:.5f}",
+        buffer_state(vdd),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "save v(ref) v(fb) v(clkout) v(vctrl) v(xpll.vbp) i(vdda)",
-        f"tran 20p {t_stop:.6e} 0 {MAX_STEP:.4g}",
+        f"stop when time > {settled:.6e}",
+        f"tran 20p {latest_end:.6e} 0 {MAX_STEP:.4g}",
+        "* move VCTRL onto the target by the settled frequency's error over KVCO",
+        *frequency("f_preroll", settled),
+        f"let vctrl_step = ({F_TARGET:.6e} - f_preroll) / ({lock['kvco']:.6e})",
+        "print vctrl_step",
+        f"let i_fix = {c1:.6e} * vctrl_step / {FIX_TIME:.6e}",
+        "alter ifix dc = i_fix",
+        "delete all",
+        f"stop when time > {fixed:.6e}",
+        "resume",
+        "alter ifix dc = 0",
+        "delete all",
+        f"stop when time > {placed:.6e}",
+        "resume",
+        "* place REF on the FB edges that follow, FB lagging by LOCK_OFFSET",
+        *frequency("f_fixed", placed),
+        f"meas tran fb_last when v(fb)={level:.4g} rise=last",
+        "print fb_last",
+        f"let cycles = ceil(({placed + T_REF / 2 + 1e-9:.6e} - fb_last) * f_fixed / {N_DIV})",
+        f"let ref_first = fb_last + cycles * {N_DIV} / f_fixed - {LOCK_OFFSET:.6e}",
+        "print ref_first",
+        f"let ton_at = ref_first - {T_REF / 2:.6e}",
+        f"let end_at = ton_at + {pump_off + 5e-9:.6e}",
+        "alter vton dc = ton_at",
+        "delete all",
+        "stop when time > $&end_at",
+        "resume",
         "rusage totiter",
         "wrdata loop_t.txt v(ref) v(fb) v(clkout) v(vctrl) v(xpll.vbp) i(vdda)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transistor_start(text):
+    # the pauses' readings, checked before the waveforms are read
+    values = {name: printed(text, name) for name in ("f_preroll", "vctrl_step", "f_fixed", "fb_last", "ref_first")}
+    for name in ("f_preroll", "f_fixed"):
+        if not 0.8 * F_TARGET < values[name] < 1.2 * F_TARGET:
+            raise BenchError(f"the transistor run read {name} = {values[name] / 1e6:.2f} MHz")
+    settled, fixed, placed, latest_end = transistor_times()
+    if not placed - 1.5 * T_REF < values["fb_last"] <= placed:
+        raise BenchError(f"the last FB edge before the placing pause came at {values['fb_last'] * 1e9:.3f} ns")
+    if not placed < values["ref_first"] - T_REF / 2 and values["ref_first"] < placed + 1.5 * T_REF:
+        raise BenchError(f"the first REF edge was placed at {values['ref_first'] * 1e9:.3f} ns")
+    values["pump_off"] = values["ref_first"] + (LOCK_CYCLES - 0.25) * T_REF
+    return values
 
 
 def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
@@ -375,25 +480,6 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
     return "\n".join(lines) + "\n"
 
 
-def start_delay(env, lock):
-    # the ring's own frequency in the loop with the pumps off, once the bias generator has
-    # settled from the ring's start (about 30 ns at ss_105C_1v71), and the delay from the
-    # releasing REF edge to the first FB edge, less N of its periods
-    t_stop = T_RELEASE + 2 * T_REF + 10e-9
-    deck = transistor_deck(env, lock, t_stop, None, 0.0, lock["vctrl"])
-    folder = env["dir"] / "loop" / "start"
-    run_ngspice(deck.replace("loop_t.txt", "start.txt"), folder)
-    data = pm.read_wrdata(folder / "start.txt", ["v(fb)", "v(clkout)"])
-    fb = pm.crossings(data["time"], data["v(fb)"], env["vdd"] / 2, "rise")
-    clock = pm.crossings(data["time"], data["v(clkout)"], env["vdd"] / 2, "rise")
-    delay, freq = pm.start_delay(fb, clock, T_RELEASE, N_DIV, T_RELEASE + 30e-9)
-    print(f"loop: in the loop with the pumps off the ring runs at {freq / 1e6:.2f} MHz", flush=True)
-    print(f"loop: first FB edge {delay * 1e9:.3f} ns after N VCO periods", flush=True)
-    if not 0 < delay < 10e-9:
-        raise BenchError(f"the first FB edge came {delay * 1e9:.3f} ns after N VCO periods")
-    return delay, freq
-
-
 def lock_figures(env, folder, t_pump_off):
     # lock, spur and power from the ten cycles before PUMP_EN falls
     data = pm.read_wrdata(folder / "loop_t.txt", ["v(ref)", "v(fb)", "v(clkout)", "i(vdda)"])
@@ -422,29 +508,21 @@ def main():
     c1 = c1_value(env)
     print(f"loop: C1 {c1 * 1e12:.2f} pF", flush=True)
 
-    # settling run with the oscillator and dividers behavioural, then the leak windows;
-    # it runs beside the two transistor runs
+    # settling run with the oscillator and dividers behavioural, then the leak windows,
+    # beside the transistor run
     t_settle_off = T_RELEASE + (SETTLE_CYCLES + 0.75) * T_REF
     t_inject = t_settle_off + LEAK_WINDOW
     t_stop_b = t_inject + LEAK_WINDOW
     folder_b = env["dir"] / "loop" / "behavioural"
     run_b = start_ngspice(behavioural_deck(env, lock, t_stop_b, t_settle_off, t_inject), folder_b)
-    delay, f_start = start_delay(env, lock)
-
-    # transistor run started in lock, with FB lagging by LOCK_OFFSET: VCTRL moved by the
-    # start run's frequency error over KVCO, and REF placed on the first FB edge that the
-    # start run gave, its time from the release scaled to the moved frequency
-    vctrl_t = lock["vctrl"] + (F_TARGET - f_start) / lock["kvco"]
-    first_fb = (delay + N_DIV / f_start) * f_start / F_TARGET
-    shift = first_fb - T_REF - LOCK_OFFSET
-    print(f"loop: transistor run starts at VCTRL {vctrl_t:.5f} V, first FB edge expected "
-          f"{first_fb * 1e9:.3f} ns after the release", flush=True)
-    t_lock_off = T_RELEASE + (LOCK_CYCLES + 0.75) * T_REF
     folder_t = env["dir"] / "loop" / "transistor"
-    run_t = start_ngspice(transistor_deck(env, lock, t_lock_off + 5e-9, t_lock_off, shift, vctrl_t), folder_t)
+    run_t = start_ngspice(transistor_deck(env, lock, c1), folder_t)
 
-    finish(run_t, folder_t)
+    start = transistor_start(finish(run_t, folder_t))
     print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
+    print(f"loop: after the pre-roll the ring ran at {start['f_preroll'] / 1e6:.3f} MHz, "
+          f"VCTRL moved by {start['vctrl_step'] * 1e3:.2f} mV, then {start['f_fixed'] / 1e6:.3f} MHz", flush=True)
+    t_lock_off = start["pump_off"]
     finish(run_b, folder_b)
     print(f"loop: behavioural run done after {time.time() - started:.0f} s", flush=True)
 
@@ -496,8 +574,10 @@ def main():
     print(f"leak_drift_error_pct = {abs(found / LEAK_INJECT - 1) * 100:.2f}")
     print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.1f}")
     print(f"band = {lock['band']}")
-    print(f"start_delay_ns = {delay * 1e9:.3f}")
-    print(f"start_freq_mhz = {f_start / 1e6:.3f}")
+    print(f"vpre_v = {lock['vpre']:.4f}")
+    print(f"preroll_freq_mhz = {start['f_preroll'] / 1e6:.3f}")
+    print(f"start_freq_mhz = {start['f_fixed'] / 1e6:.3f}")
+    print(f"vctrl_step_mv = {start['vctrl_step'] * 1e3:.3f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
     return 0
 

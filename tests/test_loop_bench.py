@@ -64,7 +64,7 @@ def test_decks_drive_every_band_bit():
     print("loop: oscillator and transistor decks drive every band bit")
     expected = dict(enumerate(loop.band_bits(LOCK["band"], ENV["vdd"])))
     osc = loop.osc_deck(ENV, LOCK["band"], 0.7, 500e6)
-    transistor = loop.transistor_deck(ENV, LOCK, 300e-9, 250e-9, 1e-9, 0.7)
+    transistor = loop.transistor_deck(ENV, LOCK, 60e-12)
     assert band_sources(osc) == expected
     assert band_sources(transistor) == expected
     assert f"run {loop.BAND_NODES} outp" in osc
