@@ -428,14 +428,17 @@ def transistor_deck(env, lock, c1):
 
 def transistor_start(text):
     # the pauses' readings, checked before the waveforms are read
-    values = {name: printed(text, name) for name in ("f_preroll", "vctrl_step", "f_fixed", "fb_last", "ref_first")}
+    try:
+        values = {name: printed(text, name) for name in ("f_preroll", "vctrl_step", "f_fixed", "fb_last", "ref_first")}
+    except ValueError as error:
+        raise BenchError(f"the transistor run printed an unreadable value: {error}") from None
     for name in ("f_preroll", "f_fixed"):
         if not 0.8 * F_TARGET < values[name] < 1.2 * F_TARGET:
             raise BenchError(f"the transistor run read {name} = {values[name] / 1e6:.2f} MHz")
     settled, fixed, placed, latest_end = transistor_times()
     if not placed - 1.5 * T_REF < values["fb_last"] <= placed:
         raise BenchError(f"the last FB edge before the placing pause came at {values['fb_last'] * 1e9:.3f} ns")
-    if not placed < values["ref_first"] - T_REF / 2 and values["ref_first"] < placed + 1.5 * T_REF:
+    if not placed < values["ref_first"] - T_REF / 2 < placed + T_REF + 2e-9:
         raise BenchError(f"the first REF edge was placed at {values['ref_first'] * 1e9:.3f} ns")
     values["pump_off"] = values["ref_first"] + (LOCK_CYCLES - 0.25) * T_REF
     return values

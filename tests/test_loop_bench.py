@@ -109,3 +109,49 @@ def test_oscillator_values_missing():
         loop.osc_values(text, "test")
     with pytest.raises(BenchError):
         loop.osc_values("vbn_run = garbled\n", "test")
+
+
+def start_text(**changes):
+    settled, fixed, placed, _ = loop.transistor_times()
+    values = {"f_preroll": 796.5e6, "vctrl_step": -3.4e-3, "f_fixed": 799.9e6,
+              "fb_last": placed - 7e-9, "ref_first": placed + 23e-9}
+    values.update(changes)
+    return "\n".join(f"{name} = {value:.12e}" for name, value in values.items() if value is not None)
+
+
+def test_transistor_start_readings():
+    print("loop: pause readings of the transistor run and the pump-off time")
+    values = loop.transistor_start(start_text())
+    _, _, placed, _ = loop.transistor_times()
+    assert values["f_fixed"] == pytest.approx(799.9e6)
+    assert values["vctrl_step"] == pytest.approx(-3.4e-3)
+    assert values["pump_off"] == pytest.approx(placed + 23e-9 + 9.75 * loop.T_REF)
+
+
+def test_transistor_start_rejects_bad_pauses():
+    print("loop: a missing reading, a frequency far off or a misplaced edge fails")
+    _, _, placed, _ = loop.transistor_times()
+    bad = [
+        start_text(f_fixed=None),
+        start_text(f_preroll=400e6),
+        start_text(f_fixed=1.6e9),
+        start_text(fb_last=placed + 1e-9),
+        start_text(fb_last=placed - 40e-9),
+        start_text(ref_first=placed + 5e-9),
+        start_text(ref_first=placed + 45e-9),
+    ]
+    for text in bad:
+        with pytest.raises(BenchError):
+            loop.transistor_start(text)
+    with pytest.raises(BenchError):
+        loop.transistor_start(start_text().replace("7.999", "x.999"))
+
+
+def test_transistor_pauses_in_order():
+    print("loop: the transistor run's pauses follow each other and the release")
+    settled, fixed, placed, latest_end = loop.transistor_times()
+    assert loop.T_RELEASE < settled < fixed < placed < latest_end
+    deck = loop.transistor_deck(ENV, LOCK, 60e-12)
+    stops = [float(line.split()[-1]) for line in deck.splitlines()
+             if line.startswith("stop when time >") and "$" not in line]
+    assert stops == pytest.approx([settled, fixed, placed])
