@@ -882,3 +882,74 @@ first cut's, and every entry above that describes the second cut describes
 cells that are in the history of main, not in analog/. The fix to carry
 forward is a bias that recovers from the ring's start within a few reference
 cycles, found with a deck of the ring's start alone, before the loop bench.
+
+Transistor run out of lock after the ring's start
+-------------------------------------------------
+
+With the second-cut pumps and bias and the six-bit ring, the loop bench's
+transistor run could not start in lock: the ring's frequency moved for about
+200 ns after its start, so the ten-cycle window saw 330 ps of mean phase error
+at tt_025C_1v80 (see "Loop bench with the six-bit ring"). The slow node was
+taken to be VBP and the second-cut bias generator its cause.
+
+An ngspice deck of the ring's start alone (bias generator, both pumps idle,
+ring, both output buffers and div2, VCTRL from a source and RUN released at
+20 ns, schematic, in /work/runs/analog/start) shows otherwise. At ss_105C_1v71
+in band 4 with VCTRL at 0.69 V the ring ran at 800.6 MHz 30 ns after RUN,
+797.6 MHz at 110 ns and 795.8 MHz from about 180 ns on. VBN, VX and VCB stayed
+within 0.02 mV of their operating points from 20 ns after RUN, and VBP rose by
+only 1.4 mV and fell back over the same 200 ns. The first-cut bias generator and
+pumps in the same deck gave the same figures within 0.3 MHz. With VBN and VBP
+held by sources at their operating points the ring still fell from 800.9 to
+795.8 MHz, so the drift is the ring's own. The off plates of the band bank are
+kicked up by the start (bit 5 on node A1 from 0.74 to 1.52 V) and discharge
+through their keepers. An nfet keeper of L = 2 um whose source is VBP carries
+about 1 uA there, so the 32-unit plate takes about 150 ns, and the same current
+out of VBP is the 1.4 mV bump seen on VBP. At tt_025C_1v80 (band 12) the ring
+ran 1.0% fast instead and settled at 808.3 MHz after about 110 ns. The first
+cut's 4-bit ring in band 1 settled within 60 ns with either bias generator.
+
+Step responses of the bias generator with the ring stopped (same deck,
+ss_105C_1v71) found no pole near the loop bandwidth. After a 10 mV step of
+VCTRL, VCB followed within about 25 ns, VX lagged it by Ru C2 / M (9 ns) and
+VBP reached 90% of its step after about 50 ns, the same in both cuts. The bias
+generator was therefore left as it is.
+
+A ring with keepers of L = 0.5 um (a copy, not committed) settled its plates
+within 60 ns but ran band 4 at 1047.7 MHz instead of 795.8 MHz, so a change to
+the keepers changes every band and belongs to the ring's own design. The loop
+bench's oscillator runs, timed 40 ns after the start, also see the unsettled
+ring, by -0.4% at ss_105C_1v71 and 1% at tt_025C_1v80.
+
+The transistor run now lets the ring run with the pumps off for 150 ns after
+the release, reads the settled frequency, moves VCTRL by its error over KVCO
+with a current into C1 for 2 ns, and after another 60 ns places REF on the FB
+edges that follow, with FB 100 ps late. This is done in one ngspice run, which
+pauses at each step (ngspice stop and resume) and sets the REF and PUMP_EN
+sources there, so the separate start run is gone.
+
+With this run the second-cut pumps and bias and the six-bit ring met every
+loop row at the three corners (``signoff sim`` of the loop bench, schematic,
+runs in /work/runs/analog/loop_ss, loop_tt and loop_ff):
+
+=====================  ============  ============  ============
+Figure                 ss_105C_1v71  tt_025C_1v80  ff_n40C_1v89
+=====================  ============  ============  ============
+phase_error_ps         8.29          5.80          61.65
+freq_error_pct         0.00042       0.00152       0.01325
+leak_drift_error_pct   4.49          5.71          3.91
+spur_dbc               -54.98        -53.48        -48.94
+power_mw               3.572         4.572         5.811
+transistor phase (ps)  24.80         32.25         17.99
+band                   4             13            33
+VPRE (V)               0.6906        0.6788        0.6802
+KVCO (MHz/V)           -1043.5       -891.8        -741.5
+after pre-roll (MHz)   796.48        797.02        800.36
+VCTRL moved (mV)       -3.37         -3.34         0.49
+=====================  ============  ============  ============
+
+Each corner took 31 to 40 minutes on a machine shared with other ngspice runs
+(load average 9 to 12 on 8 cores). The transistor run is now about 480 ns of
+the whole loop against 365 ns for the former start and transistor runs
+together, and it is the longest part of the bench, about 4 minutes longer than
+the behavioural run beside it at ss_105C_1v71.
