@@ -905,9 +905,10 @@ held by sources at their operating points the ring still fell from 800.9 to
 kicked up by the start (bit 5 on node A1 from 0.74 to 1.52 V) and discharge
 through their keepers. An nfet keeper of L = 2 um whose source is VBP carries
 about 1 uA there, so the 32-unit plate takes about 150 ns, and the same current
-out of VBP is the 1.4 mV bump seen on VBP. At tt_025C_1v80 (band 12) the ring
-ran 1.0% fast instead and settled at 808.3 MHz after about 110 ns. The first
-cut's 4-bit ring in band 1 settled within 60 ns with either bias generator.
+out of VBP is the 1.4 mV bump seen on VBP. At tt_025C_1v80 (band 12, VCTRL
+0.686 V) the ring peaked at 813.0 MHz 40 ns after RUN and settled at 808.3 MHz
+about 110 ns after RUN. The first cut's 4-bit ring in band 1 settled within
+60 ns with either bias generator.
 
 Step responses of the bias generator with the ring stopped (same deck,
 ss_105C_1v71) found no pole near the loop bandwidth. After a 10 mV step of
@@ -919,7 +920,9 @@ A ring with keepers of L = 0.5 um (a copy, not committed) settled its plates
 within 60 ns but ran band 4 at 1047.7 MHz instead of 795.8 MHz, so a change to
 the keepers changes every band and belongs to the ring's own design. The loop
 bench's oscillator runs, timed 40 ns after the start, also see the unsettled
-ring, by -0.4% at ss_105C_1v71 and 1% at tt_025C_1v80.
+ring. In the runs below the settled ring ran 0.46% (ss_105C_1v71) and 0.29%
+(tt_025C_1v80) slower than they had read at the same VCTRL, and 0.07% faster
+at ff_n40C_1v89.
 
 The transistor run now lets the ring run with the pumps off for 150 ns after
 the release, reads the settled frequency, moves VCTRL by its error over KVCO
