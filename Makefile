@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps loop blocks standby leak model osc crossings noise layout logic test check plots
+.PHONY: all deps loop blocks standby leak model osc crossings noise layout logic flow test check plots
 
 all: check
 
@@ -40,6 +40,9 @@ noise layout:
 
 logic:
 	signoff sim signoff/arihold.toml logic --corner tt_025C_1v80
+
+flow:
+	signoff sim signoff/arihold.toml flow --corner tt_025C_1v80
 
 test: deps
 	$(PYTHON) -m pytest -v tests

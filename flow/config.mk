@@ -1,0 +1,32 @@
+# pll_ctrl on sky130hd
+
+export DESIGN_NAME = pll_ctrl
+export DESIGN_NICKNAME = pll_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(ARIHOLD_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(ARIHOLD_ROOT)/flow/constraint.sdc
+
+# Corners
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.2
+export TNS_END_PERCENT = 100
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# Repair timing once the port budgets follow the clock tree
+export PLL_CTRL_SDC = $(ARIHOLD_ROOT)/flow/constraint.sdc
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(ARIHOLD_ROOT)/flow/post_cts.tcl
+
+# Report each corner after the final extraction
+export POST_FINAL_REPORT_TCL = $(ARIHOLD_ROOT)/flow/corners.tcl
