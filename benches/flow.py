@@ -49,6 +49,7 @@ def main():
     except flowreport.ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
+    print(f"flow bench: {result.routing} routing violations, {result.antenna} antenna nets", flush=True)
     for corner in flowreport.CORNERS:
         print(f"flow bench: {corner} corner, setup slack {result.slacks[(corner, 'setup')]:.3f} ns, "
               f"hold slack {result.slacks[(corner, 'hold')]:.3f} ns", flush=True)

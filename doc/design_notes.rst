@@ -882,3 +882,28 @@ first cut's, and every entry above that describes the second cut describes
 cells that are in the history of main, not in analog/. The fix to carry
 forward is a bias that recovers from the ring's start within a few reference
 cycles, found with a deck of the ring's start alone, before the loop bench.
+
+pll_ctrl port budgets lost the clock tree's insertion delay
+-----------------------------------------------------------
+
+In the first run of the OpenROAD flow the input and output delays counted from
+the ideal REF edge at the port. Once the clock tree was built, the falling-edge
+registers saw REF about 1.9 ns late at the slow corner, and the whole delay came
+off the half-period path from the APB address register through the read
+multiplexer to prdata. Timing repair after the tree stopped at -1.18 ns on
+prdata (slow corner, 5% derate, placed design with estimated wires), and the
+run was stopped during global routing. The requester and the macro sit on the
+same REF tree, so the budgets in the SDC now count from the mean clock arrival
+at the registers (at_mean_arrival), and the flow reads the SDC again after the
+tree and repairs timing there. That repair ended at +0.23 ns.
+
+pll_ctrl leak arithmetic short of the slow corner after global routing
+------------------------------------------------------------------------
+
+With the port budgets fixed, the full-period paths of the leak arithmetic (the
+64-bit subtraction of the divider into its remainder, and the logarithm term)
+started at -1.51 ns at the slow corner with global-route parasitics. The
+flow's repair, aiming at zero slack, stopped at -0.03 ns, which leaves nothing
+for detailed routing. The run was stopped after global routing. The flow now
+repairs setup with a 0.2 ns margin (SETUP_SLACK_MARGIN), and the same stage
+then ended at +0.14 ns in the global-route report. The derate and the 20 ns period are unchanged.

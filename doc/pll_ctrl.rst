@@ -477,3 +477,72 @@ the run.
 
 A count of one in the difference is 2.7% of the 50 nA reading, which is why
 leak_50n and leak_50n_spur differ.
+
+Layout
+------
+
+pll_ctrl is placed and routed by the stock OpenROAD flow on sky130hd.
+flow/run.sh runs it from flow/config.mk and flow/constraint.sdc in a work folder
+of its own (build/flow, or the bench's run folder), and benches/flow.py runs the
+script and reads the reports. Run it with ``make flow``. Yosys reads the sources
+with read_slang. The flow repairs and reports timing at two Liberty corners of
+the kit, ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), with a 5% early and late
+derate on every cell and net. It repairs setup with a 0.2 ns margin and hold
+with a 0.1 ns margin.
+
+The SDC times clk_ref at 20 ns and fb_clk at 7.5 ns, the fastest FB of a band
+search at N = 8. APB inputs and WIDE arrive 4 ns after the REF rising edge and
+the outputs must be valid 4 ns before it. These budgets count from the mean
+clock arrival at the registers, because the requester and the macro share the
+REF tree. rst_n and standby_req are asynchronous and are bounded to 10 ns
+without a hold check, and the Gray count into the REF domain is bounded to
+5 ns, below one FB period.
+
+Results of the flow bench (``signoff sim signoff/arihold.toml flow --corner
+tt_025C_1v80``, run folder /work/runs/flow/sim, routed layout with OpenRCX
+parasitics):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 0.322
+     - 3.961
+   * - Worst hold slack (ns)
+     - 0.198
+     - 0.081
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Die
+     - 474.06 x 474.06 um
+   * - Cells after synthesis
+     - 8,830
+   * - Cells after routing (without taps and fill)
+     - 9,306, of which 1,449 registers
+   * - Utilisation of the core
+     - 46% (98,806 um2 of 215,256 um2)
+   * - Routing violations
+     - 0
+   * - Nets that break the antenna rule
+     - 0
+
+The worst setup path at the slow corner runs from the APB address register
+through the read multiplexer to prdata, which has half a period. The flow took 57 minutes on two
+cores, 52 of them in global and detailed routing.
+
+.. figure:: plots/pll_ctrl_layout.png
+   :width: 80%
+
+   pll_ctrl after routing, OpenROAD's final image from the same run
+   (doc/plots/pll_ctrl_layout.py).
+
+The flow's own KLayout DRC and LVS steps were not run.

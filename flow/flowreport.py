@@ -13,6 +13,7 @@ NO_PATH_NS = 1e3
 
 LINE_CORNER = re.compile(r"corner (\S+) (setup|hold) slack (\S+)")
 LINE_ROUTE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?")
+LINE_ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.")
 LINE_DRC_ENTRY = re.compile(r"violation type: .*")
 LINE_WORST = re.compile(r"worst slack (max|min) (\S+)")
 
@@ -28,8 +29,13 @@ class ReportError(RuntimeError):
 
 @dataclass
 class FlowResult:
-    violations: int
+    routing: int
+    antenna: int
     slacks: dict
+
+    @property
+    def violations(self):
+        return self.routing + self.antenna
 
     def worst(self, check):
         return min(self.slacks[(corner, check)] for corner in CORNERS)
@@ -78,6 +84,16 @@ def parse_route_log(text):
     return int(counts[-1])
 
 
+def parse_antenna(text):
+    """Nets that break the antenna rule at the route step's last check."""
+    counts = [match.group(1) for match in map(LINE_ANTENNA.fullmatch, text.splitlines()) if match]
+    if not counts:
+        raise ReportError("route log: no antenna check")
+    if not counts[-1].isdigit():
+        raise ReportError(f"route log: antenna count {counts[-1]!r} is not a count")
+    return int(counts[-1])
+
+
 def parse_drc_report(text):
     """Entries in the detailed router's DRC report."""
     return sum(bool(LINE_DRC_ENTRY.fullmatch(line.strip())) for line in text.splitlines())
@@ -95,11 +111,12 @@ def parse_finish_setup(text):
 def read(text_of):
     """Results from a function that gives each file's text by name."""
     slacks = parse_corner_slacks(text_of(CORNER_REPORT))
-    routed = parse_route_log(text_of(ROUTE_LOG))
+    log = text_of(ROUTE_LOG)
+    routed = parse_route_log(log)
     listed = parse_drc_report(text_of(DRC_REPORT))
     if routed != listed:
         raise ReportError(f"the route log counts {routed} violations, its DRC report lists {listed}")
-    result = FlowResult(routed, slacks)
+    result = FlowResult(routed, parse_antenna(log), slacks)
 
     # Cross-check the corner report with the flow's own two-digit figure
     setup = parse_finish_setup(text_of(FINISH_REPORT))

@@ -1,0 +1,164 @@
+# Flow report reading
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
+import flowreport  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+FILES = {
+    flowreport.CORNER_REPORT: "flow_corners.rpt",
+    flowreport.FINISH_REPORT: "flow_finish.rpt",
+    flowreport.DRC_REPORT: "flow_route_drc.rpt",
+    flowreport.ROUTE_LOG: "flow_route.log",
+}
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+def reader(**changes):
+    """Text of each file by the flow's name, with some replaced."""
+    texts = {name: text(case) for name, case in FILES.items()}
+    texts.update(changes)
+
+    def text_of(name):
+        if texts[name] is None:
+            raise flowreport.ReportError(f"cannot read {name}")
+        return texts[name]
+
+    return text_of
+
+
+def swap_corners(report):
+    return report.replace("slow", "other").replace("fast", "slow").replace("other", "fast")
+
+
+def test_corner_slacks_known_answer():
+    print("four slacks of the corner report")
+    slacks = flowreport.parse_corner_slacks(text("flow_corners.rpt"))
+    assert slacks == {("slow", "setup"): 0.412, ("slow", "hold"): 0.331,
+                      ("fast", "setup"): 9.877, ("fast", "hold"): 0.124}
+
+
+def test_worst_in_both_orders():
+    print("setup worst at slow and hold worst at fast, then the corners swapped")
+    result = flowreport.read(reader())
+    assert (result.worst("setup"), result.worst("hold")) == (0.412, 0.124)
+    swapped = swap_corners(text("flow_corners.rpt"))
+    slacks = flowreport.parse_corner_slacks(swapped)
+    result = flowreport.FlowResult(0, 0, slacks)
+    assert (result.worst("setup"), result.worst("hold")) == (0.412, 0.124)
+    assert slacks[("fast", "setup")] == 0.412 and slacks[("slow", "hold")] == 0.124
+
+
+def test_negative_slack_is_kept():
+    print("a negative hold slack is the worst, sign and all")
+    report = text("flow_corners.rpt").replace("slow hold slack 0.3310", "slow hold slack -0.2150")
+    result = flowreport.FlowResult(0, 0, flowreport.parse_corner_slacks(report))
+    assert result.worst("hold") == -0.215
+
+
+def test_route_log_takes_the_last_pass():
+    print("the last of the router's counts")
+    assert flowreport.parse_route_log(text("flow_route.log")) == 3
+
+
+def test_antenna_takes_the_last_check():
+    print("two nets left after the antenna repair, six before")
+    assert flowreport.parse_antenna(text("flow_route.log")) == 2
+
+
+def test_drc_report_entries():
+    print("three entries in the DRC report, none in an empty one")
+    assert flowreport.parse_drc_report(text("flow_route_drc.rpt")) == 3
+    assert flowreport.parse_drc_report("") == 0
+
+
+def test_whole_run():
+    print("the whole set of files gives the figures")
+    result = flowreport.read(reader())
+    assert (result.routing, result.antenna, result.violations) == (3, 2, 5)
+
+
+@pytest.mark.parametrize("change", [
+    ("corner fast hold slack 0.1240\n", ""),
+    ("corner fast hold slack 0.1240", "corner fast hold slack 0.1240\ncorner fast hold slack 0.2000"),
+    ("corner fast hold slack 0.1240", "corner fast hold slack x"),
+    ("corner fast hold slack 0.1240", "corner fast hold slack 1e30"),
+    ("corner fast hold slack 0.1240", "corner fast hold slack inf"),
+    ("corner fast hold slack 0.1240", "corner fast hold slack 0.1240 ns"),
+    ("corner fast hold slack 0.1240", "corner nokit hold slack 0.1240"),
+    ("corner slow setup slack 0.4120", "Error: no paths"),
+])
+def test_garbled_corner_report_fails(change):
+    print(f"corner report with {change[1]!r} in place of {change[0]!r}")
+    report = text("flow_corners.rpt").replace(*change)
+    with pytest.raises(flowreport.ReportError):
+        flowreport.parse_corner_slacks(report)
+
+
+@pytest.mark.parametrize("name", sorted(FILES))
+def test_missing_file_fails(name):
+    print(f"run without {name}")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read(reader(**{name: None}))
+
+
+def test_empty_corner_report_fails():
+    print("an empty corner report")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read(reader(**{flowreport.CORNER_REPORT: ""}))
+
+
+def test_route_log_without_count_fails():
+    print("a route log cut off before its first count")
+    log = "\n".join(line for line in text("flow_route.log").splitlines() if "DRT-0199" not in line)
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read(reader(**{flowreport.ROUTE_LOG: log}))
+
+
+def test_route_log_without_antenna_check_fails():
+    print("a route log with no antenna check")
+    log = "\n".join(line for line in text("flow_route.log").splitlines() if "ANT-0002" not in line)
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read(reader(**{flowreport.ROUTE_LOG: log}))
+
+
+def test_garbled_antenna_count_fails():
+    print("an antenna count that is not a number")
+    log = text("flow_route.log").replace("Found 2 net violations", "Found two net violations")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.parse_antenna(log)
+
+
+def test_route_log_and_drc_report_must_agree():
+    print("the DRC report lists fewer violations than the log counts")
+    report = text("flow_route_drc.rpt")
+    first = report.index("violation type:", 1)
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read(reader(**{flowreport.DRC_REPORT: report[first:]}))
+
+
+@pytest.mark.parametrize("change", [
+    ("worst slack max 0.41", "worst slack max -0.41"),
+    ("worst slack max 0.41", ""),
+    ("worst slack max 0.41", "worst slack max 0.41\nworst slack max 0.41"),
+    ("worst slack max 0.41", "worst slack max nan"),
+])
+def test_final_report_must_agree(change):
+    print(f"final report with {change[1]!r} in place of {change[0]!r}")
+    report = text("flow_finish.rpt").replace(*change)
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read(reader(**{flowreport.FINISH_REPORT: report}))
+
+
+def test_missing_work_folder_fails(tmp_path):
+    print("a work folder that the flow never wrote")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.read_run(tmp_path)
