@@ -14,7 +14,7 @@ gds: $(RING_GDS)
 $(RING_GDS): layout/ring.py
 	$(PYTHON_EXE) layout/ring.py
 
-.PHONY: all gds deps loop blocks standby leak model osc crossings noise layout logic test check plots
+.PHONY: all gds deps loop blocks standby leak model osc crossings noise layout logic flow test check plots
 
 all: check
 
@@ -52,6 +52,9 @@ layout: gds
 
 logic:
 	signoff sim signoff/arihold.toml logic --corner tt_025C_1v80
+
+flow:
+	signoff sim signoff/arihold.toml flow --corner tt_025C_1v80
 
 test: deps
 	$(PYTHON) -m pytest -v tests
