@@ -34,7 +34,11 @@ CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge pump
 crossings: deps
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
-noise layout:
+noise: deps
+	signoff sim signoff/arihold.toml noise --corner $(CORNER) --out build/noise/$(CORNER)
+	$(PYTHON) doc/plots/phase_noise.py build/noise/$(CORNER)
+
+layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

@@ -1,0 +1,756 @@
+#!/usr/bin/env python3
+# Noise budget bench
+
+import argparse
+import importlib.util
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import fitmeasure as fm  # noqa: E402
+import loop  # noqa: E402
+import noisemeasure as nm  # noqa: E402
+import paramset  # noqa: E402
+import pllmeasure as pm  # noqa: E402
+from spicerun import BenchError, corner, finish, preamble, start_ngspice  # noqa: E402
+
+# model/noise.py shares this script's name, so it is loaded under another
+_spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise.py")
+budget = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(budget)
+
+N_DIV = 16
+DIVM = N_DIV // 2 - 4
+F_TARGET = N_DIV * fit.F_REF
+T_TARGET = 1 / F_TARGET
+
+# band search at VPRE: each trial counts two periods after the ring has started
+SEARCH_STOP = 14e-9
+SEARCH_FROM = 6e-9
+SEARCH_STEP = 25e-12
+# the final code and the next slower one, timed as the search trials but over more periods
+CHOICE_STOP = 20e-9
+CHOICE_FROM = 8e-9
+CHOICE_PERIODS = 8
+# VCTRL offset about VPRE for the tuning slope. VBP settles over about 50 ns after the ring
+# starts, as the ring's loads pull its mean, so these runs time the ring after that.
+TUNE_OFFSET = 0.03
+TUNE_STOP = 62e-9
+TUNE_FROM = 48e-9
+TUNE_PERIODS = 10
+
+# Kick run. A copy of the bias generator, ring and buffers runs beside the kicked one, and the
+# difference of their edges is the phase that the kicks moved, free of the slow drift of VBP
+# after the start. After the kicks come series steps on VBN and VBP and a current step into VX,
+# all on the kicked side.
+KICK_STEP = T_TARGET / 50
+KICK_START = 35e-9
+KICKS = 24
+# Each kick lands about 0.618 of a cycle after the one before, so that the kicks spread over the
+# cycle whatever the ring's exact period; their signs alternate, so that their pull on the
+# kicked side's bias lines does not build up.
+KICK_GAP = (6 + (math.sqrt(5) - 1) / 2) * T_TARGET
+KICK_SETTLE = 3
+KICK_CHARGE = 1e-15
+KICK_RISE = 3e-12
+KICK_FLAT = 4e-12
+BIAS_STEP = 5e-3
+STEP_LENGTH = 10e-9
+STEP_SETTLE = 3e-9
+# the kicked side's bias lines take about 10 ns to recover from a step on the ring's side
+STEP_RECOVERY = 10e-9
+VCTRL_STEP = 0.01
+VX_CURRENT = fit.VX_STEP_CURRENT
+VX_SPAN = fit.BIAS_SPAN
+COPY = "_r"
+
+# bias points through the cycle for .noise, and the sweep
+SNAPSHOTS = 16
+NOISE_SWEEP = "dec 10 1e3 1e9"
+
+
+def kick_times():
+    return [KICK_START + index * KICK_GAP for index in range(KICKS)]
+
+
+def kick_charges():
+    return [KICK_CHARGE * (-1) ** index for index in range(KICKS)]
+
+
+def schedule():
+    # times of the steps that follow the kicks
+    vbn_at = kick_times()[-1] + KICK_GAP
+    vbp_at = vbn_at + STEP_LENGTH + STEP_RECOVERY
+    vx_at = vbp_at + STEP_LENGTH + STEP_RECOVERY
+    return {"vbn": vbn_at, "vbp": vbp_at, "vx": vx_at, "stop": vx_at + VX_SPAN + 5e-9}
+
+
+# Ring subcircuit: the stages and their nodes, from the cells that the netlist names
+
+def netlist_files(env):
+    files = []
+    for line in Path(env["netlist"]).read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".include":
+            files.append(Path(fields[1].strip("'\"")))
+    if not files:
+        raise BenchError(f"{env['netlist']} includes no cell")
+    return files
+
+
+def subckts(paths):
+    # every subcircuit's ports and instance lines, from the joined lines of the files
+    found = {}
+    current = None
+    for path in paths:
+        for line in fit.joined_lines(path):
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            word = fields[0].lower()
+            if word == ".subckt":
+                current = fields[1].lower()
+                found[current] = {"ports": [field.upper() for field in fields[2:] if "=" not in field],
+                                  "instances": []}
+            elif word == ".ends":
+                current = None
+            elif current and word[0] == "x":
+                nodes = [field for field in fields[1:] if "=" not in field]
+                found[current]["instances"].append((fields[0].lower(), [node.upper() for node in nodes[:-1]],
+                                                    nodes[-1].lower()))
+    return found
+
+
+def ring_stages(env, ring_cell):
+    # the ring's stages are its instances of a cell with INP, INN, OUTP and OUTN ports
+    cells = subckts(netlist_files(env))
+    if ring_cell not in cells:
+        raise BenchError(f"no subcircuit {ring_cell} in the netlist")
+    stages = []
+    for name, nodes, cell in cells[ring_cell]["instances"]:
+        ports = cells.get(cell, {}).get("ports", [])
+        if {"INP", "INN", "OUTP", "OUTN"} <= set(ports) and len(ports) == len(nodes):
+            stages.append({"name": name, "nodes": dict(zip(ports, nodes))})
+    if len(stages) < 3:
+        raise BenchError(f"found {len(stages)} ring stages in {ring_cell}")
+    ring_ports = cells[ring_cell]["ports"]
+    if "OUTP" not in ring_ports or "OUTN" not in ring_ports:
+        raise BenchError(f"{ring_cell} has no OUTP and OUTN ports")
+    measured = [stage for stage in stages if stage["nodes"]["OUTP"] == "OUTP" and stage["nodes"]["OUTN"] == "OUTN"]
+    if len(measured) != 1:
+        raise BenchError("cannot tell which stage drives OUTP and OUTN")
+    nodes = sorted({stage["nodes"][port] for stage in stages for port in ("OUTP", "OUTN")})
+    return {"stages": stages, "measured": measured[0], "nodes": nodes}
+
+
+def inner(instance, node):
+    # a node inside the ring instance, by ngspice's flattened name; the ports keep their own
+    return f"{instance.lower()}.{node.lower()}"
+
+
+# Kick run: band search, tuning slope, the kicks and the bias steps in one ngspice process
+
+def ring_side(top, band, offset):
+    # sources and instances of the bias generator, ring and buffers as the fit's ring runs have
+    # them, the ring's bias through series sources for the steps of the kick run
+    ring = top.find("ring")[0]
+    lines = top.port_sources(band, DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
+    lines += fit.vctrl_sources(offset)
+    lines += [f"VRUN {top.node(ring, 'RUN')} 0 pwl(0 0 1n 0 1.1n {{vdd}})", "CLOAD CLKOUT 0 200f"]
+    kept = [name for name in top.instances if name not in fit.skip_for_ring(top, keep_dividers=False)]
+    lines += [top.line(name, {"VBN": "vbn_ring", "VBP": "vbp_ring"} if name == ring else None) for name in kept]
+    return lines, kept
+
+
+# Search run: band search at VPRE and the tuning slope, on one ring
+
+def operating_point_deck(env, top):
+    # Every analysis of the search and noise runs starts from its own operating point, and from
+    # nothing each took seconds of gmin stepping, so this run finds it once for the others.
+    ring = top.find("ring")[0]
+    lines = [preamble("noise bench operating point", env, top=False)]
+    side, _ = ring_side(top, 0, 0)
+    lines += side
+    lines += [f"VSBN vbn_ring {top.node(ring, 'VBN')} 0", f"VSBP vbp_ring {top.node(ring, 'VBP')} 0"]
+    lines += fit.control_head()
+    lines += ["op", "print all > op.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def search_deck(env, top, guess):
+    vdd = env["vdd"]
+    ring = top.find("ring")[0]
+    outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
+    bits = len(top.bands)
+    lines = [preamble("noise bench search run", env, top=False)]
+    side, _ = ring_side(top, 0, 0)
+    lines += side
+    lines += [f"VSBN vbn_ring {top.node(ring, 'VBN')} 0", f"VSBP vbp_ring {top.node(ring, 'VBP')} 0"]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in bias_guess(top, guess).items()]
+    lines += fit.control_head()
+    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
+
+    # Results are kept in shell variables, because a vector belongs to the plot of the
+    # analysis that made it and is lost from view at the next one.
+    def set_band(variable):
+        text = []
+        for port in top.bands:
+            bit = int(port[4:])
+            text += [f"let level = {vdd} * (floor(${variable} / {1 << bit}) - 2 * floor(${variable} / {2 << bit}))",
+                     f"alter v{port.lower()} dc=$&level"]
+        return text
+
+    def measure(variable, t_stop, t_from, periods):
+        # a run that gives fewer periods leaves the result at zero, read as slower than any target
+        return [f"tran 10p {t_stop:.4e} 0 {SEARCH_STEP:.4g}",
+                "let ta = 0", "let tb = 0",
+                f"meas tran ta when v({outp})=v({outn}) rise=1 td={t_from:.4e}",
+                f"meas tran tb when v({outp})=v({outn}) rise={periods + 1} td={t_from:.4e}",
+                "let result = 0",
+                "if tb gt ta", f"  let result = {periods} / (tb - ta)", "end",
+                f"set {variable} = $&result"]
+
+    # band search by successive approximation, as the logic does, then the final code and the
+    # next slower one; the one nearest the target is kept
+    lines += ["set code = 0"]
+    for bit in reversed(range(bits)):
+        lines += [f"let sum = $code + {1 << bit}", "set trial = $&sum"]
+        lines += set_band("trial")
+        lines += measure("freq", SEARCH_STOP, SEARCH_FROM, 2)
+        lines += ["echo \"search $trial = $freq\" >> values.txt",
+                  f"if $freq ge {F_TARGET:.6e}", "  set code = $trial", "end"]
+    lines += ["let sum = $code + 1", "set high = $&sum", f"if $high gt {(1 << bits) - 1}", "  set high = $code", "end"]
+    for variable in ("code", "high"):
+        lines += set_band(variable)
+        lines += measure(f"f_{variable}", CHOICE_STOP, CHOICE_FROM, CHOICE_PERIODS)
+        lines += [f"echo \"band ${variable} = $f_{variable}\" >> values.txt"]
+    lines += ["set band = $code",
+              f"if abs(ln($f_high / {F_TARGET:.6e})) lt abs(ln($f_code / {F_TARGET:.6e}))", "  set band = $high", "end",
+              "echo \"band = $band\" >> values.txt"]
+    lines += set_band("band")
+
+    # tuning slope about VPRE, and the offset that puts the ring at the target
+    lines += measure("f_band", TUNE_STOP, TUNE_FROM, TUNE_PERIODS)
+    lines += [f"alter voff dc={TUNE_OFFSET}"]
+    lines += measure("f_tune", TUNE_STOP, TUNE_FROM, TUNE_PERIODS)
+    lines += [f"let offset = ln($f_band / {F_TARGET:.6e}) / (ln($f_band / $f_tune) / {TUNE_OFFSET})",
+              "echo \"f_band = $f_band\" >> values.txt", "echo \"f_tune = $f_tune\" >> values.txt",
+              "echo \"offset = $&offset\" >> values.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(path):
+    # node voltages printed by the search run's operating point
+    voltages = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and "#" not in fields[0] and not fields[0].startswith("@"):
+            try:
+                voltages[fields[0]] = float(fields[2])
+            except ValueError:
+                continue
+    if len(voltages) < 10:
+        raise BenchError(f"{path} holds {len(voltages)} node voltages")
+    return voltages
+
+
+def bias_guess(top, guess):
+    # the bias generator's own nodes and outputs from an operating point
+    bias = top.find("bias")[0]
+    outputs = {top.node(bias, port).lower() for port in ("VX", "VCB", "VBN", "VBP", "VPRE")}
+    chosen = {node: value for node, value in guess.items()
+              if node in outputs or node.startswith(bias.lower() + ".")}
+    if len(chosen) < len(outputs) + 5:
+        raise BenchError("the search run's operating point misses the bias generator's nodes")
+    return chosen
+
+
+# Kick run: the kicks and steps on the ring beside its unkicked copy
+
+def kick_deck(env, top, stages, band, offset, guess):
+    ring = top.find("ring")[0]
+    bias = top.find("bias")[0]
+    outp = top.node(ring, "OUTP")
+    vbn, vbp = top.node(ring, "VBN"), top.node(ring, "VBP")
+    vx = top.node(bias, "VX")
+    plan = schedule()
+
+    # kick pulses into OUTP, each of KICK_CHARGE
+    amplitude = KICK_CHARGE / (KICK_FLAT + KICK_RISE)
+    points = ["0 0"]
+    for at, charge in zip(kick_times(), kick_charges()):
+        start = at - 0.5 * KICK_FLAT - KICK_RISE
+        level = amplitude * charge / KICK_CHARGE
+        points += [f"{start:.6e} 0", f"{start + KICK_RISE:.6e} {level:.6e}",
+                   f"{start + KICK_RISE + KICK_FLAT:.6e} {level:.6e}",
+                   f"{start + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
+
+    def step(at, size):
+        return (f"pwl(0 0 {at:.6e} 0 {at + 20e-12:.6e} {size:.6e} {at + STEP_LENGTH:.6e} {size:.6e} "
+                f"{at + STEP_LENGTH + 20e-12:.6e} 0)")
+
+    lines = [preamble("noise bench kick run", env, top=False)]
+    side, kept = ring_side(top, band, offset)
+    lines += side
+    lines += [f"VSBN vbn_ring {vbn} {step(plan['vbn'], BIAS_STEP)}",
+              f"VSBP vbp_ring {vbp} {step(plan['vbp'], BIAS_STEP)}",
+              f"IKICK 0 {outp} pwl({' '.join(points)})",
+              f"IVX 0 {vx} pwl(0 0 {plan['vx']:.6e} 0 {plan['vx'] + 0.1e-9:.6e} {VX_CURRENT:.4g})"]
+
+    # the unkicked copy
+    shared = {"VDDA", "VSSA", top.node(bias, "VCTRL"), "PD", "CLK_EN"} | set(top.bands) | set(top.divm)
+    renamed = {}
+    for name in kept:
+        nodes = top.instances[name]["nodes"]
+        rename = {port: node + COPY for port, node in nodes.items() if node not in shared}
+        renamed.update({node.lower(): node.lower() + COPY for node in rename.values()})
+        lines.append(name + COPY.upper()[1:] + top.line(name, rename)[len(name):])
+    lines += [f"ERUN {top.node(ring, 'RUN')}{COPY} 0 {top.node(ring, 'RUN')} 0 1", f"CLOAD{COPY} CLKOUT{COPY} 0 200f"]
+
+    # Start both bias generators from the search run's operating point; from nothing the
+    # operating point of the two took a minute of gmin stepping. KLU cannot take a nodeset on
+    # a node that only sources and gates reach, so the ring and the inputs get none.
+    for node, value in bias_guess(top, guess).items():
+        lines.append(f".nodeset v({node})={value:.6g}")
+        copy = bias.lower() + COPY.upper()[1:].lower()
+        if node.startswith(bias.lower() + "."):
+            lines.append(f".nodeset v({copy}{node[len(bias):]})={value:.6g}")
+        elif node in renamed:
+            lines.append(f".nodeset v({renamed[node]})={value:.6g}")
+    lines += fit.control_head()
+    lines += [f"tran 10p {plan['stop']:.4e} 0 {KICK_STEP:.4g}"]
+    probes = [f"v({node})" for node in kick_probes(top, stages).values()]
+    lines += [f"wrdata kick.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_probes(top, stages):
+    # the kicked outputs, and every ring node and the bias lines of the copy
+    ring = top.find("ring")[0]
+    bias = top.find("bias")[0]
+    copy = ring + COPY.upper()[1:]
+    probes = {"kicked_OUTP": top.node(ring, "OUTP"), "kicked_OUTN": top.node(ring, "OUTN"),
+              "kicked_VX": top.node(bias, "VX"), "kicked_VBN": "vbn_ring", "kicked_VBP": "vbp_ring"}
+    for node in stages["nodes"]:
+        probes[node] = node + COPY if node in ("OUTP", "OUTN") else inner(copy, node)
+    for port in ("VBN", "VBP"):
+        probes[port] = top.node(bias, port) + COPY
+    return probes
+
+
+# Noise runs: .noise of a copy of the ring held at bias points through the cycle, and of the
+# bias generator and pumps
+
+def ring_noise_deck(env, top, stages, kick):
+    ring = top.find("ring")[0]
+    copy = "XRINGQ"
+    held = {node: ("q_outp" if node == "OUTP" else "q_outn" if node == "OUTN" else inner(copy, node))
+            for node in stages["nodes"]}
+    lines = [preamble("noise bench ring noise run", env, top=False, klu=False)]
+    lines += [f"V{port} {port} 0 {'{vdd}' if (kick['band'] >> int(port[4:])) & 1 else 0}" for port in top.bands]
+    # the bias lines at the running ring's mean, from noiseless sources; VBP runs some 15 mV
+    # above its value with the ring stopped
+    lines += ["VVDDA VDDA 0 {vdd}", "VVSSA VSSA 0 0", "VNREF nref 0 dc 0 ac 1", "RNREF nref 0 1k",
+              f"VQBN q_vbn 0 {kick['vbn_run']:.6f}", f"VQBP q_vbp 0 {kick['vbp_run']:.6f}"]
+    nodes = {port: node for port, node in top.instances[ring]["nodes"].items()}
+    rename = {port: node for port, node in nodes.items() if node in ("VDDA", "VSSA") or node in top.bands}
+    rename.update({"VBN": "q_vbn", "VBP": "q_vbp", "OUTP": "q_outp", "OUTN": "q_outn", "RUN": "VDDA"})
+    missing = [port for port in nodes if port not in rename]
+    if missing:
+        raise BenchError(f"the ring noise run does not know how to drive ring ports {', '.join(missing)}")
+    lines.append(copy + top.line(ring, rename)[len(ring):])
+    first = kick["snapshots"][0]
+    lines += [f"VQ{node} {held[node]} 0 dc {first[node]:.6f}" for node in stages["nodes"]]
+    lines += ["HQP h_ring 0 VQOUTP 1"]
+    lines += fit.control_head()
+    for index, point in enumerate(kick["snapshots"]):
+        lines += [f"alter vq{node.lower()} dc={point[node]:.6f}" for node in stages["nodes"]]
+        lines += spectrum("h_ring", f"ring_{index}.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spectrum(output, name):
+    # the noise run's spectrum is the plot before the integrated one that it leaves current
+    return [f"noise v({output}) vnref {NOISE_SWEEP}", "setplot previous", f"wrdata {name} onoise_spectrum"]
+
+
+def bias_noise_deck(env, top, band, offset, guess):
+    vdd = env["vdd"]
+    ring = top.find("ring")[0]
+    bias = top.find("bias")[0]
+    pfd = top.find("pfd")[0]
+    hold_cell = top.find("hold")[0]
+    up, upb, dn, dnb = (top.node(pfd, port) for port in ("UP", "UPB", "DN", "DNB"))
+    vbn, vbp = top.node(bias, "VBN"), top.node(bias, "VBP")
+    vx, vcb = top.node(bias, "VX"), top.node(bias, "VCB")
+    vctrl = top.node(bias, "VCTRL")
+    pumps = top.find("pump")
+    integral = [name for name in pumps if top.node(name, "OUT") == top.node(hold_cell, "PUMP")]
+    proportional = [name for name in pumps if top.node(name, "OUT") == vx]
+    if len(integral) != 1 or len(proportional) != 1:
+        raise BenchError("cannot tell the integral pump from the proportional one")
+
+    # Noiseless copies of VX, VCB and VCTRL feed the pumps, so that they show their own devices'
+    # noise and the bias generator's noise is counted once.
+    copies = {vx: "q_vx", vcb: "q_vcb", vctrl: "q_vctrl"}
+    rename = {}
+    for name, held in ((integral[0], "pi_out"), (proportional[0], "pp_out")):
+        rename[name] = {port: copies[node] for port, node in top.instances[name]["nodes"].items() if node in copies}
+        rename[name]["OUT"] = held
+
+    lines = [preamble("noise bench bias and pump noise run", env, top=False, klu=False)]
+    lines += top.port_sources(band, DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
+    lines += fit.vctrl_sources(offset)
+    lines += [f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
+              "VLRUN l_run 0 0", "VNREF nref 0 dc 0 ac 1", "RNREF nref 0 1k"]
+    lines += [f"EQ{index} {copy} 0 {node} 0 1" for index, (node, copy) in enumerate(copies.items())]
+    # the bias generator loaded by a stopped ring, the pumps with their outputs held and sensed
+    lines += [top.line(bias), top.line(ring, {"OUTP": "l_outp", "OUTN": "l_outn", "RUN": "l_run"})]
+    lines += [top.line(name, rename[name]) for name in (integral[0], proportional[0])]
+    lines += ["VPIH pi_out q_vctrl 0", "HPI h_pi 0 VPIH 1", "VPPH pp_out q_vx 0", "HPP h_pp 0 VPPH 1"]
+    # VBN plus VBP, for the part of their noise that is shared
+    lines += [f"EBN b_half 0 {vbn} 0 1", f"EBP b_sum b_half {vbp} 0 1"]
+    # the search run's operating point as the bias generator's starting guess
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in bias_guess(top, guess).items()]
+
+    lines += fit.control_head()
+    lines += ["op", f"echo \"vbn = $&v({vbn})\" > values.txt", f"echo \"vbp = $&v({vbp})\" >> values.txt",
+              f"echo \"vctrl = $&v({vctrl})\" >> values.txt"]
+    lines += spectrum(vbn, "bias_vbn.txt") + spectrum(vbp, "bias_vbp.txt") + spectrum("b_sum", "bias_sum.txt")
+    for state, levels in (("off", (0, 1, 0, 1)), ("on", (1, 0, 1, 0))):
+        lines += [f"alter {source} dc={vdd if level else 0}"
+                  for source, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        lines += spectrum("h_pi", f"pump_int_{state}.txt") + spectrum("h_pp", f"pump_prop_{state}.txt")
+    # VBN and VBP against VCTRL, for a check of the sensitivities against the tuning slope
+    for sign, name in ((1, "up"), (-1, "down")):
+        lines += [f"alter voff dc={offset + sign * VCTRL_STEP:.6f}", "op",
+                  f"echo \"vbn_{name} = $&v({vbn})\" >> values.txt", f"echo \"vbp_{name} = $&v({vbp})\" >> values.txt"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Analysis
+
+def read_values(text):
+    # "name = value" lines; a name may hold spaces
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[-2] == "=":
+            try:
+                values[" ".join(fields[:-2]).lower()] = float(fields[-1])
+            except ValueError:
+                raise BenchError(f"unreadable value line {line!r}") from None
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise BenchError(f"the run printed no {name}")
+    if not math.isfinite(values[name]):
+        raise BenchError(f"{name} is not finite")
+    return values[name]
+
+
+def search_values(folder):
+    values = read_values((folder / "values.txt").read_text())
+    result = {"band": int(round(need(values, "band"))), "offset": need(values, "offset"),
+              "vpre": need(values, "vpre"), "f_band": need(values, "f_band"), "f_tune": need(values, "f_tune")}
+    if not (result["f_band"] > 0 and result["f_tune"] > 0):
+        raise BenchError(f"the tuning runs gave {result['f_band']:.4g} and {result['f_tune']:.4g} Hz")
+    if not abs(result["offset"]) < 0.3:
+        raise BenchError(f"the ring would need VCTRL {result['offset']:.3f} V from VPRE")
+    return result
+
+
+def analyse_kick(folder, top, stages, search):
+    band, offset, f_band, f_tune = search["band"], search["offset"], search["f_band"], search["f_tune"]
+    probes = kick_probes(top, stages)
+    data = pm.read_wrdata(folder / "kick.txt", [f"v({node})" for node in probes.values()])
+    t = data["time"]
+
+    def wave(key):
+        return data[f"v({probes[key]})"]
+    kicked = pm.crossings(t, wave("kicked_OUTP") - wave("kicked_OUTN"), 0.0, "rise")
+    reference = pm.crossings(t, wave("OUTP") - wave("OUTN"), 0.0, "rise")
+    plan = schedule()
+    kicks = np.array(kick_times())
+
+    # impulse sensitivity, against the unkicked copy
+    span = (kicked > KICK_START - 10e-9) & (kicked < plan["vbn"])
+    isf = nm.isf_from_pair(kicked[span], reference[(reference > KICK_START - 10e-9) & (reference < plan["vbn"])],
+                           kicks, kick_charges(), KICK_SETTLE)
+    period = isf["period"]
+
+    # node capacitance from the step that each kick leaves between the two rings
+    ends = kicks + 0.5 * KICK_FLAT + KICK_RISE
+    starts = ends - KICK_FLAT - 2 * KICK_RISE
+    apart = wave("kicked_OUTP") - wave("OUTP")
+    steps = (np.interp(ends, t, apart) - np.interp(starts, t, apart)) / np.array(kick_charges())
+    if np.median(steps) <= 0:
+        raise BenchError("the kicks did not move OUTP their way")
+    c_node = float(np.median(1 / steps))
+
+    # the copy's frequency, swing and bias lines over its last 10 ns
+    late = (t > plan["stop"] - 10e-9)
+    f_lock = fm.window_frequency(reference, plan["stop"] - 10e-9, plan["stop"], least=4)
+    amplitude = 0.5 * float(np.ptp(wave("OUTP")[late]))
+    vbn_run, vbp_run = float(np.mean(wave("VBN")[late])), float(np.mean(wave("VBP")[late]))
+
+    # Sensitivities to VBN and VBP: in each step's window the frequency, VBN and VBP at the
+    # kicked ring against the copy's. The kicked side's bias answers each step a little, so both
+    # lines move in both windows and the two windows are solved together.
+    def rate(edges, start):
+        return fm.window_frequency(edges, start + STEP_SETTLE, start + STEP_LENGTH, least=4)
+
+    def shift(kicked_line, copy_line, start):
+        inside = (t > start + STEP_SETTLE) & (t < start + STEP_LENGTH)
+        return float(np.mean(wave(kicked_line)[inside]) - np.mean(wave(copy_line)[inside]))
+    moves = np.array([[shift("kicked_VBN", "VBN", plan[name]), shift("kicked_VBP", "VBP", plan[name])]
+                      for name in ("vbn", "vbp")])
+    changes = np.array([rate(kicked, plan[name]) - rate(reference, plan[name]) for name in ("vbn", "vbp")])
+    if abs(np.linalg.det(moves)) < 0.25 * BIAS_STEP ** 2:
+        raise BenchError(f"the VBN and VBP steps did not move the lines apart: {moves.tolist()}")
+    k_vbn, k_vbp = (float(value) for value in np.linalg.solve(moves, changes))
+
+    # Kr near the lock from the two tuning runs, timed alike
+    kr = math.log(f_band / f_tune) / TUNE_OFFSET
+    if not kr > 0:
+        raise BenchError(f"the ring's frequency does not fall as VCTRL rises (Kr {kr:.3f} /V)")
+
+    # the VX step, kept for the bias pole once R and C2 are known
+    step_times, step_freqs = fm.period_frequencies(kicked[kicked > plan["vx"] - 10e-9])
+
+    # bias points through the copy's last full cycle
+    last = reference[reference < plan["stop"] - period][-1]
+    times = last + np.arange(SNAPSHOTS) * period / SNAPSHOTS
+    snapshots = [{node: float(np.interp(at, t, wave(node))) for node in stages["nodes"]} for at in times]
+    return {"band": band, "offset": offset, "vpre": search["vpre"], "f_band": f_band, "f_tune": f_tune,
+            "f_lock": f_lock, "kr": kr, "k_vbn": k_vbn, "k_vbp": k_vbp, "isf": isf, "c_node": c_node,
+            "amplitude": amplitude, "vbn_run": vbn_run, "vbp_run": vbp_run, "step_times": step_times,
+            "step_freqs": step_freqs, "snapshot_phases": 2 * math.pi * np.arange(SNAPSHOTS) / SNAPSHOTS,
+            "snapshots": snapshots, "bias_moves": moves.tolist(), "bias_changes": changes.tolist()}
+
+
+def loop_params(blocks, kick):
+    # the parts of the loop model's parameter set that its transfer functions use, as
+    # model/fit.py forms them from the same block runs
+    segments = list(fit.SEGMENT_RANGE)
+    params = {"f_ref": fit.F_REF, "c1": blocks["c1"]}
+    params["i_int"] = float(np.mean([blocks[f"int_{m}"] for m in segments]))
+    params["ip_unit"] = float(np.mean([blocks[f"prop_{m}"] / m for m in segments]))
+    params["r_unit"] = float(np.mean([blocks[f"r_{m}"] * m for m in segments]))
+    params["c2_fixed"], params["c2_unit"] = fm.unit_fit(segments, [blocks[f"c2_{m}"] for m in segments])
+    m = N_DIV // 2
+    tau_rc = blocks[f"r_{m}"] * blocks[f"c2_{m}"]
+    tau, _, _, worst = fm.bias_pole(kick["step_times"], kick["step_freqs"], schedule()["vx"], tau_rc, span=VX_SPAN)
+    params["t_bias_pole"] = tau
+    return params, worst
+
+
+def analyse_noise(ring_folder, bias_folder, kick, params, t_reset, nodes):
+    m = N_DIV // 2
+    f_lock = kick["f_lock"]
+    grid = np.logspace(math.log10(1e3), math.log10(1e8), 401)
+    shaping = budget.transfers(params, m, kick["kr"], grid)
+    check = budget.model_gain(params, m, kick["kr"], grid)
+    mismatch = float(np.max(np.abs(shaping["gain"] / check - 1)))
+    if mismatch > 1e-6:
+        raise BenchError(f"the budget's loop gain differs from model/loop.py's by {mismatch:.2e}")
+
+    # ring: the sensitivity and each bias point's noise current into OUTP
+    g = nm.periodic_at(kick["isf"]["phases"], kick["isf"]["sensitivity"], kick["snapshot_phases"])
+    white, flicker, corners = [], [], []
+    for index in range(SNAPSHOTS):
+        freqs, psd = nm.read_spectrum(ring_folder / f"ring_{index}.txt")
+        level, _ = nm.white_and_flicker(freqs, psd, f_lock)
+        white.append(level)
+        flicker.append(np.maximum(nm.at_frequency(freqs, psd, grid) - level, 0.0))
+        corners.append(nm.flicker_corner(freqs, psd, f_lock))
+    white = np.array(white)
+    ring_free, ring_white, ring_flicker = budget.ring_phase_noise(grid, g, white, np.array(flicker), nodes)
+    # referred to the target from the copy's frequency, for the same jitter a second
+    scale = (F_TARGET / f_lock) ** 2
+    ring_free, ring_white, ring_flicker = ring_free * scale, ring_white * scale, ring_flicker * scale
+    q_max = kick["c_node"] * kick["amplitude"]
+    figures = budget.isf_figures(g, white, q_max)
+    figures["node_corner_hz"] = float(np.mean(corners))
+    figures["ring_corner_hz"] = budget.corner_frequency(grid, ring_white, ring_flicker)
+    figures["q_max"] = q_max
+
+    # bias lines: the ring's frequency noise from VBN and VBP, with the part that they share
+    spectra = {}
+    for name in ("vbn", "vbp", "sum"):
+        freqs, psd = nm.read_spectrum(bias_folder / f"bias_{name}.txt")
+        spectra[name] = nm.at_frequency(freqs, psd, grid)
+    bias_hz = nm.combined_density(spectra["vbn"], spectra["vbp"], spectra["sum"], kick["k_vbn"], kick["k_vbp"])
+    bias_free = bias_hz / grid ** 2
+
+    # the tuning slope that the two sensitivities give, as a check on them
+    values = read_values((bias_folder / "values.txt").read_text())
+    slopes = [(need(values, f"{line}_up") - need(values, f"{line}_down")) / (2 * VCTRL_STEP) for line in ("vbn", "vbp")]
+    kr_check = -(kick["k_vbn"] * slopes[0] + kick["k_vbp"] * slopes[1]) / f_lock
+
+    # pumps: both sources reach the output during the reset pulse of every reference cycle
+    duty = t_reset * fit.F_REF
+    pumps = {}
+    for pump in ("int", "prop"):
+        _, on = nm.read_spectrum(bias_folder / f"pump_{pump}_on.txt")
+        freqs, off = nm.read_spectrum(bias_folder / f"pump_{pump}_off.txt")
+        current = duty * nm.at_frequency(freqs, on, grid) + (1 - duty) * nm.at_frequency(freqs, off, grid)
+        pumps[pump] = current * np.abs(shaping[f"pump_{pump}"]) ** 2
+
+    sources = {
+        "ring": ring_free * np.abs(shaping["vco"]) ** 2,
+        "bias": bias_free * np.abs(shaping["vco"]) ** 2,
+        "pump_int": pumps["int"],
+        "pump_prop": pumps["prop"],
+        "reference": budget.dbc_to_psd(budget.REFERENCE_FLOOR_DBC) * np.abs(shaping["reference"]) ** 2,
+    }
+    total, rows = budget.budget(grid, F_TARGET, sources, {"pfd_div": budget.PFD_DIVIDER_ALLOWANCE})
+    spectrum = sum(sources.values())
+    return {"grid": grid, "sources": sources, "ring_free": ring_free, "bias_free": bias_free, "total": total,
+            "rows": rows, "spectrum": spectrum, "figures": figures, "duty": duty, "sensitivity": g,
+            "white": white, "kr_check": kr_check, "line_slopes": slopes}
+
+
+def run(env, folder):
+    started = time.time()
+    top = fit.Top()
+    ring = top.find("ring")[0]
+    stages = ring_stages(env, top.instances[ring]["cell"])
+    print(f"noise: corner {env['name']}, estimate from .noise and the ring's impulse sensitivity", flush=True)
+    folders = {name: folder / name for name in ("op", "search", "kick", "blocks", "ring_noise", "bias_noise")}
+
+    # two ngspice runs at a time: the search beside the fit's block runs, then the kicks beside
+    # the bias generator's noise, then the ring's noise
+    runs = []
+    try:
+        runs.append(start_ngspice(operating_point_deck(env, top), folders["op"]))
+        runs.append(start_ngspice(fit.blocks_deck(env, top), folders["blocks"]))
+        finish(runs[0], folders["op"])
+        guess = operating_point(folders["op"] / "op.txt")
+        runs.append(start_ngspice(search_deck(env, top, guess), folders["search"]))
+        finish(runs[2], folders["search"])
+        search = search_values(folders["search"])
+        print(f"noise: search run done after {time.time() - started:.0f} s: band {search['band']}, "
+              f"{search['f_band'] / 1e6:.2f} MHz at VPRE, VCTRL {search['vpre'] + search['offset']:.4f} V "
+              f"for {F_TARGET / 1e6:.0f} MHz", flush=True)
+        runs.append(start_ngspice(kick_deck(env, top, stages, search["band"], search["offset"], guess),
+                                  folders["kick"]))
+        finish(runs[1], folders["blocks"])
+        print(f"noise: block runs done after {time.time() - started:.0f} s", flush=True)
+        runs.append(start_ngspice(bias_noise_deck(env, top, search["band"], search["offset"], guess),
+                                  folders["bias_noise"]))
+        finish(runs[3], folders["kick"])
+        kick = analyse_kick(folders["kick"], top, stages, search)
+        print(f"noise: kick run done after {time.time() - started:.0f} s: {kick['f_lock'] / 1e6:.2f} MHz, "
+              f"Kr {kick['kr']:.3f} /V, {kick['k_vbn'] / 1e9:.3f} GHz/V on VBN, {kick['k_vbp'] / 1e9:.3f} GHz/V "
+              "on VBP", flush=True)
+        runs.append(start_ngspice(ring_noise_deck(env, top, stages, kick), folders["ring_noise"]))
+        finish(runs[4], folders["bias_noise"])
+        finish(runs[5], folders["ring_noise"])
+        print(f"noise: noise runs done after {time.time() - started:.0f} s", flush=True)
+    finally:
+        for process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    blocks = fit.analyse_blocks((folders["blocks"] / "values.txt").read_text(), folders["blocks"], env["vdd"])
+    pfd = fit.analyse_pfd(folders["blocks"], env["vdd"])
+    params, step_error = loop_params(blocks, kick)
+    result = analyse_noise(folders["ring_noise"], folders["bias_noise"], kick, params, pfd["t_reset"],
+                           len(stages["nodes"]))
+    result.update({"kick": kick, "params": params, "t_reset": pfd["t_reset"], "step_error": step_error,
+                   "seconds": time.time() - started})
+    return result
+
+
+def report(env, result, folder):
+    kick, figures, params = result["kick"], result["figures"], result["params"]
+    m = N_DIV // 2
+    bandwidth, peaking = loop.bandwidth_peaking(loop.closed_loop(params, m, kick["kr"]))
+    isf = kick["isf"]
+    print(f"noise: ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.2f} fC into OUTP, edge fit residual "
+          f"{isf['residual'] * 1e15:.2f} fs; node {kick['c_node'] * 1e15:.1f} fF, amplitude {kick['amplitude']:.3f} V, "
+          f"q_max {figures['q_max'] * 1e15:.2f} fC", flush=True)
+    print(f"noise: Gamma_rms {figures['gamma_rms']:.4f}, Gamma_dc {figures['gamma_dc']:.4f}, with the noise's "
+          f"modulation {figures['gamma_rms_eff']:.4f} and {figures['gamma_dc_eff']:.4f}", flush=True)
+    print(f"noise: Kr {kick['kr']:.3f} /V from the tuning runs, {result['kr_check']:.3f} /V from the VBN and VBP "
+          f"sensitivities ({kick['k_vbn'] / 1e9:.3f} and {kick['k_vbp'] / 1e9:.3f} GHz/V) and their lines' slopes on "
+          f"VCTRL ({result['line_slopes'][0]:.3f} and {result['line_slopes'][1]:.3f})", flush=True)
+    print(f"noise: node flicker corner {figures['node_corner_hz'] / 1e6:.2f} MHz, ring 1/f^3 corner "
+          f"{figures['ring_corner_hz'] / 1e3:.1f} kHz", flush=True)
+    print(f"noise: loop at N = {N_DIV}: Iint {params['i_int'] * 1e6:.2f} uA, Ip {m * params['ip_unit'] * 1e6:.2f} uA, "
+          f"R {params['r_unit'] / m / 1e3:.3f} kohm, C1 {params['c1'] * 1e12:.2f} pF, "
+          f"C2 {(params['c2_fixed'] + m * params['c2_unit']) * 1e12:.3f} pF, bias pole {params['t_bias_pole'] * 1e9:.2f} ns, "
+          f"-3 dB {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB", flush=True)
+    print(f"noise: pumps on for the {result['t_reset'] * 1e12:.0f} ps reset pulse, duty {result['duty'] * 100:.2f}%; "
+          f"reference floor {budget.REFERENCE_FLOOR_DBC:.0f} dBc/Hz at 50 MHz (assumed); PFD and dividers "
+          f"{budget.PFD_DIVIDER_ALLOWANCE * 1e12:.1f} ps (allowance, not simulated)", flush=True)
+    grid = result["grid"]
+    at_1mhz = float(budget.psd_to_dbc(np.interp(math.log(1e6), np.log(grid), result["spectrum"])))
+    free_1mhz = float(budget.psd_to_dbc(np.interp(math.log(1e6), np.log(grid), result["ring_free"])))
+
+    # the record the plot script reads
+    record = {"corner": env["name"], "estimate": True, "f_carrier": F_TARGET,
+              "freqs": grid.tolist(), "ring_free": result["ring_free"].tolist(),
+              "sources": {name: values.tolist() for name, values in result["sources"].items()},
+              "jitter_ps": {name: value * 1e12 for name, value in result["rows"].items()},
+              "total_ps": result["total"] * 1e12, "figures": figures, "params": params,
+              "kick": {key: kick[key] for key in ("band", "offset", "vpre", "f_band", "f_tune", "f_lock", "kr",
+                                                  "k_vbn", "k_vbp", "c_node", "amplitude", "vbn_run", "vbp_run")},
+              "isf": {"phases": isf["phases"].tolist(), "sensitivity": isf["sensitivity"].tolist()},
+              "seconds": result["seconds"]}
+    (folder / "noise_budget.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    print("noise: every figure below is an estimate from simulated sensitivities and device noise")
+    print(f"jitter_ps = {result['total'] * 1e12:.3f}")
+    for name in ("ring", "bias", "pump_int", "pump_prop", "reference", "pfd_div"):
+        print(f"jitter_{name}_ps = {result['rows'][name] * 1e12:.3f}")
+    pump = math.hypot(result["rows"]["pump_int"], result["rows"]["pump_prop"])
+    print(f"jitter_pump_ps = {pump * 1e12:.3f}")
+    print(f"phase_noise_1mhz_dbc_hz = {at_1mhz:.2f}")
+    print(f"ring_free_1mhz_dbc_hz = {free_1mhz:.2f}")
+    print(f"gamma_rms = {figures['gamma_rms']:.4f}")
+    print(f"gamma_dc = {figures['gamma_dc']:.4f}")
+    print(f"f_lock_mhz = {kick['f_lock'] / 1e6:.3f}")
+    print(f"kr_lock = {kick['kr']:.3f}")
+    print(f"bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"run_minutes = {result['seconds'] / 60:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="noise budget at one corner (estimate)")
+    parser.add_argument("--corner", help="build the corner's header here instead of taking signoff's")
+    parser.add_argument("--out", default=None, help="run folder (default: $SIGNOFF_DIR/noise)")
+    args = parser.parse_args(argv)
+    if args.corner:
+        folder = Path(args.out or ROOT / "build" / "noise" / args.corner).resolve()
+        env = fit.standalone_env(args.corner, folder)
+    else:
+        env = corner()
+        folder = Path(args.out).resolve() if args.out else env["dir"] / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run(env, folder)
+    report(env, result, folder)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, budget.BudgetError, nm.NoiseMeasureError, fm.FitError, pm.MeasureError,
+            loop.LoopError, paramset.ParamError, FileNotFoundError) as error:
+        print(f"noise: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,254 @@
+# Noise budget and its measurements
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import noisemeasure as nm  # noqa: E402
+
+# model/noise.py shares its name with the bench script, so load it by path
+_spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise.py")
+budget = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(budget)
+
+CASES = ROOT / "tests" / "cases"
+PARAMS = {"f_ref": 50e6, "i_int": 8e-6, "ip_unit": 4e-6, "r_unit": 44e3, "c1": 60e-12,
+          "c2_fixed": 0.05e-12, "c2_unit": 0.21e-12, "t_bias_pole": 3e-9}
+
+
+def kicked_edges(period, kicks, shifts, count):
+    # rising edges of a ring whose phase jumps by each shift (rad) at each kick
+    edges = []
+    offset = 0.0
+    pending = list(zip(kicks, shifts))
+    for index in range(count):
+        at = index * period + offset
+        while pending and pending[0][0] < at:
+            offset -= pending.pop(0)[1] / (2 * math.pi) * period
+            at = index * period + offset
+        edges.append(at)
+    return np.array(edges)
+
+
+def test_sinusoidal_isf_rms():
+    print("a cosine ISF at 24 uneven phases gives Gamma_rms 1/sqrt(2) and Gamma_dc 0")
+    rng = np.random.default_rng(7)
+    phases = np.sort((np.arange(24) + rng.uniform(-0.3, 0.3, 24)) * 2 * math.pi / 24) % (2 * math.pi)
+    rms, dc = nm.isf_rms_dc(phases, np.cos(phases))
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=0.02)
+    assert dc == pytest.approx(0, abs=0.02)
+    rms, dc = nm.isf_rms_dc(phases, 0.3 + np.cos(phases))
+    assert dc == pytest.approx(0.3, abs=0.02)
+    assert rms == pytest.approx(math.sqrt(0.09 + 0.5), rel=0.02)
+
+
+def test_isf_from_kicks_recovers_shifts_and_sign():
+    print("phase steps from kicks are read back with their sign and phase")
+    period = 1.25e-9
+    charge = 1e-15
+    kicks = 5e-9 + np.arange(24) * (5 + 1 / 24) * period + 0.1e-9
+    phases = 2 * math.pi * ((kicks / period) % 1)
+    g = 2e12 * np.sin(phases) + 0.4e12
+    edges = kicked_edges(period, kicks, g * charge, 140)
+    found = nm.isf_from_kicks(edges, kicks, charge)
+    assert found["period"] == pytest.approx(period, rel=1e-6)
+    # phases are measured from the edge before each kick, which the earlier kicks have moved
+    assert np.all(np.abs(np.angle(np.exp(1j * (found["phases"] - phases)))) < 0.02)
+    assert found["sensitivity"] == pytest.approx(g, rel=1e-3, abs=1e9)
+    # an earlier edge is an advance: flipping every shift flips the answer
+    flipped = nm.isf_from_kicks(kicked_edges(period, kicks, -g * charge, 140), kicks, charge)
+    assert flipped["sensitivity"] == pytest.approx(-g, rel=1e-3, abs=1e9)
+
+
+def test_isf_from_pair_ignores_drift_and_creep():
+    print("kicks read against an unkicked copy: common drift, the recovery tail and a creep drop out")
+    period = 1.25e-9
+    count = 220
+    index = np.arange(count)
+    # both rings slow down together as the bias settles
+    reference = 2e-9 + index * period + 4e-12 * (1 - np.exp(-index / 30.0)) * index
+    kicks = reference[10] + 0.3e-9 + np.arange(24) * 6.618 * period
+    charges = 1e-15 * (-1.0) ** np.arange(24)
+    phases = 2 * math.pi * ((kicks - reference[10] - 0.3e-9) / period % 1)
+    g = -3e13 + 2e13 * np.cos(phases)
+    rng = np.random.default_rng(3)
+    lag = np.zeros(count)
+    for kick, shift, creep in zip(kicks, g * charges, rng.uniform(-0.3e-12, 0.3e-12, 24)):
+        after = reference > kick
+        since = reference[after] - kick
+        step = -shift / (2 * math.pi) * period
+        # most of the step at once, the rest over about a period, then a creep until the next kick
+        lag[after] += step * (1 - 0.3 * np.exp(-since / (0.7 * period))) + creep * since / period
+    found = nm.isf_from_pair(reference + lag, reference, kicks, charges)
+    assert found["sensitivity"] == pytest.approx(g, rel=0.02)
+    print("the sign follows the edges: a later kicked edge is a delay")
+    flipped = nm.isf_from_pair(reference - lag, reference, kicks, charges)
+    assert flipped["sensitivity"] == pytest.approx(-g, rel=0.02)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.isf_from_pair(reference + lag, reference, kicks[::-1], charges)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.isf_from_pair(np.delete(reference + lag, 100), reference, kicks, charges)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.isf_from_pair(reference + lag, reference, kicks, 0.0)
+
+
+def test_combined_density_keeps_the_shared_part():
+    print("the density of 2 a - 3 b from those of a, b and a + b, with b = 0.5 a + y")
+    freqs = np.ones(3)
+    psd_a, psd_b, psd_sum = 1.0 * freqs, 1.25 * freqs, 3.25 * freqs
+    assert nm.combined_density(psd_a, psd_b, psd_sum, 2.0, -3.0) == pytest.approx(9.25 * freqs)
+    assert nm.combined_density(psd_a, psd_b, psd_sum, -3.0, 2.0) == pytest.approx((-3 + 1) ** 2 + 4 * freqs)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.combined_density(psd_a, psd_b, 9.0 * freqs, 2.0, -3.0)
+
+
+def test_kicks_need_clean_edges():
+    print("a missing edge, kicks outside the edges or too few settled edges fail")
+    period = 1e-9
+    edges = np.arange(100) * period
+    kicks = np.array([20.5e-9, 40.5e-9, 60.5e-9, 80.5e-9])
+    nm.segment_offsets(edges, kicks)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.segment_offsets(np.delete(edges, 50), kicks)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.segment_offsets(edges, kicks + 40e-9)
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.segment_offsets(edges, np.array([20.5e-9, 21.5e-9, 60.5e-9]))
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.isf_from_kicks(edges, kicks, 0.0)
+
+
+def test_flat_phase_noise_jitter_closed_form():
+    print("a flat -100 dBc/Hz from 10 kHz to 25 MHz at 800 MHz gives the closed-form jitter")
+    freqs = budget.log_grid()
+    s_phi = budget.dbc_to_psd(np.full(freqs.size, -100.0))
+    expected = math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * 800e6)
+    assert expected == pytest.approx(14.06e-12, rel=1e-3)
+    assert budget.integrate_jitter(freqs, s_phi, 800e6) == pytest.approx(expected, rel=1e-3)
+    print("a density twice as large moves the jitter by sqrt(2)")
+    assert budget.integrate_jitter(freqs, 2 * s_phi, 800e6) == pytest.approx(expected * math.sqrt(2), rel=1e-3)
+
+
+def test_falling_phase_noise_jitter_closed_form():
+    print("a 1/f^2 density integrates to its closed form, and the band edges are honoured")
+    freqs = np.logspace(3, 8, 2001)
+    s_phi = 1e-2 / freqs ** 2
+    expected = math.sqrt(1e-2 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * 800e6)
+    assert budget.integrate_jitter(freqs, s_phi, 800e6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_jitter_needs_the_band_and_good_densities():
+    print("densities short of the band, negative or not finite fail")
+    freqs = np.logspace(4.5, 7.5, 100)
+    with pytest.raises(budget.BudgetError):
+        budget.integrate_jitter(freqs, np.ones(100) * 1e-12, 800e6)
+    freqs = budget.log_grid()
+    bad = np.full(freqs.size, 1e-12)
+    bad[10] = -1e-12
+    with pytest.raises(budget.BudgetError):
+        budget.integrate_jitter(freqs, bad, 800e6)
+    bad[10] = np.nan
+    with pytest.raises(budget.BudgetError):
+        budget.integrate_jitter(freqs, bad, 800e6)
+
+
+def test_ring_phase_noise_is_hajimiri():
+    print("white noise through a cosine ISF gives L = Gamma_rms^2 i^2 / (2 q^2 dw^2) a node")
+    q_max = 50e-15
+    gamma = 0.8
+    phases = np.arange(16) * 2 * math.pi / 16
+    g = gamma * np.cos(phases) / q_max
+    white = np.full(16, 4e-24)
+    freqs = np.array([1e5, 1e6, 1e7])
+    total, white_part, flicker_part = budget.ring_phase_noise(freqs, g, white, np.zeros((16, 3)), 6)
+    omega = 2 * math.pi * freqs
+    expected_l = 6 * (gamma ** 2 / 2) * 4e-24 / (2 * q_max ** 2 * omega ** 2)
+    assert budget.psd_to_dbc(total) == pytest.approx(10 * np.log10(expected_l), abs=0.01)
+    assert np.all(flicker_part == 0)
+
+
+def test_flicker_corner_follows_gamma_dc():
+    print("the 1/f^3 corner is the node's flicker corner times (Gamma_dc / Gamma_rms)^2")
+    phases = np.arange(64) * 2 * math.pi / 64
+    g = 0.3 + np.cos(phases)
+    white = np.full(64, 1e-24)
+    freqs = np.logspace(3, 9, 601)
+    node_corner = 5e6
+    flicker = np.tile(1e-24 * node_corner / freqs, (64, 1))
+    _, white_part, flicker_part = budget.ring_phase_noise(freqs, g, white, flicker, 6)
+    expected = node_corner * 0.3 ** 2 / (0.3 ** 2 + 0.5)
+    assert budget.corner_frequency(freqs, white_part, flicker_part) == pytest.approx(expected, rel=0.01)
+    print("a larger Gamma_dc moves the corner up")
+    _, white_part, flicker_part = budget.ring_phase_noise(freqs, g + 0.3, white, flicker, 6)
+    assert budget.corner_frequency(freqs, white_part, flicker_part) > 2 * expected
+
+
+def test_spectrum_white_and_corner():
+    print("a spectrum W (1 + fc / f) has white level W and corner fc")
+    freqs = np.logspace(3, 9, 61)
+    psd = 1e-24 * (1 + 2e6 / freqs)
+    white, flicker = nm.white_and_flicker(freqs, psd, 800e6)
+    assert white == pytest.approx(1e-24 * (1 + 2e6 / 800e6), rel=1e-3)
+    assert flicker[0] == pytest.approx(1e-24 * 2e6 / 1e3, rel=1e-2)
+    assert nm.flicker_corner(freqs, psd, 800e6) == pytest.approx(2e6, rel=0.02)
+
+
+def test_read_spectrum(tmp_path):
+    print("wrdata spectra are read and squared; missing and garbled files fail")
+    freqs, psd = nm.read_spectrum(CASES / "noise_spectrum.txt")
+    assert freqs[0] == pytest.approx(1e3)
+    assert psd[0] == pytest.approx(2.0e-10 ** 2)
+    assert psd.size == 4
+    with pytest.raises(FileNotFoundError):
+        nm.read_spectrum(tmp_path / "none.txt")
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.read_spectrum(CASES / "noise_spectrum_garbled.txt")
+    header_only = tmp_path / "short.txt"
+    header_only.write_text(" frequency onoise_spectrum\n")
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.read_spectrum(header_only)
+    wrong = tmp_path / "wrong.txt"
+    wrong.write_text(" time v(out)\n 0 1\n 1 2\n 2 3\n")
+    with pytest.raises(nm.NoiseMeasureError):
+        nm.read_spectrum(wrong)
+
+
+def test_transfers_match_the_loop_model():
+    print("the budget's loop gain is model/loop.py's, and the shaping has the right ends")
+    freqs = np.logspace(3, 8, 50)
+    shaping = budget.transfers(PARAMS, 8, 1.5, freqs)
+    check = budget.model_gain(PARAMS, 8, 1.5, freqs)
+    assert np.max(np.abs(shaping["gain"] / check - 1)) < 1e-9
+    assert abs(shaping["reference"][0]) == pytest.approx(16, rel=0.01)
+    assert abs(shaping["reference"][-1]) < 1
+    assert abs(shaping["vco"][0]) < 0.01
+    assert abs(shaping["vco"][-1]) == pytest.approx(1, rel=0.02)
+
+
+def test_budget_sums_in_quadrature_and_picks_worst():
+    print("sources add in power; the worst corner is picked in either order")
+    freqs = budget.log_grid()
+    flat = budget.dbc_to_psd(np.full(freqs.size, -110.0))
+    total, rows = budget.budget(freqs, 800e6, {"a": flat, "b": flat}, {"c": 3e-12})
+    assert total == pytest.approx(math.sqrt(2 * rows["a"] ** 2 + 9e-24), rel=1e-9)
+    assert budget.worst({"tt": 5.0, "ss": 7.0}) == ("ss", 7.0)
+    assert budget.worst({"ss": 7.0, "tt": 5.0}) == ("ss", 7.0)
+    with pytest.raises(budget.BudgetError):
+        budget.worst({})
+    with pytest.raises(budget.BudgetError):
+        budget.worst({"tt": float("nan")})
+    with pytest.raises(budget.BudgetError):
+        budget.budget(freqs, 800e6, {})
+
+
+def test_figure_of_merit():
+    print("1 ps at 1 mW is -240 dB")
+    assert budget.figure_of_merit(1e-12, 1e-3) == pytest.approx(-240.0)
+    assert budget.figure_of_merit(1e-12, 10e-3) == pytest.approx(-230.0)
