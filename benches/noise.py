@@ -40,12 +40,9 @@ SEARCH_STEP = 25e-12
 CHOICE_STOP = 20e-9
 CHOICE_FROM = 8e-9
 CHOICE_PERIODS = 8
-# VCTRL offset about VPRE for the tuning slope. VBP settles over about 50 ns after the ring
-# starts, as the ring's loads pull its mean, so these runs time the ring after that.
-TUNE_OFFSET = 0.03
-TUNE_STOP = 62e-9
-TUNE_FROM = 48e-9
-TUNE_PERIODS = 10
+# Only the kick run's VCTRL comes from this slope: the chosen band's frequency was timed before
+# VBP settles, and Kr is measured in the kick run itself.
+KR_GUESS = 1.0
 
 # Kick run. A copy of the bias generator, ring and buffers runs beside the kicked one, and the
 # difference of their edges is the phase that the kicks moved, free of the slow drift of VBP
@@ -67,6 +64,9 @@ STEP_LENGTH = 10e-9
 STEP_SETTLE = 3e-9
 # the kicked side's bias lines take about 10 ns to recover from a step on the ring's side
 STEP_RECOVERY = 10e-9
+# Kr at the lock is the static one, from the ring's sensitivities to VBN and VBP and those lines'
+# slopes on VCTRL at the operating point. A step of VCTRL reads high for tens of ns while the
+# VCTRL follower recovers (1.34 against 0.96 /V at tt 30 ns after the step).
 VCTRL_STEP = 0.01
 VX_CURRENT = fit.VX_STEP_CURRENT
 VX_SPAN = fit.BIAS_SPAN
@@ -96,13 +96,12 @@ def schedule():
 # Ring subcircuit: the stages and their nodes, from the cells that the netlist names
 
 def netlist_files(env):
-    files = []
-    for line in Path(env["netlist"]).read_text().splitlines():
+    # the netlist holds the cells or includes their files
+    files = [Path(env["netlist"])]
+    for line in files[0].read_text().splitlines():
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".include":
             files.append(Path(fields[1].strip("'\"")))
-    if not files:
-        raise BenchError(f"{env['netlist']} includes no cell")
     return files
 
 
@@ -232,17 +231,11 @@ def search_deck(env, top, guess):
         lines += set_band(variable)
         lines += measure(f"f_{variable}", CHOICE_STOP, CHOICE_FROM, CHOICE_PERIODS)
         lines += [f"echo \"band ${variable} = $f_{variable}\" >> values.txt"]
-    lines += ["set band = $code",
-              f"if abs(ln($f_high / {F_TARGET:.6e})) lt abs(ln($f_code / {F_TARGET:.6e}))", "  set band = $high", "end",
-              "echo \"band = $band\" >> values.txt"]
-    lines += set_band("band")
-
-    # tuning slope about VPRE, and the offset that puts the ring at the target
-    lines += measure("f_band", TUNE_STOP, TUNE_FROM, TUNE_PERIODS)
-    lines += [f"alter voff dc={TUNE_OFFSET}"]
-    lines += measure("f_tune", TUNE_STOP, TUNE_FROM, TUNE_PERIODS)
-    lines += [f"let offset = ln($f_band / {F_TARGET:.6e}) / (ln($f_band / $f_tune) / {TUNE_OFFSET})",
-              "echo \"f_band = $f_band\" >> values.txt", "echo \"f_tune = $f_tune\" >> values.txt",
+    lines += ["set band = $code", "set f_band = $f_code",
+              f"if abs(ln($f_high / {F_TARGET:.6e})) lt abs(ln($f_code / {F_TARGET:.6e}))",
+              "  set band = $high", "  set f_band = $f_high", "end",
+              f"let offset = ln($f_band / {F_TARGET:.6e}) / {KR_GUESS}",
+              "echo \"band = $band\" >> values.txt", "echo \"f_band = $f_band\" >> values.txt",
               "echo \"offset = $&offset\" >> values.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -464,16 +457,16 @@ def need(values, name):
 def search_values(folder):
     values = read_values((folder / "values.txt").read_text())
     result = {"band": int(round(need(values, "band"))), "offset": need(values, "offset"),
-              "vpre": need(values, "vpre"), "f_band": need(values, "f_band"), "f_tune": need(values, "f_tune")}
-    if not (result["f_band"] > 0 and result["f_tune"] > 0):
-        raise BenchError(f"the tuning runs gave {result['f_band']:.4g} and {result['f_tune']:.4g} Hz")
+              "vpre": need(values, "vpre"), "f_band": need(values, "f_band")}
+    if not result["f_band"] > 0:
+        raise BenchError("the chosen band gave no frequency")
     if not abs(result["offset"]) < 0.3:
         raise BenchError(f"the ring would need VCTRL {result['offset']:.3f} V from VPRE")
     return result
 
 
 def analyse_kick(folder, top, stages, search):
-    band, offset, f_band, f_tune = search["band"], search["offset"], search["f_band"], search["f_tune"]
+    band, offset = search["band"], search["offset"]
     probes = kick_probes(top, stages)
     data = pm.read_wrdata(folder / "kick.txt", [f"v({node})" for node in probes.values()])
     t = data["time"]
@@ -501,8 +494,9 @@ def analyse_kick(folder, top, stages, search):
     c_node = float(np.median(1 / steps))
 
     # the copy's frequency, swing and bias lines over its last 10 ns
-    late = (t > plan["stop"] - 10e-9)
-    f_lock = fm.window_frequency(reference, plan["stop"] - 10e-9, plan["stop"], least=4)
+    # the copy's frequency, swing and bias lines over the 10 ns before its VCTRL step
+    late = (t > plan["vx"] - 10e-9) & (t < plan["vx"])
+    f_lock = fm.window_frequency(reference, plan["vx"] - 10e-9, plan["vx"], least=4)
     amplitude = 0.5 * float(np.ptp(wave("OUTP")[late]))
     vbn_run, vbp_run = float(np.mean(wave("VBN")[late])), float(np.mean(wave("VBP")[late]))
 
@@ -522,20 +516,15 @@ def analyse_kick(folder, top, stages, search):
         raise BenchError(f"the VBN and VBP steps did not move the lines apart: {moves.tolist()}")
     k_vbn, k_vbp = (float(value) for value in np.linalg.solve(moves, changes))
 
-    # Kr near the lock from the two tuning runs, timed alike
-    kr = math.log(f_band / f_tune) / TUNE_OFFSET
-    if not kr > 0:
-        raise BenchError(f"the ring's frequency does not fall as VCTRL rises (Kr {kr:.3f} /V)")
-
     # the VX step, kept for the bias pole once R and C2 are known
     step_times, step_freqs = fm.period_frequencies(kicked[kicked > plan["vx"] - 10e-9])
 
     # bias points through the copy's last full cycle
-    last = reference[reference < plan["stop"] - period][-1]
+    last = reference[reference < plan["vx"] - period][-1]
     times = last + np.arange(SNAPSHOTS) * period / SNAPSHOTS
     snapshots = [{node: float(np.interp(at, t, wave(node))) for node in stages["nodes"]} for at in times]
-    return {"band": band, "offset": offset, "vpre": search["vpre"], "f_band": f_band, "f_tune": f_tune,
-            "f_lock": f_lock, "kr": kr, "k_vbn": k_vbn, "k_vbp": k_vbp, "isf": isf, "c_node": c_node,
+    return {"band": band, "offset": offset, "vpre": search["vpre"], "f_band": search["f_band"],
+            "f_lock": f_lock, "k_vbn": k_vbn, "k_vbp": k_vbp, "isf": isf, "c_node": c_node,
             "amplitude": amplitude, "vbn_run": vbn_run, "vbp_run": vbp_run, "step_times": step_times,
             "step_freqs": step_freqs, "snapshot_phases": 2 * math.pi * np.arange(SNAPSHOTS) / SNAPSHOTS,
             "snapshots": snapshots, "bias_moves": moves.tolist(), "bias_changes": changes.tolist()}
@@ -561,8 +550,16 @@ def analyse_noise(ring_folder, bias_folder, kick, params, t_reset, nodes):
     m = N_DIV // 2
     f_lock = kick["f_lock"]
     grid = np.logspace(math.log10(1e3), math.log10(1e8), 401)
-    shaping = budget.transfers(params, m, kick["kr"], grid)
-    check = budget.model_gain(params, m, kick["kr"], grid)
+
+    # Kr = -(1/f) df/dVCTRL at the lock, from the sensitivities and the lines' slopes
+    values = read_values((bias_folder / "values.txt").read_text())
+    slopes = [(need(values, f"{line}_up") - need(values, f"{line}_down")) / (2 * VCTRL_STEP) for line in ("vbn", "vbp")]
+    kr = -(kick["k_vbn"] * slopes[0] + kick["k_vbp"] * slopes[1]) / f_lock
+    if not kr > 0:
+        raise BenchError(f"the ring's frequency does not fall as VCTRL rises (Kr {kr:.3f} /V)")
+
+    shaping = budget.transfers(params, m, kr, grid)
+    check = budget.model_gain(params, m, kr, grid)
     mismatch = float(np.max(np.abs(shaping["gain"] / check - 1)))
     if mismatch > 1e-6:
         raise BenchError(f"the budget's loop gain differs from model/loop.py's by {mismatch:.2e}")
@@ -595,10 +592,6 @@ def analyse_noise(ring_folder, bias_folder, kick, params, t_reset, nodes):
     bias_hz = nm.combined_density(spectra["vbn"], spectra["vbp"], spectra["sum"], kick["k_vbn"], kick["k_vbp"])
     bias_free = bias_hz / grid ** 2
 
-    # the tuning slope that the two sensitivities give, as a check on them
-    values = read_values((bias_folder / "values.txt").read_text())
-    slopes = [(need(values, f"{line}_up") - need(values, f"{line}_down")) / (2 * VCTRL_STEP) for line in ("vbn", "vbp")]
-    kr_check = -(kick["k_vbn"] * slopes[0] + kick["k_vbp"] * slopes[1]) / f_lock
 
     # pumps: both sources reach the output during the reset pulse of every reference cycle
     duty = t_reset * fit.F_REF
@@ -620,7 +613,7 @@ def analyse_noise(ring_folder, bias_folder, kick, params, t_reset, nodes):
     spectrum = sum(sources.values())
     return {"grid": grid, "sources": sources, "ring_free": ring_free, "bias_free": bias_free, "total": total,
             "rows": rows, "spectrum": spectrum, "figures": figures, "duty": duty, "sensitivity": g,
-            "white": white, "kr_check": kr_check, "line_slopes": slopes}
+            "white": white, "kr": kr, "line_slopes": slopes}
 
 
 def run(env, folder):
@@ -654,8 +647,7 @@ def run(env, folder):
         finish(runs[3], folders["kick"])
         kick = analyse_kick(folders["kick"], top, stages, search)
         print(f"noise: kick run done after {time.time() - started:.0f} s: {kick['f_lock'] / 1e6:.2f} MHz, "
-              f"Kr {kick['kr']:.3f} /V, {kick['k_vbn'] / 1e9:.3f} GHz/V on VBN, {kick['k_vbp'] / 1e9:.3f} GHz/V "
-              "on VBP", flush=True)
+              f"{kick['k_vbn'] / 1e9:.3f} GHz/V on VBN, {kick['k_vbp'] / 1e9:.3f} GHz/V on VBP", flush=True)
         runs.append(start_ngspice(ring_noise_deck(env, top, stages, kick), folders["ring_noise"]))
         finish(runs[4], folders["bias_noise"])
         finish(runs[5], folders["ring_noise"])
@@ -679,14 +671,14 @@ def run(env, folder):
 def report(env, result, folder):
     kick, figures, params = result["kick"], result["figures"], result["params"]
     m = N_DIV // 2
-    bandwidth, peaking = loop.bandwidth_peaking(loop.closed_loop(params, m, kick["kr"]))
+    bandwidth, peaking = loop.bandwidth_peaking(loop.closed_loop(params, m, result["kr"]))
     isf = kick["isf"]
     print(f"noise: ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.2f} fC into OUTP, edge fit residual "
           f"{isf['residual'] * 1e15:.2f} fs; node {kick['c_node'] * 1e15:.1f} fF, amplitude {kick['amplitude']:.3f} V, "
           f"q_max {figures['q_max'] * 1e15:.2f} fC", flush=True)
     print(f"noise: Gamma_rms {figures['gamma_rms']:.4f}, Gamma_dc {figures['gamma_dc']:.4f}, with the noise's "
           f"modulation {figures['gamma_rms_eff']:.4f} and {figures['gamma_dc_eff']:.4f}", flush=True)
-    print(f"noise: Kr {kick['kr']:.3f} /V from the tuning runs, {result['kr_check']:.3f} /V from the VBN and VBP "
+    print(f"noise: Kr {result['kr']:.3f} /V at the lock from the VBN and VBP "
           f"sensitivities ({kick['k_vbn'] / 1e9:.3f} and {kick['k_vbp'] / 1e9:.3f} GHz/V) and their lines' slopes on "
           f"VCTRL ({result['line_slopes'][0]:.3f} and {result['line_slopes'][1]:.3f})", flush=True)
     print(f"noise: node flicker corner {figures['node_corner_hz'] / 1e6:.2f} MHz, ring 1/f^3 corner "
@@ -708,7 +700,8 @@ def report(env, result, folder):
               "sources": {name: values.tolist() for name, values in result["sources"].items()},
               "jitter_ps": {name: value * 1e12 for name, value in result["rows"].items()},
               "total_ps": result["total"] * 1e12, "figures": figures, "params": params,
-              "kick": {key: kick[key] for key in ("band", "offset", "vpre", "f_band", "f_tune", "f_lock", "kr",
+              "kr": result["kr"],
+              "kick": {key: kick[key] for key in ("band", "offset", "vpre", "f_band", "f_lock",
                                                   "k_vbn", "k_vbp", "c_node", "amplitude", "vbn_run", "vbp_run")},
               "isf": {"phases": isf["phases"].tolist(), "sensitivity": isf["sensitivity"].tolist()},
               "seconds": result["seconds"]}
@@ -725,7 +718,7 @@ def report(env, result, folder):
     print(f"gamma_rms = {figures['gamma_rms']:.4f}")
     print(f"gamma_dc = {figures['gamma_dc']:.4f}")
     print(f"f_lock_mhz = {kick['f_lock'] / 1e6:.3f}")
-    print(f"kr_lock = {kick['kr']:.3f}")
+    print(f"kr_lock = {result['kr']:.3f}")
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
     print(f"run_minutes = {result['seconds'] / 60:.2f}")
 

@@ -1,0 +1,183 @@
+Noise budget
+============
+
+The noise budget estimates the loop's integrated jitter from 10 kHz to 25 MHz
+at 800 MHz (N = 16), the figure ``noise.jitter_ps`` that the jitter row holds
+to 15 ps. ngspice has no periodic noise analysis and its devices are silent in
+transient, so no simulation here shows random jitter. Every figure in this
+document is an estimate: the ring's impulse sensitivity function (ISF) comes
+from charge kicks in a transient, the device noise from ``.noise`` at bias
+points, and the loop's shaping from the fitted loop model. All runs are of the
+schematic with its estimated wire loads.
+
+The bench is ``benches/noise.py`` (``[[bench]] name = "noise"``), and the budget
+itself is ``model/noise.py``. You run it at one corner with::
+
+   make noise CORNER=tt_025C_1v80
+
+which runs ``signoff sim signoff/arihold.toml noise --corner NAME`` and draws
+``doc/plots/phase_noise.png`` from the run's ``noise_budget.json`` with
+``doc/plots/phase_noise.py``.
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise
+     - Reaches the output through
+   * - ring devices
+     - ``.noise`` of the current into a ring node, with the ring held at 16
+       bias points through one cycle
+     - the ISF, then 1 / (1 + G)
+   * - bias generator and loop resistor
+     - ``.noise`` of VBN and VBP, with the replica amplifier, the VBP stage,
+       the VCTRL follower, the resistor units and C2
+     - the ring's sensitivities to VBN and VBP, then 1 / (1 + G)
+   * - integral and proportional pumps
+     - ``.noise`` of each pump's output current with both sources switched in,
+       and with both switched out
+     - C1 or R and C2, the bias pole and the ring, then 1 / (1 + G)
+   * - reference
+     - -150 dBc/Hz flat at 50 MHz (assumed)
+     - N G / (1 + G)
+   * - PFD and dividers
+     - 3 ps rms (allowance, not simulated)
+     - added in quadrature
+
+G is the loop model's open-loop gain at N = 16 (see the loop model guide,
+section Loop equations), built from ``loop.parts`` of ``model/loop.py``. The
+budget checks at every frequency that its product of parts equals
+``loop.open_loop``.
+
+Runs
+----
+
+The bench makes six ngspice runs a corner, two at a time:
+
+#. An operating point of the bias generator, ring and buffers. Every later
+   analysis starts from it with ``.nodeset``, because from nothing each
+   operating point took seconds of gmin stepping.
+#. The band search at VPRE, by successive approximation over the six band bits
+   as pll_ctrl does, then the final code and the next slower one; the band
+   nearer 800 MHz is kept. VCTRL is set from that band's frequency with a slope
+   of 1 /V, so the ring lands within about 2% of 800 MHz.
+#. The loop model fit's block runs (``blocks_deck`` of ``model/fit.py``): pump
+   currents, R and C2 at M = 4 and 8, C1 and the PFD's reset pulse.
+#. The kick run. The bias generator, ring and both output buffers run beside
+   an unkicked copy of themselves, and every figure is read from the difference
+   of the two, which removes the slow settling of VBP after the ring's start.
+   24 kicks of 1 fC, alternately positive and negative, go into OUTP 6.618
+   periods apart, so that they fall at phases spread over the cycle. The phase
+   step of each kick is the change in the edge offset between the two rings,
+   from a line through the settled edges on either side (three periods after a
+   kick). Then the kicked ring's VBN and VBP take 5 mV series steps in turn,
+   its VX takes a 5 uA current step for the bias pole, and the copy's VCTRL
+   takes 10 mV for Kr at the lock.
+#. The ring noise run. A copy of the ring has its six nodes held by sources at
+   16 bias points through one cycle of the unkicked ring, and VBN and VBP from
+   sources at their running means. ``.noise`` gives the current into OUTP from
+   1 kHz to 1 GHz at each point.
+#. The bias and pump noise run: the bias generator loaded by a stopped ring,
+   and both pumps with their outputs held and sensed. It gives the spectra of
+   VBN, VBP and VBN + VBP, each pump's current with both sources in and out,
+   and VBN and VBP at VCTRL 10 mV either side of the lock.
+
+Both noise runs use ngspice's default sparse solver, because KLU breaks
+``.noise``.
+
+Equations
+---------
+
+The ISF is read as the phase step per charge, g = Gamma / q_max = dphi / dq.
+In Hajimiri's model a white noise current i^2/df into a node gives
+
+.. math::
+
+   L(\Delta f) = \frac{\Gamma_{rms}^2\, \overline{i^2}/\Delta f}{2\, q_{max}^2\, \Delta\omega^2}
+
+and a flicker noise with corner f_1/f gives a 1/f^3 region below
+f_1/f (Gamma_dc / Gamma_rms)^2. The bench's noise follows the cycle, so each
+bias point's white level S_w and flicker excess S_fl(f) carry their own weight,
+and the six nodes of the three differential stages, equal by symmetry, add as
+independent sources. As a one-sided phase density
+
+.. math::
+
+   S_\phi(f) = \frac{6}{(2\pi f)^2}\left[\overline{g^2 S_w} +
+   \left(\overline{g\sqrt{S_{fl}(f)}}\right)^2\right]
+
+with the bars the mean over the 16 bias points. The white level is the node's
+density at the ring's frequency, and the flicker excess is what lies above it.
+The ring's density is referred to 800 MHz from the copy's frequency.
+
+The bias lines move the ring's frequency by K_N v_BN + K_P v_BP. VBN and VBP
+are nearly opposite in their noise, so their shared part matters, and it
+comes from the spectrum of their sum:
+
+.. math::
+
+   S_{\Delta f} = K_N^2 S_{BN} + K_P^2 S_{BP} + K_N K_P (S_{BN+BP} - S_{BN} - S_{BP}),
+   \qquad S_\phi = S_{\Delta f} / f^2
+
+The pumps' sources run all the time and reach the output only while switched
+in, for the PFD's reset pulse t_reset of every reference cycle in lock, so
+each pump's current density is d S_on + (1 - d) S_off with d = t_reset fREF.
+
+Each source's closed-loop density is integrated over 10 kHz to 25 MHz, and
+the jitter is sigma_phi / (2 pi 800 MHz). The sources add in quadrature.
+
+Assumptions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Assumption
+   * - reference
+     - a crystal oscillator with a flat -150 dBc/Hz floor at 50 MHz, as in the
+       architecture's budget; no reference source is simulated
+   * - PFD, div2 and counter
+     - not simulated; their 3 ps share of the architecture's jitter budget is
+       added in quadrature
+   * - kicked node
+     - OUTP only. The other five ring nodes are taken as equal to it by
+       symmetry, and the six nodes' noise as uncorrelated
+   * - ring flicker
+     - each node's flicker is taken as one source that follows the cycle, which
+       is an upper bound where several sources of one sign add
+   * - ISF
+     - the prompt phase step within three periods. The slower pull of a kick on
+       the ring's own bias lines is left out (it is a few percent of the step)
+   * - pumps
+     - the gated flicker is weighted by the duty d, not d squared, which can
+       only overstate it
+   * - hold cell
+     - left out: its switch is in series with the integral pump's current
+       source, so its channel noise does not reach C1
+   * - loop
+     - the fit's block runs at the corner, Kr from the kick run's VCTRL step,
+       the bias pole from its VX step, N = 16
+
+Results
+-------
+
+RESULTS
+
+Figure of merit
+---------------
+
+FOM
+
+What was not run
+----------------
+
+- No transient noise simulation: ngspice's devices are silent in transient,
+  and the budget is not compared with a measured or simulated jitter.
+- The PFD, div2 and counter are not simulated for noise.
+- N = 8 to 14 are not run. The loop is nearly the same for every N, and the
+  row is at 800 MHz.
+- No extracted layout: the ring is not drawn yet.
