@@ -376,7 +376,7 @@ def spectrum(output, name):
     return [f"noise v({output}) vnref {NOISE_SWEEP}", "setplot previous", f"wrdata {name} onoise_spectrum"]
 
 
-def bias_noise_deck(env, top, band, offset, guess):
+def bias_noise_deck(env, top, band, vctrl_lock, guess):
     vdd = env["vdd"]
     ring = top.find("ring")[0]
     bias = top.find("bias")[0]
@@ -402,7 +402,9 @@ def bias_noise_deck(env, top, band, offset, guess):
 
     lines = [preamble("noise bench bias and pump noise run", env, top=False, klu=False)]
     lines += top.port_sources(band, DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
-    lines += fit.vctrl_sources(offset)
+    # VCTRL held at the lock by a plain source: in lock C1 holds it, and a source that followed
+    # VPRE, as in the kick run, would bring the preset buffer's noise with it
+    lines += [f"VCTRLN {vctrl} 0 {vctrl_lock:.6f}"]
     lines += [f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
               "VLRUN l_run 0 0", "VNREF nref 0 dc 0 ac 1", "RNREF nref 0 1k"]
     lines += [f"EQ{index} {copy} 0 {node} 0 1" for index, (node, copy) in enumerate(copies.items())]
@@ -425,7 +427,7 @@ def bias_noise_deck(env, top, band, offset, guess):
         lines += spectrum("h_pi", f"pump_int_{state}.txt") + spectrum("h_pp", f"pump_prop_{state}.txt")
     # VBN and VBP against VCTRL, for a check of the sensitivities against the tuning slope
     for sign, name in ((1, "up"), (-1, "down")):
-        lines += [f"alter voff dc={offset + sign * VCTRL_STEP:.6f}", "op",
+        lines += [f"alter vctrln dc={vctrl_lock + sign * VCTRL_STEP:.6f}", "op",
                   f"echo \"vbn_{name} = $&v({vbn})\" >> values.txt", f"echo \"vbp_{name} = $&v({vbp})\" >> values.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -642,7 +644,7 @@ def run(env, folder):
                                   folders["kick"]))
         finish(runs[1], folders["blocks"])
         print(f"noise: block runs done after {time.time() - started:.0f} s", flush=True)
-        runs.append(start_ngspice(bias_noise_deck(env, top, search["band"], search["offset"], guess),
+        runs.append(start_ngspice(bias_noise_deck(env, top, search["band"], search["vpre"] + search["offset"], guess),
                                   folders["bias_noise"]))
         finish(runs[3], folders["kick"])
         kick = analyse_kick(folders["kick"], top, stages, search)

@@ -882,3 +882,21 @@ first cut's, and every entry above that describes the second cut describes
 cells that are in the history of main, not in analog/. The fix to carry
 forward is a bias that recovers from the ring's start within a few reference
 cycles, found with a deck of the ring's start alone, before the loop bench.
+
+Jitter estimate over the row
+----------------------------
+
+The noise budget's first runs on the second-cut cells (``signoff sim`` noise
+bench, schematic, estimate) gave 51.9 ps at tt_025C_1v80 and 54.1 ps at
+ss_105C_1v71 against the 15 ps jitter row. Two sources set it. The bias
+generator gave 46.9 ps (tt): the replica amplifier's input pair is at minimum
+length, its flicker noise lands on VBN, and the ring sees VBN at 6.2 GHz/V
+against 0.77 GHz/V for VCTRL, because the VBP stage cancels only part of a VBN
+move. The ring's own devices gave 22.1 ps (tt): with its loads and input pair
+at L = 0.15 um each node's flicker corner is about 30 MHz, and a kick into one
+node has Gamma_dc / Gamma_rms of about 0.3, so the ring's 1/f^3 region reaches
+3 MHz, above the loop's 1.5 MHz bandwidth. The pumps (1.6 ps) and the assumed
+reference (0.2 ps) are small. The fix to try first is a replica amplifier with
+long, wide input devices and the VBN pole set by a larger capacitor, checked
+with the noise bench's bias run alone; then longer ring devices where the
+control window allows, and a wider loop.

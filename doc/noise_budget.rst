@@ -74,8 +74,10 @@ The bench makes six ngspice runs a corner, two at a time:
    step of each kick is the change in the edge offset between the two rings,
    from a line through the settled edges on either side (three periods after a
    kick). Then the kicked ring's VBN and VBP take 5 mV series steps in turn,
-   its VX takes a 5 uA current step for the bias pole, and the copy's VCTRL
-   takes 10 mV for Kr at the lock.
+   and its VX a 5 uA current step for the bias pole. The kicked side's own
+   bias answers each step a little, so the frequency change and both lines'
+   moves in the two windows are solved together for the ring's sensitivities
+   K_N and K_P.
 #. The ring noise run. A copy of the ring has its six nodes held by sources at
    16 bias points through one cycle of the unkicked ring, and VBN and VBP from
    sources at their running means. ``.noise`` gives the current into OUTP from
@@ -83,7 +85,10 @@ The bench makes six ngspice runs a corner, two at a time:
 #. The bias and pump noise run: the bias generator loaded by a stopped ring,
    and both pumps with their outputs held and sensed. It gives the spectra of
    VBN, VBP and VBN + VBP, each pump's current with both sources in and out,
-   and VBN and VBP at VCTRL 10 mV either side of the lock.
+   and VBN and VBP at VCTRL 10 mV either side of the lock. Kr at the lock is
+   -(K_N dVBN/dVCTRL + K_P dVBP/dVCTRL) / f. A 10 mV step of VCTRL in a
+   transient reads about 40% higher for tens of ns while the VCTRL follower
+   recovers, so the static slope is used.
 
 Both noise runs use ngspice's default sparse solver, because KLU breaks
 ``.noise``.
@@ -150,8 +155,11 @@ Assumptions
      - each node's flicker is taken as one source that follows the cycle, which
        is an upper bound where several sources of one sign add
    * - ISF
-     - the prompt phase step within three periods. The slower pull of a kick on
-       the ring's own bias lines is left out (it is a few percent of the step)
+     - the phase step once the amplitude has recovered, three periods after the
+       kick. A kick also pulls the kicked side's own bias lines a little; with
+       the kicks' signs alternating, the edge offset then creeps by under
+       0.1 ps a period (tt), against steps of 1 to 5 ps, and the line through
+       each segment takes the creep out
    * - pumps
      - the gated flicker is weighted by the duty d, not d squared, which can
        only overstate it
@@ -159,8 +167,8 @@ Assumptions
      - left out: its switch is in series with the integral pump's current
        source, so its channel noise does not reach C1
    * - loop
-     - the fit's block runs at the corner, Kr from the kick run's VCTRL step,
-       the bias pole from its VX step, N = 16
+     - the fit's block runs at the corner, Kr from the ring's sensitivities and
+       the bias lines' static slopes, the bias pole from the VX step, N = 16
 
 Results
 -------
