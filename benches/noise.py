@@ -702,6 +702,7 @@ def report(env, result, folder):
               "sources": {name: values.tolist() for name, values in result["sources"].items()},
               "jitter_ps": {name: value * 1e12 for name, value in result["rows"].items()},
               "total_ps": result["total"] * 1e12, "figures": figures, "params": params,
+              "bw_mhz": bandwidth / 1e6, "peaking_db": peaking, "pn_1mhz": at_1mhz, "ring_free_1mhz": free_1mhz,
               "kr": result["kr"],
               "kick": {key: kick[key] for key in ("band", "offset", "vpre", "f_band", "f_lock",
                                                   "k_vbn", "k_vbp", "c_node", "amplitude", "vbn_run", "vbp_run")},

@@ -886,17 +886,25 @@ cycles, found with a deck of the ring's start alone, before the loop bench.
 Jitter estimate over the row
 ----------------------------
 
-The noise budget's first runs on the second-cut cells (``signoff sim`` noise
-bench, schematic, estimate) gave 51.9 ps at tt_025C_1v80 and 54.1 ps at
-ss_105C_1v71 against the 15 ps jitter row. Two sources set it. The bias
-generator gave 46.9 ps (tt): the replica amplifier's input pair is at minimum
-length, its flicker noise lands on VBN, and the ring sees VBN at 6.2 GHz/V
-against 0.77 GHz/V for VCTRL, because the VBP stage cancels only part of a VBN
-move. The ring's own devices gave 22.1 ps (tt): with its loads and input pair
-at L = 0.15 um each node's flicker corner is about 30 MHz, and a kick into one
-node has Gamma_dc / Gamma_rms of about 0.3, so the ring's 1/f^3 region reaches
-3 MHz, above the loop's 1.5 MHz bandwidth. The pumps (1.6 ps) and the assumed
-reference (0.2 ps) are small. The fix to try first is a replica amplifier with
-long, wide input devices and the VBN pole set by a larger capacitor, checked
-with the noise bench's bias run alone; then longer ring devices where the
-control window allows, and a wider loop.
+The noise budget on the second-cut cells (``signoff sim`` noise bench,
+schematic, estimate) gave TT_TOTAL ps at tt_025C_1v80, SS_TOTAL ps at
+ss_105C_1v71 and FF_TOTAL ps at ff_n40C_1v89 against the 15 ps jitter row.
+Two sources set it. The bias generator gave TT_BIAS ps at tt: the ring sees
+VBN at 6.2 GHz/V against 0.77 GHz/V for VCTRL, because the VBP stage cancels
+only part of a VBN move, and VBN carries the flicker noise of small nfets. At
+1 MHz (tt) the replica's tail XRT gives 37% of VBN's noise power, the VCTRL
+follower's mirror XFM1 and XFM2 36% and the replica amplifier's mirror XAM1
+and XAM2 16%. The amplifier's input pair gives 2%. The ring's own devices gave
+TT_RING ps at tt: with its loads and input pair at L = 0.15 um each node's
+flicker corner is about 30 MHz, and a kick into one node has Gamma_dc /
+Gamma_rms of about 0.3, so the ring's 1/f^3 region reaches 3 MHz, above the
+loop's 1.5 MHz bandwidth. The pumps and the assumed reference are small.
+
+The first bias noise run held VCTRL with the kick run's source, which follows
+VPRE, and the preset buffer's mirror (XBM1, XBM2) then gave 60% of VBN's noise.
+In lock C1 holds VCTRL and the preset switch is open, so the bias run now holds
+VCTRL with a plain source (bias share at tt 46.9 ps before, 34.6 ps after).
+
+The fix to try first is larger gate areas for XRT, XFM1, XFM2, XAM1 and XAM2,
+checked with the noise bench's bias run alone; then longer ring devices where
+the control window allows, and a wider loop.

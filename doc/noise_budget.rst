@@ -83,7 +83,8 @@ The bench makes six ngspice runs a corner, two at a time:
    sources at their running means. ``.noise`` gives the current into OUTP from
    1 kHz to 1 GHz at each point.
 #. The bias and pump noise run: the bias generator loaded by a stopped ring,
-   and both pumps with their outputs held and sensed. It gives the spectra of
+   with VCTRL held at the lock by a plain source as C1 holds it, and both
+   pumps with their outputs held and sensed. It gives the spectra of
    VBN, VBP and VBN + VBP, each pump's current with both sources in and out,
    and VBN and VBP at VCTRL 10 mV either side of the lock. Kr at the lock is
    -(K_N dVBN/dVCTRL + K_P dVBP/dVCTRL) / f. A 10 mV step of VCTRL in a
