@@ -887,15 +887,15 @@ Jitter estimate over the row
 ----------------------------
 
 The noise budget on the second-cut cells (``signoff sim`` noise bench,
-schematic, estimate) gave TT_TOTAL ps at tt_025C_1v80, SS_TOTAL ps at
-ss_105C_1v71 and FF_TOTAL ps at ff_n40C_1v89 against the 15 ps jitter row.
-Two sources set it. The bias generator gave TT_BIAS ps at tt: the ring sees
+schematic, estimate) gave 41.2 ps at tt_025C_1v80, 28.8 ps at
+ss_105C_1v71 and 35.7 ps at ff_n40C_1v89 against the 15 ps jitter row.
+Two sources set it. The bias generator gave 34.6 ps at tt. The ring sees
 VBN at 6.2 GHz/V against 0.77 GHz/V for VCTRL, because the VBP stage cancels
 only part of a VBN move, and VBN carries the flicker noise of small nfets. At
 1 MHz (tt) the replica's tail XRT gives 37% of VBN's noise power, the VCTRL
 follower's mirror XFM1 and XFM2 36% and the replica amplifier's mirror XAM1
 and XAM2 16%. The amplifier's input pair gives 2%. The ring's own devices gave
-TT_RING ps at tt: with its loads and input pair at L = 0.15 um each node's
+22.1 ps at tt: with its loads and input pair at L = 0.15 um each node's
 flicker corner is about 30 MHz, and a kick into one node has Gamma_dc /
 Gamma_rms of about 0.3, so the ring's 1/f^3 region reaches 3 MHz, above the
 loop's 1.5 MHz bandwidth. The pumps and the assumed reference are small.

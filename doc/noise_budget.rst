@@ -5,7 +5,7 @@ The noise budget estimates the loop's integrated jitter from 10 kHz to 25 MHz
 at 800 MHz (N = 16), the figure ``noise.jitter_ps`` that the jitter row holds
 to 15 ps. ngspice has no periodic noise analysis and its devices are silent in
 transient, so no simulation here shows random jitter. Every figure in this
-document is an estimate: the ring's impulse sensitivity function (ISF) comes
+document is an estimate. The ring's impulse sensitivity function (ISF) comes
 from charge kicks in a transient, the device noise from ``.noise`` at bias
 points, and the loop's shaping from the fitted loop model. All runs are of the
 schematic with its estimated wire loads.
@@ -174,12 +174,142 @@ Assumptions
 Results
 -------
 
-RESULTS
+Every figure below is an estimate from the schematic of the second-cut cells
+with their estimated wire loads, made by ``signoff sim signoff/arihold.toml
+noise --corner NAME`` at commit a486b83 (tt_025C_1v80 and ss_105C_1v71) and at
+commit ad8cb62 (ff_n40C_1v89, whose code differs only in the figures that the
+run's record keeps). The row holds every corner to 15 ps, and none meets it.
+The worst corner is tt_025C_1v80 at 41.2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - ring devices (ps)
+     - 22.1
+     - 11.9
+     - 17.9
+   * - bias generator and loop resistor (ps)
+     - 34.6
+     - 25.9
+     - 30.7
+   * - integral pump (ps)
+     - 0.93
+     - 1.00
+     - 0.89
+   * - proportional pump (ps)
+     - 1.30
+     - 2.24
+     - 1.05
+   * - reference, assumed floor (ps)
+     - 0.22
+     - 0.27
+     - 0.23
+   * - PFD and dividers, allowance (ps)
+     - 3.0
+     - 3.0
+     - 3.0
+   * - total, jitter_ps (ps)
+     - 41.2
+     - 28.8
+     - 35.7
+
+The bias generator is the largest source at every corner. The ring sees VBN at
+4 to 7 GHz/V (K_N) against 0.8 to 1.3 GHz/V for VCTRL, and VBN carries the
+flicker noise of the replica's tail and of the small mirrors in the replica
+amplifier and the VCTRL follower (see the design notes, Jitter estimate over
+the row). The ring's own share comes from flicker too. Each node's noise
+current turns up below 17 to 58 MHz, and the ring's 1/f^3 region reaches 1 to
+5 MHz, at or above the loop's bandwidth. The pumps, switched in for the reset
+pulse only, and the assumed reference are small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - band kept
+     - 12
+     - 4
+     - 33
+   * - ring frequency in the kick run (MHz)
+     - 810.7
+     - 807.0
+     - 799.0
+   * - Kr at the lock (/V)
+     - 0.954
+     - 1.586
+     - 0.983
+   * - K_N, K_P (GHz/V)
+     - 6.17, 2.77
+     - 4.35, 1.28
+     - 6.82, 2.85
+   * - loop -3 dB bandwidth (MHz)
+     - 1.55
+     - 2.57
+     - 1.69
+   * - Gamma_rms, Gamma_dc (kick into OUTP)
+     - 0.412, -0.130
+     - 0.402, -0.088
+     - 0.447, -0.139
+   * - node capacitance (fF), amplitude (V)
+     - 67.8, 0.285
+     - 59.8, 0.315
+     - 118.8, 0.254
+   * - node flicker corner (MHz)
+     - 30.3
+     - 16.6
+     - 57.8
+   * - ring 1/f^3 corner (MHz)
+     - 3.23
+     - 0.97
+     - 4.75
+   * - free-running ring at 1 MHz (dBc/Hz)
+     - -83.5
+     - -86.5
+     - -84.6
+   * - closed loop at 1 MHz, phase_noise_1mhz_dbc_hz
+     - -81.0
+     - -84.9
+     - -81.6
+   * - bench time (minutes)
+     - 8.4
+     - 8.2
+     - 14.5
+
+Kr is the static slope. The copy's frequency 30 ns after a 10 mV step of
+VCTRL gave 1.34 /V at tt, against 0.95 /V static, because the VCTRL follower
+recovers over tens of ns. A higher Kr widens the loop (2.1 MHz at tt) and
+lowers the estimate. In the first tt run, whose bias run still let VCTRL follow
+VPRE, Kr = 1.34 /V gave 40.9 ps against 51.9 ps with the static Kr from the
+same runs, a fifth lower and still far above 15 ps.
+
+The figure below shows each source's closed-loop phase noise at tt_025C_1v80,
+and the free-running ring's, from the run above. ``doc/plots/phase_noise.py``
+draws it from the run's ``noise_budget.json``.
+
+.. image:: plots/phase_noise.png
 
 Figure of merit
 ---------------
 
-FOM
+The figure of merit is
+
+.. math::
+
+   FOM = 10 \log_{10}\left[\left(\frac{\sigma_t}{1\,s}\right)^2 \frac{P}{1\,mW}\right]
+
+With the tt estimate of 41.2 ps and 3.966 mW, the loop bench's supply power of
+the locked loop at 800 MHz at tt_025C_1v80 (transistor run, schematic,
+``.ci/run`` on a clean clone of commit b8b2962), it is -201.7 dB. That power is
+of the first-cut cells, whereas the jitter estimate is of the second-cut cells,
+so the figure of merit mixes two editions of the analog blocks. No power run of
+the second-cut cells is recorded.
 
 What was not run
 ----------------
