@@ -282,6 +282,11 @@ pulse only, and the assumed reference are small.
      - 8.2
      - 14.5
 
+The bias pole, fitted to the VX step with R C2 known (``bias_pole`` of the
+loop model fit), came to 1.45 ns at ss_105C_1v71 and to nothing at tt and ff,
+where the ring's frequency answered the step faster than R C2 alone. The
+budget's loop then has no bias pole at those two corners.
+
 Kr is the static slope. The copy's frequency 30 ns after a 10 mV step of
 VCTRL gave 1.34 /V at tt, against 0.95 /V static, because the VCTRL follower
 recovers over tens of ns. A higher Kr widens the loop (2.1 MHz at tt) and
