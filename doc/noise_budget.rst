@@ -1,0 +1,327 @@
+Noise budget
+============
+
+The noise budget estimates the loop's integrated jitter from 10 kHz to 25 MHz
+at 800 MHz (N = 16), the figure ``noise.jitter_ps`` that the jitter row holds
+to 15 ps. ngspice has no periodic noise analysis and its devices are silent in
+transient, so no simulation here shows random jitter. Every figure in this
+document is an estimate. The ring's impulse sensitivity function (ISF) comes
+from charge kicks in a transient, the device noise from ``.noise`` at bias
+points, and the loop's shaping from the fitted loop model. All runs are of the
+schematic with its estimated wire loads.
+
+The bench is ``benches/noise.py`` (``[[bench]] name = "noise"``), and the budget
+itself is ``model/noise.py``. You run it at one corner with::
+
+   make noise CORNER=tt_025C_1v80
+
+which runs ``signoff sim signoff/arihold.toml noise --corner NAME`` and draws
+``doc/plots/phase_noise.png`` from the run's ``noise_budget.json`` with
+``doc/plots/phase_noise.py``.
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise
+     - Reaches the output through
+   * - ring devices
+     - ``.noise`` of the current into a ring node, with the ring held at 16
+       bias points through one cycle
+     - the ISF, then 1 / (1 + G)
+   * - bias generator and loop resistor
+     - ``.noise`` of VBN and VBP, with the replica amplifier, the VBP stage,
+       the VCTRL follower, the resistor units and C2
+     - the ring's sensitivities to VBN and VBP, then 1 / (1 + G)
+   * - integral and proportional pumps
+     - ``.noise`` of each pump's output current with both sources switched in,
+       and with both switched out
+     - C1 or R and C2, the bias pole and the ring, then 1 / (1 + G)
+   * - reference
+     - -150 dBc/Hz flat at 50 MHz (assumed)
+     - N G / (1 + G)
+   * - PFD and dividers
+     - 3 ps rms (allowance, not simulated)
+     - added in quadrature
+
+G is the loop model's open-loop gain at N = 16 (see the loop model guide,
+section Loop equations), built from ``loop.parts`` of ``model/loop.py``. The
+budget checks at every frequency that its product of parts equals
+``loop.open_loop``.
+
+Runs
+----
+
+The bench makes six ngspice runs a corner, two at a time:
+
+#. An operating point of the bias generator, ring and buffers. Every later
+   analysis starts from it with ``.nodeset``, because from nothing each
+   operating point took seconds of gmin stepping.
+#. The band search at VPRE, by successive approximation over the six band bits
+   as pll_ctrl does, then the final code and the next slower one; the band
+   nearer 800 MHz is kept. VCTRL is set from that band's frequency with a slope
+   of 1 /V, so the ring lands within about 2% of 800 MHz.
+#. The loop model fit's block runs (``blocks_deck`` of ``model/fit.py``): pump
+   currents, R and C2 at M = 4 and 8, C1 and the PFD's reset pulse.
+#. The kick run. The bias generator, ring and both output buffers run beside
+   an unkicked copy of themselves, and every figure is read from the difference
+   of the two, which removes the slow settling of VBP after the ring's start.
+   24 kicks of 1 fC, alternately positive and negative, go into OUTP 6.618
+   periods apart, so that they fall at phases spread over the cycle. The phase
+   step of each kick is the change in the edge offset between the two rings,
+   from a line through the settled edges on either side (three periods after a
+   kick). Then the kicked ring's VBN and VBP take 5 mV series steps in turn,
+   and its VX a 5 uA current step for the bias pole. The kicked side's own
+   bias answers each step a little, so the frequency change and both lines'
+   moves in the two windows are solved together for the ring's sensitivities
+   K_N and K_P.
+#. The ring noise run. A copy of the ring has its six nodes held by sources at
+   16 bias points through one cycle of the unkicked ring, and VBN and VBP from
+   sources at their running means. ``.noise`` gives the current into OUTP from
+   1 kHz to 1 GHz at each point.
+#. The bias and pump noise run: the bias generator loaded by a stopped ring,
+   with VCTRL held at the lock by a plain source as C1 holds it, and both
+   pumps with their outputs held and sensed. It gives the spectra of
+   VBN, VBP and VBN + VBP, each pump's current with both sources in and out,
+   and VBN and VBP at VCTRL 10 mV either side of the lock. Kr at the lock is
+   -(K_N dVBN/dVCTRL + K_P dVBP/dVCTRL) / f. A 10 mV step of VCTRL in a
+   transient reads about 40% higher for tens of ns while the VCTRL follower
+   recovers, so the static slope is used.
+
+Both noise runs use ngspice's default sparse solver, because KLU breaks
+``.noise``.
+
+Equations
+---------
+
+The ISF is read as the phase step per charge, g = Gamma / q_max = dphi / dq.
+In Hajimiri's model a white noise current i^2/df into a node gives
+
+.. math::
+
+   L(\Delta f) = \frac{\Gamma_{rms}^2\, \overline{i^2}/\Delta f}{2\, q_{max}^2\, \Delta\omega^2}
+
+and a flicker noise with corner f_1/f gives a 1/f^3 region below
+f_1/f (Gamma_dc / Gamma_rms)^2. The bench's noise follows the cycle, so each
+bias point's white level S_w and flicker excess S_fl(f) carry their own weight,
+and the six nodes of the three differential stages, equal by symmetry, add as
+independent sources. As a one-sided phase density
+
+.. math::
+
+   S_\phi(f) = \frac{6}{(2\pi f)^2}\left[\overline{g^2 S_w} +
+   \left(\overline{g\sqrt{S_{fl}(f)}}\right)^2\right]
+
+with the bars the mean over the 16 bias points. The white level is the node's
+density at the ring's frequency, and the flicker excess is what lies above it.
+The ring's density is referred to 800 MHz from the copy's frequency.
+
+The bias lines move the ring's frequency by K_N v_BN + K_P v_BP. VBN and VBP
+are nearly opposite in their noise, so their shared part matters, and it
+comes from the spectrum of their sum:
+
+.. math::
+
+   S_{\Delta f} = K_N^2 S_{BN} + K_P^2 S_{BP} + K_N K_P (S_{BN+BP} - S_{BN} - S_{BP}),
+   \qquad S_\phi = S_{\Delta f} / f^2
+
+The pumps' sources run all the time and reach the output only while switched
+in, for the PFD's reset pulse t_reset of every reference cycle in lock, so
+each pump's current density is d S_on + (1 - d) S_off with d = t_reset fREF.
+
+Each source's closed-loop density is integrated over 10 kHz to 25 MHz, and
+the jitter is sigma_phi / (2 pi 800 MHz). The sources add in quadrature.
+
+Assumptions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Assumption
+   * - reference
+     - a crystal oscillator with a flat -150 dBc/Hz floor at 50 MHz, as in the
+       architecture's budget; no reference source is simulated
+   * - PFD, div2 and counter
+     - not simulated; their 3 ps share of the architecture's jitter budget is
+       added in quadrature
+   * - kicked node
+     - OUTP only. The other five ring nodes are taken as equal to it by
+       symmetry, and the six nodes' noise as uncorrelated
+   * - ring flicker
+     - each node's flicker is taken as one source that follows the cycle, which
+       is an upper bound where several sources of one sign add
+   * - ISF
+     - the phase step once the amplitude has recovered, three periods after the
+       kick. A kick also pulls the kicked side's own bias lines a little; with
+       the kicks' signs alternating, the edge offset then creeps by under
+       0.1 ps a period (tt), against steps of 1 to 5 ps, and the line through
+       each segment takes the creep out
+   * - pumps
+     - the gated flicker is weighted by the duty d, not d squared, which can
+       only overstate it
+   * - hold cell
+     - left out: its switch is in series with the integral pump's current
+       source, so its channel noise does not reach C1
+   * - loop
+     - the fit's block runs at the corner, Kr from the ring's sensitivities and
+       the bias lines' static slopes, the bias pole from the VX step, N = 16
+
+Results
+-------
+
+Every figure below is an estimate from the schematic of the second-cut cells
+with their estimated wire loads, made by ``signoff sim signoff/arihold.toml
+noise --corner NAME`` at commit a486b83 (tt_025C_1v80 and ss_105C_1v71) and at
+commit ad8cb62 (ff_n40C_1v89, whose code differs only in the figures that the
+run's record keeps). The row holds every corner to 15 ps, and none meets it.
+The worst corner is tt_025C_1v80 at 41.2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - ring devices (ps)
+     - 22.1
+     - 11.9
+     - 17.9
+   * - bias generator and loop resistor (ps)
+     - 34.6
+     - 25.9
+     - 30.7
+   * - integral pump (ps)
+     - 0.93
+     - 1.00
+     - 0.89
+   * - proportional pump (ps)
+     - 1.30
+     - 2.24
+     - 1.05
+   * - reference, assumed floor (ps)
+     - 0.22
+     - 0.27
+     - 0.23
+   * - PFD and dividers, allowance (ps)
+     - 3.0
+     - 3.0
+     - 3.0
+   * - total, jitter_ps (ps)
+     - 41.2
+     - 28.8
+     - 35.7
+
+The bias generator is the largest source at every corner. The ring sees VBN at
+4 to 7 GHz/V (K_N) against 0.8 to 1.3 GHz/V for VCTRL, and VBN carries the
+flicker noise of the replica's tail and of the small mirrors in the replica
+amplifier and the VCTRL follower (see the design notes, Jitter estimate over
+the row). The ring's own share comes from flicker too. Each node's noise
+current turns up below 17 to 58 MHz, and the ring's 1/f^3 region reaches 1 to
+5 MHz, at or above the loop's bandwidth. The pumps, switched in for the reset
+pulse only, and the assumed reference are small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - band kept
+     - 12
+     - 4
+     - 33
+   * - ring frequency in the kick run (MHz)
+     - 810.7
+     - 807.0
+     - 799.0
+   * - Kr at the lock (/V)
+     - 0.954
+     - 1.586
+     - 0.983
+   * - K_N, K_P (GHz/V)
+     - 6.17, 2.77
+     - 4.35, 1.28
+     - 6.82, 2.85
+   * - loop -3 dB bandwidth (MHz)
+     - 1.55
+     - 2.57
+     - 1.69
+   * - Gamma_rms, Gamma_dc (kick into OUTP)
+     - 0.412, -0.130
+     - 0.402, -0.088
+     - 0.447, -0.139
+   * - node capacitance (fF), amplitude (V)
+     - 67.8, 0.285
+     - 59.8, 0.315
+     - 118.8, 0.254
+   * - node flicker corner (MHz)
+     - 30.3
+     - 16.6
+     - 57.8
+   * - ring 1/f^3 corner (MHz)
+     - 3.23
+     - 0.97
+     - 4.75
+   * - free-running ring at 1 MHz (dBc/Hz)
+     - -83.5
+     - -86.5
+     - -84.6
+   * - closed loop at 1 MHz, phase_noise_1mhz_dbc_hz
+     - -81.0
+     - -84.9
+     - -81.6
+   * - bench time (minutes)
+     - 8.4
+     - 8.2
+     - 14.5
+
+The bias pole, fitted to the VX step with R C2 known (``bias_pole`` of the
+loop model fit), came to 1.45 ns at ss_105C_1v71 and to nothing at tt and ff,
+where the ring's frequency answered the step faster than R C2 alone. The
+budget's loop then has no bias pole at those two corners.
+
+Kr is the static slope. The copy's frequency 30 ns after a 10 mV step of
+VCTRL gave 1.34 /V at tt, against 0.95 /V static, because the VCTRL follower
+recovers over tens of ns. A higher Kr widens the loop (2.1 MHz at tt) and
+lowers the estimate. In the first tt run, whose bias run still let VCTRL follow
+VPRE, Kr = 1.34 /V gave 40.9 ps against 51.9 ps with the static Kr from the
+same runs, a fifth lower and still far above 15 ps.
+
+The figure below shows each source's closed-loop phase noise at tt_025C_1v80,
+and the free-running ring's, from the run above. ``doc/plots/phase_noise.py``
+draws it from the run's ``noise_budget.json``.
+
+.. image:: plots/phase_noise.png
+
+Figure of merit
+---------------
+
+The figure of merit is
+
+.. math::
+
+   FOM = 10 \log_{10}\left[\left(\frac{\sigma_t}{1\,s}\right)^2 \frac{P}{1\,mW}\right]
+
+With the tt estimate of 41.2 ps and 3.966 mW, the loop bench's supply power of
+the locked loop at 800 MHz at tt_025C_1v80 (transistor run, schematic,
+``.ci/run`` on a clean clone of commit b8b2962), it is -201.7 dB. That power is
+of the first-cut cells, whereas the jitter estimate is of the second-cut cells,
+so the figure of merit mixes two editions of the analog blocks. No power run of
+the second-cut cells is recorded.
+
+What was not run
+----------------
+
+- No transient noise simulation: ngspice's devices are silent in transient,
+  and the budget is not compared with a measured or simulated jitter.
+- The PFD, div2 and counter are not simulated for noise.
+- N = 8 to 14 are not run. The loop is nearly the same for every N, and the
+  row is at 800 MHz.
+- No extracted layout: the ring is not drawn yet.
