@@ -24,7 +24,10 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-standby leak model osc:
+osc: deps
+	signoff sim signoff/arihold.toml osc --corner $(CORNER)
+
+standby leak model:
 	@echo "make $@: its bench was written for the second-cut cells and is not in signoff/arihold.toml (see signoff/pending)"
 	@exit 1
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # Oscillator bench
 
-import itertools
-import math
 import json
+import math
 import re
+import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import oscmeasure as om  # noqa: E402
-from spicerun import ROOT, BenchError, corner, finish, preamble, start_ngspice  # noqa: E402
+from spicerun import ROOT, BenchError, corner, preamble  # noqa: E402
 
 
 def ring_band_bits():
@@ -33,90 +34,62 @@ CONTROL_WINDOW = (0.45, 0.85)
 F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
-T_START = 40e-9
-# VBP follows a high VCTRL slowly, so those runs start with twice the settling time
-SLOW_FROM = 0.8
-# VBP follows VCTRL through the bias decoupling with a time constant of tens of ns
-T_VSTEP = 60e-9
-SETTLE_PERIODS = 2
-PERIODS = 4
-STEPS_PER_CYCLE = 50
-SETTLE_TOLERANCE = 0.005
-EDGE = 0.1e-9
-SPAN_RATIO = 2.0
-# dwell for a ring this much slower than its estimate
-DWELL_MARGIN = 0.85
-SEARCH_SPREAD = (0.95, 1.0, 1.05)
-KR_STEP = 0.02
-MIN_SWING = 0.1
-VCTRL_REACH = (0.25, 1.0)
-VCTRL_STRIDE = 0.05
 PROCESSES = 3
-MAX_STEPS = 10000
-CALLS = itertools.count(1)
+STEPS_PER_CYCLE = 50
+# VBP follows VCTRL through the bias decoupling, and more slowly at a high VCTRL; the settling
+# check covers what is left
+T_START = 12e-9
+T_START_HIGH = 25e-9
+HIGH_VCTRL = 0.8
+# a code step waits this many periods for each plate that moves
+CODE_WAIT = 0.5
+TIMED_PERIODS = 3
+SLIDE_PERIODS = 2
+# Points that set a figure by their own frequency settle to TIGHT_TOLERANCE, the rest, which
+# only need to fall within a band or bracket a crossing, to SETTLE_TOLERANCE.
+SETTLE_TOLERANCE = 0.005
+TIGHT_TOLERANCE = 0.0005
+MAX_WINDOWS = 40
+MIN_SWING = 0.1
+# Time step from this much above the point's expected frequency. A run restarts when the
+# next point is faster than its time step allows, or this much slower, because a start
+# costs fewer steps than timing a slow ring at a fast ring's step.
+STEP_MARGIN = 1.1
+RETUNE_SHARE = 0.7
+# the time step is chosen for the fastest of the next points, which in Gray order share
+# their upper bits and lie within about 1.4:1
+LOOKAHEAD = 8
+# The off plates' keepers carry a drift of about 0.7% with a time constant near 40 ns
+# (code 0 at VPRE, ss_105C_1v71), which a few periods cannot see, so the top margin point
+# compares windows DRIFT_GAP apart.
+DRIFT_GAP = 20e-9
+DRIFT_TOLERANCE = 0.0003
+MAX_GAPS = 20
+GRID_STEP = 0.05
+GRID_REACH = (0.2, 1.1)
+MAX_LEVELS = 6
+KR_GUESS = 1.5
+T_STOP = 1e-3
+EDGE = 0.1e-9
 
 
 def band_bits(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(BAND_BITS)]
 
 
-# Stepped oscillator decks
+# Bench deck
 
-def schedule(points):
-    """Segment times for [(band, vctrl, f_low, stretch)] run in order in one transient.
-
-    The first point waits out the start-up, a VCTRL step waits T_VSTEP, and a code
-    step waits SETTLE_PERIODS, each times stretch. Returns [(t_begin, t_measure, t_end)] and the stop time.
-    """
-    segments = []
-    now = 0.0
-    previous = None
-    for band, vctrl, f_low, stretch in points:
-        if previous is None:
-            settle = T_START * (2 if vctrl != "vpre" and vctrl >= SLOW_FROM else 1)
-        elif previous[1] != vctrl:
-            settle = T_VSTEP + SETTLE_PERIODS / f_low
-        else:
-            # a jump over several bits moves several plates and their keepers' charge at once
-            settle = SETTLE_PERIODS * max(1, bin(previous[0] ^ band).count("1")) / f_low
-            # at the top of the window the bias current is low, and VBP takes longer to recover
-            # from the keepers' charge when a plate switches
-            if vctrl != "vpre" and vctrl >= SLOW_FROM:
-                settle *= 4
-        measure_time = now + settle * stretch
-        end = measure_time + (PERIODS + 1.5) / f_low
-        segments.append((now, measure_time, end))
-        now = end
-        previous = (band, vctrl)
-    return segments, now
-
-
-def pwl(times, levels):
-    # hold each level to the next change, then move within EDGE
-    values = [f"0 {levels[0]:.4f}"]
-    for t_change, before, after in zip(times[1:], levels, levels[1:]):
-        if after != before:
-            values.append(f"{t_change:.5e} {before:.4f} {t_change + EDGE:.5e} {after:.4f}")
-    return "pwl(" + " ".join(values) + ")"
-
-
-def stepped_deck(env, points, temp, max_step):
-    # points: [(band, vctrl or "vpre", f_low)], run in order after one start-up
-    vdd = env["vdd"]
-    segments, t_stop = schedule(points)
-    begins = [segment[0] for segment in segments]
-    lines = [preamble("oscillator bench stepped sweep", env, top=False, temp=temp)]
-    select = [1.0 if vctrl == "vpre" else 0.0 for _, vctrl, _, _ in points]
-    setting = [0.0 if vctrl == "vpre" else float(vctrl) for _, vctrl, _, _ in points]
+def bench_deck(env):
+    lines = [preamble("oscillator bench", env, top=False)]
     lines += [
         "VDDA vdda 0 {vdd}",
-        "* VCTRL from a set level or from the bias's own VPRE",
-        f"VCSEL vcsel 0 {pwl(begins, select)}",
-        f"VCSET vcset 0 {pwl(begins, setting)}",
+        "* VCTRL from a set level or from the bias generator's own VPRE",
+        "VCSEL vcsel 0 0",
+        "VCSET vcset 0 0.6",
         "BCSRC vcsrc 0 v = v(vcsel) * v(vpre) + (1 - v(vcsel)) * v(vcset)",
         "RCTRL vcsrc vctrl 2k",
         "VPD pd 0 0",
-        "VRUNSRC runsrc 0 pwl(0 0 1n 0 1.1n {vdd})",
+        f"VRUNSRC runsrc 0 pwl(0 0 1n 0 {1e-9 + EDGE:.3e} {{vdd}})",
         "RRUN runsrc run 500",
         "VDIVM0 divm0 0 0",
         "VDIVM1 divm1 0 0",
@@ -124,8 +97,7 @@ def stepped_deck(env, points, temp, max_step):
         "VCLKEN clk_en 0 {vdd}",
     ]
     for bit in range(BAND_BITS):
-        levels = [band_bits(band, vdd)[bit] for band, _, _, _ in points]
-        lines += [f"VB{bit} bandsrc{bit} 0 {pwl(begins, levels)}", f"RB{bit} bandsrc{bit} band{bit} 1k"]
+        lines += [f"VB{bit} bandsrc{bit} 0 0", f"RB{bit} bandsrc{bit} band{bit} 1k"]
     bands = " ".join(f"band{bit}" for bit in range(BAND_BITS))
     lines += [
         "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
@@ -138,263 +110,455 @@ def stepped_deck(env, points, temp, max_step):
         "CLOAD clkout 0 200f",
         ".control",
         "set num_threads=1",
-        f"tran {max_step / 2:.3e} {t_stop:.5e} 0 {max_step:.3e}",
-        "let diff = v(outp) - v(outn)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata wave.txt diff v(outp) v(vpre)",
-        'echo "stepped run done"',
+        "save v(outp) v(outn) v(vpre) v(vbp)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", segments
+    return "\n".join(lines) + "\n"
 
 
-def read_wave(path):
+def point_commands(band, vctrl, vdd):
+    # source settings for one point; vctrl is a level or "vpre"
+    commands = [f"alter vb{bit} dc={level}" for bit, level in enumerate(band_bits(band, vdd))]
+    if vctrl == "vpre":
+        commands.append("alter vcsel dc=1")
+    else:
+        commands += ["alter vcsel dc=0", f"alter vcset dc={float(vctrl):.4f}"]
+    return commands
+
+
+def read_segment(path, count):
+    """Columns time, diff, v(outp) and v(vpre) of the first count rows of one stretch of the run.
+
+    wrdata pads sliced vectors to the length of their plot's scale, so the rows past
+    count are left out.
+    """
     try:
+        with open(path) as handle:
+            names = handle.readline().split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 4 or data.shape[0] < 100:
-        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected 4")
-    return data
+    wanted = ["segtime", "segdiff", "segoutp", "segvpre"]
+    if any(name not in names for name in wanted) or data.shape[1] != len(names) or not 2 <= count <= data.shape[0]:
+        raise BenchError(f"{path} holds {data.shape[0]} rows of {names}, expected {count} of {wanted}")
+    columns = [data[:count, names.index(name)] for name in wanted]
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise BenchError(f"{path} holds a value that is not a number")
+    return columns
 
 
-def read_segments(data, points, segments, f_high):
-    """One result a point: a frequency, or "dead", "short", "moving" or "coarse"."""
-    times = data[:, 0]
-    crossings = om.rising_crossings(times, data[:, 1])
-    results = []
-    for (band, vctrl, _, _), (_, t_measure, t_end) in zip(points, segments):
-        inside = (times >= t_measure) & (times <= t_end)
-        swing = np.ptp(data[inside, 2]) if inside.any() else 0.0
+# Ngspice session
+
+ERRORS = ("error", "timestep too small", "aborted", "singular matrix", "cannot")
+
+
+class Session:
+    """One ngspice process driven through a pipe, so the models are read once.
+
+    A run is one transient that pauses at each breakpoint, so the ring keeps
+    running while the band code is stepped.
+    """
+
+    def __init__(self, env, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(bench_deck(env))
+        self.vdd = env["vdd"]
+        self.log = open(self.folder / "session.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.count = 0
+        self.now = 0.0
+        self.top = None
+        self.steps = 0
+        self.command(["source run.sp"])
+
+    def command(self, commands):
+        self.count += 1
+        marker = f"osc_done_{self.count}"
+        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise BenchError(f"ngspice in {self.folder} ended: " + " | ".join(line.strip() for line in lines[-8:]))
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log.write("".join(lines))
+        self.log.flush()
+        for line in lines:
+            text = line.lower()
+            if any(word in text for word in ERRORS) and "warning" not in text:
+                raise BenchError(f"ngspice in {self.folder}: {line.strip()}")
+        return lines
+
+    def start(self, temp, band, vctrl, top):
+        """A new transient at temp, from the operating point with the ring held."""
+        max_step = 1 / (STEPS_PER_CYCLE * top)
+        self.top = top
+        wait = T_START_HIGH if vctrl != "vpre" and float(vctrl) >= HIGH_VCTRL else T_START
+        self.command(["destroy all", f"option temp={temp:g}"] + point_commands(band, vctrl, self.vdd)
+                     + ["delete all", f"stop when time > {wait:.5e}",
+                        f"tran {max_step / 2:.4e} {T_STOP:.1e} 0 {max_step:.4e}"])
+        self.now = wait
+        self.length()
+
+    def change(self, band, vctrl):
+        self.command(point_commands(band, vctrl, self.vdd))
+
+    def length(self):
+        lines = self.command(["let osclength = length(time)", "print osclength", "print time[osclength - 1]"])
+        values = [float(line.split("=")[1]) for line in lines if "=" in line and line.strip().startswith(("osclength", "time"))]
+        if len(values) != 2:
+            raise BenchError(f"ngspice in {self.folder} gave no run length")
+        self.steps, self.now = int(values[0]), values[1]
+        return self.steps
+
+    def advance(self, t_end):
+        """Run on to t_end and return the stretch from the last point before."""
+        first = self.steps - 1
+        self.command(["delete all", f"stop when time > {t_end:.6e}", "resume"])
+        last = self.length() - 1
+        self.command([
+            f"let segtime = time[{first},{last}]",
+            f"let segdiff = v(outp)[{first},{last}] - v(outn)[{first},{last}]",
+            f"let segoutp = v(outp)[{first},{last}]",
+            f"let segvpre = v(vpre)[{first},{last}]",
+            "set wr_vecnames",
+            "wrdata segment.txt segtime segdiff segoutp segvpre"])
+        return read_segment(self.folder / "segment.txt", last - first + 1)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+# Settled frequency of one point
+
+def settle(session, wait, f_guess, tolerance=SETTLE_TOLERANCE):
+    """Run on until the ring's period has settled, and return (frequency, VPRE).
+
+    After wait, TIMED_PERIODS periods are timed and their first and last halves
+    compared, then the timing slides on by SLIDE_PERIODS until they agree within
+    tolerance. Returns ("dead", swing) when the ring stops, ("coarse", frequency)
+    when the time step is too long for it, and ("moving", frequency) when it does
+    not settle within MAX_WINDOWS slides.
+    """
+    if wait > 0:
+        session.advance(session.now + wait)
+    crossings = np.array([])
+    freq = f_guess
+    span = TIMED_PERIODS + 0.5
+    for session.windows in range(1, MAX_WINDOWS + 1):
+        times, diff, outp, vpre = session.advance(session.now + span / freq)
+        span = SLIDE_PERIODS
+        swing = float(np.ptp(outp))
         if swing < MIN_SWING:
-            print(f"osc: band {band} at VCTRL {vctrl}: the ring's swing fell to {swing * 1e3:.0f} mV", flush=True)
-            results.append("dead")
+            return "dead", swing
+        found = om.rising_crossings(times, diff)
+        crossings = np.concatenate([crossings, found[found > crossings[-1]] if crossings.size else found])
+        if crossings.size < 2:
+            freq /= 2
+            span = TIMED_PERIODS + 0.5
             continue
-        window = crossings[(crossings >= t_measure) & (crossings <= t_end)]
+        recent = crossings[-(TIMED_PERIODS + 1):]
+        freq = (recent.size - 1) / (recent[-1] - recent[0])
+        if recent.size < TIMED_PERIODS + 1:
+            span = TIMED_PERIODS + 1 - recent.size + 0.5
+            continue
+        if om.steps_per_cycle(times, times[0], times[-1], freq) < 0.95 * STEPS_PER_CYCLE:
+            return "coarse", freq
         try:
-            freq, _ = om.settled_frequency(window, t_measure, SETTLE_TOLERANCE)
+            value, _ = om.settled_frequency(recent, recent[0], tolerance, TIMED_PERIODS)
         except om.MeasureError as error:
-            if "still moving" in str(error):
-                print(f"osc: band {band} at VCTRL {vctrl}: {error}", flush=True)
-                results.append("moving")
-            else:
-                results.append("short")
+            if "still moving" not in str(error):
+                raise
             continue
-        if om.steps_per_cycle(times, window[0], window[-1], freq) < 0.95 * STEPS_PER_CYCLE and freq > f_high:
-            results.append(("coarse", freq))
-            continue
-        results.append(freq)
-    vpre = float(data[-1, 3])
-    return vpre, results
+        return value, float(vpre[-1])
+    return "moving", freq
 
 
-def chunks(ordered, estimate):
-    # one run for each VCTRL and each SPAN_RATIO of frequency below the fastest point, in the
-    # order given, because a fresh start-up settles the bias in less time than a VCTRL step
-    parts = {}
-    for vctrl in dict.fromkeys(item[2] for item in ordered):
-        group = [item for item in ordered if item[2] == vctrl]
-        top = max(estimate(item) for item in group)
-        for item in group:
-            share = math.floor(math.log(top / estimate(item)) / math.log(SPAN_RATIO) + 1e-9)
-            parts.setdefault((vctrl, share), []).append(item)
-    return list(parts.values())
+def settle_slow(session, f_guess):
+    """Frequency once windows DRIFT_GAP apart agree within DRIFT_TOLERANCE, and VPRE."""
+    previous = None
+    for _ in range(MAX_GAPS):
+        result, detail = settle(session, 0.0, f_guess, TIGHT_TOLERANCE)
+        if isinstance(result, str):
+            return result, detail
+        if previous is not None and abs(result - previous) <= DRIFT_TOLERANCE * result:
+            return result, detail
+        previous = f_guess = result
+        session.advance(session.now + DRIFT_GAP)
+    return "moving", previous
 
 
-def run_jobs(env, jobs, folder):
-    # jobs: {tag: (temp, points, max_step)}, at most PROCESSES ngspice runs at once
-    # start the runs with the most time steps first
-    queue = sorted(jobs.items(), key=lambda job: -schedule(job[1][1])[1] / job[1][2])
-    running = {}
-    results = {}
-    while queue or running:
-        while queue and len(running) < PROCESSES:
-            tag, (temp, points, max_step) = queue.pop(0)
-            deck, segments = stepped_deck(env, points, temp, max_step)
-            path = Path(folder) / tag
-            running[tag] = (path, segments, start_ngspice(deck, path))
-        for tag in list(running):
-            path, segments, process = running[tag]
-            if process.poll() is None:
-                continue
-            del running[tag]
-            finish(process, path)
-            temp, points, max_step = jobs[tag]
-            f_high = 1 / (STEPS_PER_CYCLE * max_step)
-            results[tag] = read_segments(read_wave(path / "wave.txt"), points, segments, f_high)
-        time.sleep(0.5)
-    return results
+# Runs
 
+class Bench:
+    """Points measured so far, and the runs that measure more."""
 
-def measure(env, requests, folder, estimate, optional=False):
-    """Frequencies at [(temp, band, vctrl)], stepped through in few long transients.
+    def __init__(self, env):
+        self.env = env
+        self.found = {}
+        self.vpre = {}
+        self.lock = threading.Lock()
 
-    Each temperature's points run in Gray order of the code within each VCTRL, split
-    where the frequency spread would waste time steps, after one start-up a run.
-    estimate(temp, band, vctrl) sets the dwell and the time step. A point with too
-    few periods or too coarse a step runs again with a new estimate, one still moving
-    with a longer settling. A stopped ring fails the bench unless optional is set,
-    and is then returned as None. Returns ({request: frequency}, {temp: vpre}).
-    """
-    found = {}
-    vpres = {}
-    call = next(CALLS)
-    dwell = {request: 1.0 for request in requests}
-    settle = {request: 1.0 for request in requests}
-    seen = {}
-    pending = list(dict.fromkeys(requests))
-    round_number = 0
-    while pending:
-        round_number += 1
-        if round_number > 4:
-            if not optional:
-                raise BenchError(f"no settled frequency for {pending}")
-            found.update({request: None for request in pending})
-            break
-        jobs = {}
-        owners = {}
-        guess = lambda request: seen.get(request) or estimate(*request)
-        for temp in sorted({request[0] for request in pending}):
-            mine = [request for request in pending if request[0] == temp]
-            voltages = sorted({request[2] for request in mine}, key=lambda v: -1.0 if v == "vpre" else v)
-            ordered = []
-            for index, vctrl in enumerate(voltages):
-                codes = om.gray_order([band for _, band, v in mine if v == vctrl])
-                ordered += [(temp, band, vctrl) for band in (codes if index % 2 == 0 else codes[::-1])]
-            for part in chunks(ordered, guess):
-                f_top = max(guess(request) for request in part)
-                max_step = 1 / (STEPS_PER_CYCLE * 1.15 * f_top)
-                points = [(band, vctrl, DWELL_MARGIN * guess(request) / dwell[request], settle[request])
-                          for request in part for _, band, vctrl in [request]]
-                # split a long run so that the runs side by side end together
-                pieces = max(1, math.ceil(schedule(points)[1] / max_step / MAX_STEPS))
-                size = math.ceil(len(points) / pieces)
-                for start in range(0, len(points), size):
-                    tag = f"m{call}_r{round_number}_t{temp:g}_{len(jobs)}"
-                    jobs[tag] = (temp, points[start:start + size], max_step)
-                    owners[tag] = part[start:start + size]
-        results = run_jobs(env, jobs, folder)
-        pending = []
-        for tag, part in owners.items():
-            vpre, freqs = results[tag]
-            vpres[part[0][0]] = vpre
-            for request, result in zip(part, freqs):
-                if result == "dead":
-                    if not optional:
-                        raise BenchError(f"the ring stops at {request}")
-                    found[request] = None
-                elif result == "short":
-                    dwell[request] *= 2.5
-                    pending.append(request)
-                elif result == "moving":
-                    settle[request] *= 2
-                    pending.append(request)
-                elif isinstance(result, tuple):
-                    seen[request] = result[1]
-                    pending.append(request)
-                else:
-                    found[request] = result
-    return found, vpres
-
-
-def tuning_curves(env, bands, voltages, temp=None, folder=None, estimate=None):
-    """Frequency of each band at each VCTRL ("vpre" for the preset) at the corner.
-
-    Runs in env["dir"]/folder, models read once a process. Returns
-    {"vpre": volts, "freq": {(band, vctrl): hertz}}.
-    """
-    temp = env["temp"] if temp is None else temp
-    folder = env["dir"] / (folder or "curves")
-    guess = estimate or Estimate()
-    found, vpres = measure(env, [(temp, band, vctrl) for band in bands for vctrl in voltages],
-                           folder, guess)
-    return {"vpre": vpres[temp], "freq": {(band, vctrl): found[(temp, band, vctrl)]
-                                          for band in bands for vctrl in voltages}}
-
-
-# Estimates for run lengths
-
-class Estimate:
-    """Rough frequencies from the points measured so far.
-
-    Along VCTRL a band's log frequency is read linearly through its measured
-    points, and across the bank 1/f is taken as linear in the code.
-    """
-
-    def __init__(self):
-        self.known = {}
-        self.vpres = {}
-
-    def add(self, found):
-        self.known.update({key: freq for key, freq in found.items() if freq})
-
-    def __call__(self, temp, band, vctrl):
-        if (temp, band, vctrl) in self.known:
-            return self.known[(temp, band, vctrl)]
-        if vctrl != "vpre":
-            for same_temp in (True, False):
-                curve = sorted((v, f) for (t, b, v), f in self.known.items()
-                               if b == band and v != "vpre" and (t == temp or not same_temp))
-                volts = sorted({v for v, _ in curve})
-                if len(volts) >= 2:
-                    return self._along(curve, vctrl)
-        if vctrl == "vpre" and (temp, 0, "vpre") in self.known:
-            # the shape across the bank from the corner's curves, scaled by the fastest band
-            for reference, vpre in self.vpres.items():
-                curve = self._curve(reference, band)
-                fast = self._curve(reference, 0)
-                if len(curve) >= 2 and len(fast) >= 2:
-                    ratio = self.known[(temp, 0, "vpre")] / self._along(fast, vpre)
-                    return self._along(curve, vpre) * ratio
-        for key in ((temp, vctrl), (None, vctrl), (temp, "vpre"), (None, "vpre")):
-            ends = self._ends(*key)
-            if ends:
-                fast, slow = ends
-                scale = 1.0 if key[1] == vctrl else 1.5
-                period = 1 / fast + band / (CODES - 1) * (1 / slow - 1 / fast)
-                return scale / period
+    def guess(self, temp, band, vctrl):
+        # 1/f linear in the code at one VCTRL, from the nearest measured codes
+        with self.lock:
+            known = dict(self.found)
+        same = sorted((b, f) for (t, b, v), f in known.items() if t == temp and v == vctrl and f)
+        if (temp, band, vctrl) in known and known[(temp, band, vctrl)]:
+            return known[(temp, band, vctrl)]
+        if len(same) >= 2:
+            below = [point for point in same if point[0] < band][-2:]
+            above = [point for point in same if point[0] > band][:2]
+            pair = (below[-1:] + above[:1]) if below and above else (below or above)
+            if len(pair) == 2 and pair[0][0] != pair[1][0]:
+                (b0, f0), (b1, f1) = pair
+                period = 1 / f0 + (band - b0) * (1 / f1 - 1 / f0) / (b1 - b0)
+                if period > 0:
+                    return 1 / period
+        if same:
+            b0, f0 = min(same, key=lambda point: abs(point[0] - band))
+            return f0 * (1 + 0.03 * b0) / (1 + 0.03 * band)
         level = 0.65 if vctrl == "vpre" else float(vctrl)
-        return 1.8e9 * (1 - 1.4 * (level - 0.45)) / (1 + 0.1 * band)
+        return 2.3e9 * math.exp(-2.0 * (level - 0.45)) / (1 + 0.03 * band)
 
-    def _curve(self, temp, band):
-        return sorted((v, f) for (t, b, v), f in self.known.items() if t == temp and b == band and v != "vpre")
+    def record(self, temp, band, vctrl, freq):
+        with self.lock:
+            self.found[(temp, band, vctrl)] = freq
 
-    @staticmethod
-    def _along(curve, vctrl):
-        low = min(curve)
-        high = max(curve)
-        below = [point for point in curve if point[0] <= vctrl]
-        above = [point for point in curve if point[0] > vctrl]
-        if below and above:
-            low, high = below[-1], above[0]
-        elif below and len(below) > 1:
-            low, high = below[-2], below[-1]
-        elif above and len(above) > 1:
-            low, high = above[0], above[1]
-        if high[0] == low[0]:
-            return low[1]
-        slope = math.log(high[1] / low[1]) / (high[0] - low[0])
-        return low[1] * math.exp(slope * (vctrl - low[0]))
+    def run(self, session, temp, vctrl, bands, optional=False, choose=None, tight=(), slow=()):
+        """Measure bands at one temp and VCTRL in one transient, in the order given.
 
-    def _ends(self, temp, vctrl):
-        fast = [f for (t, b, v), f in self.known.items() if b == 0 and v == vctrl and temp in (None, t)]
-        slow = [f for (t, b, v), f in self.known.items() if b == CODES - 1 and v == vctrl and temp in (None, t)]
-        return (max(fast), min(slow)) if fast and slow else None
+        choose, when given, is called after each point with the results so far and
+        returns the next band or None, for the band search. A stopped ring fails the
+        bench unless optional is set, and is then recorded as None. Bands in tight
+        settle to TIGHT_TOLERANCE, and bands in slow wait out the keepers' drift too.
+        """
+        queue = list(bands)
+        started = False
+        previous = None
+        results = {}
+        restarts = 0
+        while True:
+            if not queue and choose:
+                following = choose(results)
+                if following is not None:
+                    queue.append(following)
+            if not queue:
+                break
+            band = queue[0]
+            if band in results:
+                queue.pop(0)
+                continue
+            f_guess = self.guess(temp, band, vctrl)
+            steps_before = session.steps
+            ahead = max(self.guess(temp, other, vctrl) for other in queue[:LOOKAHEAD])
+            if (not started or STEP_MARGIN * f_guess > session.top
+                    or STEP_MARGIN * ahead < RETUNE_SHARE * session.top):
+                session.start(temp, band, vctrl, STEP_MARGIN * ahead)
+                started = True
+                wait = 0.0
+                steps_before = 0
+            else:
+                session.change(band, vctrl)
+                moved = bin(previous ^ band).count("1")
+                wait = CODE_WAIT * max(1, moved) / f_guess
+            tolerance = TIGHT_TOLERANCE if band in tight else SETTLE_TOLERANCE
+            if band in slow:
+                if wait > 0:
+                    session.advance(session.now + wait)
+                result, detail = settle_slow(session, f_guess)
+            else:
+                result, detail = settle(session, wait, f_guess, tolerance)
+            if result == "coarse":
+                restarts += 1
+                if restarts > 4:
+                    raise BenchError(f"band {band} at VCTRL {vctrl} and {temp:g} C stays too fast for its time step")
+                self.record(temp, band, vctrl, detail)
+                started = False
+                continue
+            if result == "dead":
+                print(f"osc: band {band} at VCTRL {vctrl} and {temp:g} C: the ring's swing fell to "
+                      f"{detail * 1e3:.0f} mV", flush=True)
+                if not optional:
+                    raise BenchError(f"the ring stops in band {band} at VCTRL {vctrl} and {temp:g} C")
+                results[band] = None
+                with self.lock:
+                    self.found[(temp, band, vctrl)] = None
+                queue.pop(0)
+                started = False
+                continue
+            if result == "moving":
+                raise BenchError(f"band {band} at VCTRL {vctrl} and {temp:g} C still moves after "
+                                 f"{MAX_WINDOWS} windows")
+            results[band] = result
+            self.record(temp, band, vctrl, result)
+            session.log.write(f"osc_point {temp:g} {band} {vctrl} {result:.6e} windows {session.windows} "
+                              f"steps {session.steps - steps_before} at {session.now:.4e}\n")
+            if vctrl == "vpre":
+                with self.lock:
+                    self.vpre[temp] = detail
+            previous = band
+            queue.pop(0)
+        return results
+
+
+def search_order(bench, session, temp):
+    """The band search at VPRE for every N, replayed on measured codes as the logic runs it."""
+    targets = [n_div * F_REF for n_div in DIVIDERS]
+
+    def choose(results):
+        measured = {band: freq for band, freq in results.items() if freq}
+        for target in targets:
+            state, code = om.search(measured, target, BAND_BITS)
+            if state == "need":
+                return code
+        return None
+
+    results = bench.run(session, temp, "vpre", [], choose=choose)
+    measured = {band: freq for band, freq in results.items() if freq}
+    kept = {}
+    for n_div in DIVIDERS:
+        state, code = om.search(measured, n_div * F_REF, BAND_BITS)
+        if state != "kept":
+            raise BenchError(f"the band search at {temp:g} C keeps no band for N = {n_div}")
+        kept[n_div] = code
+    return kept
+
+
+def crossing_levels(bench, session, temp, cases):
+    """VCTRL at temp for each (N, band) case, on a grid stepped towards its frequency.
+
+    Each band is first measured at VPRE, then at grid levels chosen from the
+    curve so far, until every case is bracketed or its ring stops.
+    """
+    bands = sorted({band for _, band in cases})
+    bench.run(session, temp, "vpre", bands)
+    vpre = bench.vpre[temp]
+    dead = set()
+    for _ in range(MAX_LEVELS):
+        wanted = {}
+        for n_div, band in cases:
+            curve = curve_of(bench, temp, band)
+            target = n_div * F_REF
+            if len(curve) > 1 and om.vctrl_for(curve, target) is not None:
+                continue
+            level = next_level(curve, target, vpre)
+            if level is None or (band, level) in dead:
+                continue
+            wanted.setdefault(level, set()).add(band)
+        if not wanted:
+            break
+        level = max(wanted, key=lambda key: (len(wanted[key]), -abs(key - vpre)))
+        results = bench.run(session, temp, level, om.gray_order(bands), optional=True)
+        dead.update((band, level) for band, freq in results.items() if freq is None)
+
+
+def curve_of(bench, temp, band):
+    with bench.lock:
+        points = {v: f for (t, b, v), f in bench.found.items() if t == temp and b == band and v != "vpre" and f}
+        vpre = bench.vpre.get(temp)
+        if vpre is not None and bench.found.get((temp, band, "vpre")):
+            points.setdefault(round(vpre, 4), bench.found[(temp, band, "vpre")])
+    return sorted(points.items())
+
+
+def next_level(curve, target, vpre):
+    """Grid level beyond the predicted crossing, on the side not yet measured."""
+    if not curve:
+        return None
+    if len(curve) >= 2:
+        (v0, f0), (v1, f1) = min(((a, b) for a, b in zip(curve, curve[1:])),
+                                 key=lambda pair: abs(math.log(pair[0][1] / target)) + abs(math.log(pair[1][1] / target)))
+        slope = -math.log(f1 / f0) / (v1 - v0) if v1 != v0 and f1 != f0 else KR_GUESS
+        slope = slope if slope > 0.2 else KR_GUESS
+    else:
+        slope = KR_GUESS
+    nearest_v, nearest_f = min(curve, key=lambda point: abs(math.log(point[1] / target)))
+    predicted = nearest_v + math.log(nearest_f / target) / slope
+    if nearest_f > target:
+        level = math.ceil((max(predicted, curve[-1][0]) + 0.01) / GRID_STEP) * GRID_STEP
+        if curve[-1][1] <= target:
+            return None
+    else:
+        level = math.floor((min(predicted, curve[0][0]) - 0.01) / GRID_STEP) * GRID_STEP
+        if curve[0][1] >= target:
+            return None
+    level = round(level, 4)
+    if not GRID_REACH[0] <= level <= GRID_REACH[1]:
+        return None
+    return level
+
+
+# Workers
+
+def run_tasks(env, tasks, folder):
+    """Run tasks [(name, needs, action)] on PROCESSES sessions, each when its needs are done."""
+    done = set()
+    failed = []
+    pending = list(tasks)
+    lock = threading.Condition()
+
+    def worker(index):
+        session = None
+        try:
+            session = Session(env, Path(folder) / f"session{index}")
+            while True:
+                with lock:
+                    while True:
+                        if failed:
+                            return
+                        ready = [task for task in pending if set(task[1]) <= done]
+                        if ready or not pending:
+                            break
+                        lock.wait()
+                    if not pending:
+                        return
+                    task = ready[0]
+                    pending.remove(task)
+                started = time.time()
+                task[2](session)
+                print(f"osc: {task[0]} done in {time.time() - started:.0f} s", flush=True)
+                with lock:
+                    done.add(task[0])
+                    lock.notify_all()
+        except Exception as error:  # noqa: BLE001
+            with lock:
+                failed.append(error)
+                lock.notify_all()
+        finally:
+            if session is not None:
+                session.close()
+
+    threads = [threading.Thread(target=worker, args=(index,)) for index in range(PROCESSES)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failed:
+        raise failed[0]
+    if pending:
+        raise BenchError("tasks left undone: " + ", ".join(task[0] for task in pending))
 
 
 # Bench
 
-def searches(vpre_freqs, temp):
-    # the band that the logic would keep for every N, from the VPRE frequencies measured
-    chosen = {}
-    for n_div in DIVIDERS:
-        state, code = om.search(vpre_freqs, n_div * F_REF, BAND_BITS)
-        if state != "kept":
-            return None
-        chosen[n_div] = code
-    return chosen
+def spans_order(half):
+    codes = om.gray_order(range(CODES))
+    size = CODES // 2
+    return codes[:size] if half == 0 else codes[size:]
 
 
 def main():
@@ -405,30 +569,49 @@ def main():
     if not (v_min >= 0.1 * vdd and v_max <= 0.9 * vdd):
         raise BenchError(f"control window {v_min} to {v_max} V is within 10% of a rail at {vdd} V")
     temp0 = env["temp"]
-    estimate = Estimate()
-    every = {}
-    vpres = {}
+    low, high = TEMPERATURES
+    bench = Bench(env)
+    kept = {}
+    print(f"osc: corner {env['name']}, control window {v_min} to {v_max} V, {CODES} bands", flush=True)
 
-    def run(requests, optional=False):
-        found_now, vpres_now = measure(env, requests, env["dir"] / "osc", estimate, optional)
-        every.update(found_now)
-        vpres.update(vpres_now)
-        estimate.add(found_now)
-        return found_now
+    def spans(vctrl, half):
+        tight = (CODES - 1,) if vctrl == v_max else ()
+        return lambda session: bench.run(session, temp0, vctrl, spans_order(half), tight=tight)
 
-    def elapsed():
-        return f"{time.time() - started:.0f} s"
+    def search(temp):
+        def action(session):
+            kept[temp] = search_order(bench, session, temp)
+            print(f"osc: VPRE {bench.vpre[temp]:.4f} V at {temp:g} C, bands kept "
+                  + ", ".join(f"N {n_div}: {band}" for n_div, band in kept[temp].items()), flush=True)
+        return action
 
-    print(f"osc: corner {env['name']}, control window {v_min} to {v_max} V", flush=True)
+    def crossings(temp_from, temp_to):
+        def action(session):
+            cases = [(n_div, kept[temp_from][n_div]) for n_div in DIVIDERS]
+            crossing_levels(bench, session, temp_to, cases)
+        return action
 
-    # every band at the window's ends, and the fastest band at VPRE
-    temps = sorted({temp0, *TEMPERATURES})
-    spans = [(temp0, band, vctrl) for vctrl in (v_min, v_max) for band in range(CODES)]
-    found = run(spans + [(temp, 0, "vpre") for temp in temps])
-    vpre = vpres[temp0]
-    estimate.vpres = {temp0: vpre}
-    print(f"osc: spans of {CODES} bands done after {elapsed()}", flush=True)
+    tasks = [
+        ("search_low", [], search(low)),
+        ("search_high", [], search(high)),
+        ("spans_min_fast", [], spans(v_min, 0)),
+        ("spans_max_fast", [], spans(v_max, 0)),
+        ("spans_min_slow", [], spans(v_min, 1)),
+        ("spans_max_slow", [], spans(v_max, 1)),
+        ("cross_high", ["search_low", "search_high"], crossings(low, high)),
+        ("cross_low", ["search_low", "search_high"], crossings(high, low)),
+    ]
+    tasks.insert(2, ("top", [], lambda session: bench.run(session, temp0, "vpre", [0], slow=(0,))))
+    run_tasks(env, tasks, env["dir"] / "osc")
+    print(f"osc: all points measured after {time.time() - started:.0f} s", flush=True)
+    return report(env, bench, kept, started)
 
+
+def report(env, bench, kept, started):
+    vdd = env["vdd"]
+    temp0 = env["temp"]
+    v_min, v_max = CONTROL_WINDOW
+    found = bench.found
     at_min = [found[(temp0, band, v_min)] for band in range(CODES)]
     at_max = [found[(temp0, band, v_max)] for band in range(CODES)]
     for band in range(CODES):
@@ -443,130 +626,65 @@ def main():
                   f"{freqs[band] / 1e6:.2f} against {freqs[band - 1] / 1e6:.2f} MHz", flush=True)
     overlap, overlap_band = om.overlap_pct(list(zip(at_max, at_min)))
     step, step_band, step_curve = om.worst_step_pct([at_min, at_max])
-    print(f"osc: largest step {step:.2f}% from code {step_band} at VCTRL {CONTROL_WINDOW[step_curve]} V", flush=True)
 
-    # the band searches at VPRE at the corner and at both temperature extremes, first on the
-    # codes that the estimates and a spread around them would visit, then on any code missed
-    requests = []
-    for temp in temps:
-        for spread in SEARCH_SPREAD:
-            guessed = {band: spread * estimate(temp, band, "vpre") for band in range(CODES)}
-            requests += [(temp, band, "vpre") for band in om.visited(guessed, [n * F_REF for n in DIVIDERS], BAND_BITS)]
-    known = {temp: {} for temp in temps}
-    for attempt in range(BAND_BITS + 2):
-        run([request for request in dict.fromkeys(requests) if request not in every])
-        for (temp, band, vctrl), freq in every.items():
-            if vctrl == "vpre" and temp in known:
-                known[temp][band] = freq
-        requests = []
-        for temp in temps:
-            for n_div in DIVIDERS:
-                state, code = om.search(known[temp], n_div * F_REF, BAND_BITS)
-                if state == "need":
-                    requests.append((temp, code, "vpre"))
-        if not requests:
-            break
-    chosen = {}
-    for temp in temps:
-        chosen[temp] = searches(known[temp], temp)
-        if chosen[temp] is None:
-            raise BenchError(f"the band search at {temp:g} C keeps no band")
-        print(f"osc: VPRE {vpres[temp]:.4f} V at {temp:g} C, bands kept "
-              + ", ".join(f"N {n_div}: {band}" for n_div, band in chosen[temp].items()), flush=True)
-    print(f"osc: band searches done after {elapsed()}, {sum(len(codes) for codes in known.values())} "
-          f"codes measured at VPRE", flush=True)
-
-    # the bands kept at one extreme on a VCTRL grid at the other, near the VCTRL that their
-    # VPRE frequency and the corner's slope predict, and the gain points at the corner
-    cases = [(n_div, temp_from, temp_to, chosen[temp_from][n_div])
-             for temp_from, temp_to in zip(TEMPERATURES, TEMPERATURES[::-1]) for n_div in DIVIDERS]
-    steps = round((VCTRL_REACH[1] - VCTRL_REACH[0]) / VCTRL_STRIDE)
-    grid = [round(VCTRL_REACH[0] + index * VCTRL_STRIDE, 4) for index in range(steps + 1)]
-
-    def curve_of(temp_to, band):
-        points = [(vctrl, every[(temp_to, band, vctrl)]) for vctrl in grid if every.get((temp_to, band, vctrl))]
-        if every.get((temp_to, band, "vpre")):
-            points.append((vpres[temp_to], every[(temp_to, band, "vpre")]))
-        return sorted(dict(points).items())
-
-    wanted = [(temp_to, band, "vpre") for _, _, temp_to, band in cases]
-    for n_div, _, temp_to, band in cases:
-        slope = math.log(at_min[band] / at_max[band]) / (v_max - v_min)
-        at_vpre = every.get((temp_to, band, "vpre")) or estimate(temp_to, band, "vpre")
-        guess = vpres[temp_to] + math.log(at_vpre / (n_div * F_REF)) / slope
-        guess = min(max(guess, VCTRL_REACH[0]), VCTRL_REACH[1])
-        wanted += [(temp_to, band, vctrl) for vctrl in grid if abs(vctrl - guess) <= 2 * VCTRL_STRIDE]
-    wanted += [(temp0, band, round(vpre + sign * KR_STEP, 4))
-               for band in sorted(set(chosen[temp0].values())) for sign in (-1, 1)]
-    run([request for request in dict.fromkeys(wanted) if request not in every], optional=True)
-
-    # reach further along the grid where a case is not bracketed yet and the ring still runs
-    wanted = []
-    for n_div, _, temp_to, band in cases:
-        curve = curve_of(temp_to, band)
-        if len(curve) > 1 and om.vctrl_for(curve, n_div * F_REF) is not None:
-            continue
-        upward = curve[-1][1] > n_div * F_REF
-        tried = [vctrl for vctrl in grid if (temp_to, band, vctrl) in every]
-        edge = max(tried) if upward else min(tried)
-        if every[(temp_to, band, edge)] is None:
-            continue
-        further = [vctrl for vctrl in grid if (vctrl > edge if upward else vctrl < edge)]
-        wanted += [(temp_to, band, vctrl) for vctrl in (further[:3] if upward else further[-3:])]
-    if wanted:
-        run(list(dict.fromkeys(wanted)), optional=True)
-    print(f"osc: VCTRL grids done after {elapsed()}", flush=True)
-
+    # temperature cases, a crossing outside the control window counted as no margin
     margins = []
-    unreached = 0
-    for n_div, temp_from, temp_to, band in cases:
-        target = n_div * F_REF
-        curve = curve_of(temp_to, band)
-        vctrl = om.vctrl_for(curve, target) if len(curve) > 1 else None
-        if vctrl is None:
-            unreached += 1
-            furthest, freq = curve[-1] if curve[-1][1] > target else curve[0]
-            print(f"osc: N = {n_div}, band {band} chosen at {temp_from:g} C does not reach "
-                  f"{target / 1e6:.0f} MHz at {temp_to:g} C anywhere the ring runs; at VCTRL {furthest:.3f} V, "
-                  f"the furthest it runs, {om.rail_margin_pct(furthest, vdd):.2f}% from the rail, it runs at "
-                  f"{freq / 1e6:.1f} MHz, so the case counts as no margin", flush=True)
-            margins.append(0.0)
-        else:
+    outside = 0
+    low, high = TEMPERATURES
+    for temp_from, temp_to in ((low, high), (high, low)):
+        for n_div in DIVIDERS:
+            band = kept[temp_from][n_div]
+            target = n_div * F_REF
+            curve = curve_of(bench, temp_to, band)
+            vctrl = om.vctrl_for(curve, target) if len(curve) > 1 else None
+            if vctrl is None:
+                outside += 1
+                far = curve[-1] if curve and curve[-1][1] > target else (curve[0] if curve else (float("nan"), float("nan")))
+                print(f"osc: N = {n_div}, band {band} kept at {temp_from:g} C does not reach {target / 1e6:.0f} MHz "
+                      f"at {temp_to:g} C anywhere the ring runs (at VCTRL {far[0]:.3f} V it runs at "
+                      f"{far[1] / 1e6:.1f} MHz), so the case counts as no margin", flush=True)
+                margins.append(0.0)
+                continue
             margin = om.rail_margin_pct(vctrl, vdd)
-            print(f"osc: N = {n_div}, band {band} chosen at {temp_from:g} C reaches {target / 1e6:.0f} MHz "
-                  f"at {temp_to:g} C at VCTRL {vctrl:.3f} V, {margin:.2f}% from the rail", flush=True)
-            margins.append(margin)
+            inside = v_min <= vctrl <= v_max
+            print(f"osc: N = {n_div}, band {band} kept at {temp_from:g} C reaches {target / 1e6:.0f} MHz at "
+                  f"{temp_to:g} C at VCTRL {vctrl:.3f} V, {margin:.2f}% from the rail"
+                  + ("" if inside else ", outside the control window, so the case counts as no margin"), flush=True)
+            if not inside:
+                outside += 1
+            margins.append(margin if inside else 0.0)
 
-    # figures
+    top = found[(temp0, 0, "vpre")]
     print(f"f_low_mhz = {min(at_max) / 1e6:.2f}")
     print(f"f_high_mhz = {max(at_min) / 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"vctrl_margin_pct = {min(margins):.2f}")
-    print(f"unreached_cases = {unreached}")
-    print(f"top_margin_pct = {(every[(temp0, 0, 'vpre')] / 800e6 - 1) * 100:.2f}")
+    print(f"cases_outside_window = {outside}")
+    print(f"top_margin_pct = {(top / 800e6 - 1) * 100:.2f}")
+    print(f"f_fast_vpre_mhz = {top / 1e6:.2f}")
     print(f"overlap_band = {overlap_band}")
     print(f"largest_step_pct = {step:.2f}")
     print(f"largest_step_band = {step_band}")
+    print(f"largest_step_vctrl_v = {CONTROL_WINDOW[step_curve]}")
     print(f"codes_not_slower = {len(faster)}")
-    print(f"vpre_v = {vpre:.4f}")
+    print(f"vpre_v = {bench.vpre[temp0]:.4f}")
+    print(f"vpre_cold_v = {bench.vpre[low]:.4f}")
+    print(f"vpre_hot_v = {bench.vpre[high]:.4f}")
+    for label, temp in (("cold", low), ("hot", high)):
+        for n_div in DIVIDERS:
+            print(f"band_{label}_n{n_div} = {kept[temp][n_div]}")
     print(f"vctrl_min_v = {v_min}")
     print(f"vctrl_max_v = {v_max}")
-    print(f"f_fast_vpre_mhz = {every[(temp0, 0, 'vpre')] / 1e6:.2f}")
-    for n_div in DIVIDERS:
-        band = chosen[temp0][n_div]
-        low = every.get((temp0, band, round(vpre - KR_STEP, 4)))
-        high = every.get((temp0, band, round(vpre + KR_STEP, 4)))
-        if not (low and high):
-            raise BenchError(f"no gain points for band {band} around VPRE")
-        print(f"band_n{n_div} = {band}")
-        print(f"kr_n{n_div}_per_v = {om.relative_gain(vpre - KR_STEP, low, vpre + KR_STEP, high):.3f}")
+    print(f"points = {sum(1 for freq in found.values() if freq)}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
-    # keep the sweep for the plots and the model fit
+    # keep the sweep for the plots
     record = {
-        "corner": env["name"], "vdd": vdd, "temp": temp0, "window": list(CONTROL_WINDOW), "vpre": vpres,
+        "corner": env["name"], "vdd": vdd, "temp": temp0, "window": list(CONTROL_WINDOW),
+        "vpre": {str(temp): value for temp, value in bench.vpre.items()},
+        "kept": {str(temp): {str(n_div): band for n_div, band in bands.items()} for temp, bands in kept.items()},
         "points": [[t, band, vctrl, freq] for (t, band, vctrl), freq in sorted(
-            every.items(), key=lambda item: (item[0][0], item[0][1], str(item[0][2]))) if freq],
+            found.items(), key=lambda item: (item[0][0], item[0][1], str(item[0][2]))) if freq],
     }
     (env["dir"] / "sweep.json").write_text(json.dumps(record, indent=1))
     return 0
