@@ -159,9 +159,14 @@ XC26 VX S6 VSS bias_c2_segment
 XC27 VX S7 VSS bias_c2_segment
 
 * band-search preset, always on because standby leakage depends on it
-XPR1 PREA PREA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XPR2 PREA VPREREF VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XPR3 VPREREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
+* The pfet's drop is multiplied by 1 + 90/500 with a divider across its gate, so VPRE rises
+* about 1.4 mV/K. The ring's frequency at a fixed VCTRL rises with temperature, and a
+* band kept at one extreme then locks within the control window at the other.
+XPR1 PREA PREG VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XPRM1 VDD PREG VSS sky130_fd_pr__res_high_po w=0.35 l=500
+XPRM2 PREG PREA VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XPR2 PREA VPREREF VSS sky130_fd_pr__res_high_po w=0.35 l=56
+XPR3 VPREREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=124
 
 * preset buffer, pfet-input follower with a push stage
 XBT BTAIL BBIAS BTOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

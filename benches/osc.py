@@ -29,8 +29,11 @@ def ring_band_bits():
 
 BAND_BITS = ring_band_bits()
 CODES = 1 << BAND_BITS
-# VCTRL_MIN and VCTRL_MAX: inside the pumps' compliance and over 10% of VDD from either rail
-CONTROL_WINDOW = (0.45, 0.85)
+# VCTRL_MIN and VCTRL_MAX, over 10% of VDD from either rail. Both pumps keep their current and
+# their up/down match from 0.3 to 1.3 V at ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, so the
+# ring sets the ends: its swing falls towards 0.1 V above about 0.9 V, and VBP stops following
+# VCTRL below about 0.4 V when cold (0.45 V at ss_105C_1v71, where no lock point lies that low).
+CONTROL_WINDOW = (0.40, 0.85)
 F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
@@ -575,8 +578,8 @@ def main():
     print(f"osc: corner {env['name']}, control window {v_min} to {v_max} V, {CODES} bands", flush=True)
 
     def spans(vctrl, half):
-        tight = (CODES - 1,) if vctrl == v_max else ()
-        return lambda session: bench.run(session, temp0, vctrl, spans_order(half), tight=tight)
+        slow = (CODES - 1,) if vctrl == v_max else ()
+        return lambda session: bench.run(session, temp0, vctrl, spans_order(half), slow=slow)
 
     def search(temp):
         def action(session):

@@ -172,6 +172,9 @@ def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
         def change(self, band, vctrl):
             self.point = (self.point[0], band, vctrl)
 
+        def advance(self, t_end):
+            self.now = t_end
+
         def close(self):
             self.log.close()
 
@@ -192,8 +195,8 @@ def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
     assert osc.main() == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("osc"))
-    assert float(figures["f_low_mhz"]) == pytest.approx(law(105.0, 63, 0.85) / 1e6, rel=1e-3)
-    assert float(figures["f_high_mhz"]) == pytest.approx(law(105.0, 0, 0.45) / 1e6, rel=1e-3)
+    assert float(figures["f_low_mhz"]) == pytest.approx(law(105.0, 63, osc.CONTROL_WINDOW[1]) / 1e6, rel=1e-3)
+    assert float(figures["f_high_mhz"]) == pytest.approx(law(105.0, 0, osc.CONTROL_WINDOW[0]) / 1e6, rel=1e-3)
     assert float(figures["top_margin_pct"]) == pytest.approx((law(105.0, 0, "vpre") / 800e6 - 1) * 100, abs=0.01)
     # the model shifts every band by the same share, so each crossing can be worked out
     margins = []
@@ -206,4 +209,4 @@ def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
             margins.append(min(vctrl, 1.71 - vctrl) / 1.71 * 100 if inside else 0.0)
     assert float(figures["vctrl_margin_pct"]) == pytest.approx(min(margins), abs=0.3)
     record = json.loads((tmp_path / "sweep.json").read_text())
-    assert len([point for point in record["points"] if point[0] == 105.0 and point[2] == 0.45]) == 64
+    assert len([point for point in record["points"] if point[0] == 105.0 and point[2] == osc.CONTROL_WINDOW[0]]) == 64
