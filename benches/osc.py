@@ -29,11 +29,13 @@ def ring_band_bits():
 
 BAND_BITS = ring_band_bits()
 CODES = 1 << BAND_BITS
-# VCTRL_MIN and VCTRL_MAX, over 10% of VDD from either rail. Both pumps keep their current and
-# their up/down match from 0.3 to 1.3 V at ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89, so the
-# ring sets the ends: its swing falls towards 0.1 V above about 0.9 V, and VBP stops following
-# VCTRL below about 0.4 V when cold (0.45 V at ss_105C_1v71, where no lock point lies that low).
-CONTROL_WINDOW = (0.40, 0.85)
+# VCTRL_MIN and VCTRL_MAX, over 10% of VDD from either rail. Both pumps keep their current
+# and their up/down match from 0.3 to 1.3 V at ss_105C_1v71, ss_n40C_1v71 and ff_n40C_1v89,
+# so the ring sets the ends. Its swing falls to about 0.16 V at 0.9 V at tt_025C_1v80 and it
+# stops near 1.0 V, and VBP stops following VCTRL above 0.9 V at ss_n40C_1v71. Below 0.35 V
+# VBP no longer follows VCTRL at ff_n40C_1v89 (nor below 0.45 V at ss_105C_1v71, where no
+# lock point lies that low).
+CONTROL_WINDOW = (0.35, 0.90)
 F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
@@ -52,6 +54,8 @@ SLIDE_PERIODS = 2
 # only need to fall within a band or bracket a crossing, to SETTLE_TOLERANCE.
 SETTLE_TOLERANCE = 0.005
 TIGHT_TOLERANCE = 0.0005
+# the band spans need only hold the overlap, which has a wide margin
+SPAN_TOLERANCE = 0.01
 MAX_WINDOWS = 40
 MIN_SWING = 0.1
 # Time step from this much above the point's expected frequency. A run restarts when the
@@ -341,13 +345,15 @@ class Bench:
         with self.lock:
             self.found[(temp, band, vctrl)] = freq
 
-    def run(self, session, temp, vctrl, bands, optional=False, choose=None, tight=(), slow=()):
+    def run(self, session, temp, vctrl, bands, optional=False, choose=None, tight=(), slow=(),
+            tolerance=SETTLE_TOLERANCE):
         """Measure bands at one temp and VCTRL in one transient, in the order given.
 
         choose, when given, is called after each point with the results so far and
         returns the next band or None, for the band search. A stopped ring fails the
         bench unless optional is set, and is then recorded as None. Bands in tight
-        settle to TIGHT_TOLERANCE, and bands in slow wait out the keepers' drift too.
+        settle to TIGHT_TOLERANCE, bands in slow wait out the keepers' drift too, and the
+        rest settle to tolerance.
         """
         queue = list(bands)
         started = False
@@ -378,13 +384,13 @@ class Bench:
                 session.change(band, vctrl)
                 moved = bin(previous ^ band).count("1")
                 wait = CODE_WAIT * max(1, moved) / f_guess
-            tolerance = TIGHT_TOLERANCE if band in tight else SETTLE_TOLERANCE
+            share = TIGHT_TOLERANCE if band in tight else tolerance
             if band in slow:
                 if wait > 0:
                     session.advance(session.now + wait)
                 result, detail = settle_slow(session, f_guess)
             else:
-                result, detail = settle(session, wait, f_guess, tolerance)
+                result, detail = settle(session, wait, f_guess, share)
             if result == "coarse":
                 restarts += 1
                 if restarts > 4:
@@ -579,7 +585,8 @@ def main():
 
     def spans(vctrl, half):
         slow = (CODES - 1,) if vctrl == v_max else ()
-        return lambda session: bench.run(session, temp0, vctrl, spans_order(half), slow=slow)
+        return lambda session: bench.run(session, temp0, vctrl, spans_order(half), slow=slow,
+                                         tolerance=SPAN_TOLERANCE)
 
     def search(temp):
         def action(session):
