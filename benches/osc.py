@@ -31,11 +31,10 @@ BAND_BITS = ring_band_bits()
 CODES = 1 << BAND_BITS
 # VCTRL_MIN and VCTRL_MAX, over 10% of VDD from either rail. Both pumps hold their current
 # and their up/down difference from 0.3 to 1.3 V (design notes, "Control window against the
-# pumps' compliance"), so the ring and its bias set the ends. The ring's swing falls to about
-# 0.16 V at 0.9 V at tt_025C_1v80 and it stops near 1.0 V. VBP falls behind VCTRL above about
-# 0.85 V when cold and below 0.35 V at ff_n40C_1v89 (0.45 V at ss_105C_1v71), where no lock
-# point lies.
-CONTROL_WINDOW = (0.35, 0.90)
+# pumps' compliance"), so the ring and its bias set the ends. At 0.9 V the ring's swing fell
+# to 74 mV in code 12 at tt_025C_1v80. VBP falls behind VCTRL below 0.35 V at ff_n40C_1v89
+# (0.45 V at ss_105C_1v71, where no lock point lies that low).
+CONTROL_WINDOW = (0.35, 0.85)
 F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
