@@ -882,3 +882,169 @@ first cut's, and every entry above that describes the second cut describes
 cells that are in the history of main, not in analog/. The fix to carry
 forward is a bias that recovers from the ring's start within a few reference
 cycles, found with a deck of the ring's start alone, before the loop bench.
+
+Oscillator bench in resumed transients
+--------------------------------------
+
+The stepped osc bench took over 20 minutes a corner because every run paid
+for a start-up at a time step set by its fastest point. The bench now drives
+three ngspice processes through pipes. Each reads the models once and runs one
+transient at a time, which pauses (``stop when``) at the end of every timing
+window and resumes after the band sources have been altered, so the ring keeps
+running from code to code. A new transient starts only for a new temperature
+(``option temp``) or VCTRL, or when the next point is faster than the time step
+allows or the next eight points are 30% slower than it. The time step gives 50
+points a period at 1.1 times the fastest of the next eight points.
+
+A new transient is timed from 12 ns after the ring starts (25 ns at VCTRL of
+0.8 V and above), and a code step waits half a period for each plate that
+moves. Three periods are then timed, sliding on by two periods until the first
+and the last period agree within 0.5% (1% for the band spans, which only need
+to hold the overlap). The band search at VPRE is run as the logic runs it, each
+trial code chosen from the codes measured so far. The bands kept at each
+temperature extreme are then run at the other on a 50 mV grid of VCTRL, starting
+from VPRE, until each N's frequency is bracketed.
+
+Two points set a figure by their own frequency: code 0 at VPRE (top_margin) and
+code 63 at VCTRL_MAX (range_low). They are timed again every 20 ns until two
+readings agree within 0.03%, because of the slow drift in the next entry, whose
+time constant is near 40 ns.
+
+The first whole run (tt_025C_1v80, schematic, window 0.45 to 0.85 V, 180
+points) took 17.0 minutes on this machine with three processes while its load
+average stood at 12 to 16 on 8 cores. Its tasks took 184 s (top margin point),
+278 and 323 s (band searches), 217 to 602 s (band spans)
+and 219 to 236 s (temperature cases), with each window end's 64 codes split
+into a fast and a slow half. Right after a code step at 0.85 V the
+ring still moves by a few percent for tens of nanoseconds, because an off
+plate's keeper draws its charge from VBP at low bias current. Code 6 read
+944.1 MHz against 905.5 MHz in code 5 there, so the bench prints such pairs
+(codes_not_slower) and leaves them out of every row but the overlap, whose
+margin is wide.
+
+The sign-off runs of the final bench (``signoff sim`` of bench osc, schematic,
+window 0.35 to 0.85 V) took 17.5, 14.9 and 19.1 minutes at tt_025C_1v80, ss_105C_1v71 and
+ff_n40C_1v89 with three ngspice processes, at a load average of 8 to 14 on 8
+cores. Their ngspice processes used 29.5, 27.6 and 37.7 minutes of CPU time in all, so even on
+an idle machine a corner needs over 10 minutes, not the 8 aimed at. The band
+spans at 0.85 V take the most (600 to 710 s for each half of the codes),
+because the ring settles slowly there after each code step.
+
+Top margin timed before the plates settled
+------------------------------------------
+
+The 30.7% top margin recorded for the six-bit ring came from a ring timed 40 ns
+after its start. A 150 ns transient of code 0 at VPRE at ss_105C_1v71
+(schematic, bias generator, ring, both output buffers and div2, ngspice outside
+sign-off) ran at 1046.0 MHz from 20 to 30 ns and at 1039.1 MHz from 145 to
+150 ns, still falling by about 0.1 MHz every 5 ns. VBN and VCB were steady by
+10 ns and VBP by 60 ns, so the drift is taken to come from the off plates, whose
+keepers settle their bottom plates slowly (see "Band bank plates drifted the
+frequency"). The plates themselves were not probed. The settled margin
+was therefore about 29.8%, under the 30% floor. The preset change in "Band kept
+at one temperature extreme, locked at the other" lowers VPRE at ss_105C_1v71
+from 0.691 to 0.662 V, and the osc bench (``signoff sim`` at ss_105C_1v71,
+schematic, settled timing) then gave 1094.7 MHz in code 0 at VPRE, a top margin
+of 36.84% (run folder ss_105C_1v71).
+
+Control window against the pumps' compliance
+--------------------------------------------
+
+The window was 0.45 to 0.85 V, set from the ring alone. A DC sweep of both pumps
+as the loop connects them (integral pump of four segments referenced to VCB,
+proportional pump at M = 8 on VX, one switch on at a time, no mismatch, ngspice
+outside sign-off, schematic) gives the currents below. Both pumps keep their
+current from 0.3 to 1.3 V at every corner run, and the up/down difference moves
+by under 4 points over that range. At ss_n40C_1v71 it is already 5 to 9% with
+no mismatch, which leaves little room for mismatch at that crossing corner. The
+pump_mismatch row is judged at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89 only. tt_025C_1v80 was
+not run in this sweep.
+
+==============  =======  ==========  ==========  ============  =========
+Corner          VCTRL    Up (uA)     Down (uA)   Difference    VBP (V)
+==============  =======  ==========  ==========  ============  =========
+ss_105C_1v71    0.30 V   12.1        11.9        2.0%          0.452
+ss_105C_1v71    0.90 V   12.6        12.5        0.8%          0.946
+ss_105C_1v71    1.30 V   12.6        12.7        0.2%          1.273
+ss_n40C_1v71    0.30 V   12.3        11.7        5.0%          0.343
+ss_n40C_1v71    0.90 V   12.7        11.6        8.3%          0.884
+ss_n40C_1v71    1.30 V   12.7        11.6        8.9%          0.908
+ff_n40C_1v89    0.30 V   18.7        18.0        3.9%          0.401
+ff_n40C_1v89    0.90 V   19.5        19.1        2.3%          0.934
+ff_n40C_1v89    1.30 V   19.6        19.4        0.9%          1.226
+==============  =======  ==========  ==========  ============  =========
+
+The ends are set by the ring and its bias. VBP follows VCTRL about 45 mV above
+it, but falls behind above about 0.85 V when cold (0.884 V at 0.9 V at
+ss_n40C_1v71) and below 0.35 V at ff_n40C_1v89 (0.45 V at ss_105C_1v71, where
+no lock point lies that low). At 0.9 V the ring's swing fell to 74 mV in code
+12 at tt_025C_1v80 in an osc bench run (see "Ring stops near the top of the
+pumps' compliance" for code 0). The window is therefore 0.35 to 0.85 V, its
+top unchanged, and the osc bench measures every band at both ends at each
+corner.
+
+Band kept at one temperature extreme, locked at the other
+---------------------------------------------------------
+
+The ring runs faster at a fixed VCTRL when it is hot, so a band holds its
+frequency from -40 to 105 C only if VCTRL rises with it. The osc bench run at
+tt_025C_1v80 with the first-cut preset (window 0.45 to 0.85 V, bench run
+outside sign-off with the kit's tt models, schematic) kept bands 32, 24, 19, 15
+and 12 for N = 8 to 16 at -40 C, where VPRE was 0.600 V. At 105 C those bands
+reached their frequencies at VCTRL = 0.834 to 0.872 V, four of them above the
+window. The bands kept at 105 C (VPRE 0.775 V) reached theirs at -40 C at 0.506
+to 0.520 V. To hold a band's frequency VCTRL must rise by about 0.25 V over the
+range at tt and 0.39 V at ss_105C_1v71's process and supply, while VPRE rose by
+0.175 V. The first-cut VPRE is two thirds of VDD less a pfet's drop, which can
+rise by at most about 1.2 mV/K while VPRE stays near 0.69 V at ss_105C_1v71.
+
+The attempts were run with the osc bench (``signoff sim``, schematic) at
+ss_105C_1v71, where the shift is largest, and the last at every corner:
+
+1. First-cut preset, window 0.45 to 0.85 V. From the design notes' earlier run
+   ("Band chosen cold needs VCTRL above the window when hot"): VPRE 0.513 and
+   0.691 V, the bands kept at -40 C need more than 0.85 V at 105 C. Missed.
+2. The pfet's drop multiplied by 1.18 with a res_high_po divider across its
+   gate (500 and 90 um of w = 0.35 um), and VPRE taken at 0.689 of the rest
+   (56 and 124 um), with the window 0.40 to 0.85 V. VPRE is 0.458 V at -40 C
+   and 0.662 V at 105 C. The bands kept at -40 C (14, 10, 7, 5 and 3) reach
+   their frequencies at 105 C at 0.776 to 0.849 V, but those kept at 105 C (20,
+   14, 10, 7 and 5) need 0.380 to 0.412 V at -40 C, three of them under the
+   window. Missed (vctrl_margin_pct 0, run folder attempt1_ss_105C_1v71).
+3. The same preset with the window 0.35 to 0.90 V (see "Control window against
+   the pumps' compliance"). Every case landed inside, 0.768 to 0.842 V at 105 C
+   and 0.380 to 0.412 V at -40 C, and vctrl_margin_pct was 22.25% (run folder
+   attempt3_ss_105C_1v71). At tt_025C_1v80 the same bench stopped in its band
+   spans, because the ring's swing fell to 74 mV in code 12 at 0.9 V and 25 C
+   (run folder attempt3_tt_025C_1v80). The window cannot reach 0.9 V.
+4. The same preset with the window 0.35 to 0.85 V, run at all three corners
+   (run folders ss_105C_1v71, tt_025C_1v80 and ff_n40C_1v89). At ss_105C_1v71
+   every case lands inside, 0.772 to 0.848 V at 105 C and 0.380 to 0.412 V at
+   -40 C, so vctrl_margin_pct is 22.25%, but band 14 (N = 8) lands 2 mV under
+   the top of the window. At tt_025C_1v80 the cases land at
+   0.807 to 0.831 V at 105 C and 0.480 to 0.497 V at -40 C (26.65%).
+   At ff_n40C_1v89 the row is missed. At 105 C and 1.89 V the ring is so fast
+   that VPRE (0.837 V) sits at the top of the window and band 63 is kept for
+   N = 8 and 10. The bands kept at -40 C (63, 58, 49, 40 and 35, VPRE 0.639 V)
+   need 0.857 to 0.978 V at 105 C, all five above the window, while those kept
+   at 105 C reach their frequencies at -40 C at 0.599 to 0.807 V.
+
+VPRE with the first-cut preset comes from the DC operating point of the bias
+generator (ngspice outside sign-off, schematic), and with the new preset from
+the osc bench runs of attempts 3 and 4:
+
+==============  ==========  ==========  ==========  ==========
+Process         -40 C old   105 C old   -40 C new   105 C new
+==============  ==========  ==========  ==========  ==========
+ss, 1.71 V      0.513 V     0.691 V     0.458 V     0.662 V
+tt, 1.80 V      0.600 V     0.775 V     0.550 V     0.753 V
+ff, 1.89 V      0.680 V     0.850 V     0.639 V     0.837 V
+==============  ==========  ==========  ==========  ==========
+
+The temperature shift of the lock point (0.39 V at ss_105C_1v71's process and
+supply) and the spread of VPRE over process (0.458 V at ss and -40 C to 0.837 V
+at ff and 105 C) together exceed the 0.50 V window. The preset alone cannot
+close this, because a lower VPRE at ss and 105 C would lose the cold lock points
+at ss and a higher one the top margin. The ring needs either a frequency that
+moves less with temperature at a fixed VCTRL, or a slower bottom band at ff and
+105 C so that the preset can sit lower there.
