@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 # Hold bench
 
+import math
 import re
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import holdmeasure as hm  # noqa: E402
@@ -17,8 +22,10 @@ MAX_STEP = 25e-12
 OSC_SETTLE = 40e-9
 SCAN_PERIODS = 5
 RING_PERIODS = 10
-SCAN_STEP = 0.1
+SCAN_POINTS = 3
 BISECTIONS = 3
+SEARCH_TRIES = 6
+SLOTS = 3
 T_ENTRY = 0.5e-6
 T_STANDBY = 50e-6
 T_WAIT = 0.34e-6
@@ -38,13 +45,13 @@ def band_count():
     return count
 
 
-def ring_lines(bands):
-    # fastest band until set, bias at M = 8, both output buffers and div2 as loads
+def ring_lines(bands, code, vctrl):
+    # bias at M = 8, both output buffers and div2 as loads
     ports = " ".join(f"band{bit}" for bit in range(bands))
-    lines = [f"VB{bit} band{bit} 0 0" for bit in range(bands)]
+    lines = [f"VB{bit} band{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(bands)]
     lines += [
         "VDDA vdda 0 {vdd}",
-        "VCTRL vctrl 0 0.7",
+        f"VCTRL vctrl 0 {vctrl:.9f}",
         "VPD pd 0 0",
         "VRUN run 0 pwl(0 0 1n 0 1.1n {vdd})",
         "VDIVM0 divm0 0 0",
@@ -61,88 +68,98 @@ def ring_lines(bands):
     return lines
 
 
-def osc_measure(t_stop, periods):
-    # the ring is timed once the bias generator has settled from its start
-    return [
-        f"  tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
-        "  let t1 = -1",
-        "  let t2 = -1",
-        f"  meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
-        f"  meas tran t2 when v(outp)=v(outn) rise={periods + 1} td={OSC_SETTLE:.4g}",
-        "  let freq = 0",
-        "  if t1 > 0",
-        "    if t2 > t1",
-        f"      let freq = {periods}/(t2-t1)",
-        "    end",
-        "  end",
-    ]
-
-
-def scan_deck(env, bands):
-    # step VCTRL up until the fastest band falls below F_MIN or the window ends,
-    # then bisect the last step; every vector that the loops update is made before the first
-    # tran, in the constant plot, because a vector made later is lost with its plot
-    v_bottom, v_top = CONTROL_WINDOW
-    t_stop = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
-    lines = [preamble("hold bench VCTRL scan of the fastest band", env, top=False)]
-    lines += ring_lines(bands)
+def osc_deck(env, bands, code, vctrl, periods, f_floor=F_MIN):
+    # One band at one VCTRL, timed once the bias generator has settled from the ring's start.
+    # The run is long enough for the periods down to f_floor, and a slower ring reads 0.
+    t_stop = OSC_SETTLE + (periods + 1.5) / f_floor
+    lines = [preamble(f"hold bench ring in band {code} at VCTRL {vctrl:.6f} V", env, top=False)]
+    lines += ring_lines(bands, code, vctrl)
+    # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
     lines += [
         ".control",
         "set num_threads=1",
-        f"let vtest = {v_bottom}",
-        "let vgood = -1",
-        "let vbad = -1",
-        f"let remaining = {BISECTIONS}",
+        "set numdgt=10",
+        f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
+        "let t1 = -1",
+        "let t2 = -1",
+        f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
+        f"meas tran t2 when v(outp)=v(outn) rise={periods + 1} td={OSC_SETTLE:.4g}",
         "let freq = 0",
-        f"while vtest < {v_top + 1e-6:.6f}",
-        "  alter vctrl dc=$&vtest",
-    ]
-    lines += osc_measure(t_stop, SCAN_PERIODS)
-    lines += [
-        "  echo \"osc_point $&vtest $&freq\"",
-        f"  if freq < {F_MIN:.4e}",
-        "    let vbad = vtest",
-        "    break",
-        "  end",
-        "  let vgood = vtest",
-        f"  let vtest = vtest + {SCAN_STEP}",
-        "end",
-        "if vbad < 0",
-        f"  if vgood < {v_top - 1e-6:.6f}",
-        f"    let vtest = {v_top:.6f}",
-        "    alter vctrl dc=$&vtest",
-    ]
-    lines += ["  " + line for line in osc_measure(t_stop, SCAN_PERIODS)]
-    lines += [
-        "    echo \"osc_point $&vtest $&freq\"",
-        "    if freq < " + f"{F_MIN:.4e}",
-        "      let vbad = vtest",
-        "    end",
+        "if t1 > 0",
+        "  if t2 > t1",
+        f"    let freq = {periods}/(t2-t1)",
         "  end",
         "end",
-        "if vbad > 0",
-        "  if vgood > 0",
-        "    while remaining > 0",
-        "      let vtest = (vgood + vbad) / 2",
-        "      alter vctrl dc=$&vtest",
-    ]
-    lines += ["    " + line for line in osc_measure(t_stop, SCAN_PERIODS)]
-    lines += [
-        "      echo \"osc_point $&vtest $&freq\"",
-        f"      if freq < {F_MIN:.4e}",
-        "        let vbad = vtest",
-        "      else",
-        "        let vgood = vtest",
-        "      end",
-        "      let remaining = remaining - 1",
-        "    end",
-        "  end",
-        "end",
-        "echo \"scan_done = 1\"",
+        "print freq",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def run_rings(env, bands, runs, folder, f_floor=F_MIN):
+    # (code, vctrl, periods) runs side by side; returns each one's frequency, 0 for too slow
+    def one(item):
+        code, vctrl, periods = item
+        deck = osc_deck(env, bands, code, vctrl, periods, f_floor)
+        text = run_ngspice(deck, folder / f"band{code}_{vctrl:.6f}")
+        return printed(text, "freq")
+    with ThreadPoolExecutor(max_workers=SLOTS) as pool:
+        return list(pool.map(one, runs))
+
+
+def scan(env, bands, folder):
+    # Time the fastest band at SCAN_POINTS across the window, and bisect towards the highest
+    # VCTRL that still reaches F_MIN if a point falls short
+    v_bottom, v_top = CONTROL_WINDOW
+    volts = [v_bottom + (v_top - v_bottom) * k / (SCAN_POINTS - 1) for k in range(SCAN_POINTS)]
+    freqs = run_rings(env, bands, [(0, v, SCAN_PERIODS) for v in volts], folder)
+    points = dict(zip(volts, freqs))
+    good = [v for v in volts if points[v] >= F_MIN]
+    bad = [v for v in volts if points[v] < F_MIN]
+    if good and bad and min(bad) > max(good):
+        low, high = max(good), min(bad)
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            points[middle] = run_rings(env, bands, [(0, middle, SCAN_PERIODS)], folder)[0]
+            if points[middle] >= F_MIN:
+                low = middle
+            else:
+                high = middle
+    return sorted(points.items())
+
+
+def keep_band(env, bands, vctrl, f_fastest, f_anchor, folder):
+    # Keep the first band under F_MAX at vctrl, as the band search would. The second bit alone
+    # (f_anchor) and the fastest band place a first guess with 1/f linear in the code, the guess
+    # and the codes on either side run side by side, and single codes follow until a band under
+    # F_MAX sits next to one at or above it. Returns the code and every trial.
+    top = (1 << bands) - 1
+    anchor = 1 << (bands - 2)
+    trials = {0: f_fastest, anchor: f_anchor}
+    if f_fastest < F_MAX:
+        code = 0
+    else:
+        if not 0 < trials[anchor] < f_fastest:
+            raise BenchError(f"band {anchor} runs at {trials[anchor] / 1e6:.1f} MHz at {vctrl:.4f} V")
+        guess = math.ceil(anchor * (1 / F_MAX - 1 / f_fastest) / (1 / trials[anchor] - 1 / f_fastest))
+        guess = min(max(guess, 1), top)
+        codes = [code for code in (guess - 1, guess, guess + 1) if 0 < code <= top]
+        trials.update(zip(codes, run_rings(env, bands, [(code, vctrl, RING_PERIODS) for code in codes], folder)))
+        code = hm.first_below(trials, F_MAX)
+        for _ in range(SEARCH_TRIES):
+            if code is not None:
+                break
+            step = hm.next_trial(trials, F_MAX, top)
+            if step is None:
+                break
+            trials[step] = run_rings(env, bands, [(step, vctrl, RING_PERIODS)], folder)[0]
+            code = hm.first_below(trials, F_MAX)
+        if code is None:
+            raise BenchError(f"no band under {F_MAX / 1e6:.0f} MHz next to one at or above it at {vctrl:.4f} V")
+    if code == 0:
+        trials[0] = run_rings(env, bands, [(0, vctrl, RING_PERIODS)], folder)[0]
+    return code, trials
 
 
 def standby_deck(env, vlock):
@@ -227,48 +244,6 @@ def standby_deck(env, vlock):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(env, bands, v_locked, v_held):
-    # find the band that runs nearest F_MAX without passing it at the locked VCTRL, by successive
-    # approximation as the logic searches, then time that band at the locked and held VCTRL
-    vdd = env["vdd"]
-    t_scan = OSC_SETTLE + (SCAN_PERIODS + 1.5) / (0.5 * F_MIN)
-    t_stop = OSC_SETTLE + (RING_PERIODS + 1.5) / (0.8 * F_MIN)
-    lines = [preamble("hold bench ring at the locked and held VCTRL", env, top=False)]
-    lines += ring_lines(bands)
-    # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
-    lines += [".control", "set num_threads=1", "set numdgt=10", f"alter vctrl dc={v_locked:.9f}"]
-    lines += ["let code = 0", f"let weight = {1 << (bands - 1)}", "let trial = 0", "let freq = 0"]
-    lines += [f"let bit{bit} = 0" for bit in range(bands)]
-    lines += ["while weight > 0.5", "  let trial = code + weight"]
-    for bit in range(bands):
-        lines += [f"  let bit{bit} = ({vdd}) * (floor(trial / {1 << bit}) - 2 * floor(trial / {1 << (bit + 1)}))",
-                  f"  alter vb{bit} dc=$&bit{bit}"]
-    lines += osc_measure(t_scan, SCAN_PERIODS)
-    lines += [
-        "  echo \"band_trial $&trial $&freq\"",
-        f"  if freq >= {F_MAX:.4e}",
-        "    let code = trial",
-        "  end",
-        "  let weight = weight / 2",
-        "end",
-        f"if code < {(1 << bands) - 1}",
-        "  let code = code + 1",
-        "end",
-    ]
-    for bit in range(bands):
-        lines += [f"let bit{bit} = ({vdd}) * (floor(code / {1 << bit}) - 2 * floor(code / {1 << (bit + 1)}))",
-                  f"alter vb{bit} dc=$&bit{bit}"]
-    lines.append("let band_kept = code")
-    lines.append("print band_kept")
-    for name, value in (("locked", v_locked), ("wake", v_held)):
-        lines.append(f"alter vctrl dc={value:.9f}")
-        lines += [line.strip() for line in osc_measure(t_stop, RING_PERIODS)]
-        lines.append(f"let f_{name} = freq")
-        lines.append(f"print f_{name}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def main():
     env = corner()
     started = time.time()
@@ -277,16 +252,18 @@ def main():
     print(f"hold: corner {env['name']} at {env['temp']:g} C, {bands} band bits", flush=True)
 
     # find the worst lock point
-    text = run_ngspice(scan_deck(env, bands), folder / "scan")
-    printed(text, "scan_done")
-    points = hm.osc_points(text)
+    points = scan(env, bands, folder / "scan")
     for vctrl, freq in points:
         print(f"hold: fastest band at VCTRL {vctrl:.4f} V runs at {freq / 1e6:.1f} MHz", flush=True)
     vlock, gain = hm.lock_point(points, CONTROL_WINDOW[1], F_MIN)
     print(f"hold: lock point VCTRL {vlock:.4f} V, relative gain {gain:.2f} /V", flush=True)
 
-    # hold it through standby
-    text = run_ngspice(standby_deck(env, vlock), folder / "standby")
+    # hold it through standby, and time the second bit there for the band's first guess
+    anchor = 1 << (bands - 2)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        standby = pool.submit(run_ngspice, standby_deck(env, vlock), folder / "standby")
+        f_anchor = run_rings(env, bands, [(anchor, vlock, SCAN_PERIODS)], folder / "ring", 0.5 * F_MIN)[0]
+        text = standby.result()
     v_locked = printed(text, "vctrl_locked_v")
     v_held = printed(text, "vctrl_held_v")
     leak = printed(text, "leak_standby_na")
@@ -294,13 +271,15 @@ def main():
     leak_open = printed(text, "leak_open_standby_na")
     print(f"hold: VCTRL {v_locked:.6f} V locked, {v_held:.6f} V at the wake", flush=True)
 
-    # run the ring at both
-    text = run_ngspice(ring_deck(env, bands, v_locked, v_held), folder / "ring")
-    f_locked = printed(text, "f_locked")
-    f_wake = printed(text, "f_wake")
-    band = printed(text, "band_kept")
+    # keep the band under F_MAX there, and run it at the held VCTRL
+    running = [(vctrl, freq) for vctrl, freq in points if freq > 0]
+    f_fastest = math.exp(np.interp(vlock, [v for v, _ in running], [math.log(f) for _, f in running]))
+    band, trials = keep_band(env, bands, v_locked, f_fastest, f_anchor, folder / "ring")
+    for code in sorted(trials):
+        print(f"hold: band {code} at VCTRL {v_locked:.4f} V runs at {trials[code] / 1e6:.1f} MHz", flush=True)
+    f_locked = trials[band]
+    f_wake = run_rings(env, bands, [(band, v_held, RING_PERIODS)], folder / "ring")[0]
     error = hm.wake_error_pct(f_wake, f_locked)
-
     print(f"vctrl_lock_v = {v_locked:.6f}")
     print(f"vctrl_held_v = {v_held:.6f}")
     print(f"droop_uv = {(v_held - v_locked) * 1e6:.3f}")
@@ -313,6 +292,7 @@ def main():
     print(f"leak_open_na = {leak_open:.4f}")
     print(f"wake_error_pct = {error:.6f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     return 0
 
 

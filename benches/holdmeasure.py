@@ -28,6 +28,62 @@ def osc_points(text):
     return sorted(points.items())
 
 
+def first_below(trials, f_max):
+    """The lowest code that runs under f_max next to a code that runs at f_max or above.
+
+    trials maps codes to frequencies; code 0 counts on its own when it runs under f_max.
+    None when no measured pair brackets f_max.
+    """
+    if 0 in trials and 0 < trials[0] < f_max:
+        return 0
+    for code in sorted(trials):
+        if code > 0 and 0 < trials[code] < f_max and trials.get(code - 1, 0) >= f_max:
+            return code
+    return None
+
+
+def next_trial(trials, f_max, top):
+    """The code to run next towards the first band under f_max, or None.
+
+    It steps up from the slowest code at f_max or above, unless that is band 0 alone, when it
+    steps down from the fastest code under f_max.
+    """
+    fast = [code for code, freq in trials.items() if freq >= f_max]
+    slow = [code for code, freq in trials.items() if freq < f_max and (not fast or code > max(fast))]
+    if fast and slow and min(slow) - max(fast) <= 1:
+        return None
+    if slow and (not fast or max(fast) == 0):
+        step = min(slow) - 1
+    elif fast:
+        step = max(fast) + 1
+    else:
+        return None
+    if not 0 <= step <= top or step in trials:
+        return None
+    return step
+
+
+def band_trials(text):
+    """Rows 'band_trial CODE FREQ' from a bench log, in the order run; FREQ 0 means too slow to time."""
+    trials = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "band_trial":
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"line {number}: band_trial needs a code and a frequency")
+        try:
+            code, freq = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"line {number}: band_trial holds a non-number") from None
+        if not (math.isfinite(freq) and freq >= 0 and code == int(code) and code >= 0):
+            raise MeasureError(f"line {number}: band_trial holds a bad value")
+        trials.append((int(code), freq))
+    if not trials:
+        raise MeasureError("no band_trial rows")
+    return trials
+
+
 def lock_point(points, v_top, f_min):
     """The highest-gain VCTRL at or below v_top where the ring still reaches f_min.
 

@@ -76,3 +76,39 @@ def test_garbled_log_fails(text):
     print("a missing or garbled scan fails")
     with pytest.raises(hm.MeasureError):
         hm.osc_points(text)
+
+
+def test_band_trials_in_order():
+    print("band_trial rows come back in the order run, a slow band as 0")
+    trials = hm.band_trials(log("band_trial 63 3.1e8", "band_trial 12 8.1e8", "band_trial 13 0"))
+    assert trials == [(63, 3.1e8), (12, 8.1e8), (13, 0.0)]
+
+
+@pytest.mark.parametrize("row", ["band_trial 12", "band_trial x 8e8", "band_trial 12.5 8e8", "band_trial 12 -1"])
+def test_band_trials_garbled(row):
+    print(f"a garbled row fails: {row!r}")
+    with pytest.raises(hm.MeasureError):
+        hm.band_trials(log(row))
+
+
+def test_band_trials_missing():
+    print("a log with no band_trial rows fails")
+    with pytest.raises(hm.MeasureError):
+        hm.band_trials(log("osc_point 0.5 8e8"))
+
+
+def test_first_below_brackets():
+    print("the kept band is the first under 800 MHz next to one at or above it, in any order")
+    trials = {0: 1.1e9, 32: 2.7e8, 5: 8.18e8, 6: 7.68e8, 4: 8.5e8}
+    assert hm.first_below(trials, 800e6) == 6
+    assert hm.first_below(dict(reversed(list(trials.items()))), 800e6) == 6
+    assert hm.first_below({0: 7.9e8, 1: 7.5e8}, 800e6) == 0
+    assert hm.first_below({0: 1.1e9, 5: 7.9e8, 32: 2.7e8}, 800e6) is None
+
+
+def test_next_trial_steps_towards_the_bracket():
+    print("all guesses fast steps up, all slow steps down, a bracket or a used code stops")
+    assert hm.next_trial({0: 1.1e9, 4: 8.5e8, 5: 8.2e8, 6: 8.1e8, 32: 2.7e8}, 800e6, 63) == 7
+    assert hm.next_trial({0: 1.1e9, 4: 7.9e8, 5: 7.6e8, 6: 7.3e8, 32: 2.7e8}, 800e6, 63) == 3
+    assert hm.next_trial({0: 1.1e9, 5: 8.2e8, 6: 7.7e8}, 800e6, 63) is None
+    assert hm.next_trial({0: 1.1e9, 63: 8.5e8}, 800e6, 63) is None
