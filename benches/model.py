@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Loop model bench
 
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -94,6 +95,7 @@ def main():
     print(f"ripple_gain_ohm = {params['ripple_gain']:.1f}")
     print(f"t_bias_us = {params['t_bias'] * 1e6:.4f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     return 0
 
 

@@ -1,4 +1,4 @@
-# Model against the loop bench's settling run
+# Model against the transistor loop run
 
 import sys
 from pathlib import Path
@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import fit  # noqa: E402
 import paramset  # noqa: E402
 import svsim  # noqa: E402
 
-WINDOW = 3e-6
+CYCLES = 10
+START_PASSES = 3
 
 
 class AgreementError(ValueError):
@@ -44,28 +44,69 @@ def error_pct(measured, model):
     return float(np.max(np.abs(measured[:count] - model[:count])) / abs(measured[0]) * 100)
 
 
-def model_response(params, band, vctrl, step, n_div, cycles, folder):
-    # the SystemVerilog model started as the settling run is: band and VCTRL set, the ring
-    # released on a REF edge, every later REF edge moved by step; FB starts with no divider delay
-    # because the settling run's FB is a phase integrator
+def first_cycles(ref_edges, fb_edges, t_release, f_ref, cycles=CYCLES):
+    # the phase error at each of the first REF edges after the one that releases the ring
+    period = 1 / f_ref
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    after = ref_edges[ref_edges > t_release + 0.5 * period]
+    if after.size < cycles:
+        raise AgreementError(f"{after.size} REF edges after the release, {cycles} are needed")
+    if np.any(np.abs(np.diff(after[:cycles]) - period) > 0.01 * period):
+        raise AgreementError("the REF edges after the release are not one reference period apart")
+    return edge_errors(after[:cycles], fb_edges, after[0], after[cycles - 1])
+
+
+def model_start(params_path, band, m, vctrl, first_error, cycles, folder):
+    # The model runs from the same band and VCTRL, released on a REF edge; its later REF edges
+    # move until its first comparison sees the transistors' first error, so that only the
+    # walk from there on is compared. The first FB edge barely moves with the step, so a few
+    # secant passes settle it.
+    program = svsim.compile_bench([svsim.MODELS / "step_bench.sv"], folder, top="step_bench")
+    steps, firsts = [], []
+    step = 0.0
+    for _ in range(START_PASSES):
+        text = svsim.run(program, params_path, [f"band={band}", f"divm={m - 4}", f"vctrl={vctrl:.6f}",
+                                                 f"step_ns={step * 1e9:.6f}", "settle=0", f"cycles={cycles}"])
+        errors = svsim.edge_rows(text, cycles)
+        steps.append(step)
+        firsts.append(errors[0])
+        if abs(errors[0] - first_error) < 1e-13:
+            break
+        if len(steps) < 2 or firsts[-1] == firsts[-2]:
+            step = step + first_error - errors[0]
+        else:
+            slope = (firsts[-1] - firsts[-2]) / (steps[-1] - steps[-2])
+            step = step + (first_error - errors[0]) / slope
+    return np.array(errors), step
+
+
+def transistor_start_error(params, band, ref_edges, fb_edges, t_release, folder, n_div=16, cycles=CYCLES,
+                           vctrl=None):
+    """Model agreement with a transistor loop run started in lock with a phase error.
+
+    ref_edges and fb_edges are the run's rising edges (s), t_release the REF edge that released
+    the ring and band its band. The model starts in the same band at the VCTRL where it runs at
+    N fREF, as the run was started, unless vctrl is given, and from the run's first phase error.
+    Returns the largest difference of the phase error over the first cycles as a share of that
+    first error, with both sequences.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    start = dict(params, fb_delay=0.0)
-    path = folder / "params_start.txt"
-    paramset.write_text(path, start, "the corner's set with no start delay, for the settling run's start")
-    result = svsim.step_response(path, folder, band, n_div // 2, vctrl, step, 0, cycles)
-    return np.array(result["errors"])
-
-
-def loop_bench_error(env, band, vctrl, step, ref_edges, fb_edges, t_release, t_pumps_off, folder, n_div=16,
-                     params=None):
-    # fit the corner's parameters unless given, run the model from the settling run's start, and
-    # compare the phase errors at the REF edges after the release, over at most WINDOW while the pumps run
-    if params is None:
-        params, _ = fit.run_fit(env, Path(folder) / "fit")
-    half = 0.5 / params["f_ref"]
-    measured = edge_errors(ref_edges, fb_edges, t_release + half, min(t_pumps_off, t_release + half + WINDOW))
-    model = model_response(params, band, vctrl, step, n_div, measured.size, Path(folder) / "step")
-    print(f"model agreement: settling run from {measured[0] * 1e9:.3f} ns and model from {model[0] * 1e9:.3f} ns, "
-          f"{measured.size} cycles", flush=True)
-    return error_pct(measured, model)
+    measured = first_cycles(ref_edges, fb_edges, t_release, params["f_ref"], cycles)
+    if abs(measured[0]) < 1e-12:
+        raise AgreementError("the transistor run starts with no phase error")
+    if vctrl is None:
+        try:
+            vctrl = paramset.control_for(params, band, n_div * params["f_ref"])
+        except paramset.ParamError as error:
+            raise AgreementError(f"the model cannot start in lock: {error}") from None
+    path = folder / "params.txt"
+    paramset.write_text(path, params, "the loop model's parameters for the agreement run")
+    model, step = model_start(path, band, n_div // 2, vctrl, measured[0], cycles, folder)
+    error = error_pct(measured, model)
+    print(f"model agreement: band {band}, model VCTRL {vctrl:.4f} V; transistors from {measured[0] * 1e12:.1f} ps, "
+          f"model from {model[0] * 1e12:.1f} ps with its REF moved {step * 1e12:.1f} ps, over {cycles} cycles",
+          flush=True)
+    print("model agreement: transistors " + " ".join(f"{value * 1e12:.1f}" for value in measured) + " ps", flush=True)
+    print("model agreement: model       " + " ".join(f"{value * 1e12:.1f}" for value in model) + " ps", flush=True)
+    return {"error_pct": error, "measured": measured, "model": model, "step": step}

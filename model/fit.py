@@ -21,23 +21,36 @@ from spicerun import BenchError, corner, finish, preamble, printed, start_ngspic
 
 F_REF = 50e6
 MAX_STEP = 25e-12
-BAND_SETTLE = 30e-9
-BAND_STOP = 45e-9
-VX_STEP_AT = 50e-9
-VX_STEP_STOP = 110e-9
+BAND_SETTLE = 25e-9
+BAND_STOP = 35e-9
+# the slowest codes get a longer window, for enough periods
+SLOW_STOP = 45e-9
+# the VX step comes after the band window of its run
+VX_STEP_AT = BAND_STOP + 1e-9
 VX_STEP_CURRENT = 5e-6
 # the pole is fitted over the first part of the step; the VCB follower's slower recovery is left out
 BIAS_SPAN = 20e-9
-# VCTRL about VPRE, and each plateau's length; the first starts at VPRE for the start delay and
-# the long one follows the largest step
-SWEEP = [(0.0, 45e-9), (0.05, 40e-9), (0.10, 40e-9), (0.15, 40e-9), (-0.08, 55e-9), (-0.15, 40e-9)]
-SWEEP_WINDOW = 10e-9
-RELEASE = 2e-9
+VX_STEP_STOP = VX_STEP_AT + BIAS_SPAN + 3e-9
+# VCTRL about VPRE, one run each from its own operating point, since VBP follows a step of VCTRL
+# on C1 for well over 50 ns; the first run, at VPRE, also times the first FB edge
+SWEEP = [0.0, 0.07, 0.14, -0.07, -0.14]
+# the runs of each sweep deck, side by side in the slots; the first, at VPRE, has the dividers
+# for the start delay
+SWEEP_PARTS = [[0], [1], [2], [3], [4]]
+SWEEP_STOP = 35e-9
+START_STOP = 40e-9
+# Two REF pulses clock START in low before it rises, as in the loop, where REF runs through
+# standby; without them the counter releases from its operating point two VCO periods late
+REF_PULSES = [0.2e-9, 1.0e-9]
+REF_WIDTH = 0.4e-9
+START_RISE = 1.6e-9
+RELEASE = 2.2e-9
+SLOTS = 3
 FIT_DIVM = 4
 # the pumps, R and C2 are measured at the ends of M and fitted as units in between
 SEGMENT_RANGE = (4, 8)
 PD_FALL = 100e-9
-PD_STOP = 3e-6
+PD_STOP = 1.5e-6
 HOLD_RISE = 5e-9
 PFD_CYCLE = 2.5e-9
 PFD_LAGS = [0.10e-9 + 0.04e-9 * k for k in range(9)]
@@ -139,54 +152,61 @@ def control_head():
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
 
 
-def vctrl_sources(offset):
-    # VCTRL is VPRE plus an offset; the offset source also reads the current into VCTRL
-    return ["EVPRE vpre_copy 0 VPRE 0 1", f"VOFF VCTRL vpre_copy {offset}"]
-
-
 # Ring runs: band factors at VPRE and the bias generator's step response
 
 def skip_for_ring(top, keep_dividers):
-    # the ring runs leave out the PFD, the pumps and the hold cell, which are idle, to save time
-    skip = set(top.find("pfd")) | set(top.find("hold")) | set(top.find("pump"))
-    if not keep_dividers:
-        skip |= set(top.find("counter")) | set(top.find("div2"))
-    return skip
+    # The ring runs keep the PFD, both pumps and the hold cell, idle as in the loop, since the
+    # pumps' idle current and the follower's load set VX and VCB; only the dividers can go.
+    if keep_dividers:
+        return set()
+    return set(top.find("counter")) | set(top.find("div2"))
 
 
-def ring_deck(env, top, sweep_band):
+def band_codes(bits):
+    # band 0, each bit alone for its load, and all bits for the exponent
+    return [0] + [1 << bit for bit in range(bits)] + [(1 << bits) - 1]
+
+
+def ring_parts(top, sweep_band):
+    # the codes of the ring decks, about equal in run time, the slow codes last; the sweep
+    # band's own run is the VX step's, whose step comes after the band's window
+    codes = [code for code in band_codes(len(top.bands)) if code != sweep_band]
+    return [codes[:3], codes[3:-1], codes[-1:]]
+
+
+def band_stop(code, bits):
+    return SLOW_STOP if code >> (bits - 1) else BAND_STOP
+
+
+def ring_deck(env, top, codes, sweep_band=None):
+    # PRESET high ties VCTRL on C1 to VPRE, as in the band search, and the operating point
+    # before each run starts C1 there; with sweep_band the deck ends with the VX step in it
     vdd = env["vdd"]
-    pfd = top.find("pfd")[0]
     ring = top.find("ring")[0]
-    up, upb, dn, dnb = (top.node(pfd, port) for port in ("UP", "UPB", "DN", "DNB"))
     run = top.node(ring, "RUN")
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
     bias = top.find("bias")[0]
     vx = top.node(bias, "VX")
-    bits = len(top.bands)
-    codes = [0] + [1 << bit for bit in range(bits)] + [(1 << bits) - 1, (1 << (bits - 1)) - 1]
     lines = [preamble("model fit ring runs", env, top=False)]
-    lines += top.port_sources(0, FIT_DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
-    lines += vctrl_sources(0)
-    lines += [f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
+    lines += top.port_sources(0, FIT_DIVM, {"PRESET": "{vdd}", "REF": None})
+    lines += ["VREFS refs 0 0", "RREF refs REF 200", "VFBS fbs 0 0", "RFB fbs FB 200",
               f"VRUN {run} 0 pwl(0 0 1n 0 1.1n {{vdd}})",
               f"IVX 0 {vx} pwl(0 0 {VX_STEP_AT:.4e} 0 {VX_STEP_AT + 0.1e-9:.4e} {VX_STEP_CURRENT:.4g})",
               "CLOAD CLKOUT 0 200f"]
     lines += top.lines(skip_for_ring(top, keep_dividers=False))
     lines += control_head()
     lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
-    for code in codes:
+    runs = [(code, band_stop(code, len(top.bands)), f"band_{code}.txt") for code in codes]
+    if sweep_band is not None:
+        runs.append((sweep_band, VX_STEP_STOP, "vx_step.txt"))
+    for code, stop, name in runs:
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
                   for port in top.bands]
-        lines += [f"tran 10p {BAND_STOP:.4e} 0 {MAX_STEP:.4g}",
+        lines += [f"tran 10p {stop:.4e} 0 {MAX_STEP:.4g}",
                   f"let ring = v({outp}) - v({outn})",
-                  f"wrdata band_{code}.txt ring"]
-    lines += [f"alter v{port.lower()} dc={vdd if (sweep_band >> int(port[4:])) & 1 else 0}"
-              for port in top.bands]
-    lines += [f"tran 10p {VX_STEP_STOP:.4e} 0 {MAX_STEP:.4g}",
-              f"let ring = v({outp}) - v({outn})",
-              "wrdata vx_step.txt ring", ".endc", ".end"]
-    return "\n".join(lines) + "\n", codes
+                  f"wrdata {name} ring"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def pfd_probe(top, pfd):
@@ -219,41 +239,75 @@ def pfd_probe(top, pfd):
     ], cycles
 
 
-# Tuning sweep with the real start: VCTRL in plateaus about VPRE, the ring released by START
+# Tuning sweep: one band at VCTRL points about VPRE, each run from its own operating point
 
-def sweep_deck(env, top, sweep_band):
-    pfd = top.find("pfd")[0]
+def sweep_deck(env, top, sweep_band, indices, dividers=False):
+    # Every cell but the dividers is in place as in the loop, with the pumps idle and the hold
+    # switch closed; VCTRL on C1 starts at each point through .ic, so the bias starts settled
+    # there. With dividers the ring starts on a REF edge as in the loop (START low at the
+    # operating point holds RUN low), and the run also gives the first FB edge.
     ring = top.find("ring")[0]
-    up, upb, dn, dnb = (top.node(pfd, port) for port in ("UP", "UPB", "DN", "DNB"))
+    run = top.node(ring, "RUN")
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
-    points = []
-    t = 0.0
-    for index, (offset, length) in enumerate(SWEEP):
-        points += [(t + (0.5e-9 if index else 0.0), offset), (t + length, offset)]
-        t += length
-    t_stop = t
-    pwl = " ".join(f"{at:.5e} {value:.4f}" for at, value in points)
     lines = [preamble("model fit tuning sweep", env, top=False)]
-    lines += top.port_sources(sweep_band, FIT_DIVM, {"HOLD": "{vdd}", "START": "{vdd}", "REF": None})
-    lines += ["EVPRE vpre_copy 0 VPRE 0 1", f"VOFF VCTRL vpre_copy pwl({pwl})",
-              f"VREFS refs 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})", "RREF refs REF 200",
-              f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
-              "CLOAD CLKOUT 0 200f", "CFB FB 0 20f"]
-    lines += top.lines(skip_for_ring(top, keep_dividers=True))
+    lines += [".param vstart=0.7"]
+    if dividers:
+        lines += top.port_sources(sweep_band, FIT_DIVM, {"START": None, "REF": None})
+        lines += [f"VSTARTS starts 0 pwl(0 0 {START_RISE:.4e} 0 {START_RISE + 0.1e-9:.4e} {{vdd}})",
+                  "RSTART starts START 500",
+                  f"VREFS refs 0 pwl({reference_pwl()})", "RREF refs REF 200",
+                  "CFB FB 0 20f"]
+        lines += top.lines(set())
+        lines += buffers_enabled(top, env["vdd"])
+    else:
+        lines += top.port_sources(sweep_band, FIT_DIVM, {"REF": None})
+        lines += ["VREFS refs 0 0", "RREF refs REF 200", "VFBS fbs 0 0", "RFB fbs FB 200",
+                  f"VRUN {run} 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})"]
+        lines += top.lines(skip_for_ring(top, keep_dividers=False))
+    lines += ["CLOAD CLKOUT 0 200f", ".ic v(VCTRL)={vstart}"]
     lines += control_head()
-    lines += [f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
-              f"let ring = v({outp}) - v({outn})",
-              "wrdata sweep.txt ring v(FB) v(VCTRL)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_stop
+    # the operating point gives VPRE, which does not depend on VCTRL; vectors that the runs
+    # update are made first, in the constant plot, because one made after a run is lost with it
+    lines += ["let vpre_value = 0", "let vtest = 0", "op", "let vpre_value = v(VPRE)",
+              "echo \"vpre = $&vpre_value\" > values.txt"]
+    for index in indices:
+        stop = START_STOP if dividers else SWEEP_STOP
+        lines += [f"let vtest = vpre_value + ({SWEEP[index]})",
+                  "alterparam vstart=$&vtest",
+                  "reset",
+                  f"tran 10p {stop:.4e} 0 {MAX_STEP:.4g}",
+                  f"let ring = v({outp}) - v({outn})",
+                  f"wrdata sweep_{index}.txt ring v(FB) v(VCTRL)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def sweep_windows():
-    windows = []
-    t = 0.0
-    for offset, length in SWEEP:
-        t += length
-        windows.append((offset, t - SWEEP_WINDOW, t))
-    return windows
+def buffers_enabled(top, vdd):
+    # Both output buffers start enabled, as in lock and in the loop bench's runs: left to the
+    # operating point, the divider's buffer can power up disabled and take the ring's first edges.
+    lines = []
+    for name in top.find("outbuf"):
+        for node, high in (("f1m", True), ("f1mb", False), ("f1s", False), ("en1", True),
+                           ("f2m", True), ("f2mb", False), ("f2s", False), ("en2", True)):
+            lines.append(f".ic v({name.lower()}.{node})={vdd if high else 0}")
+    return lines
+
+
+def reference_pwl():
+    points = [(0.0, "0")]
+    for rise in REF_PULSES:
+        points += [(rise, "0"), (rise + 0.05e-9, "{vdd}"), (rise + REF_WIDTH, "{vdd}"), (rise + REF_WIDTH + 0.05e-9, "0")]
+    points += [(RELEASE, "0"), (RELEASE + 0.1e-9, "{vdd}")]
+    return " ".join(f"{t:.4e} {value}" for t, value in points)
+
+
+def sweep_jobs(env, top, sweep_band, folder, start=True):
+    # the sweep's decks; with start, the VPRE run has the dividers for the start delay
+    jobs = []
+    for number, indices in enumerate(SWEEP_PARTS):
+        dividers = start and 0 in indices
+        jobs.append((sweep_deck(env, top, sweep_band, indices, dividers), Path(folder) / f"sweep_{number}"))
+    return jobs
 
 
 # Pumps, loop resistor and C2, C1, leakage, preset, pedestal and the wake
@@ -364,21 +418,27 @@ def ring_edges(path):
     return pm.crossings(data["time"], data["ring"], 0.0, "rise")
 
 
-def analyse_ring(folder, codes, sweep_band):
+def analyse_ring(folders, parts, sweep_band):
     freqs = {}
-    for code in codes:
-        edges = ring_edges(folder / f"band_{code}.txt")
-        freqs[code] = fm.window_frequency(edges, BAND_SETTLE, BAND_STOP)
+    step_edges = ring_edges(folders[-1] / "vx_step.txt")
+    bits = len(band_codes_measured(parts, sweep_band)) - 2
+    for folder, codes in zip(folders, parts):
+        for code in codes:
+            edges = ring_edges(folder / f"band_{code}.txt")
+            freqs[code] = fm.window_frequency(edges, BAND_SETTLE, band_stop(code, bits))
+    freqs[sweep_band] = fm.window_frequency(step_edges, BAND_SETTLE, BAND_STOP)
+    for code in sorted(freqs):
         print(f"fit: band {code} at VPRE runs at {freqs[code] / 1e6:.1f} MHz", flush=True)
-    bits = len([code for code in codes if code and code & (code - 1) == 0])
     loads, exponent = fm.band_loads(freqs, bits)
-    additivity = fm.additivity_error(freqs, loads, exponent)
-    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, exponent {exponent:.3f}, "
-          f"largest error over the codes run {additivity * 100:.2f}%", flush=True)
-    times, step_freqs = fm.period_frequencies(ring_edges(folder / "vx_step.txt"))
+    print(f"fit: band bank loads {' '.join(f'{load:.4f}' for load in loads)}, exponent {exponent:.3f}", flush=True)
+    times, step_freqs = fm.period_frequencies(step_edges)
     keep = times > BAND_SETTLE
-    return {"freqs": freqs, "loads": loads, "exponent": exponent, "additivity": additivity,
+    return {"freqs": freqs, "loads": loads, "exponent": exponent,
             "step_times": times[keep], "step_freqs": step_freqs[keep]}
+
+
+def band_codes_measured(parts, sweep_band):
+    return sorted(set(code for codes in parts for code in codes) | {sweep_band})
 
 
 def analyse_pfd(folder, vdd):
@@ -405,18 +465,28 @@ def analyse_pfd(folder, vdd):
             "wide_by_sign": thresholds}
 
 
-def analyse_sweep(folder, vpre):
-    data = pm.read_wrdata(folder / "sweep.txt", ["ring", "v(fb)", "v(vctrl)"])
-    t = data["time"]
-    edges = pm.crossings(t, data["ring"], 0.0, "rise")
+def analyse_sweep(folder, vpre, start=True):
+    # folder holds the sweep decks' folders; without start there is no start delay
     volts, freqs = [], []
-    for offset, start, end in sweep_windows():
-        freqs.append(fm.window_frequency(edges, start, end))
-        volts.append(float(np.mean(data["v(vctrl)"][(t >= start) & (t <= end)])))
-        print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
-    vdd = float(np.max(data["v(fb)"]))
-    fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    delay, _ = pm.start_delay(fb, edges, RELEASE, 2 * (FIT_DIVM + 4), SWEEP[0][1] - SWEEP_WINDOW)
+    delay = None
+    for number, indices in enumerate(SWEEP_PARTS):
+        for index in indices:
+            data = pm.read_wrdata(Path(folder) / f"sweep_{number}" / f"sweep_{index}.txt",
+                                  ["ring", "v(fb)", "v(vctrl)"])
+            t = data["time"]
+            edges = pm.crossings(t, data["ring"], 0.0, "rise")
+            stop = START_STOP if start and index == 0 else SWEEP_STOP
+            freqs.append(fm.window_frequency(edges, BAND_SETTLE, stop))
+            volts.append(float(np.mean(data["v(vctrl)"][(t >= BAND_SETTLE) & (t <= stop)])))
+            print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
+            if start and index == 0:
+                # the first FB edge after the release, less N periods at the run's own frequency
+                vdd = float(np.max(data["v(fb)"]))
+                fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
+                fb = fb[fb > RELEASE]
+                if fb.size == 0:
+                    raise BenchError(f"no FB edge within {START_STOP * 1e9:.0f} ns of the release at VPRE")
+                delay = float(fb[0] - RELEASE - 2 * (FIT_DIVM + 4) / freqs[-1])
     fit = fm.tuning_fit(volts, freqs, vpre)
     return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay}
 
@@ -478,8 +548,8 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     params["wide_threshold"] = pfd["wide_threshold"]
     params["fb_delay"] = sweep["fb_delay"]
 
-    # ring: band 0 at VPRE, the bank's loads, and ln f about VPRE from the sweep band
-    params["ring_f0"] = ring["freqs"][0]
+    # ring: the bank's loads from the band runs, and ln f about VPRE from the sweep band, whose
+    # VCTRL sits on C1 as in the loop; band 0 at VPRE follows from the two
     params["ring_v0"] = vpre
     params["ring_vmin"] = min(sweep["volts"])
     params["ring_vmax"] = max(sweep["volts"])
@@ -488,6 +558,7 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
     params["ring_p"] = ring["exponent"]
     for bit in range(paramset.BAND_BITS):
         params[f"ring_cu{bit}"] = float(ring["loads"][bit]) if bit < len(ring["loads"]) else 0.0
+    params["ring_f0"] = math.exp(sweep["fit"]["constant"]) * paramset.band_load(params, sweep_band) ** params["ring_p"]
 
     # bias pole from the ring's response to a current step into VX, with R C2 known
     m = FIT_DIVM + 4
@@ -502,10 +573,10 @@ def fit_params(ring, pfd, sweep, blocks, vpre, sweep_band):
         params[f"kr_{index}"] = kr
     params["ripple_gain"] = loop.ripple_gain(params, 8)
 
-    separable = paramset.frequency(params, sweep_band, vpre) / math.exp(sweep["fit"]["constant"]) - 1
+    # band 0 as the model gives it against its own run at VPRE with PRESET high
+    band0 = params["ring_f0"] / ring["freqs"][0] - 1
     checks = {"tau_rc": tau_rc, "step_f_before": f_before, "step_f_after": f_after, "step_fit_error": worst,
-              "separable_error": separable, "tuning_residual": sweep["fit"]["residual"],
-              "band_additivity_error": ring["additivity"],
+              "band0_error": band0, "tuning_residual": sweep["fit"]["residual"],
               "vx_step_gain": (f_after - f_before) / (VX_STEP_CURRENT * blocks[f"r_{m}"])}
     return params, checks
 
@@ -538,39 +609,55 @@ def standalone_env(name, folder):
             "temp": temp, "vdd": vdd, "name": name, "process": process}
 
 
-def run_fit(env, folder):
-    started = time.time()
-    top = Top()
-    sweep_band = 1 << max(len(top.bands) - 3, 0)
-    print(f"fit: corner {env['name']}, {len(top.bands)} band bits, tuning sweep in band {sweep_band}", flush=True)
-    ring_text, codes = ring_deck(env, top, sweep_band)
-    sweep_text, _ = sweep_deck(env, top, sweep_band)
-    ring_folder, sweep_folder, blocks_folder = folder / "ring", folder / "sweep", folder / "blocks"
+def run_decks(jobs, slots=None):
+    """Run (deck, folder) jobs in order, at most slots (SLOTS) ngspice runs at a time.
 
-    # two ngspice runs at a time: the ring and the sweep, then the blocks; a failure stops the others
-    runs = []
+    A failure stops the runs still going and raises once they are stopped.
+    """
+    slots = slots or SLOTS
+    waiting = list(jobs)
+    running = []
     try:
-        runs.append(start_ngspice(ring_text, ring_folder))
-        runs.append(start_ngspice(sweep_text, sweep_folder))
-        finish(runs[0], ring_folder)
-        print(f"fit: ring runs done after {time.time() - started:.0f} s", flush=True)
-        runs.append(start_ngspice(blocks_deck(env, top), blocks_folder))
-        finish(runs[1], sweep_folder)
-        print(f"fit: tuning sweep done after {time.time() - started:.0f} s", flush=True)
-        finish(runs[2], blocks_folder)
-        print(f"fit: block runs done after {time.time() - started:.0f} s", flush=True)
+        while waiting or running:
+            while waiting and len(running) < slots:
+                deck, folder = waiting.pop(0)
+                running.append((start_ngspice(deck, folder), folder))
+            time.sleep(1)
+            for item in list(running):
+                if item[0].poll() is not None:
+                    running.remove(item)
+                    finish(*item)
+                    print(f"fit: {Path(item[1]).name} done", flush=True)
     finally:
-        for process in runs:
+        for process, _ in running:
             if process.poll() is None:
                 process.kill()
                 process.wait()
 
+
+def run_fit(env, folder, extra=()):
+    # extra (deck, folder) jobs run in the same slots, after the fit's own
+    started = time.time()
+    top = Top()
+    sweep_band = 1 << max(len(top.bands) - 3, 0)
+    print(f"fit: corner {env['name']}, {len(top.bands)} band bits, tuning sweep in band {sweep_band}", flush=True)
+    parts = ring_parts(top, sweep_band)
+    ring_folders = [folder / f"ring_{index}" for index in range(len(parts))]
+    blocks_folder = folder / "blocks"
+    sweeps = sweep_jobs(env, top, sweep_band, folder)
+    rings = [(ring_deck(env, top, codes, sweep_band if index == len(parts) - 1 else None), ring_folder)
+             for index, (codes, ring_folder) in enumerate(zip(parts, ring_folders))]
+    # the longest first, so that the slots end together
+    jobs = [sweeps[0], (blocks_deck(env, top), blocks_folder), rings[1], rings[0], rings[2]] + sweeps[1:]
+    run_decks(jobs + list(extra))
+    print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
+
     # the decks write their values to a file of their own, since ngspice's notes on stderr can
     # break a line of the log
-    vpre = printed((ring_folder / "values.txt").read_text(), "vpre")
-    ring = analyse_ring(ring_folder, codes, sweep_band)
+    vpre = printed((ring_folders[0] / "values.txt").read_text(), "vpre")
+    ring = analyse_ring(ring_folders, parts, sweep_band)
     pfd = analyse_pfd(blocks_folder, env["vdd"])
-    sweep = analyse_sweep(sweep_folder, vpre)
+    sweep = analyse_sweep(folder, vpre)
     blocks = analyse_blocks((blocks_folder / "values.txt").read_text(), blocks_folder, env["vdd"])
     params, checks = fit_params(ring, pfd, sweep, blocks, vpre, sweep_band)
     record = {"corner": env["name"], "band_bits": len(top.bands), "checks": checks,

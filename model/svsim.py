@@ -48,12 +48,28 @@ def step_response(params_path, folder, band, m, vctrl, step, settle, cycles):
     program = compile_bench([MODELS / "step_bench.sv"], folder, top="step_bench")
     text = run(program, params_path, [f"band={band}", f"divm={m - 4}", f"vctrl={vctrl:.6f}",
                                       f"step_ns={step * 1e9:.6f}", f"settle={settle}", f"cycles={cycles}"])
+    rows = edge_table(text, cycles)
+    return {"before": rows[0][1], "errors": [row[1] for row in rows[1:]],
+            "vctrl": [row[2] for row in rows[1:]], "f_vco": [row[3] for row in rows[1:]]}
+
+
+def edge_table(text, cycles):
+    # the step bench's rows: the edge before the step, then one a recorded cycle
     rows = []
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] == "edge":
-            rows.append([float(value) for value in fields[1:]])
+            try:
+                rows.append([float(value) for value in fields[1:]])
+            except ValueError:
+                raise SimError(f"unparsed step bench row {line!r}") from None
+            if len(rows[-1]) != 4:
+                raise SimError(f"step bench row {line!r} has {len(rows[-1])} values, not 4")
     if len(rows) != cycles + 1:
         raise SimError(f"step bench reported {len(rows)} edges, expected {cycles + 1}")
-    return {"before": rows[0][1], "errors": [row[1] for row in rows[1:]],
-            "vctrl": [row[2] for row in rows[1:]], "f_vco": [row[3] for row in rows[1:]]}
+    return rows
+
+
+def edge_rows(text, cycles):
+    # the phase error (s) at each recorded REF edge after the step
+    return [row[1] for row in edge_table(text, cycles)[1:]]
