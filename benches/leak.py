@@ -3,6 +3,7 @@
 
 import math
 import subprocess
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +20,7 @@ import leakmeasure as lm  # noqa: E402
 import loop  # noqa: E402
 import paramset  # noqa: E402
 import pllmeasure as pm  # noqa: E402
-from spicerun import BenchError, corner, finish, printed, start_ngspice  # noqa: E402
+from spicerun import BenchError, corner, printed, run_ngspice  # noqa: E402
 
 N_DIV = 16
 INJECTED = [5e-9, 15e-9, 50e-9, -20e-9]
@@ -42,8 +43,8 @@ def ring_at(env, params, sweep_band, folder):
 
     The band loads and their exponent are the corner fit's, because the sweep runs one band only.
     """
-    sweep = fit.analyse_sweep(folder, params["vpre"])
-    vpre = sweep["volts"][[offset for offset, _ in fit.SWEEP].index(0.0)]
+    sweep = fit.analyse_sweep(folder, params["vpre"], start=False)
+    vpre = sweep["vpre"]
     tuning = fm.tuning_fit(sweep["volts"], sweep["freqs"], vpre)
     ring = {name: params[name] for name in RING_NAMES}
     ring.update({
@@ -192,29 +193,27 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"leak: corner {env['name']} at {env['temp']:g} C and {env['vdd']:g} V", flush=True)
 
-    # fit the model at the corner
-    params, _ = fit.run_fit(env, folder / "fit")
-    sweep_band = 1 << max(len(fit.Top().bands) - 3, 0)
+    # fit the model at the corner, with the ring swept at the other temperature extremes in the
+    # same ngspice slots
+    top = fit.Top()
+    sweep_band = 1 << max(len(top.bands) - 3, 0)
+    sweeps = {temperature: folder / f"sweep_{temperature:g}C" for temperature in (COLD, HOT)
+              if temperature != env["temp"]}
+    extra = [job for temperature, sweep_folder in sweeps.items()
+             for job in fit.sweep_jobs(dict(env, temp=temperature), top, sweep_band, sweep_folder, start=False)]
+    params, _ = fit.run_fit(env, folder / "fit", extra)
     lock = paramset.lock_point(params, N_DIV)
     print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
           f"Kr {lock['kr']:.3f} /V ({(time.time() - started) / 60:.1f} min)", flush=True)
 
-    # measure the hold node at the lock point, and sweep the ring at the other temperature extremes,
-    # two ngspice runs at a time
-    jobs = {"standby": (hold.standby_deck(env, lock["vctrl"]), folder / "standby")}
-    for temperature in (COLD, HOT):
-        if temperature != env["temp"]:
-            text, _ = fit.sweep_deck(dict(env, temp=temperature), fit.Top(), sweep_band)
-            jobs[temperature] = (text, folder / f"sweep_{temperature:g}C")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = dict(zip(jobs, pool.map(lambda job: finish(start_ngspice(*job), job[1]), jobs.values())))
+    # measure the hold node at the lock point
+    text = run_ngspice(hold.standby_deck(env, lock["vctrl"]), folder / "standby")
     rings = {}
     for temperature in (COLD, HOT):
-        if temperature in jobs:
-            rings[temperature] = ring_at(dict(env, temp=temperature), params, sweep_band, jobs[temperature][1])
+        if temperature in sweeps:
+            rings[temperature] = ring_at(dict(env, temp=temperature), params, sweep_band, sweeps[temperature])
         else:
             rings[temperature] = ring_of(params)
-    text = logs["standby"]
     measured = {1: printed(text, "leak_standby_na") * 1e-9, 0: printed(text, "leak_open_standby_na") * 1e-9}
     print(f"leak: hold node at VCTRL {lock['vctrl']:.4f} V: {measured[1] * 1e9:.4f} nA with HOLD high, "
           f"{measured[0] * 1e9:.4f} nA with HOLD low and the pumps off (schematic, "
@@ -229,6 +228,7 @@ def main():
     print(f"readings = {len(readings)}")
     print(f"error_pct = {error:.3f}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     return 0
 
 

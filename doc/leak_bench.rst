@@ -17,17 +17,17 @@ or ``signoff sim signoff/arihold.toml leak --corner NAME``.
 Steps
 -----
 
-The bench runs these steps at the corner, two ngspice runs at a time:
+The bench runs these steps at the corner, three ngspice runs at a time:
 
 #. ``model/fit.py`` fits the loop model's parameter set from block runs of the
-   schematic. The model's lock point at N = 16 gives the band and the VCTRL of
-   the readings.
+   schematic (the loop model document gives them). The fit's tuning sweep runs
+   again at -40 C and at 105 C, where the corner is not already at that
+   temperature, in the same slots, for the temperature case. The model's lock
+   point at N = 16 gives the band and the VCTRL of the readings.
 #. The hold bench's standby run (``standby_deck`` in ``benches/hold.py``)
    starts from that VCTRL. It gives the current into C1 with HOLD high in the
    standby state (leak_na), and with HOLD low, PD low and the pumps off
    (leak_open_na).
-#. The fit's tuning sweep runs again at -40 C and at 105 C, where the corner is
-   not already at that temperature, for the temperature case.
 #. The measured currents replace leak_hold and leak_run in the parameter set,
    and ``tb/leak_tb.sv`` runs one reading a simulation, three at a time.
 

@@ -38,6 +38,7 @@ SWEEP = [0.0, 0.07, 0.14, -0.07, -0.14]
 # for the start delay
 SWEEP_PARTS = [[0], [1], [2], [3], [4]]
 SWEEP_STOP = 35e-9
+SWEEP_SPREAD = 0.15
 START_STOP = 40e-9
 # Two REF pulses clock START in low before it rises, as in the loop, where REF runs through
 # standby; without them the counter releases from its operating point two VCO periods late
@@ -487,8 +488,13 @@ def analyse_sweep(folder, vpre, start=True):
                 if fb.size == 0:
                     raise BenchError(f"no FB edge within {START_STOP * 1e9:.0f} ns of the release at VPRE")
                 delay = float(fb[0] - RELEASE - 2 * (FIT_DIVM + 4) / freqs[-1])
+    # Where the operating point needs ngspice's transient fallback (at -40 C), VCTRL does not
+    # keep its .ic value, so the fit takes the measured points and needs only their spread.
+    if max(volts) - min(volts) < SWEEP_SPREAD:
+        raise fm.FitError(f"the sweep's VCTRL points span {max(volts) - min(volts):.3f} V, under {SWEEP_SPREAD} V")
     fit = fm.tuning_fit(volts, freqs, vpre)
-    return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay}
+    own_vpre = printed((Path(folder) / "sweep_0" / "values.txt").read_text(), "vpre")
+    return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay, "vpre": own_vpre}
 
 
 def analyse_blocks(text, folder, vdd):
