@@ -45,20 +45,24 @@ def first_below(trials, f_max):
 def next_trial(trials, f_max, top):
     """The code to run next towards the first band under f_max, or None.
 
-    It steps up from the slowest code at f_max or above, unless that is band 0 alone, when it
-    steps down from the fastest code under f_max.
+    Between the slowest code at f_max or above and the next code under it, 1/f is taken as
+    linear in the code; with no code under f_max it steps up by one.
     """
     fast = [code for code, freq in trials.items() if freq >= f_max]
-    slow = [code for code, freq in trials.items() if freq < f_max and (not fast or code > max(fast))]
-    if fast and slow and min(slow) - max(fast) <= 1:
+    if not fast:
         return None
-    if slow and (not fast or max(fast) == 0):
-        step = min(slow) - 1
-    elif fast:
-        step = max(fast) + 1
+    low = max(fast)
+    slow = [code for code, freq in trials.items() if 0 < freq < f_max and code > low]
+    if not slow:
+        step = low + 1
     else:
-        return None
-    if not 0 <= step <= top or step in trials:
+        high = min(slow)
+        span = high - low
+        if span <= 1:
+            return None
+        share = (1 / f_max - 1 / trials[low]) / (1 / trials[high] - 1 / trials[low])
+        step = low + max(1, min(span - 1, math.ceil(share * span)))
+    if step > top or step in trials:
         return None
     return step
 

@@ -107,8 +107,25 @@ def test_first_below_brackets():
 
 
 def test_next_trial_steps_towards_the_bracket():
-    print("all guesses fast steps up, all slow steps down, a bracket or a used code stops")
-    assert hm.next_trial({0: 1.1e9, 4: 8.5e8, 5: 8.2e8, 6: 8.1e8, 32: 2.7e8}, 800e6, 63) == 7
-    assert hm.next_trial({0: 1.1e9, 4: 7.9e8, 5: 7.6e8, 6: 7.3e8, 32: 2.7e8}, 800e6, 63) == 3
+    print("1/f linear between the bracketing codes places the next trial; a bracket or a used code stops")
+    # 1/f = (1 + code / 10) / 1 GHz: 800 MHz falls at code 2.5
+    trials = {code: 1e9 / (1 + code / 10) for code in (0, 8)}
+    assert hm.next_trial(trials, 800e6, 63) == 3
+    assert hm.next_trial({code: 1e9 / (1 + code / 10) for code in (0, 1, 8)}, 800e6, 63) == 3
+    assert hm.next_trial({0: 1.1e9, 4: 8.5e8, 5: 8.2e8, 6: 8.1e8}, 800e6, 63) == 7
     assert hm.next_trial({0: 1.1e9, 5: 8.2e8, 6: 7.7e8}, 800e6, 63) is None
     assert hm.next_trial({0: 1.1e9, 63: 8.5e8}, 800e6, 63) is None
+    assert hm.next_trial({0: 7.9e8, 1: 7.5e8}, 800e6, 63) is None
+
+
+def test_next_trial_from_a_far_guess():
+    print("a guess far past the bracket comes back in a few trials, in either direction")
+    for truth in (3, 20, 40):
+        frequency = {code: 800e6 * (1.04 ** (truth - code - 0.5)) for code in range(64)}
+        trials = {0: frequency[0], 16: frequency[16], 42: frequency[42], 43: frequency[43], 44: frequency[44]}
+        for _ in range(6):
+            if hm.first_below(trials, 800e6) is not None:
+                break
+            step = hm.next_trial(trials, 800e6, 63)
+            trials[step] = frequency[step]
+        assert hm.first_below(trials, 800e6) == truth
