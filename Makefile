@@ -24,7 +24,13 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-standby leak model osc:
+standby: deps
+	signoff sim signoff/arihold.toml hold --corner $(CORNER)
+
+leak model: deps
+	signoff sim signoff/arihold.toml $@ --corner $(CORNER)
+
+osc:
 	@echo "make $@: its bench was written for the second-cut cells and is not in signoff/arihold.toml (see signoff/pending)"
 	@exit 1
 
