@@ -882,3 +882,127 @@ first cut's, and every entry above that describes the second cut describes
 cells that are in the history of main, not in analog/. The fix to carry
 forward is a bias that recovers from the ring's start within a few reference
 cycles, found with a deck of the ring's start alone, before the loop bench.
+
+Hold, model and leak benches too slow for CI
+--------------------------------------------
+
+The hold, model and leak benches came back into sign-off with the second-cut
+cells, where they had taken 11 to 23, 6 to 10 and up to 19 minutes a corner.
+The first run of the hold bench on this branch (``signoff sim`` at
+ss_105C_1v71, schematic, run folder base_hold_ss, load average 13 on 8 cores)
+took 17.1 minutes: 6.3 for the five-point VCTRL scan, 0.5 for the standby run
+and 10.3 for the band search and the two timed runs, each a 72 to 76 ns
+transient of the ring, bias generator, buffers and div2 at about 1 s a
+nanosecond. It gave wake_error 0.024% at VCTRL 0.55 V in band 10. Reading the
+kit's models costs about 2 s a run under signoff's header, so the time is in
+the transients, and the cuts are to them:
+
+- The scan in the fastest band found the relative gain at 105 C highest at the
+  bottom of the window (2.03, 2.03, 1.57 and 1.27 /V over 0.45 to 0.85 V in
+  0.1 V steps at ss_105C_1v71). Three points (0.45, 0.65 and 0.85 V) now run
+  side by side, each timed to F_MIN only.
+- The band search no longer needs six successive trials. The fastest band and
+  band 16 at the lock point give a first guess with 1/f linear in the code, and
+  the guess and its two neighbours run side by side. At ss_105C_1v71 the guess
+  was band 5 and band 6 was kept, as the full search had kept band 10 at
+  0.55 V.
+- The standby run and the band 16 run go side by side, and the kept band's
+  trial is its locked frequency.
+
+The first attempt took band 63 as the anchor of the guess. At 0.65 V and
+ss_105C_1v71 it runs under 200 MHz and could not be timed in its 72.5 ns
+run, so the search started from code 31 and stepped down a code at a time
+(stopped). The second took band 32 with the run timed to F_MIN, and stopped
+with "band 32 runs at 0.0 MHz" (273 MHz). Band 16, timed to F_MIN / 2, is the
+anchor now. The bench then took 4.6 minutes (5.9 minutes of ngspice CPU) at
+ss_105C_1v71 and gave wake_error 0.019% in band 6 at 0.65 V (run folder
+hold_ss3).
+
+At ff_n40C_1v89 (run folder hold_ff) band 16 ran at 1356 MHz at 0.85 V, above
+F_MAX, and the guess from it fell on band 43, where bands 42 to 44 ran at 670
+to 697 MHz. The search then stepped up one code at a time from band 16 and
+would have needed some 20 trials, so it was stopped. The next trial now comes
+from 1/f linear between the codes that bracket F_MAX, and the same corner kept
+band 36 (783.2 MHz, band 35 at 806.1 MHz) after two more trials (hold_ff2).
+
+The hold bench's runs on this branch (``signoff sim``, schematic, at 105 C
+through the row's ``at``, load average 12 to 15 on 8 cores):
+
+============  ==========  ====  ==========  =======  ==========  =======  ===========
+Corner        Lock VCTRL  Band  Droop (uV)  Kr (/V)  wake_error  Minutes  CPU minutes
+============  ==========  ====  ==========  =======  ==========  =======  ===========
+tt_025C_1v80  0.85 V      12    50.1        1.63     0.0065%     2.9      5.9
+ss_105C_1v71  0.65 V      6     93.1        2.03     0.0190%     4.6      5.9
+ff_n40C_1v89  0.85 V      36    37.5        1.38     0.0067%     5.3      8.4
+============  ==========  ====  ==========  =======  ==========  =======  ===========
+
+The tt and ss runs (hold_tt, hold_ss3) were made before the change to the
+next trial. Both found their band among the first guess and its neighbours,
+where the change does not act.
+
+Fit's ring runs against the loop
+--------------------------------
+
+The loop bench's model agreement had missed at ss_105C_1v71 because the
+model's first phase error was 2 ns off the transistors' ("Model ring slow at
+ss_105C_1v71" above). The fit's ring runs now keep the PFD, both pumps and the
+hold cell idle as in the loop, with VCTRL on C1. Three things turned up on the
+way, all in fit runs at ss_105C_1v71 (``python3 model/fit.py --corner``,
+schematic, run folders fit_ss to fit_ss5):
+
+- The tuning sweep stepped VCTRL on C1 through plateaus with a test current.
+  No plateau settled: at -0.15 V the ring went from 715.5 to 798.3 MHz within
+  the plateau's last 35 ns, and at -0.08 V from 517 to 702 MHz over 50 ns,
+  because VBP follows VCTRL through the follower and its decoupling over well
+  over 50 ns. The sweep with VCTRL forced by a source had the same 40 ns
+  plateaus. Each point now runs from its own operating point, with C1 started
+  there through ``.ic``.
+- The start delay was measured on a ring that was already running. START was
+  high at the operating point, so the counter's RUN came up high and the ring
+  started at t = 0, 2 ns before its release, at about 1270 MHz for the first
+  9 ns. fb_delay read -5.9 ns. With START low and one REF edge it read
+  5.04 ns, because the divider's output buffer powered up disabled and took
+  the ring's first two edges (FB after the 19th ring edge instead of the 17th).
+  The run at VPRE now clocks START in low with two short REF pulses and sets
+  both buffers' enable flip-flops as the loop bench does. fb_delay then read
+  1.866 ns, where a start run of the whole pll at the model's lock point (band
+  4, VCTRL 0.6916 V, the loop bench's start sequence, run folder loopfreq_ss)
+  gives 1.838 ns.
+- With the pumps and hold cell in place, band 0 at VPRE ran at 1044.57 MHz,
+  against 1044.12 MHz in the lighter deck with VCTRL forced and no pumps, and
+  the two decks took about as long. The band runs keep every cell.
+
+In the same start run the loop's ring ran at 798.56 MHz where the fitted model
+(fit_ss5) gives 800.00 MHz, 0.18% apart.
+
+Leak window over its drift cap with the regenerated tt set
+----------------------------------------------------------
+
+The fit's sweep points now start settled, and Kr at the N = 16 lock came out
+1.04 /V at tt_025C_1v80 (model bench, run folder model_tt), where the
+plateau sweep had given about 1.36 /V. With ``tb/params_tt.txt`` generated from
+that fit, the logic bench (``signoff sim`` logic at tt_025C_1v80, run folder
+logic_tt) failed two checks of 23 cases: leak_50n and leak_50n_spur moved VCTRL
+by 50.8 mV against the 40 mV drift cap. This is the known limit of whole FB
+periods at low Kr ("Drift over 40 mV at 50 nA" above), now reached at tt.
+The finer count of review finding T4 is the fix, on the logic side.
+
+Bandwidth under its floor at N = 8 at the fast cold corner
+----------------------------------------------------------
+
+The model bench at ff_n40C_1v89 (``signoff sim``, loop model fitted to the
+schematic, run folder model_ff) gave a lowest -3 dB bandwidth of 1.496 MHz
+against the 1.5 MHz floor. At N = 8 the band search keeps band 63, the
+slowest, because even that band counts above 64 at VPRE there, and the loop
+locks at VCTRL 0.777 V, 0.1 V above VPRE, where Kr falls to 0.85 /V. The
+other N lock within 0.02 V of VPRE at 1.00 to 1.03 /V and 1.72 to 1.77 MHz.
+The fix is in the ring: the slowest band must reach 400 MHz near VPRE at that
+corner, which the oscillator bench's range_low row also asks. The same fit put
+the bias pole at zero, as the first bias pole fit did.
+
+The model bench took 9.9, 9.3 and 15.5 minutes (17.7, 15.3 and 30.6 minutes
+of simulator CPU) at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89, against 6
+to 10 minutes in the previous edition, whose sweep stepped VCTRL within one
+run and whose ring runs left out the pumps and hold cell. The ring runs at
+ff_n40C_1v89 are the slowest because that ring runs fastest. At a load average
+of 10 to 15 on 8 cores the aim of about 8 minutes a corner was not reached.

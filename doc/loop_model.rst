@@ -116,18 +116,59 @@ SystemVerilog models read it at time 0 from the file named by
      - second PFD driven with lags of 0.10 to 0.42 ns each way
    * - fb_delay
      - first FB edge after the releasing REF edge, less N VCO periods (s)
-     - tuning sweep with the counter and div2, N = 16, VCTRL at VPRE
+     - the sweep's run at VPRE with the counter and div2, N = 16, started as the loop bench starts
    * - ring_f0, ring_v0, ring_vmin, ring_vmax, ring_a1 to ring_a3, ring_p, ring_cu0 to ring_cu5
      - ring tuning model
-     - band 0, each single bit, all bits and all but the top one at VPRE; one band at six VCTRL plateaus
+     - band 0, each single bit and all bits at VPRE; one band at five VCTRL points
    * - kr_r0 to kr_r3, kr_0 to kr_3, ripple_gain
      - register values for pll_ctrl
      - computed from the above
 
+Ring runs
+---------
+
+The ring runs keep every cell of the loop in place. The PFD holds both pumps
+idle (PUMP_EN low), so their idle current flows into VX and VCB as it does in
+lock, and VCTRL sits on C1 through the closed hold switch. No source forces
+VCTRL:
+
+- The band runs hold PRESET high, which ties C1 to VPRE as the band search
+  does, and time each code from 25 to 35 ns after the ring starts (45 ns for
+  the codes with the top bit). The sweep band's run carries a 5 uA step into
+  VX after its window, for the bias pole.
+- The tuning sweep starts C1 at each VCTRL point through ``.ic``, so the bias
+  generator starts settled there, and times the ring over the same window.
+  VBP follows a step of VCTRL on C1 for well over 50 ns, so stepping one run
+  through plateaus would never settle. The ring's level at VPRE, its gain and
+  the start delay come from the sweep, and the bank's loads from the band runs.
+- The run at VPRE has the counter and div2. It clocks START in low with two
+  short REF pulses and releases the ring on the next REF edge, with both
+  output buffers' enable flip-flops set as in lock, as the loop bench's start
+  run does.
+
+The fit runs nine ngspice decks (three of band runs, five of sweep points and the
+block runs), three at a time.
+
+Model agreement
+---------------
+
+``agreement.transistor_start_error`` compares the model with a transistor
+loop run started in lock with a phase error, over its first ten reference
+cycles. You give it the parameter set, the band, the run's REF and FB rising
+edges and the releasing REF edge. The SystemVerilog model starts in the same
+band at the VCTRL where it runs at N fREF, as the transistor run was started,
+and its REF edges after the release are moved until its first comparison sees
+the transistors' first phase error. The figure is the largest difference of
+the phase error (REF minus FB) over the ten cycles, as a share of that first
+error. Both starts are in lock, so what is compared is the walk that the loop
+makes from the same error, and not the model's frequency error at a given
+VCTRL, which the leak and wake figures carry. Pass ``vctrl`` to start the
+model at the transistors' own VCTRL instead.
+
 Running
 -------
 
-You run the bench at one corner with
+You run the bench at one corner with ``make model CORNER=tt_025C_1v80`` or
 ``signoff sim signoff/arihold.toml model --corner tt_025C_1v80``. It prints
 bw_min_mhz, bw_max_mhz and peaking_db over N = 8 to 16, and relock_us and
 relock_phase_ns from wakes at N = 16 and N = 8 after 50 us of standby. To
@@ -140,14 +181,13 @@ parameter file.
 Results
 -------
 
-These runs were made on the second cut of the analog blocks, which is not in
-the current edition (the datasheet explains why), and the bench is not in
-sign-off. It was not run on the first-cut cells now in analog/.
-
-The model bench ran once at each corner under ``signoff sim``, with the loop
-model fitted to the schematic (four band bits, the re-centred pumps and bias
-generator). The bandwidth and peaking are the extremes over N = 8 to 16, and
-the wake figures the worse of N = 16 and N = 8 after 50 us of standby.
+The model bench ran once at each corner under ``signoff sim`` on the cells of
+this edition (six-bit ring, matched pump reference, C2 in M units, standby
+bias), with the loop model fitted to the schematic. The bandwidth and peaking
+are the extremes over N = 8 to 16, and the wake figures the worse of N = 16
+and N = 8 after 50 us of standby. Run times are wall minutes and ngspice and
+Icarus CPU minutes on a machine shared with other runs (load average 10 to 15
+on 8 cores), with three ngspice runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -158,71 +198,75 @@ the wake figures the worse of N = 16 and N = 8 after 50 us of standby.
      - ff_n40C_1v89
      - Limit
    * - lowest -3 dB bandwidth (MHz)
-     - 2.023
-     - 2.009
-     - 1.538
+     - 1.672
+     - 2.826
+     - 1.496 (missed)
      - 1.5 at least
    * - highest -3 dB bandwidth (MHz)
-     - 2.047
-     - 2.592
-     - 1.642
+     - 1.758
+     - 2.926
+     - 1.769
      - 3.5 at most
    * - largest peaking (dB)
-     - 0.87
-     - 0.677
-     - 1.415
+     - 0.951
+     - 0.503
+     - 1.347
      - 2 at most
    * - relock, wake request to lock (us)
-     - 1.52
-     - 1.28
-     - 1.78
+     - 1.14
+     - 1.30
+     - 1.04
      - 2 at most
    * - largest phase error over 2 us after lock (ns)
-     - 0.104
-     - 0.181
-     - 0.072
+     - 0.132
+     - 0.068
+     - 0.137
      - 0.4 at most
    * - Kr at the lock, N = 16 (/V)
-     - 1.75
-     - 2.17
-     - 1.20
+     - 1.04
+     - 1.76
+     - 1.02
+     -
+   * - fb_delay (ns)
+     - 1.76
+     - 1.87
+     - 1.46
      -
    * - SystemVerilog against linear step response (% of the step)
      - 1.34
-     - 1.58
-     - 0.78
+     - 1.52
+     - 1.10
      - 5 in the unit test
    * - bias settling after PD falls (us)
-     - 0.245
-     - 0.395
-     - 0.138
+     - 0.257
+     - 0.411
+     - 0.146
      -
-   * - bench time (minutes, loaded machine)
-     - 8.5
-     - 6.2
-     - 10.4
+   * - bench time (wall minutes / CPU minutes)
+     - 9.9 / 17.7
+     - 9.3 / 15.3
+     - 15.5 / 30.6
      -
 
-The loop bench at tt_025C_1v80 (``signoff sim``, settling run with the PFD,
-pumps, bias generator and hold cell as transistors) compared its 75 cycles of
-phase error from a 2 ns step with the SystemVerilog model's from the same band
-and VCTRL. The largest difference was 12.3% of the initial error (-1.926 ns in
-the transistors, -1.952 ns in the model), against the specification's 20%. The
-transistor loop settles to -52 ps of static phase error, which the model, with
-its averaged pump currents, does not have.
+The run folders are model_tt, model_ss and model_ff.
 
-At ss_105C_1v71 the same comparison missed: 218.55%. From band 1 at the loop
-bench's VCTRL of 0.6258 V the model's first error was -3.996 ns against
--1.960 ns in the transistors, so the model's ring runs about 10% slower there
-than the loop's (786.2 MHz in the loop bench's start run). The fit's ring
-runs leave out the pumps and hold VCTRL with a source, and this is the likely
-cause, as it is for fb_delay below. It is not mended yet. The loop bench was
-not run at ff_n40C_1v89.
+The lowest bandwidth misses its limit at ff_n40C_1v89 by 0.3%. There N = 8
+keeps band 63, the slowest, whose count at VPRE is still above 64, so the
+loop locks at VCTRL 0.777 V, 0.1 V above VPRE, where Kr is 0.85 /V against
+1.02 /V at the other N. The bank's slowest band must reach 400 MHz nearer VPRE
+at that corner (the oscillator bench's range_low row). At the same corner the
+bias pole fitted to zero (1.6e-23 s), as in "Bias pole fit collapsed to zero"
+in the design notes, so the model there has no bias pole.
 
-The lowest bandwidth sits at ff_n40C_1v89, where Kr at the lock is 1.2 /V
-against 1.75 /V at tt, and is 2.5% above its limit. The ring's four-bit bank
-puts the lock up to 0.065 V from VPRE (ss_105C_1v71, N = 16 in band 0), which
-moves Kr with it.
+A start run of the whole pll at ss_105C_1v71, with the loop bench's start
+sequence and the pumps off, at the model's N = 16 lock point (band 4, VCTRL
+0.6916 V, parameters from a fit of the same cells), ran the ring at
+798.56 MHz where the model gives 800.00 MHz (0.18%), and put the first FB edge
+1.838 ns after N VCO periods where the fit measured 1.866 ns. Before the ring
+runs kept the loop's cells and their start, the loop bench had found the
+model's first phase error 2 ns off the transistors' at that corner. The
+agreement row itself comes from the loop bench, which had not been run with
+``transistor_start_error`` when these figures were taken.
 
 Limits of the model
 -------------------
@@ -232,10 +276,13 @@ Limits of the model
 - The bias generator is one pole, and the VCB follower's own dynamics are
   left out. After a current step into VX the transistors overshoot by about
   9% and recover over about 30 ns as the follower takes the current (tt).
-- fb_delay comes from the tuning sweep, which leaves out the pumps and holds
-  VCTRL with a source. It reads 3.38 ns at tt_025C_1v80, where the loop
-  bench's start run, with every block, reads 1.44 ns. The model's first FB edge
-  after a wake is therefore about 2 ns later than the transistors'.
+- The VCB follower also sets how fast the ring follows VCTRL: after a step of
+  VCTRL on C1 the ring's frequency moves for well over 50 ns, where the model
+  moves it at once.
+- fb_delay is measured with both output buffers enabled, as in lock. After a
+  wake from standby the divider's buffer needs three ring edges to enable
+  after PD falls, so the transistors' first FB edge can come two VCO periods
+  later than the model's.
 - Each band is the same tuning curve scaled by its load, so the model's Kr at
   the lock depends on VCTRL alone.
 - The PFD is ideal apart from its reset pulse and WIDE threshold. There is no
