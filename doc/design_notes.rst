@@ -1006,3 +1006,30 @@ to 10 minutes in the previous edition, whose sweep stepped VCTRL within one
 run and whose ring runs left out the pumps and hold cell. The ring runs at
 ff_n40C_1v89 are the slowest because that ring runs fastest. At a load average
 of 10 to 15 on 8 cores the aim of about 8 minutes a corner was not reached.
+
+Sweep points at -40 C left their initial condition
+--------------------------------------------------
+
+In the leak bench at ss_105C_1v71 (``signoff sim``, run folder leak_ss) the
+fit's sweep at -40 C asked for VCTRL at VPRE (0.5127 V) and 0.07 and 0.14 V
+either side. Four of the five operating points failed gmin and source
+stepping, and ngspice's transient fallback left C1 where it settled: 0.4288,
+0.4873, 0.5458 and 0.3118 V. The fifth converged and kept 0.4427 V. The ring
+was timed at the measured VCTRL, so the tuning fit was sound, but the bench
+took the first point as the -40 C VPRE, 84 mV low, and its temperature case
+searched the band there. VPRE now comes from the sweep's own operating point,
+which does not depend on VCTRL, and the fit fails a sweep whose points span
+less than 0.15 V. The ss leak run was not repeated after the change.
+
+Temperature case of the leak reading, on this edition's fit
+------------------------------------------------------------
+
+The leak bench at tt_025C_1v80 (``signoff sim``, run folder leak_tt) read
+24.78 nA against 15.00 nA, 65.2%, in the band searched on the -40 C ring
+(band 12, count 64) and read on the 105 C ring. The recount at VPRE gave r =
+0.914, where the corner's Kr table gives 0.928 /V, while the 105 C ring runs
+at 1.606 /V at the lock (a table fitted to the 105 C ring gives 1.614 /V).
+The cause is the one of "Reading after a temperature change misses by 39%"
+above, larger now that the settled sweep puts Kr at the tt lock at 1.04 /V.
+Every other reading at that corner was within 14.4% (hold_p50, with 50.8 mV
+of drift).

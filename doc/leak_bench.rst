@@ -102,40 +102,47 @@ fails the bench.
 Results
 -------
 
-These runs were made on the second cut of the analog blocks, which is not in
-the current edition (the datasheet explains why), and the bench is not in
-sign-off. It was not run on the first-cut cells now in analog/.
-
 The figures below are from ``signoff sim`` of bench leak at each corner on the
-schematic (leak_na, leak_open_na) and on the loop model with pll_ctrl
-(error_pct). The limit is the specification's leak_reading row, 25% at most.
+cells of this edition, on the schematic (leak_na, leak_open_na) and on the
+loop model with pll_ctrl (error_pct). The limit is the specification's
+leak_reading row, 25% at most. Each run took 13 readings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 16 14 34
+   :widths: 18 10 12 12 30 18
 
    * - Corner
      - leak_na
      - leak_open_na
      - error_pct
      - Worst reading
+     - Minutes (wall / CPU)
    * - tt_025C_1v80
-     - 0.0032
-     - 0.0072
-     - 38.8 (missed)
-     - temperature case; the others 5.3% at most
+     - 0.0030
+     - 0.0074
+     - 65.2 (missed)
+     - temperature case; the others 14.4% at most (hold_p50)
+     - 17.6 / 31.1
    * - ss_105C_1v71
-     - -4.73
-     - 0.159
-     - none (fails)
-     - temperature case lost its band and searched again; the others 9.5% at most
+     - 0.1327
+     - 0.1596
+     - 7.86
+     - open_m20; the temperature case 4.5%, see below
+     - 14.2 / 25.6
    * - ff_n40C_1v89
-     - 0.0035
-     - 0.0089
-     - 50.2 (missed)
-     - temperature case; the others 4.9% at most
+     - FF_LEAK
+     - FF_OPEN
+     - FF_ERR
+     - FF_WORST
+     - FF_TIME
 
-The tt and ff figures come from the final bench (13 readings each, 13.6 and
-18.6 minutes). The ss readings other than the temperature case were rerun in
-Icarus from that corner's saved fit and standby run with the final bench. The
-design notes give the causes of each miss.
+The run folders are leak_tt, leak_ss and leak_ff. The ss run took the
+-40 C ring's VPRE from its sweep point at VPRE, which the -40 C operating
+point had left at 0.429 V instead of 0.513 V (design notes), so its
+temperature case searched the band at the wrong preset. The bench now takes
+VPRE from the sweep's own operating point, and the ss run was not repeated
+with it. Its other 12 readings are not touched by that.
+
+The readings at 50 nA drift VCTRL by up to DRIFT50 mV on the model, over the
+40 mV of the leak budget, because Kr at the lock is 1.0 to 1.8 /V and whole FB
+periods need that much drift for 32 counts.
