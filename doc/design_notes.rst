@@ -1033,3 +1033,12 @@ The cause is the one of "Reading after a temperature change misses by 39%"
 above, larger now that the settled sweep puts Kr at the tt lock at 1.04 /V.
 Every other reading at that corner was within 14.4% (hold_p50, with 50.8 mV
 of drift).
+
+At ff_n40C_1v89 (run folder leak_ff) the same case read 22.27 nA against
+15.00 nA, 48.4%: the table gives 1.034 /V at r = 1.016 and the 105 C ring runs
+at 1.559 /V at the lock. The other readings there were within 6.6%. The leak
+bench took 17.6, 14.2 and 19.1 minutes (31.1, 25.6 and 39.7 minutes of
+simulator CPU) at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89, against up to
+19 minutes in the previous edition. Most of it is the fit of the model bench
+and the sweeps at the other temperatures, which the bench runs in the same
+three slots, so the aim of about 8 minutes a corner was not reached.

@@ -130,11 +130,11 @@ leak_reading row, 25% at most. Each run took 13 readings.
      - open_m20; the temperature case 4.5%, see below
      - 14.2 / 25.6
    * - ff_n40C_1v89
-     - FF_LEAK
-     - FF_OPEN
-     - FF_ERR
-     - FF_WORST
-     - FF_TIME
+     - 0.0035
+     - 0.0089
+     - 48.4 (missed)
+     - temperature case; the others 6.6% at most (hold_m20)
+     - 19.1 / 39.7
 
 The run folders are leak_tt, leak_ss and leak_ff. The ss run took the
 -40 C ring's VPRE from its sweep point at VPRE, which the -40 C operating
@@ -143,6 +143,6 @@ temperature case searched the band at the wrong preset. The bench now takes
 VPRE from the sweep's own operating point, and the ss run was not repeated
 with it. Its other 12 readings are not touched by that.
 
-The readings at 50 nA drift VCTRL by up to DRIFT50 mV on the model, over the
+The readings at 50 nA drift VCTRL by up to 50.8 mV on the model, over the
 40 mV of the leak budget, because Kr at the lock is 1.0 to 1.8 /V and whole FB
 periods need that much drift for 32 counts.

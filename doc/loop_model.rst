@@ -56,15 +56,15 @@ Ripple gain
 A steady leakage I into C1 is cancelled by one pump pulse a cycle, of charge
 I / fREF and short against the cycle. The pulse train's component at fREF has
 amplitude 2I, shared between C1 and VX in the ratio Iint : Ip, so the ring's
-control carries 2 I |Z Hb| at fREF with
+control carries 2 I \|Z Hb\| at fREF with
 
 .. math::
 
    Z = \frac{1}{j\omega C_1} + \frac{I_p}{I_{int}}\,\frac{R}{1 + j\omega R C_2},
    \qquad H_b = \frac{1}{1 + j\omega\tau},\qquad \omega = 2\pi f_{REF}
 
-Narrowband FM puts each sideband at KVCO 2 I |Z Hb| / (2 fREF), so the
-reference spur in dBc is 20 log10(KVCO G I / fREF) with G = |Z Hb|, written to
+Narrowband FM puts each sideband at KVCO 2 I \|Z Hb\| / (2 fREF), so the
+reference spur in dBc is 20 log10(KVCO G I / fREF) with G = \|Z Hb\|, written to
 the parameter set as ripple_gain at N = 16.
 
 Parameter set
