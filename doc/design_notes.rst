@@ -1042,3 +1042,9 @@ simulator CPU) at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89, against up to
 19 minutes in the previous edition. Most of it is the fit of the model bench
 and the sweeps at the other temperatures, which the bench runs in the same
 three slots, so the aim of about 8 minutes a corner was not reached.
+
+With the -40 C VPRE taken from the operating point, the leak bench at
+ss_105C_1v71 (run folder leak_ss2) kept band 0 at -40 C (count 63, VCTRL
+0.506 V); on the 105 C ring that band lost lock and the watchdog searched
+again, as in "Band kept from -40 C lost at 105 C at the slow corner" above, so
+the bench fails there.

@@ -126,8 +126,8 @@ leak_reading row, 25% at most. Each run took 13 readings.
    * - ss_105C_1v71
      - 0.1327
      - 0.1596
-     - 7.86
-     - open_m20; the temperature case 4.5%, see below
+     - none (fails)
+     - temperature case lost its band, see below; the others 7.86% at most (open_m20)
      - 14.2 / 25.6
    * - ff_n40C_1v89
      - 0.0035
@@ -140,8 +140,11 @@ The run folders are leak_tt, leak_ss and leak_ff. The ss run took the
 -40 C ring's VPRE from its sweep point at VPRE, which the -40 C operating
 point had left at 0.429 V instead of 0.513 V (design notes), so its
 temperature case searched the band at the wrong preset. The bench now takes
-VPRE from the sweep's own operating point, and the ss run was not repeated
-with it. Its other 12 readings are not touched by that.
+VPRE from the sweep's own operating point. Rerun with it (run folder
+leak_ss2), the temperature case kept band 0 at -40 C (count 63, VCTRL
+0.506 V), lost lock on the 105 C ring and searched again, so the bench fails
+at ss_105C_1v71 with no figure. Its other 12 readings gave 7.86% at worst
+(open_m20), as in the first run.
 
 The readings at 50 nA drift VCTRL by up to 50.8 mV on the model, over the
 40 mV of the leak budget, because Kr at the lock is 1.0 to 1.8 /V and whole FB
