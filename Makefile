@@ -33,10 +33,14 @@ blocks:
 	  benches/rundeck $$corner benches/$$deck.sp build/blocks/$${deck}_$$corner || exit 1; \
 	done; done
 
-osc: deps
+osc: deps gds
 	signoff sim signoff/arihold.toml osc --corner $(CORNER)
 
-standby leak model:
+standby: deps gds
+	signoff sim signoff/arihold.toml hold --corner $(CORNER)
+
+leak model: deps gds
+	signoff sim signoff/arihold.toml $@ --corner $(CORNER)
 	@echo "make $@: its bench was written for the second-cut cells and is not in signoff/arihold.toml (see signoff/pending)"
 	@exit 1
 

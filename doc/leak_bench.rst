@@ -17,17 +17,17 @@ or ``signoff sim signoff/arihold.toml leak --corner NAME``.
 Steps
 -----
 
-The bench runs these steps at the corner, two ngspice runs at a time:
+The bench runs these steps at the corner, three ngspice runs at a time:
 
 #. ``model/fit.py`` fits the loop model's parameter set from block runs of the
-   schematic. The model's lock point at N = 16 gives the band and the VCTRL of
-   the readings.
+   schematic (the loop model document gives them). The fit's tuning sweep runs
+   again at -40 C and at 105 C, where the corner is not already at that
+   temperature, in the same slots, for the temperature case. The model's lock
+   point at N = 16 gives the band and the VCTRL of the readings.
 #. The hold bench's standby run (``standby_deck`` in ``benches/hold.py``)
    starts from that VCTRL. It gives the current into C1 with HOLD high in the
    standby state (leak_na), and with HOLD low, PD low and the pumps off
    (leak_open_na).
-#. The fit's tuning sweep runs again at -40 C and at 105 C, where the corner is
-   not already at that temperature, for the temperature case.
 #. The measured currents replace leak_hold and leak_run in the parameter set,
    and ``tb/leak_tb.sv`` runs one reading a simulation, three at a time.
 
@@ -102,40 +102,50 @@ fails the bench.
 Results
 -------
 
-These runs were made on the second cut of the analog blocks, which is not in
-the current edition (the datasheet explains why), and the bench is not in
-sign-off. It was not run on the first-cut cells now in analog/.
-
 The figures below are from ``signoff sim`` of bench leak at each corner on the
-schematic (leak_na, leak_open_na) and on the loop model with pll_ctrl
-(error_pct). The limit is the specification's leak_reading row, 25% at most.
+cells of this edition, on the schematic (leak_na, leak_open_na) and on the
+loop model with pll_ctrl (error_pct). The limit is the specification's
+leak_reading row, 25% at most. Each run took 13 readings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 16 14 34
+   :widths: 18 10 12 12 30 18
 
    * - Corner
      - leak_na
      - leak_open_na
      - error_pct
      - Worst reading
+     - Minutes (wall / CPU)
    * - tt_025C_1v80
-     - 0.0032
-     - 0.0072
-     - 38.8 (missed)
-     - temperature case; the others 5.3% at most
+     - 0.0030
+     - 0.0074
+     - 65.2 (missed)
+     - temperature case; the others 14.4% at most (hold_p50)
+     - 17.6 / 31.1
    * - ss_105C_1v71
-     - -4.73
-     - 0.159
+     - 0.1327
+     - 0.1596
      - none (fails)
-     - temperature case lost its band and searched again; the others 9.5% at most
+     - temperature case lost its band, see below; the others 7.86% at most (open_m20)
+     - 14.2 / 25.6
    * - ff_n40C_1v89
      - 0.0035
      - 0.0089
-     - 50.2 (missed)
-     - temperature case; the others 4.9% at most
+     - 48.4 (missed)
+     - temperature case; the others 6.6% at most (hold_m20)
+     - 19.1 / 39.7
 
-The tt and ff figures come from the final bench (13 readings each, 13.6 and
-18.6 minutes). The ss readings other than the temperature case were rerun in
-Icarus from that corner's saved fit and standby run with the final bench. The
-design notes give the causes of each miss.
+The run folders are leak_tt, leak_ss and leak_ff. The ss run took the
+-40 C ring's VPRE from its sweep point at VPRE, which the -40 C operating
+point had left at 0.429 V instead of 0.513 V (design notes), so its
+temperature case searched the band at the wrong preset. The bench now takes
+VPRE from the sweep's own operating point. Rerun with it (run folder
+leak_ss2), the temperature case kept band 0 at -40 C (count 63, VCTRL
+0.506 V), lost lock on the 105 C ring and searched again, so the bench fails
+at ss_105C_1v71 with no figure. Its other 12 readings gave 7.86% at worst
+(open_m20), as in the first run.
+
+The readings at 50 nA drift VCTRL by up to 50.8 mV on the model, over the
+40 mV of the leak budget, because Kr at the lock is 1.0 to 1.8 /V and whole FB
+periods need that much drift for 32 counts.

@@ -76,3 +76,56 @@ def test_garbled_log_fails(text):
     print("a missing or garbled scan fails")
     with pytest.raises(hm.MeasureError):
         hm.osc_points(text)
+
+
+def test_band_trials_in_order():
+    print("band_trial rows come back in the order run, a slow band as 0")
+    trials = hm.band_trials(log("band_trial 63 3.1e8", "band_trial 12 8.1e8", "band_trial 13 0"))
+    assert trials == [(63, 3.1e8), (12, 8.1e8), (13, 0.0)]
+
+
+@pytest.mark.parametrize("row", ["band_trial 12", "band_trial x 8e8", "band_trial 12.5 8e8", "band_trial 12 -1"])
+def test_band_trials_garbled(row):
+    print(f"a garbled row fails: {row!r}")
+    with pytest.raises(hm.MeasureError):
+        hm.band_trials(log(row))
+
+
+def test_band_trials_missing():
+    print("a log with no band_trial rows fails")
+    with pytest.raises(hm.MeasureError):
+        hm.band_trials(log("osc_point 0.5 8e8"))
+
+
+def test_first_below_brackets():
+    print("the kept band is the first under 800 MHz next to one at or above it, in any order")
+    trials = {0: 1.1e9, 32: 2.7e8, 5: 8.18e8, 6: 7.68e8, 4: 8.5e8}
+    assert hm.first_below(trials, 800e6) == 6
+    assert hm.first_below(dict(reversed(list(trials.items()))), 800e6) == 6
+    assert hm.first_below({0: 7.9e8, 1: 7.5e8}, 800e6) == 0
+    assert hm.first_below({0: 1.1e9, 5: 7.9e8, 32: 2.7e8}, 800e6) is None
+
+
+def test_next_trial_steps_towards_the_bracket():
+    print("1/f linear between the bracketing codes places the next trial; a bracket or a used code stops")
+    # 1/f = (1 + code / 10) / 1 GHz: 800 MHz falls at code 2.5
+    trials = {code: 1e9 / (1 + code / 10) for code in (0, 8)}
+    assert hm.next_trial(trials, 800e6, 63) == 3
+    assert hm.next_trial({code: 1e9 / (1 + code / 10) for code in (0, 1, 8)}, 800e6, 63) == 3
+    assert hm.next_trial({0: 1.1e9, 4: 8.5e8, 5: 8.2e8, 6: 8.1e8}, 800e6, 63) == 7
+    assert hm.next_trial({0: 1.1e9, 5: 8.2e8, 6: 7.7e8}, 800e6, 63) is None
+    assert hm.next_trial({0: 1.1e9, 63: 8.5e8}, 800e6, 63) is None
+    assert hm.next_trial({0: 7.9e8, 1: 7.5e8}, 800e6, 63) is None
+
+
+def test_next_trial_from_a_far_guess():
+    print("a guess far past the bracket comes back in a few trials, in either direction")
+    for truth in (3, 20, 40):
+        frequency = {code: 800e6 * (1.04 ** (truth - code - 0.5)) for code in range(64)}
+        trials = {0: frequency[0], 16: frequency[16], 42: frequency[42], 43: frequency[43], 44: frequency[44]}
+        for _ in range(6):
+            if hm.first_below(trials, 800e6) is not None:
+                break
+            step = hm.next_trial(trials, 800e6, 63)
+            trials[step] = frequency[step]
+        assert hm.first_below(trials, 800e6) == truth
