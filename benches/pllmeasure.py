@@ -153,6 +153,23 @@ def crossings(t, v, level, edge="rise", hysteresis=0.0):
     return t[before] + fraction * (t[before + 1] - t[before])
 
 
+def ramp_crossings(t, ramp):
+    """Linearly interpolated times at which a rising phase ramp, in cycles, passes each whole number.
+
+    The ramp must rise throughout, as the phase of a running oscillator does.
+    """
+    t = np.asarray(t, dtype=float)
+    ramp = np.asarray(ramp, dtype=float)
+    if t.ndim != 1 or t.shape != ramp.shape or t.size < 2:
+        raise MeasureError("t and ramp must be 1-D arrays of one length, at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(ramp))):
+        raise MeasureError("t or ramp holds a value that is not finite")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(ramp) <= 0):
+        raise MeasureError("the phase ramp does not rise throughout")
+    whole = np.arange(math.floor(ramp[0]) + 1, math.ceil(ramp[-1]))
+    return np.interp(whole, ramp, t)
+
+
 def phase_error_ps(ref_edges, fb_edges, t_start, t_end, ref_period=None):
     """Offset from each REF rising edge in the window to the nearest FB rising edge.
 

@@ -466,3 +466,41 @@ def test_start_delay_rejects_missing_fb_edge_or_few_clock_edges():
         pm.start_delay([30e-9], clk, 50e-9, 16, 58e-9)
     with pytest.raises(pm.MeasureError, match="CLKOUT edges"):
         pm.start_delay([71e-9], clk[:12], 50e-9, 16, 58e-9)
+
+
+def test_ramp_crossings_of_a_known_phase():
+    print("pllmeasure: whole-cycle crossings of a phase ramp at 50 MHz and of a slowing one")
+    t = np.linspace(0, 100e-9, 11)
+    edges = pm.ramp_crossings(t, 0.25 + 50e6 * t)
+    assert edges == pytest.approx(np.arange(1, 5.25) / 50e6 - 5e-9, abs=1e-15)
+    t = np.linspace(0, 1e-6, 2001)
+    phase = 50e6 * t - 1e12 * t ** 2
+    edges = pm.ramp_crossings(t, phase)
+    assert edges[0] == pytest.approx((50e6 - math.sqrt(50e6 ** 2 - 4e12)) / 2e12, rel=1e-5)
+    assert np.diff(edges)[-1] > np.diff(edges)[0]
+
+
+def test_ramp_crossings_give_the_drift_current():
+    print("pllmeasure: the drift current from ramp crossings, twice the drift reads twice the current")
+    c1, kvco, n_div = 80e-12, -1e9, 16
+    t = np.linspace(0, 1.5e-6, 1501)
+    found = []
+    for current in (50e-9, 100e-9):
+        f_out = 800e6 + kvco * current / c1 * t
+        phase = np.concatenate([[0], np.cumsum((f_out[1:] + f_out[:-1]) / 2 * np.diff(t))]) / n_div
+        edges = pm.ramp_crossings(t, phase)
+        found.append(pm.drift_current(edges, [(0.1e-6, 1.5e-6)], n_div, kvco, c1)[0])
+    assert found[0] == pytest.approx(50e-9, rel=1e-3)
+    assert found[1] == pytest.approx(100e-9, rel=1e-3)
+
+
+def test_ramp_crossings_reject_a_bad_ramp():
+    print("pllmeasure: a falling, flat, short or garbled ramp fails")
+    t = np.linspace(0, 100e-9, 11)
+    for ramp in (-50e6 * t, np.zeros(11), np.r_[50e6 * t[:5], np.nan, 50e6 * t[6:]]):
+        with pytest.raises(pm.MeasureError):
+            pm.ramp_crossings(t, ramp)
+    with pytest.raises(pm.MeasureError):
+        pm.ramp_crossings(t[:1], t[:1])
+    with pytest.raises(pm.MeasureError):
+        pm.ramp_crossings(t, t[:5])
