@@ -1012,3 +1012,52 @@ Each corner took 31 to 40 minutes on a machine shared with other ngspice runs
 the whole loop against 365 ns for the former start and transistor runs
 together, and it is the longest part of the bench, about 4 minutes longer than
 the behavioural run beside it at ss_105C_1v71.
+
+Loop bench run time on the extracted ring
+-----------------------------------------
+
+The loop bench spent about 10 minutes a corner finding its lock point, because
+every band-search, secant and gain run was an ngspice process of its own that
+read the kit's models again, and its behavioural run simulated 4.57 us at
+100 ps steps (17 minutes at ss_105C_1v71) beside the transistor run.
+
+The bench now runs as follows:
+
+* The band search and the secant steps run in one ngspice process. A control
+  loop sets the band sources with alter, and VCTRL follows VPRE through a
+  controlled source in series with an offset source, which the secant steps
+  alter. Values pass between runs in shell variables, since every run starts a
+  plot of its own, and the script replays the printed runs to check the kept
+  band. The search runs only rank the codes, so they are timed from 20 ns with
+  50 ps steps. The kept band is then timed in full at VPRE, as before.
+* The transistor run starts as soon as the lock point is known. The gain runs
+  (a second process) and the behavioural runs go beside it.
+* The counter holds RUN low while START is low, so one REF edge after START
+  rises releases the ring. The transistor run starts its ring at 10 ns instead
+  of 50 ns, and is 40 ns shorter.
+* The behavioural settling run stops when PUMP_EN falls. The leak windows are a
+  behavioural run of their own, from the lock point with the pumps off and
+  REF low, at 1 ns steps. Its FB edges are read where the phase node passes
+  each whole cycle, which needs no fine steps around the edges.
+
+With the ring's extracted netlist (``signoff sim`` of the loop bench, run
+folders /work/runs/loopfast/loop_ss and loop_tt) the lock point took 229 s at
+ss_105C_1v71 and 269 s at tt_025C_1v80, against about 10 minutes before. At
+ss_105C_1v71 the behavioural settling run took about 4.5 minutes and the leak
+run 59 s. The transistor run, however, had not finished when signoff stopped
+the bench at its 60-minute limit, at ss_105C_1v71 and at tt_025C_1v80, so no
+loop row was measured on the extracted ring.
+
+The first 60 ns of the ss_105C_1v71 transistor deck alone (same deck, ring
+started at 10 ns, run folder /work/runs/loopfast/steps) took 1 minute 41 s
+(70 s of analysis, 2486 accepted time points) with the schematic ring. With
+the extracted ring the same 60 ns had not finished after 7 minutes, so each
+nanosecond of the transistor run costs more than 4 times as much once the ring
+is extracted. The extracted ring holds 650 parasitic capacitors. Whether the
+cost comes from more time points or from the larger matrix was not measured. Before the loop bench can meet its time on
+the extracted ring, the extraction must be reduced (for example by merging
+the small parasitic capacitors of each node) or the transistor run shortened.
+The pre-roll of 150 ns and the 60 ns after the VCTRL step are the only parts
+that the bench itself can trim, and they are set by the band bank's off plates
+and the bias generator (see "Transistor run out of lock after the ring's
+start").
