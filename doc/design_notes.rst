@@ -1049,15 +1049,27 @@ the bench at its 60-minute limit, at ss_105C_1v71 and at tt_025C_1v80, so no
 loop row was measured on the extracted ring.
 
 The first 60 ns of the ss_105C_1v71 transistor deck alone (same deck, ring
-started at 10 ns, run folder /work/runs/loopfast/steps) took 1 minute 41 s
-(70 s of analysis, 2486 accepted time points) with the schematic ring. With
-the extracted ring the same 60 ns had not finished after 7 minutes, so each
-nanosecond of the transistor run costs more than 4 times as much once the ring
-is extracted. The extracted ring holds 650 parasitic capacitors. Whether the
-cost comes from more time points or from the larger matrix was not measured. Before the loop bench can meet its time on
-the extracted ring, the extraction must be reduced (for example by merging
-the small parasitic capacitors of each node) or the transistor run shortened.
-The pre-roll of 150 ns and the 60 ns after the VCTRL step are the only parts
+started at 10 ns, run folder /work/runs/loopfast/steps) show where the time
+goes:
+
+=======================  ==============  ==============
+Figure                   schematic ring  extracted ring
+=======================  ==============  ==============
+circuit equations        6108            6248
+accepted time points     2486            4241
+rejected time points     174             911
+Newton iterations        12767           120763
+analysis time (s)        70              672
+=======================  ==============  ==============
+
+The matrix hardly grows, but the extracted ring needs 28 Newton iterations a
+time point against 5, and rejects five times as many steps. Some node of the
+extracted ring converges badly, which points at the netlist (for example a
+node held only by capacitors and off transistors, such as an off plate of the
+band bank) rather than at the bench. That node must be found and fixed in the
+ring's drawing or extraction before the loop bench can run on the extracted
+ring in its time. The schematic run was made with the ring's own file, which
+has no wire loads since the ring was drawn. The pre-roll of 150 ns and the 60 ns after the VCTRL step are the only parts
 that the bench itself can trim, and they are set by the band bank's off plates
 and the bias generator (see "Transistor run out of lock after the ring's
 start").
