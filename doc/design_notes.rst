@@ -1046,7 +1046,11 @@ ss_105C_1v71 and 269 s at tt_025C_1v80, against about 10 minutes before. At
 ss_105C_1v71 the behavioural settling run took about 4.5 minutes and the leak
 run 59 s. The transistor run, however, had not finished when signoff stopped
 the bench at its 60-minute limit, at ss_105C_1v71 and at tt_025C_1v80, so no
-loop row was measured on the extracted ring.
+loop row was measured on the extracted ring. The behavioural runs of those two
+benches had finished, and the bench's own measurement functions, applied to
+their files afterwards, give a mean phase error of 26.98 ps (ss_105C_1v71) and
+3.68 ps (tt_025C_1v80), frequency errors of 0.00028% and 0.00033%, and leak
+drift errors of 1.19% and 1.34%. These are not signoff figures.
 
 The first 60 ns of the ss_105C_1v71 transistor deck alone (same deck, ring
 started at 10 ns, run folder /work/runs/loopfast/steps) show where the time
