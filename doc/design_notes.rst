@@ -1391,3 +1391,68 @@ ss_105C_1v71 (run folder leak_ss2) kept band 0 at -40 C (count 63, VCTRL
 0.506 V); on the 105 C ring that band lost lock and the watchdog searched
 again, as in "Band kept from -40 C lost at 105 C at the slow corner" above, so
 the bench fails there.
+
+Loop bench run time on the extracted ring
+-----------------------------------------
+
+The loop bench spent about 10 minutes a corner finding its lock point, because
+every band-search, secant and gain run was an ngspice process of its own that
+read the kit's models again, and its behavioural run simulated 4.57 us at
+100 ps steps (17 minutes at ss_105C_1v71) beside the transistor run.
+
+The bench now runs as follows:
+
+* The band search and the secant steps run in one ngspice process. A control
+  loop sets the band sources with alter, and VCTRL follows VPRE through a
+  controlled source in series with an offset source, which the secant steps
+  alter. Values pass between runs in shell variables, since every run starts a
+  plot of its own, and the script replays the printed runs to check the kept
+  band. The search runs only rank the codes, so they are timed from 20 ns with
+  50 ps steps. The kept band is then timed in full at VPRE, as before.
+* The transistor run starts as soon as the lock point is known. The gain runs
+  (a second process) and the behavioural runs go beside it.
+* The counter holds RUN low while START is low, so one REF edge after START
+  rises releases the ring. The transistor run starts its ring at 10 ns instead
+  of 50 ns, and is 40 ns shorter.
+* The behavioural settling run stops when PUMP_EN falls. The leak windows are a
+  behavioural run of their own, from the lock point with the pumps off and
+  REF low, at 1 ns steps. Its FB edges are read where the phase node passes
+  each whole cycle, which needs no fine steps around the edges.
+
+With the ring's extracted netlist (``signoff sim`` of the loop bench, run
+folders /work/runs/loopfast/loop_ss and loop_tt) the lock point took 229 s at
+ss_105C_1v71 and 269 s at tt_025C_1v80, against about 10 minutes before. At
+ss_105C_1v71 the behavioural settling run took about 4.5 minutes and the leak
+run 59 s. The transistor run, however, had not finished when signoff stopped
+the bench at its 60-minute limit, at ss_105C_1v71 and at tt_025C_1v80, so no
+loop row was measured on the extracted ring. The behavioural runs of those two
+benches had finished, and the bench's own measurement functions, applied to
+their files afterwards, give a mean phase error of 26.98 ps (ss_105C_1v71) and
+3.68 ps (tt_025C_1v80), frequency errors of 0.00028% and 0.00033%, and leak
+drift errors of 1.19% and 1.34%. These are not signoff figures.
+
+The first 60 ns of the ss_105C_1v71 transistor deck alone (same deck, ring
+started at 10 ns, run folder /work/runs/loopfast/steps) show where the time
+goes:
+
+=======================  ==============  ==============
+Figure                   schematic ring  extracted ring
+=======================  ==============  ==============
+circuit equations        6108            6248
+accepted time points     2486            4241
+rejected time points     174             911
+Newton iterations        12767           120763
+analysis time (s)        70              672
+=======================  ==============  ==============
+
+The matrix hardly grows, but the extracted ring needs 28 Newton iterations a
+time point against 5, and rejects five times as many steps. Some node of the
+extracted ring converges badly, which points at the netlist (for example a
+node held only by capacitors and off transistors, such as an off plate of the
+band bank) rather than at the bench. That node must be found and fixed in the
+ring's drawing or extraction before the loop bench can run on the extracted
+ring in its time. The schematic run was made with the ring's own file, which
+has no wire loads since the ring was drawn. The pre-roll of 150 ns and the 60 ns after the VCTRL step are the only parts
+that the bench itself can trim, and they are set by the band bank's off plates
+and the bias generator (see "Transistor run out of lock after the ring's
+start").
