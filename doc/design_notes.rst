@@ -1061,3 +1061,121 @@ VCTRL with a plain source (bias share at tt 46.9 ps before, 34.6 ps after).
 The fix to try first is larger gate areas for XRT, XFM1, XFM2, XAM1 and XAM2,
 checked with the noise bench's bias run alone; then longer ring devices where
 the control window allows, and a wider loop.
+
+Jitter, second attempt: larger mirrors in the bias generator
+------------------------------------------------------------
+
+The mirrors named in "Jitter estimate over the row" were enlarged in a copy of
+the bias generator, not in analog/. XAM1, XAM2, XFM1 and XFM2 went from
+W/L = 1/1 um to 4/4 um, sixteen times the gate area at the same ratio. The
+VCTRL follower's input pair XF1 and XF2, the next device that ``.noise`` of
+VBN named in the first attempt (6% at 1 MHz), went from 4/0.15 um to 16/0.6 um.
+
+The noise bench could not run on the drawn ring. It finds the ring's stages
+among the ring's subcircuits, and the extracted netlist is flat, so the run
+stopped with "found 0 ring stages in ring". Every run below is therefore of the
+schematic (``signoff sim signoff/arihold.toml noise --schematic``). Since the
+ring was drawn its schematic carries no wire loads, so the unchanged cells were
+run again as the reference. All figures are estimates.
+
+====================================  ===============  ==============
+Figure at tt_025C_1v80                unchanged cells  second attempt
+====================================  ===============  ==============
+ring devices (ps)                     19.6             20.3
+bias generator and resistor (ps)      31.8             30.6
+pumps (ps)                            1.6              1.6
+reference, assumed floor (ps)         0.22             0.22
+PFD and dividers, allowance (ps)      3.0              3.0
+total, jitter_ps (ps)                 37.5             36.9
+Kr at the lock (/V)                   1.04             1.03
+loop -3 dB bandwidth (MHz)            1.68             1.63
+bias pole (ns)                        0.01             0.42
+====================================  ===============  ==============
+
+The runs are in /work/runs/jitter/baseline/tt_025C_1v80 and
+/work/runs/jitter/attempt2/tt_025C_1v80. The gain is small because VBN alone
+is not what the ring sees. A deck of the three bias generators side by side,
+each loaded by a stopped ring (operating point and ``.noise``, tt_025C_1v80,
+schematic, in /work/runs/jitter/biascheck), took the noise of VBN + (K_P / K_N)
+VBP, which is the ring's frequency noise over K_N. At 1 MHz the tails of the
+eight VBP segments (XTAIL in bias_vbp_segment, 1.25/0.3 um) gave 65% of it in
+the unchanged cell, XRT 12% and the four mirrors 17%. With the larger mirrors
+the segment tails gave 75%.
+
+The same deck stepped VCTRL by 10 mV. VBN and VBP reached 90% of their steps
+after 34 and 39 ns, as in the unchanged cell, but the follower now rings. VCB
+overshot by 12% against 3%, and the bias lines settled within 2% after 61 to
+73 ns against 41 to 51 ns, so the follower's compensation (XFCC) would need to
+be set again. The change gained 0.6 ps at tt and was not taken into analog/,
+because every circuit change needs the loop rows again at three corners and
+this one does not approach the row.
+
+Jitter, third attempt: longer tails and a wider loop
+----------------------------------------------------
+
+On top of the second attempt, a further copy took every device whose gate is
+VBN to L = 0.6 um at the same W/L. XRT went from 5/0.3 um to 10/0.6 um, the
+VBP segments' tails from 1.25/0.3 um to 2.5/0.6 um so that the VBP stage keeps
+its ratio to the ring, and the ring's tails from 10/0.3 um to 20/0.6 um in the
+ring's schematic only, because the drawn ring would have to be drawn again.
+The supply currents hardly moved (bias generator 0.489 mA against 0.476 mA,
+stopped ring 1.460 mA against 1.451 mA, tt_025C_1v80, biascheck deck).
+
+====================================  ============  ============  =============
+Figure                                tt_025C_1v80  ss_105C_1v71  ss, unchanged
+====================================  ============  ============  =============
+ring devices (ps)                     14.0          8.5           14.6
+bias generator and resistor (ps)      20.1          23.4          26.2
+pumps (ps)                            1.8           3.2           2.4
+reference, assumed floor (ps)         0.26          0.36          0.27
+PFD and dividers, allowance (ps)      3.0           3.0           3.0
+total, jitter_ps (ps)                 24.8          25.3          30.3
+Kr at the lock (/V)                   1.45          2.71          1.57
+K_N, K_P (GHz/V)                      7.32, 2.63    4.36, 0.16    4.37, 1.30
+loop -3 dB bandwidth (MHz)            2.33          5.41          2.55
+bias pole (ns)                        2.25          7.78          1.46
+ring 1/f^3 corner (MHz)               1.30          0.34          1.42
+====================================  ============  ============  =============
+
+These are schematic estimates from ``signoff sim signoff/arihold.toml noise
+--schematic`` in /work/runs/jitter/attempt3/tt_025C_1v80 and ss_105C_1v71, and
+for the unchanged cells in /work/runs/jitter/baseline/ss_105C_1v71.
+ff_n40C_1v89 was not run. The longer ring tails halved the ring's 1/f^3 corner
+at tt (1.30 MHz against 2.39 MHz) and took the nodes' flicker corner from 31 to
+21 MHz. The longer tails also raised K_N (7.32 against 6.03 GHz/V at tt) and so
+Kr, and the loop widened by itself. At ss_105C_1v71 the ring lost most of its
+sensitivity to VBP, which had cancelled part of a VBN move, so Kr rose from
+1.57 to 2.71 /V and the loop reached 5.41 MHz, beyond the 3.5 MHz of the
+bandwidth row. In the biascheck deck the segment tails still gave 48% of the
+frequency noise at 1 MHz and XRT 19%.
+
+The loop was then moved in the loop model only, with the run's records and
+``model/noise.py`` (/work/runs/jitter/rebudget.py). The proportional pump's
+current was scaled with R and C2 kept, and its noise current density scaled
+with it. The window cannot be moved up. Kr is 1.87 times larger at ss than at
+tt, so a factor of 0.68 is needed to bring ss down to 3.44 MHz, and tt then
+runs at 1.70 MHz. The estimate is then 30.8 ps at tt and 30.0 ps at ss, no
+better at ss than the unchanged cells with their own loop (30.3 ps). A factor
+of 1.3 would give 21.4 ps at tt at 3.0 MHz, but would take ss far above 3.5
+MHz. The third attempt was not taken into analog/ because it needs the ring
+drawn again, breaks the bandwidth row at ss as it stands, and slows the bias
+generator (bias pole 7.78 ns at ss against 1.46 ns for the unchanged cells).
+
+What 15 ps would take
+---------------------
+
+With the third attempt's cells and the loop held within 3.5 MHz, the bias
+generator gives 28.0 ps at ss_105C_1v71 and the ring 17.5 ps at tt_025C_1v80.
+Scaling a block's widths and currents by k leaves its frequencies and K_N in
+place and divides its noise power by k. The bias generator at eight times and
+the ring with its band bank at 2.5 times would give about 14.6 ps at tt and
+12.5 ps at ss (loop model arithmetic on the third attempt's runs, not
+simulated). The ring and bias generator draw 1.95 mA at tt, so this adds about
+10 mW to the 4.57 mW of the second-cut loop (loop bench at tt_025C_1v80,
+schematic), close to the 16 mW power row. The
+ring would cover about 2.5 times its 74.5 x 76.0 um, and the bias generator
+eight times its area, with C1 unchanged. The ring and its bank must be drawn
+again, and the noise bench must learn to find the stages in an extracted
+ring. The loop, pump, hold, oscillator, model and leak benches and the noise
+bench must then be run again at the three corners, with the ring's own
+configuration.
