@@ -1,7 +1,6 @@
 # Loop bench deck tests
 
 import importlib.util
-import math
 import re
 import sys
 from pathlib import Path
@@ -62,101 +61,14 @@ def test_band_code_to_levels():
 
 
 def test_decks_drive_every_band_bit():
-    print("loop: gain and transistor decks drive every band bit")
+    print("loop: oscillator and transistor decks drive every band bit")
     expected = dict(enumerate(loop.band_bits(LOCK["band"], ENV["vdd"])))
-    gains = loop.gains_deck(ENV, LOCK)
+    osc = loop.osc_deck(ENV, LOCK["band"], 0.7, 500e6)
     transistor = loop.transistor_deck(ENV, LOCK, 60e-12)
-    assert band_sources(gains) == expected
+    assert band_sources(osc) == expected
     assert band_sources(transistor) == expected
-    assert f"run {loop.BAND_NODES} outp" in gains
+    assert f"run {loop.BAND_NODES} outp" in osc
     assert f"wide_clr {loop.BAND_NODES} divm0" in transistor
-
-
-def test_search_deck_sets_band_bits_from_the_code():
-    print("loop: the search deck's level expressions give each bit of the code")
-    deck = loop.search_deck(ENV)
-    levels = {}
-    for line in deck.splitlines():
-        match = re.fullmatch(r"\s*let level(\d+) = ([\d.]+) \* \(floor\(\$trial / (\d+)\) - 2 \* floor\(\$trial / (\d+)\)\)",
-                             line)
-        if match:
-            levels[int(match.group(1))] = tuple(float(group) for group in match.groups()[1:])
-    assert sorted(levels) == list(range(loop.BAND_BITS))
-    for code in (0, 1, 37, (1 << loop.BAND_BITS) - 1):
-        found = [vdd * (math.floor(code / low) - 2 * math.floor(code / high)) for vdd, low, high in
-                 (levels[bit] for bit in range(loop.BAND_BITS))]
-        assert found == loop.band_bits(code, ENV["vdd"])
-    assert sum(1 for line in deck.splitlines() if line.strip().startswith("tran ")) == 5
-    assert "set num_threads=1" in deck
-
-
-def osc_line(tag, band, vctrl, freq, vbn=0.6, vbp=0.7, vpre=0.68):
-    return f"osc {tag} {band} {vctrl} {vpre} {vbn} {vbp} {freq:.6E}"
-
-
-def search_text(target_band=37):
-    # a ring whose codes slow by 10 MHz each from 1.17 GHz, so code 37 runs at 800 MHz
-    def freq(code):
-        return 1170e6 - 10e6 * code + 0.4e6
-
-    lines, band = [], 0
-    for bit in reversed(range(loop.BAND_BITS)):
-        trial = band | (1 << bit)
-        lines.append(osc_line("search", trial, 0.68, freq(trial)))
-        if freq(trial) >= loop.F_TARGET:
-            band = trial
-    lines.append(osc_line("secant", band, 0.68, freq(band) - 1e6))
-    lines.append(osc_line("secant", band, 0.73, freq(band) - 50e6, vbn=0.62, vbp=0.69))
-    lines.append(osc_line("secant", band, 0.680325, 800.001e6, vbn=0.6001, vbp=0.6999))
-    return "\n".join(lines)
-
-
-def test_search_result_replays_the_runs():
-    print("loop: the search's runs replay to the kept band, KVCO and the bias slopes")
-    lock = loop.search_result(loop.osc_lines(search_text()))
-    assert lock["band"] == 37
-    assert lock["vctrl"] == pytest.approx(0.680325)
-    assert lock["kvco"] == pytest.approx((800.001e6 - 750.4e6) / (0.680325 - 0.73))
-    assert lock["slope_bn"] == pytest.approx(0.02 / 0.05)
-    assert lock["slope_bp"] == pytest.approx(-0.01 / 0.05)
-
-
-def test_search_result_rejects_a_wrong_replay():
-    print("loop: a secant on another band, a missed target or no secant fails")
-    text = search_text()
-    with pytest.raises(BenchError):
-        loop.search_result(loop.osc_lines(text.replace("osc secant 37", "osc secant 36")))
-    with pytest.raises(BenchError):
-        loop.search_result(loop.osc_lines(text.replace("8.000010E+08", "8.040000E+08")))
-    with pytest.raises(BenchError):
-        loop.search_result(loop.osc_lines("\n".join(line for line in text.splitlines() if "secant" not in line)))
-    with pytest.raises(BenchError):
-        loop.search_result(loop.osc_lines("\n".join(text.splitlines()[1:])))
-
-
-def test_oscillator_lines():
-    print("loop: oscillator lines in order, garbled lines fail")
-    runs = loop.osc_lines("noise\n" + osc_line("forced", 13, 0.7, 801e6) + "\n" + osc_line("vbp_step", 13, 0.7, 0))
-    assert [run["tag"] for run in runs] == ["forced", "vbp_step"]
-    assert runs[0]["freq"] == pytest.approx(801e6)
-    assert runs[0]["v(vbn)"] == pytest.approx(0.6)
-    for bad in ["", "osc forced 13 0.7 0.68 0.6 0.7", "osc forced 13 0.7 0.68 0.6 0.7 x", "osc forced 13.5 0.7 0.68 0.6 0.7 8e8"]:
-        with pytest.raises(BenchError):
-            loop.osc_lines(bad)
-
-
-def test_bias_gains_scaled_to_kvco():
-    print("loop: VBN and VBP gains scaled so that the bias path gives KVCO")
-    lock = dict(LOCK, kvco=-1e9, slope_bn=-0.5, slope_bp=0.4)
-    runs = loop.osc_lines("\n".join([osc_line("forced", 37, 0.7, 800e6), osc_line("vbp_step", 37, 0.7, 780e6),
-                                     osc_line("vbn_step", 37, 0.7, 815e6)]))
-    gains = loop.bias_gains(lock, runs)
-    assert gains["kvbn"] * -0.5 + gains["kvbp"] * 0.4 == pytest.approx(-1e9)
-    assert gains["kvbn"] / gains["kvbp"] == pytest.approx(1.5e9 / -1e9)
-    with pytest.raises(BenchError):
-        loop.bias_gains(lock, runs[:2])
-    with pytest.raises(BenchError):
-        loop.bias_gains(dict(lock, kvco=1e9), runs)
 
 
 def test_behavioural_pumps_wired_as_the_top_level():
@@ -176,6 +88,27 @@ def test_behavioural_pumps_wired_as_the_top_level():
     ground = {"vssa": "0"}
     for name in top:
         assert [ground.get(node, node) for node in top[name]] == own[name]
+
+
+def test_oscillator_values():
+    print("loop: oscillator run values, running averages for VBN and VBP")
+    text = "\n".join([
+        "v(vpre) = 6.800000e-01", "v(vctrl) = 7.000000e-01", "v(vbn) = 5.0e-01", "v(vbp) = 6.0e-01",
+        "vbn_run = 5.500000e-01", "vbp_run = 7.100000e-01", "freq = 8.010000e+08",
+    ])
+    values = loop.osc_values(text, "test")
+    assert values["v(vbn)"] == pytest.approx(0.55)
+    assert values["v(vbp)"] == pytest.approx(0.71)
+    assert values["freq"] == pytest.approx(801e6)
+
+
+def test_oscillator_values_missing():
+    print("loop: an oscillator run without its averages fails")
+    text = "v(vpre) = 6.8e-01\nv(vctrl) = 7.0e-01\nfreq = 8.0e+08\n"
+    with pytest.raises(BenchError):
+        loop.osc_values(text, "test")
+    with pytest.raises(BenchError):
+        loop.osc_values("vbn_run = garbled\n", "test")
 
 
 def start_text(**changes):
