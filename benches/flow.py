@@ -16,16 +16,26 @@ SCRIPT = ROOT / "flow" / "run.sh"
 # A guard for a run by hand; under signoff the bench's minutes stop it first
 LIMIT_S = 3 * 3600
 
+# CI runs the ngspice benches on the other cores of its eight
+DEFAULT_CORES = 3
+
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     log = work / "flow.log"
 
+    # Take the core count from FLOW_CORES
+    cores = os.environ.get("FLOW_CORES", str(DEFAULT_CORES))
+    if not cores.isdigit() or int(cores) < 1:
+        print(f"flow: FLOW_CORES={cores!r} is not a count of cores", file=sys.stderr)
+        return 1
+
     # Run the flow
-    print(f"flow bench: running {SCRIPT.relative_to(ROOT)} in {work}, log {log}", flush=True)
+    print(f"flow bench: running {SCRIPT.relative_to(ROOT)} in {work} on {cores} cores, log {log}",
+          flush=True)
     start = time.monotonic()
-    environment = dict(os.environ, SIGNOFF_DIR=str(work))
+    environment = dict(os.environ, SIGNOFF_DIR=str(work), FLOW_CORES=cores)
     try:
         with open(log, "w") as stream:
             done = subprocess.run([str(SCRIPT)], cwd=ROOT, env=environment, stdout=stream,

@@ -1036,3 +1036,32 @@ flow's repair, aiming at zero slack, stopped at -0.03 ns, which leaves nothing
 for detailed routing. The run was stopped after global routing. The flow now
 repairs setup with a 0.2 ns margin (SETUP_SLACK_MARGIN), and the same stage
 then ended at +0.14 ns in the global-route report. The derate and the 20 ns period are unchanged.
+
+pll_ctrl flow too long for CI
+-----------------------------
+
+With the four Kr sets the flow grew to 9,574 cells after synthesis (1,709
+registers), and CI allows it about 12 to 15 minutes here. In the first run on
+the older sources (57 minutes on two cores, run folder /work/runs/flow/sim),
+global and detailed routing took 52 minutes. Three parts of it did no useful
+work in proportion to their time. Pin access ran three times (once in global
+routing and once in each detailed routing) at about 5 minutes and 9 CPU minutes
+each, the router's first four passes over the whole die took 4.5 to 5.5 minutes
+each, and the antenna repair after detailed routing forced a second routing of
+9 minutes, 5.8 of them in one pass over 7 remaining violations.
+
+The floorplan now keeps one free site beside every cell, at 35% utilisation
+and a placement density of 0.6, and the flow runs on three cores. On the
+current sources this run (FLOW_CORES=3, run folder /work/runs/flowfast/sim1)
+met all three rows (0 violations, setup 0.027 ns, hold 0.084 ns) in 46.4
+minutes, which is still three times too long. Pin access fell to 3 to 4 CPU
+minutes a pass, but the router's first pass still left 5,521 violations
+(5,439 before), so the spacing is not what makes them. The first four passes
+took 19 minutes, a pass over 3 remaining violations took 7.2 minutes, and the
+antenna repair again forced a second routing of about 5 minutes. The setup
+slack at the slow corner fell from 0.32 to 0.027 ns on the same half-period
+path to prdata, with a die 14% wider and 8% more cells. Its cause was not
+traced.
+
+The flow is not yet short enough for CI, so the bench's time limit follows this
+run (twice 46.4 minutes).

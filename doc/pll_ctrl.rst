@@ -546,9 +546,16 @@ REF tree. rst_n and standby_req are asynchronous and are bounded to 10 ns
 without a hold check, and the Gray count into the REF domain is bounded to
 5 ns, below one FB period.
 
-Results of the flow bench (``signoff sim signoff/arihold.toml flow --corner
-tt_025C_1v80``, run folder /work/runs/flow/sim, routed layout with OpenRCX
-parasitics):
+The floorplan is set for 35% utilisation at a placement density of 0.6, and
+every cell keeps one free site on each side (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT
+and CELL_PAD_IN_SITES_DETAIL_PLACEMENT). The free sites cut the CPU time of the
+router's pin access from about 9 minutes a pass to 3 to 4. The flow bench takes its core
+count from FLOW_CORES (3 by default, because CI runs the ngspice benches on the
+rest of its 8 cores).
+
+Results of the flow bench (``FLOW_CORES=3 signoff sim signoff/arihold.toml
+flow --corner tt_025C_1v80``, run folder /work/runs/flowfast/sim1, routed
+layout with OpenRCX parasitics):
 
 .. list-table::
    :header-rows: 1
@@ -558,11 +565,11 @@ parasitics):
      - Slow
      - Fast
    * - Worst setup slack (ns)
-     - 0.322
-     - 3.961
+     - 0.027
+     - 3.990
    * - Worst hold slack (ns)
-     - 0.198
-     - 0.081
+     - 0.179
+     - 0.084
 
 .. list-table::
    :header-rows: 1
@@ -571,21 +578,33 @@ parasitics):
    * - Figure
      - Value
    * - Die
-     - 474.06 x 474.06 um
+     - 540.17 x 540.17 um
    * - Cells after synthesis
-     - 8,830
+     - 9,574, of which 1,709 registers
    * - Cells after routing (without taps and fill)
-     - 9,306, of which 1,449 registers
+     - 10,329, of which 1,709 registers and 18 antenna diodes
    * - Utilisation of the core
-     - 46% (98,806 um2 of 215,256 um2)
+     - 41% (114,846 um2 of 282,046 um2)
    * - Routing violations
      - 0
    * - Nets that break the antenna rule
      - 0
+   * - Run time on 3 cores
+     - 46.4 min
 
 The worst setup path at the slow corner runs from the APB address register
-through the read multiplexer to prdata, which has half a period. The flow took 57 minutes on two
-cores, 52 of them in global and detailed routing.
+through the read multiplexer to prdata, which has half a period. On the shared
+machine (load average about 10 on 8 cores), global routing took 5.0 minutes and detailed routing 35.0 minutes, of
+which the router's first four passes took 19 minutes, a last pass over three
+remaining violations 7.2 minutes, and a second routing after the antenna
+repair about 5 minutes.
+
+The leak arithmetic makes up about half of the logic. A hierarchical Yosys
+synthesis of the same sources on the typical library (run folder
+/work/runs/flowfast/area) gives 93,100 um2 in all, of which pll_leak_math with
+its divider, logarithm and multiplier takes 45,300 um2 (49%), pll_regs
+25,400 um2 (27%), pll_leak_window 12,100 um2 (13%) and pll_sequencer 7,100 um2
+(8%). The registers take 43,100 um2 of the total.
 
 .. figure:: plots/pll_ctrl_layout.png
    :width: 80%

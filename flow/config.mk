@@ -18,10 +18,16 @@ export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.60
+
+# Keep a site free on each side of every cell. With abutting cells the router's
+# pin access solved rows of neighbours together and took about 9 CPU minutes a
+# pass, three times as long.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Repair timing once the port budgets follow the clock tree
 export PLL_CTRL_SDC = $(ARIHOLD_ROOT)/flow/constraint.sdc
