@@ -1065,3 +1065,23 @@ traced.
 
 The flow is not yet short enough for CI, so the bench's time limit follows this
 run (twice 46.4 minutes).
+
+pll_ctrl router passes shortened by a layer adjustment, not yet a full run
+--------------------------------------------------------------------------
+
+The stock global routing derates every layer by 20%, so it left met1 and met2
+at 41% and 40% use and met3 and met4 at 9% and 10%. In the first run on the
+older sources every violation left after the router's fifth pass was on met1.
+Global and detailed routing were run
+again from the clock-tree database of /work/runs/flowfast/sim1 (run folder
+/work/runs/flowfast/exp, three cores) with met1 derated by 50% and met2 by 40%
+before global routing. Use moved to 53% and 49% of the smaller met1 and met2
+and to 20% and 19% of met3 and met4, and the timing repair after global
+routing ended at +0.076 ns instead of +0.038 ns. The router's first pass left
+3,767 violations instead of 5,521, the next two left 1,302 and 1,249 instead of
+2,584 and 2,251, and the first detailed routing took 26 CPU minutes instead of
+50 (11.5 minutes on a machine less loaded than before). The antenna repair
+still forced further routings, and one net still broke the rule after the
+second. This was not a bench run, and the flow was not carried to its final
+report, so no slack or violation figure comes from it, and the adjustment is
+not in flow/config.mk yet.
