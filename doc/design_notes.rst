@@ -1574,3 +1574,52 @@ again, and the noise bench must learn to find the stages in an extracted
 ring. The loop, pump, hold, oscillator, model and leak benches and the noise
 bench must then be run again at the three corners, with the ring's own
 configuration.
+
+pll_ctrl flow too long for CI
+-----------------------------
+
+With the four Kr sets the flow grew to 9,574 cells after synthesis (1,709
+registers), and CI allows it about 12 to 15 minutes here. In the first run on
+the older sources (57 minutes on two cores, run folder /work/runs/flow/sim),
+global and detailed routing took 52 minutes. Three parts of it did no useful
+work in proportion to their time. Pin access ran three times (once in global
+routing and once in each detailed routing) at about 5 minutes and 9 CPU minutes
+each, the router's first four passes over the whole die took 4.5 to 5.5 minutes
+each, and the antenna repair after detailed routing forced a second routing of
+9 minutes, 5.8 of them in one pass over 7 remaining violations.
+
+The floorplan now keeps one free site beside every cell, at 35% utilisation
+and a placement density of 0.6, and the flow runs on three cores. On the
+current sources this run (FLOW_CORES=3, run folder /work/runs/flowfast/sim1)
+met all three rows (0 violations, setup 0.027 ns, hold 0.084 ns) in 46.4
+minutes, which is still three times too long. Pin access fell to 3 to 4 CPU
+minutes a pass, but the router's first pass still left 5,521 violations
+(5,439 before), so the spacing is not what makes them. The first four passes
+took 19 minutes, a pass over 3 remaining violations took 7.2 minutes, and the
+antenna repair again forced a second routing of about 5 minutes. The setup
+slack at the slow corner fell from 0.32 to 0.027 ns on the same half-period
+path to prdata, with a die 14% wider and 8% more cells. Its cause was not
+traced.
+
+The flow is not yet short enough for CI, so the bench's time limit follows this
+run (twice 46.4 minutes).
+
+pll_ctrl router passes shortened by a layer adjustment, not yet a full run
+--------------------------------------------------------------------------
+
+The stock global routing derates every layer by 20%, so it left met1 and met2
+at 41% and 40% use and met3 and met4 at 9% and 10%. In the first run on the
+older sources every violation left after the router's fifth pass was on met1.
+Global and detailed routing were run
+again from the clock-tree database of /work/runs/flowfast/sim1 (run folder
+/work/runs/flowfast/exp, three cores) with met1 derated by 50% and met2 by 40%
+before global routing. Use moved to 53% and 49% of the smaller met1 and met2
+and to 20% and 19% of met3 and met4, and the timing repair after global
+routing ended at +0.076 ns instead of +0.038 ns. The router's first pass left
+3,767 violations instead of 5,521, the next two left 1,302 and 1,249 instead of
+2,584 and 2,251, and the first detailed routing took 26 CPU minutes instead of
+50 (11.5 minutes on a machine less loaded than before). The antenna repair
+still forced further routings, and one net still broke the rule after the
+second. This was not a bench run, and the flow was not carried to its final
+report, so no slack or violation figure comes from it, and the adjustment is
+not in flow/config.mk yet.
