@@ -40,7 +40,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        times it or more.
      - bandwidth_min, bandwidth_max and peaking over every N at every corner
        (model bench).
-     - built, first cut. The model bench that covers it is not in sign-off (see the pending list)
+     - built, second cut. The model bench is in sign-off and missed bandwidth_min at ff_n40C_1v89 (1.496 MHz, N = 8), see the pending list
    * - R3
      - A preset at VDD/2 gives the pfet_01v8 loads 0.855 V of gate drive at
        ss_105C_1v71, against a threshold of 0.8 to 1.0 V. The ring nearly
@@ -51,7 +51,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        offset, at 0.4 V of load overdrive below VDD - \|Vtp\|.
      - osc bench, temperature_margin at every corner and the ss_n40C_1v71
        crossing run.
-     - VPRE generator built, first cut. The osc bench is not in sign-off
+     - built, second cut (multiplied pfet drop). The osc bench is in sign-off and missed temperature_margin at ff_n40C_1v89, see the pending list
    * - R4
      - The wake budget assumes a Kr that no lock point has and left out the
        pedestal. At Kr of 2.2 to 3 /V, 3.3 mV of droop and a 2 mV pedestal
@@ -61,7 +61,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        pedestal of at most 0.5 mV. The hold bench runs at the worst lock point
        that temperature_margin allows.
      - Hold bench, wake_error at 105 C at every corner.
-     - hold bench built and met on the second-cut cells, not in sign-off
+     - built. Hold bench in sign-off, wake_error met at every corner on the schematic
    * - R5
      - Lock rises on the count alone, 0.34 us after loop closure, with 0.45 to
        1.06 ns of phase error left against the 0.4 ns of relock_phase. The
@@ -74,7 +74,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - PFD bench (WIDE threshold) and divider block benches, and the loop
        bench. The relock and relock_phase rows (model with logic) are not
        built yet.
-     - built, first cut. The relock rows' model bench is not in sign-off
+     - built. Model bench in sign-off, relock and relock_phase met at every corner
    * - R6
      - REF keeps running through standby while FB is stopped. The first
        enabled cycle gives a 10 to 20 ns UP pulse, a 10.7 mV step on C1 and a
@@ -132,7 +132,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Loop bench, leak_drift from its settling run (ring, buffers and
        dividers behavioural, other blocks transistors) and its recorded run
        time.
-     - built, first cut
+     - built, loop bench leak_drift on the second cut
    * - M1
      - Doubling the leak window W gives 68 to 120 mV of drift at 50 nA, past
        the drift cap.
@@ -140,7 +140,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Latch the count every 2^k cycles in one run and choose W from a short
        first estimate, with a 32-count threshold and at most 40 mV of drift.
      - Leak bench, leak_reading at 5 and 50 nA.
-     - built in pll_ctrl. The leak bench is not in sign-off
+     - built. Leak bench in sign-off. The 50 nA readings drift up to 50.8 mV, over the cap (count_resolution on the pending list)
    * - M2
      - A single KVCO register reads 43% high with the lock point away from the
        preset.
@@ -158,7 +158,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        HOLD low. leak_reading compares the HOLD-high reading with the hold
        bench.
      - Leak bench, leak_reading in both configurations.
-     - built in pll_ctrl. The leak bench is not in sign-off
+     - built. Leak bench in sign-off, both configurations read
    * - M4
      - The hold time leaves out the pedestal.
      - minor
@@ -213,7 +213,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
        low-current generator that stays on while PD is high. The hold bench
        runs both in their real standby state.
      - Hold bench standby run, wake_error and leak_reading.
-     - hold buffer and VPRE generator built, first cut. The hold bench is not in sign-off
+     - built. Hold bench in sign-off, standby run with the real bias, pumps and hold cell
    * - S4
      - Kr is taken from the band search count. With the band searched at
        -40 C and the leak read at 105 C, the reading is divided by a Kr near
@@ -223,7 +223,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Recount the kept band at VPRE after each leak run and take Kr from
        that count. Allow time for the larger relock that follows.
      - Leak case searched at -40 C and read at 105 C.
-     - built in pll_ctrl. On the second-cut cells the leak bench missed this case by 39 to 50%, because the recount follows the frequency but not Kr
+     - built in pll_ctrl, with a Kr set chosen by KR_SET. The leak bench still misses this case (65.2% at tt, 48.4% at ff, no reading at ss), see the pending list
 
 Review of the proportional-path change
 --------------------------------------
@@ -255,7 +255,7 @@ the runs whose figures the datasheet gives.
        widen the resistor's gate.
      - bandwidth_min, bandwidth_max and peaking at every corner and N (model
        bench).
-     - built in the second cut (T2), taken out again
+     - built (T2). Model bench in sign-off
    * - P2
      - The lock figures came from the run started 100 ps from lock, where any
        stable loop stays under 100 ps, so lock_phase could not fail for a loop
@@ -320,9 +320,7 @@ Review of the first transistor cut
 
 The first transistor cut, with its cells and benches, was reviewed by reading,
 hand calculation and one wake transient at ss_105C_1v71. The findings below
-were fixed in a second cut, which was taken out of this edition again
-because the loop bench could not start its transistor run in lock on it. The
-datasheet gives the second cut's figures.
+were fixed in the second cut, which is the cut of this edition.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +343,7 @@ datasheet gives the second cut's figures.
        runs at least 30% above 800 MHz at VPRE.
      - Osc bench: range_low, range_high, band_overlap and the project row
        top_margin at ss_105C_1v71.
-     - built in the second cut, taken out again (see the pending list)
+     - built. Osc bench in sign-off: range_low, range_high, band_overlap and top_margin met at every corner on the schematic
    * - T2
      - The loop gain is Iu Ru Kr fREF. Iu followed VBN while Ru is
        res_high_po, so the bandwidth left its window at ss_105C_1v71
@@ -356,14 +354,14 @@ datasheet gives the second cut's figures.
        the ratio, and centre it on the corners' Kr at VPRE.
      - Pump bench (Iu, Ru and Iu Ru printed), bandwidth_min, bandwidth_max
        and peaking on the model bench at every N.
-     - built in the second cut, taken out again
+     - built. Pump bench and model bench in sign-off, bandwidth_min missed at ff_n40C_1v89 (1.496 MHz)
    * - T3
      - C2 was fixed while the loop resistor falls as 1/M, so the third pole
        came within 2.6 times the crossover at M = 4.
      - serious
      - C2 as eight switched units on the same code as the resistor units.
      - bandwidth_max and peaking at N = 8 on the model bench.
-     - built in the second cut, taken out again
+     - built. C2 in M switched units, bandwidth_max and peaking met on the model bench
    * - T4
      - Where Kr at the lock is low, 32 counts in whole FB periods need more
        than 40 mV of drift, and the tuning curve's curvature over that drift
@@ -373,7 +371,7 @@ datasheet gives the second cut's figures.
        finer than powers of two. A count finer than one FB period is not
        built.
      - leak_reading at every corner, each reading's drift and counts printed.
-     - partly built in pll_ctrl (a finer window grid). On the second-cut cells the 50 nA readings drifted 43 to 48 mV
+     - partly built. Logic and leak benches in sign-off with the finer window grid. The finer count is open (count_resolution on the pending list), and the 50 nA readings drift up to 50.8 mV
    * - T5
      - In standby the floor current dumped into VCB, which PD left floating,
        so VX and VCB fell to 0.03 V and the integral pump's reference was
@@ -384,7 +382,7 @@ datasheet gives the second cut's figures.
        level. The integral pump takes VCB as its reference. The logic waits
        BIAS_WAIT (16 cycles) before START.
      - Wake deck at ss_105C_1v71, hold bench (wake_error), relock rows.
-     - built in the second cut, taken out again
+     - built. Hold bench (wake_error) and model bench (relock rows) in sign-off, met
    * - T6
      - leak_drift could not see the tuning curve's curvature, the oscillator
        runs timed the ring 8 ns after its start, the hold bench drove the pump
@@ -395,4 +393,4 @@ datasheet gives the second cut's figures.
        after the bias settles, the hold bench runs the real bias, pumps and
        hold cell in standby, and the pump bench references VCB and VX.
      - Osc, loop, hold and pump benches.
-     - osc and hold benches built, not in sign-off. The oscillator-run timing and the pump bench's references went out with the second cut
+     - built. Loop, hold and pump benches in sign-off with the settled timing, the real standby state and the VCB and VX references
