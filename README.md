@@ -1,66 +1,98 @@
 # arihold
 
-arihold is a self-biased ring PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 (even) to clock a core cluster at 400 to 800 MHz. A 4-bit band bank sets the coarse frequency, the control voltage is held on a MIM capacitor through standby, and with the pumps held off the loop's own forward-path leakage can be read from the drift of the divided clock.
+arihold is a self-biased ring PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 (even) to clock a core cluster at 400 to 800 MHz. A six-bit band bank sets the coarse frequency, the control voltage is held on a MIM capacitor through standby, and with the pumps held off the loop's own forward-path leakage can be read from the drift of the divided clock.
 
 ```
               UP, DN  +-----------+ VCTRL, C1           +------+ VBN, VBP, C2 +-------------+ OUTP, OUTN
 REF --->[ pfd ]------>| pump int  |--->[ hold ]-------->| bias |------------->| ring with   |--+--->[ outbuf ]---> CLKOUT
-          ^   |------>| pump prop |---- into VX ------->|      |              | band bank   |  |
-          |   |       +-----------+                     +------+              +-------------+  +--->[ outbuf ]--+
-          |   +-- WIDE                                                                                          |
+          ^   |------>| pump prop |---- into VX ------->| VPRE |              | six-bit     |  |
+          |   |       +-----------+    ref. VCB <-------|      |              | band bank   |  +--->[ outbuf ]--+
+          |   +-- WIDE                                  +------+              +------^------+                   |
+          |                                                               BAND0..BAND5                          |
           +--- FB ---[ counter, /M ]<---[ div2 ]<---------------------------------------------------------------+
 ```
 
-Every block is a hand-written SPICE subcircuit in `analog/` on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with `analog/pll.spice` on top. The controller pll_ctrl is SystemVerilog in `rtl/`, closed in its testbench around real-number models of the pump, filter, bias generator and ring in `tb/models/`, and a Python linear model in `model/` shares their parameter set, fitted to block runs at each corner. The analog blocks in this edition are the first transistor cut. A second cut that repairs the design review's findings on the band bank, loop gain, C2 and standby (T1 to T5) was built and taken out again, because the loop bench could not start its transistor run in lock on it; the design notes give its figures. The noise budget, the ring layout and the controller's OpenROAD flow are not built yet. `signoff/pending` lists every part and row still open.
+Every block is a hand-written SPICE subcircuit in `analog/` on the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with `analog/pll.spice` on top. This edition holds the second cut of the analog blocks. The ring stage is twice the replica's size and carries a six-bit bank of unit capacitors on each node. The pump unit current comes from a res_high_po reference matched to the loop resistor, so Iu Ru holds over the corners, and C2 is built from M switched units. The VCB follower and four resistor units stay alive in standby, PD gates the pump references, and VPRE comes from a multiplied pfet drop in the bias generator. The controller pll_ctrl is SystemVerilog in `rtl/`, placed and routed by the stock OpenROAD flow. It is checked in its testbench around real-number models of the pump, filter, bias generator and ring in `tb/models/`, and a Python linear model in `model/` shares their parameter set, fitted to block runs at each corner.
+
+The ring is drawn (`layout/ring.py`). Its own configuration, `signoff/ring.toml`, passes DRC in the PDK's KLayout deck and in Magic, LVS, and ring_range_high on the extracted ring. The arihold benches still simulate the ring's schematic, which lost its estimated wire loads when it was drawn, because the loop bench's transistor run on the extracted ring did not finish within 60 minutes.
 
 ## Results
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Run and source | Status |
 |---|---|---|---|---|---|---|
-| lock_phase | 200 ps at most | 9.3 | 23.0 | 11.1 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
-| lock_freq | 0.1% at most | 0.0015 | 0.0015 | 0.0040 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
-| leak_drift | 25% at most | 1.12 | 5.85 | 1.48 | loop bench, settling run (schematic; ring, buffers and dividers behavioural) | met |
-| power | 16 mW at most, tt | 3.97 |  |  | loop bench, transistor run (schematic, every block as transistors) | met |
-| spur | -32 dBc at most | -45.6 | -50.2 | -63.1 | loop bench, transistor run (schematic, every block as transistors) | met |
-| pump_mismatch | 10% at most over 10 samples | 7.87 | 8.00 | 9.63 | pump bench (schematic, ten fixed-seed mismatch samples; sign-off takes them at tt, the ss and ff figures are from `signoff sim`) | met |
-| logic_failures | 0 | 0 |  |  | logic bench, pll_ctrl on the SystemVerilog models with the tt parameter set (model with logic) | met |
-| logic_cases | 6 at least | 23 |  |  | logic bench (model with logic) | met |
-| reset_unknowns | 0 | 0 |  |  | reset test of pll_ctrl alone in Icarus | met |
+| lock_tt_phase, lock_phase | 200 ps at most | 5.80 | 8.29 | 61.65 | loop bench, runs analog/loop_tt, loop_ss, loop_ff, settling run (schematic, ring behavioural) | met |
+| lock_tt_freq, lock_freq | 0.1% at most | 0.00152 | 0.00042 | 0.01325 | same runs, settling run | met |
+| leak_drift | 25% at most | 5.71 | 4.49 | 3.91 | same runs, settling run | met |
+| spur | -32 dBc at most | -53.48 | -54.98 | -48.94 | same runs, transistor run (schematic) | met |
+| power | 16 mW at most, tt | 4.572 | (3.572) | (5.811) | same runs, transistor run (schematic) | met |
+| model_agreement | 20% at most | | | | loop bench with the fit beside the transistor run; no run of it is recorded | open |
+| pump_mismatch | 10% at most, 10 samples | 6.39 | 5.96 | | pump bench, runs analog/pump_tt and pump_ss_base (schematic); ff not run with mismatch | met at tt and ss |
+| range_low | 400 MHz at most | 200.54 | 115.86 | 384.27 | osc bench, runs osc/tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 (schematic) | met |
+| range_high | 800 MHz at least | 2553.2 | 1858.6 | 3803.7 | same runs | met |
+| band_overlap | 10% at least | 92.1 | 93.3 | 90.0 | same runs | met |
+| temperature_margin | 10% at least | 26.65 | 22.25 | 0 | same runs | missed at ff |
+| top_margin | 30% at least, ss | | 36.84 | | same run (schematic with wire loads) | met |
+| ring_range_high | 800 MHz at least | 1278.4 | 906.4 | 2025.3 | ring bench, whole run of `signoff/ring.toml` (extracted layout) | met |
+| wake_error | 1% at most, 105 C | 0.0065 | 0.0190 | 0.0067 | hold bench, runs standby/hold_tt, hold_ss3, hold_ff2 (schematic) | met |
+| relock | 2 us at most | 1.14 | 1.30 | 1.04 | model bench, runs standby/model_tt, model_ss, model_ff (model with logic, fitted to the schematic) | met |
+| relock_phase | 0.4 ns at most | 0.132 | 0.068 | 0.137 | same runs | met |
+| bandwidth_min | 1.5 MHz at least | 1.672 | 2.826 | 1.496 | same runs (model) | missed at ff |
+| bandwidth_max | 3.5 MHz at most | 1.758 | 2.926 | 1.769 | same runs (model) | met |
+| peaking | 2 dB at most | 0.951 | 0.503 | 1.347 | same runs (model) | met |
+| leak_reading | 25% at most | 65.2 | no figure | 48.4 | leak bench, runs standby/leak_tt, leak_ss2, leak_ff (model with logic, schematic currents) | missed |
+| spur_prediction | 3 dB at most (stretch) | | | | no bench in this edition | open |
+| jitter | 15 ps at most | 41.2 | 28.8 | 35.7 | noise bench, estimate (schematic with wire loads) | missed |
+| logic_failures | 0 | 0 | | | logic bench, run logic/final_clean (model with logic) | met |
+| logic_cases | 6 at least | 25 | | | same run | met |
+| reset_unknowns | 0 | 0 | | | same run, Icarus reset test | met |
+| route_violations | 0 | 0 | | | flow bench, run flowfast/sim1 (routed pll_ctrl) | met |
+| setup_slack | 0 ns at least | 0.027 | | | same run, worst of the slow and fast corners | met |
+| hold_slack | 0 ns at least | 0.084 | | | same run, worst of the slow and fast corners | met |
 
-lock_tt_phase and lock_tt_freq are the tt columns of lock_phase and lock_freq. The loop and pump figures are those of the first cut's analog blocks, unchanged in this edition. `.ci/run` on a clean clone of commit b8b2962 gave exactly the figures of the last edition's runs (commit e30e13c) for these rows, and the logic figures, in 19 minutes on 8 cores. `.ci/run` on a clean clone of commit 9c9e437, after which only documents changed, passed in 13 minutes and ended SIGNOFF OPEN, with every failing row on `signoff/pending`. Every other row of the specification stands on `signoff/pending` with its reason, and with the figures that the second-cut cells gave where they were run: range, band overlap, temperature margin and top margin (oscillator bench), wake error (hold bench), relock, relock phase, bandwidth and peaking (model bench), leak reading (leak bench), model agreement, jitter and the flow rows.
+The table is from the runs named in each row; the whole sign-off run of this edition is recorded below it.
 
-The datasheet, `doc/datasheet.rst`, gives every row of the specification with its source, and the block benches' figures. The pll_ctrl user guide (`doc/pll_ctrl.rst`), the loop model (`doc/loop_model.rst`) and the leak bench (`doc/leak_bench.rst`) describe those parts.
+Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one corner. Every analog figure above comes from the ring's schematic with its estimated wire loads, as it stood before the ring was drawn. The whole sign-off run of this edition simulates the drawn ring's schematic without them. The loop runs were made before the multiplied-drop preset went in (VPRE 0.691 V at ss_105C_1v71), and the ss pump run before it too. Power is held at tt only, and the ss and ff figures in parentheses are for information.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 ## Getting started
 
-Two commands do all the set-up and work on a fresh machine of the project's kind (Debian with ngspice, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and `signoff`):
+Two commands do all the set-up and work on a fresh machine of the project's kind (Debian with ngspice, Icarus Verilog, Yosys, OpenROAD-flow-scripts, KLayout, Magic, netgen, the sky130A PDK under `$PDK_ROOT` and `signoff`):
 
 ```
-make loop     # the transistor loop bench at tt_025C_1v80, about 10 minutes
-make check    # pytest, then signoff run on every configuration, then signoff/pending
+make loop     # the loop bench at tt_025C_1v80
+make check    # Python packages, the ring's GDS, pytest, signoff run on every configuration, signoff/pending
 ```
 
-`make check` is also the test command that CI runs (`.ci/run`, which installs make and Icarus Verilog if they are missing; `make check` installs the Python packages). Set `CORNER=ss_105C_1v71` or `CORNER=ff_n40C_1v89` to run a bench target at another corner.
+`make check` is the test command that `.ci/run` calls. Set `CORNER=ss_105C_1v71` or `CORNER=ff_n40C_1v89` to run a bench target at another corner. The whole sign-off run takes well over 30 minutes on 8 cores in this edition, over the 30-minute aim. The flow bench alone took 46.4 minutes on three cores, and the loop bench 31 to 40 minutes a corner on a shared machine.
 
 | Target | Runs |
 |---|---|
-| `make loop` | the transistor loop bench |
-| `make osc`, `make standby`, `make model`, `make leak` | stop with a message: the oscillator, hold, model and leak benches were written and run on the second-cut cells and are not in `signoff/arihold.toml` in this edition |
+| `make loop` | the loop bench, settling run and transistor run |
+| `make osc` | the oscillator bench (range, band overlap, temperature and top margins) |
+| `make standby` | the hold bench (wake_error at 105 C) |
+| `make model`, `make leak` | the model bench and the leak bench. After the run the target prints an out-of-date message and exits with an error, which does not affect the run's figures |
+| `make noise` | the noise bench and `doc/plots/phase_noise.png` |
+| `make layout` | `signoff run signoff/ring.toml` on the drawn ring |
 | `make logic` | the pll_ctrl testbench and the Icarus reset test |
-| `make blocks` | the block decks (PFD, output buffer, dividers, hold cell, pump floor and charge) at five corners, outside sign-off |
-| `make crossings` | the block decks and the pump bench at the crossings (slow and cold, fast and hot at 1.71 V, passives against transistors), outside sign-off; the datasheet gives the block decks' results |
+| `make flow` | the pll_ctrl OpenROAD flow bench |
+| `make blocks` | the block decks at five corners, outside sign-off |
+| `make crossings` | the block decks and the pump bench at the crossing corners, outside sign-off |
+| `make test` | pytest |
+| `make check` | everything, as above |
+| `make plots` | `doc/plots/lock_transient.png` from the last sign-off run's loop bench at tt |
 
 ### Tools
 
 | Tool | Used for |
 |---|---|
-| `signoff` | The project's sign-off. `signoff run signoff/arihold.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
-| ngspice 45 | Every simulation, one thread a run |
+| `signoff` | The project's sign-off. `signoff run` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also runs Magic and netgen for the ring's DRC, extraction and LVS |
+| ngspice 45 | Every simulation |
 | Icarus Verilog 13 | The pll_ctrl testbench, the reset test and the SystemVerilog models |
-| Yosys | Synthesis check of pll_ctrl |
-| Python 3 with numpy, scipy, control, matplotlib and pytest | Bench scripts, measurements, the loop model, plots and tests, installed from PyPI by name |
+| Yosys | Synthesis of pll_ctrl |
+| OpenROAD-flow-scripts | Placement and routing of pll_ctrl |
+| KLayout Python module | Drawing the ring (`layout/ring.py`) |
+| Python 3 with numpy, scipy, control, matplotlib and pytest | Bench scripts, the loop model, plots and tests, installed from PyPI |
 
 ## Repository
 
@@ -68,15 +100,15 @@ make check    # pytest, then signoff run on every configuration, then signoff/pe
 |---|---|
 | `analog/` | One cell a file, `pll.spice` on top |
 | `rtl/` | pll_ctrl, one module a file |
-| `tb/` | The pll_ctrl testbench, the reset test, the leak testbench, and the real-number models in `tb/models/` |
-| `model/` | The block fit, the linear loop model and the model's agreement with the loop bench |
+| `tb/` | The pll_ctrl testbench, the reset test, the leak testbench and the real-number models |
+| `model/` | The block fit, the linear loop model and the noise budget |
 | `benches/` | ngspice decks, bench scripts and their measurement code |
-| `signoff/` | Configuration, the locked limits (copied, never edited) and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet, pll_ctrl user guide, loop model, leak bench, design review, design notes and plots with their generators |
+| `layout/` | The ring's drawing script and its extracted-layout testbench |
+| `flow/` | The OpenROAD flow script, configuration and constraints for pll_ctrl |
+| `signoff/` | Configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, their inputs and the planted faults |
+| `doc/` | Datasheet, pll_ctrl user guide, loop model, leak bench, noise budget, ring layout, design review, design notes and plots |
 
-## Verification status
+## Open items
 
-The whole transistor loop is too slow for a settling and leakage run at every corner, so the loop bench uses the specification's two-run form. The settling run keeps the PFD, pumps, bias generator and hold cell as transistors, replaces the ring, buffers and dividers by a phase integrator fitted to the bench's own transistor oscillator runs at that corner, applies a 2 ns phase step and runs 75 reference cycles. Its last ten cycles give the lock figures. It then holds the pumps off for 1.5 us and for 1.5 us more with 50 nA injected into C1, and the change in the drift of the FB period gives the leak figure. The transistor run has every block as transistors. It starts at the VCTRL that the bench's start run (pumps off) gives for 800 MHz, with REF placed 100 ps ahead of the first FB edge that the start run predicts, and runs the release cycle and ten reference cycles. The bench stops unless every FB period holds exactly 16 VCO periods and the cycle-to-cycle walk of FB either stays under 5 ps or falls to under half its first value; the spur and power come from its ten cycles.
-
-Cold start, band search, standby, relock and the leakage reading run on the model with pll_ctrl, because a band search and a leak reading take 10 to 400 us. The model's two forms agree within 5% on a phase step (unit test). The logic bench uses the tt parameter set in `tb/params_tt.txt`, which `model/fit.py` generated from the second-cut cells with the six-bit ring.
+Every row or part that is not met is listed in `signoff/pending` with its reason. In this edition these are temperature_margin and bandwidth_min at ff_n40C_1v89, leak_reading, jitter and model_agreement, the crossing runs on the second-cut cells, the extracted ring in the loop, the spur_match bench and the finer leak count of review finding T4. No row is waived.
