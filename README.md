@@ -25,8 +25,8 @@ The ring is drawn (`layout/ring.py`). Its own configuration, `signoff/ring.toml`
 | leak_drift | 25% at most | 5.71 | 4.49 | 3.91 | same runs, settling run | met |
 | spur | -32 dBc at most | -53.48 | -54.98 | -48.94 | same runs, transistor run (schematic) | met |
 | power | 16 mW at most, tt | 4.572 | (3.572) | (5.811) | same runs, transistor run (schematic) | met |
-| model_agreement | 20% at most | | | | loop bench with the fit beside the transistor run; no run of it is recorded | open |
-| pump_mismatch | 10% at most, 10 samples | 6.39 | 5.96 | | pump bench, runs analog/pump_tt and pump_ss_base (schematic); ff not run with mismatch | met at tt and ss |
+| model_agreement | 20% at most | | | | loop bench with the fit beside the transistor run, no run of it recorded | open |
+| pump_mismatch | 10% at most, 10 samples | 6.39 | 5.96 | | pump bench, runs analog/pump_tt and pump_ss_base (schematic), ff not run with mismatch | met at tt and ss |
 | range_low | 400 MHz at most | 200.54 | 115.86 | 384.27 | osc bench, runs osc/tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 (schematic) | met |
 | range_high | 800 MHz at least | 2553.2 | 1858.6 | 3803.7 | same runs | met |
 | band_overlap | 10% at least | 92.1 | 93.3 | 90.0 | same runs | met |
@@ -51,7 +51,7 @@ The ring is drawn (`layout/ring.py`). Its own configuration, `signoff/ring.toml`
 
 The table is from the runs named in each row; the whole sign-off run of this edition is recorded below it.
 
-Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one corner. Every analog figure above comes from the ring's schematic with its estimated wire loads, as it stood before the ring was drawn. The whole sign-off run of this edition simulates the drawn ring's schematic without them. The loop runs were made before the multiplied-drop preset went in (VPRE 0.691 V at ss_105C_1v71), and the ss pump run before it too. Power is held at tt only, and the ss and ff figures in parentheses are for information.
+Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one corner. Every analog figure above comes from the ring's schematic with its estimated wire loads, as it stood before the ring was drawn. The whole sign-off run of this edition simulates the drawn ring's schematic without them. The loop and pump runs show VPRE at 0.691 V at ss_105C_1v71, the value of the earlier preset, where the oscillator runs with the multiplied-drop preset show 0.662 V. Power is held at tt only, and the ss and ff figures in parentheses are for information.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
