@@ -309,12 +309,12 @@ The figure of merit is
 
    FOM = 10 \log_{10}\left[\left(\frac{\sigma_t}{1\,s}\right)^2 \frac{P}{1\,mW}\right]
 
-With the tt estimate of 41.2 ps and 3.966 mW, the loop bench's supply power of
-the locked loop at 800 MHz at tt_025C_1v80 (transistor run, schematic,
-``.ci/run`` on a clean clone of commit b8b2962), it is -201.7 dB. That power is
-of the first-cut cells, whereas the jitter estimate is of the second-cut cells,
-so the figure of merit mixes two editions of the analog blocks. No power run of
-the second-cut cells is recorded.
+With the tt estimate of 41.2 ps and 4.572 mW, the loop bench's supply power of
+the locked loop at 800 MHz at tt_025C_1v80 on the second-cut cells (transistor
+run, ring schematic with its estimated wire loads, ``signoff sim`` run
+analog/loop_tt), it is -201.1 dB. Both figures are of the second-cut cells. The
+figure of merit is arithmetic on the two runs and carries the estimate's
+uncertainty.
 
 What was not run
 ----------------
