@@ -55,7 +55,7 @@ Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one
 
 ### Whole sign-off run of this edition
 
-`.ci/run` was started on a clean clone of commit 9c9f2c9 with an empty HOME. It had not finished when this edition was written (1 hour in, at a load of 20 to 24 on 8 cores), so no verdict of it is recorded. The commits after it change only bench time limits, the pending list, the planted model fault's entry and documents. These are the figures it had printed by then, all on the drawn ring's schematic without wire loads (schematic, or model where the row says so):
+`.ci/run` was started on a clean clone of commit 9c9f2c9 with an empty HOME. It had not finished when this edition was written (1 hour in, at a load of 20 to 24 on 8 cores), so no verdict of it is recorded. The commits after it change only bench time limits, the pending list, the planted model fault's entry, the make leak and make model targets and documents. These are the figures it had printed by then, all on the drawn ring's schematic without wire loads (schematic, or model where the row says so):
 
 | Row | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
