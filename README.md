@@ -55,7 +55,7 @@ Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one
 
 ### Whole sign-off run of this edition
 
-`.ci/run` was started on a clean clone of commit 9c9f2c9 with an empty HOME. It had not finished when this edition was written (1 hour in, at a load of 20 to 24 on 8 cores), so no verdict of it is recorded. The commits after it change only bench time limits, the pending list, the planted model fault's entry, the make leak and make model targets and documents. These are the figures it had printed by then, all on the drawn ring's schematic without wire loads (schematic, or model where the row says so):
+`.ci/run` was started on a clean clone of commit 9c9f2c9 with an empty HOME. It had not finished when this edition was written (70 minutes in, at a load of 20 to 24 on 8 cores), so no verdict of it is recorded. The commits after it change only bench time limits, the pending list, the planted model fault's entry, the make leak and make model targets and documents. These are the figures it had printed by then, all on the drawn ring's schematic without wire loads (schematic, or model where the row says so):
 
 | Row | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -63,7 +63,7 @@ Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one
 | lock_phase, settling run (ps) | 20.48 | 0.45 | not finished |
 | lock_freq, settling run (%) | 0.01202 | 0.00017 | not finished |
 | leak_drift (%) | 4.91 | 2.19 | not finished |
-| spur (dBc) | -56.64 | -55.20 | not finished |
+| spur (dBc) | -56.64 | -55.20 | -49.04 |
 | power (mW) | 4.739 | | |
 | model_agreement (%) | 113.08 | 153.38 | not finished |
 | range_low, range_high (MHz) | 204.9, 3579.3 | 118.0, 2588.4 | 394.8, 5420.4 |
@@ -71,8 +71,9 @@ Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one
 | temperature_margin (%) | 0 | 0 | 0 |
 | top_margin (%) | | 97.49 | |
 | bandwidth_min (MHz, model) | 1.875 | 2.797 | 1.474 |
-| leak_reading (%, model with logic) | 59.70 | bench failed | not finished |
+| leak_reading (%, model with logic) | 59.70 | bench failed | 36.83 |
 | pump_mismatch (%, 10 samples) | 7.105 | | |
+| logic_failures, logic_cases, reset_unknowns | 0, 25, 0 | | |
 
 The ring schematic without its wire loads runs about 1.4 times faster than with them, which is why the range figures are wide and temperature_margin reads 0 at every corner here. At ss_105C_1v71 the leak bench's band kept at -40 C was searched again at 105 C, so that case gave no reading. In model_agreement the transistor run keeps drifting from the ring's start after the model has settled (see signoff/pending).
 
