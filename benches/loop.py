@@ -283,6 +283,19 @@ def step_pwl(steps, t_stop, edge=100e-12):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
+# controls held in lock: hold closed, preset off, powered up, CLKOUT on, M = 8
+CONTROLS = [
+    "VHOLD hold 0 0",
+    "VPRESET preset 0 0",
+    "VPD pd 0 0",
+    "VCLKEN clk_en 0 {vdd}",
+    "VWCLR wide_clr 0 0",
+    "VDIVM0 divm0 0 0",
+    "VDIVM1 divm1 0 0",
+    "VDIVM2 divm2 0 {vdd}",
+]
+
+
 def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=None):
     vdd = env["vdd"]
     bits = band_bits(lock["band"], vdd)
@@ -297,15 +310,7 @@ def loop_sources(env, lock, t_stop, t_pump_off, shift, t_hold=None, t_inject=Non
         f"VPUMP pumpsrc 0 pwl({step_pwl([(0, 0), (pump_on, vdd), (t_pump_off, 0)], t_stop)})"
         if t_pump_off is not None else "VPUMP pumpsrc 0 0",
         "RPUMP pumpsrc pump_en 500",
-        "VHOLD hold 0 0",
-        "VPRESET preset 0 0",
-        "VPD pd 0 0",
-        "VCLKEN clk_en 0 {vdd}",
-        "VWCLR wide_clr 0 0",
-        "VDIVM0 divm0 0 0",
-        "VDIVM1 divm1 0 0",
-        "VDIVM2 divm2 0 {vdd}",
-    ]
+    ] + CONTROLS
     lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     if t_inject is not None:
         lines.append(f"IINJ 0 vctrl pwl(0 0 {t_inject:.6e} 0 {t_inject + 1e-9:.6e} {LEAK_INJECT:.4g})")
@@ -359,16 +364,7 @@ def transistor_deck(env, lock, c1):
         f"BPUMP pumpsrc 0 v = {vdd} * min(1, max(0, (time - v(ton)) / {EDGE:.4g}))"
         f" * min(1, max(0, (v(ton) + {pump_off:.6e} - time) / {EDGE:.4g}))",
         "RPUMP pumpsrc pump_en 500",
-        "VHOLD hold 0 0",
-        "VPRESET preset 0 0",
-        "VPD pd 0 0",
-        "VCLKEN clk_en 0 {vdd}",
-        "VWCLR wide_clr 0 0",
-        "VDIVM0 divm0 0 0",
-        "VDIVM1 divm1 0 0",
-        "VDIVM2 divm2 0 {vdd}",
-        "IFIX 0 vctrl 0",
-    ]
+    ] + CONTROLS + ["IFIX 0 vctrl 0"]
     lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     level = vdd / 2
     count = COUNT_PERIODS
