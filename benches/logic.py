@@ -45,6 +45,7 @@ CASES = [
     ("leak_minus_20n", None, 1500),
     ("leak_shifted", None, 1500),
     ("leak_hot", None, 1500),
+    ("leak_50n_low_kr", None, 1500),
 ]
 
 WORKERS = 2

@@ -30,6 +30,7 @@ module pll_ctrl (
     logic        rst_sync_n;
     logic [5:0]  fb_gray;
     logic [5:0]  fb_delta;
+    logic [6:0]  fb_halves;
     logic        wide_sync1;
     logic        wide_sync;
 
@@ -91,7 +92,8 @@ module pll_ctrl (
         .clk_ref (clk_ref),
         .rst_n   (rst_sync_n),
         .gray    (fb_gray),
-        .delta   (fb_delta)
+        .delta   (fb_delta),
+        .halves  (fb_halves)
     );
 
     // Sample WIDE on the falling edge, half a period from the PFD's activity
@@ -204,7 +206,7 @@ module pll_ctrl (
         .clk_ref      (clk_ref),
         .rst_n        (rst_sync_n),
         .run          (window_run),
-        .fb_delta     (fb_delta),
+        .fb_halves    (fb_halves),
         .window_min   (window_min),
         .window_max   (window_max),
         .done         (window_done),

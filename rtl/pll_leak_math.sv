@@ -23,11 +23,12 @@ module pll_leak_math (
 );
 
     // Scale factors of the register units
-    // r is in 1/4096, Kr in 1/1024 per volt, C1 in 0.1 pF, the current in
-    // 10 pA, the pedestal in uV and the reference is 50 MHz, so
-    // I = C1 * 512e6 * (c1 - c2) / (Kr * W^2) and 0.01 / Kr = 10240000 / Kr uV.
+    // r is in 1/4096, Kr in 1/1024 per volt, C1 in 0.1 pF, the counts in FB
+    // half periods, the current in 10 pA, the pedestal in uV and the reference
+    // is 50 MHz, so I = C1 * 256e6 * (c1 - c2) / (Kr * W^2) and
+    // 0.01 / Kr = 10240000 / Kr uV.
     localparam logic [31:0] RATIO_ONE    = 32'd262144;
-    localparam logic [31:0] CURRENT_UNIT = 32'd512000000;
+    localparam logic [31:0] CURRENT_UNIT = 32'd256000000;
     localparam logic [31:0] SWING_UNIT   = 32'd10240000;
     localparam logic [31:0] HOLD_UNIT    = 32'd100;
     // log2(1e-11 / 1024) in 1/256, and 20 log10(2) / 256 in 1/65536 of 0.1 dB
@@ -248,7 +249,7 @@ module pll_leak_math (
                             else
                                 gain <= slope_kr + quotient[15:0];
 
-                        // Current: C1 * 512e6 * |c1 - c2| / (Kr * W^2)
+                        // Current: C1 * 256e6 * |c1 - c2| / (Kr * W^2)
                         CHARGE_MUL:  current_negative <= count_change[16];
                         CURRENT_MUL: charge <= product;
                         SQUARE_MUL:  square <= product[31:0];

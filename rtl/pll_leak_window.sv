@@ -4,7 +4,7 @@ module pll_leak_window (
     input  logic               clk_ref,
     input  logic               rst_n,
     input  logic               run,
-    input  logic [5:0]         fb_delta,
+    input  logic [6:0]         fb_halves,
     input  logic [15:0]        window_min,
     input  logic [15:0]        window_max,
     output logic               done,
@@ -48,14 +48,14 @@ module pll_leak_window (
 
     always_comb begin
         cycles_next = cycles + 17'd1;
-        total_next  = total + {12'd0, fb_delta};
+        total_next  = total + {11'd0, fb_halves};
         at_grid     = (cycles_next == grid(index));
         difference  = $signed({1'b0, total}) - $signed({half, 1'b0});
         enough      = difference >= THRESHOLD || difference <= -THRESHOLD
                       || length >= {1'b0, window_max} || length_next > {1'b0, window_max};
     end
 
-    // Count FB periods from the start of the run, latching at each grid point
+    // Count FB half periods from the start of the run, latching at each grid point
     // A window is judged on the cycle after its grid point, from the registered
     // count, to keep the subtraction out of the counting path.
     always_ff @(negedge clk_ref or negedge rst_n) begin

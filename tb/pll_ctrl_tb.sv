@@ -746,6 +746,39 @@ module pll_ctrl_tb;
                     $sformatf("Kr %.3f /V from set 1 against %.3f /V of the ring at the lock", kr_q / 1024.0, kr_lock));
     endtask
 
+    // Case: the ring's gain lowered after the search until Kr at the lock is 0.8 /V
+    // The user programs set 1 from the lowered ring, and the reading must still
+    // reach 32 counts within 40 mV at 50 nA.
+    task automatic case_leak_low_kr();
+        logic reached, error;
+        real at, scale, kr_lock;
+        logic [15:0] kr_q;
+        power_up(16);
+        wait_lock(3000, reached, at);
+        expect_true(reached, "lock", "first lock");
+        kr_lock = $ln(model.ring.frequency(band, model.vring - 1e-3)
+                      / model.ring.frequency(band, model.vring + 1e-3)) / 2e-3;
+        scale = 0.8 / kr_lock;
+        model.ring.a1 = scale * model.ring.a1;
+        model.ring.a2 = scale * model.ring.a2;
+        model.ring.a3 = scale * model.ring.a3;
+        wait_cycles(300);
+        expect_true(lock, "relock", $sformatf("locked again with the gain scaled by %.3f", scale));
+
+        // Program set 1 from the lowered ring, then take it
+        write_ok(R_KR_SET, 16'h0100);
+        for (int i = 0; i < 4; i++)
+            write_ok(R_KR_0 + 2 * i, $rtoi(kr_at_ratio(p_kr_r[i]) * 1024.0 + 0.5));
+        write_ok(R_KR_SET, 16'h0101);
+
+        leak_reading(50e-9, 1'b1);
+        apb_read(R_KR, kr_q, error);
+        kr_lock = $ln(model.ring.frequency(band, model.vring - 1e-3)
+                      / model.ring.frequency(band, model.vring + 1e-3)) / 2e-3;
+        expect_true(kr_lock <= 0.85 && magnitude(kr_q / 1024.0 - kr_lock) <= 0.05 * kr_lock, "kr_low",
+                    $sformatf("Kr %.3f /V from set 1 against %.3f /V of the ring at the lock", kr_q / 1024.0, kr_lock));
+    endtask
+
     // Window grid of the leak reading
     function automatic int grid_length(input int index);
         int base [4] = '{64, 76, 91, 108};
@@ -773,8 +806,8 @@ module pll_ctrl_tb;
         reading = $signed(leak_q) * 1e-11;
         spur    = $signed(spur_q) * 0.1;
         hold_us = hold_q;
-        $display("note %s window %0d cycles, counts %0d and %0d, first-window drift %0d counts, VCTRL drift %.2f mV",
-                 case_name, window, count1, count2, $signed(drift), drift_mv);
+        $display("note %s window %0d cycles, counts %0d and %0d half periods, difference %0d, first-window drift %0d, VCTRL drift %.2f mV",
+                 case_name, window, count1, count2, $signed(count1) - $signed(count2), $signed(drift), drift_mv);
         $display("note %s band count %0d, Kr %.3f /V, current %.3f nA (model %.3f nA), spur %.1f dBc, hold %0d us",
                  case_name, band_count, kr_q / 1024.0, reading * 1e9, current_true * 1e9, spur, hold_q);
         expect_true(magnitude(reading - current_true) <= 0.25 * magnitude(current_true), "current",
@@ -782,6 +815,9 @@ module pll_ctrl_tb;
         expect_true(magnitude(drift_mv) <= 40.0, "drift", $sformatf("VCTRL moved %.2f mV", drift_mv));
         expect_true($signed(count1) - $signed(count2) >= 32 || $signed(count2) - $signed(count1) >= 32
                     || window == 16384, "counts", "count difference of 32 or more");
+        // Both windows hold two counts a reference cycle, FB running at the REF rate
+        expect_true(magnitude(1.0 * count1 + 1.0 * count2 - 4.0 * window) <= 0.1 * window, "halves",
+                    $sformatf("counts %0d and %0d over 2 x %0d cycles are in half periods", count1, count2, window));
         // The grid point below W, scaled by the square law, must fall short of 32 counts
         shorter = 0;
         for (int k = 0; k < 40; k++)
@@ -792,7 +828,7 @@ module pll_ctrl_tb;
                     $sformatf("W %0d is the shortest grid window for 32 counts, %0d is below it", window, shorter));
         // The register arithmetic against the formulas in real numbers
         kr = kr_q / 1024.0;
-        expected = p_c1 * p_f_ref * (1.0 * count1 - 1.0 * count2) / (kr * window * window);
+        expected = p_c1 * p_f_ref * (1.0 * count1 - 1.0 * count2) / (2.0 * kr * window * window);
         expect_true(magnitude(reading - expected) <= 0.01 * magnitude(expected) + 2e-11, "arith_current",
                     $sformatf("%.4f nA against %.4f nA from the counts", reading * 1e9, expected * 1e9));
         kvco = 16 * p_f_ref * kr;
@@ -863,6 +899,8 @@ module pll_ctrl_tb;
             case_leak_shifted();
         else if (case_name == "leak_hot")
             case_leak_hot();
+        else if (case_name == "leak_50n_low_kr")
+            case_leak_low_kr();
         else if (case_name == "leak_minus_20n")
             case_leak(-20e-9, 1'b1);
         else
