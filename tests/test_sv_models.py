@@ -119,3 +119,59 @@ def test_phase_step_matches_linear_model(tmp_path, n_div):
     print(f"largest difference {worst * 100:.2f}% of the step")
     assert measured[0] == pytest.approx(2e-9, rel=0.01)
     assert worst < 0.05
+
+
+# Feedback count of pll_ctrl
+
+def window_counts(text, window):
+    """Whole-period and half-period counts of every window of the given length."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "count":
+            if len(fields) != 3 or not all(field.isdigit() for field in fields[1:]):
+                raise svsim.SimError(f"unparsed count bench row {line!r}")
+            rows.append((int(fields[1]), int(fields[2])))
+    if len(rows) <= window:
+        raise svsim.SimError(f"count bench printed {len(rows)} rows, fewer than a window of {window}")
+    whole = np.cumsum([row[0] for row in rows])
+    halves = np.cumsum([row[1] for row in rows])
+    return whole[window:] - whole[:-window], halves[window:] - halves[:-window]
+
+
+@pytest.fixture(scope="module")
+def count_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("count_bench")
+    rtl = Path(__file__).resolve().parents[1] / "rtl"
+    program = svsim.compile_bench([rtl / "pll_fb_counter.sv", rtl / "pll_fb_sync.sv",
+                                   svsim.MODELS / "count_bench.sv"], folder, top="count_bench")
+
+    def run(offset, cycles, start_ns):
+        return svsim.run(program, PARAMS, [f"offset={offset}", f"cycles={cycles}", f"start_ns={start_ns}"])
+    return run
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+@pytest.mark.parametrize("start_ns", [0.3, 7.1])
+def test_half_period_count(count_bench, offset, start_ns):
+    print(f"FB {offset * 100:+.1f}% off the REF rate: every 64-cycle window counts 2 x 64 x FB/REF "
+          "half periods to within one, and whole periods to within one")
+    window = 64
+    whole, halves = window_counts(count_bench(offset, 2200, start_ns), window)
+    # skip the windows that start before the synchroniser has seen FB
+    whole, halves = whole[8:], halves[8:]
+    expected = window * (1 + offset)
+    print(f"half-period counts {halves.min()} to {halves.max()}, whole {whole.min()} to {whole.max()}, "
+          f"expected {2 * expected:.3f} and {expected:.3f}")
+    assert np.all(np.abs(halves - 2 * expected) < 1)
+    assert np.all(np.abs(whole - expected) < 1)
+    # the phase walks two FB periods over the run, so both quantisation steps are seen
+    assert len(set(halves)) == 2 and len(set(whole)) == 2
+
+
+def test_count_rows_garbled_fails():
+    print("a count bench row with a word for a count, and too few rows, are refused")
+    with pytest.raises(svsim.SimError):
+        window_counts("count 1 two\n" * 100, 64)
+    with pytest.raises(svsim.SimError):
+        window_counts("count 1 2\n" * 10, 64)
