@@ -64,6 +64,7 @@ module pll_ctrl (
     logic        standby;
     logic        codes_kept;
     logic [7:0]  band_count;
+    logic [8:0]  band_halves;
 
     logic [15:0]        count_first;
     logic [15:0]        count_second;
@@ -167,7 +168,7 @@ module pll_ctrl (
         .read_start   (read_start),
         .read_hold    (read_hold),
         .standby_req  (standby_req),
-        .fb_delta     (fb_delta),
+        .fb_halves    (fb_halves),
         .locked       (locked),
         .window_done  (window_done),
         .lock_enable  (lock_enable),
@@ -187,7 +188,8 @@ module pll_ctrl (
         .reading_busy (reading_busy),
         .standby      (standby),
         .codes_kept   (codes_kept),
-        .band_count   (band_count)
+        .band_count   (band_count),
+        .band_halves  (band_halves)
     );
 
     pll_lock_detect lock_detect (
@@ -220,7 +222,7 @@ module pll_ctrl (
         .clk_ref      (clk_ref),
         .rst_n        (rst_sync_n),
         .go           (math_go),
-        .band_count   (band_count),
+        .band_halves  (band_halves),
         .count_first  (count_first),
         .count_second (count_second),
         .window       (window),

@@ -4,7 +4,7 @@ module pll_leak_math (
     input  logic               clk_ref,
     input  logic               rst_n,
     input  logic               go,
-    input  logic [7:0]         band_count,
+    input  logic [8:0]         band_halves,
     input  logic [15:0]        count_first,
     input  logic [15:0]        count_second,
     input  logic [15:0]        window,
@@ -27,7 +27,7 @@ module pll_leak_math (
     // half periods, the current in 10 pA, the pedestal in uV and the reference
     // is 50 MHz, so I = C1 * 256e6 * (c1 - c2) / (Kr * W^2) and
     // 0.01 / Kr = 10240000 / Kr uV.
-    localparam logic [31:0] RATIO_ONE    = 32'd262144;
+    localparam logic [31:0] RATIO_ONE    = 32'd524288;
     localparam logic [31:0] CURRENT_UNIT = 32'd256000000;
     localparam logic [31:0] SWING_UNIT   = 32'd10240000;
     localparam logic [31:0] HOLD_UNIT    = 32'd100;
@@ -115,7 +115,7 @@ module pll_leak_math (
         case (step)
             RATIO_DIV: begin
                 div_numerator   = {32'd0, RATIO_ONE};
-                div_denominator = {40'd0, band_count};
+                div_denominator = {39'd0, band_halves};
             end
             SLOPE_MUL: begin
                 mul_left  = {16'd0, rise};
@@ -239,7 +239,7 @@ module pll_leak_math (
                     launched <= 1'b0;
                     step     <= step_t'(step + 5'd1);
                     case (step)
-                        // r = 64 / c_band
+                        // r = 128 / c_band, c_band in half periods
                         RATIO_DIV:
                             r <= (quotient > 64'd65535) ? 16'hffff : quotient[15:0];
 

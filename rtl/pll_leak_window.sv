@@ -14,43 +14,50 @@ module pll_leak_window (
     output logic signed [15:0] drift
 );
 
-    localparam logic signed [18:0] THRESHOLD = 19'sd32;
+    localparam logic signed [16:0] THRESHOLD = 17'sd32;
 
-    // Window grid: 64, 76, 91 and 108 cycles times a power of two
-    // Four steps an octave put 2W on the grid four points after W, so one
+    // Window grid: 64 cycles times 2^(k/8), rounded
+    // Eight steps an octave put 2W on the grid eight points after W, so one
     // continuous count serves every window length.
-    function automatic logic [16:0] grid(input logic [5:0] index);
+    function automatic logic [16:0] grid(input logic [6:0] index);
         logic [16:0] base;
-        case (index[1:0])
-            2'd0: base = 17'd64;
-            2'd1: base = 17'd76;
-            2'd2: base = 17'd91;
-            default: base = 17'd108;
+        case (index[2:0])
+            3'd0: base = 17'd64;
+            3'd1: base = 17'd70;
+            3'd2: base = 17'd76;
+            3'd3: base = 17'd83;
+            3'd4: base = 17'd91;
+            3'd5: base = 17'd99;
+            3'd6: base = 17'd108;
+            default: base = 17'd117;
         endcase
-        return base << index[5:2];
+        return base << index[6:3];
     endfunction
 
     logic [16:0] cycles;
     logic [17:0] total;
-    logic [5:0]  index;
-    logic [17:0] history [4];
+    logic [6:0]  index;
+    logic [15:0] history [8];
     logic        first;
     logic        judging;
-    logic [17:0] half;
+    logic [15:0] half;
     logic [16:0] length;
     logic [16:0] length_next;
 
     logic [16:0]        cycles_next;
     logic [17:0]        total_next;
-    logic signed [18:0] difference;
+    logic [15:0]        second;
+    logic signed [16:0] difference;
     logic               at_grid;
     logic               enough;
 
+    // Window counts modulo 2^16, which holds two windows of 16,384 cycles
     always_comb begin
         cycles_next = cycles + 17'd1;
         total_next  = total + {11'd0, fb_halves};
         at_grid     = (cycles_next == grid(index));
-        difference  = $signed({1'b0, total}) - $signed({half, 1'b0});
+        second      = total[15:0] - half;
+        difference  = $signed({1'b0, half}) - $signed({1'b0, second});
         enough      = difference >= THRESHOLD || difference <= -THRESHOLD
                       || length >= {1'b0, window_max} || length_next > {1'b0, window_max};
     end
@@ -73,7 +80,7 @@ module pll_leak_window (
             count_second <= '0;
             window       <= '0;
             drift        <= '0;
-            for (int i = 0; i < 4; i++)
+            for (int i = 0; i < 8; i++)
                 history[i] <= '0;
         end else if (!run) begin
             cycles  <= '0;
@@ -87,13 +94,13 @@ module pll_leak_window (
             total   <= total_next;
             judging <= 1'b0;
             if (at_grid) begin
-                history[index[1:0]] <= total_next;
-                index <= index + 6'd1;
-                if (index >= 6'd4 && grid(index - 6'd4) >= {1'b0, window_min}) begin
+                history[index[2:0]] <= total_next[15:0];
+                index <= index + 7'd1;
+                if (index >= 7'd8 && grid(index - 7'd8) >= {1'b0, window_min}) begin
                     judging     <= 1'b1;
-                    half        <= history[index[1:0]];
-                    length      <= grid(index - 6'd4);
-                    length_next <= grid(index - 6'd3);
+                    half        <= history[index[2:0]];
+                    length      <= grid(index - 7'd8);
+                    length_next <= grid(index - 7'd7);
                 end
             end
             if (judging) begin
@@ -103,8 +110,8 @@ module pll_leak_window (
                 end
                 if (enough) begin
                     done         <= 1'b1;
-                    count_first  <= half[15:0];
-                    count_second <= total[15:0] - half[15:0];
+                    count_first  <= half;
+                    count_second <= second;
                     window       <= length[15:0];
                 end
             end

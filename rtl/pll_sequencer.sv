@@ -13,7 +13,7 @@ module pll_sequencer (
     input  logic        read_start,
     input  logic        read_hold,
     input  logic        standby_req,
-    input  logic [5:0]  fb_delta,
+    input  logic [6:0]  fb_halves,
     input  logic        locked,
     input  logic        window_done,
     output logic        lock_enable,
@@ -33,16 +33,18 @@ module pll_sequencer (
     output logic        reading_busy,
     output logic        standby,
     output logic        codes_kept,
-    output logic [7:0]  band_count
+    output logic [7:0]  band_count,
+    output logic [8:0]  band_halves
 );
 
     localparam logic [15:0] TRIAL_CYCLES   = 16'd64;
     localparam logic [15:0] TRIAL_DELAY    = 16'd3;
     localparam logic [15:0] WATCHDOG       = 16'd200;
     localparam logic [5:0]  CYCLES_PER_US  = 6'd50;
-    localparam logic [9:0]  COUNT_TARGET   = 10'd64;
-    localparam logic [9:0]  COUNT_LOW      = 10'd51;
-    localparam logic [9:0]  COUNT_HIGH     = 10'd85;
+    // Band counts in FB half periods: 64, 51 and 85 periods
+    localparam logic [9:0]  COUNT_TARGET   = 10'd128;
+    localparam logic [9:0]  COUNT_LOW      = 10'd102;
+    localparam logic [9:0]  COUNT_HIGH     = 10'd170;
 
     typedef enum logic [4:0] {
         OFF, BIAS, SETTLE, TRIAL_WAIT, TRIAL_COUNT, TRIAL_JUDGE, FAIL,
@@ -63,7 +65,7 @@ module pll_sequencer (
     logic [9:0]  best_error, best_error_next;
     logic [9:0]  count, count_next;
     logic [5:0]  band_next;
-    logic [7:0]  band_count_next;
+    logic [8:0]  band_halves_next;
     logic [4:0]  n_applied, n_applied_next;
     logic        cal_fail_next;
     logic        search_done_next;
@@ -82,6 +84,9 @@ module pll_sequencer (
     logic        trial_better;
     logic [5:0]  kept_code;
     logic [9:0]  kept_count;
+
+    // Band count in whole periods for BAND_COUNT, rounded
+    assign band_count = (band_halves > 9'd509) ? 8'hff : 8'((band_halves + 9'd1) >> 1);
 
     // Synchronise the standby request
     always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -117,7 +122,7 @@ module pll_sequencer (
         best_error_next      = best_error;
         count_next           = count;
         band_next            = band;
-        band_count_next      = band_count;
+        band_halves_next     = band_halves;
         n_applied_next       = n_applied;
         cal_fail_next        = cal_fail;
         search_done_next     = search_done;
@@ -190,9 +195,9 @@ module pll_sequencer (
                     timer_next = timer - 16'd1;
                 end
 
-            // Count FB periods over 64 reference cycles
+            // Count FB half periods over 64 reference cycles
             TRIAL_COUNT: begin
-                count_next = count + {4'd0, fb_delta};
+                count_next = count + {3'd0, fb_halves};
                 if (timer <= 16'd1)
                     state_next = TRIAL_JUDGE;
                 else
@@ -202,7 +207,7 @@ module pll_sequencer (
             TRIAL_JUDGE:
                 if (recount) begin
                     // Recount of the kept band at VPRE after a reading
-                    band_count_next = (count > 10'd255) ? 8'hff : count[7:0];
+                    band_halves_next = (count > 10'd511) ? 9'h1ff : count[8:0];
                     math_go_next    = 1'b1;
                     recount_next    = 1'b0;
                     state_next      = RELEASE_STOP;
@@ -212,7 +217,7 @@ module pll_sequencer (
                     best_error_next = trial_better ? trial_error : best_error;
                     if (forced_trial || final_trial) begin
                         band_next        = kept_code;
-                        band_count_next  = (kept_count > 10'd255) ? 8'hff : kept_count[7:0];
+                        band_halves_next = (kept_count > 10'd511) ? 9'h1ff : kept_count[8:0];
                         search_done_next = 1'b1;
                         if (!forced_trial && (kept_count < COUNT_LOW || kept_count > COUNT_HIGH)) begin
                             cal_fail_next = 1'b1;
@@ -371,7 +376,7 @@ module pll_sequencer (
             best_error      <= '0;
             count           <= '0;
             band            <= '0;
-            band_count      <= '0;
+            band_halves     <= '0;
             n_applied       <= 5'd16;
             cal_fail        <= 1'b0;
             search_done     <= 1'b0;
@@ -408,7 +413,7 @@ module pll_sequencer (
             best_error      <= best_error_next;
             count           <= count_next;
             band            <= band_next;
-            band_count      <= band_count_next;
+            band_halves     <= band_halves_next;
             n_applied       <= n_applied_next;
             cal_fail        <= cal_fail_next;
             search_done     <= search_done_next;

@@ -781,8 +781,8 @@ module pll_ctrl_tb;
 
     // Window grid of the leak reading
     function automatic int grid_length(input int index);
-        int base [4] = '{64, 76, 91, 108};
-        return base[index % 4] << (index / 4);
+        int base [8] = '{64, 70, 76, 83, 91, 99, 108, 117};
+        return base[index % 8] << (index / 8);
     endfunction
 
     // Read the leak and check it against the model and the formulas
@@ -820,7 +820,7 @@ module pll_ctrl_tb;
                     $sformatf("counts %0d and %0d over 2 x %0d cycles are in half periods", count1, count2, window));
         // The grid point below W, scaled by the square law, must fall short of 32 counts
         shorter = 0;
-        for (int k = 0; k < 40; k++)
+        for (int k = 0; k < 80; k++)
             if (grid_length(k) < window)
                 shorter = grid_length(k);
         expect_true(shorter < 64 || magnitude(1.0 * count1 - 1.0 * count2) * shorter * shorter
