@@ -24,7 +24,7 @@ CASES = [
     ("cold_n8", None, 200),
     ("band_zero", (16, 0, 60.0), 200),
     ("band_zero_beyond", (16, 0, 48.0), 200),
-    ("band_zero_six_bit", (16, 0, 56.0, "six_bit"), 200),
+    ("band_zero_six_bit", (16, 0, 53.0, "six_bit"), 200),
     ("band_last", (8, 63, 68.0), 200),
     ("band_last_beyond", (8, 63, 90.0), 200),
     ("band_forced", None, 200),

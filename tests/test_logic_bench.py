@@ -92,10 +92,10 @@ def variant_count(params, band, n):
 
 
 def test_six_bit_variant_only_final_code_in_range():
-    print("six-bit bank: band 0 counts 56, and no code the search tries before it lies in 51 to 85")
+    print("six-bit bank: band 0 counts 53, and no code the search tries before it lies in 51 to 85")
     base = paramset.read_text(logic.PARAMS)
-    variant = logic.ring_variant(base, 16, 0, 56.0, "six_bit")
-    assert variant_count(variant, 0, 16) == pytest.approx(56.0, rel=1e-9)
+    variant = logic.ring_variant(base, 16, 0, 53.0, "six_bit")
+    assert variant_count(variant, 0, 16) == pytest.approx(53.0, rel=1e-9)
     assert variant["ring_cu4"] == pytest.approx(2 * base["ring_cu3"])
     assert variant["ring_cu5"] == pytest.approx(4 * base["ring_cu3"])
     for code in (32, 16, 8, 4, 2, 1):
