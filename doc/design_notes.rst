@@ -1651,3 +1651,36 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+Leak counts and band search on the fitted tt set
+-------------------------------------------------
+
+Leak counts too coarse at the fitted gain
+   With whole FB periods, a leak reading at 50 nA reaches 32 counts within
+   40 mV only for Kr of about 1.2 /V or more at the lock (the formula in the
+   pll_ctrl guide, section Leak reading), and the fitted tt set gives 1.24 /V
+   at N = 16 with a tuning curve that flattens as VCTRL rises. The count now
+   adds the FB count sampled on both edges of clk_ref, which gives FB's phase
+   in half periods while FB runs at the reference rate. In the first logic
+   bench run with it (run folder /work/runs/count/logic1, model with logic,
+   windows still four points an octave) leak_50n reached 32 half periods at
+   W = 1,024 with 30.1 mV of drift, but leak_50n_low_kr (Kr 0.79 /V at the
+   lock) fell short at 1,216 and drifted 42.8 mV at 1,456. The grid now has
+   eight points an octave, and in /work/runs/count/logic3 the same case reads
+   at W = 1,216 with 35.8 mV.
+
+Band search between adjacent bands of the fitted bank
+   With the fitted tt set, adjacent bands near the target differ by less than
+   two counts over 64 cycles. In /work/runs/count/logic1 cold_n16 kept band 18
+   (model count 65.71) although band 19 (63.88) had been counted, and
+   band_forced's second search kept band 19 where the first had kept 18. One
+   count of quantisation decided between them. The trials now count half
+   periods against a target of 128, and in /work/runs/count/logic3 both cases
+   keep band 19.
+
+Six-bit band case no longer forced the final count
+   On the fitted bank, whose bits 4 and 5 already carry on the binary weights,
+   the band_zero_six_bit variant with band 0 at 56 counts put band 1 at 52.9,
+   inside the 51 to 85 window, so the search could have kept band 1 without
+   counting the final code. The unit test of the variant failed on it. The
+   variant now puts band 0 at 53 counts and band 1 at 50.1.

@@ -14,8 +14,9 @@ registers are on the same edge: the address and data are held on the falling
 edge of the APB setup phase and written on the falling edge of the access
 phase, while your requester drives and samples the bus on the rising edge as
 usual. The only logic clocked by FB is a 6-bit Gray-coded counter, read through
-a two-stage synchroniser on the falling edge. The arithmetic assumes a 50 MHz
-reference.
+a two-stage synchroniser on the falling edge. For the leak reading a second
+two-stage synchroniser reads it on the rising edge as well. The arithmetic
+assumes a 50 MHz reference with a 50% duty cycle.
 
 Ports
 -----
@@ -87,12 +88,15 @@ It then raises START and waits SETTLE cycles more before the first band trial,
 so that the ring runs from a settled VCTRL.
 
 The band search is a successive approximation over the six band bits, most
-significant first. Each trial counts FB periods over 64 reference cycles after a
-3-cycle pause for the ring and the synchroniser. A count of 64 or more keeps the
-bit, because the band still runs fast. The final code is counted as a seventh
-trial, and of all the codes counted the one whose count is nearest 64 is kept.
-Its count is the band count (BAND_COUNT). The search takes 476 reference cycles
-(9.5 us). When the kept count lies outside 51 to 85, cal_fail is set, the loop
+significant first. Each trial counts FB half periods (see Leak reading) over 64
+reference cycles after a 3-cycle pause for the ring and the synchroniser. A
+count of 128 or more keeps the bit, because the band still runs fast. The final
+code is counted as a seventh trial, and of all the codes counted the one whose
+count is nearest 128 is kept. Half periods let the search tell apart adjacent
+bands of a fine bank, which differ by less than two whole counts near the
+target. The kept count, rounded to whole periods, is the band count
+(BAND_COUNT). The search takes 476 reference cycles (9.5 us). When the kept
+count lies outside 102 to 170 half periods (51 to 85 periods), cal_fail is set, the loop
 is left open with PRESET high, and the controller waits for a write of N or
 BAND.
 
@@ -147,19 +151,38 @@ A reading measures the current into C1 from the drift of the FB frequency with
 the pumps off. Write READ with bit 0 set while the loop is locked. Bit 1 sets
 HOLD for the run: set it for the hold-time reading, which sees the same leakage
 as standby, and clear it for the spur reading, which keeps the pump outputs on
-C1. The controller lowers CLK_EN, then PUMP_EN, and counts FB periods from that
-edge in one continuous run.
+C1. The controller lowers CLK_EN, then PUMP_EN, and counts FB half periods from
+that edge in one continuous run.
 
-The count is latched at every point of a grid of window lengths, 64, 76, 91 and
-108 reference cycles times a power of two, so that 2W lies on the grid four
-points after W. At the grid point 2W the controller forms the counts of the two
-windows, c1 over the first W cycles and c2 over the next W. The first window
-length at or above WINDOW_MIN gives the first drift estimate (DRIFT). The run
-stops at the shortest W whose count difference is 32 or more, or at the last
-grid point not above WINDOW_MAX. WINDOW_MIN is rounded up to the grid.
+The half periods come from the reference, not from FB, whose pulse is only two
+VCO periods wide. The FB count is sampled on both edges of clk_ref, and each
+cycle the two increments are added. FB runs at the reference rate in lock, so
+the two samples lie half an FB period apart, and their sum is the FB phase
+rounded down to half a period (floor(x) + floor(x + 1/2) = floor(2x)). Each
+window therefore holds about 2W counts, and its quantisation is half an FB
+period. A reference duty cycle of d moves the second sampling point, and the
+largest step grows from half a period to max(d, 1 - d) of one.
+
+The count is latched at every point of a grid of window lengths, 64, 70, 76,
+83, 91, 99, 108 and 117 reference cycles times a power of two, so that 2W lies
+on the grid eight points after W. At the grid point 2W the controller forms the counts of the two
+windows, c1 over the first W cycles and c2 over the next W, both in half
+periods. The first window length at or above WINDOW_MIN gives the first drift
+estimate (DRIFT). The run stops at the shortest W whose count difference is 32
+half periods or more, or at the last grid point not above WINDOW_MAX.
+WINDOW_MIN is rounded up to the grid.
+
+The count difference is 2 Kr dV W in half periods, where dV = I W / (fREF C1)
+is the drift over one window, and the run lasts 2W. At 50 nA and C1 = 68 pF the
+grid point 1,328 drifts 39.0 mV and the next one, 1,456, drifts 42.8 mV, so the
+reading stays within 40 mV down to a Kr of 0.62 /V, where 1,328 cycles give 32
+half periods. With whole FB periods and the same grid it would need 1.23 /V.
+These figures come from the formula with a constant Kr. A tuning curve that
+flattens along the drift needs more Kr than this, because the count difference
+follows the mean Kr over the run.
 
 After the run the controller ties VCTRL to VPRE, waits SETTLE cycles and
-recounts the kept band over 64 cycles. That count replaces BAND_COUNT, so that
+recounts the kept band over 64 cycles in half periods. That count replaces BAND_COUNT, so that
 r follows the ring's frequency as the temperature moves. The loop then relocks
 as after a search, and the results are computed while it does. STATUS bit 3 is
 set when they are ready.
@@ -168,14 +191,14 @@ The results are:
 
 .. math::
 
-   r = 64 / c_\mathrm{band}, \qquad K_\mathrm{VCO} = f_\mathrm{OUT} K_r(r)
+   r = 128 / c_\mathrm{band}, \qquad K_\mathrm{VCO} = f_\mathrm{OUT} K_r(r)
 
-   I = \frac{C_1 N f_\mathrm{REF}^2 (c_1 - c_2)}{K_\mathrm{VCO} W^2}
+   I = \frac{C_1 N f_\mathrm{REF}^2 (c_1 - c_2)}{2 K_\mathrm{VCO} W^2}
 
    \mathrm{spur} = 20 \log_{10} \frac{K_\mathrm{VCO} G |I|}{f_\mathrm{REF}}, \qquad
    t_\mathrm{hold} = \left(\frac{0.01 f_\mathrm{OUT}}{K_\mathrm{VCO}} - V_\mathrm{ped}\right) \frac{C_1}{|I|}
 
-I is positive into C1. Kr is interpolated linearly in the KR_R points and the
+c_band, c1 and c2 are in half periods, and I is positive into C1. Kr is interpolated linearly in the KR_R points and the
 KR set in use, and held at the end entries outside them. The arithmetic uses a sequential 64-bit
 divider, a sequential 32-bit multiplier and a 65-entry logarithm table with
 linear interpolation, and takes about 620 reference cycles.
@@ -189,9 +212,8 @@ linear interpolation, and takes about 620 reference cycles.
      - Notes
    * - LEAK
      - 10 pA
-     - Signed, saturates at +/-327.67 nA. The counts are whole FB periods, so
-       the count difference carries up to about 2 counts of quantisation, 6% at
-       the 32-count threshold.
+     - Signed, saturates at +/-327.67 nA. The count difference carries up to
+       about 2 counts of quantisation, 6% at the 32-count threshold.
    * - SPUR
      - 0.1 dB
      - Within 0.15 dB of the formula on the register values. 0x8000 when the
@@ -207,8 +229,8 @@ linear interpolation, and takes about 620 reference cycles.
      - 1/4096
      - r used by the last reading
 
-The count has no finer resolution than one FB period, because the controller
-sees FB alone and not the divider's state.
+A finer count than half a period would need a faster clock or the divider's
+state at the controller, and the macro gives it neither.
 
 The recount carries the ring's frequency but not its gain. VPRE tracks the
 ring's frequency over temperature, while Kr at the same r does not. The
@@ -333,17 +355,17 @@ and changes nothing. A read of an unknown or odd address also gives pslverr.
      - COUNT1
      - r
      - 0
-     - FB periods in the first window, c1
+     - FB half periods in the first window, c1
    * - 0x30
      - COUNT2
      - r
      - 0
-     - FB periods in the second window, c2
+     - FB half periods in the second window, c2
    * - 0x32
      - DRIFT
      - r
      - 0
-     - c2 - c1 of the first window judged, signed
+     - c2 - c1 of the first window judged, in half periods, signed
    * - 0x34
      - WINDOW
      - r
@@ -353,7 +375,8 @@ and changes nothing. A read of an unknown or odd address also gives pslverr.
      - BAND_COUNT
      - r
      - 0
-     - Count of the kept band at VPRE over 64 cycles
+     - Count of the kept band at VPRE over 64 cycles, in whole periods
+       rounded from the half-period count
    * - 0x38
      - KR
      - r
@@ -405,7 +428,7 @@ high with PRESET, with START low or with PD, and no output is unknown.
    * - band_zero_beyond, band_last_beyond
      - The same bands counting 48 and 90: cal_fail, the loop left open
    * - band_zero_six_bit
-     - Band 0 counting 56 on a variant whose band bits 4 and 5 carry on the
+     - Band 0 counting 53 on a variant whose band bits 4 and 5 carry on the
        binary weights of bits 0 to 3, so that no code tried before the final
        one lies within 51 to 85 and the search must count its final code to lock
    * - band_forced
@@ -434,23 +457,31 @@ high with PRESET, with START low or with PD, and no output is unknown.
    * - leak_5n, leak_50n, leak_50n_spur, leak_minus_20n, leak_shifted
      - Readings with 5, 50 and -20 nA injected, with HOLD high and low, and with
        the ring slowed by 7% after the search. Each prints its window, counts,
-       drift and current. The reading must lie within 25% of the model's own
-       C1 dV/dt, W must be the shortest grid window for 32 counts, VCTRL must
-       move 40 mV at most, and the register arithmetic must match the formulas.
+       count difference, drift and current. The reading must lie within 25% of
+       the model's own C1 dV/dt, W must be the shortest grid window for 32
+       counts, VCTRL must move 40 mV at most, c1 + c2 must lie within 0.1 W of
+       4W (two counts a cycle), and the register arithmetic must match the
+       formulas.
    * - leak_hot
      - The ring slowed by 7% with 30% more gain after the search, as from cold
        to hot. The testbench writes set 1 from the model's hot ring and selects
        it. The leak_5n checks apply, and KR must lie within 5% of the ring's
        own Kr at the lock.
+   * - leak_50n_low_kr
+     - The ring's gain scaled after the search until Kr at the lock is 0.8 /V,
+       with set 1 written from that ring, and 50 nA injected. The leak_5n
+       checks apply, so the reading must reach 32 counts within 40 mV, and KR
+       must be 0.85 /V or less and within 5% of the ring's own Kr at the lock.
 
 The reset test (tb/pll_ctrl_reset_tb.sv) runs pll_ctrl alone, with every input
 known, and reports each output bit that is x or z in reset and eight cycles
 after its release.
 
-In the logic bench's run (``signoff sim signoff/arihold.toml logic --corner
-tt_025C_1v80``) on the generated tt parameter set of the loop model, all 25
-cases passed and the reset test found no unknown output bit. The leak
-cases read as follows (model with logic). The model current is C1 times the
+In the logic bench's run on the tt parameter set of the model bench run in
+/work/runs/count/model_tt (``signoff sim signoff/arihold.toml logic --corner
+tt_025C_1v80``, run folder /work/runs/count/logic3), all 26 cases passed and the
+reset test found no unknown output bit. The leak cases read as follows (model
+with logic). The counts are in half periods. The model current is C1 times the
 slope of VCTRL in the model over the run, and the drift is VCTRL's move over
 the run.
 
@@ -467,56 +498,69 @@ the run.
      - Reading (nA)
      - Model (nA)
    * - leak_5n
-     - 4096
-     - 4076
-     - 4033
-     - 12.05
-     - 1.768
-     - 4.93
+     - 3168
+     - 6318
+     - 6283
+     - 9.32
+     - 1.249
+     - 4.74
      - 5.00
    * - leak_50n
-     - 1216
-     - 1197
-     - 1161
-     - 35.76
-     - 1.768
-     - 46.83
-     - 50.00
+     - 1024
+     - 2029
+     - 1994
+     - 30.12
+     - 1.278
+     - 44.38
+     - 50.01
    * - leak_50n_spur
-     - 1216
-     - 1197
-     - 1160
-     - 35.77
-     - 1.768
-     - 48.13
+     - 1024
+     - 2029
+     - 1994
+     - 30.12
+     - 1.249
+     - 45.43
      - 50.01
    * - leak_minus_20n
-     - 2048
-     - 2070
-     - 2115
-     - -24.08
-     - 1.768
-     - -20.63
+     - 1456
+     - 2928
+     - 2960
+     - -17.12
+     - 1.249
+     - -20.54
      - -20.00
    * - leak_shifted
-     - 2048
-     - 2027
-     - 1986
-     - 24.09
-     - 1.729
-     - 19.21
+     - 1456
+     - 2894
+     - 2857
+     - 17.13
+     - 1.534
+     - 19.33
      - 20.00
    * - leak_hot
-     - 1728
-     - 1709
-     - 1670
-     - 20.33
-     - 2.251
-     - 19.72
+     - 1216
+     - 2417
+     - 2384
+     - 14.31
+     - 1.900
+     - 19.96
      - 20.00
+   * - leak_50n_low_kr
+     - 1216
+     - 2416
+     - 2383
+     - 35.76
+     - 0.834
+     - 45.49
+     - 50.00
 
-A count of one in the difference is 2.7% of the 50 nA reading, which is why
-leak_50n and leak_50n_spur differ.
+The 50 nA readings lie 9 to 11% low. The tt ring's tuning curve flattens as
+VCTRL rises, so the mean Kr over the run is lower than the Kr at the lock that
+the arithmetic uses, and the steep Kr table of this set adds a few percent
+more. In leak_50n_low_kr the table gave 0.834 /V against the ring's 0.801 /V.
+leak_50n and leak_50n_spur differ in Kr because their recounts of the kept band
+differ by a half period (127 against 128, r of 1.0078 against 1.0000), which
+moves Kr by 2.3% on this table.
 
 Two planted faults check that the bench catches slips in the logic. Each is a
 patch that signoff applies to a copy, and each must make logic_failures
@@ -605,6 +649,14 @@ synthesis of the same sources on the typical library (run folder
 its divider, logarithm and multiplier takes 45,300 um2 (49%), pll_regs
 25,400 um2 (27%), pll_leak_window 12,100 um2 (13%) and pll_sequencer 7,100 um2
 (8%). The registers take 43,100 um2 of the total.
+
+The flow figures above predate the half-period count and the grid of eight
+points an octave. A flat Yosys synthesis on the typical library (run folder
+/work/runs/count/synth, synth.sh there) puts their cost at 79 registers (1,709
+to 1,788) and 3,270 um2 (89,050 to 92,320 um2). The second synchroniser has 12
+flip-flops on the rising edge of clk_ref, and its decoded count reaches the
+falling-edge registers in half a period. The flow has not been run on this
+logic.
 
 .. figure:: plots/pll_ctrl_layout.png
    :width: 80%
