@@ -1656,10 +1656,11 @@ Leak counts and band search on the fitted tt set
 -------------------------------------------------
 
 Leak counts too coarse at the fitted gain
-   With whole FB periods, a leak reading at 50 nA reaches 32 counts within
-   40 mV only for Kr of about 1.2 /V or more at the lock (the formula in the
-   pll_ctrl guide, section Leak reading), and the fitted tt set gives 1.24 /V
-   at N = 16 with a tuning curve that flattens as VCTRL rises. The count now
+   With whole FB periods and four grid points an octave, a leak reading at
+   50 nA reaches 32 counts within 40 mV only for Kr of 1.47 /V or more at the
+   lock (W = 1,216, from the formula in the pll_ctrl guide, section Leak
+   reading), and the fitted tt set gives 1.24 /V at N = 16 with a tuning curve
+   that flattens as VCTRL rises. The count now
    adds the FB count sampled on both edges of clk_ref, which gives FB's phase
    in half periods while FB runs at the reference rate. In the first logic
    bench run with it (run folder /work/runs/count/logic1, model with logic,
