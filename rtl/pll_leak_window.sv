@@ -51,13 +51,13 @@ module pll_leak_window (
     logic               at_grid;
     logic               enough;
 
-    // Window counts modulo 2^16, which holds two windows of 16,384 cycles
+    // Window counts modulo 2^16, enough for 16,384 cycles in half periods
     always_comb begin
         cycles_next = cycles + 17'd1;
         total_next  = total + {11'd0, fb_halves};
         at_grid     = (cycles_next == grid(index));
         second      = total[15:0] - half;
-        difference  = $signed({1'b0, half}) - $signed({1'b0, second});
+        difference  = $signed({1'b0, second}) - $signed({1'b0, half});
         enough      = difference >= THRESHOLD || difference <= -THRESHOLD
                       || length >= {1'b0, window_max} || length_next > {1'b0, window_max};
     end
