@@ -479,7 +479,7 @@ after its release.
 
 In the logic bench's run on the tt parameter set of the model bench run in
 /work/runs/count/model_tt (``signoff sim signoff/arihold.toml logic --corner
-tt_025C_1v80``, run folder /work/runs/count/logic3), all 26 cases passed and the
+tt_025C_1v80``, run folder /work/runs/count/logic4), all 26 cases passed and the
 reset test found no unknown output bit. The leak cases read as follows (model
 with logic). The counts are in half periods. The model current is C1 times the
 slope of VCTRL in the model over the run, and the drift is VCTRL's move over
@@ -652,8 +652,8 @@ its divider, logarithm and multiplier takes 45,300 um2 (49%), pll_regs
 
 The flow figures above predate the half-period count and the grid of eight
 points an octave. A flat Yosys synthesis on the typical library (run folder
-/work/runs/count/synth, synth.sh there) puts their cost at 79 registers (1,709
-to 1,788) and 3,270 um2 (89,050 to 92,320 um2). The second synchroniser has 12
+/work/runs/count/synth, synth.sh there, commit 601caa5 against 8acc5bc) puts their cost at 79 registers (1,709
+to 1,788) and 3,100 um2 (89,050 to 92,150 um2). The second synchroniser has 12
 flip-flops on the rising edge of clk_ref, and its decoded count reaches the
 falling-edge registers in half a period. The flow has not been run on this
 logic.
