@@ -34,9 +34,6 @@ VX_STEP_STOP = VX_STEP_AT + BIAS_SPAN + 3e-9
 # VCTRL about VPRE, one run each from its own operating point, since VBP follows a step of VCTRL
 # on C1 for well over 50 ns; the first run, at VPRE, also times the first FB edge
 SWEEP = [0.0, 0.07, 0.14, -0.07, -0.14]
-# the runs of each sweep deck, side by side in the slots; the first, at VPRE, has the dividers
-# for the start delay
-SWEEP_PARTS = [[0], [1], [2], [3], [4]]
 SWEEP_STOP = 35e-9
 SWEEP_SPREAD = 0.15
 START_STOP = 40e-9
@@ -46,7 +43,7 @@ REF_PULSES = [0.2e-9, 1.0e-9]
 REF_WIDTH = 0.4e-9
 START_RISE = 1.6e-9
 RELEASE = 2.2e-9
-SLOTS = 3
+SLOTS = 2
 FIT_DIVM = 4
 # the pumps, R and C2 are measured at the ends of M and fitted as units in between
 SEGMENT_RANGE = (4, 8)
@@ -168,21 +165,21 @@ def band_codes(bits):
     return [0] + [1 << bit for bit in range(bits)] + [(1 << bits) - 1]
 
 
-def ring_parts(top, sweep_band):
-    # the codes of the ring decks, about equal in run time, the slow codes last; the sweep
-    # band's own run is the VX step's, whose step comes after the band's window
-    codes = [code for code in band_codes(len(top.bands)) if code != sweep_band]
-    return [codes[:3], codes[3:-1], codes[-1:]]
-
-
 def band_stop(code, bits):
     return SLOW_STOP if code >> (bits - 1) else BAND_STOP
 
 
-def ring_deck(env, top, codes, sweep_band=None):
-    # PRESET high ties VCTRL on C1 to VPRE, as in the band search, and the operating point
-    # before each run starts C1 there; with sweep_band the deck ends with the VX step in it
+def ring_split(bits, sweep_band):
+    # the codes of the ring deck, the sweep band's own run (the VX step's) last
+    return [code for code in band_codes(bits) if code != sweep_band] + [sweep_band]
+
+
+def ring_deck(env, top, sweep_band):
+    # PRESET high ties VCTRL on C1 to VPRE, as in the band search, and each run starts from its
+    # own operating point there. The VX step is enabled for the sweep band's run alone, and
+    # comes after its band window.
     vdd = env["vdd"]
+    bits = len(top.bands)
     ring = top.find("ring")[0]
     run = top.node(ring, "RUN")
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
@@ -192,20 +189,23 @@ def ring_deck(env, top, codes, sweep_band=None):
     lines += top.port_sources(0, FIT_DIVM, {"PRESET": "{vdd}", "REF": None})
     lines += ["VREFS refs 0 0", "RREF refs REF 200", "VFBS fbs 0 0", "RFB fbs FB 200",
               f"VRUN {run} 0 pwl(0 0 1n 0 1.1n {{vdd}})",
-              f"IVX 0 {vx} pwl(0 0 {VX_STEP_AT:.4e} 0 {VX_STEP_AT + 0.1e-9:.4e} {VX_STEP_CURRENT:.4g})",
+              f"VVXS vxs 0 pwl(0 0 {VX_STEP_AT:.4e} 0 {VX_STEP_AT + 0.1e-9:.4e} 1)", "VVXEN vxen 0 0",
+              f"BVX 0 {vx} I={VX_STEP_CURRENT:.4g}*v(vxs)*v(vxen)",
               "CLOAD CLKOUT 0 200f"]
     lines += top.lines(skip_for_ring(top, keep_dividers=False))
     lines += control_head()
-    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
-    runs = [(code, band_stop(code, len(top.bands)), f"band_{code}.txt") for code in codes]
-    if sweep_band is not None:
-        runs.append((sweep_band, VX_STEP_STOP, "vx_step.txt"))
-    for code, stop, name in runs:
-        lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
-                  for port in top.bands]
-        lines += [f"tran 10p {stop:.4e} 0 {MAX_STEP:.4g}",
+    # VPRE comes from the first run's operating point; the vector is made first, in the
+    # constant plot, because one made after a run is lost with it
+    lines += ["let vpre_value = 0"]
+    for number, code in enumerate(ring_split(bits, sweep_band)):
+        step = code == sweep_band
+        lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}" for port in top.bands]
+        lines += [f"alter vvxen dc={1 if step else 0}",
+                  f"tran 10p {VX_STEP_STOP if step else band_stop(code, bits):.4e} 0 {MAX_STEP:.4g}",
                   f"let ring = v({outp}) - v({outn})",
-                  f"wrdata {name} ring"]
+                  f"wrdata {'vx_step' if step else f'band_{code}'}.txt ring"]
+        if number == 0:
+            lines += ["let vpre_value = v(VPRE)[0]", "echo \"vpre = $&vpre_value\" > values.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -272,11 +272,10 @@ def sweep_deck(env, top, sweep_band, indices, dividers=False):
     lines += ["let vpre_value = 0", "let vtest = 0", "op", "let vpre_value = v(VPRE)",
               "echo \"vpre = $&vpre_value\" > values.txt"]
     for index in indices:
-        stop = START_STOP if dividers else SWEEP_STOP
         lines += [f"let vtest = vpre_value + ({SWEEP[index]})",
                   "alterparam vstart=$&vtest",
                   "reset",
-                  f"tran 10p {stop:.4e} 0 {MAX_STEP:.4g}",
+                  f"tran 10p {START_STOP if dividers else SWEEP_STOP:.4e} 0 {MAX_STEP:.4g}",
                   f"let ring = v({outp}) - v({outn})",
                   f"wrdata sweep_{index}.txt ring v(FB) v(VCTRL)"]
     lines += [".endc", ".end"]
@@ -303,12 +302,21 @@ def reference_pwl():
 
 
 def sweep_jobs(env, top, sweep_band, folder, start=True):
-    # the sweep's decks; with start, the VPRE run has the dividers for the start delay
-    jobs = []
-    for number, indices in enumerate(SWEEP_PARTS):
-        dividers = start and 0 in indices
-        jobs.append((sweep_deck(env, top, sweep_band, indices, dividers), Path(folder) / f"sweep_{number}"))
-    return jobs
+    # With start, the point at VPRE runs with the dividers for the start delay and the others in
+    # a deck of their own; without, every point runs in one deck.
+    folder = Path(folder)
+    if not start:
+        return [(sweep_deck(env, top, sweep_band, range(len(SWEEP))), folder / "sweep")]
+    return [(sweep_deck(env, top, sweep_band, range(1, len(SWEEP))), folder / "sweep"),
+            (sweep_deck(env, top, sweep_band, [0], dividers=True), folder / "start")]
+
+
+def sweep_band_of(bits):
+    return 1 << max(bits - 3, 0)
+
+
+def sweep_file(folder, index, start):
+    return Path(folder) / ("start" if start and index == 0 else "sweep") / f"sweep_{index}.txt"
 
 
 # Pumps, loop resistor and C2, C1, leakage, preset, pedestal and the wake
@@ -419,15 +427,14 @@ def ring_edges(path):
     return pm.crossings(data["time"], data["ring"], 0.0, "rise")
 
 
-def analyse_ring(folders, parts, sweep_band):
+def analyse_ring(folder, bits, sweep_band):
     freqs = {}
-    step_edges = ring_edges(folders[-1] / "vx_step.txt")
-    bits = len(band_codes_measured(parts, sweep_band)) - 2
-    for folder, codes in zip(folders, parts):
-        for code in codes:
-            edges = ring_edges(folder / f"band_{code}.txt")
-            freqs[code] = fm.window_frequency(edges, BAND_SETTLE, band_stop(code, bits))
-    freqs[sweep_band] = fm.window_frequency(step_edges, BAND_SETTLE, BAND_STOP)
+    for code in band_codes(bits):
+        name = "vx_step.txt" if code == sweep_band else f"band_{code}.txt"
+        edges = ring_edges(Path(folder) / name)
+        freqs[code] = fm.window_frequency(edges, BAND_SETTLE, band_stop(code, bits))
+        if code == sweep_band:
+            step_edges = edges
     for code in sorted(freqs):
         print(f"fit: band {code} at VPRE runs at {freqs[code] / 1e6:.1f} MHz", flush=True)
     loads, exponent = fm.band_loads(freqs, bits)
@@ -436,10 +443,6 @@ def analyse_ring(folders, parts, sweep_band):
     keep = times > BAND_SETTLE
     return {"freqs": freqs, "loads": loads, "exponent": exponent,
             "step_times": times[keep], "step_freqs": step_freqs[keep]}
-
-
-def band_codes_measured(parts, sweep_band):
-    return sorted(set(code for codes in parts for code in codes) | {sweep_band})
 
 
 def analyse_pfd(folder, vdd):
@@ -467,33 +470,32 @@ def analyse_pfd(folder, vdd):
 
 
 def analyse_sweep(folder, vpre, start=True):
-    # folder holds the sweep decks' folders; without start there is no start delay
+    # folder holds the sweep decks' folders (sweep_jobs); without start there is no start delay
     volts, freqs = [], []
     delay = None
-    for number, indices in enumerate(SWEEP_PARTS):
-        for index in indices:
-            data = pm.read_wrdata(Path(folder) / f"sweep_{number}" / f"sweep_{index}.txt",
-                                  ["ring", "v(fb)", "v(vctrl)"])
-            t = data["time"]
-            edges = pm.crossings(t, data["ring"], 0.0, "rise")
-            stop = START_STOP if start and index == 0 else SWEEP_STOP
-            freqs.append(fm.window_frequency(edges, BAND_SETTLE, stop))
-            volts.append(float(np.mean(data["v(vctrl)"][(t >= BAND_SETTLE) & (t <= stop)])))
-            print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
-            if start and index == 0:
-                # the first FB edge after the release, less N periods at the run's own frequency
-                vdd = float(np.max(data["v(fb)"]))
-                fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
-                fb = fb[fb > RELEASE]
-                if fb.size == 0:
-                    raise BenchError(f"no FB edge within {START_STOP * 1e9:.0f} ns of the release at VPRE")
-                delay = float(fb[0] - RELEASE - 2 * (FIT_DIVM + 4) / freqs[-1])
+    files = [sweep_file(folder, index, start) for index in range(len(SWEEP))]
+    for index, path in enumerate(files):
+        data = pm.read_wrdata(path, ["ring", "v(fb)", "v(vctrl)"])
+        t = data["time"]
+        edges = pm.crossings(t, data["ring"], 0.0, "rise")
+        stop = START_STOP if start and index == 0 else SWEEP_STOP
+        freqs.append(fm.window_frequency(edges, BAND_SETTLE, stop))
+        volts.append(float(np.mean(data["v(vctrl)"][(t >= BAND_SETTLE) & (t <= stop)])))
+        print(f"fit: VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
+        if start and index == 0:
+            # the first FB edge after the release, less N periods at the run's own frequency
+            vdd = float(np.max(data["v(fb)"]))
+            fb = pm.crossings(t, data["v(fb)"], vdd / 2, "rise")
+            fb = fb[fb > RELEASE]
+            if fb.size == 0:
+                raise BenchError(f"no FB edge within {START_STOP * 1e9:.0f} ns of the release at VPRE")
+            delay = float(fb[0] - RELEASE - 2 * (FIT_DIVM + 4) / freqs[-1])
     # Where the operating point needs ngspice's transient fallback (at -40 C), VCTRL does not
     # keep its .ic value, so the fit takes the measured points and needs only their spread.
     if max(volts) - min(volts) < SWEEP_SPREAD:
         raise fm.FitError(f"the sweep's VCTRL points span {max(volts) - min(volts):.3f} V, under {SWEEP_SPREAD} V")
     fit = fm.tuning_fit(volts, freqs, vpre)
-    own_vpre = printed((Path(folder) / "sweep_0" / "values.txt").read_text(), "vpre")
+    own_vpre = printed((files[0].parent / "values.txt").read_text(), "vpre")
     return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay, "vpre": own_vpre}
 
 
@@ -645,28 +647,26 @@ def run_fit(env, folder, extra=()):
     # extra (deck, folder) jobs run in the same slots, after the fit's own
     started = time.time()
     top = Top()
-    sweep_band = 1 << max(len(top.bands) - 3, 0)
-    print(f"fit: corner {env['name']}, {len(top.bands)} band bits, tuning sweep in band {sweep_band}", flush=True)
-    parts = ring_parts(top, sweep_band)
-    ring_folders = [folder / f"ring_{index}" for index in range(len(parts))]
+    bits = len(top.bands)
+    sweep_band = sweep_band_of(bits)
+    print(f"fit: corner {env['name']}, {bits} band bits, tuning sweep in band {sweep_band}", flush=True)
     blocks_folder = folder / "blocks"
-    sweeps = sweep_jobs(env, top, sweep_band, folder)
-    rings = [(ring_deck(env, top, codes, sweep_band if index == len(parts) - 1 else None), ring_folder)
-             for index, (codes, ring_folder) in enumerate(zip(parts, ring_folders))]
-    # the longest first, so that the slots end together
-    jobs = [sweeps[0], (blocks_deck(env, top), blocks_folder), rings[1], rings[0], rings[2]] + sweeps[1:]
+    # the ring deck, the longest, then the start deck in one slot, the block and sweep decks in
+    # the other
+    sweep, start = sweep_jobs(env, top, sweep_band, folder)
+    jobs = [(ring_deck(env, top, sweep_band), folder / "ring"), (blocks_deck(env, top), blocks_folder), sweep, start]
     run_decks(jobs + list(extra))
     print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
 
     # the decks write their values to a file of their own, since ngspice's notes on stderr can
     # break a line of the log
-    vpre = printed((ring_folders[0] / "values.txt").read_text(), "vpre")
-    ring = analyse_ring(ring_folders, parts, sweep_band)
+    vpre = printed((folder / "ring" / "values.txt").read_text(), "vpre")
+    ring = analyse_ring(folder / "ring", bits, sweep_band)
     pfd = analyse_pfd(blocks_folder, env["vdd"])
     sweep = analyse_sweep(folder, vpre)
     blocks = analyse_blocks((blocks_folder / "values.txt").read_text(), blocks_folder, env["vdd"])
     params, checks = fit_params(ring, pfd, sweep, blocks, vpre, sweep_band)
-    record = {"corner": env["name"], "band_bits": len(top.bands), "checks": checks,
+    record = {"corner": env["name"], "band_bits": bits, "checks": checks,
               "ring_freqs": {str(code): value for code, value in ring["freqs"].items()},
               "sweep": {"volts": sweep["volts"], "freqs": sweep["freqs"]},
               "blocks": {key: value for key, value in blocks.items()},

@@ -4,6 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,43 +58,109 @@ def test_missing_cell_fails(tmp_path):
         fit.Top(root)
 
 
-def test_ring_decks_split_the_codes():
-    print("the ring decks run every code once but the sweep band, which the VX step deck runs")
-    top = fit.Top()
-    parts = fit.ring_parts(top, 8)
-    codes = [code for part in parts for code in part]
-    assert sorted(codes) == sorted(set(fit.band_codes(len(top.bands))) - {8})
-    assert fit.band_codes_measured(parts, 8) == sorted(fit.band_codes(len(top.bands)))
+def test_ring_deck_runs_every_code_once():
+    print("the ring deck runs every code once, the sweep band last with the VX step")
+    bits = 6
+    codes = fit.ring_split(bits, 8)
+    assert sorted(codes) == sorted(fit.band_codes(bits)) and codes[-1] == 8
+    env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
+    text = fit.ring_deck(env, fit.Top(), 8)
+    runs = text.split("\ntran ")[1:]
+    assert len(runs) == len(codes)
+    assert all("alter vvxen dc=0" in text.split("\ntran ")[number] for number in range(len(codes) - 1))
+    assert "alter vvxen dc=1" in text.split("\ntran ")[-2]
+    assert "wrdata vx_step.txt ring" in runs[-1] and "wrdata band_63.txt ring" in text
+    assert runs[0].startswith(f"10p {fit.BAND_STOP:.4e} ") and runs[-1].startswith(f"10p {fit.VX_STEP_STOP:.4e} ")
+    assert f"10p {fit.SLOW_STOP:.4e} " in text.split("wrdata band_63.txt")[0].split("\ntran ")[-1]
 
 
 def test_ring_deck_keeps_the_loop_cells():
-    print("the ring runs keep the PFD, both pumps and the hold cell, and leave VCTRL to the preset")
+    print("the ring deck keeps the PFD, both pumps and the hold cell, and leaves VCTRL to the preset")
     env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
     top = fit.Top()
-    text = fit.ring_deck(env, top, [0, 1, 63], 8)
+    text = fit.ring_deck(env, top, 8)
+    lines = text.splitlines()
     for name in top.find("pump") + top.find("pfd") + top.find("hold"):
-        assert any(line.startswith(name + " ") for line in text.splitlines())
-    assert "VPRESET PRESET 0 {vdd}" in text
-    assert not any(line.split()[0].upper() in ("VOFF", "EVPRE") for line in text.splitlines() if line.strip())
-    assert text.count("\ntran ") == 4 and "wrdata vx_step.txt" in text
-    assert "wrdata vx_step.txt" not in fit.ring_deck(env, top, [0, 1])
+        assert any(line.startswith(name + " ") for line in lines)
+    assert not any(line.startswith(top.find("counter")[0] + " ") for line in lines)
+    assert "VPRESET PRESET 0 {vdd}" in lines
+    assert not any(line.startswith(".ic") for line in lines)
+    assert not any(line.split()[0].upper() in ("VOFF", "EVPRE") for line in lines if line.strip())
+    assert f"BVX 0 VX I={fit.VX_STEP_CURRENT:.4g}*v(vxs)*v(vxen)" in lines
+    # VPRE is read after the first run, which has made the vector's plot
+    assert lines.index("let vpre_value = 0") < lines.index("let vpre_value = v(VPRE)[0]")
+    assert lines.index("wrdata band_0.txt ring") < lines.index("let vpre_value = v(VPRE)[0]")
 
 
-def test_sweep_deck_starts_each_point_on_c1():
-    print("the sweep keeps the loop's cells, starts C1 at each point through .ic, and holds no VCTRL source")
+def test_sweep_decks_start_each_point_on_c1():
+    print("the sweep starts C1 at each point through .ic and holds no VCTRL source; the VPRE point "
+          "runs with the dividers, or every point in one deck without them")
     env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
     top = fit.Top()
-    jobs = fit.sweep_jobs(env, top, 8, "sweep")
-    assert sorted(index for part in fit.SWEEP_PARTS for index in part) == list(range(len(fit.SWEEP)))
-    assert fit.SWEEP[fit.SWEEP_PARTS[0][0]] == 0.0
-    for number, (text, folder) in enumerate(jobs):
+    assert fit.SWEEP[0] == 0.0
+    jobs = fit.sweep_jobs(env, top, 8, "fit")
+    assert [Path(folder).name for _, folder in jobs] == ["sweep", "start"]
+    counter = top.find("counter")[0]
+    for text, folder in jobs:
         lines = text.splitlines()
         for name in top.find("pump") + top.find("pfd") + top.find("hold") + top.find("bias"):
             assert any(line.startswith(name + " ") for line in lines)
         assert ".ic v(VCTRL)={vstart}" in lines
         assert not any(line.split()[0].upper().startswith(("VOFF", "EVPRE", "VVCTRL")) for line in lines if line.strip())
-        assert text.count("alterparam vstart") == len(fit.SWEEP_PARTS[number])
-        with_dividers = any(line.startswith(top.find("counter")[0] + " ") for line in lines)
-        assert with_dividers == (number == 0)
-    cold = fit.sweep_jobs(env, top, 8, "sweep", start=False)
-    assert not any(line.startswith(top.find("counter")[0] + " ") for line in cold[0][0].splitlines())
+        with_dividers = any(line.startswith(counter + " ") for line in lines)
+        assert with_dividers == (Path(folder).name == "start")
+    for index in range(len(fit.SWEEP)):
+        path = fit.sweep_file("fit", index, True)
+        text = next(text for text, folder in jobs if Path(folder) == path.parent)
+        assert text.count(f"wrdata sweep_{index}.txt") == 1
+        assert text.count("alterparam vstart") == (1 if index == 0 else len(fit.SWEEP) - 1)
+    cold = fit.sweep_jobs(env, top, 8, "fit", start=False)
+    assert len(cold) == 1 and Path(cold[0][1]).name == "sweep"
+    assert not any(line.startswith(counter + " ") for line in cold[0][0].splitlines())
+    assert cold[0][0].count("alterparam vstart") == len(fit.SWEEP)
+    assert fit.sweep_file("fit", 0, False).parent.name == "sweep"
+
+
+def ring_file(path, freq, stop, step=5e-12):
+    times = np.arange(0, stop, step)
+    rows = "\n".join(f" {t:.12e} {value:.12e}" for t, value in zip(times, np.sin(2 * np.pi * freq * times)))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(" time ring\n" + rows + "\n")
+
+
+def ring_runs(folder, freqs, bits, cut=None):
+    for code, freq in freqs.items():
+        name = "vx_step.txt" if code == 8 else f"band_{code}.txt"
+        stop = fit.VX_STEP_STOP if code == 8 else fit.band_stop(code, bits)
+        if code == cut:
+            stop = fit.BAND_SETTLE + 0.5 / freq
+        ring_file(Path(folder) / name, freq, stop)
+
+
+def test_ring_analysis_reads_each_code(tmp_path):
+    print("each code's run gives its own frequency, and the loads and exponent follow")
+    bits = 6
+    loads = [0.04, 0.1, 0.22, 0.46, 0.93, 1.9]
+    exponent = 1.4
+    freqs = {code: 2.3e9 / (1 + sum(load for bit, load in enumerate(loads) if (code >> bit) & 1)) ** exponent
+             for code in fit.band_codes(bits)}
+    ring_runs(tmp_path, freqs, bits)
+    ring = fit.analyse_ring(tmp_path, bits, 8)
+    for code, value in freqs.items():
+        assert ring["freqs"][code] == pytest.approx(value, rel=1e-4)
+    assert ring["exponent"] == pytest.approx(exponent, rel=1e-3)
+    assert ring["loads"] == pytest.approx(loads, rel=1e-3)
+    assert ring["step_times"][0] > fit.BAND_SETTLE
+
+
+def test_ring_analysis_needs_every_run(tmp_path):
+    print("a code's run cut short fails, and a missing run fails")
+    bits = 6
+    freqs = {code: 2e9 / (1 + 0.1 * code) for code in fit.band_codes(bits)}
+    ring_runs(tmp_path / "short", freqs, bits, cut=32)
+    with pytest.raises(fit.fm.FitError):
+        fit.analyse_ring(tmp_path / "short", bits, 8)
+    ring_runs(tmp_path / "missing", freqs, bits)
+    (tmp_path / "missing" / "band_4.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        fit.analyse_ring(tmp_path / "missing", bits, 8)
