@@ -146,8 +146,19 @@ VCTRL:
   output buffers' enable flip-flops set as in lock, as the loop bench's start
   run does.
 
-The fit runs nine ngspice decks (three of band runs, five of sweep points and the
-block runs), three at a time.
+The fit runs four ngspice decks, two at a time, so the kit's models are read four
+times. The band runs share one deck, each code started from its own operating
+point, with the VX step switched on for the sweep band's run alone. The sweep
+points away from VPRE share a second deck, the run at VPRE with the dividers
+has a third, and the block runs the fourth. The block deck takes the pumps'
+off, UP and DN currents at each M from one DC sweep, each point started from
+the last, in place of an operating point each.
+
+Every run keeps a maximum step of 25 ps and the windows above. At
+tt_025C_1v80 a step of 40 ps moved the +0.14 V sweep point by 3.2 per mille
+and 60 ps moved band 63 by 0.7 per mille, and a band run still drifts by
+about 1 per mille from 25 to 35 ns, so neither the step nor the windows were
+cut.
 
 Model agreement
 ---------------

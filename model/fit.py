@@ -343,7 +343,7 @@ def blocks_deck(env, top):
         "VPDDC pd_dc 0 0", f"VPDT PD pd_dc pwl(0 0 {PD_FALL:.4e} 0 {PD_FALL + 0.1e-9:.4e} {{-vdd}})",
         "VHOLD HOLD 0 0", "VPRESET PRESET 0 0",
         "EVPRE vpre_copy 0 VPRE 0 1", "VOFF VCTRL vpre_copy 0",
-        f"VUP {up} 0 0", f"VUPB {upb} 0 {{vdd}}", f"VDN {dn} 0 0", f"VDNB {dnb} 0 {{vdd}}",
+        f"VUP {up} 0 0", f"EUPB {upb} 0 VDDA {up} 1", f"VDN {dn} 0 0", f"EDNB {dnb} 0 VDDA {dn} 1",
         f"VRUN {top.node(ring, 'RUN')} 0 0",
         f"VAINT out_int {top.node(hold_cell, 'PUMP')} 0",
         f"VAPROP out_prop {vx} 0",
@@ -354,19 +354,22 @@ def blocks_deck(env, top):
     lines += hold_probes(top, hold_cell)
     lines += pfd_probe(top, pfd)[0]
     lines += control_head()
-    lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
+    # the pump states off, UP and DN as the first three points of one DC sweep, each point
+    # starting from the last
+    states = {"off": 0, "up": 1, "dn": 2}
+    lines += ["echo \"blocks\" > values.txt"]
     for segments in SEGMENT_RANGE:
         code = segments - 4
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}"
                   for port in top.divm]
-        for state, settings in (("off", (0, 1, 0, 1)), ("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
-            lines += [f"alter {source} dc={vdd if level else 0}"
-                      for source, level in zip(("vup", "vupb", "vdn", "vdnb"), settings)]
-            lines += ["op",
-                      f"echo \"int_{state}_{segments} = $&i(vaint)\" >> values.txt",
-                      f"echo \"prop_{state}_{segments} = $&i(vaprop)\" >> values.txt",
-                      f"echo \"vctrl_current_{state}_{segments} = $&i(voff)\" >> values.txt"]
-        lines += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+        lines += [f"dc vup 0 {vdd} {vdd} vdn 0 {vdd} {vdd}"]
+        for state, index in states.items():
+            lines += [f"let int_value = i(vaint)[{index}]", f"let prop_value = i(vaprop)[{index}]",
+                      f"let vctrl_value = i(voff)[{index}]",
+                      f"echo \"int_{state}_{segments} = $&int_value\" >> values.txt",
+                      f"echo \"prop_{state}_{segments} = $&prop_value\" >> values.txt",
+                      f"echo \"vctrl_current_{state}_{segments} = $&vctrl_value\" >> values.txt"]
+        lines += ["alter vup dc=0", "alter vdn dc=0",
                   "ac dec 10 1e3 1e9",
                   f"meas ac zr_low find vr({vx}) at=1e3", f"meas ac zi_low find vi({vx}) at=1e3",
                   f"meas ac zr_high find vr({vx}) at=2e8", f"meas ac zi_high find vi({vx}) at=2e8",

@@ -164,3 +164,18 @@ def test_ring_analysis_needs_every_run(tmp_path):
     (tmp_path / "missing" / "band_4.txt").unlink()
     with pytest.raises(FileNotFoundError):
         fit.analyse_ring(tmp_path / "missing", bits, 8)
+
+
+def test_blocks_deck_sweeps_the_pump_states():
+    print("the block deck reads the pumps off, with UP and with DN from one DC sweep at each M, "
+          "with the complements following UP and DN")
+    env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
+    top = fit.Top()
+    text = fit.blocks_deck(env, top)
+    lines = text.splitlines()
+    assert "EUPB UPB 0 VDDA UP 1" in lines and "EDNB DNB 0 VDDA DN 1" in lines
+    assert text.count("\ndc vup 0 1.8 1.8 vdn 0 1.8 1.8") == len(fit.SEGMENT_RANGE)
+    for segments in fit.SEGMENT_RANGE:
+        for state, index in (("off", 0), ("up", 1), ("dn", 2)):
+            echo = f"echo \"int_{state}_{segments} = $&int_value\" >> values.txt"
+            assert lines[lines.index(echo) - 3] == f"let int_value = i(vaint)[{index}]"
