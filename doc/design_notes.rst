@@ -1651,3 +1651,32 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+Model fit run time
+------------------
+
+Slow band codes timed across the VX step
+   The fit's ring decks carried the 5 uA step into VX at 36 ns in every run,
+   and codes 32 and 63 are timed from 25 to 45 ns, so their windows held the
+   step and read the ring slow. The step is now switched on in the sweep
+   band's run alone. On the model bench (signoff sim, schematic) band 63 rose by
+   4.0 per mille at tt_025C_1v80 and 7.1 per mille at ff_n40C_1v89, and band 32
+   by 7.9 and 7.2 per mille. bandwidth_min at tt moved from 1.875 to 1.836 MHz
+   and bandwidth_max at ff from 1.870 to 1.903 MHz (run folders model2/before_tt,
+   model2/after1_tt and model2/after_ff, the ff figures before the fix from the
+   whole sign-off run of this edition). Every other code moved by under 0.4 per
+   mille and the sweep points not at all.
+
+Fit windows and step kept
+   The fit's runs are not settled in their windows. From 25 to 30 ns and from
+   30 to 35 ns the ring's mean frequency differs by about 1 per mille in the
+   fast bands and by 8 per mille at the +0.14 V sweep point at tt_025C_1v80, and
+   timing the sweep from 30 ns in place of 25 ns moved bandwidth_max at
+   ss_105C_1v71 by 0.055 MHz (the waveforms of the whole sign-off run of this
+   edition, analysed again). A 40 ps step in place of 25 ps moved the +0.14 V
+   point by 3.2 per mille, and 60 ps moved band 63 by 0.7 per mille (deck run at
+   tt, run folder model2/exp/step_tt). The fit therefore keeps its windows and
+   step, and its run time was cut by reading the models in four decks in
+   place of nine and taking the pump states from one DC sweep. CPU time fell by
+   13% at tt. A fit at a third of today's time needs runs that settle before
+   they are timed, which will move the tuning curve and the rows.

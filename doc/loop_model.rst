@@ -154,11 +154,10 @@ has a third, and the block runs the fourth. The block deck takes the pumps'
 off, UP and DN currents at each M from one DC sweep, each point started from
 the last, in place of an operating point each.
 
-Every run keeps a maximum step of 25 ps and the windows above. At
-tt_025C_1v80 a step of 40 ps moved the +0.14 V sweep point by 3.2 per mille
-and 60 ps moved band 63 by 0.7 per mille, and a band run still drifts by
-about 1 per mille from 25 to 35 ns, so neither the step nor the windows were
-cut.
+Every run keeps a maximum step of 25 ps and the windows above. The runs are
+not settled in their windows. A shorter sweep window moved a row by more than
+a tenth of its margin to the limit, and a longer step moved the frequencies by
+up to 3 per mille (Design notes, "Fit windows and step kept").
 
 Model agreement
 ---------------
