@@ -1680,3 +1680,15 @@ Fit windows and step kept
    place of nine and taking the pump states from one DC sweep. CPU time fell by
    13% at tt. A fit at a third of today's time needs runs that settle before
    they are timed, which will move the tuning curve and the rows.
+
+Model fault caught
+   The tied-off proportional segments moved bandwidth_min too little because
+   the fit reads the pumps at M = 4 and M = 8 and fits one unit. That fault
+   leaves M = 4 alone, so the model saw three quarters of the unit at every N.
+   tests/faults/bias_resistor_unit_dropped.patch drops one of the loop
+   resistor's four fixed units, which the fit sees at both ends of M: R read
+   1.33 times its value at M = 4 and 1.14 times at M = 8 at ss_105C_1v71. On a
+   patched copy (signoff sim, model bench, run folder model2/fault_ss)
+   bandwidth_max read 4.107 MHz against its 3.5 MHz limit, from 3.134 MHz
+   without the patch (model2/after_ss). The tied-off segments patch was
+   removed.
