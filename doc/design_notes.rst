@@ -1677,9 +1677,11 @@ Fit windows and step kept
    point by 3.2 per mille, and 60 ps moved band 63 by 0.7 per mille (deck run at
    tt, run folder model2/exp/step_tt). The fit therefore keeps its windows and
    step, and its run time was cut by reading the models in four decks in
-   place of nine and taking the pump states from one DC sweep. CPU time fell by
-   13% at tt. A fit at a third of today's time needs runs that settle before
-   they are timed, which will move the tuning curve and the rows.
+   place of nine and taking the pump states from one DC sweep. The model
+   bench's CPU time at tt fell from 19.7 to 14.9 minutes (model2/before_tt and
+   model2/after_tt, at load averages of 15 and 10 on 8 cores). A fit at a third
+   of that time needs runs that settle before they are timed, which will move
+   the tuning curve and the rows.
 
 Model fault caught
    The tied-off proportional segments moved bandwidth_min too little because

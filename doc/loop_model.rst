@@ -196,8 +196,9 @@ this edition (six-bit ring, matched pump reference, C2 in M units, standby
 bias), with the loop model fitted to the schematic. The bandwidth and peaking
 are the extremes over N = 8 to 16, and the wake figures the worse of N = 16
 and N = 8 after 50 us of standby. Run times are wall minutes and ngspice and
-Icarus CPU minutes on a machine shared with other runs (load average 10 to 15
-on 8 cores), with three ngspice runs at a time.
+Icarus CPU minutes on a machine shared with other runs (load average 10 to
+14 on 8 cores). The tt and ff runs had two ngspice runs at a time and the ss
+run one, so its wall time is longer than it needs to be.
 
 .. list-table::
    :header-rows: 1
@@ -208,65 +209,67 @@ on 8 cores), with three ngspice runs at a time.
      - ff_n40C_1v89
      - Limit
    * - lowest -3 dB bandwidth (MHz)
-     - 1.672
-     - 2.826
-     - 1.496 (missed)
+     - 1.836
+     - 2.797
+     - 1.474 (missed)
      - 1.5 at least
    * - highest -3 dB bandwidth (MHz)
-     - 1.758
-     - 2.926
-     - 1.769
+     - 2.174
+     - 3.134
+     - 1.903
      - 3.5 at most
    * - largest peaking (dB)
-     - 0.951
-     - 0.503
-     - 1.347
+     - 0.891
+     - 0.513
+     - 1.368
      - 2 at most
    * - relock, wake request to lock (us)
      - 1.14
      - 1.30
-     - 1.04
+     - 1.42
      - 2 at most
    * - largest phase error over 2 us after lock (ns)
-     - 0.132
-     - 0.068
-     - 0.137
+     - 0.097
+     - 0.054
+     - 0.103
      - 0.4 at most
    * - Kr at the lock, N = 16 (/V)
-     - 1.04
-     - 1.76
-     - 1.02
+     - 1.24
+     - 1.83
+     - 1.09
      -
    * - fb_delay (ns)
-     - 1.76
-     - 1.87
-     - 1.46
+     - 1.39
+     - 1.54
+     - 1.62
      -
    * - SystemVerilog against linear step response (% of the step)
-     - 1.34
-     - 1.52
-     - 1.10
+     - 1.71
+     - 1.62
+     - 1.14
      - 5 in the unit test
    * - bias settling after PD falls (us)
-     - 0.257
-     - 0.411
-     - 0.146
+     - 0.253
+     - 0.405
+     - 0.143
      -
    * - bench time (wall minutes / CPU minutes)
-     - 9.9 / 17.7
-     - 9.3 / 15.3
-     - 15.5 / 30.6
+     - 9.1 / 14.7
+     - 16.9 / 13.2
+     - 24.1 / 33.2
      -
 
-The run folders are model_tt, model_ss and model_ff.
+The run folders are model2/after_tt, model2/after_ss and model2/after_ff. The
+fit of the previous edition took 16.9 wall and 19.5 CPU minutes at tt with two
+ngspice runs at a time (model2/before_tt).
 
-The lowest bandwidth misses its limit at ff_n40C_1v89 by 0.3%. There N = 8
+The lowest bandwidth misses its limit at ff_n40C_1v89 by 1.7%. There N = 8
 keeps band 63, the slowest, whose count at VPRE is still above 64, so the
-loop locks at VCTRL 0.777 V, 0.1 V above VPRE, where Kr is 0.85 /V against
-1.02 /V at the other N. The bank's slowest band must reach 400 MHz nearer VPRE
-at that corner (the oscillator bench's range_low row). At the same corner the
-bias pole fitted to zero (1.6e-23 s), as in "Bias pole fit collapsed to zero"
-in the design notes, so the model there has no bias pole.
+loop locks at VCTRL 0.820 V, 0.18 V above VPRE, where Kr is 0.84 /V against
+1.09 to 1.12 /V at the other N. The bank's slowest band must reach 400 MHz
+nearer VPRE at that corner (the oscillator bench's range_low row). At the same
+corner the bias pole fitted to zero (1.8e-25 s), as in "Bias pole fit
+collapsed to zero" in the design notes, so the model there has no bias pole.
 
 A start run of the whole pll at ss_105C_1v71, with the loop bench's start
 sequence and the pumps off, at the model's N = 16 lock point (band 4, VCTRL
