@@ -169,7 +169,7 @@ def band_stop(code, bits):
     return SLOW_STOP if code >> (bits - 1) else BAND_STOP
 
 
-def ring_split(bits, sweep_band):
+def ring_order(bits, sweep_band):
     # the codes of the ring deck, the sweep band's own run (the VX step's) last
     return [code for code in band_codes(bits) if code != sweep_band] + [sweep_band]
 
@@ -197,7 +197,7 @@ def ring_deck(env, top, sweep_band):
     # VPRE comes from the first run's operating point; the vector is made first, in the
     # constant plot, because one made after a run is lost with it
     lines += ["let vpre_value = 0"]
-    for number, code in enumerate(ring_split(bits, sweep_band)):
+    for number, code in enumerate(ring_order(bits, sweep_band)):
         step = code == sweep_band
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}" for port in top.bands]
         lines += [f"alter vvxen dc={1 if step else 0}",
@@ -654,7 +654,7 @@ def run_fit(env, folder, extra=()):
     sweep_band = sweep_band_of(bits)
     print(f"fit: corner {env['name']}, {bits} band bits, tuning sweep in band {sweep_band}", flush=True)
     blocks_folder = folder / "blocks"
-    # the ring deck, the longest, then the start deck in one slot, the block and sweep decks in
+    # the ring deck, the longest, in one slot, and the block, sweep and start decks in turn in
     # the other
     sweep, start = sweep_jobs(env, top, sweep_band, folder)
     jobs = [(ring_deck(env, top, sweep_band), folder / "ring"), (blocks_deck(env, top), blocks_folder), sweep, start]

@@ -61,7 +61,7 @@ def test_missing_cell_fails(tmp_path):
 def test_ring_deck_runs_every_code_once():
     print("the ring deck runs every code once, the sweep band last with the VX step")
     bits = 6
-    codes = fit.ring_split(bits, 8)
+    codes = fit.ring_order(bits, 8)
     assert sorted(codes) == sorted(fit.band_codes(bits)) and codes[-1] == 8
     env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
     text = fit.ring_deck(env, fit.Top(), 8)
