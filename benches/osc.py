@@ -38,8 +38,11 @@ CONTROL_WINDOW = (0.35, 0.85)
 F_REF = 50e6
 DIVIDERS = range(8, 17, 2)
 TEMPERATURES = (-40.0, 105.0)
-PROCESSES = 3
+PROCESSES = 2
 STEPS_PER_CYCLE = 50
+# The band spans only hold the overlap and the step sizes, so they run at half the time
+# points. At 25 points a period a ring reads about 0.4% slow, alike in every band.
+SPAN_STEPS = 25
 # VBP follows VCTRL through the bias decoupling, and more slowly at a high VCTRL; the settling
 # check covers what is left
 T_START = 12e-9
@@ -48,13 +51,15 @@ HIGH_VCTRL = 0.8
 # a code step waits this many periods for each plate that moves
 CODE_WAIT = 0.5
 TIMED_PERIODS = 3
-SLIDE_PERIODS = 2
+SLIDE_PERIODS = 1
 # Points that set a figure by their own frequency settle to TIGHT_TOLERANCE, the rest, which
 # only need to fall within a band or bracket a crossing, to SETTLE_TOLERANCE.
 SETTLE_TOLERANCE = 0.005
 TIGHT_TOLERANCE = 0.0005
-# the band spans need only hold the overlap, which has a wide margin
-SPAN_TOLERANCE = 0.01
+# The band spans need only hold the overlap, which has a wide margin. They time two periods
+# to 0.5%, the same drift a period as three periods to 1%.
+SPAN_TOLERANCE = 0.005
+SPAN_PERIODS = 2
 MAX_WINDOWS = 40
 MIN_SWING = 0.1
 # Time step from this much above the point's expected frequency. A run restarts when the
@@ -62,6 +67,12 @@ MIN_SWING = 0.1
 # costs fewer steps than timing a slow ring at a fast ring's step.
 STEP_MARGIN = 1.1
 RETUNE_SHARE = 0.7
+# The band search jumps between codes, so its runs keep room for faster codes and restart
+# only for a ring at half the step's frequency.
+SEARCH_HEADROOM = 1.4
+SEARCH_RETUNE = 0.5
+# a temperature case this close to its target at a window edge waits out the keepers' drift
+CLOSE_SHARE = 0.01
 # the time step is chosen for the fastest of the next points, which in Gray order share
 # their upper bits and lie within about 1.4:1
 LOOKAHEAD = 8
@@ -72,9 +83,7 @@ DRIFT_GAP = 20e-9
 DRIFT_TOLERANCE = 0.0003
 MAX_GAPS = 20
 GRID_STEP = 0.05
-GRID_REACH = (0.2, 1.1)
 MAX_LEVELS = 6
-KR_GUESS = 1.5
 T_STOP = 1e-3
 EDGE = 0.1e-9
 
@@ -178,6 +187,7 @@ class Session:
         self.count = 0
         self.now = 0.0
         self.top = None
+        self.cycle_steps = STEPS_PER_CYCLE
         self.steps = 0
         self.command(["source run.sp"])
 
@@ -204,10 +214,11 @@ class Session:
                 raise BenchError(f"ngspice in {self.folder}: {line.strip()}")
         return lines
 
-    def start(self, temp, band, vctrl, top):
+    def start(self, temp, band, vctrl, top, cycle_steps=STEPS_PER_CYCLE):
         """A new transient at temp, from the operating point with the ring held."""
-        max_step = 1 / (STEPS_PER_CYCLE * top)
+        max_step = 1 / (cycle_steps * top)
         self.top = top
+        self.cycle_steps = cycle_steps
         wait = T_START_HIGH if vctrl != "vpre" and float(vctrl) >= HIGH_VCTRL else T_START
         self.command(["destroy all", f"option temp={temp:g}"] + point_commands(band, vctrl, self.vdd)
                      + ["delete all", f"stop when time > {wait:.5e}",
@@ -250,10 +261,10 @@ class Session:
 
 # Settled frequency of one point
 
-def settle(session, wait, f_guess, tolerance=SETTLE_TOLERANCE):
+def settle(session, wait, f_guess, tolerance=SETTLE_TOLERANCE, periods=TIMED_PERIODS):
     """Run on until the ring's period has settled, and return (frequency, VPRE).
 
-    After wait, TIMED_PERIODS periods are timed and their first and last halves
+    After wait, periods periods are timed and their first and last halves
     compared, then the timing slides on by SLIDE_PERIODS until they agree within
     tolerance. Returns ("dead", swing) when the ring stops, ("coarse", frequency)
     when the time step is too long for it, and ("moving", frequency) when it does
@@ -263,7 +274,7 @@ def settle(session, wait, f_guess, tolerance=SETTLE_TOLERANCE):
         session.advance(session.now + wait)
     crossings = np.array([])
     freq = f_guess
-    span = TIMED_PERIODS + 0.5
+    span = periods + 0.5
     for session.windows in range(1, MAX_WINDOWS + 1):
         times, diff, outp, vpre = session.advance(session.now + span / freq)
         span = SLIDE_PERIODS
@@ -274,17 +285,17 @@ def settle(session, wait, f_guess, tolerance=SETTLE_TOLERANCE):
         crossings = np.concatenate([crossings, found[found > crossings[-1]] if crossings.size else found])
         if crossings.size < 2:
             freq /= 2
-            span = TIMED_PERIODS + 0.5
+            span = periods + 0.5
             continue
-        recent = crossings[-(TIMED_PERIODS + 1):]
+        recent = crossings[-(periods + 1):]
         freq = (recent.size - 1) / (recent[-1] - recent[0])
-        if recent.size < TIMED_PERIODS + 1:
-            span = TIMED_PERIODS + 1 - recent.size + 0.5
+        if recent.size < periods + 1:
+            span = periods + 1 - recent.size + 0.5
             continue
-        if om.steps_per_cycle(times, times[0], times[-1], freq) < 0.95 * STEPS_PER_CYCLE:
+        if om.steps_per_cycle(times, times[0], times[-1], freq) < 0.95 * session.cycle_steps:
             return "coarse", freq
         try:
-            value, _ = om.settled_frequency(recent, recent[0], tolerance, TIMED_PERIODS)
+            value, _ = om.settled_frequency(recent, recent[0], tolerance, periods)
         except om.MeasureError as error:
             if "still moving" not in str(error):
                 raise
@@ -310,18 +321,23 @@ def settle_slow(session, f_guess):
 # Runs
 
 class Bench:
-    """Points measured so far, and the runs that measure more."""
+    """Points measured so far, and the runs that measure more.
+
+    found holds points timed at STEPS_PER_CYCLE and spans the band spans timed at
+    SPAN_STEPS, kept apart so that a figure never takes a coarser reading.
+    """
 
     def __init__(self, env):
         self.env = env
         self.found = {}
+        self.spans = {}
         self.vpre = {}
         self.lock = threading.Lock()
 
-    def guess(self, temp, band, vctrl):
+    def guess(self, temp, band, vctrl, book="found"):
         # 1/f linear in the code at one VCTRL, from the nearest measured codes
         with self.lock:
-            known = dict(self.found)
+            known = dict(getattr(self, book))
         same = sorted((b, f) for (t, b, v), f in known.items() if t == temp and v == vctrl and f)
         if (temp, band, vctrl) in known and known[(temp, band, vctrl)]:
             return known[(temp, band, vctrl)]
@@ -340,19 +356,22 @@ class Bench:
         level = 0.65 if vctrl == "vpre" else float(vctrl)
         return 2.3e9 * math.exp(-2.0 * (level - 0.45)) / (1 + 0.03 * band)
 
-    def record(self, temp, band, vctrl, freq):
+    def record(self, temp, band, vctrl, freq, book="found"):
         with self.lock:
-            self.found[(temp, band, vctrl)] = freq
+            getattr(self, book)[(temp, band, vctrl)] = freq
 
     def run(self, session, temp, vctrl, bands, optional=False, choose=None, tight=(), slow=(),
-            tolerance=SETTLE_TOLERANCE):
+            tolerance=SETTLE_TOLERANCE, close=None, cycle_steps=STEPS_PER_CYCLE, periods=TIMED_PERIODS,
+            headroom=1.0, retune=RETUNE_SHARE, book="found"):
         """Measure bands at one temp and VCTRL in one transient, in the order given.
 
         choose, when given, is called after each point with the results so far and
         returns the next band or None, for the band search. A stopped ring fails the
         bench unless optional is set, and is then recorded as None. Bands in tight
         settle to TIGHT_TOLERANCE, bands in slow wait out the keepers' drift too, and the
-        rest settle to tolerance.
+        rest settle to tolerance over periods periods. close(band, frequency), when
+        given, sends a settled band on to wait out the drift as well. The time step gives
+        cycle_steps points a period at headroom times the next points' frequency.
         """
         queue = list(bands)
         started = False
@@ -370,12 +389,11 @@ class Bench:
             if band in results:
                 queue.pop(0)
                 continue
-            f_guess = self.guess(temp, band, vctrl)
+            f_guess = self.guess(temp, band, vctrl, book)
             steps_before = session.steps
-            ahead = max(self.guess(temp, other, vctrl) for other in queue[:LOOKAHEAD])
-            if (not started or STEP_MARGIN * f_guess > session.top
-                    or STEP_MARGIN * ahead < RETUNE_SHARE * session.top):
-                session.start(temp, band, vctrl, STEP_MARGIN * ahead)
+            ahead = STEP_MARGIN * headroom * max(self.guess(temp, other, vctrl, book) for other in queue[:LOOKAHEAD])
+            if not started or STEP_MARGIN * f_guess > session.top or ahead < retune * session.top:
+                session.start(temp, band, vctrl, ahead, cycle_steps)
                 started = True
                 wait = 0.0
                 steps_before = 0
@@ -389,12 +407,14 @@ class Bench:
                     session.advance(session.now + wait)
                 result, detail = settle_slow(session, f_guess)
             else:
-                result, detail = settle(session, wait, f_guess, share)
+                result, detail = settle(session, wait, f_guess, share, periods)
+                if close is not None and not isinstance(result, str) and close(band, result):
+                    result, detail = settle_slow(session, result)
             if result == "coarse":
                 restarts += 1
                 if restarts > 4:
                     raise BenchError(f"band {band} at VCTRL {vctrl} and {temp:g} C stays too fast for its time step")
-                self.record(temp, band, vctrl, detail)
+                self.record(temp, band, vctrl, detail, book)
                 started = False
                 continue
             if result == "dead":
@@ -403,8 +423,7 @@ class Bench:
                 if not optional:
                     raise BenchError(f"the ring stops in band {band} at VCTRL {vctrl} and {temp:g} C")
                 results[band] = None
-                with self.lock:
-                    self.found[(temp, band, vctrl)] = None
+                self.record(temp, band, vctrl, None, book)
                 queue.pop(0)
                 started = False
                 continue
@@ -412,9 +431,10 @@ class Bench:
                 raise BenchError(f"band {band} at VCTRL {vctrl} and {temp:g} C still moves after "
                                  f"{MAX_WINDOWS} windows")
             results[band] = result
-            self.record(temp, band, vctrl, result)
+            self.record(temp, band, vctrl, result, book)
             session.log.write(f"osc_point {temp:g} {band} {vctrl} {result:.6e} windows {session.windows} "
-                              f"steps {session.steps - steps_before} at {session.now:.4e}\n")
+                              f"steps {session.steps - steps_before} at {session.now:.4e} "
+                              f"per_period {session.cycle_steps}\n")
             if vctrl == "vpre":
                 with self.lock:
                     self.vpre[temp] = detail
@@ -424,8 +444,11 @@ class Bench:
 
 
 def search_order(bench, session, temp):
-    """The band search at VPRE for every N, replayed on measured codes as the logic runs it."""
-    targets = [n_div * F_REF for n_div in DIVIDERS]
+    """The band search at VPRE for every N, replayed on measured codes as the logic runs it.
+
+    The fastest target goes first, so that the codes slow down as the run goes on.
+    """
+    targets = [n_div * F_REF for n_div in sorted(DIVIDERS, reverse=True)]
 
     def choose(results):
         measured = {band: freq for band, freq in results.items() if freq}
@@ -435,7 +458,8 @@ def search_order(bench, session, temp):
                 return code
         return None
 
-    results = bench.run(session, temp, "vpre", [], choose=choose)
+    results = bench.run(session, temp, "vpre", [], choose=choose, headroom=SEARCH_HEADROOM,
+                        retune=SEARCH_RETUNE)
     measured = {band: freq for band, freq in results.items() if freq}
     kept = {}
     for n_div in DIVIDERS:
@@ -446,32 +470,77 @@ def search_order(bench, session, temp):
     return kept
 
 
-def crossing_levels(bench, session, temp, cases):
-    """VCTRL at temp for each (N, band) case, on a grid stepped towards its frequency.
+def edge_states(bench, session, temp_to, cases):
+    """Where each (N, band) case meets its frequency at temp_to against the control window.
 
-    Each band is first measured at VPRE, then at grid levels chosen from the
-    curve so far, until every case is bracketed or its ring stops.
+    Every band runs at VCTRL_MAX, and the bands not already too fast there at VCTRL_MIN.
+    Returns {N: state}, with state "above" (the band needs a VCTRL above the window),
+    "below", or "open" when the crossing lies inside or a ring stopped at an edge.
     """
-    bands = sorted({band for _, band in cases})
-    bench.run(session, temp, "vpre", bands)
-    vpre = bench.vpre[temp]
-    dead = set()
+    v_min, v_max = CONTROL_WINDOW
+    targets = {}
+    for n_div, band in cases:
+        targets.setdefault(band, []).append(n_div * F_REF)
+
+    def close(band, freq):
+        return any(abs(freq / target - 1) < CLOSE_SHARE for target in targets[band])
+
+    bench.run(session, temp_to, v_max, om.gray_order(sorted(targets)), optional=True,
+              tolerance=TIGHT_TOLERANCE, close=close)
+    states = {}
+    for n_div, band in cases:
+        freq = bench.found.get((temp_to, band, v_max))
+        if freq and freq > n_div * F_REF:
+            states[n_div] = "above"
+    rest = sorted({band for n_div, band in cases if n_div not in states})
+    if rest:
+        bench.run(session, temp_to, v_min, om.gray_order(rest), optional=True,
+                  tolerance=TIGHT_TOLERANCE, close=close)
+    for n_div, band in cases:
+        if n_div in states:
+            continue
+        freq = bench.found.get((temp_to, band, v_min))
+        states[n_div] = "below" if freq and freq < n_div * F_REF else "open"
+    return states
+
+
+def refine_crossings(bench, session, cases, vdd):
+    """Grid levels inside the window until each (temp, N, band) case's crossing lies
+    between adjacent levels.
+
+    A case whose least possible margin is above another case's greatest cannot set the
+    figure, so it is left at its wider bracket.
+    """
+    tried = set()
     for _ in range(MAX_LEVELS):
+        bounds = {}
+        for temp, n_div, band in cases:
+            pair = bracket(curve_of(bench, temp, band), n_div * F_REF)
+            if pair is not None:
+                bounds[(temp, n_div, band)] = margin_range(pair[0][0], pair[1][0], vdd)
+        if not bounds:
+            return
+        ceiling = min(high for _, high in bounds.values())
         wanted = {}
-        for n_div, band in cases:
-            curve = curve_of(bench, temp, band)
-            target = n_div * F_REF
-            if len(curve) > 1 and om.vctrl_for(curve, target) is not None:
+        for (temp, n_div, band), (least, _) in bounds.items():
+            if least > ceiling:
                 continue
-            level = next_level(curve, target, vpre)
-            if level is None or (band, level) in dead:
-                continue
-            wanted.setdefault(level, set()).add(band)
+            level = refine_level(curve_of(bench, temp, band), n_div * F_REF)
+            if level is not None and (temp, band, level) not in tried:
+                wanted.setdefault((temp, level), set()).add(band)
         if not wanted:
-            break
-        level = max(wanted, key=lambda key: (len(wanted[key]), -abs(key - vpre)))
-        results = bench.run(session, temp, level, om.gray_order(bands), optional=True)
-        dead.update((band, level) for band, freq in results.items() if freq is None)
+            return
+        temp, level = max(wanted, key=lambda key: (len(wanted[key]), -key[1]))
+        tried.update((temp, band, level) for band in wanted[(temp, level)])
+        bench.run(session, temp, level, om.gray_order(sorted(wanted[(temp, level)])), optional=True)
+
+
+def margin_range(v_low, v_high, vdd):
+    """Least and greatest rail margin for a VCTRL between v_low and v_high."""
+    margins = [om.rail_margin_pct(v_low, vdd), om.rail_margin_pct(v_high, vdd)]
+    if v_low < vdd / 2 < v_high:
+        margins.append(50.0)
+    return min(margins), max(margins)
 
 
 def curve_of(bench, temp, band):
@@ -483,31 +552,30 @@ def curve_of(bench, temp, band):
     return sorted(points.items())
 
 
-def next_level(curve, target, vpre):
-    """Grid level beyond the predicted crossing, on the side not yet measured."""
-    if not curve:
+def bracket(curve, target):
+    """Narrowest pair of adjacent (VCTRL, frequency) points falling across target, or None."""
+    pairs = [(a, b) for a, b in zip(curve, curve[1:]) if a[1] >= target >= b[1] and a[1] > b[1]]
+    return min(pairs, key=lambda pair: pair[1][0] - pair[0][0]) if pairs else None
+
+
+def refine_level(curve, target):
+    """Grid level inside the narrowest pair of points that brackets target, or None.
+
+    None when no pair brackets target or the pair is already within one grid step.
+    The level is the grid point nearest the crossing predicted on a log scale.
+    """
+    pair = bracket(curve, target)
+    if pair is None:
         return None
-    if len(curve) >= 2:
-        (v0, f0), (v1, f1) = min(((a, b) for a, b in zip(curve, curve[1:])),
-                                 key=lambda pair: abs(math.log(pair[0][1] / target)) + abs(math.log(pair[1][1] / target)))
-        slope = -math.log(f1 / f0) / (v1 - v0) if v1 != v0 and f1 != f0 else KR_GUESS
-        slope = slope if slope > 0.2 else KR_GUESS
-    else:
-        slope = KR_GUESS
-    nearest_v, nearest_f = min(curve, key=lambda point: abs(math.log(point[1] / target)))
-    predicted = nearest_v + math.log(nearest_f / target) / slope
-    if nearest_f > target:
-        level = math.ceil((max(predicted, curve[-1][0]) + 0.01) / GRID_STEP) * GRID_STEP
-        if curve[-1][1] <= target:
-            return None
-    else:
-        level = math.floor((min(predicted, curve[0][0]) - 0.01) / GRID_STEP) * GRID_STEP
-        if curve[0][1] >= target:
-            return None
-    level = round(level, 4)
-    if not GRID_REACH[0] <= level <= GRID_REACH[1]:
+    (v_a, f_a), (v_b, f_b) = pair
+    if v_b - v_a <= GRID_STEP + 1e-6:
         return None
-    return level
+    predicted = v_a + (v_b - v_a) * math.log(f_a / target) / math.log(f_a / f_b)
+    levels = [round(step * GRID_STEP, 4) for step in range(math.ceil(v_a / GRID_STEP), math.floor(v_b / GRID_STEP) + 1)]
+    levels = [level for level in levels if v_a + 1e-6 < level < v_b - 1e-6]
+    if not levels:
+        return None
+    return min(levels, key=lambda level: abs(level - predicted))
 
 
 # Workers
@@ -563,12 +631,6 @@ def run_tasks(env, tasks, folder):
 
 # Bench
 
-def spans_order(half):
-    codes = om.gray_order(range(CODES))
-    size = CODES // 2
-    return codes[:size] if half == 0 else codes[size:]
-
-
 def main():
     env = corner()
     started = time.time()
@@ -578,51 +640,122 @@ def main():
         raise BenchError(f"control window {v_min} to {v_max} V is within 10% of a rail at {vdd} V")
     temp0 = env["temp"]
     low, high = TEMPERATURES
+    slowest = CODES - 1
     bench = Bench(env)
     kept = {}
+    states = {}
     print(f"osc: corner {env['name']}, control window {v_min} to {v_max} V, {CODES} bands", flush=True)
 
-    def spans(vctrl, half):
-        slow = (CODES - 1,) if vctrl == v_max else ()
-        return lambda session: bench.run(session, temp0, vctrl, spans_order(half), slow=slow,
-                                         tolerance=SPAN_TOLERANCE)
+    def decided():
+        # a case outside the window already sets the margin to zero
+        return any(state != "open" for state in states.values())
+
+    def spans(vctrl):
+        bands = [band for band in om.gray_order(range(CODES)) if not (vctrl == v_max and band == slowest)]
+        return lambda session: bench.run(session, temp0, vctrl, bands, tolerance=SPAN_TOLERANCE,
+                                         cycle_steps=SPAN_STEPS, periods=SPAN_PERIODS, book="spans")
+
+    def figures(session):
+        bench.run(session, temp0, "vpre", [0], slow=(0,))
+        bench.run(session, temp0, v_max, [slowest], slow=(slowest,))
 
     def search(temp):
         def action(session):
+            if temp == high and decided():
+                return
             kept[temp] = search_order(bench, session, temp)
             print(f"osc: VPRE {bench.vpre[temp]:.4f} V at {temp:g} C, bands kept "
                   + ", ".join(f"N {n_div}: {band}" for n_div, band in kept[temp].items()), flush=True)
         return action
 
-    def crossings(temp_from, temp_to):
+    def edges(temp_from, temp_to):
         def action(session):
+            if temp_from == high and decided():
+                return
             cases = [(n_div, kept[temp_from][n_div]) for n_div in DIVIDERS]
-            crossing_levels(bench, session, temp_to, cases)
+            found = edge_states(bench, session, temp_to, cases)
+            states.update({(temp_from, n_div): state for n_div, state in found.items()})
         return action
+
+    def refine(session):
+        if decided():
+            return
+        cases = [(temp_to, n_div, kept[temp_from][n_div]) for temp_from, temp_to in ((low, high), (high, low))
+                 for n_div in DIVIDERS]
+        refine_crossings(bench, session, cases, vdd)
 
     tasks = [
         ("search_low", [], search(low)),
-        ("search_high", [], search(high)),
-        ("spans_min_fast", [], spans(v_min, 0)),
-        ("spans_max_fast", [], spans(v_max, 0)),
-        ("spans_min_slow", [], spans(v_min, 1)),
-        ("spans_max_slow", [], spans(v_max, 1)),
-        ("cross_high", ["search_low", "search_high"], crossings(low, high)),
-        ("cross_low", ["search_low", "search_high"], crossings(high, low)),
+        ("spans_max", [], spans(v_max)),
+        ("edges_high", ["search_low"], edges(low, high)),
+        ("spans_min", [], spans(v_min)),
+        ("figures", [], figures),
+        ("search_high", ["edges_high"], search(high)),
+        ("edges_low", ["search_high"], edges(high, low)),
+        ("refine", ["edges_low"], refine),
     ]
-    tasks.insert(2, ("top", [], lambda session: bench.run(session, temp0, "vpre", [0], slow=(0,))))
     run_tasks(env, tasks, env["dir"] / "osc")
     print(f"osc: all points measured after {time.time() - started:.0f} s", flush=True)
-    return report(env, bench, kept, started)
+    return report(env, bench, kept, states, started)
 
 
-def report(env, bench, kept, started):
+def case_margins(bench, kept, states, vdd):
+    """Margins of the temperature cases run, printed as they go, the count outside and the count run."""
+    v_min, v_max = CONTROL_WINDOW
+    low, high = TEMPERATURES
+    margins = []
+    outside = 0
+    run = 0
+    refined = not any(state != "open" for state in states.values())
+    for temp_from, temp_to in ((low, high), (high, low)):
+        if temp_from not in kept:
+            print(f"osc: the bands kept at {temp_from:g} C are not run at {temp_to:g} C, because a case "
+                  "already lies outside the control window", flush=True)
+            continue
+        for n_div in DIVIDERS:
+            band = kept[temp_from][n_div]
+            target = n_div * F_REF
+            state = states[(temp_from, n_div)]
+            run += 1
+            head = f"osc: N = {n_div}, band {band} kept at {temp_from:g} C"
+            if state != "open":
+                edge = v_max if state == "above" else v_min
+                freq = bench.found[(temp_to, band, edge)]
+                print(f"{head} runs at {freq / 1e6:.2f} MHz at {temp_to:g} C and VCTRL {edge} V, so it "
+                      f"reaches {target / 1e6:.0f} MHz only {state} the control window and the case counts "
+                      "as no margin", flush=True)
+                outside += 1
+                margins.append(0.0)
+                continue
+            curve = curve_of(bench, temp_to, band)
+            vctrl = om.vctrl_for(curve, target) if len(curve) > 1 else None
+            if not refined:
+                print(f"{head} reaches {target / 1e6:.0f} MHz at {temp_to:g} C inside the control window"
+                      + ("" if vctrl is None else f" (near VCTRL {vctrl:.3f} V, not refined)"), flush=True)
+                continue
+            if vctrl is None or not v_min <= vctrl <= v_max:
+                print(f"{head} does not reach {target / 1e6:.0f} MHz at {temp_to:g} C inside the control "
+                      "window where the ring runs, so the case counts as no margin", flush=True)
+                outside += 1
+                margins.append(0.0)
+                continue
+            margin = om.rail_margin_pct(vctrl, vdd)
+            print(f"{head} reaches {target / 1e6:.0f} MHz at {temp_to:g} C at VCTRL {vctrl:.3f} V, "
+                  f"{margin:.2f}% from the rail", flush=True)
+            margins.append(margin)
+    if not margins:
+        raise BenchError("no temperature case was run")
+    return margins, outside, run
+
+
+def report(env, bench, kept, states, started):
     vdd = env["vdd"]
     temp0 = env["temp"]
     v_min, v_max = CONTROL_WINDOW
-    found = bench.found
-    at_min = [found[(temp0, band, v_min)] for band in range(CODES)]
-    at_max = [found[(temp0, band, v_max)] for band in range(CODES)]
+    slowest = CODES - 1
+    spans = bench.spans
+    at_min = [spans[(temp0, band, v_min)] for band in range(CODES)]
+    at_max = [spans[(temp0, band, v_max)] for band in range(slowest)] + [bench.found[(temp0, slowest, v_max)]]
     for band in range(CODES):
         if not at_min[band] > at_max[band]:
             raise BenchError(f"band {band} does not slow as VCTRL rises: {at_min[band] / 1e6:.1f} "
@@ -635,40 +768,16 @@ def report(env, bench, kept, started):
                   f"{freqs[band] / 1e6:.2f} against {freqs[band - 1] / 1e6:.2f} MHz", flush=True)
     overlap, overlap_band = om.overlap_pct(list(zip(at_max, at_min)))
     step, step_band, step_curve = om.worst_step_pct([at_min, at_max])
-
-    # temperature cases, a crossing outside the control window counted as no margin
-    margins = []
-    outside = 0
+    margins, outside, run = case_margins(bench, kept, states, vdd)
     low, high = TEMPERATURES
-    for temp_from, temp_to in ((low, high), (high, low)):
-        for n_div in DIVIDERS:
-            band = kept[temp_from][n_div]
-            target = n_div * F_REF
-            curve = curve_of(bench, temp_to, band)
-            vctrl = om.vctrl_for(curve, target) if len(curve) > 1 else None
-            if vctrl is None:
-                outside += 1
-                far = curve[-1] if curve and curve[-1][1] > target else (curve[0] if curve else (float("nan"), float("nan")))
-                print(f"osc: N = {n_div}, band {band} kept at {temp_from:g} C does not reach {target / 1e6:.0f} MHz "
-                      f"at {temp_to:g} C anywhere the ring runs (at VCTRL {far[0]:.3f} V it runs at "
-                      f"{far[1] / 1e6:.1f} MHz), so the case counts as no margin", flush=True)
-                margins.append(0.0)
-                continue
-            margin = om.rail_margin_pct(vctrl, vdd)
-            inside = v_min <= vctrl <= v_max
-            print(f"osc: N = {n_div}, band {band} kept at {temp_from:g} C reaches {target / 1e6:.0f} MHz at "
-                  f"{temp_to:g} C at VCTRL {vctrl:.3f} V, {margin:.2f}% from the rail"
-                  + ("" if inside else ", outside the control window, so the case counts as no margin"), flush=True)
-            if not inside:
-                outside += 1
-            margins.append(margin if inside else 0.0)
 
-    top = found[(temp0, 0, "vpre")]
+    top = bench.found[(temp0, 0, "vpre")]
     print(f"f_low_mhz = {min(at_max) / 1e6:.2f}")
     print(f"f_high_mhz = {max(at_min) / 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"vctrl_margin_pct = {min(margins):.2f}")
     print(f"cases_outside_window = {outside}")
+    print(f"cases_run = {run}")
     print(f"top_margin_pct = {(top / 800e6 - 1) * 100:.2f}")
     print(f"f_fast_vpre_mhz = {top / 1e6:.2f}")
     print(f"overlap_band = {overlap_band}")
@@ -677,23 +786,26 @@ def report(env, bench, kept, started):
     print(f"largest_step_vctrl_v = {CONTROL_WINDOW[step_curve]}")
     print(f"codes_not_slower = {len(faster)}")
     print(f"vpre_v = {bench.vpre[temp0]:.4f}")
-    print(f"vpre_cold_v = {bench.vpre[low]:.4f}")
-    print(f"vpre_hot_v = {bench.vpre[high]:.4f}")
     for label, temp in (("cold", low), ("hot", high)):
+        if temp not in kept:
+            continue
+        print(f"vpre_{label}_v = {bench.vpre[temp]:.4f}")
         for n_div in DIVIDERS:
             print(f"band_{label}_n{n_div} = {kept[temp][n_div]}")
     print(f"vctrl_min_v = {v_min}")
     print(f"vctrl_max_v = {v_max}")
-    print(f"points = {sum(1 for freq in found.values() if freq)}")
+    print(f"points = {sum(1 for freq in bench.found.values() if freq) + sum(1 for freq in spans.values() if freq)}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
-    # keep the sweep for the plots
+    # keep the sweep for the plots, the figure points over the coarser span points
+    points = {key: freq for key, freq in spans.items() if freq}
+    points.update({key: freq for key, freq in bench.found.items() if freq})
     record = {
         "corner": env["name"], "vdd": vdd, "temp": temp0, "window": list(CONTROL_WINDOW),
         "vpre": {str(temp): value for temp, value in bench.vpre.items()},
         "kept": {str(temp): {str(n_div): band for n_div, band in bands.items()} for temp, bands in kept.items()},
         "points": [[t, band, vctrl, freq] for (t, band, vctrl), freq in sorted(
-            found.items(), key=lambda item: (item[0][0], item[0][1], str(item[0][2]))) if freq],
+            points.items(), key=lambda item: (item[0][0], item[0][1], str(item[0][2])))],
     }
     (env["dir"] / "sweep.json").write_text(json.dumps(record, indent=1))
     return 0

@@ -26,6 +26,7 @@ class WaveSession:
         self.phase = 0.0
         self.steps = 1
         self.windows = 0
+        self.cycle_steps = osc.STEPS_PER_CYCLE
 
     def advance(self, t_end):
         times = np.arange(self.now, t_end + self.step, self.step)
@@ -106,6 +107,21 @@ def test_settle_waits_out_a_slowing_ring():
     assert session.now > 25e-9
 
 
+def test_settle_over_two_periods_holds_the_span_tolerance():
+    print("settle: two periods to 0.5% read a slowing ring as closely as three to 1%, and sooner")
+    law = lambda t: 0.6e9 * (1 + 0.5 * math.exp(-t / 5e-9))  # noqa: E731
+    session = WaveSession(law, step=15e-12)
+    freq, _ = osc.settle(session, 0.0, 0.9e9, osc.SPAN_TOLERANCE, osc.SPAN_PERIODS)
+    three = WaveSession(law, step=15e-12)
+    old, _ = osc.settle(three, 0.0, 0.9e9, 2 * osc.SPAN_TOLERANCE, osc.TIMED_PERIODS)
+    assert 0.6e9 < freq < 0.6e9 * 1.02
+    assert freq == pytest.approx(old, rel=0.005)
+    assert session.now < three.now
+    print("settle: a steady ring over two periods reads its frequency")
+    steady, _ = osc.settle(WaveSession(lambda t: 0.75e9, step=15e-12), 1e-9, 0.5e9, osc.SPAN_TOLERANCE, 2)
+    assert steady == pytest.approx(0.75e9, rel=2e-4)
+
+
 def test_settle_slow_waits_out_the_keepers_drift():
     print("settle slow: a 0.7% drift with a 40 ns time constant, read within 0.1% of its end")
     session = WaveSession(lambda t: 1e9 * (1 + 0.007 * math.exp(-t / 40e-9)), step=18e-12)
@@ -132,41 +148,106 @@ def test_settle_gives_up_on_a_ring_that_keeps_moving():
     assert result == "moving"
 
 
-def test_next_level_steps_past_the_predicted_crossing():
-    print("next level: beyond the crossing on the unmeasured side, in either direction")
-    curve = [(0.6, 900e6), (0.7, 780e6)]
-    # log slope 1.43 /V, so 700 MHz is predicted near 0.776 V
-    assert osc.next_level(curve, 700e6, 0.6) == pytest.approx(0.8)
-    assert osc.next_level(curve, 1000e6, 0.6) == pytest.approx(0.5)
-    assert osc.next_level(curve, 800e6, 0.6) is None or osc.next_level(curve, 800e6, 0.6) in (0.5, 0.8)
-    assert osc.next_level([(1.05, 900e6)], 400e6, 1.05) is None
+def test_refine_level_picks_the_grid_point_nearest_the_crossing():
+    print("refine level: the grid point nearest a log-scale crossing, inside the bracket")
+    curve = [(0.35, 1000e6), (0.85, 500e6)]
+    # ln 1.25 / ln 2 of the way from 0.35 V is 0.511 V
+    assert osc.refine_level(curve, 800e6) == pytest.approx(0.5)
+    assert osc.refine_level(curve, 520e6) == pytest.approx(0.8)
+    assert osc.refine_level(curve, 990e6) == pytest.approx(0.4)
+    print("refine level: a pair one grid step apart is done, and an unbracketed target has no level")
+    assert osc.refine_level([(0.5, 810e6), (0.55, 780e6), (0.85, 500e6)], 800e6) is None
+    assert osc.refine_level(curve, 1100e6) is None
+    assert osc.refine_level(curve, 400e6) is None
+    print("refine level: the narrower bracket of an off-grid VPRE point is taken")
+    assert osc.refine_level([(0.35, 1000e6), (0.7532, 560e6), (0.85, 500e6)], 520e6) == pytest.approx(0.8)
 
 
-def model_ring(vpres, stop=0.95):
+def test_refine_level_rejects_a_rising_curve():
+    print("refine level: a curve that rises with VCTRL brackets nothing")
+    assert osc.refine_level([(0.35, 500e6), (0.85, 1000e6)], 800e6) is None
+
+
+def test_bracket_takes_the_narrowest_pair():
+    print("bracket: the adjacent pair across the target, and none beyond the curve")
+    curve = [(0.35, 1000e6), (0.5, 800e6), (0.85, 500e6)]
+    assert osc.bracket(curve, 700e6) == ((0.5, 800e6), (0.85, 500e6))
+    assert osc.bracket(curve, 900e6) == ((0.35, 1000e6), (0.5, 800e6))
+    assert osc.bracket(curve, 450e6) is None
+    assert osc.bracket([(0.35, 1000e6)], 900e6) is None
+
+
+def test_margin_range_of_a_bracket():
+    print("margin range: both ends, and half the supply when the bracket holds it")
+    assert osc.margin_range(0.36, 0.54, 1.8) == pytest.approx((20.0, 30.0))
+    least, greatest = osc.margin_range(0.8, 1.0, 1.8)
+    assert least == pytest.approx(0.8 / 1.8 * 100)
+    assert greatest == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        osc.margin_range(0.4, 0.5, 0.0)
+
+
+def test_refine_crossings_leaves_a_case_that_cannot_set_the_figure():
+    print("refine: the case near 0.47 V is bracketed to one grid step, the one near 0.82 V is left wider")
+    crossings = {(105.0, 7): 0.47, (-40.0, 30): 0.82}
+
+    def law(temp, band, vctrl):
+        return 500e6 * math.exp(-1.5 * (vctrl - crossings[(temp, band)]))
+
+    bench = osc.Bench(ENV)
+    for (temp, band) in crossings:
+        for level in osc.CONTROL_WINDOW:
+            bench.found[(temp, band, level)] = law(temp, band, level)
+    # a point at 0.75 V puts the second case between 0.75 and 0.85 V, two grid steps wide
+    bench.found[(-40.0, 30, 0.75)] = law(-40.0, 30, 0.75)
+    first = dict(bench.found)
+    runs = []
+
+    def run(session, temp, vctrl, bands, optional=False):
+        runs.append((temp, vctrl, tuple(bands)))
+        for band in bands:
+            bench.found[(temp, band, vctrl)] = law(temp, band, vctrl)
+
+    bench.run = run
+    osc.refine_crossings(bench, None, [(105.0, 10, 7), (-40.0, 10, 30)], 1.8)
+    assert runs == [(105.0, 0.45, (7,)), (105.0, 0.5, (7,))]
+    assert osc.refine_level(osc.curve_of(bench, -40.0, 30), 500e6) == pytest.approx(0.8)
+    vctrl = osc.om.vctrl_for(osc.curve_of(bench, 105.0, 7), 500e6)
+    assert vctrl == pytest.approx(0.47, abs=0.002)
+    print("refine: in the other order of temperatures the same case is refined")
+    bench.found = dict(first)
+    runs.clear()
+    osc.refine_crossings(bench, None, [(-40.0, 10, 30), (105.0, 10, 7)], 1.8)
+    assert runs == [(105.0, 0.45, (7,)), (105.0, 0.5, (7,))]
+
+
+def model_ring(vpres, drift, stop=0.95):
     def law(temp, band, vctrl):
         volts = vpres[temp] if vctrl == "vpre" else vctrl
         if volts > stop:
             return None
-        return 2.6e9 * np.exp(-1.8 * (volts - 0.45)) * (1 - 0.002 * (temp - 25)) / (1 + 0.05 * band)
+        return 2.6e9 * np.exp(-1.8 * (volts - 0.45)) * (1 - drift * (temp - 25)) / (1 + 0.05 * band)
     return law
 
 
-def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
-    print("main: the whole bench on a model ring that stops above 0.95 V")
+def run_model(tmp_path, monkeypatch, capsys, drift):
     vpres = {-40.0: 0.51, 25.0: 0.6, 105.0: 0.69}
-    law = model_ring(vpres)
+    law = model_ring(vpres, drift)
+    spans = []
 
     class ModelSession:
         def __init__(self, env, folder):
             self.top = None
+            self.cycle_steps = osc.STEPS_PER_CYCLE
             self.steps = 0
             self.now = 0.0
             self.windows = 1
             self.point = None
             self.log = open(Path(folder).parent / f"{Path(folder).name}.log", "w")
 
-        def start(self, temp, band, vctrl, top):
+        def start(self, temp, band, vctrl, top, cycle_steps=osc.STEPS_PER_CYCLE):
             self.top = top
+            self.cycle_steps = cycle_steps
             self.point = (temp, band, vctrl)
 
         def change(self, band, vctrl):
@@ -178,12 +259,16 @@ def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
         def close(self):
             self.log.close()
 
-    def fake_settle(session, wait, f_guess, tolerance=osc.SETTLE_TOLERANCE):
+    def fake_settle(session, wait, f_guess, tolerance=osc.SETTLE_TOLERANCE, periods=osc.TIMED_PERIODS):
         freq = law(*session.point)
         if freq is None:
             return "dead", 0.02
         if freq > session.top:
             return "coarse", freq
+        # the coarser span step reads the ring 0.4% slow, as ngspice does
+        if session.cycle_steps < osc.STEPS_PER_CYCLE:
+            spans.append(session.point)
+            freq *= 0.996
         return freq, vpres[session.point[0]]
 
     (tmp_path / "osc").mkdir()
@@ -194,19 +279,50 @@ def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
                                                 "temp": 105.0, "vdd": 1.71, "name": "model"})
     assert osc.main() == 0
     out = capsys.readouterr().out
+    print(out)
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("osc"))
-    assert float(figures["f_low_mhz"]) == pytest.approx(law(105.0, 63, osc.CONTROL_WINDOW[1]) / 1e6, rel=1e-3)
-    assert float(figures["f_high_mhz"]) == pytest.approx(law(105.0, 0, osc.CONTROL_WINDOW[0]) / 1e6, rel=1e-3)
-    assert float(figures["top_margin_pct"]) == pytest.approx((law(105.0, 0, "vpre") / 800e6 - 1) * 100, abs=0.01)
+    return law, figures, out, spans
+
+
+def expected_margins(law, figures, directions):
     # the model shifts every band by the same share, so each crossing can be worked out
     margins = []
-    for temp_from, temp_to in ((-40.0, 105.0), (105.0, -40.0)):
+    for temp_from, temp_to in directions:
         for n_div in osc.DIVIDERS:
             band = int(figures[f"band_{'cold' if temp_from < 0 else 'hot'}_n{n_div}"])
             base = law(temp_to, band, 0.45)
             vctrl = 0.45 + math.log(base / (n_div * 50e6)) / 1.8
             inside = osc.CONTROL_WINDOW[0] <= vctrl <= osc.CONTROL_WINDOW[1]
             margins.append(min(vctrl, 1.71 - vctrl) / 1.71 * 100 if inside else 0.0)
-    assert float(figures["vctrl_margin_pct"]) == pytest.approx(min(margins), abs=0.3)
+    return margins
+
+
+def test_main_flow_on_a_model_ring(tmp_path, monkeypatch, capsys):
+    print("main: the whole bench on a model ring whose every temperature case lies inside the window")
+    law, figures, out, spans = run_model(tmp_path, monkeypatch, capsys, 0.001)
+    v_min, v_max = osc.CONTROL_WINDOW
+    assert float(figures["f_low_mhz"]) == pytest.approx(law(105.0, 63, v_max) / 1e6, rel=1e-4)
+    assert float(figures["f_high_mhz"]) == pytest.approx(0.996 * law(105.0, 0, v_min) / 1e6, rel=1e-4)
+    assert float(figures["top_margin_pct"]) == pytest.approx((law(105.0, 0, "vpre") / 800e6 - 1) * 100, abs=0.01)
+    margins = expected_margins(law, figures, ((-40.0, 105.0), (105.0, -40.0)))
+    assert min(margins) > 10
+    assert float(figures["vctrl_margin_pct"]) == pytest.approx(min(margins), abs=0.1)
+    assert figures["cases_run"] == "10" and figures["cases_outside_window"] == "0"
+    print("main: the spans run at the coarser step, the figure points at the finer one")
+    assert (105.0, 63, v_max) not in spans and (105.0, 0, "vpre") not in spans
+    assert len([point for point in spans if point[2] == v_max]) >= 63
     record = json.loads((tmp_path / "sweep.json").read_text())
-    assert len([point for point in record["points"] if point[0] == 105.0 and point[2] == osc.CONTROL_WINDOW[0]]) == 64
+    assert len([point for point in record["points"] if point[0] == 105.0 and point[2] == v_min]) == 64
+    assert len([point for point in record["points"] if point[0] == 105.0 and point[2] == v_max]) >= 64
+
+
+def test_main_flow_stops_at_the_first_case_outside(tmp_path, monkeypatch, capsys):
+    print("main: a model ring whose bands kept at -40 C need a VCTRL below the window at 105 C")
+    law, figures, out, _ = run_model(tmp_path, monkeypatch, capsys, 0.002)
+    margins = expected_margins(law, figures, ((-40.0, 105.0),))
+    assert min(margins) == 0.0
+    assert float(figures["vctrl_margin_pct"]) == 0.0
+    assert figures["cases_run"] == "5"
+    assert int(figures["cases_outside_window"]) == sum(margin == 0.0 for margin in margins)
+    assert "band_hot_n8" not in figures and "are not run at -40 C" in out
+    assert "only below the control window" in out
