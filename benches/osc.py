@@ -71,8 +71,9 @@ RETUNE_SHARE = 0.7
 # only for a ring at half the step's frequency.
 SEARCH_HEADROOM = 1.4
 SEARCH_RETUNE = 0.5
-# a temperature case this close to its target at a window edge waits out the keepers' drift
-CLOSE_SHARE = 0.01
+# A temperature case this close to its target at a window edge waits out the keepers' drift,
+# which a reading to SETTLE_TOLERANCE can leave at 1 to 2%.
+CLOSE_SHARE = 0.02
 # the time step is chosen for the fastest of the next points, which in Gray order share
 # their upper bits and lie within about 1.4:1
 LOOKAHEAD = 8
@@ -485,8 +486,7 @@ def edge_states(bench, session, temp_to, cases):
     def close(band, freq):
         return any(abs(freq / target - 1) < CLOSE_SHARE for target in targets[band])
 
-    bench.run(session, temp_to, v_max, om.gray_order(sorted(targets)), optional=True,
-              tolerance=TIGHT_TOLERANCE, close=close)
+    bench.run(session, temp_to, v_max, om.gray_order(sorted(targets)), optional=True, close=close)
     states = {}
     for n_div, band in cases:
         freq = bench.found.get((temp_to, band, v_max))
@@ -494,8 +494,7 @@ def edge_states(bench, session, temp_to, cases):
             states[n_div] = "above"
     rest = sorted({band for n_div, band in cases if n_div not in states})
     if rest:
-        bench.run(session, temp_to, v_min, om.gray_order(rest), optional=True,
-                  tolerance=TIGHT_TOLERANCE, close=close)
+        bench.run(session, temp_to, v_min, om.gray_order(rest), optional=True, close=close)
     for n_div, band in cases:
         if n_div in states:
             continue
