@@ -50,16 +50,16 @@ T_START_HIGH = 25e-9
 HIGH_VCTRL = 0.8
 # a code step waits this many periods for each plate that moves
 CODE_WAIT = 0.5
-TIMED_PERIODS = 3
 SLIDE_PERIODS = 1
-# Points that set a figure by their own frequency settle to TIGHT_TOLERANCE, the rest, which
-# only need to fall within a band or bracket a crossing, to SETTLE_TOLERANCE.
-SETTLE_TOLERANCE = 0.005
-TIGHT_TOLERANCE = 0.0005
-# The band spans need only hold the overlap, which has a wide margin. They time two periods
-# to 0.5%, the same drift a period as three periods to 1%.
+# Points that set a figure by their own frequency settle to TIGHT_TOLERANCE over
+# TIGHT_PERIODS. The rest, which only need to fall within a band or bracket a crossing, time
+# two periods to SETTLE_TOLERANCE, which holds the drift a period to that of three periods
+# to 0.5%, and the band spans, which hold the overlap with a wide margin, to SPAN_TOLERANCE.
+TIMED_PERIODS = 2
+SETTLE_TOLERANCE = 0.0025
 SPAN_TOLERANCE = 0.005
-SPAN_PERIODS = 2
+TIGHT_PERIODS = 3
+TIGHT_TOLERANCE = 0.0005
 MAX_WINDOWS = 40
 MIN_SWING = 0.1
 # Time step from this much above the point's expected frequency. A run restarts when the
@@ -309,7 +309,7 @@ def settle_slow(session, f_guess):
     """Frequency once windows DRIFT_GAP apart agree within DRIFT_TOLERANCE, and VPRE."""
     previous = None
     for _ in range(MAX_GAPS):
-        result, detail = settle(session, 0.0, f_guess, TIGHT_TOLERANCE)
+        result, detail = settle(session, 0.0, f_guess, TIGHT_TOLERANCE, TIGHT_PERIODS)
         if isinstance(result, str):
             return result, detail
         if previous is not None and abs(result - previous) <= DRIFT_TOLERANCE * result:
@@ -402,13 +402,14 @@ class Bench:
                 session.change(band, vctrl)
                 moved = bin(previous ^ band).count("1")
                 wait = CODE_WAIT * max(1, moved) / f_guess
-            share = TIGHT_TOLERANCE if band in tight else tolerance
             if band in slow:
                 if wait > 0:
                     session.advance(session.now + wait)
                 result, detail = settle_slow(session, f_guess)
+            elif band in tight:
+                result, detail = settle(session, wait, f_guess, TIGHT_TOLERANCE, TIGHT_PERIODS)
             else:
-                result, detail = settle(session, wait, f_guess, share, periods)
+                result, detail = settle(session, wait, f_guess, tolerance, periods)
                 if close is not None and not isinstance(result, str) and close(band, result):
                     result, detail = settle_slow(session, result)
             if result == "coarse":
@@ -652,10 +653,13 @@ def main():
     def spans(vctrl):
         bands = [band for band in om.gray_order(range(CODES)) if not (vctrl == v_max and band == slowest)]
         return lambda session: bench.run(session, temp0, vctrl, bands, tolerance=SPAN_TOLERANCE,
-                                         cycle_steps=SPAN_STEPS, periods=SPAN_PERIODS, book="spans")
+                                         cycle_steps=SPAN_STEPS, book="spans")
 
+    # The top margin, 67 points above its floor at ss_105C_1v71, takes code 0 settled to
+    # TIGHT_TOLERANCE without waiting out the keepers' drift of up to 0.7%, which would cost
+    # about 90 ns of the fastest ring.
     def figures(session):
-        bench.run(session, temp0, "vpre", [0], slow=(0,))
+        bench.run(session, temp0, "vpre", [0], tight=(0,))
         bench.run(session, temp0, v_max, [slowest], slow=(slowest,))
 
     def search(temp):

@@ -102,7 +102,7 @@ def test_settle_reads_a_steady_ring():
 def test_settle_waits_out_a_slowing_ring():
     print("settle: a ring slowing from 1.2 to 0.6 GHz with a 5 ns time constant reads 0.6 GHz")
     session = WaveSession(lambda t: 0.6e9 * (1 + math.exp(-t / 5e-9)), step=15e-12)
-    freq, _ = osc.settle(session, 0.0, 1.2e9, osc.TIGHT_TOLERANCE)
+    freq, _ = osc.settle(session, 0.0, 1.2e9, osc.TIGHT_TOLERANCE, osc.TIGHT_PERIODS)
     assert freq == pytest.approx(0.6e9, rel=2e-3)
     assert session.now > 25e-9
 
@@ -111,9 +111,9 @@ def test_settle_over_two_periods_holds_the_span_tolerance():
     print("settle: two periods to 0.5% read a slowing ring as closely as three to 1%, and sooner")
     law = lambda t: 0.6e9 * (1 + 0.5 * math.exp(-t / 5e-9))  # noqa: E731
     session = WaveSession(law, step=15e-12)
-    freq, _ = osc.settle(session, 0.0, 0.9e9, osc.SPAN_TOLERANCE, osc.SPAN_PERIODS)
+    freq, _ = osc.settle(session, 0.0, 0.9e9, osc.SPAN_TOLERANCE, 2)
     three = WaveSession(law, step=15e-12)
-    old, _ = osc.settle(three, 0.0, 0.9e9, 2 * osc.SPAN_TOLERANCE, osc.TIMED_PERIODS)
+    old, _ = osc.settle(three, 0.0, 0.9e9, 2 * osc.SPAN_TOLERANCE, 3)
     assert 0.6e9 < freq < 0.6e9 * 1.02
     assert freq == pytest.approx(old, rel=0.005)
     assert session.now < three.now
@@ -130,7 +130,7 @@ def test_settle_slow_waits_out_the_keepers_drift():
     assert session.now > 100e-9
     print("settle: the same ring read without the slow check is 0.3% or more high")
     fast, _ = osc.settle(WaveSession(lambda t: 1e9 * (1 + 0.007 * math.exp(-t / 40e-9)), step=18e-12),
-                         0.0, 1e9, osc.TIGHT_TOLERANCE)
+                         0.0, 1e9, osc.TIGHT_TOLERANCE, osc.TIGHT_PERIODS)
     assert fast > 1.003e9
 
 
