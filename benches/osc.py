@@ -67,10 +67,8 @@ MIN_SWING = 0.1
 # costs fewer steps than timing a slow ring at a fast ring's step.
 STEP_MARGIN = 1.1
 RETUNE_SHARE = 0.7
-# The band search jumps between codes, so its runs keep room for faster codes and restart
-# only for a ring at half the step's frequency.
+# the band search jumps between codes, so its runs keep room for faster codes
 SEARCH_HEADROOM = 1.4
-SEARCH_RETUNE = 0.5
 # A temperature case this close to its target at a window edge waits out the keepers' drift,
 # which a reading to SETTLE_TOLERANCE can leave at 1 to 2%.
 CLOSE_SHARE = 0.02
@@ -363,7 +361,7 @@ class Bench:
 
     def run(self, session, temp, vctrl, bands, optional=False, choose=None, tight=(), slow=(),
             tolerance=SETTLE_TOLERANCE, close=None, cycle_steps=STEPS_PER_CYCLE, periods=TIMED_PERIODS,
-            headroom=1.0, retune=RETUNE_SHARE, book="found"):
+            headroom=1.0, book="found"):
         """Measure bands at one temp and VCTRL in one transient, in the order given.
 
         choose, when given, is called after each point with the results so far and
@@ -393,7 +391,7 @@ class Bench:
             f_guess = self.guess(temp, band, vctrl, book)
             steps_before = session.steps
             ahead = STEP_MARGIN * headroom * max(self.guess(temp, other, vctrl, book) for other in queue[:LOOKAHEAD])
-            if not started or STEP_MARGIN * f_guess > session.top or ahead < retune * session.top:
+            if not started or STEP_MARGIN * f_guess > session.top or ahead < RETUNE_SHARE * session.top:
                 session.start(temp, band, vctrl, ahead, cycle_steps)
                 started = True
                 wait = 0.0
@@ -460,8 +458,7 @@ def search_order(bench, session, temp):
                 return code
         return None
 
-    results = bench.run(session, temp, "vpre", [], choose=choose, headroom=SEARCH_HEADROOM,
-                        retune=SEARCH_RETUNE)
+    results = bench.run(session, temp, "vpre", [], choose=choose, headroom=SEARCH_HEADROOM)
     measured = {band: freq for band, freq in results.items() if freq}
     kept = {}
     for n_div in DIVIDERS:

@@ -221,6 +221,54 @@ def test_refine_crossings_leaves_a_case_that_cannot_set_the_figure():
     assert runs == [(105.0, 0.45, (7,)), (105.0, 0.5, (7,))]
 
 
+def fake_runs(bench, law):
+    runs = []
+
+    def run(session, temp, vctrl, bands, optional=False, close=None, **options):
+        runs.append((temp, vctrl, tuple(bands)))
+        for band in bands:
+            freq = law(band, vctrl)
+            bench.found[(temp, band, vctrl)] = freq
+            if freq and close is not None:
+                close(band, freq)
+        return runs
+
+    bench.run = run
+    return runs
+
+
+def test_edge_states_sort_the_cases_by_the_window_edges():
+    print("edge states: above, below and inside the window, and a ring that stops at the top")
+    # band 5 stops above 0.8 V
+    speeds = {3: 1000e6, 4: 500e6, 5: 800e6, 6: 420e6}
+
+    def law(band, vctrl):
+        if band == 5 and vctrl > 0.8:
+            return None
+        return speeds[band] * math.exp(-1.5 * (vctrl - 0.6))
+
+    bench = osc.Bench(ENV)
+    runs = fake_runs(bench, law)
+    states = osc.edge_states(bench, None, 105.0, [(8, 3), (16, 4), (10, 6), (12, 5)])
+    # band 3 runs at 687 MHz at 0.85 V, band 4 at 728 MHz at 0.35 V, band 6 crosses 500 MHz near 0.48 V
+    assert states == {8: "above", 16: "below", 10: "open", 12: "open"}
+    assert runs[0] == (105.0, 0.85, tuple(osc.om.gray_order([3, 4, 5, 6])))
+    assert runs[1] == (105.0, 0.35, tuple(osc.om.gray_order([4, 5, 6])))
+    assert len(runs) == 2
+
+
+def test_edge_states_both_orders_of_the_cases():
+    print("edge states: each case keeps its own state in either order")
+    speeds = {3: 1000e6, 4: 500e6}
+    bench = osc.Bench(ENV)
+    fake_runs(bench, lambda band, vctrl: speeds[band] * math.exp(-1.5 * (vctrl - 0.6)))
+    first = osc.edge_states(bench, None, 105.0, [(8, 3), (16, 4)])
+    bench = osc.Bench(ENV)
+    fake_runs(bench, lambda band, vctrl: speeds[band] * math.exp(-1.5 * (vctrl - 0.6)))
+    second = osc.edge_states(bench, None, 105.0, [(16, 4), (8, 3)])
+    assert first == second == {8: "above", 16: "below"}
+
+
 def model_ring(vpres, drift, stop=0.95):
     def law(temp, band, vctrl):
         volts = vpres[temp] if vctrl == "vpre" else vctrl
