@@ -472,9 +472,10 @@ def search_order(bench, session, temp):
 def edge_states(bench, session, temp_to, cases):
     """Where each (N, band) case meets its frequency at temp_to against the control window.
 
-    Every band runs at VCTRL_MAX, and the bands not already too fast there at VCTRL_MIN.
+    Every band runs at VCTRL_MAX, and when none is too fast there, at VCTRL_MIN.
     Returns {N: state}, with state "above" (the band needs a VCTRL above the window),
-    "below", or "open" when the crossing lies inside or a ring stopped at an edge.
+    "below", "open" when the crossing lies inside or a ring stopped at an edge, or
+    "unrun" when a case above the window already sets the margin to zero.
     """
     v_min, v_max = CONTROL_WINDOW
     targets = {}
@@ -490,12 +491,10 @@ def edge_states(bench, session, temp_to, cases):
         freq = bench.found.get((temp_to, band, v_max))
         if freq and freq > n_div * F_REF:
             states[n_div] = "above"
-    rest = sorted({band for n_div, band in cases if n_div not in states})
-    if rest:
-        bench.run(session, temp_to, v_min, om.gray_order(rest), optional=True, close=close)
+    if states:
+        return {n_div: states.get(n_div, "unrun") for n_div, _ in cases}
+    bench.run(session, temp_to, v_min, om.gray_order(sorted(targets)), optional=True, close=close)
     for n_div, band in cases:
-        if n_div in states:
-            continue
         freq = bench.found.get((temp_to, band, v_min))
         states[n_div] = "below" if freq and freq < n_div * F_REF else "open"
     return states
@@ -645,7 +644,7 @@ def main():
 
     def decided():
         # a case outside the window already sets the margin to zero
-        return any(state != "open" for state in states.values())
+        return any(state in ("above", "below") for state in states.values())
 
     def spans(vctrl):
         bands = [band for band in om.gray_order(range(CODES)) if not (vctrl == v_max and band == slowest)]
@@ -706,7 +705,7 @@ def case_margins(bench, kept, states, vdd):
     margins = []
     outside = 0
     run = 0
-    refined = not any(state != "open" for state in states.values())
+    refined = not any(state in ("above", "below") for state in states.values())
     for temp_from, temp_to in ((low, high), (high, low)):
         if temp_from not in kept:
             print(f"osc: the bands kept at {temp_from:g} C are not run at {temp_to:g} C, because a case "
@@ -718,6 +717,12 @@ def case_margins(bench, kept, states, vdd):
             state = states[(temp_from, n_div)]
             run += 1
             head = f"osc: N = {n_div}, band {band} kept at {temp_from:g} C"
+            if state == "unrun":
+                freq = bench.found[(temp_to, band, v_max)]
+                reading = "stops" if freq is None else f"runs at {freq / 1e6:.2f} MHz"
+                print(f"{head} {reading} at {temp_to:g} C and VCTRL {v_max} V and is not run at {v_min} V, "
+                      "because a case already lies outside the control window", flush=True)
+                continue
             if state != "open":
                 edge = v_max if state == "above" else v_min
                 freq = bench.found[(temp_to, band, edge)]

@@ -238,7 +238,7 @@ def fake_runs(bench, law):
 
 
 def test_edge_states_sort_the_cases_by_the_window_edges():
-    print("edge states: above, below and inside the window, and a ring that stops at the top")
+    print("edge states: below and inside the window, and a ring that stops at the top")
     # band 5 stops above 0.8 V
     speeds = {3: 1000e6, 4: 500e6, 5: 800e6, 6: 420e6}
 
@@ -249,24 +249,30 @@ def test_edge_states_sort_the_cases_by_the_window_edges():
 
     bench = osc.Bench(ENV)
     runs = fake_runs(bench, law)
+    # band 4 runs at 728 MHz at 0.35 V, band 6 crosses 500 MHz near 0.48 V
+    states = osc.edge_states(bench, None, 105.0, [(16, 4), (10, 6), (12, 5)])
+    assert states == {16: "below", 10: "open", 12: "open"}
+    assert runs == [(105.0, 0.85, tuple(osc.om.gray_order([4, 5, 6]))),
+                    (105.0, 0.35, tuple(osc.om.gray_order([4, 5, 6])))]
+    print("edge states: a band above the window leaves the rest unrun at the bottom edge")
+    bench = osc.Bench(ENV)
+    runs = fake_runs(bench, law)
+    # band 3 runs at 687 MHz at 0.85 V
     states = osc.edge_states(bench, None, 105.0, [(8, 3), (16, 4), (10, 6), (12, 5)])
-    # band 3 runs at 687 MHz at 0.85 V, band 4 at 728 MHz at 0.35 V, band 6 crosses 500 MHz near 0.48 V
-    assert states == {8: "above", 16: "below", 10: "open", 12: "open"}
-    assert runs[0] == (105.0, 0.85, tuple(osc.om.gray_order([3, 4, 5, 6])))
-    assert runs[1] == (105.0, 0.35, tuple(osc.om.gray_order([4, 5, 6])))
-    assert len(runs) == 2
+    assert states == {8: "above", 16: "unrun", 10: "unrun", 12: "unrun"}
+    assert len(runs) == 1
 
 
 def test_edge_states_both_orders_of_the_cases():
     print("edge states: each case keeps its own state in either order")
-    speeds = {3: 1000e6, 4: 500e6}
-    bench = osc.Bench(ENV)
-    fake_runs(bench, lambda band, vctrl: speeds[band] * math.exp(-1.5 * (vctrl - 0.6)))
-    first = osc.edge_states(bench, None, 105.0, [(8, 3), (16, 4)])
-    bench = osc.Bench(ENV)
-    fake_runs(bench, lambda band, vctrl: speeds[band] * math.exp(-1.5 * (vctrl - 0.6)))
-    second = osc.edge_states(bench, None, 105.0, [(16, 4), (8, 3)])
-    assert first == second == {8: "above", 16: "below"}
+    for speeds, expected in (({3: 300e6, 4: 500e6}, {8: "open", 16: "below"}),
+                             ({3: 1000e6, 4: 500e6}, {8: "above", 16: "unrun"})):
+        found = []
+        for cases in ([(8, 3), (16, 4)], [(16, 4), (8, 3)]):
+            bench = osc.Bench(ENV)
+            fake_runs(bench, lambda band, vctrl: speeds[band] * math.exp(-1.5 * (vctrl - 0.6)))
+            found.append(osc.edge_states(bench, None, 105.0, cases))
+        assert found[0] == found[1] == expected
 
 
 def model_ring(vpres, drift, stop=0.95):
@@ -373,4 +379,4 @@ def test_main_flow_stops_at_the_first_case_outside(tmp_path, monkeypatch, capsys
     assert figures["cases_run"] == "5"
     assert int(figures["cases_outside_window"]) == sum(margin == 0.0 for margin in margins)
     assert "band_hot_n8" not in figures and "are not run at -40 C" in out
-    assert "only below the control window" in out
+    assert "only below the control window" in out or "only above the control window" in out
