@@ -41,7 +41,7 @@ TEMPERATURES = (-40.0, 105.0)
 PROCESSES = 2
 STEPS_PER_CYCLE = 50
 # The band spans only hold the overlap and the step sizes, so they run at half the time
-# points. At 25 points a period a ring reads about 0.4% slow, alike in every band.
+# points. At 25 points a period the bands read about 0.15% slow, alike in every band.
 SPAN_STEPS = 25
 # VBP follows VCTRL through the bias decoupling, and more slowly at a high VCTRL; the settling
 # check covers what is left

@@ -1651,3 +1651,63 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+Oscillator bench run time
+-------------------------
+
+In the whole sign-off run of this edition the osc bench took 29 to 37 minutes a
+corner with three ngspice processes. Its session logs show about 126,000 to
+130,000 time steps a corner, 43 to 55 transient starts, and over 40% of the
+steps spent in the first point after a start. At ff_n40C_1v89 the top margin
+point alone took 15,900 steps, because code 0 runs at 3.8 GHz there and was
+timed every 20 ns until the keepers' drift had died out. Each step of the bias
+generator, ring, output buffers and divider costs 10 to 20 ms of CPU time, so
+steps, not the pipe traffic, set the run time.
+
+The bench now runs two ngspice processes and takes the following steps:
+
+- The band spans run at 25 time points a period instead of 50. They read about
+  0.15% slower, alike in every band, which the overlap does not see.
+- Points that only bracket a crossing or fall within a band time two periods
+  and slide on by one period, with the tolerance halved to 0.25%, which holds
+  the same drift a period as three periods to 0.5%. The spans time two periods
+  to 0.5%.
+- Code 63 at VCTRL_MAX (range_low) still waits out the keepers' drift at 50
+  points a period and is not taken from the coarser span run. Code 0 at VPRE
+  (top_margin) settles to 0.05% without the drift wait.
+- The band search takes its targets from the fastest down, so that the codes
+  slow down as the run goes on, and its time step keeps room for codes 1.4
+  times faster.
+- The bands kept at -40 C are run at 105 C at VCTRL_MAX, and at VCTRL_MIN only
+  when none is too fast at the top. A case outside the window sets the margin
+  to zero, so the search at 105 C, the cases kept there and the crossing
+  levels are run only when every case at 105 C lies inside. Crossings are then
+  bracketed to one 50 mV grid step, leaving out the cases whose least margin is
+  above another case's greatest. A case within 2% of its target at an edge
+  waits out the drift.
+
+With one process at a load average of 12 to 15 on 8 cores (``signoff sim``,
+schematic), the old bench took 2747 s of CPU time and 169,089 steps at
+ff_n40C_1v89 (run osc2/before_ff). The new one, in runs with one process that
+differ from the final bench only in when the search restarts and in the bottom
+edge run, took 1127 s and 58,269 steps at tt_025C_1v80 (osc2/dev2_tt).
+
+Ring settling at the top of the control window
+   The span readings at VCTRL_MAX depend on how the settling check is made.
+   Against the whole sign-off run, single bands at 0.85 V read up to 13% apart
+   at ss_105C_1v71 (band 34) and 9% at tt_025C_1v80 (band 9), while the bands
+   at 0.35 V agree within 1%. A code step at 0.85 V moves the ring for tens of
+   nanoseconds, and a check on the drift a period can pass while the
+   frequency still swings. The overlap moved by 1.9 points at ss_105C_1v71
+   (91.66 to 89.78%), and codes_not_slower rose from 3 to 6. The cause is the
+   bias recovery after a plate switches at low bias current, as in "Oscillator
+   bench in resumed transients". A fix is a stiffer VBP at the top of the
+   window, or spans read only after the swing has been seen to end.
+
+N = 10 case at tt_025C_1v80 on the window's top
+   Band 28, kept at -40 C for N = 10, runs at 105 C and VCTRL 0.85 V at
+   502.05 MHz 85 ns after its start (osc2/dev2_tt) and at 498.17 MHz 251 ns
+   after it, in a run that settled it to 0.05% first. The case lies within the
+   keepers' drift of the window's top, so the 0% temperature margin at
+   tt_025C_1v80 depends on how long the bench waits. At ss_105C_1v71 and
+   ff_n40C_1v89 the cases lie clearly outside.
