@@ -1686,11 +1686,39 @@ The bench now runs two ngspice processes and takes the following steps:
   above another case's greatest. A case within 2% of its target at an edge
   waits out the drift.
 
-With one process at a load average of 12 to 15 on 8 cores (``signoff sim``,
-schematic), the old bench took 2747 s of CPU time and 169,089 steps at
-ff_n40C_1v89 (run osc2/before_ff). The new one, in runs with one process that
-differ from the final bench only in when the search restarts and in the bottom
-edge run, took 1127 s and 58,269 steps at tt_025C_1v80 (osc2/dev2_tt).
+The runs below were made with ``signoff sim`` on the schematic, on this
+machine at a load average of 10 to 15 on 8 cores, in /work/runs/osc2. The old
+bench ran with one process (its copy in osc2/base_src), to stay within two
+ngspice processes, and so did the new one at tt and ss. CPU time is user plus
+system time, and it grows with the load.
+
+.. csv-table::
+   :header: "Run", "Corner", "Processes", "Time steps", "Starts", "CPU (s)", "Wall (min)"
+
+   "before_ff", "ff_n40C_1v89", "1 (old)", "169,089", "41", "2747", "72.3"
+   "after_ff", "ff_n40C_1v89", "2", "60,963", "25", "1128", "13.1"
+   "after_tt_1proc", "tt_025C_1v80", "1", "55,241", "27", "792", "14.9"
+   "after_ss_1proc", "ss_105C_1v71", "1", "53,718", "26", "809", "17.6"
+
+The old bench took 126,350, 129,993 and 125,560 steps at tt, ss and ff in the
+whole sign-off run, so the new one needs 2.1 to 2.4 times fewer steps (2.8
+against osc2/before_ff) and 2.4 times less CPU time at ff. Most of its steps
+now go to the 0.85 V spans (20,000 to 25,000), which wait for the ring to
+settle after every code step, and to the band search at -40 C (8,000 to
+11,000).
+
+.. csv-table::
+   :header: "Figure", "tt before", "tt after", "ss before", "ss after", "ff before", "ff after"
+
+   "f_low_mhz", "204.93", "204.95", "117.96", "117.92", "394.87", "394.58"
+   "f_high_mhz", "3579.32", "3568.93", "2588.38", "2582.66", "5420.35", "5401.71"
+   "overlap_pct", "88.71", "89.23", "91.66", "89.78", "86.36", "86.73"
+   "vctrl_margin_pct", "0", "0", "0", "0", "0", "0"
+   "top_margin_pct", "185.68", "187.85", "97.49", "99.66", "378.06", "379.38"
+
+The tt and ss figures before come from the whole sign-off run of this edition,
+and the ff ones from osc2/before_ff. The top margin reads 2 points higher
+without the drift wait, against 67 points above its floor at ss_105C_1v71.
 
 Ring settling at the top of the control window
    The span readings at VCTRL_MAX depend on how the settling check is made.
