@@ -322,14 +322,16 @@ def settle_slow(session, f_guess):
 class Bench:
     """Points measured so far, and the runs that measure more.
 
-    found holds points timed at STEPS_PER_CYCLE and spans the band spans timed at
-    SPAN_STEPS, kept apart so that a figure never takes a coarser reading.
+    found holds points timed at STEPS_PER_CYCLE, spans the band spans timed at
+    SPAN_STEPS and figures the two points that set a figure by their own frequency,
+    kept apart so that a figure never takes a reading of another run.
     """
 
     def __init__(self, env):
         self.env = env
         self.found = {}
         self.spans = {}
+        self.figures = {}
         self.vpre = {}
         self.lock = threading.Lock()
 
@@ -655,8 +657,8 @@ def main():
     # TIGHT_TOLERANCE without waiting out the keepers' drift of up to 0.7%, which would cost
     # about 90 ns of the fastest ring.
     def figures(session):
-        bench.run(session, temp0, "vpre", [0], tight=(0,))
-        bench.run(session, temp0, v_max, [slowest], slow=(slowest,))
+        bench.run(session, temp0, "vpre", [0], tight=(0,), book="figures")
+        bench.run(session, temp0, v_max, [slowest], slow=(slowest,), book="figures")
 
     def search(temp):
         def action(session):
@@ -760,7 +762,7 @@ def report(env, bench, kept, states, started):
     slowest = CODES - 1
     spans = bench.spans
     at_min = [spans[(temp0, band, v_min)] for band in range(CODES)]
-    at_max = [spans[(temp0, band, v_max)] for band in range(slowest)] + [bench.found[(temp0, slowest, v_max)]]
+    at_max = [spans[(temp0, band, v_max)] for band in range(slowest)] + [bench.figures[(temp0, slowest, v_max)]]
     for band in range(CODES):
         if not at_min[band] > at_max[band]:
             raise BenchError(f"band {band} does not slow as VCTRL rises: {at_min[band] / 1e6:.1f} "
@@ -776,7 +778,7 @@ def report(env, bench, kept, states, started):
     margins, outside, run = case_margins(bench, kept, states, vdd)
     low, high = TEMPERATURES
 
-    top = bench.found[(temp0, 0, "vpre")]
+    top = bench.figures[(temp0, 0, "vpre")]
     print(f"f_low_mhz = {min(at_max) / 1e6:.2f}")
     print(f"f_high_mhz = {max(at_min) / 1e6:.2f}")
     print(f"overlap_pct = {overlap:.2f}")
@@ -799,12 +801,12 @@ def report(env, bench, kept, states, started):
             print(f"band_{label}_n{n_div} = {kept[temp][n_div]}")
     print(f"vctrl_min_v = {v_min}")
     print(f"vctrl_max_v = {v_max}")
-    print(f"points = {sum(1 for freq in bench.found.values() if freq) + sum(1 for freq in spans.values() if freq)}")
+    books = (bench.found, spans, bench.figures)
+    print(f"points = {sum(1 for book in books for freq in book.values() if freq)}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
 
-    # keep the sweep for the plots, the figure points over the coarser span points
-    points = {key: freq for key, freq in spans.items() if freq}
-    points.update({key: freq for key, freq in bench.found.items() if freq})
+    # keep the sweep for the plots, the figure points over the others
+    points = {key: freq for book in books for key, freq in book.items() if freq}
     record = {
         "corner": env["name"], "vdd": vdd, "temp": temp0, "window": list(CONTROL_WINDOW),
         "vpre": {str(temp): value for temp, value in bench.vpre.items()},
