@@ -1697,6 +1697,7 @@ system time, and it grows with the load.
 
    "before_ff", "ff_n40C_1v89", "1 (old)", "169,089", "41", "2747", "72.3"
    "after_ff", "ff_n40C_1v89", "2", "60,963", "25", "1128", "13.1"
+   "after_tt", "tt_025C_1v80", "2", "55,241", "27", "715", "7.0"
    "after_tt_1proc", "tt_025C_1v80", "1", "55,241", "27", "792", "14.9"
    "after_ss_1proc", "ss_105C_1v71", "1", "53,718", "26", "809", "17.6"
 
@@ -1714,10 +1715,11 @@ settle after every code step, and to the band search at -40 C (8,000 to
    "f_high_mhz", "3579.32", "3568.93", "2588.38", "2582.66", "5420.35", "5401.71"
    "overlap_pct", "88.71", "89.23", "91.66", "89.78", "86.36", "86.73"
    "vctrl_margin_pct", "0", "0", "0", "0", "0", "0"
-   "top_margin_pct", "185.68", "187.85", "97.49", "99.66", "378.06", "379.38"
+   "top_margin_pct", "185.68", "187.81", "97.49", "99.66", "378.06", "379.38"
 
 The tt and ss figures before come from the whole sign-off run of this edition,
-and the ff ones from osc2/before_ff. The top margin reads 2 points higher
+and the ff ones from osc2/before_ff. The after figures come from osc2/after_tt,
+osc2/after_ss_1proc and osc2/after_ff. The top margin reads 2 points higher
 without the drift wait, against 67 points above its floor at ss_105C_1v71.
 
 Ring settling at the top of the control window
