@@ -1727,3 +1727,92 @@ Model fault caught
    bandwidth_max read 4.107 MHz against its 3.5 MHz limit, from 3.134 MHz
    without the patch (model2/after_ss). The tied-off segments patch was
    removed.
+Oscillator bench run time
+-------------------------
+
+In the whole sign-off run of this edition the osc bench took 29 to 37 minutes a
+corner with three ngspice processes. Its session logs show about 126,000 to
+130,000 time steps a corner, 43 to 55 transient starts, and over 40% of the
+steps spent in the first point after a start. At ff_n40C_1v89 the top margin
+point alone took 15,900 steps, because code 0 runs at 3.8 GHz there and was
+timed every 20 ns until the keepers' drift had died out. Each step of the bias
+generator, ring, output buffers and divider costs 10 to 20 ms of CPU time, so
+steps, not the pipe traffic, set the run time.
+
+The bench now runs two ngspice processes and takes the following steps:
+
+- The band spans run at 25 time points a period instead of 50. They read about
+  0.15% slower, alike in every band, which the overlap does not see.
+- Points that only bracket a crossing or fall within a band time two periods
+  and slide on by one period, with the tolerance halved to 0.25%, which holds
+  the same drift a period as three periods to 0.5%. The spans time two periods
+  to 0.5%.
+- Code 63 at VCTRL_MAX (range_low) still waits out the keepers' drift at 50
+  points a period and is not taken from the coarser span run. Code 0 at VPRE
+  (top_margin) settles to 0.05% without the drift wait.
+- The band search takes its targets from the fastest down, so that the codes
+  slow down as the run goes on, and its time step keeps room for codes 1.4
+  times faster.
+- The bands kept at -40 C are run at 105 C at VCTRL_MAX, and at VCTRL_MIN only
+  when none is too fast at the top. A case outside the window sets the margin
+  to zero, so the search at 105 C, the cases kept there and the crossing
+  levels are run only when every case at 105 C lies inside. Crossings are then
+  bracketed to one 50 mV grid step, leaving out the cases whose least margin is
+  above another case's greatest. A case within 2% of its target at an edge
+  waits out the drift.
+
+The runs below were made with ``signoff sim`` on the schematic, on this
+machine at a load average of 10 to 15 on 8 cores, in /work/runs/osc2. The old
+bench ran with one process (its copy in osc2/base_src), to stay within two
+ngspice processes, and so did the new one at tt and ss. CPU time is user plus
+system time, and it grows with the load.
+
+.. csv-table::
+   :header: "Run", "Corner", "Processes", "Time steps", "Starts", "CPU (s)", "Wall (min)"
+
+   "before_ff", "ff_n40C_1v89", "1 (old)", "169,089", "41", "2747", "72.3"
+   "after_ff", "ff_n40C_1v89", "2", "60,963", "25", "1128", "13.1"
+   "after_tt", "tt_025C_1v80", "2", "55,241", "27", "715", "7.0"
+   "after_tt_1proc", "tt_025C_1v80", "1", "55,241", "27", "792", "14.9"
+   "after_ss_1proc", "ss_105C_1v71", "1", "53,718", "26", "809", "17.6"
+
+The old bench took 126,350, 129,993 and 125,560 steps at tt, ss and ff in the
+whole sign-off run, so the new one needs 2.1 to 2.4 times fewer steps (2.8
+against osc2/before_ff) and 2.4 times less CPU time at ff. Most of its steps
+now go to the 0.85 V spans (20,000 to 25,000), which wait for the ring to
+settle after every code step, and to the band search at -40 C (8,000 to
+11,000).
+
+.. csv-table::
+   :header: "Figure", "tt before", "tt after", "ss before", "ss after", "ff before", "ff after"
+
+   "f_low_mhz", "204.93", "204.95", "117.96", "117.92", "394.87", "394.58"
+   "f_high_mhz", "3579.32", "3568.93", "2588.38", "2582.66", "5420.35", "5401.71"
+   "overlap_pct", "88.71", "89.23", "91.66", "89.78", "86.36", "86.73"
+   "vctrl_margin_pct", "0", "0", "0", "0", "0", "0"
+   "top_margin_pct", "185.68", "187.81", "97.49", "99.66", "378.06", "379.38"
+
+The tt and ss figures before come from the whole sign-off run of this edition,
+and the ff ones from osc2/before_ff. The after figures come from osc2/after_tt,
+osc2/after_ss_1proc and osc2/after_ff. The top margin reads 2 points higher
+without the drift wait, against 67 points above its floor at ss_105C_1v71.
+
+Ring settling at the top of the control window
+   The span readings at VCTRL_MAX depend on how the settling check is made.
+   Against the whole sign-off run, single bands at 0.85 V read up to 13% apart
+   at ss_105C_1v71 (band 34) and 9% at tt_025C_1v80 (band 9), while the bands
+   at 0.35 V agree within 1%. A code step at 0.85 V moves the ring for tens of
+   nanoseconds, and a check on the drift a period can pass while the
+   frequency still swings. The overlap moved by 1.9 points at ss_105C_1v71
+   (91.66 to 89.78%), and codes_not_slower rose from 3 to 6. The cause is the
+   bias recovery after a plate switches at low bias current, as in "Oscillator
+   bench in resumed transients". A fix is a stiffer VBP at the top of the
+   window, or spans read only after the swing has been seen to end.
+
+N = 10 case at tt_025C_1v80 on the window's top
+   Band 28, kept at -40 C for N = 10, runs at 105 C and VCTRL 0.85 V at
+   502.05 MHz 85 ns after its start (osc2/dev2_tt) and at 498.17 MHz 251 ns
+   after it, in a run that settled it to 0.05% first. The case lies within the
+   keepers' drift of the window's top, so the 0% temperature margin at
+   tt_025C_1v80 depends on how long the bench waits. At ss_105C_1v71 and
+   ff_n40C_1v89 the cases lie clearly outside.
