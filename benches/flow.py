@@ -2,6 +2,7 @@
 # pll_ctrl flow bench: the OpenROAD flow and its slacks
 
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -14,10 +15,58 @@ import flowreport  # noqa: E402
 SCRIPT = ROOT / "flow" / "run.sh"
 
 # A guard for a run by hand; under signoff the bench's minutes stop it first
-LIMIT_S = 3 * 3600
+LIMIT_S = 3600
 
 # CI runs the ngspice benches on the other cores of its eight
 DEFAULT_CORES = 3
+
+# Seconds between the polite and the hard stop of a flow past its limit
+GRACE_S = 10
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def stop(process):
+    """End every process of the flow's own session."""
+    try:
+        os.killpg(process.pid, signal.SIGTERM)
+    except ProcessLookupError:
+        return
+    try:
+        process.wait(timeout=GRACE_S)
+    except subprocess.TimeoutExpired:
+        pass
+
+    # Kill what outlived the script, such as an OpenROAD still writing its database
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
+
+
+def run_flow(command, work, environment, log, limit):
+    """Run the flow with its output in log; raise FlowError unless it ends well within limit."""
+    with open(log, "w") as stream:
+        try:
+            process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=stream,
+                                       stderr=subprocess.STDOUT, start_new_session=True)
+        except OSError as error:
+            raise FlowError(f"cannot run {command[0]}: {error}") from None
+
+        # Make and OpenROAD run below the script, so a late flow loses its whole session
+        try:
+            code = process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            stop(process)
+            raise FlowError(f"no result within {limit} s, see {log}") from None
+        except BaseException:
+            stop(process)
+            raise
+    if code != 0:
+        raise FlowError(f"the flow stopped with exit code {code}, see {log}")
 
 
 def main():
@@ -37,21 +86,11 @@ def main():
     start = time.monotonic()
     environment = dict(os.environ, SIGNOFF_DIR=str(work), FLOW_CORES=cores)
     try:
-        with open(log, "w") as stream:
-            done = subprocess.run([str(SCRIPT)], cwd=ROOT, env=environment, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=LIMIT_S)
-    except subprocess.TimeoutExpired:
-        print(f"flow: no result within {LIMIT_S} s, see {log}", file=sys.stderr)
+        run_flow([str(SCRIPT)], work, environment, log, LIMIT_S)
+    except FlowError as error:
+        print(f"flow: {error} after {(time.monotonic() - start) / 60:.1f} min", file=sys.stderr)
         return 1
-    except OSError as error:
-        print(f"flow: cannot run {SCRIPT}: {error}", file=sys.stderr)
-        return 1
-    minutes = (time.monotonic() - start) / 60
-    if done.returncode != 0:
-        print(f"flow: the flow stopped with exit code {done.returncode} after {minutes:.1f} min, "
-              f"see {log}", file=sys.stderr)
-        return 1
-    print(f"flow bench: the flow finished in {minutes:.1f} min", flush=True)
+    print(f"flow bench: the flow finished in {(time.monotonic() - start) / 60:.1f} min", flush=True)
 
     # Read its reports
     try:

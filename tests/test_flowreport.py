@@ -1,6 +1,9 @@
 # Flow report reading
 
+import importlib.util
+import os
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -162,3 +165,65 @@ def test_missing_work_folder_fails(tmp_path):
     print("a work folder that the flow never wrote")
     with pytest.raises(flowreport.ReportError):
         flowreport.read_run(tmp_path)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location(
+        "flow_bench", Path(__file__).resolve().parents[1] / "benches" / "flow.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def script(folder, body):
+    path = folder / "run.sh"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(0o755)
+    return [str(path)]
+
+
+def gone(pid, within=5):
+    """Whether the process ends, or is left a zombie, within some seconds."""
+    deadline = time.monotonic() + within
+    while time.monotonic() < deadline:
+        try:
+            state = Path(f"/proc/{pid}/stat").read_text().split()[2]
+        except FileNotFoundError:
+            return True
+        if state in "ZX":
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def test_flow_that_ends_well_passes(tmp_path):
+    print("a flow script that exits 0")
+    bench = load_bench()
+    bench.run_flow(script(tmp_path, "echo done\n"), tmp_path, dict(os.environ), tmp_path / "log", 20)
+    assert (tmp_path / "log").read_text() == "done\n"
+
+
+def test_failed_flow_fails(tmp_path):
+    print("a flow script that exits 2")
+    bench = load_bench()
+    with pytest.raises(bench.FlowError, match="exit code 2"):
+        bench.run_flow(script(tmp_path, "exit 2\n"), tmp_path, dict(os.environ), tmp_path / "log", 20)
+
+
+def test_missing_flow_script_fails(tmp_path):
+    print("a flow script that is not there")
+    bench = load_bench()
+    with pytest.raises(bench.FlowError):
+        bench.run_flow([str(tmp_path / "none.sh")], tmp_path, dict(os.environ), tmp_path / "log", 20)
+
+
+def test_late_flow_fails_and_stops(tmp_path):
+    print("a flow past its limit fails, and the tool it started is stopped too")
+    bench = load_bench()
+    pid_file = tmp_path / "tool.pid"
+    command = script(tmp_path, f"sleep 60 &\necho $! > {pid_file}\nwait\n")
+    start = time.monotonic()
+    with pytest.raises(bench.FlowError, match="no result"):
+        bench.run_flow(command, tmp_path, dict(os.environ), tmp_path / "log", 1)
+    assert time.monotonic() - start < 15
+    assert gone(int(pid_file.read_text()))
