@@ -13,12 +13,12 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT = 100
 
 # Floorplan
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
@@ -29,10 +29,18 @@ export PLACE_DENSITY = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Buffer the ports with plain buffers, because the default choice is a delay
+# cell that took 0.5 ns off the half-period path to prdata
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
 # Repair timing once the port budgets follow the clock tree
 export PLL_CTRL_SDC = $(ARIHOLD_ROOT)/flow/constraint.sdc
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ARIHOLD_ROOT)/flow/post_cts.tcl
+
+# Route
+export FASTROUTE_TCL = $(ARIHOLD_ROOT)/flow/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(ARIHOLD_ROOT)/flow/antenna.tcl
 
 # Report each corner after the final extraction
 export POST_FINAL_REPORT_TCL = $(ARIHOLD_ROOT)/flow/corners.tcl
