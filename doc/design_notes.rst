@@ -1651,3 +1651,94 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+pll_ctrl flow: router passes, antenna rounds and slack margin
+-------------------------------------------------------------
+
+The 46.4-minute run on the current sources (run folder
+/work/runs/flowfast/sim1, three cores, measured with the shell's time: 79.5
+CPU minutes) spent its routing time in three places. The global router, derated
+20% on every layer, put most signal wiring on met1 and met2, and the detailed
+router's first pass left 5,521 violations, 2,647 of them met1 shorts. Pin
+access ran once in global routing and again in every detailed routing, at 3 to
+4 CPU minutes each. The antenna check after detailed routing found 14 nets,
+and their diodes forced a second detailed routing.
+
+The flow now derates met1 by 70% and met2 by 50% before global routing
+(flow/fastroute.tcl), so that met1 keeps the rails and the pin landings. It
+skips the flow's own antenna repair after global routing and instead inserts
+diodes against ratios 40% below the rule (flow/antenna.tcl), because the
+detailed routes break ratios that the global routes met. The ports are
+buffered with sky130_fd_sc_hd__buf_4, since the stock port buffering chose the
+delay cell clkdlybuf4s15_1, which the footprint-bound resizer could only swap
+for dlymetal6s2s_1 (0.48 ns on prdata[6] in the earlier run). The utilisation
+went from 35% to 40% (die 505.8 um instead of 540.2 um), the setup margin of
+the repairs from 0.2 to 0.3 ns, and the hold margin from 0.1 to 0.2 ns.
+
+The incremental repair after global routing stays. In run
+/work/runs/flow2/f1 the repair after the clock tree ended at +0.276 ns with
+placement estimates, but the global-route parasitics put the leak arithmetic at
+-1.117 ns (leak_math.divide.remainder[7]) until that repair brought it to
++0.215 ns.
+
+Two synthesis settings were tried with a wire-free STA of the synthesised
+netlist at ss_100C_1v60 (run folder /work/runs/flow2/syn). With SYNTH_ARGS=-noabc
+the netlist grew from 9,574 to 10,457 cells and the worst REF endpoint
+(leak_math.log_term) went from -0.48 to -1.88 ns, so the stock synthesis stays.
+ABC_CLOCK_PERIOD_IN_PS=5000 gave the same netlist, because the flow's speed
+script for ABC takes no delay target. The flow's own clock period file is
+empty for this SDC, which gives its period as a Tcl variable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (extracted layout, slow and fast corners, 5% derate)
+     - /work/runs/flowfast/sim1
+     - /work/runs/flow2/f1
+     - /work/runs/flow2/f2
+   * - Routing violations
+     - 0
+     - 0
+     - 0
+   * - Worst setup slack (ns)
+     - 0.027
+     - 0.361
+     - 0.284
+   * - Worst hold slack (ns)
+     - 0.084
+     - 0.192
+     - 0.192
+   * - First pass of detailed routing, violations left
+     - 5,521
+     - 3,213
+     - 3,068
+   * - Nets over the antenna rule after the first detailed routing
+     - 14
+     - 27
+     - 3
+   * - Detailed routings
+     - 2
+     - 3
+     - 2
+   * - Wall time (min)
+     - 46.4
+     - 58.1
+     - 34.0
+   * - CPU time (min)
+     - 80.3
+     - 68.0
+     - 50.7
+
+Run f1 had the jumper and diode repair of the flow followed by a repair with
+a 30% margin, and run f2 has the present settings (286 diodes in all). Both
+ran with FLOW_CORES=3 under ``signoff sim`` on a machine at a load average of
+10 to 16 on 8 cores, so the flow got 1.2 to 1.5 cores and the wall times say
+little. The CPU times compare. In both runs the worst setup path at the slow
+corner runs from regs.kr_page[0] to prdata[2]. Its slack fell from 0.361 to
+0.284 ns between the two runs, which differ only from the antenna repair
+on. Its cause was not traced. The 10-minute goal was not reached. In run
+/work/runs/flowfast/sim1 the steps outside routing took 6.2 minutes, global
+routing 5.0 minutes, and the detailed router's pin access and first pass
+another 7.3 minutes. Most of these run on one core or scale poorly, so the flow
+will not come much below 15 minutes on three cores without a smaller netlist.

@@ -1,7 +1,7 @@
 # Antenna repair with margin after global routing
 
-# Repair against ratios 30% below the rule. The detailed routes come out longer
-# than the global ones, and every net that still breaks the rule after detailed
-# routing costs the flow another pin access and routing pass.
-repair_antennas -ratio_margin 30 -iterations 3
+# Insert diodes against ratios 40% below the rule. The detailed routes break
+# ratios that the global routes met, and every net left over the rule after
+# detailed routing costs the flow another pin access and routing pass.
+repair_antennas -diode_only -ratio_margin 40 -iterations 5
 check_placement -verbose

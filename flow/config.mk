@@ -38,8 +38,9 @@ export PLL_CTRL_SDC = $(ARIHOLD_ROOT)/flow/constraint.sdc
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ARIHOLD_ROOT)/flow/post_cts.tcl
 
-# Route
+# Route, with the flow's antenna repair replaced by flow/antenna.tcl
 export FASTROUTE_TCL = $(ARIHOLD_ROOT)/flow/fastroute.tcl
+export SKIP_ANTENNA_REPAIR = 1
 export POST_GLOBAL_ROUTE_TCL = $(ARIHOLD_ROOT)/flow/antenna.tcl
 
 # Report each corner after the final extraction
