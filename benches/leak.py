@@ -2,12 +2,14 @@
 # Leak bench
 
 import math
-import subprocess
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -17,7 +19,6 @@ import fitmeasure as fm  # noqa: E402
 import hold  # noqa: E402
 import holdmeasure as hm  # noqa: E402
 import leakmeasure as lm  # noqa: E402
-import loop  # noqa: E402
 import paramset  # noqa: E402
 import pllmeasure as pm  # noqa: E402
 from spicerun import BenchError, corner, printed, run_ngspice  # noqa: E402
@@ -26,9 +27,14 @@ N_DIV = 16
 INJECTED = [5e-9, 15e-9, 50e-9, -20e-9]
 TEMPERATURE_INJECTED = 15e-9
 COLD, HOT = -40.0, 105.0
-RAMP_CYCLES = 5000
+# 145 C in 400 us, far faster than a die heats, and slow enough that the loop tracks the
+# ring without WIDE; a ramp of 100 us held a phase error over WIDE's 0.25 ns at ss_105C_1v71
+RAMP_CYCLES = 20000
 LIMIT_CYCLES = 40000
 SIMULATORS = 3
+NGSPICE_SLOTS = 2
+# the tuning points at the other temperatures: VPRE and the ends of the fit's sweep
+SWEEP_SPREAD = 0.15
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODELS = sorted((ROOT / "tb" / "models").glob("*model.sv"))
 TESTBENCH = ROOT / "tb" / "leak_tb.sv"
@@ -36,25 +42,45 @@ RING_NAMES = ["ring_f0", "ring_v0", "ring_vmin", "ring_vmax", "ring_a1", "ring_a
     [f"ring_cu{bit}" for bit in range(paramset.BAND_BITS)] + ["vpre"]
 
 
-# Ring at another temperature, from the fit's tuning sweep
+# Ring at another temperature, from a three-point tuning sweep
+
+def sweep_points():
+    offsets = fit.SWEEP
+    return sorted({offsets.index(0.0), offsets.index(max(offsets)), offsets.index(min(offsets))})
+
+
+def sweep_job(env, top, sweep_band, temperature, folder):
+    # one ngspice process a temperature, so the models are read once for its three points
+    deck = fit.sweep_deck(dict(env, temp=temperature), top, sweep_band, sweep_points())
+    return deck, folder
+
 
 def ring_at(env, params, sweep_band, folder):
-    """The ring's parameters from a tuning sweep at env's temperature.
+    """The ring's parameters from the three-point sweep at env's temperature.
 
     The band loads and their exponent are the corner fit's, because the sweep runs one band only.
     """
-    sweep = fit.analyse_sweep(folder, params["vpre"], start=False)
-    vpre = sweep["vpre"]
-    tuning = fm.tuning_fit(sweep["volts"], sweep["freqs"], vpre)
+    volts, freqs = [], []
+    for index in sweep_points():
+        data = pm.read_wrdata(folder / f"sweep_{index}.txt", ["ring", "v(fb)", "v(vctrl)"])
+        t = data["time"]
+        edges = pm.crossings(t, data["ring"], 0.0, "rise")
+        freqs.append(fm.window_frequency(edges, fit.BAND_SETTLE, fit.SWEEP_STOP))
+        volts.append(float(np.mean(data["v(vctrl)"][(t >= fit.BAND_SETTLE) & (t <= fit.SWEEP_STOP)])))
+        print(f"leak: at {env['temp']:g} C, VCTRL {volts[-1]:.4f} V, {freqs[-1] / 1e6:.2f} MHz", flush=True)
+
+    # VPRE comes from the operating point, since at -40 C VCTRL can leave its initial condition
+    vpre = printed((folder / "values.txt").read_text(), "vpre")
+    tuning = lm.quadratic_tuning(volts, freqs, vpre, SWEEP_SPREAD)
     ring = {name: params[name] for name in RING_NAMES}
     ring.update({
         "vpre": vpre, "ring_v0": vpre,
-        "ring_vmin": min(sweep["volts"]), "ring_vmax": max(sweep["volts"]),
+        "ring_vmin": min(volts), "ring_vmax": max(volts),
         "ring_a1": tuning["a1"], "ring_a2": tuning["a2"], "ring_a3": tuning["a3"],
         "ring_f0": math.exp(tuning["constant"]) * paramset.band_load(params, sweep_band) ** params["ring_p"],
     })
     print(f"leak: ring at {env['temp']:g} C: VPRE {vpre:.4f} V, band 0 at VPRE {ring['ring_f0'] / 1e6:.1f} MHz, "
-          f"Kr at VPRE {-tuning['a1']:.3f} /V, fit residual {tuning['residual']:.2e}", flush=True)
+          f"Kr at VPRE {-tuning['a1']:.3f} /V", flush=True)
     return ring
 
 
@@ -129,10 +155,11 @@ def report(case, records, params):
         ramped = records["ramped"]
         print(f"leak: {name}: searched at {COLD:g} C into band {records['locked']['band']} "
               f"(count {records['locked']['band_count']}), relocked at {HOT:g} C in band {ramped['band']} "
-              f"with VCTRL {ramped['vctrl']:.4f} V and no new search", flush=True)
-        print(f"leak: {name}: the Kr table of the corner gives {values['kr']:.4f} /V at r "
-              f"{values['ratio']:.4f}, the {HOT:g} C ring has {reading['gain']:.4f} /V at the lock, and a table "
-              f"fitted to the {HOT:g} C ring would give {lm.table_kr(case['hot_table'], values['ratio']):.4f} /V",
+              f"with VCTRL {ramped['vctrl']:.4f} V, no new search and {ramped['lock_drops']} drops of lock "
+              f"in the ramp", flush=True)
+        print(f"leak: {name}: KR_SET selects the {HOT:g} C set, which gives {values['kr']:.4f} /V at r "
+              f"{values['ratio']:.4f}; the {HOT:g} C ring has {reading['gain']:.4f} /V at the lock, and the "
+              f"corner's own set would give {lm.table_kr(case['corner_table'], values['ratio']):.4f} /V",
               flush=True)
     return read, true
 
@@ -149,10 +176,7 @@ def read_on_model(folder, env, params, measured, rings):
     paramset.write_text(cold_path, dict(params, **rings[COLD]),
                         f"{params_path.name} with the ring swept at {COLD:g} C")
     cases = cases_for(measured, params_path)
-    cases.append({"name": f"temperature_hold_{label(TEMPERATURE_INJECTED)}", "hold": 1,
-                  "injected": TEMPERATURE_INJECTED, "true": measured[1] + TEMPERATURE_INJECTED,
-                  "params": cold_path, "hot": rings[HOT],
-                  "hot_table": loop.kr_table(dict(params, **rings[HOT]))})
+    cases.append(temperature_case(params, measured, cold_path, rings[HOT]))
 
     # run the logic on the model
     compile_bench(folder)
@@ -179,6 +203,21 @@ def read_on_model(folder, env, params, measured, rings):
     return readings
 
 
+def temperature_case(params, measured, cold_path, hot_ring):
+    # Search on the cold ring, ramp to the hot one, then write the Kr set fitted to the hot ring
+    # into set 1 and select it, as a user does for the die temperature before a reading.
+    points = [params[f"kr_r{index}"] for index in range(4)]
+    hot_set = lm.kr_set(dict(params, **hot_ring), points)
+    print(f"leak: Kr set for {HOT:g} C at r " + ", ".join(f"{r:.3f}" for r in points) + ": "
+          + ", ".join(f"{kr:.4f}" for kr in hot_set) + " /V; the corner's own set: "
+          + ", ".join(f"{params[f'kr_{index}']:.4f}" for index in range(4)) + " /V", flush=True)
+    hot = dict(hot_ring, **{f"kr_{index}": kr for index, kr in enumerate(hot_set)})
+    return {"name": f"temperature_hold_{label(TEMPERATURE_INJECTED)}", "hold": 1,
+            "injected": TEMPERATURE_INJECTED, "true": measured[1] + TEMPERATURE_INJECTED,
+            "params": cold_path, "hot": hot,
+            "corner_table": [(params[f"kr_r{index}"], params[f"kr_{index}"]) for index in range(4)]}
+
+
 def attempt(folder, case):
     try:
         return run_case(folder, case), None
@@ -193,14 +232,17 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"leak: corner {env['name']} at {env['temp']:g} C and {env['vdd']:g} V", flush=True)
 
-    # fit the model at the corner, with the ring swept at the other temperature extremes in the
-    # same ngspice slots
+    # fit the model at the corner, two decks at a time, with the ring swept at the other
+    # temperature extremes in the same slots
+    if not hasattr(fit, "SLOTS"):
+        raise BenchError("model/fit.py no longer has SLOTS, so the bench cannot set its ngspice share")
+    fit.SLOTS = NGSPICE_SLOTS
     top = fit.Top()
     sweep_band = 1 << max(len(top.bands) - 3, 0)
     sweeps = {temperature: folder / f"sweep_{temperature:g}C" for temperature in (COLD, HOT)
               if temperature != env["temp"]}
-    extra = [job for temperature, sweep_folder in sweeps.items()
-             for job in fit.sweep_jobs(dict(env, temp=temperature), top, sweep_band, sweep_folder, start=False)]
+    extra = [sweep_job(env, top, sweep_band, temperature, sweep_folder)
+             for temperature, sweep_folder in sweeps.items()]
     params, _ = fit.run_fit(env, folder / "fit", extra)
     lock = paramset.lock_point(params, N_DIV)
     print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "

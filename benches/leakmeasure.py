@@ -3,6 +3,9 @@
 import math
 import re
 
+import numpy as np
+import paramset
+
 LEAK_UNIT = 1e-11
 KR_UNIT = 1 / 1024
 RATIO_UNIT = 1 / 4096
@@ -12,13 +15,13 @@ RANGE_HIGH = 50e-9
 FIELD = re.compile(r"([a-z_0-9]+)=(\S+)")
 KINDS = {
     "locked": ["band", "band_count", "vctrl", "gain", "time_us"],
-    "ramped": ["band", "preset_rises", "vctrl", "gain", "f_vco_mhz"],
+    "ramped": ["band", "preset_rises", "lock_drops", "vctrl", "gain", "f_vco_mhz"],
     "reading": ["hold", "band", "window", "count1", "count2", "drift", "band_count", "kr", "ratio", "leak",
                 "drift_mv", "model_na", "gain"],
     "end": [],
 }
 REGISTERS = ["hold", "band", "window", "count1", "count2", "drift", "band_count", "kr", "ratio", "leak",
-             "preset_rises"]
+             "preset_rises", "lock_drops"]
 
 
 class MeasureError(ValueError):
@@ -141,3 +144,42 @@ def table_kr(table, ratio):
         if ratio <= r2:
             return kr1 + (kr2 - kr1) * (ratio - r1) / (r2 - r1)
     return points[-1][1]
+
+
+def quadratic_tuning(volts, freqs, v0, spread=0.15):
+    """ln f as a quadratic in V - v0 through three sweep points or more.
+
+    Returns the constant, a1, a2 and a3 (zero) in the form of the ring model, and the largest
+    residual of ln f; fails on fewer than three points, a point without a frequency, or points
+    that span less than spread volts.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 3 or volts.size != freqs.size:
+        raise MeasureError("the tuning needs three points or more, each with a frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or np.any(freqs <= 0):
+        raise MeasureError("a tuning point has no frequency or no control voltage")
+    if volts.max() - volts.min() < spread:
+        raise MeasureError(f"the tuning points span {volts.max() - volts.min():.3f} V, under {spread} V")
+    a2, a1, constant = np.polyfit(volts - v0, np.log(freqs), 2)
+    residual = np.max(np.abs(np.polyval([a2, a1, constant], volts - v0) - np.log(freqs)))
+    return {"constant": float(constant), "a1": float(a1), "a2": float(a2), "a3": 0.0, "residual": float(residual)}
+
+
+def kr_set(ring, ratios):
+    """Kr where the ring runs r times its frequency at VPRE, for each r of the KR_R points.
+
+    This is the set that a user writes for the ring's temperature; ring is a parameter set with
+    the ring model's names.
+    """
+    ratios = list(ratios)
+    if len(ratios) < 2 or any(not (math.isfinite(r) and r > 0) for r in ratios) or ratios != sorted(set(ratios)):
+        raise MeasureError(f"KR_R points {ratios} are not positive and ascending")
+    try:
+        base = paramset.frequency(ring, 0, ring["vpre"])
+        gains = [paramset.relative_gain(ring, paramset.control_for(ring, 0, r * base)) for r in ratios]
+    except (KeyError, paramset.ParamError, OverflowError, ValueError) as error:
+        raise MeasureError(f"no Kr set from this ring: {error}") from None
+    if any(not (math.isfinite(kr) and kr > 0) for kr in gains):
+        raise MeasureError(f"the ring gives Kr {gains} at r {ratios}")
+    return gains

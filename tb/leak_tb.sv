@@ -7,7 +7,7 @@ module leak_tb;
     localparam real PERIOD = 20.0;
     localparam int  LOCK_CYCLES = 3000;
     localparam int  POLL_CYCLES = 10;
-    localparam int  RAMP_STEPS = 100;
+    localparam int  RAMP_STEPS = 1000;
 
     // Ring parameters that the temperature ramp moves
     localparam int  RING_COUNT = 15;
@@ -115,12 +115,16 @@ module leak_tb;
         return $ln(f_low / f_high) / 2e-3;
     endfunction
 
-    // Count PRESET rises after the first lock
+    // Count PRESET rises and drops of lock after the first lock
     int preset_rises = 0;
+    int lock_drops = 0;
     logic counting = 1'b0;
     always @(posedge preset)
         if (counting)
             preset_rises++;
+    always @(negedge lock)
+        if (counting)
+            lock_drops++;
 
     // Move the ring from its search temperature to the reading temperature
     real ring_start [RING_COUNT];
@@ -156,7 +160,8 @@ module leak_tb;
         endcase
     endtask
 
-    // Ramp every ring parameter in equal steps, the frequency scale geometrically
+    // Ramp every ring parameter in equal steps, the frequency scale geometrically. The steps
+    // must be fine, because a step of 1% in the ring's frequency sets WIDE and drops lock.
     task automatic ramp_ring(input int cycles);
         real fraction, value;
         for (int i = 0; i < RING_COUNT; i++) begin
@@ -272,8 +277,8 @@ module leak_tb;
             ramp_ring(ramp_cycles);
             wait_cycles(300);
             wait_lock("ramp");
-            $display("ramped case=%s band=%0d preset_rises=%0d vctrl=%.4f gain=%.4f f_vco_mhz=%.3f",
-                     case_name, band, preset_rises, model.vctrl, ring_gain(), model.f_vco / 1e6);
+            $display("ramped case=%s band=%0d preset_rises=%0d lock_drops=%0d vctrl=%.4f gain=%.4f f_vco_mhz=%.3f",
+                     case_name, band, preset_rises, lock_drops, model.vctrl, ring_gain(), model.f_vco / 1e6);
             if (band != band_locked || preset_rises != 0)
                 stop("band_searched_again");
             select_hot_set();
