@@ -17,13 +17,15 @@ or ``signoff sim signoff/arihold.toml leak --corner NAME``.
 Steps
 -----
 
-The bench runs these steps at the corner, three ngspice runs at a time:
+The bench runs these steps at the corner, two ngspice runs at a time:
 
 #. ``model/fit.py`` fits the loop model's parameter set from block runs of the
-   schematic (the loop model document gives them). The fit's tuning sweep runs
-   again at -40 C and at 105 C, where the corner is not already at that
-   temperature, in the same slots, for the temperature case. The model's lock
-   point at N = 16 gives the band and the VCTRL of the readings.
+   schematic (the loop model document gives them). In the same slots, the
+   fit's tuning band is swept again at -40 C and at 105 C, where the corner is
+   not already at that temperature. Each of these sweeps is one ngspice run of
+   three points (VPRE and the ends of the fit's sweep), and ln f is taken as a
+   quadratic in VCTRL through them. The model's lock point at N = 16 gives the
+   band and the VCTRL of the readings.
 #. The hold bench's standby run (``standby_deck`` in ``benches/hold.py``)
    starts from that VCTRL. It gives the current into C1 with HOLD high in the
    standby state (leak_na), and with HOLD low, PD low and the pumps off
@@ -58,14 +60,22 @@ plus the injected one. error_pct is the largest \|read / true - 1\| over the
 readings whose true current lies from 5 to 50 nA in magnitude, -20 nA
 included, compared at 1 pA.
 
-In the temperature case the ring model's parameters (f0, VPRE, the tuning
-polynomial and its range) move from their -40 C values to their 105 C values
-in 100 steps over 100 us after the first lock, the loop relocks without a new
-search, and only then is the current injected and the reading taken. The
-reading's recount of the kept band at VPRE is what must absorb the change.
-The Kr table stays the one fitted at the corner's own temperature. The
-sweeps run one band, so the band loads and their exponent at -40 C and 105 C
-are taken from the corner fit.
+In the temperature case the band is searched on the -40 C ring. The ring
+model's parameters (f0, VPRE, the tuning polynomial and its range) then move
+from their -40 C values to their 105 C values in 1,000 steps over 400 us, and
+the loop must hold the band without a new search. The bench then writes the
+Kr set for 105 C into set 1 and selects it with KR_SET, as you would for the
+die temperature before a reading (the pll_ctrl document gives KR_SET), and
+only then injects the current and takes the reading. The set is Kr of the
+105 C ring where it runs r times its frequency at VPRE, at the corner's KR_R
+points. Set 0 keeps the table fitted at the corner's own temperature, which
+the other readings use. The sweeps run one band, so the band loads and their
+exponent at -40 C and 105 C are taken from the corner fit.
+
+The ramp is far faster than any die heats, and it is as slow and as fine as
+the loop needs to track it. Over 100 us, or in 100 steps of about 1% in the
+ring's frequency, the phase error passed the 0.25 ns WIDE threshold, lock
+dropped, and at ss_105C_1v71 the relock watchdog searched the band again.
 
 Output
 ------
@@ -75,7 +85,9 @@ difference, the first estimate (DRIFT), the VCTRL drift over the run on the
 model, the recount, r, Kr from the table against the ring's own Kr at the
 lock, and the current read against the true one. It also prints the model's
 own C1 dV/dt and the current from the counts by the formula, as checks on
-the model and on the logic's arithmetic. The figures are:
+the model and on the logic's arithmetic. For the temperature case it prints
+the 105 C set beside the corner's own, the band and VCTRL after the ramp, and
+the number of times lock dropped during the ramp. The figures are:
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +105,13 @@ the model and on the logic's arithmetic. The figures are:
      - Worst reading error over the judged range (model with logic), %
    * - run_minutes
      - Wall time of the bench
+   * - cpu_minutes
+     - CPU time of the bench's ngspice and Icarus runs
 
 A failed compile, a stop of the testbench (no lock, a refused write, a
 reading that does not finish within 40,000 reference cycles, a new band
-search in the temperature case), an unparsed line or a failed ngspice run
-fails the bench.
+search in the temperature case), a Kr set that cannot be fitted to the 105 C
+ring, an unparsed line or a failed ngspice run fails the bench.
 
 Results
 -------

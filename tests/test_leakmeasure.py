@@ -1,10 +1,13 @@
 # Leak bench measurements
 
+import math
+import sys
 from pathlib import Path
 
 import pytest
 
-import leakmeasure as lm
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import leakmeasure as lm  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -169,3 +172,82 @@ def test_table_kr_bad_table():
         lm.table_kr([(1.0, 1.7)], 1.0)
     with pytest.raises(lm.MeasureError):
         lm.table_kr([(0.8, 2.0), (1.2, float("nan"))], 1.0)
+
+
+def test_parse_ramped_record():
+    print("the temperature case reports its ramp: same band, no PRESET, no drop of lock")
+    records = lm.parse_run(run_text("leak_reading_ramped.txt"), "temperature_hold_p15")
+    ramped = records["ramped"]
+    assert ramped["band"] == 6 and ramped["preset_rises"] == 0 and ramped["lock_drops"] == 0
+    assert ramped["vctrl"] == pytest.approx(0.7985)
+    values = lm.reading_values(records["reading"])
+    assert values["current"] == pytest.approx(14.66e-9, abs=1e-12)
+    assert values["ratio"] == pytest.approx(3276 / 4096)
+
+
+def test_parse_ramped_without_drops():
+    print("a ramped line without its count of lock drops fails")
+    text = run_text("leak_reading_ramped.txt").replace(" lock_drops=0", "", 1)
+    with pytest.raises(lm.MeasureError, match="ramped"):
+        lm.parse_run(text, "temperature_hold_p15")
+
+
+def tuning_points(v0, a1, a2, volts, f0=1e9):
+    return [f0 * math.exp(a1 * (v - v0) + a2 * (v - v0) ** 2) for v in volts]
+
+
+def test_quadratic_tuning_known_answer():
+    print("ln f = ln 1 GHz - 1.5 dV + 0.8 dV^2 comes back from three points, in either order")
+    volts = [0.56, 0.70, 0.84]
+    freqs = tuning_points(0.70, -1.5, 0.8, volts)
+    for order in (slice(None), slice(None, None, -1)):
+        tuning = lm.quadratic_tuning(volts[order], freqs[order], 0.70)
+        assert tuning["a1"] == pytest.approx(-1.5, abs=1e-9)
+        assert tuning["a2"] == pytest.approx(0.8, abs=1e-9)
+        assert tuning["a3"] == 0.0
+        assert math.exp(tuning["constant"]) == pytest.approx(1e9, rel=1e-9)
+
+
+def test_quadratic_tuning_sign():
+    print("a ring that slows as VCTRL rises has a negative a1, one that speeds up a positive a1")
+    volts = [0.5, 0.65, 0.8]
+    assert lm.quadratic_tuning(volts, tuning_points(0.65, -2.0, 0.0, volts), 0.65)["a1"] == pytest.approx(-2.0)
+    assert lm.quadratic_tuning(volts, tuning_points(0.65, 2.0, 0.0, volts), 0.65)["a1"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("volts, freqs", [
+    ([0.5, 0.8], [1e9, 8e8]),
+    ([0.5, 0.65, 0.8], [1e9, 0.0, 8e8]),
+    ([0.5, float("nan"), 0.8], [1e9, 9e8, 8e8]),
+    ([0.60, 0.65, 0.70], [1e9, 9e8, 8e8]),
+])
+def test_quadratic_tuning_bad_input(volts, freqs):
+    print(f"points {volts} with {freqs} give no tuning")
+    with pytest.raises(lm.MeasureError):
+        lm.quadratic_tuning(volts, freqs, 0.65)
+
+
+def ring(a1, a2):
+    params = {"vpre": 0.7, "ring_f0": 1e9, "ring_v0": 0.7, "ring_vmin": 0.0, "ring_vmax": 1.4,
+              "ring_a1": a1, "ring_a2": a2, "ring_a3": 0.0, "ring_p": 1.0}
+    params.update({f"ring_cu{bit}": 0.1 for bit in range(6)})
+    return params
+
+
+def test_kr_set_known_answer():
+    print("ln f = -2 dV + dV^2: Kr is 2 /V at r = 1 and 1 /V where r = exp(-0.75), 0.5 V above VPRE")
+    gains = lm.kr_set(ring(-2.0, 1.0), [math.exp(-0.75), 1.0, math.exp(0.5)])
+    assert gains[0] == pytest.approx(1.0, abs=1e-6)
+    assert gains[1] == pytest.approx(2.0, abs=1e-6)
+    # dV = 1 - sqrt(1.5) below VPRE
+    assert gains[2] == pytest.approx(2.0 * math.sqrt(1.5), abs=1e-6)
+
+
+def test_kr_set_bad_input():
+    print("a ring that speeds up as VCTRL rises, or points out of order, give no set")
+    with pytest.raises(lm.MeasureError):
+        lm.kr_set(ring(2.0, 0.0), [0.8, 0.93, 1.07, 1.2])
+    with pytest.raises(lm.MeasureError):
+        lm.kr_set(ring(-2.0, 0.0), [1.2, 1.07, 0.93, 0.8])
+    with pytest.raises(lm.MeasureError):
+        lm.kr_set({"vpre": 0.7}, [0.8, 1.2])
