@@ -120,8 +120,8 @@ def label(current):
 
 
 def cases_for(measured, params_path):
-    # the injections in both HOLD settings, and two readings more in each that put the true current
-    # on the ends of the range, which the measured current would otherwise move
+    # the injections in both HOLD settings, and a reading more on an end of the range wherever the
+    # measured current moves the injection at that end out of it
     cases = []
     for hold_setting, name in ((1, "hold"), (0, "open")):
         base = measured[hold_setting]
@@ -129,6 +129,8 @@ def cases_for(measured, params_path):
             cases.append({"name": f"{name}_{label(injected)}", "hold": hold_setting, "injected": injected,
                           "true": base + injected, "params": params_path})
         for end in (lm.RANGE_LOW, lm.RANGE_HIGH):
+            if lm.in_range(base + end):
+                continue
             cases.append({"name": f"{name}_true_{label(end)}", "hold": hold_setting, "injected": end - base,
                           "true": end, "params": params_path})
     return cases
