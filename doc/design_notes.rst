@@ -1651,3 +1651,41 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+Temperature case of the leak reading with the Kr set for 105 C
+---------------------------------------------------------------
+
+The runs named here are ``signoff sim`` of bench leak on the leak branch (run
+folders under /work/runs/leak2), on the schematic for the hold-node currents
+and on the loop model with pll_ctrl for every reading.
+
+Corner's Kr table used at 105 C
+   In the whole sign-off run started on commit 9c9f2c9 the band searched on
+   the -40 C ring and read on the 105 C ring read 59.7% high at tt_025C_1v80
+   and 36.8% high at ff_n40C_1v89, because the reading used the table fitted
+   at the corner's own temperature (0.98 and 1.12 /V at the recount's r, where
+   the 105 C ring runs at 1.58 and 1.53 /V at the lock). The logic already
+   holds four Kr sets selected by KR_SET, but the bench never wrote one. It
+   now fits a set to the 105 C ring (Kr where that ring runs r times its
+   frequency at VPRE, at the corner's KR_R points), writes it into set 1 after
+   the ramp and selects it, as you would for the die temperature. At
+   tt_025C_1v80 (run folder tt1) the case read 14.94 nA against 15.00 nA
+   (0.42%), with 1.577 /V from the set against 1.582 /V at the lock.
+
+Band kept from -40 C lost at 105 C at the slow corner
+   In the earlier four-bit edition (run folder leak_ss2) band 0, kept at
+   -40 C, needed 0.863 V at 105 C on the model, above the 0.85 V top of the
+   control window. In this edition's whole sign-off run the search at -40 C
+   kept band 6 (count 64, VCTRL 0.459 V), which the 105 C model ring holds at
+   0.7985 V, inside the window, and yet the loop searched again twice. Icarus
+   runs of that case on that run's parameter sets showed why. The ramp moved
+   the ring in 100 steps, each about 1% of its frequency, and each step set
+   WIDE and dropped lock. At 5,000 cycles the ramp alone, even in 1,000
+   steps, needs a phase error over the 0.25 ns WIDE threshold to track the
+   ring, so lock fell for longer than the 4 us watchdog. With 1,000 steps over
+   10,000 cycles lock never dropped during the ramp. The bench now ramps over
+   20,000 cycles (145 C in 400 us, still far faster than a die can heat) in
+   1,000 steps, prints the drops of lock in the ramp, and still fails on any
+   new search. The case is unchanged otherwise: searched at -40 C, held
+   without a new search, read at 105 C.
+

@@ -119,47 +119,51 @@ Results
 The figures below are from ``signoff sim`` of bench leak at each corner on the
 cells of this edition, on the schematic (leak_na, leak_open_na) and on the
 loop model with pll_ctrl (error_pct). The limit is the specification's
-leak_reading row, 25% at most. Each run took 13 readings.
+leak_reading row, 25% at most. The run times are wall and CPU time (user and
+system, from ``/usr/bin/time``) on 8 cores at a load average of 12 to 14.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 12 12 30 18
+   :widths: 16 9 10 11 24 12 18
 
    * - Corner
      - leak_na
      - leak_open_na
      - error_pct
      - Worst reading
+     - Temperature case
      - Minutes (wall / CPU)
    * - tt_025C_1v80
-     - 0.0030
-     - 0.0074
-     - 65.2 (missed)
-     - temperature case; the others 14.4% at most (hold_p50)
-     - 17.6 / 31.1
-   * - ss_105C_1v71
-     - 0.1327
-     - 0.1596
-     - none (fails)
-     - temperature case lost its band, see below; the others 7.86% at most (open_m20)
-     - 14.2 / 25.6
-   * - ff_n40C_1v89
      - 0.0035
-     - 0.0089
-     - 48.4 (missed)
-     - temperature case; the others 6.6% at most (hold_m20)
-     - 19.1 / 39.7
+     - 0.0086
+     - 15.84
+     - open_true_p50
+     - 0.42%
+     - 25.6 / 29.7
+   * - ss_105C_1v71
+     - 0.1330
+     - 0.1603
+     - 7.72
+     - hold_true_p50
+     - 3.13%
+     - 20.1 / 22.6
+   * - ff_n40C_1v89
+     - 0.0037
+     - 0.0099
+     - 7.60
+     - open_m20
+     - 1.42%
+     - 29.5 / 39.7
 
-The run folders are leak_tt, leak_ss and leak_ff. The ss run took the
--40 C ring's VPRE from its sweep point at VPRE, which the -40 C operating
-point had left at 0.429 V instead of 0.513 V (design notes), so its
-temperature case searched the band at the wrong preset. The bench now takes
-VPRE from the sweep's own operating point. Rerun with it (run folder
-leak_ss2), the temperature case kept band 0 at -40 C (count 63, VCTRL
-0.506 V), lost lock on the 105 C ring and searched again, so the bench fails
-at ss_105C_1v71 with no figure. Its other 12 readings gave 7.86% at worst
-(open_m20), as in the first run.
+The run folders are /work/runs/leak2/tt1, ss1 and ff1. The tt run took 13
+readings, because it ran before a reading on a range end was limited to where
+the measured current moves the injection there out of range; its two extra
+readings (hold_true_p5 and open_true_p5) read 3.80% and 6.40% off. The ss
+and ff runs took 11 readings. In the temperature case the kept band held at
+105 C with no drop of lock in the ramp at every corner, at VCTRL 0.8066 V
+(tt), 0.7985 V (ss) and 0.8258 V (ff) on the model.
 
-The readings at 50 nA drift VCTRL by up to 50.8 mV on the model, over the
-40 mV of the leak budget, because Kr at the lock is 1.0 to 1.8 /V and whole FB
-periods need that much drift for 32 counts.
+The fit of the model takes most of the time (23, 18 and 28 minutes of the
+wall time above). The readings at 50 nA still drift VCTRL by up to 50.8 mV on
+the model, over the 40 mV of the leak budget, because whole FB periods need
+that much drift for 32 counts where Kr at the lock is about 1.1 /V (tt and ff).
