@@ -1689,3 +1689,29 @@ Band kept from -40 C lost at 105 C at the slow corner
    new search. The case is unchanged otherwise: searched at -40 C, held
    without a new search, read at 105 C.
 
+   With the set for 105 C and the slower ramp, the case read 3.13% low at
+   ss_105C_1v71 (run folder ss1, band 6 held at 0.7985 V, no drop of lock) and
+   1.42% low at ff_n40C_1v89 (run folder ff1, band 38 held at 0.8258 V), and
+   leak_reading was met at all three corners: 15.84% at tt, 7.72% at ss and
+   7.60% at ff. The osc bench's temperature_margin row, on transistors, stays
+   the judge of whether a band kept at one extreme holds at the other.
+
+Leak bench run time
+   The leak bench spends its time in ngspice. At tt_025C_1v80 in the whole
+   sign-off run started on commit 9c9f2c9 it took 30.4 minutes and 33.8 minutes
+   of CPU, three ngspice runs at a time, of which the fit's nine runs took
+   about two thirds and the sweeps at -40 C and 105 C (five runs of one point
+   each a temperature) about one third. The sweeps are now one ngspice run a
+   temperature of three points (VPRE and the ends of the fit's sweep, 0.14 V
+   either side), with ln f a quadratic in VCTRL through them. On that run's
+   stored sweeps the quadratic gives Kr within 1.6% of the five-point cubic
+   over the middle of the sweep and within 4.6% at its ends. Shorter windows
+   were rejected: on the same waveforms the frequency over 20 to 30 ns differs
+   from that over 25 to 35 ns by up to 0.57%, which moves Kr by several
+   percent. The bench also runs two ngspice runs at a time instead of three.
+   The sweeps at the other temperatures then took 7.7 and 6.1 minutes of run
+   time at tt (run folder tt1) against about 33 minutes for the ten runs in
+   the whole sign-off run, but the fit (model/fit.py) is most of what is left:
+   about 31 of the 45 minutes of ngspice run time at tt and 51 of 55 at ff.
+   The CPU time fell by about a tenth at tt, short of the aim of a third, which
+   needs a faster fit.
