@@ -1710,7 +1710,7 @@ Leak bench run time
    from that over 25 to 35 ns by up to 0.57%, which moves Kr by several
    percent. The bench also runs two ngspice runs at a time instead of three.
    The sweeps at the other temperatures then took 7.7 and 6.1 minutes of run
-   time at tt (run folder tt1) against about 33 minutes for the ten runs in
+   time at tt (run folder tt1) against about 32 minutes for the ten runs in
    the whole sign-off run, but the fit (model/fit.py) is most of what is left:
    about 31 of the 45 minutes of ngspice run time at tt and 51 of 55 at ff.
    The CPU time fell by about a tenth at tt, short of the aim of a third, which
