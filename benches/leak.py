@@ -159,6 +159,11 @@ def report(case, records, params):
               f"(count {records['locked']['band_count']}), relocked at {HOT:g} C in band {ramped['band']} "
               f"with VCTRL {ramped['vctrl']:.4f} V, no new search and {ramped['lock_drops']} drops of lock "
               f"in the ramp", flush=True)
+        # the reading must have used the written set, not the corner's own
+        expected = lm.table_kr(case["hot_table"], values["ratio"])
+        if abs(values["kr"] / expected - 1) > 0.005:
+            raise lm.MeasureError(f"{name}: the reading used Kr {values['kr']:.4f} /V, but the {HOT:g} C set "
+                                  f"gives {expected:.4f} /V at r {values['ratio']:.4f}")
         print(f"leak: {name}: KR_SET selects the {HOT:g} C set, which gives {values['kr']:.4f} /V at r "
               f"{values['ratio']:.4f}; the {HOT:g} C ring has {reading['gain']:.4f} /V at the lock, and the "
               f"corner's own set would give {lm.table_kr(case['corner_table'], values['ratio']):.4f} /V",
@@ -217,6 +222,7 @@ def temperature_case(params, measured, cold_path, hot_ring):
     return {"name": f"temperature_hold_{label(TEMPERATURE_INJECTED)}", "hold": 1,
             "injected": TEMPERATURE_INJECTED, "true": measured[1] + TEMPERATURE_INJECTED,
             "params": cold_path, "hot": hot,
+            "hot_table": list(zip(points, hot_set)),
             "corner_table": [(params[f"kr_r{index}"], params[f"kr_{index}"]) for index in range(4)]}
 
 
