@@ -111,7 +111,8 @@ the number of times lock dropped during the ramp. The figures are:
 A failed compile, a stop of the testbench (no lock, a refused write, a
 reading that does not finish within 40,000 reference cycles, a new band
 search in the temperature case), a Kr set that cannot be fitted to the 105 C
-ring, an unparsed line or a failed ngspice run fails the bench.
+ring, a temperature case whose Kr is not the one that set gives (within
+0.5%), an unparsed line or a failed ngspice run fails the bench.
 
 Results
 -------
