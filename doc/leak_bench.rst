@@ -53,7 +53,7 @@ then reads LEAK, COUNT1, COUNT2, DRIFT, WINDOW, BAND_COUNT, KR and RATIO.
        50 nA, so that the true current sits on that end
    * - temperature_hold_p15
      - 15 nA with HOLD high, band searched on the -40 C ring, read on the
-       105 C ring
+       105 C ring with the Kr set for 105 C
 
 The true current of a reading is the measured current of its HOLD setting
 plus the injected one. error_pct is the largest \|read / true - 1\| over the
