@@ -1715,3 +1715,15 @@ Leak bench run time
    about 31 of the 45 minutes of ngspice run time at tt and 51 of 55 at ff.
    The CPU time fell by about a tenth at tt, short of the aim of a third, which
    needs a faster fit.
+   Measured at tt_025C_1v80 with ``/usr/bin/time``, two ngspice runs at a
+   time in both cases, the bench as it was before (a copy with the fit's
+   slots set to two, run folder ttbase, load average 11 to 12) took 19.2
+   minutes and 29.3 minutes of CPU, and the bench now (run folder tt2, load
+   average 4 to 8) 11.6 minutes and 21.1 minutes of CPU. The loads differ, so
+   the ratio of each run's ngspice time to its own fit's is the fairer
+   measure: the sweeps at the other temperatures took 0.76 of the fit's run
+   time before and 0.29 now, which cuts the bench's ngspice work by about a
+   quarter. At ff_n40C_1v89 (run folder ff1, 29.5 minutes and 39.7 minutes of
+   CPU at a load average of 12 to 14) the fit is 93% of the ngspice run time,
+   so the cut there is small. No corner runs within 10 minutes alone while
+   the fit takes 16 to 28 minutes at two runs at a time.

@@ -140,7 +140,7 @@ system, from ``/usr/bin/time``) on 8 cores at a load average of 12 to 14.
      - 15.84
      - open_true_p50
      - 0.42%
-     - 25.6 / 29.7
+     - 11.6 / 21.1
    * - ss_105C_1v71
      - 0.1330
      - 0.1603
@@ -156,15 +156,16 @@ system, from ``/usr/bin/time``) on 8 cores at a load average of 12 to 14.
      - 1.42%
      - 29.5 / 39.7
 
-The run folders are /work/runs/leak2/tt1, ss1 and ff1. The tt run took 13
-readings, because it ran before a reading on a range end was limited to where
-the measured current moves the injection there out of range; its two extra
-readings (hold_true_p5 and open_true_p5) read 3.80% and 6.40% off. The ss
-and ff runs took 11 readings. In the temperature case the kept band held at
+The run folders are /work/runs/leak2/tt2, ss1 and ff1, and each run took 11
+readings. The load average fell to about 4 during the tt run, so its times
+are low against the others. An earlier tt run of the same bench at a load
+average of 14 (run folder tt1, before a reading on a range end was limited to
+where it is needed, so 13 readings) gave the same figures and took 25.6
+minutes and 29.7 minutes of CPU. In the temperature case the kept band held at
 105 C with no drop of lock in the ramp at every corner, at VCTRL 0.8066 V
 (tt), 0.7985 V (ss) and 0.8258 V (ff) on the model.
 
-The fit of the model takes most of the time (23, 18 and 28 minutes of the
-wall time above). The readings at 50 nA still drift VCTRL by up to 50.8 mV on
+The fit of the model takes most of the time (about 80% of the ngspice run
+time at tt and 93% at ff). The readings at 50 nA still drift VCTRL by up to 50.8 mV on
 the model, over the 40 mV of the leak budget, because whole FB periods need
 that much drift for 32 counts where Kr at the lock is about 1.1 /V (tt and ff).
