@@ -1713,8 +1713,7 @@ Leak bench run time
    time at tt (run folder tt1) against about 32 minutes for the ten runs in
    the whole sign-off run, but the fit (model/fit.py) is most of what is left:
    about 31 of the 45 minutes of ngspice run time at tt and 51 of 55 at ff.
-   The CPU time fell by about a tenth at tt, short of the aim of a third, which
-   needs a faster fit.
+   A third of the CPU time needs a faster fit as well.
    Measured at tt_025C_1v80 with ``/usr/bin/time``, two ngspice runs at a
    time in both cases, the bench as it was before (a copy with the fit's
    slots set to two, run folder ttbase, load average 11 to 12) took 19.2
@@ -1725,5 +1724,6 @@ Leak bench run time
    time before and 0.29 now, which cuts the bench's ngspice work by about a
    quarter. At ff_n40C_1v89 (run folder ff1, 29.5 minutes and 39.7 minutes of
    CPU at a load average of 12 to 14) the fit is 93% of the ngspice run time,
-   so the cut there is small. No corner runs within 10 minutes alone while
-   the fit takes 16 to 28 minutes at two runs at a time.
+   so the cut there is small. No corner ran within 10 minutes: the fit and
+   the sweeps took 10.7 minutes at tt (at the lower load), 17.9 at ss and 28.0
+   at ff, two runs at a time.
