@@ -1906,3 +1906,78 @@ on. Its cause was not traced. The 10-minute goal was not reached. In run
 routing 5.0 minutes, and the detailed router's pin access and first pass
 another 7.3 minutes. Most of these run on one core or scale poorly, so the flow
 will not come much below 15 minutes on three cores without a smaller netlist.
+Temperature case of the leak reading with the Kr set for 105 C
+---------------------------------------------------------------
+
+The runs named here are ``signoff sim`` of bench leak on the leak branch (run
+folders under /work/runs/leak2), on the schematic for the hold-node currents
+and on the loop model with pll_ctrl for every reading.
+
+Corner's Kr table used at 105 C
+   In the whole sign-off run started on commit 9c9f2c9 the band searched on
+   the -40 C ring and read on the 105 C ring read 59.7% high at tt_025C_1v80
+   and 36.8% high at ff_n40C_1v89, because the reading used the table fitted
+   at the corner's own temperature (0.98 and 1.12 /V at the recount's r, where
+   the 105 C ring runs at 1.58 and 1.53 /V at the lock). The logic already
+   holds four Kr sets selected by KR_SET, but the bench never wrote one. It
+   now fits a set to the 105 C ring (Kr where that ring runs r times its
+   frequency at VPRE, at the corner's KR_R points), writes it into set 1 after
+   the ramp and selects it, as you would for the die temperature. At
+   tt_025C_1v80 (run folder tt1) the case read 14.94 nA against 15.00 nA
+   (0.42%), with 1.577 /V from the set against 1.582 /V at the lock.
+
+Band kept from -40 C lost at 105 C at the slow corner
+   In the earlier four-bit edition (run folder leak_ss2) band 0, kept at
+   -40 C, needed 0.863 V at 105 C on the model, above the 0.85 V top of the
+   control window. In this edition's whole sign-off run the search at -40 C
+   kept band 6 (count 64, VCTRL 0.459 V), which the 105 C model ring holds at
+   0.7985 V, inside the window, and yet the loop searched again twice. Icarus
+   runs of that case on that run's parameter sets showed why. The ramp moved
+   the ring in 100 steps, each about 1% of its frequency, and each step set
+   WIDE and dropped lock. At 5,000 cycles the ramp alone, even in 1,000
+   steps, needs a phase error over the 0.25 ns WIDE threshold to track the
+   ring, so lock fell for longer than the 4 us watchdog. With 1,000 steps over
+   10,000 cycles lock never dropped during the ramp. The bench now ramps over
+   20,000 cycles (145 C in 400 us, still far faster than a die can heat) in
+   1,000 steps, prints the drops of lock in the ramp, and still fails on any
+   new search. The case is unchanged otherwise: searched at -40 C, held
+   without a new search, read at 105 C.
+
+   With the set for 105 C and the slower ramp, the case read 3.13% low at
+   ss_105C_1v71 (run folder ss1, band 6 held at 0.7985 V, no drop of lock) and
+   1.42% low at ff_n40C_1v89 (run folder ff1, band 38 held at 0.8258 V), and
+   leak_reading was met at all three corners: 15.84% at tt, 7.72% at ss and
+   7.60% at ff. The osc bench's temperature_margin row, on transistors, stays
+   the judge of whether a band kept at one extreme holds at the other.
+
+Leak bench run time
+   The leak bench spends its time in ngspice. At tt_025C_1v80 in the whole
+   sign-off run started on commit 9c9f2c9 it took 30.4 minutes and 33.8 minutes
+   of CPU, three ngspice runs at a time, of which the fit's nine runs took
+   about two thirds and the sweeps at -40 C and 105 C (five runs of one point
+   each a temperature) about one third. The sweeps are now one ngspice run a
+   temperature of three points (VPRE and the ends of the fit's sweep, 0.14 V
+   either side), with ln f a quadratic in VCTRL through them. On that run's
+   stored sweeps the quadratic gives Kr within 1.6% of the five-point cubic
+   over the middle of the sweep and within 4.6% at its ends. Shorter windows
+   were rejected: on the same waveforms the frequency over 20 to 30 ns differs
+   from that over 25 to 35 ns by up to 0.57%, which moves Kr by several
+   percent. The bench also runs two ngspice runs at a time instead of three.
+   The sweeps at the other temperatures then took 7.7 and 6.1 minutes of run
+   time at tt (run folder tt1) against about 32 minutes for the ten runs in
+   the whole sign-off run, but the fit (model/fit.py) is most of what is left:
+   about 31 of the 45 minutes of ngspice run time at tt and 51 of 55 at ff.
+   A third of the CPU time needs a faster fit as well.
+   Measured at tt_025C_1v80 with ``/usr/bin/time``, two ngspice runs at a
+   time in both cases, the bench as it was before (a copy with the fit's
+   slots set to two, run folder ttbase, load average 11 to 12) took 19.2
+   minutes and 29.3 minutes of CPU, and the bench now (run folder tt2, load
+   average 4 to 8) 11.6 minutes and 21.1 minutes of CPU. The loads differ, so
+   the ratio of each run's ngspice time to its own fit's is the fairer
+   measure: the sweeps at the other temperatures took 0.76 of the fit's run
+   time before and 0.29 now, which cuts the bench's ngspice work by about a
+   quarter. At ff_n40C_1v89 (run folder ff1, 29.5 minutes and 39.7 minutes of
+   CPU at a load average of 12 to 14) the fit is 93% of the ngspice run time,
+   so the cut there is small. No corner ran within 10 minutes: the fit and
+   the sweeps took 10.7 minutes at tt (at the lower load), 17.9 at ss and 28.0
+   at ff, two runs at a time.
