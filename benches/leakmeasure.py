@@ -127,10 +127,13 @@ def worst_error(pairs, low=RANGE_LOW, high=RANGE_HIGH):
 
 
 def counts_current(c1, f_ref, count1, count2, kr, window):
-    """Current into C1 from the two window counts, the formula the logic evaluates."""
+    """Current into C1 from the two window counts, the formula the logic evaluates.
+
+    The counts are in half FB periods, so their difference is halved.
+    """
     if c1 <= 0 or f_ref <= 0 or kr <= 0 or window <= 0:
         raise MeasureError("C1, the reference, Kr and the window must be positive")
-    return c1 * f_ref * (count1 - count2) / (kr * window * window)
+    return c1 * f_ref * (count1 - count2) / (2 * kr * window * window)
 
 
 def table_kr(table, ratio):

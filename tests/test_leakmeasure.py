@@ -17,26 +17,26 @@ def run_text(name):
 
 
 def test_reading_known_answer():
-    print("LEAK 4929 is 49.29 nA, and the counts give the same current by the formula")
+    print("LEAK 4438 is 44.38 nA, and the half-period counts give the same current by the formula")
     records = lm.parse_run(run_text("leak_reading.txt"), "hold_p50")
     reading = records["reading"]
     values = lm.reading_values(reading)
-    assert values["current"] == pytest.approx(49.29e-9, abs=1e-12)
-    assert values["counts"] == -38
-    assert values["kr"] == pytest.approx(1815 / 1024)
-    assert reading["window"] == 1216 and reading["hold"] == 1
-    assert reading["model_na"] == pytest.approx(49.901)
+    assert values["current"] == pytest.approx(44.38e-9, abs=1e-12)
+    assert values["counts"] == -35
+    assert values["kr"] == pytest.approx(1309 / 1024)
+    assert reading["window"] == 1024 and reading["hold"] == 1
+    assert reading["model_na"] == pytest.approx(50.0046)
     formula = lm.counts_current(68e-12, 50e6, reading["count1"], reading["count2"], values["kr"], reading["window"])
-    assert formula == pytest.approx(49.29e-9, rel=2e-3)
+    assert formula == pytest.approx(44.38e-9, rel=2e-3)
 
 
 def test_reading_negative_sign():
-    print("LEAK 63545 reads as -19.91 nA, a current out of C1, and the counts rise")
+    print("LEAK 63482 reads as -20.54 nA, a current out of C1, and the counts rise")
     records = lm.parse_run(run_text("leak_reading_negative.txt"), "open_m20")
     values = lm.reading_values(records["reading"])
-    assert values["current"] == pytest.approx(-19.91e-9, abs=1e-12)
-    assert values["counts"] == 43
-    formula = lm.counts_current(68e-12, 50e6, 2070, 2113, values["kr"], 2048)
+    assert values["current"] == pytest.approx(-20.54e-9, abs=1e-12)
+    assert values["counts"] == 32
+    formula = lm.counts_current(68e-12, 50e6, 2928, 2960, values["kr"], 1456)
     assert formula < 0
     assert formula == pytest.approx(values["current"], rel=0.01)
 
@@ -121,12 +121,12 @@ def test_parse_error_line():
 
 
 @pytest.mark.parametrize("garble", [
-    ("leak=4929", "leak=49x9"),
-    ("leak=4929 ", ""),
-    ("drift_mv=35.6939", "drift_mv=nan"),
+    ("leak=4438", "leak=44x8"),
+    ("leak=4438 ", ""),
+    ("drift_mv=30.1195", "drift_mv=nan"),
     ("case=hold_p50 hold", "case=other hold"),
     ("reading case", "readings case"),
-    ("window=1216", "window=1216 window=1216"),
+    ("window=1024", "window=1024 window=1024"),
 ])
 def test_parse_garbled(garble):
     print(f"a reading line with {garble[0]!r} changed to {garble[1]!r} fails")
