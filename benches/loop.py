@@ -13,8 +13,7 @@ import agreement  # noqa: E402
 import fit  # noqa: E402
 import oscmeasure as om  # noqa: E402
 import pllmeasure as pm  # noqa: E402
-from spicerun import (ROOT, BenchError, corner, finish, preamble, printed,  # noqa: E402
-                      run_ngspice, start_ngspice)
+from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -27,10 +26,14 @@ LOCK_CYCLES = 10
 LOCK_OFFSET = 100e-12
 LEAK_WINDOW = 1.5e-6
 LEAK_INJECT = 50e-9
+LEAK_STEP = 1e-9
 MAX_STEP = 1 / F_TARGET / 50
 # the doubled ring pulls its bias once it runs, so it is timed after the bias has settled
 OSC_SETTLE = 40e-9
 OSC_PERIODS = 5
+# The band search only ranks the codes, so its runs are timed sooner and with longer steps.
+SEARCH_SETTLE = 20e-9
+SEARCH_STEP = 50e-12
 FREQ_TOLERANCE = 1e-3
 # Transistor run: the ring runs with the pumps off until the band bank's off plates have
 # settled from its start (they take about 150 ns at ss_105C_1v71), then VCTRL is moved onto
@@ -68,29 +71,88 @@ def band_bits(band, vdd, bits=None):
 
 # Oscillator runs
 
-def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
-    # vctrl is a voltage, or "vpre" to follow the bias generator's VPRE as the band search does
+def band_levels(band_var, vdd):
+    # control lines that set the band sources from the code in a shell variable
+    lines = []
+    for bit in range(BAND_BITS):
+        lines.append(f"let level{bit} = {vdd} * (floor(${band_var} / {1 << bit}) - 2 * floor(${band_var} / {2 << bit}))")
+        lines.append(f"alter vb{bit} dc = level{bit}")
+    return lines
+
+
+def osc_measure(tag, band_var, t_stop, settle=OSC_SETTLE, step=MAX_STEP):
+    # One oscillator run inside the running process, echoed as a line for osc_lines. A failed
+    # meas keeps an old value, so both times are cleared first.
+    return [
+        f"tran 10p {t_stop:.4e} 0 {step:.4g}",
+        "let t1 = 0",
+        "let t2 = 0",
+        f"meas tran t1 when v(outp)=v(outn) rise=1 td={settle:.4g}",
+        f"meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={settle:.4g}",
+        f"meas tran vbn_run avg v(vbn) from={settle:.4g} to={t_stop:.4e}",
+        f"meas tran vbp_run avg v(vbp) from={settle:.4g} to={t_stop:.4e}",
+        f"meas tran vctrl_run avg v(vctrl) from={settle:.4g} to={t_stop:.4e}",
+        f"meas tran vpre_run avg v(vpre) from={settle:.4g} to={t_stop:.4e}",
+        "if t2 > t1",
+        f"  let freq = {OSC_PERIODS}/(t2-t1)",
+        "else",
+        "  let freq = 0",
+        "end",
+        f"echo \"osc {tag} ${band_var} $&vctrl_run $&vpre_run $&vbn_run $&vbp_run $&freq\"",
+    ]
+
+
+def osc_lines(text):
+    # the oscillator runs of one process, in order
+    runs = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "osc":
+            continue
+        try:
+            if len(fields) != 8:
+                raise ValueError
+            numbers = [float(field) for field in fields[2:]]
+            if numbers[0] != int(numbers[0]):
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"an oscillator run printed {line.strip()!r}") from None
+        runs.append({"tag": fields[1], "band": int(numbers[0]), "v(vctrl)": numbers[1], "v(vpre)": numbers[2],
+                     "v(vbn)": numbers[3], "v(vbp)": numbers[4], "freq": numbers[5]})
+    if not runs:
+        raise BenchError("the oscillator process printed no runs")
+    return runs
+
+
+def osc_deck(env, title, forced=None):
+    # VCTRL follows VPRE, offset by VOFS, unless the ring's bias is forced
     vdd = env["vdd"]
-    bits = band_bits(band, vdd)
-    t_stop = OSC_SETTLE + (OSC_PERIODS + 1) / f_min
-    lines = [preamble("loop bench oscillator run", env)]
+    lines = [preamble(title, env)]
     lines += [
         "VDDA vdda 0 {vdd}",
-        "EVCTRL vctrl 0 vpre 0 1" if vctrl == "vpre" else f"VCTRL vctrl 0 {vctrl}",
         "VPD pd 0 0",
         "VRUN run 0 pwl(0 0 1n 0 1.1n {vdd})",
         "VDIVM0 divm0 0 0",
         "VDIVM1 divm1 0 0",
         f"VDIVM2 divm2 0 {vdd}",
     ]
-    lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
-    if vbp_force is None:
-        lines.append("XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
+    if forced is None:
+        lines += [f"VB{bit} band{bit} 0 0" for bit in range(BAND_BITS)]
+        lines += [
+            "VOFS vofs 0 0",
+            "EVCTRL vctrl vofs vpre 0 1",
+            "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
+        ]
     else:
-        # the ring's bias forced, the bias generator's own outputs left on their nodes
-        lines.append("XBIAS vctrl vx vcb vbnb vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias")
-        lines.append(f"VBNF vbn 0 {vbn_force}")
-        lines.append(f"VBPF vbp 0 {vbp_force}")
+        # the bias generator's own outputs left on their nodes
+        bits = band_bits(forced["band"], vdd)
+        lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
+        lines += [
+            f"VCTRL vctrl 0 {forced['vctrl']:.6f}",
+            "XBIAS vctrl vx vcb vbnb vbpb vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
+            f"VBNF vbn 0 {forced['vbn0']:.6f}",
+            f"VBPF vbp 0 {forced['vbp0']:.6f}",
+        ]
     lines += [
         f"XRING vbn vbp run {BAND_NODES} outp outn vdda 0 ring",
         "XBUFO outp outn vdda pd clkout vdda 0 outbuf",
@@ -100,133 +162,152 @@ def osc_deck(env, band, vctrl, f_min, vbp_force=None, vbn_force=None):
         "CHALF ckhalf 0 10f",
         ".control",
         "set num_threads=1",
-        "op",
-        "print v(vpre) v(vctrl) v(vbn) v(vbp)",
-        f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
-        f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
-        f"meas tran t2 when v(outp)=v(outn) rise={OSC_PERIODS + 1} td={OSC_SETTLE:.4g}",
-        f"meas tran vbn_run avg v(vbn) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
-        f"meas tran vbp_run avg v(vbp) from={OSC_SETTLE:.4g} to={t_stop:.4e}",
-        "echo \"vbn_run = $&vbn_run\"",
-        "echo \"vbp_run = $&vbp_run\"",
-        "if t2 > t1",
-        f"  let freq = {OSC_PERIODS}/(t2-t1)",
-        "else",
-        "  let freq = 0",
-        "end",
-        "echo \"freq = $&freq\"",
-        ".endc",
-        ".end",
+        "set numdgt=10",
     ]
+    return lines
+
+
+def search_deck(env):
+    # Band search and secant steps in one process, so that the models are read once. Values
+    # pass between runs in shell variables, because every run starts a plot of its own.
+    vdd = env["vdd"]
+    t_search = SEARCH_SETTLE + (OSC_PERIODS + 1) / (0.4 * F_TARGET)
+    t_secant = OSC_SETTLE + (OSC_PERIODS + 1) / (0.6 * F_TARGET)
+    lines = osc_deck(env, "loop bench band search and secant steps")
+
+    def indent(block):
+        return ["  " + line for line in block]
+
+    # successive approximation from the top bit, keeping the measured code nearest the target
+    track = [
+        f"let error = abs(freq - {F_TARGET:.6e})",
+        "if error < $kept_error",
+        "  set kept = $trial",
+        "  set kept_error = \"$&error\"",
+        "end",
+    ]
+    search = band_levels("trial", vdd) + osc_measure("search", "trial", t_search, SEARCH_SETTLE, SEARCH_STEP) + track
+    bits = " ".join(str(1 << bit) for bit in reversed(range(BAND_BITS)))
+    lines += ["set band = 0", "set kept = -1", "set kept_error = 1e30"]
+    lines += [f"foreach bit {bits}", "  let code = $band + $bit", "  set trial = \"$&code\""]
+    lines += indent(search)
+    lines += indent([f"if freq >= {F_TARGET:.6e}", "  set band = $trial", "end", "destroy all"])
+    lines += ["end"]
+
+    # the final code is counted too when no bit was kept
+    lines += ["let code = $band", "if code < 0.5", "  set trial = 0"]
+    lines += indent(search)
+    lines += ["end"]
+
+    # secant steps on VCTRL from the kept band at VPRE and 50 mV above it, timed in full
+    secant = osc_measure("secant", "kept", t_secant) + [
+        "set v_low = $v_high",
+        "set f_low = $f_high",
+        "set v_high = \"$&vctrl_run\"",
+        "set f_high = \"$&freq\"",
+        "set v_pre = \"$&vpre_run\"",
+        "destroy all",
+    ]
+    lines += ["set v_high = 0", "set f_high = 0"]
+    lines += band_levels("kept", vdd) + secant + ["alter vofs dc = 0.05"] + secant
+    lines += [
+        "repeat 4",
+        f"  let off = abs($f_high / {F_TARGET:.6e} - 1)",
+        f"  if off < {FREQ_TOLERANCE}",
+        "    break",
+        "  end",
+        "  let slope = ($f_high - $f_low) / ($v_high - $v_low)",
+        f"  let target = $v_high + ({F_TARGET:.6e} - $f_high) / slope",
+        "  if target < 0.1",
+        "    let target = 0.1",
+        "  end",
+        f"  if target > {vdd - 0.1:.4f}",
+        f"    let target = {vdd - 0.1:.4f}",
+        "  end",
+        "  let offset = target - $v_pre",
+        "  alter vofs dc = offset",
+    ]
+    lines += indent(secant)
+    lines += ["end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def osc_values(text, tag):
-    # VBN and VBP are averages over the timed periods, since the running ring pulls them
-    # away from the operating point with the ring stopped
-    names = ("v(vpre)", "v(vctrl)", "vbn_run", "vbp_run", "freq")
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
-            try:
-                values.setdefault(fields[0], float(fields[2]))
-            except ValueError:
-                raise BenchError(f"oscillator run {tag} printed {line.strip()!r}") from None
-    missing = set(names) - set(values)
-    if missing:
-        raise BenchError(f"oscillator run {tag} printed no {', '.join(sorted(missing))}")
-    values["v(vbn)"] = values.pop("vbn_run")
-    values["v(vbp)"] = values.pop("vbp_run")
-    return values
+def gains_deck(env, lock):
+    # the forced bias point, then VBP and VBN moved apart
+    t_stop = OSC_SETTLE + (OSC_PERIODS + 1) / (0.6 * F_TARGET)
+    lines = osc_deck(env, "loop bench VBN and VBP gains", lock)
+    lines += ["set kept = " + str(lock["band"])]
+    lines += osc_measure("forced", "kept", t_stop)
+    lines += [f"alter vbpf dc = {lock['vbp0'] + 0.02:.6f}"] + osc_measure("vbp_step", "kept", t_stop)
+    lines += [f"alter vbpf dc = {lock['vbp0']:.6f}", f"alter vbnf dc = {lock['vbn0'] + 0.01:.6f}"]
+    lines += osc_measure("vbn_step", "kept", t_stop)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def osc_runs(env, runs, slow_ok=False):
-    # runs: {tag: (band, vctrl, f_min, vbp_force, vbn_force)}, started side by side
-    started = {}
-    for tag, (band, vctrl, f_min, vbp_force, vbn_force) in runs.items():
-        folder = env["dir"] / "loop" / f"osc_{tag}"
-        started[tag] = (folder, start_ngspice(osc_deck(env, band, vctrl, f_min, vbp_force, vbn_force), folder))
-    results = {}
-    for tag, (folder, process) in started.items():
-        values = osc_values(finish(process, folder), tag)
-        if values["freq"] <= 0:
-            # fewer periods than counted in the run counts as below any band's target
-            if not slow_ok:
-                raise BenchError(f"oscillator run {tag} gave no frequency")
-            print(f"loop: band {runs[tag][0]} at {values['v(vctrl)']:.3f} V runs below "
-                  f"{runs[tag][2] / 1e6:.0f} MHz", flush=True)
-        results[tag] = values
-    return results
-
-
-def osc_run(env, tag, band, vctrl, f_min=0.6 * F_TARGET, vbp_force=None, vbn_force=None, slow_ok=False):
-    return osc_runs(env, {tag: (band, vctrl, f_min, vbp_force, vbn_force)}, slow_ok)[tag]
+def search_result(runs):
+    # replay the search and the secant steps on the printed runs, and check them
+    search = {}
+    for run in runs:
+        if run["tag"] == "search":
+            search[run["band"]] = run
+            freq = run["freq"]
+            if freq > 0:
+                print(f"loop: band {run['band']} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
+            else:
+                print(f"loop: band {run['band']} at VPRE runs below {0.4 * F_TARGET / 1e6:.0f} MHz", flush=True)
+    state, band = om.search({code: run["freq"] for code, run in search.items()}, F_TARGET, BAND_BITS)
+    if state != "kept":
+        raise BenchError(f"the band search stopped before band {band} was measured")
+    secant = [run for run in runs if run["tag"] == "secant"]
+    if not secant or any(run["band"] != band for run in secant):
+        raise BenchError(f"the secant steps did not run on band {band}")
+    if len(secant) < 2:
+        raise BenchError(f"only {len(secant)} secant runs were printed")
+    low, high = secant[0], secant[1]
+    vpre = low["v(vpre)"]
+    print(f"loop: VPRE {vpre:.3f} V", flush=True)
+    print(f"loop: band {band} kept, {low['freq'] / 1e6:.1f} MHz at VPRE", flush=True)
+    if low["freq"] <= 0:
+        raise BenchError(f"band {band} does not oscillate at VPRE")
+    for run in secant[1:]:
+        print(f"loop: VCTRL {run['v(vctrl)']:.4f} V gives {run['freq'] / 1e6:.2f} MHz", flush=True)
+    result, before = secant[-1], secant[-2]
+    if abs(result["freq"] / F_TARGET - 1) >= FREQ_TOLERANCE:
+        raise BenchError(f"no VCTRL found for {F_TARGET / 1e6:.0f} MHz: best {result['freq'] / 1e6:.2f} MHz")
+    kvco = (result["freq"] - before["freq"]) / (result["v(vctrl)"] - before["v(vctrl)"])
+    span = high["v(vctrl)"] - low["v(vctrl)"]
+    return {"band": band, "vctrl": result["v(vctrl)"], "vpre": vpre, "kvco": kvco,
+            "vbp0": result["v(vbp)"], "vbn0": result["v(vbn)"], "f0": result["freq"], "f_vpre": low["freq"],
+            "slope_bn": (high["v(vbn)"] - low["v(vbn)"]) / span,
+            "slope_bp": (high["v(vbp)"] - low["v(vbp)"]) / span}
 
 
 def find_lock_point(env):
-    # choose the band as the logic does: successive approximation with VCTRL at VPRE,
-    # the final code counted too, and the measured band nearest the target kept
-    search = {}
-    while True:
-        state, band = om.search({code: run["freq"] for code, run in search.items()}, F_TARGET, BAND_BITS)
-        if state == "kept":
-            break
-        search[band] = osc_run(env, f"search_{band}", band, "vpre", f_min=0.4 * F_TARGET, slow_ok=True)
-        freq = search[band]["freq"]
-        if freq > 0:
-            print(f"loop: band {band} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
-    vpre = search[band]["v(vpre)"]
-    print(f"loop: VPRE {vpre:.3f} V", flush=True)
-    print(f"loop: band {band} kept, {search[band]['freq'] / 1e6:.1f} MHz at VPRE", flush=True)
-    if search[band]["freq"] <= 0:
-        raise BenchError(f"band {band} does not oscillate at VPRE")
+    folder = env["dir"] / "loop" / "search"
+    return search_result(osc_lines(run_ngspice(search_deck(env), folder)))
 
-    # find the control voltage for the target by secant steps from VPRE
-    low = search[band]
-    high = osc_run(env, "secant_high", band, vpre + 0.05)
-    v_low, f_low, v_high, f_high = vpre, low["freq"], vpre + 0.05, high["freq"]
-    slope_bn = (high["v(vbn)"] - low["v(vbn)"]) / (v_high - v_low)
-    slope_bp = (high["v(vbp)"] - low["v(vbp)"]) / (v_high - v_low)
-    result = high
-    for step in range(4):
-        if abs(f_high / F_TARGET - 1) < FREQ_TOLERANCE:
-            break
-        slope = (f_high - f_low) / (v_high - v_low)
-        vctrl = v_high + (F_TARGET - f_high) / slope
-        vctrl = min(max(vctrl, 0.1), env["vdd"] - 0.1)
-        result = osc_run(env, f"secant_{step}", band, vctrl)
-        v_low, f_low, v_high, f_high = v_high, f_high, vctrl, result["freq"]
-        print(f"loop: VCTRL {vctrl:.4f} V gives {f_high / 1e6:.2f} MHz", flush=True)
-    if abs(f_high / F_TARGET - 1) >= FREQ_TOLERANCE:
-        raise BenchError(f"no VCTRL found for {F_TARGET / 1e6:.0f} MHz: best {f_high / 1e6:.2f} MHz")
-    kvco = (f_high - f_low) / (v_high - v_low)
-    vctrl = v_high
 
-    # gains of VBN and VBP apart, each moved from the forced bias point with the other held
-    vbn0, vbp0 = result["v(vbn)"], result["v(vbp)"]
-    gains = osc_runs(env, {
-        "forced": (band, vctrl, 0.6 * F_TARGET, vbp0, vbn0),
-        "vbp_step": (band, vctrl, 0.6 * F_TARGET, vbp0 + 0.02, vbn0),
-        "vbn_step": (band, vctrl, 0.6 * F_TARGET, vbp0, vbn0 + 0.01),
-    })
-    f_forced = gains["forced"]["freq"]
-    kvbp = (gains["vbp_step"]["freq"] - f_forced) / 0.02
-    kvbn = (gains["vbn_step"]["freq"] - f_forced) / 0.01
-
-    # scale both so that the bias path reproduces the measured static gain
-    k_model = kvbn * slope_bn + kvbp * slope_bp
-    scale = kvco / k_model
+def bias_gains(lock, runs):
+    # scale both gains so that the bias path reproduces the measured static gain
+    found = {run["tag"]: run["freq"] for run in runs}
+    missing = {"forced", "vbp_step", "vbn_step"} - set(found)
+    if missing:
+        raise BenchError(f"the gain runs printed no {', '.join(sorted(missing))}")
+    if min(found.values()) <= 0:
+        raise BenchError("a gain run gave no frequency")
+    kvbp = (found["vbp_step"] - found["forced"]) / 0.02
+    kvbn = (found["vbn_step"] - found["forced"]) / 0.01
+    k_model = kvbn * lock["slope_bn"] + kvbp * lock["slope_bp"]
+    scale = lock["kvco"] / k_model
     if not 0.5 < scale < 2:
-        raise BenchError(f"the VBN and VBP gains give {k_model / 1e6:.0f} MHz/V against KVCO {kvco / 1e6:.0f}")
-    kvbn, kvbp = kvbn * scale, kvbp * scale
-    print(f"loop: KVCO {kvco / 1e6:.0f} MHz/V, VBN gain {kvbn / 1e6:.0f} MHz/V, "
-          f"VBP gain {kvbp / 1e6:.0f} MHz/V after scaling by {scale:.3f}", flush=True)
-    return {"band": band, "vctrl": vctrl, "vpre": vpre, "kvco": kvco, "kvbp": kvbp, "kvbn": kvbn,
-            "vbp0": vbp0, "vbn0": vbn0, "f0": f_high}
+        raise BenchError(f"the VBN and VBP gains give {k_model / 1e6:.0f} MHz/V against KVCO {lock['kvco'] / 1e6:.0f}")
+    print(f"loop: KVCO {lock['kvco'] / 1e6:.0f} MHz/V, VBN gain {kvbn * scale / 1e6:.0f} MHz/V, "
+          f"VBP gain {kvbp * scale / 1e6:.0f} MHz/V after scaling by {scale:.3f}", flush=True)
+    return dict(lock, kvbn=kvbn * scale, kvbp=kvbp * scale)
 
 
-def c1_value(env):
+def c1_deck(env):
     deck = "\n".join([
         preamble("loop bench C1 run", env),
         "VDDA vdda 0 {vdd}",
@@ -246,7 +327,10 @@ def c1_value(env):
         ".endc",
         ".end",
     ])
-    text = run_ngspice(deck + "\n", env["dir"] / "loop" / "c1")
+    return deck + "\n"
+
+
+def c1_value(text):
     value = printed(text, "c1")
     if not 20e-12 < value < 500e-12:
         raise BenchError(f"C1 measured as {value:.3e} F")
@@ -339,10 +423,12 @@ def transistor_times():
     return settled, fixed, placed, latest_end
 
 
-def transistor_deck(env, lock, c1):
+def transistor_deck(env, lock, c1, offset=LOCK_OFFSET, inject=0.0, vctrl_shift=0.0,
+                    title="loop bench transistor run"):
     # REF releases START as in the other runs, then stays low until the last pause sets TON.
     # PUMP_EN rises at TON, REF runs from half a period later and PUMP_EN falls after
-    # LOCK_CYCLES edges, so the window is the same as with fixed sources.
+    # LOCK_CYCLES edges, so the window is the same as with fixed sources. With inject, that
+    # current flows into C1 from TON on, and vctrl_shift moves VCTRL off the target with the fix.
     vdd = env["vdd"]
     bits = band_bits(lock["band"], vdd)
     settled, fixed, placed, latest_end = transistor_times()
@@ -351,7 +437,9 @@ def transistor_deck(env, lock, c1):
     fraction = f"({phase} - floor({phase}))"
     rise = EDGE / T_REF
     pump_off = (LOCK_CYCLES + 0.25) * T_REF
-    lines = [preamble("loop bench transistor run", env)]
+    # PUMP_EN rises half a nanosecond or more after the last pause, whatever the offset
+    lead = max(1e-9, offset + 0.5e-9)
+    lines = [preamble(title, env)]
     lines += [
         "VDDA vdda 0 {vdd}",
         f"VREFA refa 0 pwl({pulse_pwl(release, T_REF / 2, latest_end, vdd)})",
@@ -365,6 +453,8 @@ def transistor_deck(env, lock, c1):
         f" * min(1, max(0, (v(ton) + {pump_off:.6e} - time) / {EDGE:.4g}))",
         "RPUMP pumpsrc pump_en 500",
     ] + CONTROLS + ["IFIX 0 vctrl 0"]
+    if inject:
+        lines.append(f"BINJ 0 vctrl i = {inject:.6e} * min(1, max(0, (time - v(ton)) / {EDGE:.4g}))")
     lines += [f"VB{bit} band{bit} 0 {bits[bit]}" for bit in range(BAND_BITS)]
     level = vdd / 2
     count = COUNT_PERIODS
@@ -394,7 +484,7 @@ def transistor_deck(env, lock, c1):
         f"tran 20p {latest_end:.6e} 0 {MAX_STEP:.4g}",
         "* move VCTRL onto the target by the settled frequency's error over KVCO",
         *frequency("f_preroll", settled),
-        f"let vctrl_step = ({F_TARGET:.6e} - f_preroll) / ({lock['kvco']:.6e})",
+        f"let vctrl_step = ({F_TARGET:.6e} - f_preroll) / ({lock['kvco']:.6e}) + {vctrl_shift:.6e}",
         "print vctrl_step",
         f"let i_fix = {c1:.6e} * vctrl_step / {FIX_TIME:.6e}",
         "alter ifix dc = i_fix",
@@ -405,12 +495,12 @@ def transistor_deck(env, lock, c1):
         "delete all",
         f"stop when time > {placed:.6e}",
         "resume",
-        "* place REF on the FB edges that follow, FB lagging by LOCK_OFFSET",
+        "* place REF on the FB edges that follow, FB lagging by the offset",
         *frequency("f_fixed", placed),
         f"meas tran fb_last when v(fb)={level:.4g} rise=last",
         "print fb_last",
-        f"let cycles = ceil(({placed + T_REF / 2 + 1e-9:.6e} - fb_last) * f_fixed / {N_DIV})",
-        f"let ref_first = fb_last + cycles * {N_DIV} / f_fixed - {LOCK_OFFSET:.6e}",
+        f"let cycles = ceil(({placed + T_REF / 2 + lead:.6e} - fb_last) * f_fixed / {N_DIV})",
+        f"let ref_first = fb_last + cycles * {N_DIV} / f_fixed - {offset:.6e}",
         "print ref_first",
         f"let ton_at = ref_first - {T_REF / 2:.6e}",
         f"let end_at = ton_at + {pump_off + 5e-9:.6e}",
@@ -418,7 +508,7 @@ def transistor_deck(env, lock, c1):
         "delete all",
         "stop when time > $&end_at",
         "resume",
-        "rusage totiter",
+        "rusage all",
         "wrdata loop_t.txt v(ref) v(fb) v(clkout) v(vctrl) v(xpll.vbp) i(vdda)",
         ".endc",
         ".end",
@@ -444,12 +534,28 @@ def transistor_start(text):
     return values
 
 
-def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
-    # REF stops once the pumps are off, so the leak windows take long steps
+def behavioural_deck(env, lock, t_stop, t_pump_off=None, t_inject=None):
     # ring, buffers and dividers as a phase integrator fitted to the oscillator runs
+    # Without t_pump_off the pumps stay off and REF low, for the leak windows. Their FB edges are
+    # read from the phase node, which is smooth, so that run takes long steps.
     vdd = env["vdd"]
     lines = [preamble("loop bench run with the oscillator and dividers behavioural", env)]
-    lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
+    if t_pump_off is None:
+        lines += loop_sources(env, lock, t_stop, None, 0.0, 0.0, t_inject)
+        run = [
+            "save v(phase) v(vctrl)",
+            f"tran 1n {t_stop:.6e} 0 {LEAK_STEP:.4g}",
+            "rusage all",
+            "wrdata loop_l.txt v(phase) v(vctrl)",
+        ]
+    else:
+        lines += loop_sources(env, lock, t_stop, t_pump_off, -PHASE_STEP, t_pump_off, t_inject)
+        run = [
+            "save v(ref) v(fb) v(vctrl) v(vbp)",
+            f"tran 100p {t_stop:.6e} 0 100p",
+            "rusage all",
+            "wrdata loop_b.txt v(ref) v(fb) v(vctrl) v(vbp)",
+        ]
     lines += [
         "XPFD ref fb pump_en wide_clr up upb dn dnb wide vdda 0 pfd",
         "XPI up upb dn dnb pumpi vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
@@ -473,10 +579,7 @@ def behavioural_deck(env, lock, t_stop, t_pump_off, t_inject):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save v(ref) v(fb) v(vctrl) v(vbp)",
-        f"tran 100p {t_stop:.6e} 0 100p",
-        "rusage totiter",
-        "wrdata loop_b.txt v(ref) v(fb) v(vctrl) v(vbp)",
+        *run,
         ".endc",
         ".end",
     ]
@@ -503,44 +606,132 @@ def lock_figures(env, folder, t_pump_off):
             "counts": counts, "offsets": offsets}
 
 
+def run_jobs(jobs, workers=2):
+    """Run (name, needs, function) jobs on two workers, each job once the results it needs are in.
+
+    A worker takes the first job in list order whose needs are done, so the list order sets the
+    priority. function gets the results so far. A failed job stops every job not yet started,
+    and the first failure is raised once the running ones are done.
+    """
+    results, errors, taken = {}, [], set()
+    running = [0]
+    ready = threading.Condition()
+
+    def take():
+        with ready:
+            while True:
+                if errors:
+                    return None
+                waiting = [job for job in jobs if job[0] not in taken]
+                if not waiting:
+                    return None
+                for job in waiting:
+                    if all(need in results for need in job[1]):
+                        taken.add(job[0])
+                        running[0] += 1
+                        return job
+                if running[0] == 0:
+                    errors.append(BenchError("jobs wait for results that no job gives: "
+                                             + ", ".join(job[0] for job in waiting)))
+                    ready.notify_all()
+                    return None
+                ready.wait()
+
+    def work():
+        while True:
+            job = take()
+            if job is None:
+                return
+            try:
+                value = job[2](results)
+            except Exception as error:
+                with ready:
+                    errors.append(error)
+                    running[0] -= 1
+                    ready.notify_all()
+                return
+            with ready:
+                results[job[0]] = value
+                running[0] -= 1
+                ready.notify_all()
+
+    threads = [threading.Thread(target=work) for _ in range(workers)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    return results
+
+
 def main():
     env = corner()
     started = time.time()
     print(f"loop: corner {env['name']}", flush=True)
-    lock = find_lock_point(env)
-    c1 = c1_value(env)
-    print(f"loop: C1 {c1 * 1e12:.2f} pF", flush=True)
-
-    # settling run with the oscillator and dividers behavioural, then the leak windows,
-    # beside the transistor run
+    folder = env["dir"] / "loop"
     t_settle_off = T_RELEASE + (SETTLE_CYCLES + 0.75) * T_REF
-    t_inject = t_settle_off + LEAK_WINDOW
-    t_stop_b = t_inject + LEAK_WINDOW
-    folder_b = env["dir"] / "loop" / "behavioural"
-    run_b = start_ngspice(behavioural_deck(env, lock, t_stop_b, t_settle_off, t_inject), folder_b)
-    folder_t = env["dir"] / "loop" / "transistor"
-    run_t = start_ngspice(transistor_deck(env, lock, c1), folder_t)
+    t_inject = T_RELEASE + LEAK_WINDOW
+    t_stop_l = t_inject + LEAK_WINDOW
 
-    # fit the loop model at the corner beside the runs, one ngspice run at a time
-    fitted = {}
+    def done(name):
+        print(f"loop: {name} done after {time.time() - started:.0f} s", flush=True)
 
-    def fit_model():
+    def search(results):
+        lock = find_lock_point(env)
+        done("band search and secant steps")
+        return lock
+
+    def c1_run(results):
+        value = c1_value(run_ngspice(c1_deck(env), folder / "c1"))
+        print(f"loop: C1 {value * 1e12:.2f} pF", flush=True)
+        return value
+
+    def transistor(results):
+        text = run_ngspice(transistor_deck(env, results["search"], results["c1"]), folder / "transistor")
+        done("transistor run")
+        return transistor_start(text)
+
+    def gains(results):
+        return bias_gains(results["search"], osc_lines(run_ngspice(gains_deck(env, results["search"]),
+                                                                    folder / "gains")))
+
+    def settle(results):
+        run_ngspice(behavioural_deck(env, results["gains"], t_settle_off + 20e-9, t_settle_off), folder / "behavioural")
+        done("behavioural settling run")
+
+    def leak(results):
+        run_ngspice(behavioural_deck(env, results["gains"], t_stop_l, t_inject=t_inject), folder / "leak")
+        done("behavioural leak run")
+
+    def fit_model(results):
+        # A failed fit leaves model_error_pct unprinted, so that row fails on its own and
+        # the other figures still stand.
+        fit.SLOTS = 1
         try:
-            fitted["params"] = fit.run_fit(env, env["dir"] / "loop" / "model_fit")[0]
-        except Exception as error:  # reported with the agreement below
-            fitted["error"] = error
+            params = fit.run_fit(env, folder / "model_fit")[0]
+        except Exception as error:
+            return error
+        done("model fit")
+        return params
 
-    fit.SLOTS = 1
-    fit_thread = threading.Thread(target=fit_model)
-    fit_thread.start()
-
-    start = transistor_start(finish(run_t, folder_t))
-    print(f"loop: transistor run done after {time.time() - started:.0f} s", flush=True)
+    # at most two ngspice runs at a time; the fit runs whenever a worker has nothing else
+    results = run_jobs([
+        ("search", [], search),
+        ("c1", [], c1_run),
+        ("transistor", ["search", "c1"], transistor),
+        ("gains", ["search"], gains),
+        ("settle", ["gains"], settle),
+        ("leak", ["gains"], leak),
+        ("fit", [], fit_model),
+    ])
+    lock, c1, start = results["gains"], results["c1"], results["transistor"]
     print(f"loop: after the pre-roll the ring ran at {start['f_preroll'] / 1e6:.3f} MHz, "
           f"VCTRL moved by {start['vctrl_step'] * 1e3:.2f} mV, then {start['f_fixed'] / 1e6:.3f} MHz", flush=True)
     t_lock_off = start["pump_off"]
-    finish(run_b, folder_b)
-    print(f"loop: behavioural run done after {time.time() - started:.0f} s", flush=True)
+    folder_t = folder / "transistor"
+    folder_b = folder / "behavioural"
+    folder_l = folder / "leak"
 
     vdd = env["vdd"]
 
@@ -569,14 +760,14 @@ def main():
     # model from the transistor run's start, against its first ten cycles
     # A failure here leaves model_error_pct unprinted, so that row fails on its own and the
     # lock, spur and power figures above still stand.
-    fit_thread.join()
     try:
-        if "error" in fitted:
-            raise fitted["error"]
+        params = results["fit"]
+        if isinstance(params, Exception):
+            raise params
         data_t = pm.read_wrdata(folder_t / "loop_t.txt", ["v(ref)", "v(fb)"])
         ref_t = pm.crossings(data_t["time"], data_t["v(ref)"], vdd / 2, "rise")
         fb_t = pm.crossings(data_t["time"], data_t["v(fb)"], vdd / 2, "rise")
-        result = agreement.transistor_start_error(fitted["params"], lock["band"], ref_t, fb_t,
+        result = agreement.transistor_start_error(params, lock["band"], ref_t, fb_t,
                                                   start["ref_first"] - T_REF, env["dir"] / "loop" / "agreement",
                                                   n_div=N_DIV)
         print(f"model_error_pct = {result['error_pct']:.2f}")
@@ -598,9 +789,13 @@ def main():
     print(f"freq_error_pct = {abs(settle_freq):.5f}")
 
     # leak drift, pumps off, then 50 nA more into C1
+    # the phase only rises once the ring runs
     margin = 0.1e-6
-    windows = [(t_settle_off + margin, t_inject), (t_inject + margin, t_stop_b)]
-    currents = pm.drift_current(fb_b, windows, N_DIV, lock["kvco"], c1)
+    data_l = pm.read_wrdata(folder_l / "loop_l.txt", ["v(phase)"])
+    running = data_l["time"] >= T_RELEASE + margin / 2
+    fb_l = pm.ramp_crossings(data_l["time"][running], data_l["v(phase)"][running])
+    windows = [(T_RELEASE + margin, t_inject), (t_inject + margin, t_stop_l)]
+    currents = pm.drift_current(fb_l, windows, N_DIV, lock["kvco"], c1)
     found = currents[1] - currents[0]
     print(f"leak_off_na = {currents[0] * 1e9:.3f}")
     print(f"leak_injected_na = {found * 1e9:.3f}")

@@ -1,6 +1,7 @@
 # Loop bench deck tests
 
 import importlib.util
+import math
 import re
 import sys
 from pathlib import Path
@@ -61,14 +62,101 @@ def test_band_code_to_levels():
 
 
 def test_decks_drive_every_band_bit():
-    print("loop: oscillator and transistor decks drive every band bit")
+    print("loop: gain and transistor decks drive every band bit")
     expected = dict(enumerate(loop.band_bits(LOCK["band"], ENV["vdd"])))
-    osc = loop.osc_deck(ENV, LOCK["band"], 0.7, 500e6)
+    gains = loop.gains_deck(ENV, LOCK)
     transistor = loop.transistor_deck(ENV, LOCK, 60e-12)
-    assert band_sources(osc) == expected
+    assert band_sources(gains) == expected
     assert band_sources(transistor) == expected
-    assert f"run {loop.BAND_NODES} outp" in osc
+    assert f"run {loop.BAND_NODES} outp" in gains
     assert f"wide_clr {loop.BAND_NODES} divm0" in transistor
+
+
+def test_search_deck_sets_band_bits_from_the_code():
+    print("loop: the search deck's level expressions give each bit of the code")
+    deck = loop.search_deck(ENV)
+    levels = {}
+    for line in deck.splitlines():
+        match = re.fullmatch(r"\s*let level(\d+) = ([\d.]+) \* \(floor\(\$trial / (\d+)\) - 2 \* floor\(\$trial / (\d+)\)\)",
+                             line)
+        if match:
+            levels[int(match.group(1))] = tuple(float(group) for group in match.groups()[1:])
+    assert sorted(levels) == list(range(loop.BAND_BITS))
+    for code in (0, 1, 37, (1 << loop.BAND_BITS) - 1):
+        found = [vdd * (math.floor(code / low) - 2 * math.floor(code / high)) for vdd, low, high in
+                 (levels[bit] for bit in range(loop.BAND_BITS))]
+        assert found == loop.band_bits(code, ENV["vdd"])
+    assert sum(1 for line in deck.splitlines() if line.strip().startswith("tran ")) == 5
+    assert "set num_threads=1" in deck
+
+
+def osc_line(tag, band, vctrl, freq, vbn=0.6, vbp=0.7, vpre=0.68):
+    return f"osc {tag} {band} {vctrl} {vpre} {vbn} {vbp} {freq:.6E}"
+
+
+def search_text(target_band=37):
+    # a ring whose codes slow by 10 MHz each from 1.17 GHz, so code 37 runs at 800 MHz
+    def freq(code):
+        return 1170e6 - 10e6 * code + 0.4e6
+
+    lines, band = [], 0
+    for bit in reversed(range(loop.BAND_BITS)):
+        trial = band | (1 << bit)
+        lines.append(osc_line("search", trial, 0.68, freq(trial)))
+        if freq(trial) >= loop.F_TARGET:
+            band = trial
+    lines.append(osc_line("secant", band, 0.68, freq(band) - 1e6))
+    lines.append(osc_line("secant", band, 0.73, freq(band) - 50e6, vbn=0.62, vbp=0.69))
+    lines.append(osc_line("secant", band, 0.680325, 800.001e6, vbn=0.6001, vbp=0.6999))
+    return "\n".join(lines)
+
+
+def test_search_result_replays_the_runs():
+    print("loop: the search's runs replay to the kept band, KVCO and the bias slopes")
+    lock = loop.search_result(loop.osc_lines(search_text()))
+    assert lock["band"] == 37
+    assert lock["vctrl"] == pytest.approx(0.680325)
+    assert lock["kvco"] == pytest.approx((800.001e6 - 750.4e6) / (0.680325 - 0.73))
+    assert lock["slope_bn"] == pytest.approx(0.02 / 0.05)
+    assert lock["slope_bp"] == pytest.approx(-0.01 / 0.05)
+
+
+def test_search_result_rejects_a_wrong_replay():
+    print("loop: a secant on another band, a missed target or no secant fails")
+    text = search_text()
+    with pytest.raises(BenchError):
+        loop.search_result(loop.osc_lines(text.replace("osc secant 37", "osc secant 36")))
+    with pytest.raises(BenchError):
+        loop.search_result(loop.osc_lines(text.replace("8.000010E+08", "8.040000E+08")))
+    with pytest.raises(BenchError):
+        loop.search_result(loop.osc_lines("\n".join(line for line in text.splitlines() if "secant" not in line)))
+    with pytest.raises(BenchError):
+        loop.search_result(loop.osc_lines("\n".join(text.splitlines()[1:])))
+
+
+def test_oscillator_lines():
+    print("loop: oscillator lines in order, garbled lines fail")
+    runs = loop.osc_lines("noise\n" + osc_line("forced", 13, 0.7, 801e6) + "\n" + osc_line("vbp_step", 13, 0.7, 0))
+    assert [run["tag"] for run in runs] == ["forced", "vbp_step"]
+    assert runs[0]["freq"] == pytest.approx(801e6)
+    assert runs[0]["v(vbn)"] == pytest.approx(0.6)
+    for bad in ["", "osc forced 13 0.7 0.68 0.6 0.7", "osc forced 13 0.7 0.68 0.6 0.7 x", "osc forced 13.5 0.7 0.68 0.6 0.7 8e8"]:
+        with pytest.raises(BenchError):
+            loop.osc_lines(bad)
+
+
+def test_bias_gains_scaled_to_kvco():
+    print("loop: VBN and VBP gains scaled so that the bias path gives KVCO")
+    lock = dict(LOCK, kvco=-1e9, slope_bn=-0.5, slope_bp=0.4)
+    runs = loop.osc_lines("\n".join([osc_line("forced", 37, 0.7, 800e6), osc_line("vbp_step", 37, 0.7, 780e6),
+                                     osc_line("vbn_step", 37, 0.7, 815e6)]))
+    gains = loop.bias_gains(lock, runs)
+    assert gains["kvbn"] * -0.5 + gains["kvbp"] * 0.4 == pytest.approx(-1e9)
+    assert gains["kvbn"] / gains["kvbp"] == pytest.approx(1.5e9 / -1e9)
+    with pytest.raises(BenchError):
+        loop.bias_gains(lock, runs[:2])
+    with pytest.raises(BenchError):
+        loop.bias_gains(dict(lock, kvco=1e9), runs)
 
 
 def test_behavioural_pumps_wired_as_the_top_level():
@@ -88,27 +176,6 @@ def test_behavioural_pumps_wired_as_the_top_level():
     ground = {"vssa": "0"}
     for name in top:
         assert [ground.get(node, node) for node in top[name]] == own[name]
-
-
-def test_oscillator_values():
-    print("loop: oscillator run values, running averages for VBN and VBP")
-    text = "\n".join([
-        "v(vpre) = 6.800000e-01", "v(vctrl) = 7.000000e-01", "v(vbn) = 5.0e-01", "v(vbp) = 6.0e-01",
-        "vbn_run = 5.500000e-01", "vbp_run = 7.100000e-01", "freq = 8.010000e+08",
-    ])
-    values = loop.osc_values(text, "test")
-    assert values["v(vbn)"] == pytest.approx(0.55)
-    assert values["v(vbp)"] == pytest.approx(0.71)
-    assert values["freq"] == pytest.approx(801e6)
-
-
-def test_oscillator_values_missing():
-    print("loop: an oscillator run without its averages fails")
-    text = "v(vpre) = 6.8e-01\nv(vctrl) = 7.0e-01\nfreq = 8.0e+08\n"
-    with pytest.raises(BenchError):
-        loop.osc_values(text, "test")
-    with pytest.raises(BenchError):
-        loop.osc_values("vbn_run = garbled\n", "test")
 
 
 def start_text(**changes):
@@ -155,3 +222,70 @@ def test_transistor_pauses_in_order():
     stops = [float(line.split()[-1]) for line in deck.splitlines()
              if line.startswith("stop when time >") and "$" not in line]
     assert stops == pytest.approx([settled, fixed, placed])
+
+
+def test_leak_deck_holds_the_pumps_off():
+    print("loop: the leak deck keeps REF low and the pumps off, and takes long steps")
+    deck = loop.behavioural_deck(ENV, LOCK, 3.05e-6, t_inject=1.55e-6)
+    assert "VPUMP pumpsrc 0 0" in deck
+    assert re.search(r"VREF refsrc 0 pwl\(0\.000000e\+00 0 3\.050000e-06 0\)", deck)
+    assert f"0 {loop.LEAK_STEP:.4g}" in [line for line in deck.splitlines() if line.startswith("tran ")][0]
+    assert "IINJ 0 vctrl pwl(0 0 1.550000e-06 0" in deck
+    settle = loop.behavioural_deck(ENV, LOCK, 1.6e-6, 1.58e-6)
+    assert "wrdata loop_b.txt" in settle and "IINJ" not in settle
+
+
+def test_transistor_deck_offset_and_injection():
+    print("loop: the transistor deck places REF by the offset and injects into C1 from TON")
+    plain = loop.transistor_deck(ENV, LOCK, 60e-12)
+    assert "BINJ" not in plain
+    assert f"- {loop.LOCK_OFFSET:.6e}" in plain
+    shifted = loop.transistor_deck(ENV, LOCK, 60e-12, offset=2.5e-9, inject=1e-6)
+    assert "- 2.500000e-09" in shifted
+    injection = [line for line in shifted.splitlines() if line.startswith("BINJ")]
+    assert injection == ["BINJ 0 vctrl i = 1.000000e-06 * min(1, max(0, (time - v(ton)) / 1e-10))"]
+    # the first REF edge still comes after the last pause with the larger offset
+    _, _, placed, _ = loop.transistor_times()
+    assert f"let cycles = ceil(({placed + loop.T_REF / 2 + 3e-9:.6e} - fb_last)" in shifted
+
+
+def test_jobs_run_after_their_needs_in_list_order():
+    print("loop: jobs start once their needs are in, first in the list first, on two workers")
+    order = []
+
+    def job(name, value):
+        def run(results):
+            order.append(name)
+            return value + sum(results[need] for need in needs[name])
+        return run
+
+    needs = {"a": [], "b": ["a"], "c": [], "d": ["b", "c"]}
+    results = loop.run_jobs([(name, needs[name], job(name, value))
+                             for name, value in (("b", 10), ("d", 100), ("a", 1), ("c", 1000))])
+    assert results == {"a": 1, "b": 11, "c": 1000, "d": 1111}
+    assert order.index("a") < order.index("b") < order.index("d")
+    assert order.index("c") < order.index("d")
+
+
+def test_jobs_stop_on_a_failure():
+    print("loop: a failed job is raised and the jobs that need it never start")
+    started = []
+
+    def fail(results):
+        raise BenchError("search failed")
+
+    def later(results):
+        started.append("later")
+        return 0
+
+    with pytest.raises(BenchError, match="search failed"):
+        loop.run_jobs([("search", [], fail), ("later", ["search"], later)])
+    assert started == []
+    with pytest.raises(BenchError):
+        loop.run_jobs([("one", [], fail), ("two", [], lambda results: 2)], workers=1)
+
+
+def test_jobs_with_a_need_never_given_fail():
+    print("loop: a job that needs a result no job gives fails instead of waiting")
+    with pytest.raises(BenchError, match="no job gives"):
+        loop.run_jobs([("a", [], lambda results: 1), ("b", ["missing"], lambda results: 2)])

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# Spur prediction against the transistor loop
+
+import importlib.util
+import math
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import fitmeasure as fm  # noqa: E402
+import loop as loop_model  # noqa: E402
+import pllmeasure as pm  # noqa: E402
+from spicerun import BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
+
+# the loop model is also named loop, so the bench is loaded under a name of its own
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+# Enough leakage that its spur stands about 30 dB above the pumps' mismatch spur (about -56 dBc)
+INJECT = 1e-6
+# register units of the controller
+KR_UNIT = 1 / 1024
+GAIN_UNIT = 1.0
+CURRENT_UNIT = 10e-12
+C1_UNIT = 0.1e-12
+# the reading's window grid, its defaults and the count difference it stops at
+WINDOW_BASES = (64, 76, 91, 108)
+WINDOW_MIN = 64
+WINDOW_MAX = 16384
+COUNT_STOP = 32
+# M of the loop at N = 16
+SEGMENTS = 8
+# the bias pole from the ring's response to a current step into VX, as the model fit takes it
+STEP_AT = 40e-9
+STEP_CURRENT = 5e-6
+STEP_SPAN = 20e-9
+
+
+def _positive(value, name):
+    if value is None or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{name} is {value!r}, not a positive number")
+    return value
+
+
+def register_value(value, unit, name):
+    # the value rounded to the register's unit, which must not round to zero
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name} is {value!r}")
+    steps = round(abs(value) / unit)
+    if steps < 1:
+        raise BenchError(f"{name} of {value:.4g} is below the register's unit")
+    return math.copysign(steps * unit, value)
+
+
+def window_grid(window_min=WINDOW_MIN, window_max=WINDOW_MAX):
+    # 64, 76, 91 and 108 times a power of two, from WINDOW_MIN rounded up to WINDOW_MAX
+    grid = sorted(base << shift for shift in range(16) for base in WINDOW_BASES)
+    windows = [window for window in grid if window_min <= window <= window_max]
+    if not windows:
+        raise BenchError(f"no window of the grid lies from {window_min} to {window_max} cycles")
+    return windows
+
+
+def monitor_counts(current, c1, kvco, f_out, n_div, f_ref, window, offset=0.0):
+    # Whole FB periods in the two windows of W reference cycles from the PUMP_EN fall, on a
+    # linear drift of the ring's frequency by KVCO I / C1. FB lags REF by offset at the fall.
+    slope = kvco * current / c1
+
+    def periods(t):
+        return math.floor((f_out * (t - offset) + 0.5 * slope * (t - offset) ** 2) / n_div)
+
+    period = 1 / f_ref
+    start, middle, end = periods(0.0), periods(window * period), periods(2 * window * period)
+    return middle - start, end - middle
+
+
+def monitor_reading(current, c1, kvco, f_out, n_div, f_ref, offset=0.0, window_min=WINDOW_MIN,
+                    window_max=WINDOW_MAX):
+    """The leakage monitor's reading of a steady current into C1 (A), with its window.
+
+    The window is the shortest of the grid whose count difference reaches COUNT_STOP, or the last
+    one. kvco is df/dV at the lock (negative for a ring that slows as VCTRL rises).
+    """
+    _positive(c1, "C1")
+    _positive(f_out, "the output frequency")
+    if current is None or not math.isfinite(current) or current == 0:
+        raise BenchError(f"the leakage current is {current!r}")
+    if kvco is None or not math.isfinite(kvco) or kvco == 0:
+        raise BenchError(f"KVCO is {kvco!r}")
+    for window in window_grid(window_min, window_max):
+        first, second = monitor_counts(current, c1, kvco, f_out, n_div, f_ref, window, offset)
+        if abs(first - second) >= COUNT_STOP:
+            break
+    # I = C1 N fREF^2 (c1 - c2) / (KVCO W^2), KVCO taken as -df/dV
+    reading = c1 * n_div * f_ref ** 2 * (first - second) / (-kvco * window ** 2)
+    return reading, window, first, second
+
+
+def predicted_spur_dbc(n_div, kr, gain, current):
+    # the leakage monitor's formula, 20 log10(N Kr G |I|)
+    _positive(n_div, "N")
+    _positive(kr, "Kr")
+    _positive(gain, "the ripple gain")
+    if current is None or not math.isfinite(current) or current == 0:
+        raise BenchError(f"the leakage current is {current!r}")
+    return 20 * math.log10(n_div * kr * gain * abs(current))
+
+
+def static_offset(current, i_int, t_ref):
+    # FB lags REF by the pulse width whose integral pump charge cancels the leakage each cycle
+    return _positive(current, "the injected current") * _positive(t_ref, "the reference period") \
+        / _positive(i_int, "the integral pump current")
+
+
+def vctrl_shift(current, i_int, i_prop, resistor):
+    # The proportional pump's mean current out of VX lowers VX below VCB by (Ip/Ii) I R, so VCTRL
+    # starts that much higher to keep the ring on the target.
+    return _positive(current, "the injected current") * _positive(i_prop, "the proportional pump current") \
+        / _positive(i_int, "the integral pump current") * _positive(resistor, "the loop resistor")
+
+
+def spur_error_db(predicted, measured):
+    for value, name in ((predicted, "the predicted spur"), (measured, "the measured spur")):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"{name} is {value!r}")
+    return abs(predicted - measured)
+
+
+# Pump currents and the loop resistor at the lock
+
+def pump_deck(env, vctrl):
+    # The pumps, hold cell and bias generator as in the loop at M = 8, the PFD outputs from
+    # sources and VCTRL held at the lock. Each pump's output current is read in turn with UP,
+    # then DN on, and the loop resistor and C2 from VX's impedance.
+    vdd = env["vdd"]
+    states = (("off", (0, 1, 0, 1)), ("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0)))
+    lines = [preamble("spur match pump currents", env, top=False)]
+    lines += ["VDDA vdda 0 {vdd}", f"VCTRL vctrl 0 {vctrl:.5f}", "VUP up 0 0", "VUPB upb 0 {vdd}",
+              "VDN dn 0 0", "VDNB dnb 0 {vdd}", "IVX 0 vx dc 0 ac 1"] + loop.CONTROLS
+    lines += [
+        "XPI up upb dn dnb pumpo vcb vcb pd vdda vdda vdda vdda 0 0 0 0 vdda 0 pump",
+        "VAINT pumpo pumpi 0",
+        "XPP up upb dn dnb vxo vx vcb pd vdda vdda vdda vdda s4 s5 s6 s7 vdda 0 pump",
+        "VAPROP vxo vx 0",
+        "XHOLD pumpi vctrl vpre hold preset vdda 0 hold",
+        "XBIAS vctrl vx vcb vbn vbp vpre pd divm0 divm1 divm2 s4 s5 s6 s7 vdda 0 bias",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+    ]
+    for state, levels in states:
+        lines += [f"alter {source} dc={vdd if level else 0}"
+                  for source, level in zip(("vup", "vupb", "vdn", "vdnb"), levels)]
+        lines += ["op", f"echo \"int_{state} = $&i(vaint)\"", f"echo \"prop_{state} = $&i(vaprop)\""]
+    lines += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+              "ac dec 10 1e3 1e9",
+              "meas ac zr_low find vr(vx) at=1e3", "meas ac zi_low find vi(vx) at=1e3",
+              "meas ac zr_high find vr(vx) at=2e8", "meas ac zi_high find vi(vx) at=2e8",
+              "echo \"zr_low = $&zr_low\"", "echo \"zi_low = $&zi_low\"",
+              "echo \"zr_high = $&zr_high\"", "echo \"zi_high = $&zi_high\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_values(text):
+    values = {}
+    for pump in ("int", "prop"):
+        off = printed(text, f"{pump}_off")
+        up = abs(printed(text, f"{pump}_up") - off)
+        dn = abs(printed(text, f"{pump}_dn") - off)
+        if not (up > 0 and dn > 0):
+            raise BenchError(f"the {pump} pump gave UP {up:.3e} A and DN {dn:.3e} A")
+        values[pump] = 0.5 * (up + dn)
+    z_low = complex(printed(text, "zr_low"), printed(text, "zi_low"))
+    z_high = complex(printed(text, "zr_high"), printed(text, "zi_high"))
+    try:
+        values["r"], values["c2"] = fm.resistor_and_capacitor(1e3, z_low, 2e8, z_high)
+    except (fm.FitError, ZeroDivisionError) as error:
+        raise BenchError(f"VX's impedance gave no loop resistor and C2: {error}") from None
+    return values
+
+
+def pole_deck(env, lock):
+    # the kept band at the lock's VCTRL, and a current step into VX once the ring has settled
+    vdd = env["vdd"]
+    stop = STEP_AT + STEP_SPAN + 3e-9
+    lines = loop.osc_deck(env, "spur match bias pole run")
+    lines.insert(lines.index(".control"),
+                 f"IVX 0 vx pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + 0.1e-9:.4e} {STEP_CURRENT:.4g})")
+    lines += [f"set kept = {lock['band']}"] + loop.band_levels("kept", vdd)
+    lines += [f"alter vofs dc = {lock['vctrl'] - lock['vpre']:.6f}",
+              f"tran 10p {stop:.4e} 0 {loop.MAX_STEP:.4g}",
+              "let ring = v(outp) - v(outn)",
+              "wrdata step.txt ring",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_pole(path, resistor, c2):
+    # the bias generator's pole, with the loop resistor and C2's own pole known
+    data = pm.read_wrdata(path, ["ring"])
+    edges = pm.crossings(data["time"], data["ring"], 0.0, "rise")
+    times, freqs = fm.period_frequencies(edges)
+    keep = times > loop.OSC_SETTLE / 2
+    try:
+        tau, f_before, f_after, worst = fm.bias_pole(times[keep], freqs[keep], STEP_AT, resistor * c2,
+                                                     span=STEP_SPAN)
+    except fm.FitError as error:
+        raise BenchError(f"the VX step gave no bias pole: {error}") from None
+    return tau
+
+
+def ripple_gain(i_int, i_prop, resistor, c2, c1, tau):
+    # G = |Z Hb| at fREF as the model gives it, the parts measured at M = 8
+    params = {"i_int": i_int, "ip_unit": i_prop / SEGMENTS, "r_unit": resistor * SEGMENTS, "c1": c1,
+              "c2_fixed": c2, "c2_unit": 0.0, "t_bias_pole": tau, "f_ref": loop.F_REF}
+    return loop_model.ripple_gain(params, SEGMENTS)
+
+
+def main():
+    env = corner()
+    started = time.time()
+    folder = env["dir"] / "spur_match"
+    print(f"spur_match: corner {env['name']}, {INJECT * 1e9:.0f} nA into C1", flush=True)
+
+    def done(name):
+        print(f"spur_match: {name} done after {time.time() - started:.0f} s", flush=True)
+
+    def search(results):
+        lock = loop.find_lock_point(env)
+        done("band search and secant steps")
+        return lock
+
+    def c1_run(results):
+        return loop.c1_value(run_ngspice(loop.c1_deck(env), folder / "c1"))
+
+    def pumps(results):
+        values = pump_values(run_ngspice(pump_deck(env, results["search"]["vctrl"]), folder / "pumps"))
+        print(f"spur_match: integral pump {values['int'] * 1e6:.2f} uA, proportional {values['prop'] * 1e6:.2f} uA, "
+              f"R {values['r'] / 1e3:.3f} kohm, C2 {values['c2'] * 1e12:.3f} pF, C1 {results['c1'] * 1e12:.2f} pF",
+              flush=True)
+        return values
+
+    def transistor(results):
+        lock, parts = results["search"], results["pumps"]
+        offset = static_offset(INJECT, parts["int"], loop.T_REF)
+        shift = vctrl_shift(INJECT, parts["int"], parts["prop"], parts["r"])
+        print(f"spur_match: FB starts {offset * 1e12:.0f} ps late, VCTRL {shift * 1e3:.2f} mV high", flush=True)
+        deck = loop.transistor_deck(env, lock, results["c1"], offset=offset, inject=INJECT, vctrl_shift=shift,
+                                    title="spur match transistor run")
+        text = run_ngspice(deck, folder / "transistor")
+        done("transistor run")
+        return dict(loop.transistor_start(text), offset=offset, shift=shift)
+
+    def pole(results):
+        run_ngspice(pole_deck(env, results["search"]), folder / "pole")
+        return bias_pole(folder / "pole" / "step.txt", results["pumps"]["r"], results["pumps"]["c2"])
+
+    # at most two ngspice runs at a time
+    results = loop.run_jobs([
+        ("search", [], search),
+        ("c1", [], c1_run),
+        ("pumps", ["search", "c1"], pumps),
+        ("transistor", ["search", "pumps", "c1"], transistor),
+        ("pole", ["search", "pumps"], pole),
+    ])
+    lock, parts, start, c1 = results["search"], results["pumps"], results["transistor"], results["c1"]
+
+    # reference spur over the ten cycles before PUMP_EN falls
+    figures = loop.lock_figures(env, folder / "transistor", start["pump_off"])
+    print("spur_match: FB against REF over the window: "
+          + " ".join(f"{value:.0f}" for value in figures["offsets"]) + " ps", flush=True)
+    if any(count != loop.N_DIV for count in figures["counts"]):
+        raise BenchError(f"the divider counted {figures['counts']}, not {loop.N_DIV}")
+    measured = figures["spur"].ref_dbc
+
+    # The monitor's reading and prediction on register values. Kr is the ring's own at the
+    # lock, as the Kr table is fitted to give it; the table's error is the leak reading's.
+    kr = register_value(-lock["kvco"] / lock["f0"], KR_UNIT, "Kr")
+    c1_register = register_value(c1, C1_UNIT, "C1")
+    reading, window, first, second = monitor_reading(INJECT, c1_register, lock["kvco"], lock["f0"], loop.N_DIV,
+                                                     loop.F_REF, start["offset"])
+    current = register_value(reading, CURRENT_UNIT, "the leakage reading")
+    tau = results["pole"]
+    gain = register_value(ripple_gain(parts["int"], parts["prop"], parts["r"], parts["c2"], c1, tau),
+                          GAIN_UNIT, "the ripple gain")
+    predicted = predicted_spur_dbc(loop.N_DIV, kr, gain, current)
+    print(f"spur_match: reading over W = {window} cycles, counts {first} and {second}", flush=True)
+    print(f"inject_na = {INJECT * 1e9:.1f}")
+    print(f"leak_read_na = {current * 1e9:.2f}")
+    print(f"window_cycles = {window}")
+    print(f"kr_per_v = {kr:.4f}")
+    print(f"ripple_gain_ohm = {gain:.0f}")
+    print(f"bias_pole_ns = {tau * 1e9:.3f}")
+    print(f"kvco_mhz_per_v = {lock['kvco'] / 1e6:.1f}")
+    print(f"band = {lock['band']}")
+    print(f"static_offset_ps = {start['offset'] * 1e12:.1f}")
+    print(f"vctrl_shift_mv = {start['shift'] * 1e3:.3f}")
+    print(f"mean_offset_ps = {figures['phase'].mean_signed_ps:.1f}")
+    print(f"start_freq_mhz = {start['f_fixed'] / 1e6:.3f}")
+    print(f"spur_loop_dbc = {measured:.2f}")
+    print(f"spur_predicted_dbc = {predicted:.2f}")
+    print(f"error_db = {spur_error_db(predicted, measured):.2f}")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, pm.MeasureError, fm.FitError, FileNotFoundError) as error:
+        print(f"spur_match: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

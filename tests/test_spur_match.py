@@ -1,0 +1,191 @@
+# Spur match bench tests
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from spicerun import BenchError  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("spur_match", ROOT / "benches" / "spur_match.py")
+spur = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(spur)
+
+ENV = {"header": "header.spice", "netlist": "cells.spice", "dir": Path("."), "temp": 25.0, "vdd": 1.8,
+       "name": "tt_025C_1v80"}
+
+
+def test_prediction_known_answer():
+    print("spur_match: N Kr G I of 0.1 gives -20 dBc")
+    assert spur.predicted_spur_dbc(16, 1.25, 5000, 1e-6) == pytest.approx(-20.0, abs=1e-9)
+    assert spur.predicted_spur_dbc(16, 1.25, 500, 1e-6) == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_prediction_doubles_with_the_current():
+    print("spur_match: twice the current is 6.02 dB more, either sign")
+    low = spur.predicted_spur_dbc(16, 1.7, 3200, 1e-6)
+    high = spur.predicted_spur_dbc(16, 1.7, 3200, 2e-6)
+    assert high - low == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert spur.predicted_spur_dbc(16, 1.7, 3200, -2e-6) == pytest.approx(high)
+    assert spur.predicted_spur_dbc(16, 1.7, 6400, 1e-6) == pytest.approx(high)
+
+
+def test_prediction_missing_input_fails():
+    print("spur_match: a zero, missing or not-a-number input fails")
+    for args in [(16, 1.7, 3200, 0.0), (16, 0.0, 3200, 1e-6), (16, 1.7, None, 1e-6),
+                 (16, float("nan"), 3200, 1e-6), (0, 1.7, 3200, 1e-6), (16, 1.7, 3200, None)]:
+        with pytest.raises(BenchError):
+            spur.predicted_spur_dbc(*args)
+
+
+def test_error_is_absolute():
+    print("spur_match: the error is predicted minus measured, either way round")
+    assert spur.spur_error_db(-20.0, -22.5) == pytest.approx(2.5)
+    assert spur.spur_error_db(-22.5, -20.0) == pytest.approx(2.5)
+    with pytest.raises(BenchError):
+        spur.spur_error_db(float("nan"), -20.0)
+    with pytest.raises(BenchError):
+        spur.spur_error_db(-20.0, None)
+
+
+def test_register_rounding():
+    print("spur_match: values rounded to the register's unit with their sign, never to zero")
+    assert spur.register_value(1.7681, 1 / 1024, "Kr") == pytest.approx(1811 / 1024)
+    assert spur.register_value(3244.7, 1.0, "G") == pytest.approx(3245.0)
+    assert spur.register_value(-1e-6, 10e-12, "I") == pytest.approx(-1e-6)
+    with pytest.raises(BenchError):
+        spur.register_value(3e-12, 10e-12, "I")
+    with pytest.raises(BenchError):
+        spur.register_value(float("nan"), 1.0, "G")
+    with pytest.raises(BenchError):
+        spur.register_value(None, 1.0, "G")
+
+
+def test_window_grid():
+    print("spur_match: the reading's window grid, WINDOW_MIN rounded up")
+    assert spur.window_grid()[:6] == [64, 76, 91, 108, 128, 152]
+    assert spur.window_grid()[-1] == 16384
+    assert spur.window_grid(70, 200) == [76, 91, 108, 128, 152, 182]
+    with pytest.raises(BenchError):
+        spur.window_grid(110, 120)
+
+
+def test_monitor_reading_known_answer():
+    print("spur_match: the reading of 1 uA on a linear drift, within the count quantisation")
+    # Kr 1.0575 at 800 MHz, C1 68 pF: the FB count falls by about 1.24 a window of 64 squared
+    c1, kvco, f_out = 68e-12, -846e6, 800e6
+    reading, window, first, second = spur.monitor_reading(1e-6, c1, kvco, f_out, 16, 50e6)
+    assert first - second >= spur.COUNT_STOP
+    expected = math.sqrt(spur.COUNT_STOP * c1 * 16 * 50e6 ** 2 / (-kvco * 1e-6))
+    assert window == min(w for w in spur.window_grid() if w >= expected * 0.98)
+    assert reading == pytest.approx(1e-6, rel=2 / spur.COUNT_STOP)
+    # twice the current reads twice as much, on a shorter window
+    double = spur.monitor_reading(2e-6, c1, kvco, f_out, 16, 50e6)
+    assert double[0] == pytest.approx(2e-6, rel=2 / spur.COUNT_STOP)
+    assert double[1] < window
+
+
+def test_monitor_reading_keeps_the_sign():
+    print("spur_match: a current out of C1 reads negative, and a rising ring flips the counts")
+    c1, f_out = 68e-12, 800e6
+    into = spur.monitor_reading(1e-6, c1, -846e6, f_out, 16, 50e6)
+    out = spur.monitor_reading(-1e-6, c1, -846e6, f_out, 16, 50e6)
+    assert into[0] > 0 > out[0]
+    assert into[2] > into[3] and out[2] < out[3]
+    rising = spur.monitor_reading(1e-6, c1, 846e6, f_out, 16, 50e6)
+    assert rising[0] == pytest.approx(into[0], rel=0.1)
+
+
+def test_monitor_reading_stops_at_the_longest_window():
+    print("spur_match: a current too small for 32 counts is read on the last window")
+    reading, window, first, second = spur.monitor_reading(1e-9, 68e-12, -846e6, 800e6, 16, 50e6, window_max=1024)
+    assert window == 1024
+    assert abs(first - second) < spur.COUNT_STOP
+
+
+def test_monitor_reading_missing_input_fails():
+    print("spur_match: no current, no KVCO or no C1 fails")
+    for args in [(0.0, 68e-12, -846e6), (1e-6, 0.0, -846e6), (1e-6, 68e-12, 0.0), (None, 68e-12, -846e6),
+                 (1e-6, 68e-12, float("nan"))]:
+        with pytest.raises(BenchError):
+            spur.monitor_reading(*args, 800e6, 16, 50e6)
+
+
+def test_start_of_the_run():
+    print("spur_match: static offset and VCTRL shift scale with the current and the pumps")
+    assert spur.static_offset(1e-6, 12.5e-6, 20e-9) == pytest.approx(1.6e-9)
+    assert spur.static_offset(2e-6, 12.5e-6, 20e-9) == pytest.approx(3.2e-9)
+    assert spur.static_offset(1e-6, 25e-6, 20e-9) == pytest.approx(0.8e-9)
+    assert spur.vctrl_shift(1e-6, 12.5e-6, 25e-6, 6.4e3) == pytest.approx(12.8e-3)
+    assert spur.vctrl_shift(1e-6, 25e-6, 12.5e-6, 6.4e3) == pytest.approx(3.2e-3)
+    with pytest.raises(BenchError):
+        spur.static_offset(1e-6, 0.0, 20e-9)
+    with pytest.raises(BenchError):
+        spur.vctrl_shift(1e-6, 12.5e-6, None, 6.4e3)
+
+
+def pump_text(**changes):
+    # VX is 5.2 kohm parallel 1.7 pF
+    y_low = 1 / 5.2e3 + 2j * math.pi * 1e3 * 1.7e-12
+    y_high = 1 / 5.2e3 + 2j * math.pi * 2e8 * 1.7e-12
+    values = {"int_off": 1e-9, "prop_off": -2e-9, "int_up": -15.0e-6, "int_dn": 15.6e-6,
+              "prop_up": -30.2e-6, "prop_dn": 29.8e-6, "zr_low": (1 / y_low).real, "zi_low": (1 / y_low).imag,
+              "zr_high": (1 / y_high).real, "zi_high": (1 / y_high).imag}
+    values.update(changes)
+    return "\n".join(f"{name} = {value:.9e}" for name, value in values.items() if value is not None)
+
+
+def test_pump_values():
+    print("spur_match: pump currents from the three states, R and C2 from VX's impedance")
+    values = spur.pump_values(pump_text())
+    assert values["int"] == pytest.approx(0.5 * (15.001e-6 + 15.599e-6))
+    assert values["prop"] == pytest.approx(0.5 * (30.198e-6 + 29.802e-6))
+    assert values["r"] == pytest.approx(5.2e3, rel=1e-6)
+    assert values["c2"] == pytest.approx(1.7e-12, rel=1e-6)
+
+
+def test_pump_values_reject_bad_runs():
+    print("spur_match: a missing state, a dead pump or a VX that is no R parallel C fails")
+    for text in [pump_text(int_dn=None), pump_text(prop_up=-2e-9, prop_dn=-2e-9), pump_text(zr_low=-5.2e3),
+                 pump_text(zi_high=None), "int_off = garbled"]:
+        with pytest.raises((BenchError, ValueError)):
+            spur.pump_values(text)
+
+
+def test_pump_deck_reads_every_state():
+    print("spur_match: the pump deck holds VCTRL at the lock and reads three states and VX's impedance")
+    deck = spur.pump_deck(ENV, 0.6418)
+    assert "VCTRL vctrl 0 0.64180" in deck
+    assert deck.count("\nop\n") == 3
+    for name in ("int_off", "int_up", "int_dn", "prop_off", "prop_up", "prop_dn", "zr_low", "zi_high"):
+        assert f'echo "{name} = ' in deck
+    assert "IVX 0 vx dc 0 ac 1" in deck
+    assert "set num_threads=1" in deck
+
+
+def test_pole_deck_steps_vx_in_the_kept_band():
+    print("spur_match: the pole deck runs the kept band at the lock's VCTRL and steps VX after the settling")
+    lock = {"band": 18, "vctrl": 0.6418, "vpre": 0.6415}
+    deck = spur.pole_deck(ENV, lock)
+    assert "set kept = 18" in deck
+    assert "alter vofs dc = 0.000300" in deck
+    step = [line for line in deck.splitlines() if line.startswith("IVX")]
+    assert step == ["IVX 0 vx pwl(0 0 4.0000e-08 0 4.0100e-08 5e-06)"]
+    assert deck.index("IVX") < deck.index(".control")
+
+
+def test_ripple_gain_known_answer():
+    print("spur_match: the ripple gain is C1's reactance at fREF when R is negligible, less the bias pole")
+    w = 2 * math.pi * 50e6
+    assert spur.ripple_gain(15e-6, 30e-6, 1e-3, 1e-12, 68e-12, 0.0) == pytest.approx(1 / (w * 68e-12), rel=1e-4)
+    slow = spur.ripple_gain(15e-6, 30e-6, 1e-3, 1e-12, 68e-12, 1 / w)
+    assert slow == pytest.approx(1 / (w * 68e-12) / math.sqrt(2), rel=1e-4)
+    # twice the proportional current doubles the resistor's share
+    one = spur.ripple_gain(15e-6, 30e-6, 5.2e3, 1e-15, 1e-6, 0.0)
+    two = spur.ripple_gain(15e-6, 60e-6, 5.2e3, 1e-15, 1e-6, 0.0)
+    assert one == pytest.approx(2 * 5.2e3, rel=1e-3)
+    assert two == pytest.approx(2 * one, rel=1e-3)
