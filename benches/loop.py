@@ -32,8 +32,10 @@ MAX_STEP = 1 / F_TARGET / 50
 OSC_SETTLE = 40e-9
 OSC_PERIODS = 5
 # The band search only ranks the codes, so its runs are timed sooner and with longer steps.
+# A code below SEARCH_F_MIN reads as no frequency, which ranks it below the target all the same.
 SEARCH_SETTLE = 20e-9
 SEARCH_STEP = 50e-12
+SEARCH_F_MIN = 0.6 * F_TARGET
 FREQ_TOLERANCE = 1e-3
 # Transistor run: the ring runs with the pumps off until the band bank's off plates have
 # settled from its start (they take about 150 ns at ss_105C_1v71), then VCTRL is moved onto
@@ -171,7 +173,7 @@ def search_deck(env):
     # Band search and secant steps in one process, so that the models are read once. Values
     # pass between runs in shell variables, because every run starts a plot of its own.
     vdd = env["vdd"]
-    t_search = SEARCH_SETTLE + (OSC_PERIODS + 1) / (0.4 * F_TARGET)
+    t_search = SEARCH_SETTLE + (OSC_PERIODS + 1) / SEARCH_F_MIN
     t_secant = OSC_SETTLE + (OSC_PERIODS + 1) / (0.6 * F_TARGET)
     lines = osc_deck(env, "loop bench band search and secant steps")
 
@@ -255,7 +257,7 @@ def search_result(runs):
             if freq > 0:
                 print(f"loop: band {run['band']} at VPRE runs at {freq / 1e6:.1f} MHz", flush=True)
             else:
-                print(f"loop: band {run['band']} at VPRE runs below {0.4 * F_TARGET / 1e6:.0f} MHz", flush=True)
+                print(f"loop: band {run['band']} at VPRE runs below {SEARCH_F_MIN / 1e6:.0f} MHz", flush=True)
     state, band = om.search({code: run["freq"] for code, run in search.items()}, F_TARGET, BAND_BITS)
     if state != "kept":
         raise BenchError(f"the band search stopped before band {band} was measured")

@@ -191,7 +191,7 @@ def pole_deck(env, lock):
     lines = loop.osc_deck(env, "spur match bias pole run")
     lines.insert(lines.index(".control"),
                  f"IVX 0 vx pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + 0.1e-9:.4e} {STEP_CURRENT:.4g})")
-    lines += [f"set kept = {lock['band']}"] + loop.band_levels("kept", vdd)
+    lines += ["set wr_singlescale", "set wr_vecnames", f"set kept = {lock['band']}"] + loop.band_levels("kept", vdd)
     lines += [f"alter vofs dc = {lock['vctrl'] - lock['vpre']:.6f}",
               f"tran 10p {stop:.4e} 0 {loop.MAX_STEP:.4g}",
               "let ring = v(outp) - v(outn)",
