@@ -1651,3 +1651,71 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+Loop bench setting the sign-off run's wall time
+-----------------------------------------------
+
+In the whole sign-off run of this edition the loop bench took 60.4 minutes at
+tt_025C_1v80, more than any other bench corner, with three ngspice runs at a
+time. Its logs show where the time went: eleven oscillator runs one after
+another, each reading the models (15 minutes), the transistor run of 498 ns at a
+25 ps step (36 minutes), one behavioural run of 4.57 us at 100 ps that held both
+the settling and the leak windows (26 minutes), and the model fit, nine decks
+one at a time beside them (45 minutes). The one-process band search and the
+separate leak run of an earlier version had been lost in a merge.
+
+The bench now runs every deck on two workers, so at most two ngspice runs at a
+time, and starts the fit at once instead of after the lock point. The band
+search and the secant steps are one ngspice process again, and so are the three
+VBN and VBP gain runs. The search runs stop at 480 MHz instead of 320 MHz,
+which ranks a slower code the same. The settling run ends 20 ns after PUMP_EN
+falls, and the leak windows have a behavioural run of their own that starts
+with the pumps off and takes 1 ns steps, with the FB edges read from the phase
+node. Under ``signoff sim`` at tt_025C_1v80 (run folder /work/runs/loop2/tt_a,
+schematic, load average 12 to 17 from other runs on 8 cores) the bench took
+41.1 minutes and 45.0 minutes of CPU. The band search took 7.0 minutes, the
+transistor run 22.4, the gain runs 3.9, the settling run 7.9 and the leak run
+2.6, and the fit took 33.8 minutes of its own.
+
+A 40 ps step in the transistor run was tried and dropped. On the same deck
+(/work/runs/loop2/e1, tt_025C_1v80, stopped after the fix) the ring ran 0.24%
+slower after the pre-roll, and the VCTRL fix then overshot the target by
+1.6 MHz against 0.6 MHz at 25 ps. The transistor run keeps its 25 ps step and
+its 150 ns pre-roll, which the plates of the band bank need at ss_105C_1v71.
+
+Model agreement against the transistor run's first cycles
+---------------------------------------------------------
+
+The transistor run of the whole sign-off run (tt_025C_1v80 and ss_105C_1v71,
+schematic) was read again for the frequency of CLKOUT over 10 ns windows. After
+the VCTRL fix the ring sat within 0.6 MHz of 800 MHz, and once PUMP_EN rose it
+ran 0.5 to 1 MHz fast for 100 to 200 ns at both corners while VCTRL moved by
+less than 0.1 mV, so the push came through the proportional path (VBP fell by
+about 0.6 mV at tt). FB therefore walked on
+past zero to +58 ps (tt) and +37 ps (ss), where the model, started on the same
+first error, settles towards zero, which gives model_error_pct of 113% and 153%.
+Starting the model at the frequency read before the window (VCTRL from the
+fitted ring at 800.468 and 799.504 MHz, model/agreement.py run on the saved
+files in /work/runs/loop2/agree) gave 21% at tt but 311% at ss, because
+at ss_105C_1v71 that reading was taken while VBP still settled from the fix (the
+ring rose from 798 to 800 MHz over the 30 ns count), so that is no fix. The
+push at PUMP_EN is not in the model, and its source in the pumps or the PFD was
+not found. The bench in this edition gave 103.09% at tt_025C_1v80
+(/work/runs/loop2/tt_a).
+
+Spur prediction above the monitor's formula
+-------------------------------------------
+
+The spur_match bench runs the transistor loop with 1 uA injected into C1 from
+the start of its lock window, started at the static phase offset that current
+needs (I T_REF / I_int, 1304 ps at tt) and with VCTRL raised by the
+proportional pump's mean current through the loop resistor (10.43 mV), so ten
+reference cycles suffice. FB stayed within 1206 to 1292 ps of REF over the
+window. At tt_025C_1v80 (``signoff sim``, /work/runs/loop2/sm_tt, schematic)
+the run gave a reference spur of -19.89 dBc, and the monitor's formula on its
+reading of the current (1018.87 nA over 364 cycles), Kr at the lock
+(1.0576 /V) and a ripple gain of 3623 ohm gave -24.09 dBc. The error of
+4.2 dB misses the 3 dB stretch row. The ripple gain takes the bias generator as
+one pole fitted to the ring's response to a step into VX (0.212 ns). A
+response through VBN that is faster than the static gain, with VBP following
+later, would raise the spur above that model, but this was not checked.
