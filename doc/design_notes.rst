@@ -1675,7 +1675,13 @@ node. Under ``signoff sim`` at tt_025C_1v80 (run folder /work/runs/loop2/tt_a,
 schematic, load average 12 to 17 from other runs on 8 cores) the bench took
 41.1 minutes and 45.0 minutes of CPU. The band search took 7.0 minutes, the
 transistor run 22.4, the gain runs 3.9, the settling run 7.9 and the leak run
-2.6, and the fit took 33.8 minutes of its own.
+2.6, and the fit took 33.8 minutes of its own. At ff_n40C_1v89
+(/work/runs/loop2/ff_a, load average 11 to 14) the bench took 41.7 minutes and
+64.6 minutes of CPU, of which the fit took 41.6 minutes of wall time. The fit
+now sets the bench's time, and the transistor run is the next largest part.
+Every loop row that was met stayed met at both corners, and model_agreement
+read 103.09% at tt and 25.09% at ff. The bench was not run at ss_105C_1v71 in
+this form.
 
 A 40 ps step in the transistor run was tried and dropped. On the same deck
 (/work/runs/loop2/e1, tt_025C_1v80, stopped after the fix) the ring ran 0.24%
