@@ -1721,7 +1721,9 @@ window. At tt_025C_1v80 (``signoff sim``, /work/runs/loop2/sm_tt, schematic)
 the run gave a reference spur of -19.89 dBc, and the monitor's formula on its
 reading of the current (1018.87 nA over 364 cycles), Kr at the lock
 (1.0576 /V) and a ripple gain of 3623 ohm gave -24.09 dBc. The error of
-4.2 dB misses the 3 dB stretch row. The ripple gain takes the bias generator as
+4.2 dB misses the 3 dB stretch row. At ff_n40C_1v89 (/work/runs/loop2/sm_ff)
+the run gave -19.93 dBc against -24.15 dBc, 4.23 dB, with a fitted bias pole
+below 1 ps. The ripple gain takes the bias generator as
 one pole fitted to the ring's response to a step into VX (0.212 ns). A
 response through VBN that is faster than the static gain, with VBP following
 later, would raise the spur above that model, but this was not checked.
