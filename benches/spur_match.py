@@ -28,7 +28,7 @@ GAIN_UNIT = 1.0
 CURRENT_UNIT = 10e-12
 C1_UNIT = 0.1e-12
 # the reading's window grid, its defaults and the count difference it stops at
-WINDOW_BASES = (64, 76, 91, 108)
+WINDOW_BASES = (64, 70, 76, 83, 91, 99, 108, 117)
 WINDOW_MIN = 64
 WINDOW_MAX = 16384
 COUNT_STOP = 32
@@ -57,7 +57,7 @@ def register_value(value, unit, name):
 
 
 def window_grid(window_min=WINDOW_MIN, window_max=WINDOW_MAX):
-    # 64, 76, 91 and 108 times a power of two, from WINDOW_MIN rounded up to WINDOW_MAX
+    # 64 cycles times 2^(k/8), rounded as the logic rounds it, from WINDOW_MIN rounded up to WINDOW_MAX
     grid = sorted(base << shift for shift in range(16) for base in WINDOW_BASES)
     windows = [window for window in grid if window_min <= window <= window_max]
     if not windows:
@@ -66,12 +66,12 @@ def window_grid(window_min=WINDOW_MIN, window_max=WINDOW_MAX):
 
 
 def monitor_counts(current, c1, kvco, f_out, n_div, f_ref, window, offset=0.0):
-    # Whole FB periods in the two windows of W reference cycles from the PUMP_EN fall, on a
+    # FB half periods in the two windows of W reference cycles from the PUMP_EN fall, on a
     # linear drift of the ring's frequency by KVCO I / C1. FB lags REF by offset at the fall.
     slope = kvco * current / c1
 
     def periods(t):
-        return math.floor((f_out * (t - offset) + 0.5 * slope * (t - offset) ** 2) / n_div)
+        return math.floor(2 * (f_out * (t - offset) + 0.5 * slope * (t - offset) ** 2) / n_div)
 
     period = 1 / f_ref
     start, middle, end = periods(0.0), periods(window * period), periods(2 * window * period)
@@ -95,8 +95,8 @@ def monitor_reading(current, c1, kvco, f_out, n_div, f_ref, offset=0.0, window_m
         first, second = monitor_counts(current, c1, kvco, f_out, n_div, f_ref, window, offset)
         if abs(first - second) >= COUNT_STOP:
             break
-    # I = C1 N fREF^2 (c1 - c2) / (KVCO W^2), KVCO taken as -df/dV
-    reading = c1 * n_div * f_ref ** 2 * (first - second) / (-kvco * window ** 2)
+    # I = C1 N fREF^2 (c1 - c2) / (2 KVCO W^2) on half-period counts, KVCO taken as -df/dV
+    reading = c1 * n_div * f_ref ** 2 * (first - second) / (2 * -kvco * window ** 2)
     return reading, window, first, second
 
 

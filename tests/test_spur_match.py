@@ -67,20 +67,20 @@ def test_register_rounding():
 
 def test_window_grid():
     print("spur_match: the reading's window grid, WINDOW_MIN rounded up")
-    assert spur.window_grid()[:6] == [64, 76, 91, 108, 128, 152]
+    assert spur.window_grid()[:10] == [64, 70, 76, 83, 91, 99, 108, 117, 128, 140]
     assert spur.window_grid()[-1] == 16384
-    assert spur.window_grid(70, 200) == [76, 91, 108, 128, 152, 182]
+    assert spur.window_grid(71, 200) == [76, 83, 91, 99, 108, 117, 128, 140, 152, 166, 182, 198]
     with pytest.raises(BenchError):
-        spur.window_grid(110, 120)
+        spur.window_grid(118, 127)
 
 
 def test_monitor_reading_known_answer():
     print("spur_match: the reading of 1 uA on a linear drift, within the count quantisation")
-    # Kr 1.0575 at 800 MHz, C1 68 pF: the FB count falls by about 1.24 a window of 64 squared
+    # Kr 1.0575 at 800 MHz, C1 68 pF: the FB half-period count falls by about 2.5 a window of 64 squared
     c1, kvco, f_out = 68e-12, -846e6, 800e6
     reading, window, first, second = spur.monitor_reading(1e-6, c1, kvco, f_out, 16, 50e6)
     assert first - second >= spur.COUNT_STOP
-    expected = math.sqrt(spur.COUNT_STOP * c1 * 16 * 50e6 ** 2 / (-kvco * 1e-6))
+    expected = math.sqrt(spur.COUNT_STOP * c1 * 16 * 50e6 ** 2 / (2 * -kvco * 1e-6))
     assert window == min(w for w in spur.window_grid() if w >= expected * 0.98)
     assert reading == pytest.approx(1e-6, rel=2 / spur.COUNT_STOP)
     # twice the current reads twice as much, on a shorter window
