@@ -2056,3 +2056,18 @@ below 1 ps. The ripple gain takes the bias generator as
 one pole fitted to the ring's response to a step into VX (0.212 ns). A
 response through VBN that is faster than the static gain, with VBP following
 later, would raise the spur above that model, but this was not checked.
+
+C2 held at six units as a remedy for the low bandwidth at N = 8
+----------------------------------------------------------------
+
+After the fit's VX step was moved into its own run, the model bench at
+ff_n40C_1v89 (run model2/after_ff) gave 1.474 MHz at N = 8 against the
+1.5 MHz floor. Tying the enables of the fifth and sixth C2 units high, so that
+C2 never falls below six units, was evaluated on the model with the fitted
+parameter sets of tt, ss and ff. It gives 1.513 MHz at ff with 1.381 dB of
+peaking, but it raises the highest bandwidth at ss_105C_1v71 from 3.134 to
+3.378 MHz against the 3.5 MHz ceiling. The gain over the floor (0.013 MHz) is
+smaller than the movement that the fit's timing windows alone cause, so the
+change was not made, and the row stays open. Adding pump or resistor units in
+place of C2 breaks the ceiling at ss. The remedy that holds is in the ring, as
+the previous note says.
