@@ -7,6 +7,7 @@ import json
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +21,7 @@ import loop  # noqa: E402
 import noisemeasure as nm  # noqa: E402
 import paramset  # noqa: E402
 import pllmeasure as pm  # noqa: E402
-from spicerun import BenchError, corner, finish, preamble, start_ngspice  # noqa: E402
+from spicerun import BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
 
 # model/noise.py shares this script's name, so it is loaded under another
 _spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise.py")
@@ -32,9 +33,11 @@ DIVM = N_DIV // 2 - 4
 F_TARGET = N_DIV * fit.F_REF
 T_TARGET = 1 / F_TARGET
 
-# band search at VPRE: each trial counts two periods after the ring has started
-SEARCH_STOP = 14e-9
+# Band search at VPRE: each trial counts two periods after the ring has started. A trial that
+# gives fewer periods reads as slower than the target, which is its answer, so it stops when a
+# ring at the target has given them.
 SEARCH_FROM = 6e-9
+SEARCH_STOP = SEARCH_FROM + 3.5 * T_TARGET
 SEARCH_STEP = 25e-12
 # the final code and the next slower one, timed as the search trials but over more periods
 CHOICE_STOP = 20e-9
@@ -49,12 +52,14 @@ KR_GUESS = 1.0
 # after the start. After the kicks come series steps on VBN and VBP and a current step into VX,
 # all on the kicked side.
 KICK_STEP = T_TARGET / 50
-KICK_START = 35e-9
-KICKS = 24
+# The copy takes the drift of the ring's start out of the kicks, so they start while VBP still
+# settles. The first 16 of the 24 kicks of a tt run gave its jitter 2% lower, its ring share 9%.
+KICK_START = 20e-9
+KICKS = 16
 # Each kick lands about 0.618 of a cycle after the one before, so that the kicks spread over the
 # cycle whatever the ring's exact period; their signs alternate, so that their pull on the
-# kicked side's bias lines does not build up.
-KICK_GAP = (6 + (math.sqrt(5) - 1) / 2) * T_TARGET
+# kicked side's bias lines does not build up. The gap leaves two settled edges after each kick.
+KICK_GAP = (5 + (math.sqrt(5) - 1) / 2) * T_TARGET
 KICK_SETTLE = 3
 KICK_CHARGE = 1e-15
 KICK_RISE = 3e-12
@@ -62,7 +67,8 @@ KICK_FLAT = 4e-12
 BIAS_STEP = 5e-3
 STEP_LENGTH = 10e-9
 STEP_SETTLE = 3e-9
-# the kicked side's bias lines take about 10 ns to recover from a step on the ring's side
+# The kicked side's bias lines take about 10 ns to recover from a step on the ring's side. With
+# 5 ns, and 9 ns steps, a tt run read K_P 9% lower and Kr 8% higher.
 STEP_RECOVERY = 10e-9
 # Kr at the lock is the static one, from the ring's sensitivities to VBN and VBP and those lines'
 # slopes on VCTRL at the operating point. A step of VCTRL reads high for tens of ns while the
@@ -71,6 +77,9 @@ VCTRL_STEP = 0.01
 VX_CURRENT = fit.VX_STEP_CURRENT
 VX_SPAN = fit.BIAS_SPAN
 COPY = "_r"
+
+# the fit's block runs end with the PFD probe's cycles, REF and FB in either order
+PFD_STOP = (2 * len(fit.PFD_LAGS) + 1) * fit.PFD_CYCLE
 
 # bias points through the cycle for .noise, and the sweep
 SNAPSHOTS = 16
@@ -90,7 +99,7 @@ def schedule():
     vbn_at = kick_times()[-1] + KICK_GAP
     vbp_at = vbn_at + STEP_LENGTH + STEP_RECOVERY
     vx_at = vbp_at + STEP_LENGTH + STEP_RECOVERY
-    return {"vbn": vbn_at, "vbp": vbp_at, "vx": vx_at, "stop": vx_at + VX_SPAN + 5e-9}
+    return {"vbn": vbn_at, "vbp": vbp_at, "vx": vx_at, "stop": vx_at + VX_SPAN + 2e-9}
 
 
 # Ring subcircuit: the stages and their nodes, from the cells that the netlist names
@@ -129,25 +138,51 @@ def subckts(paths):
 
 
 def ring_stages(env, ring_cell):
-    # the ring's stages are its instances of a cell with INP, INN, OUTP and OUTN ports
-    cells = subckts(netlist_files(env))
+    return stages_of(subckts(netlist_files(env)), ring_cell)
+
+
+def stages_of(cells, ring_cell):
+    # The ring's stages are its instances of a cell with INP, INN, OUTP and OUTN ports. A flat
+    # extracted ring has none, and its stages are traced from its OUTP and OUTN ports instead.
     if ring_cell not in cells:
         raise BenchError(f"no subcircuit {ring_cell} in the netlist")
+    ring_ports = cells[ring_cell]["ports"]
+    if "OUTP" not in ring_ports or "OUTN" not in ring_ports:
+        raise BenchError(f"{ring_cell} has no OUTP and OUTN ports")
     stages = []
     for name, nodes, cell in cells[ring_cell]["instances"]:
         ports = cells.get(cell, {}).get("ports", [])
         if {"INP", "INN", "OUTP", "OUTN"} <= set(ports) and len(ports) == len(nodes):
             stages.append({"name": name, "nodes": dict(zip(ports, nodes))})
+    if not stages:
+        stages = traced_stages(cells[ring_cell]["instances"], ring_ports)
     if len(stages) < 3:
         raise BenchError(f"found {len(stages)} ring stages in {ring_cell}")
-    ring_ports = cells[ring_cell]["ports"]
-    if "OUTP" not in ring_ports or "OUTN" not in ring_ports:
-        raise BenchError(f"{ring_cell} has no OUTP and OUTN ports")
     measured = [stage for stage in stages if stage["nodes"]["OUTP"] == "OUTP" and stage["nodes"]["OUTN"] == "OUTN"]
     if len(measured) != 1:
         raise BenchError("cannot tell which stage drives OUTP and OUTN")
     nodes = sorted({stage["nodes"][port] for stage in stages for port in ("OUTP", "OUTN")})
     return {"stages": stages, "measured": measured[0], "nodes": nodes}
+
+
+def traced_stages(instances, ports):
+    # Walk back from OUTP and OUTN through the input pairs, the two nfets whose drains are a
+    # stage's outputs and whose sources meet on a tail that is no port. The gate of the one on
+    # OUTN is INP. The walk ends where it comes back to OUTP and OUTN, either way round.
+    fets = [(nodes[0], nodes[1], nodes[2]) for _, nodes, cell in instances if "nfet" in cell and len(nodes) == 4]
+    stages = []
+    outp, outn = "OUTP", "OUTN"
+    for _ in range(16):
+        pairs = [(on_n[1], on_p[1]) for on_n in fets for on_p in fets
+                 if on_n[0] == outn and on_p[0] == outp and on_n[2] == on_p[2] and on_n[2] not in ports]
+        if len(pairs) != 1:
+            raise BenchError(f"found {len(pairs)} input pairs driving {outp} and {outn}")
+        inp, inn = pairs[0]
+        stages.append({"name": f"stage_{outp.lower()}", "nodes": {"INP": inp, "INN": inn, "OUTP": outp, "OUTN": outn}})
+        if {inp, inn} == {"OUTP", "OUTN"}:
+            return stages
+        outp, outn = inp, inn
+    raise BenchError("the input pairs from OUTP and OUTN do not close a ring")
 
 
 def inner(instance, node):
@@ -157,14 +192,20 @@ def inner(instance, node):
 
 # Kick run: band search, tuning slope, the kicks and the bias steps in one ngspice process
 
-def ring_side(top, band, offset):
-    # sources and instances of the bias generator, ring and buffers as the fit's ring runs have
-    # them, the ring's bias through series sources for the steps of the kick run
+def ring_side(top, band, offset, vdd):
+    # The bias generator, ring, buffers, pumps and hold cell as the fit's ring runs have them,
+    # the ring's bias through series sources for the steps of the kick run. The idle PFD is left
+    # out and its outputs hold the pumps off, as in the fit's block runs. HOLD is low as in lock,
+    # so the integral pump's output sits on VCTRL.
     ring = top.find("ring")[0]
-    lines = top.port_sources(band, DIVM, {"HOLD": "{vdd}", "CLK_EN": "{vdd}"})
-    lines += fit.vctrl_sources(offset)
+    pfd = top.find("pfd")[0]
+    lines = top.port_sources(band, DIVM, {"CLK_EN": "{vdd}"})
+    lines += ["EVPRE vpre_copy 0 VPRE 0 1", f"VOFF VCTRL vpre_copy {offset}"]
+    lines += [f"V{port} {top.node(pfd, port)} 0 {level}"
+              for port, level in (("UP", 0), ("UPB", vdd), ("DN", 0), ("DNB", vdd))]
     lines += [f"VRUN {top.node(ring, 'RUN')} 0 pwl(0 0 1n 0 1.1n {{vdd}})", "CLOAD CLKOUT 0 200f"]
-    kept = [name for name in top.instances if name not in fit.skip_for_ring(top, keep_dividers=False)]
+    skip = fit.skip_for_ring(top, keep_dividers=False) | {pfd}
+    kept = [name for name in top.instances if name not in skip]
     lines += [top.line(name, {"VBN": "vbn_ring", "VBP": "vbp_ring"} if name == ring else None) for name in kept]
     return lines, kept
 
@@ -176,7 +217,7 @@ def operating_point_deck(env, top):
     # nothing each took seconds of gmin stepping, so this run finds it once for the others.
     ring = top.find("ring")[0]
     lines = [preamble("noise bench operating point", env, top=False)]
-    side, _ = ring_side(top, 0, 0)
+    side, _ = ring_side(top, 0, 0, env["vdd"])
     lines += side
     lines += [f"VSBN vbn_ring {top.node(ring, 'VBN')} 0", f"VSBP vbp_ring {top.node(ring, 'VBP')} 0"]
     lines += fit.control_head()
@@ -190,10 +231,9 @@ def search_deck(env, top, guess):
     outp, outn = top.node(ring, "OUTP"), top.node(ring, "OUTN")
     bits = len(top.bands)
     lines = [preamble("noise bench search run", env, top=False)]
-    side, _ = ring_side(top, 0, 0)
+    side, _ = ring_side(top, 0, 0, env["vdd"])
     lines += side
     lines += [f"VSBN vbn_ring {top.node(ring, 'VBN')} 0", f"VSBP vbp_ring {top.node(ring, 'VBP')} 0"]
-    lines += [f".nodeset v({node})={value:.6g}" for node, value in bias_guess(top, guess).items()]
     lines += fit.control_head()
     lines += ["op", "echo \"vpre = $&v(VPRE)\" > values.txt"]
 
@@ -237,7 +277,8 @@ def search_deck(env, top, guess):
               f"let offset = ln($f_band / {F_TARGET:.6e}) / {KR_GUESS}",
               "echo \"band = $band\" >> values.txt", "echo \"f_band = $f_band\" >> values.txt",
               "echo \"offset = $&offset\" >> values.txt", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    # the operating point run has the same circuit
+    return with_nodesets("\n".join(lines) + "\n", guess)
 
 
 def operating_point(path):
@@ -255,6 +296,42 @@ def operating_point(path):
     return voltages
 
 
+def split_deck(deck):
+    # the circuit and the control block of a deck
+    if deck.count("\n.control") != 1:
+        raise BenchError("the deck needs exactly one control block")
+    return deck.split("\n.control", 1)
+
+
+def operating_point_only(deck):
+    # the deck's circuit with only its operating point, which KLU finds in seconds
+    head, _ = split_deck(deck)
+    if ".option klu" not in head.lower():
+        head += "\n.option klu"
+    return "\n".join([head] + fit.control_head() + ["op", "print all > op.txt", ".endc", ".end"]) + "\n"
+
+
+def with_nodesets(deck, voltages):
+    # Every node of the deck's own operating point as a nodeset, but those that a source sets.
+    # Without them every op, noise and ac of the deck repeated seconds of gmin stepping.
+    head, control = split_deck(deck)
+    driven = set()
+    for line in head.splitlines()[1:]:
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0] in "vVeE":
+            driven.add(fields[1].lower())
+        elif fields and fields[0].lower() == ".nodeset":
+            driven.add(fields[1].split("(", 1)[-1].split(")", 1)[0].lower())
+    lines = [f".nodeset v({node})={value:.6g}" for node, value in voltages.items() if node.lower() not in driven]
+    return "\n".join([head] + lines) + "\n.control" + control
+
+
+def run_settled(deck, folder):
+    # the deck from its own operating point, found by a short run first
+    run_ngspice(operating_point_only(deck), folder / "op")
+    run_ngspice(with_nodesets(deck, operating_point(folder / "op" / "op.txt")), folder)
+
+
 def bias_guess(top, guess):
     # the bias generator's own nodes and outputs from an operating point
     bias = top.find("bias")[0]
@@ -264,6 +341,44 @@ def bias_guess(top, guess):
     if len(chosen) < len(outputs) + 5:
         raise BenchError("the search run's operating point misses the bias generator's nodes")
     return chosen
+
+
+# Block runs: the fit's, up to the end of its PFD probe
+
+def blocks_deck(env, top):
+    # The budget takes the pumps, R, C2, C1 and the PFD's reset pulse from the fit's block runs,
+    # and none of the wake from standby that fills the rest of their transient, so it stops
+    # after the PFD probe.
+    lines = fit.blocks_deck(env, top).splitlines()
+    trans = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(trans) != 1 or len(lines[trans[0]].split()) < 3:
+        raise BenchError("the fit's block runs no longer end in one transient")
+    fields = lines[trans[0]].split()
+    fields[2] = f"{PFD_STOP:.4e}"
+    lines[trans[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def block_values(text):
+    # pumps, R and C2 at the ends of M, and C1, as the fit reads them
+    values = {}
+    for segments in fit.SEGMENT_RANGE:
+        for pump in ("int", "prop"):
+            off = printed(text, f"{pump}_off_{segments}")
+            up = -(printed(text, f"{pump}_up_{segments}") - off)
+            down = printed(text, f"{pump}_dn_{segments}") - off
+            if up <= 0 or down <= 0:
+                raise BenchError(f"{pump} pump at M = {segments}: UP {up:.3e} A, DN {down:.3e} A")
+            values[f"{pump}_{segments}"] = 0.5 * (up + down)
+        z_low = complex(printed(text, f"zr_low_{segments}"), printed(text, f"zi_low_{segments}"))
+        z_high = complex(printed(text, f"zr_high_{segments}"), printed(text, f"zi_high_{segments}"))
+        values[f"r_{segments}"], values[f"c2_{segments}"] = fm.resistor_and_capacitor(1e3, z_low, 2e8, z_high)
+        y_c1 = 1 / complex(printed(text, f"c1r_{segments}"), printed(text, f"c1i_{segments}"))
+        values["c1"] = y_c1.imag / (2 * math.pi * 1e6)
+        print(f"noise: M = {segments}: integral pump {values[f'int_{segments}'] * 1e6:.2f} uA, proportional "
+              f"{values[f'prop_{segments}'] * 1e6:.2f} uA, R {values[f'r_{segments}'] / 1e3:.3f} kohm, "
+              f"C2 {values[f'c2_{segments}'] * 1e12:.3f} pF", flush=True)
+    return values
 
 
 # Kick run: the kicks and steps on the ring beside its unkicked copy
@@ -291,7 +406,7 @@ def kick_deck(env, top, stages, band, offset, guess):
                 f"{at + STEP_LENGTH + 20e-12:.6e} 0)")
 
     lines = [preamble("noise bench kick run", env, top=False)]
-    side, kept = ring_side(top, band, offset)
+    side, kept = ring_side(top, band, offset, env["vdd"])
     lines += side
     lines += [f"VSBN vbn_ring {vbn} {step(plan['vbn'], BIAS_STEP)}",
               f"VSBP vbp_ring {vbp} {step(plan['vbp'], BIAS_STEP)}",
@@ -299,30 +414,32 @@ def kick_deck(env, top, stages, band, offset, guess):
               f"IVX 0 {vx} pwl(0 0 {plan['vx']:.6e} 0 {plan['vx'] + 0.1e-9:.6e} {VX_CURRENT:.4g})"]
 
     # the unkicked copy
-    shared = {"VDDA", "VSSA", top.node(bias, "VCTRL"), "PD", "CLK_EN"} | set(top.bands) | set(top.divm)
+    # the copy shares every node that a source sets, but runs from its own RUN
+    shared = {line.split()[1].upper() for line in side if line[0] in "VE"} - {top.node(ring, "RUN")}
     renamed = {}
     for name in kept:
         nodes = top.instances[name]["nodes"]
         rename = {port: node + COPY for port, node in nodes.items() if node not in shared}
-        renamed.update({node.lower(): node.lower() + COPY for node in rename.values()})
+        renamed.update({node.lower(): (node + COPY).lower() for node in nodes.values() if node not in shared})
         lines.append(name + COPY.upper()[1:] + top.line(name, rename)[len(name):])
     lines += [f"ERUN {top.node(ring, 'RUN')}{COPY} 0 {top.node(ring, 'RUN')} 0 1", f"CLOAD{COPY} CLKOUT{COPY} 0 200f"]
 
-    # Start both bias generators from the search run's operating point; from nothing the
-    # operating point of the two took a minute of gmin stepping. KLU cannot take a nodeset on
-    # a node that only sources and gates reach, so the ring and the inputs get none.
-    for node, value in bias_guess(top, guess).items():
-        lines.append(f".nodeset v({node})={value:.6g}")
-        copy = bias.lower() + COPY.upper()[1:].lower()
-        if node.startswith(bias.lower() + "."):
-            lines.append(f".nodeset v({copy}{node[len(bias):]})={value:.6g}")
-        elif node in renamed:
-            lines.append(f".nodeset v({renamed[node]})={value:.6g}")
     lines += fit.control_head()
     lines += [f"tran 10p {plan['stop']:.4e} 0 {KICK_STEP:.4g}"]
     probes = [f"v({node})" for node in kick_probes(top, stages).values()]
     lines += [f"wrdata kick.txt {' '.join(probes)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+
+    # Start both sides from the operating point run, which has the kicked side's circuit in band
+    # 0; from nothing the operating point of the two took a minute of gmin stepping.
+    start = dict(guess)
+    instances = {name.lower() for name in kept}
+    for node, value in guess.items():
+        instance, _, inside = node.partition(".")
+        if inside and instance in instances:
+            start[f"{instance}{COPY.upper()[1:].lower()}.{inside}"] = value
+        elif node in renamed:
+            start[renamed[node]] = value
+    return with_nodesets("\n".join(lines) + "\n", start)
 
 
 def kick_probes(top, stages):
@@ -626,41 +743,35 @@ def run(env, folder):
     print(f"noise: corner {env['name']}, estimate from .noise and the ring's impulse sensitivity", flush=True)
     folders = {name: folder / name for name in ("op", "search", "kick", "blocks", "ring_noise", "bias_noise")}
 
-    # two ngspice runs at a time: the search beside the fit's block runs, then the kicks beside
-    # the bias generator's noise, then the ring's noise
-    runs = []
-    try:
-        runs.append(start_ngspice(operating_point_deck(env, top), folders["op"]))
-        runs.append(start_ngspice(fit.blocks_deck(env, top), folders["blocks"]))
-        finish(runs[0], folders["op"])
+    # Two ngspice runs at a time: the fit's block runs beside the operating point and the search,
+    # then the kicks beside the bias generator's noise, then the ring's noise.
+    def stamp(text):
+        print(f"noise: {text} after {time.time() - started:.0f} s", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks_run = pool.submit(run_settled, blocks_deck(env, top), folders["blocks"])
+        run_ngspice(operating_point_deck(env, top), folders["op"])
         guess = operating_point(folders["op"] / "op.txt")
-        runs.append(start_ngspice(search_deck(env, top, guess), folders["search"]))
-        finish(runs[2], folders["search"])
+        run_ngspice(search_deck(env, top, guess), folders["search"])
         search = search_values(folders["search"])
-        print(f"noise: search run done after {time.time() - started:.0f} s: band {search['band']}, "
-              f"{search['f_band'] / 1e6:.2f} MHz at VPRE, VCTRL {search['vpre'] + search['offset']:.4f} V "
-              f"for {F_TARGET / 1e6:.0f} MHz", flush=True)
-        runs.append(start_ngspice(kick_deck(env, top, stages, search["band"], search["offset"], guess),
-                                  folders["kick"]))
-        finish(runs[1], folders["blocks"])
-        print(f"noise: block runs done after {time.time() - started:.0f} s", flush=True)
-        runs.append(start_ngspice(bias_noise_deck(env, top, search["band"], search["vpre"] + search["offset"], guess),
-                                  folders["bias_noise"]))
-        finish(runs[3], folders["kick"])
+        stamp(f"search run done: band {search['band']}, {search['f_band'] / 1e6:.2f} MHz at VPRE, "
+              f"VCTRL {search['vpre'] + search['offset']:.4f} V for {F_TARGET / 1e6:.0f} MHz")
+        kick_run = pool.submit(run_ngspice, kick_deck(env, top, stages, search["band"], search["offset"], guess),
+                               folders["kick"])
+        bias_run = pool.submit(run_settled, bias_noise_deck(env, top, search["band"],
+                                                            search["vpre"] + search["offset"], guess),
+                               folders["bias_noise"])
+        blocks_run.result()
+        stamp("block runs done")
+        kick_run.result()
         kick = analyse_kick(folders["kick"], top, stages, search)
-        print(f"noise: kick run done after {time.time() - started:.0f} s: {kick['f_lock'] / 1e6:.2f} MHz, "
-              f"{kick['k_vbn'] / 1e9:.3f} GHz/V on VBN, {kick['k_vbp'] / 1e9:.3f} GHz/V on VBP", flush=True)
-        runs.append(start_ngspice(ring_noise_deck(env, top, stages, kick), folders["ring_noise"]))
-        finish(runs[4], folders["bias_noise"])
-        finish(runs[5], folders["ring_noise"])
-        print(f"noise: noise runs done after {time.time() - started:.0f} s", flush=True)
-    finally:
-        for process in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+        stamp(f"kick run done: {kick['f_lock'] / 1e6:.2f} MHz, {kick['k_vbn'] / 1e9:.3f} GHz/V on VBN, "
+              f"{kick['k_vbp'] / 1e9:.3f} GHz/V on VBP")
+        ring_run = pool.submit(run_ngspice, ring_noise_deck(env, top, stages, kick), folders["ring_noise"])
+        bias_run.result()
+        ring_run.result()
+        stamp("noise runs done")
 
-    blocks = fit.analyse_blocks((folders["blocks"] / "values.txt").read_text(), folders["blocks"], env["vdd"])
+    blocks = block_values((folders["blocks"] / "values.txt").read_text())
     pfd = fit.analyse_pfd(folders["blocks"], env["vdd"])
     params, step_error = loop_params(blocks, kick)
     result = analyse_noise(folders["ring_noise"], folders["bias_noise"], kick, params, pfd["t_reset"],

@@ -18,6 +18,10 @@ _spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / 
 budget = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(budget)
 
+_bench_spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+bench = importlib.util.module_from_spec(_bench_spec)
+_bench_spec.loader.exec_module(bench)
+
 CASES = ROOT / "tests" / "cases"
 PARAMS = {"f_ref": 50e6, "i_int": 8e-6, "ip_unit": 4e-6, "r_unit": 44e3, "c1": 60e-12,
           "c2_fixed": 0.05e-12, "c2_unit": 0.21e-12, "t_bias_pole": 3e-9}
@@ -252,3 +256,125 @@ def test_figure_of_merit():
     print("1 ps at 1 mW is -240 dB")
     assert budget.figure_of_merit(1e-12, 1e-3) == pytest.approx(-240.0)
     assert budget.figure_of_merit(1e-12, 10e-3) == pytest.approx(-230.0)
+
+
+DECK = """noise bench test deck
+VVDDA VDDA 0 1.8
+EQ0 q_vx 0 VX 0 1
+XBIAS VCTRL VX VBN VDDA 0 bias
+.nodeset v(vbn)=0.9
+.control
+set num_threads=1
+op
+.endc
+.end
+"""
+
+
+def test_nodesets_skip_driven_and_set_nodes():
+    print("every node of the operating point becomes a nodeset, but those that a source or the deck sets")
+    voltages = {"vdda": 1.8, "q_vx": 0.64, "vx": 0.64, "vbn": 0.91, "xbias.n1": 0.333333333}
+    deck = bench.with_nodesets(DECK, voltages)
+    head, control = deck.split("\n.control")
+    assert ".nodeset v(vx)=0.64" in head
+    assert ".nodeset v(xbias.n1)=0.333333" in head
+    assert "v(vdda)" not in head and "v(q_vx)" not in head
+    assert head.count("v(vbn)") == 1
+    assert control == DECK.split("\n.control")[1]
+
+
+def test_operating_point_only_keeps_the_circuit():
+    print("the operating point deck holds the same circuit, on KLU, and prints every node")
+    deck = bench.operating_point_only(DECK)
+    assert deck.startswith(DECK.split("\n.control")[0])
+    assert ".option klu" in deck
+    assert "op\nprint all > op.txt" in deck
+    assert deck.count(".control") == 1
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".control\n", ""), DECK + ".control\n.endc\n"])
+def test_decks_without_one_control_block_fail(deck):
+    print("a deck with no control block, or two, is refused")
+    with pytest.raises(bench.BenchError):
+        bench.with_nodesets(deck, {"vx": 0.6})
+    with pytest.raises(bench.BenchError):
+        bench.operating_point_only(deck)
+
+
+def test_operating_point_reads_nodes_and_refuses_a_short_print(tmp_path):
+    print("node voltages come from print all; branch currents are left out; a short print fails")
+    rows = [f"n{index} = {index / 10:.6e}" for index in range(12)] + ["vvdda#branch = -1.0e-3", "@m1[id] = 1e-6"]
+    path = tmp_path / "op.txt"
+    path.write_text("\n".join(rows) + "\n")
+    voltages = bench.operating_point(path)
+    assert voltages["n3"] == pytest.approx(0.3)
+    assert len(voltages) == 12
+    path.write_text("\n".join(rows[:5]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.operating_point(path)
+
+
+def block_text(up=15e-6, down=15e-6, c1=68e-12, r=5e3, c2=1.6e-12, drop=None):
+    # values.txt of the fit's block runs for pumps of known current into a parallel R and C2
+    rows = []
+    for segments in (4, 8):
+        for pump, scale in (("int", 1), ("prop", segments / 4)):
+            rows += [f"{pump}_off_{segments} = 1e-12", f"{pump}_up_{segments} = {-up * scale + 1e-12}",
+                     f"{pump}_dn_{segments} = {down * scale + 1e-12}"]
+        for name, freq in (("low", 1e3), ("high", 2e8)):
+            z = (r * 4 / segments) / (1 + 2j * math.pi * freq * (r * 4 / segments) * c2 * segments / 4)
+            rows += [f"zr_{name}_{segments} = {z.real!r}", f"zi_{name}_{segments} = {z.imag!r}"]
+        rows += [f"c1r_{segments} = 0", f"c1i_{segments} = {-1 / (2 * math.pi * 1e6 * c1)!r}"]
+    return "\n".join(row for row in rows if row.split()[0] != drop) + "\n"
+
+
+def test_block_values_read_pumps_r_c2_and_c1():
+    print("pumps of 15 and 30 uA into 5 kohm and 1.6 pF at M = 4 and 8, and C1 of 68 pF, come back")
+    values = bench.block_values(block_text())
+    assert values["int_4"] == pytest.approx(15e-6, rel=1e-6)
+    assert values["prop_8"] == pytest.approx(30e-6, rel=1e-6)
+    assert values["r_4"] == pytest.approx(5e3, rel=1e-6)
+    assert values["r_8"] == pytest.approx(2.5e3, rel=1e-6)
+    assert values["c2_8"] == pytest.approx(3.2e-12, rel=1e-6)
+    assert values["c1"] == pytest.approx(68e-12, rel=1e-6)
+    # unequal UP and DN give their mean either way round
+    assert bench.block_values(block_text(10e-6, 20e-6))["int_4"] == pytest.approx(15e-6, rel=1e-6)
+    assert bench.block_values(block_text(20e-6, 10e-6))["int_4"] == pytest.approx(15e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [block_text(up=-15e-6), block_text(drop="c1i_8"), block_text(drop="zr_low_4")])
+def test_block_values_refuse_a_wrong_sign_or_a_missing_value(text):
+    print("a pump that pushes the wrong way, or a value the run did not print, fails")
+    with pytest.raises(bench.BenchError):
+        bench.block_values(text)
+
+
+def test_stages_of_the_schematic_ring():
+    print("the schematic ring's three stage instances give its six nodes, and X2 drives OUTP and OUTN")
+    found = bench.stages_of(bench.subckts([ROOT / "analog" / "ring.spice"]), "ring")
+    assert found["nodes"] == ["A1", "A2", "OUTN", "OUTP", "Z1", "Z2"]
+    assert found["measured"]["name"] == "x2"
+    assert found["measured"]["nodes"]["INP"] == "A2"
+
+
+def test_stages_traced_in_a_flat_ring():
+    print("a flat ring with only OUTP and OUTN named is traced back through its input pairs")
+    found = bench.stages_of(bench.subckts([CASES / "ring_flat.spice"]), "ring")
+    assert found["nodes"] == ["NET1", "NET2", "NET3", "NET4", "OUTN", "OUTP"]
+    assert found["measured"]["nodes"] == {"INP": "NET3", "INN": "NET4", "OUTP": "OUTP", "OUTN": "OUTN"}
+    # the stage before it pulls NET4 down from NET1 and NET3 from NET2, so NET1 is its INP
+    before = [stage for stage in found["stages"] if stage["nodes"]["OUTP"] == "NET3"]
+    assert before[0]["nodes"] == {"INP": "NET1", "INN": "NET2", "OUTP": "NET3", "OUTN": "NET4"}
+    # the last stage closes the ring crossed, from OUTN into its INP
+    last = [stage for stage in found["stages"] if stage["nodes"]["OUTP"] == "NET1"]
+    assert last[0]["nodes"]["INP"] == "OUTN"
+
+
+@pytest.mark.parametrize("drop", ["X12 ", "X19 "])
+def test_a_flat_ring_with_a_broken_pair_fails(tmp_path, drop):
+    print(f"a flat ring whose input pair lacks a device ({drop.strip()}) is refused")
+    text = "\n".join(line for line in (CASES / "ring_flat.spice").read_text().splitlines() if not line.startswith(drop))
+    path = tmp_path / "ring.spice"
+    path.write_text(text + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.stages_of(bench.subckts([path]), "ring")
