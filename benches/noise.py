@@ -53,9 +53,10 @@ KR_GUESS = 1.0
 # all on the kicked side.
 KICK_STEP = T_TARGET / 50
 # The copy takes the drift of the ring's start out of the kicks, so they start while VBP still
-# settles. The first 16 of the 24 kicks of a tt run gave its jitter 2% lower, its ring share 9%.
+# settles. With 16 kicks the ring's share moved by up to 30% with the phases that the kicks
+# happened to hit, because Gamma_dc is a small mean of a large swing.
 KICK_START = 20e-9
-KICKS = 16
+KICKS = 24
 # Each kick lands about 0.618 of a cycle after the one before, so that the kicks spread over the
 # cycle whatever the ring's exact period; their signs alternate, so that their pull on the
 # kicked side's bias lines does not build up. The gap leaves two settled edges after each kick.

@@ -182,12 +182,15 @@ def paired_edges(kicked, reference, period):
     return kicked, reference
 
 
-def isf_from_pair(kicked, reference, kick_times, kick_charges, settle=3):
+def isf_from_pair(kicked, reference, kick_times, kick_charges, settle=3, guard=0.1):
     # Phase step per charge (rad/C) of each kick, from the edges of the kicked ring and of its
     # unkicked copy. Between kicks their difference settles once the amplitude has recovered,
     # then creeps slowly as the kicks pull the kicked side's bias lines; a line through each
     # segment's settled edges, taken to the kick on either side, gives the step without the
     # creep. An edge that comes earlier after a kick is a phase advance, counted positive.
+    # The kicked ring's edge trails the copy's by up to a few ps, so a kick that lands just
+    # after the copy's edge can still move the kicked one; edges within guard periods before
+    # a kick are left out.
     reference = np.asarray(reference, dtype=float)
     kicks = np.asarray(kick_times, dtype=float)
     charges = np.broadcast_to(np.asarray(kick_charges, dtype=float), kicks.shape)
@@ -208,7 +211,8 @@ def isf_from_pair(kicked, reference, kick_times, kick_charges, settle=3):
     lines, spreads = [], []
     for number in range(kicks.size + 1):
         start = bounds[number] + (settle * period if number else 0.0)
-        inside = (reference > start) & (reference < bounds[number + 1])
+        end = bounds[number + 1] - (guard * period if number < kicks.size else 0.0)
+        inside = (reference > start) & (reference < end)
         if np.count_nonzero(inside) < 2:
             raise NoiseMeasureError(f"segment {number} has fewer than two settled edges")
         slope, offset = np.polyfit(reference[inside] - reference[inside][0], lag[inside], 1)

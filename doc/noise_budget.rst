@@ -55,29 +55,35 @@ budget checks at every frequency that its product of parts equals
 Runs
 ----
 
-The bench makes six ngspice runs a corner, two at a time:
+The bench makes six ngspice runs a corner, two at a time, and three short
+operating-point runs ahead of them:
 
-#. An operating point of the bias generator, ring and buffers. Every later
-   analysis starts from it with ``.nodeset``, because from nothing each
-   operating point took seconds of gmin stepping.
+#. An operating point of the bias generator, ring, buffers, pumps and hold
+   cell, with the idle PFD left out and its outputs holding the pumps off as
+   in the fit's block runs. The search and kick runs start from it with a
+   ``.nodeset`` on every node.
 #. The band search at VPRE, by successive approximation over the six band bits
    as pll_ctrl does, then the final code and the next slower one; the band
-   nearer 800 MHz is kept. VCTRL is set from that band's frequency with a slope
-   of 1 /V, so the ring lands within about 2% of 800 MHz.
+   nearer 800 MHz is kept. A trial that gives fewer than two periods by the time
+   a ring at 800 MHz would have given them reads as too slow, which is its
+   answer. VCTRL is set from the kept band's frequency with a slope of 1 /V, so
+   the ring lands within about 2% of 800 MHz.
 #. The loop model fit's block runs (``blocks_deck`` of ``model/fit.py``): pump
-   currents, R and C2 at M = 4 and 8, C1 and the PFD's reset pulse.
-#. The kick run. The bias generator, ring and both output buffers run beside
-   an unkicked copy of themselves, and every figure is read from the difference
-   of the two, which removes the slow settling of VBP after the ring's start.
-   24 kicks of 1 fC, alternately positive and negative, go into OUTP 6.618
+   currents, R and C2 at M = 4 and 8, C1 and the PFD's reset pulse. Their
+   transient stops after the PFD probe, because the budget takes nothing from
+   the wake from standby that follows it.
+#. The kick run. The same circuit runs beside an unkicked copy of itself, and
+   every figure is read from the difference of the two, which removes the slow
+   settling of VBP after the ring's start, so the kicks start 20 ns after it.
+   12 kicks of 1 fC, alternately positive and negative, go into OUTP 5.618
    periods apart, so that they fall at phases spread over the cycle. The phase
    step of each kick is the change in the edge offset between the two rings,
    from a line through the settled edges on either side (three periods after a
-   kick). Then the kicked ring's VBN and VBP take 5 mV series steps in turn,
-   and its VX a 5 uA current step for the bias pole. The kicked side's own
-   bias answers each step a little, so the frequency change and both lines'
-   moves in the two windows are solved together for the ring's sensitivities
-   K_N and K_P.
+   kick). Then the kicked ring's VBN and VBP take 5 mV series steps of 10 ns
+   in turn, 10 ns apart, and its VX a 5 uA current step for the bias pole.
+   The kicked side's own bias answers each step a little, so the frequency
+   change and both lines' moves in the two windows are solved together for
+   the ring's sensitivities K_N and K_P.
 #. The ring noise run. A copy of the ring has its six nodes held by sources at
    16 bias points through one cycle of the unkicked ring, and VBN and VBP from
    sources at their running means. ``.noise`` gives the current into OUTP from
@@ -91,8 +97,22 @@ The bench makes six ngspice runs a corner, two at a time:
    transient reads about 40% higher for tens of ns while the VCTRL follower
    recovers, so the static slope is used.
 
-Both noise runs use ngspice's default sparse solver, because KLU breaks
-``.noise``.
+ngspice finds every operating point afresh, and for the block runs and the
+bias and pump noise run each one took seconds of gmin stepping, once for
+every ``op``, ``ac`` and ``.noise`` in the deck. A first run of the same
+circuit finds its operating point once with KLU and prints every node, and the
+deck then starts from those values with a ``.nodeset`` on every node that no
+source sets. Both noise runs use ngspice's default sparse solver, because KLU
+breaks ``.noise``.
+
+The ring's stages are the ring's instances of a cell with INP, INN, OUTP and
+OUTN ports. A flat extracted ring has no such instances, so the bench then
+traces the stages back from the ring's OUTP and OUTN ports through the input
+pairs, the two nfets whose drains are a stage's outputs and whose sources meet
+on the tail. This needs only OUTP and OUTN labelled in the layout, and inner
+nets whose names ngspice takes as node names. The arihold benches still
+simulate the ring's schematic, so the traced stages have been checked on a
+hand-written flat netlist only.
 
 Equations
 ---------

@@ -378,3 +378,25 @@ def test_a_flat_ring_with_a_broken_pair_fails(tmp_path, drop):
     path.write_text(text + "\n")
     with pytest.raises(bench.BenchError):
         bench.stages_of(bench.subckts([path]), "ring")
+
+
+def test_isf_from_pair_leaves_out_an_edge_at_a_kick():
+    print("a kick that lands as the copy's edge crosses moves the kicked edge; that edge is left out")
+    period = 1.25e-9
+    count = 200
+    reference = 2e-9 + np.arange(count) * period
+    kicks = reference[10] + 0.3e-9 + np.arange(12) * 5.618 * period
+    # the fourth kick lands 5 ps after an edge of the copy
+    kicks[3] = reference[np.searchsorted(reference, kicks[3])] + 5e-12
+    kicks[4:] += kicks[3] - (reference[10] + 0.3e-9 + 3 * 5.618 * period)
+    charges = 1e-15 * (-1.0) ** np.arange(12)
+    g = 2e13 * np.ones(12)
+    lag = np.zeros(count)
+    for kick, charge, value in zip(kicks, charges, g):
+        lag[reference > kick] -= value * charge / (2 * math.pi) * period
+    # the edge under the kick already carries part of the step
+    hit = np.searchsorted(reference, kicks[3]) - 1
+    lag[hit] -= 0.5 * g[3] * charges[3] / (2 * math.pi) * period
+    found = nm.isf_from_pair(reference + lag, reference, kicks, charges)
+    assert found["sensitivity"] == pytest.approx(g, rel=1e-6)
+    assert found["residual"] < 1e-16
