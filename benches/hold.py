@@ -19,13 +19,21 @@ from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  #
 F_MIN = 400e6
 F_MAX = 800e6
 MAX_STEP = 25e-12
-OSC_SETTLE = 40e-9
+# The scan and the second bit's timing only compare runs of the same length and place a first
+# guess, so they start timing while VBP still settles (about 1% high at 15 ns). The band trials
+# give the locked frequency, and the wake run is timed exactly as they are, so the wake error
+# does not depend on the settling; the frequencies themselves read up to 0.3% high at 25 ns.
+SCAN_SETTLE = 15e-9
+RING_SETTLE = 25e-9
 SCAN_PERIODS = 5
 RING_PERIODS = 10
+# Each run first stops soon enough for a ring at f_guess and is run again to f_floor only when
+# it gave too few periods.
+SCAN_GUESS = 0.8e9
+TRIAL_GUESS = 0.8 * F_MAX
 SCAN_POINTS = 3
 BISECTIONS = 3
-SEARCH_TRIES = 6
-SLOTS = 3
+SEARCH_TRIES = 8
 T_ENTRY = 0.5e-6
 T_STANDBY = 50e-6
 T_WAIT = 0.34e-6
@@ -68,44 +76,46 @@ def ring_lines(bands, code, vctrl):
     return lines
 
 
-def osc_deck(env, bands, code, vctrl, periods, f_floor=F_MIN):
-    # One band at one VCTRL, timed once the bias generator has settled from the ring's start.
-    # The run is long enough for the periods down to f_floor, and a slower ring reads 0.
-    t_stop = OSC_SETTLE + (periods + 1.5) / f_floor
-    lines = [preamble(f"hold bench ring in band {code} at VCTRL {vctrl:.6f} V", env, top=False)]
-    lines += ring_lines(bands, code, vctrl)
-    # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
-        "let t1 = -1",
-        "let t2 = -1",
-        f"meas tran t1 when v(outp)=v(outn) rise=1 td={OSC_SETTLE:.4g}",
-        f"meas tran t2 when v(outp)=v(outn) rise={periods + 1} td={OSC_SETTLE:.4g}",
-        "let freq = 0",
-        "if t1 > 0",
-        "  if t2 > t1",
-        f"    let freq = {periods}/(t2-t1)",
-        "  end",
-        "end",
-        "print freq",
-        ".endc",
-        ".end",
-    ]
+def osc_deck(env, bands, runs, settle, periods, f_guess, f_floor):
+    # (code, vctrl) runs one after another, each timed once the bias generator has settled from
+    # the ring's start; a run too slow for the periods down to f_floor reads 0
+    t_short = settle + (periods + 1.5) / max(f_guess, f_floor)
+    t_long = settle + (periods + 1.5) / f_floor
+    lines = [preamble(f"hold bench ring in {len(runs)} runs", env, top=False)]
+    lines += ring_lines(bands, runs[0][0], runs[0][1])
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
+
+    # time each run, and run it again to t_long when it gave too few periods
+    def timing(t_stop):
+        return [f"tran 10p {t_stop:.4e} 0 {MAX_STEP:.4g}",
+                "let t1 = -1",
+                "let t2 = -1",
+                f"meas tran t1 when v(outp)=v(outn) rise=1 td={settle:.4g}",
+                f"meas tran t2 when v(outp)=v(outn) rise={periods + 1} td={settle:.4g}",
+                "let freq = 0",
+                "if t1 > 0",
+                "  if t2 > t1",
+                f"    let freq = {periods}/(t2-t1)",
+                "  end",
+                "end"]
+    for index, (code, vctrl) in enumerate(runs):
+        lines += [f"alter vb{bit} dc={env['vdd'] if (code >> bit) & 1 else 0}" for bit in range(bands)]
+        lines += [f"alter vctrl dc={vctrl:.9f}"]
+        lines += timing(t_short)
+        if t_long > t_short:
+            lines += ["if freq = 0"] + ["  " + line for line in timing(t_long)] + ["end"]
+        # print keeps ten digits where echo keeps six, too few for a shift of a few ppm
+        lines += [f"let ring_freq_{index} = freq", f"print ring_freq_{index}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_rings(env, bands, runs, folder, f_floor=F_MIN):
-    # (code, vctrl, periods) runs side by side; returns each one's frequency, 0 for too slow
-    def one(item):
-        code, vctrl, periods = item
-        deck = osc_deck(env, bands, code, vctrl, periods, f_floor)
-        text = run_ngspice(deck, folder / f"band{code}_{vctrl:.6f}")
-        return printed(text, "freq")
-    with ThreadPoolExecutor(max_workers=SLOTS) as pool:
-        return list(pool.map(one, runs))
+def run_rings(env, bands, runs, folder, settle=RING_SETTLE, periods=RING_PERIODS, f_guess=TRIAL_GUESS,
+              f_floor=F_MIN):
+    # (code, vctrl) runs in one ngspice process; returns each one's frequency, 0 for too slow
+    name = "_".join(f"band{code}_{vctrl:.6f}" for code, vctrl in runs[:2]) + ("_more" if len(runs) > 2 else "")
+    deck = osc_deck(env, bands, runs, settle, periods, f_guess, f_floor)
+    return hm.ring_frequencies(run_ngspice(deck, folder / name), len(runs))
 
 
 def scan(env, bands, folder):
@@ -113,7 +123,7 @@ def scan(env, bands, folder):
     # VCTRL that still reaches F_MIN if a point falls short
     v_bottom, v_top = CONTROL_WINDOW
     volts = [v_bottom + (v_top - v_bottom) * k / (SCAN_POINTS - 1) for k in range(SCAN_POINTS)]
-    freqs = run_rings(env, bands, [(0, v, SCAN_PERIODS) for v in volts], folder)
+    freqs = run_rings(env, bands, [(0, v) for v in volts], folder, SCAN_SETTLE, SCAN_PERIODS, SCAN_GUESS)
     points = dict(zip(volts, freqs))
     good = [v for v in volts if points[v] >= F_MIN]
     bad = [v for v in volts if points[v] < F_MIN]
@@ -121,7 +131,7 @@ def scan(env, bands, folder):
         low, high = max(good), min(bad)
         for _ in range(BISECTIONS):
             middle = 0.5 * (low + high)
-            points[middle] = run_rings(env, bands, [(0, middle, SCAN_PERIODS)], folder)[0]
+            points[middle] = run_rings(env, bands, [(0, middle)], folder, SCAN_SETTLE, SCAN_PERIODS, SCAN_GUESS)[0]
             if points[middle] >= F_MIN:
                 low = middle
             else:
@@ -131,9 +141,9 @@ def scan(env, bands, folder):
 
 def keep_band(env, bands, vctrl, f_fastest, f_anchor, folder):
     # Keep the first band under F_MAX at vctrl, as the band search would. The second bit alone
-    # (f_anchor) and the fastest band place a first guess with 1/f linear in the code, the guess
-    # and the codes on either side run side by side, and single codes follow until a band under
-    # F_MAX sits next to one at or above it. Returns the code and every trial.
+    # (f_anchor) and the fastest band place a first guess with 1/f linear in the code, and single
+    # codes follow until a band under F_MAX sits next to one at or above it. Returns the code and
+    # every trial.
     top = (1 << bands) - 1
     anchor = 1 << (bands - 2)
     trials = {0: f_fastest, anchor: f_anchor}
@@ -144,8 +154,8 @@ def keep_band(env, bands, vctrl, f_fastest, f_anchor, folder):
             raise BenchError(f"band {anchor} runs at {trials[anchor] / 1e6:.1f} MHz at {vctrl:.4f} V")
         guess = math.ceil(anchor * (1 / F_MAX - 1 / f_fastest) / (1 / trials[anchor] - 1 / f_fastest))
         guess = min(max(guess, 1), top)
-        codes = [code for code in (guess - 1, guess, guess + 1) if 0 < code <= top]
-        trials.update(zip(codes, run_rings(env, bands, [(code, vctrl, RING_PERIODS) for code in codes], folder)))
+        if guess not in trials:
+            trials[guess] = run_rings(env, bands, [(guess, vctrl)], folder)[0]
         code = hm.first_below(trials, F_MAX)
         for _ in range(SEARCH_TRIES):
             if code is not None:
@@ -153,12 +163,13 @@ def keep_band(env, bands, vctrl, f_fastest, f_anchor, folder):
             step = hm.next_trial(trials, F_MAX, top)
             if step is None:
                 break
-            trials[step] = run_rings(env, bands, [(step, vctrl, RING_PERIODS)], folder)[0]
+            trials[step] = run_rings(env, bands, [(step, vctrl)], folder)[0]
             code = hm.first_below(trials, F_MAX)
         if code is None:
             raise BenchError(f"no band under {F_MAX / 1e6:.0f} MHz next to one at or above it at {vctrl:.4f} V")
-    if code == 0:
-        trials[0] = run_rings(env, bands, [(0, vctrl, RING_PERIODS)], folder)[0]
+    # the fastest band and the second bit were timed as the scan is, and the wake run as a trial
+    if code in (0, anchor):
+        trials[code] = run_rings(env, bands, [(code, vctrl)], folder)[0]
     return code, trials
 
 
@@ -259,10 +270,13 @@ def main():
     print(f"hold: lock point VCTRL {vlock:.4f} V, relative gain {gain:.2f} /V", flush=True)
 
     # hold it through standby, and time the second bit there for the band's first guess
+    running = [(vctrl, freq) for vctrl, freq in points if freq > 0]
+    f_fastest = math.exp(np.interp(vlock, [v for v, _ in running], [math.log(f) for _, f in running]))
     anchor = 1 << (bands - 2)
     with ThreadPoolExecutor(max_workers=2) as pool:
         standby = pool.submit(run_ngspice, standby_deck(env, vlock), folder / "standby")
-        f_anchor = run_rings(env, bands, [(anchor, vlock, SCAN_PERIODS)], folder / "ring", 0.5 * F_MIN)[0]
+        f_anchor = run_rings(env, bands, [(anchor, vlock)], folder / "ring", SCAN_SETTLE, SCAN_PERIODS,
+                             0.4 * f_fastest, 0.5 * F_MIN)[0]
         text = standby.result()
     v_locked = printed(text, "vctrl_locked_v")
     v_held = printed(text, "vctrl_held_v")
@@ -272,13 +286,11 @@ def main():
     print(f"hold: VCTRL {v_locked:.6f} V locked, {v_held:.6f} V at the wake", flush=True)
 
     # keep the band under F_MAX there, and run it at the held VCTRL
-    running = [(vctrl, freq) for vctrl, freq in points if freq > 0]
-    f_fastest = math.exp(np.interp(vlock, [v for v, _ in running], [math.log(f) for _, f in running]))
     band, trials = keep_band(env, bands, v_locked, f_fastest, f_anchor, folder / "ring")
     for code in sorted(trials):
         print(f"hold: band {code} at VCTRL {v_locked:.4f} V runs at {trials[code] / 1e6:.1f} MHz", flush=True)
     f_locked = trials[band]
-    f_wake = run_rings(env, bands, [(band, v_held, RING_PERIODS)], folder / "ring")[0]
+    f_wake = run_rings(env, bands, [(band, v_held)], folder / "ring")[0]
     error = hm.wake_error_pct(f_wake, f_locked)
     print(f"vctrl_lock_v = {v_locked:.6f}")
     print(f"vctrl_held_v = {v_held:.6f}")

@@ -28,6 +28,31 @@ def osc_points(text):
     return sorted(points.items())
 
 
+def ring_frequencies(text, count):
+    """Rows 'ring_freq_N = FREQ' of a ring deck's runs 0 to count - 1, in run order; FREQ 0 means too slow."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or not fields[0].startswith("ring_freq_"):
+            continue
+        index = fields[0][len("ring_freq_"):]
+        if len(fields) != 3 or fields[1] != "=" or not index.isdigit():
+            raise MeasureError(f"line {number}: expected ring_freq_N = FREQ: {line!r}")
+        try:
+            freq = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"line {number}: ring_freq holds a non-number") from None
+        if not math.isfinite(freq) or freq < 0:
+            raise MeasureError(f"line {number}: ring_freq holds a bad value")
+        if int(index) in found:
+            raise MeasureError(f"line {number}: run {index} printed twice")
+        found[int(index)] = freq
+    missing = [index for index in range(count) if index not in found]
+    if missing or len(found) != count:
+        raise MeasureError(f"ring runs {missing or sorted(found)} are missing or unexpected")
+    return [found[index] for index in range(count)]
+
+
 def first_below(trials, f_max):
     """The lowest code that runs under f_max next to a code that runs at f_max or above.
 

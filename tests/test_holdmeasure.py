@@ -129,3 +129,25 @@ def test_next_trial_from_a_far_guess():
             step = hm.next_trial(trials, 800e6, 63)
             trials[step] = frequency[step]
         assert hm.first_below(trials, 800e6) == truth
+
+
+def test_ring_frequencies_in_run_order():
+    print("ring_freq rows come back by run number, whatever order they were printed in")
+    text = log("ring_freq_1 = 7.8527391532e+08", "ring_freq_0 = 2.3328602588e+09", "ring_freq_2 = 0.0000000000e+00")
+    assert hm.ring_frequencies(text, 3) == [2.3328602588e9, 7.8527391532e8, 0.0]
+
+
+@pytest.mark.parametrize("rows", [
+    ["ring_freq_0 = 8e8"],
+    ["ring_freq_0 = 8e8", "ring_freq_1 = 8e8", "ring_freq_2 = 8e8"],
+    ["ring_freq_0 = 8e8", "ring_freq_0 = 7e8"],
+    ["ring_freq_0 = 8e8", "ring_freq_1 = abc"],
+    ["ring_freq_0 = 8e8", "ring_freq_1 = -7e8"],
+    ["ring_freq_0 = 8e8", "ring_freq_1 = nan"],
+    ["ring_freq_0 = 8e8", "ring_freq_x = 7e8"],
+    ["ring_freq_0 8e8", "ring_freq_1 = 7e8"],
+])
+def test_ring_frequencies_garbled_or_missing(rows):
+    print(f"a missing, extra or garbled ring_freq row fails: {rows}")
+    with pytest.raises(hm.MeasureError):
+        hm.ring_frequencies(log(*rows), 2)
