@@ -57,10 +57,12 @@ KICK_STEP = T_TARGET / 50
 # happened to hit, because Gamma_dc is a small mean of a large swing.
 KICK_START = 20e-9
 KICKS = 24
-# Each kick lands about 0.618 of a cycle after the one before, so that the kicks spread over the
-# cycle whatever the ring's exact period; their signs alternate, so that their pull on the
-# kicked side's bias lines does not build up. The gap leaves two settled edges after each kick.
-KICK_GAP = (5 + (math.sqrt(5) - 1) / 2) * T_TARGET
+# Each kick lands 0.618 of a cycle after the one before, so that the kicks spread over the
+# cycle; their signs alternate, so that their pull on the kicked side's bias lines does not
+# build up. The gap leaves two settled edges after each kick. It is counted in periods that the
+# search run timed at the kick run's VCTRL: a period 0.9% off the target's turned the step to
+# 0.67 of a cycle, and the kicks fell in three clusters.
+KICK_GAP = 5 + (math.sqrt(5) - 1) / 2
 KICK_SETTLE = 3
 KICK_CHARGE = 1e-15
 KICK_RISE = 3e-12
@@ -87,17 +89,17 @@ SNAPSHOTS = 16
 NOISE_SWEEP = "dec 10 1e3 1e9"
 
 
-def kick_times():
-    return [KICK_START + index * KICK_GAP for index in range(KICKS)]
+def kick_times(period):
+    return [KICK_START + index * KICK_GAP * period for index in range(KICKS)]
 
 
 def kick_charges():
     return [KICK_CHARGE * (-1) ** index for index in range(KICKS)]
 
 
-def schedule():
+def schedule(period):
     # times of the steps that follow the kicks
-    vbn_at = kick_times()[-1] + KICK_GAP
+    vbn_at = kick_times(period)[-1] + KICK_GAP * period
     vbp_at = vbn_at + STEP_LENGTH + STEP_RECOVERY
     vx_at = vbp_at + STEP_LENGTH + STEP_RECOVERY
     return {"vbn": vbn_at, "vbp": vbp_at, "vx": vx_at, "stop": vx_at + VX_SPAN + 2e-9}
@@ -277,7 +279,11 @@ def search_deck(env, top, guess):
               "  set band = $high", "  set f_band = $f_high", "end",
               f"let offset = ln($f_band / {F_TARGET:.6e}) / {KR_GUESS}",
               "echo \"band = $band\" >> values.txt", "echo \"f_band = $f_band\" >> values.txt",
-              "echo \"offset = $&offset\" >> values.txt", ".endc", ".end"]
+              "echo \"offset = $&offset\" >> values.txt"]
+    # the kept band at the kick run's VCTRL, for the kicks' spacing
+    lines += set_band("band") + ["alter voff dc=$&offset"]
+    lines += measure("f_kick", CHOICE_STOP, CHOICE_FROM, CHOICE_PERIODS)
+    lines += ["echo \"f_kick = $f_kick\" >> values.txt", ".endc", ".end"]
     # the operating point run has the same circuit
     return with_nodesets("\n".join(lines) + "\n", guess)
 
@@ -384,18 +390,18 @@ def block_values(text):
 
 # Kick run: the kicks and steps on the ring beside its unkicked copy
 
-def kick_deck(env, top, stages, band, offset, guess):
+def kick_deck(env, top, stages, band, offset, period, guess):
     ring = top.find("ring")[0]
     bias = top.find("bias")[0]
     outp = top.node(ring, "OUTP")
     vbn, vbp = top.node(ring, "VBN"), top.node(ring, "VBP")
     vx = top.node(bias, "VX")
-    plan = schedule()
+    plan = schedule(period)
 
     # kick pulses into OUTP, each of KICK_CHARGE
     amplitude = KICK_CHARGE / (KICK_FLAT + KICK_RISE)
     points = ["0 0"]
-    for at, charge in zip(kick_times(), kick_charges()):
+    for at, charge in zip(kick_times(period), kick_charges()):
         start = at - 0.5 * KICK_FLAT - KICK_RISE
         level = amplitude * charge / KICK_CHARGE
         points += [f"{start:.6e} 0", f"{start + KICK_RISE:.6e} {level:.6e}",
@@ -580,6 +586,9 @@ def search_values(folder):
               "vpre": need(values, "vpre"), "f_band": need(values, "f_band")}
     if not result["f_band"] > 0:
         raise BenchError("the chosen band gave no frequency")
+    if not 0.9 * F_TARGET < need(values, "f_kick") < 1.1 * F_TARGET:
+        raise BenchError(f"the kept band runs at {values['f_kick'] / 1e6:.1f} MHz at the kick run's VCTRL")
+    result["period"] = 1 / values["f_kick"]
     if not abs(result["offset"]) < 0.3:
         raise BenchError(f"the ring would need VCTRL {result['offset']:.3f} V from VPRE")
     return result
@@ -595,8 +604,8 @@ def analyse_kick(folder, top, stages, search):
         return data[f"v({probes[key]})"]
     kicked = pm.crossings(t, wave("kicked_OUTP") - wave("kicked_OUTN"), 0.0, "rise")
     reference = pm.crossings(t, wave("OUTP") - wave("OUTN"), 0.0, "rise")
-    plan = schedule()
-    kicks = np.array(kick_times())
+    plan = schedule(search["period"])
+    kicks = np.array(kick_times(search["period"]))
 
     # impulse sensitivity, against the unkicked copy
     span = (kicked > KICK_START - 10e-9) & (kicked < plan["vbn"])
@@ -643,7 +652,7 @@ def analyse_kick(folder, top, stages, search):
     last = reference[reference < plan["vx"] - period][-1]
     times = last + np.arange(SNAPSHOTS) * period / SNAPSHOTS
     snapshots = [{node: float(np.interp(at, t, wave(node))) for node in stages["nodes"]} for at in times]
-    return {"band": band, "offset": offset, "vpre": search["vpre"], "f_band": search["f_band"],
+    return {"band": band, "offset": offset, "vpre": search["vpre"], "f_band": search["f_band"], "vx_at": plan["vx"],
             "f_lock": f_lock, "k_vbn": k_vbn, "k_vbp": k_vbp, "isf": isf, "c_node": c_node,
             "amplitude": amplitude, "vbn_run": vbn_run, "vbp_run": vbp_run, "step_times": step_times,
             "step_freqs": step_freqs, "snapshot_phases": 2 * math.pi * np.arange(SNAPSHOTS) / SNAPSHOTS,
@@ -661,7 +670,7 @@ def loop_params(blocks, kick):
     params["c2_fixed"], params["c2_unit"] = fm.unit_fit(segments, [blocks[f"c2_{m}"] for m in segments])
     m = N_DIV // 2
     tau_rc = blocks[f"r_{m}"] * blocks[f"c2_{m}"]
-    tau, _, _, worst = fm.bias_pole(kick["step_times"], kick["step_freqs"], schedule()["vx"], tau_rc, span=VX_SPAN)
+    tau, _, _, worst = fm.bias_pole(kick["step_times"], kick["step_freqs"], kick["vx_at"], tau_rc, span=VX_SPAN)
     params["t_bias_pole"] = tau
     return params, worst
 
@@ -756,8 +765,8 @@ def run(env, folder):
         search = search_values(folders["search"])
         stamp(f"search run done: band {search['band']}, {search['f_band'] / 1e6:.2f} MHz at VPRE, "
               f"VCTRL {search['vpre'] + search['offset']:.4f} V for {F_TARGET / 1e6:.0f} MHz")
-        kick_run = pool.submit(run_ngspice, kick_deck(env, top, stages, search["band"], search["offset"], guess),
-                               folders["kick"])
+        kick_run = pool.submit(run_ngspice, kick_deck(env, top, stages, search["band"], search["offset"],
+                                                      search["period"], guess), folders["kick"])
         bias_run = pool.submit(run_settled, bias_noise_deck(env, top, search["band"],
                                                             search["vpre"] + search["offset"], guess),
                                folders["bias_noise"])

@@ -67,7 +67,8 @@ operating-point runs ahead of them:
    nearer 800 MHz is kept. A trial that gives fewer than two periods by the time
    a ring at 800 MHz would have given them reads as too slow, which is its
    answer. VCTRL is set from the kept band's frequency with a slope of 1 /V, so
-   the ring lands within about 2% of 800 MHz.
+   the ring lands within about 2% of 800 MHz, and the kept band is timed again
+   there.
 #. The loop model fit's block runs (``blocks_deck`` of ``model/fit.py``): pump
    currents, R and C2 at M = 4 and 8, C1 and the PFD's reset pulse. Their
    transient stops after the PFD probe, because the budget takes nothing from
@@ -75,11 +76,15 @@ operating-point runs ahead of them:
 #. The kick run. The same circuit runs beside an unkicked copy of itself, and
    every figure is read from the difference of the two, which removes the slow
    settling of VBP after the ring's start, so the kicks start 20 ns after it.
-   12 kicks of 1 fC, alternately positive and negative, go into OUTP 5.618
-   periods apart, so that they fall at phases spread over the cycle. The phase
+   24 kicks of 1 fC, alternately positive and negative, go into OUTP 5.618
+   periods apart, so that they fall at phases spread over the cycle. The
+   period is the one that the search run timed in the kept band at the kick
+   run's VCTRL. Counted in periods of 800 MHz, a ring 0.9% faster took steps of
+   0.67 of a cycle, and its kicks fell in three clusters. The phase
    step of each kick is the change in the edge offset between the two rings,
-   from a line through the settled edges on either side (three periods after a
-   kick). Then the kicked ring's VBN and VBP take 5 mV series steps of 10 ns
+   from a line through the settled edges on either side (from three periods
+   after a kick to a tenth of a period before the next, whose charge can move
+   an edge still crossing). Then the kicked ring's VBN and VBP take 5 mV series steps of 10 ns
    in turn, 10 ns apart, and its VX a 5 uA current step for the bias pole.
    The kicked side's own bias answers each step a little, so the frequency
    change and both lines' moves in the two windows are solved together for
