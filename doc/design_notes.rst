@@ -1651,3 +1651,63 @@ Parameter set of the logic bench
    leak_50n_spur cases drift 50.8 mV against the 40 mV cap, since the monitor
    counts whole FB periods (review T4). tb/params_tt.txt stays the set of the
    earlier fit until the count gets finer resolution.
+
+Noise and hold bench run time
+-----------------------------
+
+Noise bench stopped on the fit's ring runs
+   The fit's commit d827ae3 dropped ``vctrl_sources`` from model/fit.py, and
+   its ring runs now keep the pumps and hold cell. The noise bench still called
+   the function and stopped before its first ngspice run. The bench now builds
+   VCTRL from VPRE itself and runs the pumps and hold cell as the fit does, with
+   the idle PFD left out and its outputs holding the pumps off as in the fit's
+   block runs, and HOLD low as in lock. With only that repair (a copy of the
+   tree at /work/runs/noise2/base/tree, ``signoff sim``, run
+   /work/runs/noise2/base_tt) the estimate on the current schematic is
+   28.706 ps at tt_025C_1v80, against 41.2 ps on the cells of the earlier
+   edition. The run took 21.3 minutes and 1218 s of CPU at a load of 12 to 15.
+
+Operating points found again for every analysis
+   ngspice finds the operating point afresh for every ``op``, ``ac`` and
+   ``.noise``. In the fit's block runs and in the bias and pump noise run each
+   one took about 10 s of gmin stepping, 90 s for the noise run's seven
+   spectra. A short KLU run of the same circuit now prints every node, and the
+   deck starts from a ``.nodeset`` on each node that no source sets: the
+   operating point of the noise run took 0.7 s and each spectrum 1 s
+   (/work/runs/noise2/exp/op_nodeset). The block runs' transient also stops
+   after the PFD probe, since the budget takes nothing from the 1.5 us wake.
+
+Kick on an edge
+   In a tt run with 16 kicks (/work/runs/noise2/tt_c) one kick landed 5 ps after
+   an edge of the unkicked copy. The kicked ring's edge was still crossing, took
+   part of the step, and sat in the line of the segment before the kick. The fit
+   residual rose from 36 fs to 2.0 ps and the ring's share fell to 9.1 ps. Edges
+   within a tenth of a period before a kick are now left out of the line; the
+   same waveforms then give a residual of 38 fs.
+
+Kicks in three clusters
+   The kicks were spaced 5.618 periods of 800 MHz. The kick run's ring runs at
+   807.5 MHz at tt, so the step was 0.671 of its cycle, near 2/3, and the 24
+   kicks of /work/runs/noise2/tt_d fell in three clusters. Gamma_dc read -0.108
+   against -0.076, and the ring's share 19.1 ps against 14.5 ps. The first 12 and
+   16 kicks of the 24 in /work/runs/noise2/base_tt (6.618 periods apart) gave
+   12.3 and 13.3 ps, so fewer kicks would move the estimate by more than a few
+   percent. The search run now times the kept band at the kick run's VCTRL, and
+   the gap is counted in that period. In /work/runs/noise2/tt_e the kicks cover
+   the cycle with no gap over 0.33 rad, and the estimate is 28.809 ps (ring
+   14.9 ps, bias 24.4 ps, Kr 1.255 /V) against 28.706 ps.
+
+Hold bench scan at band 0
+   The hold bench timed band 0, which runs at 2 to 5 GHz at 105 C, at three
+   VCTRL points with a 40 ns settle and a window long enough for 400 MHz, and
+   every ring run was an ngspice process of its own. The scan now starts
+   timing at 15 ns, and every run stops once a ring at its expected frequency
+   has given its periods and runs again to the longer stop only when it gave
+   too few. The band trials and the wake run settle for 25 ns. Their
+   frequencies read up to 0.3% high, but the wake run is timed as the trial
+   that gives the locked frequency, so the wake error does not depend on it.
+   The trials run one at a time from the first guess, which the secant of
+   ``next_trial`` corrects in one or two more runs. At tt_025C_1v80 the bench
+   took 1.7 minutes and 103 s of CPU (/work/runs/noise2/hold_tt) against 4.3
+   minutes and 297 s (/work/runs/noise2/hold_base_tt), with wake_error 0.0070%
+   against 0.0059% of a 1% limit.

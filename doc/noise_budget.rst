@@ -8,7 +8,8 @@ transient, so no simulation here shows random jitter. Every figure in this
 document is an estimate. The ring's impulse sensitivity function (ISF) comes
 from charge kicks in a transient, the device noise from ``.noise`` at bias
 points, and the loop's shaping from the fitted loop model. All runs are of the
-schematic with its estimated wire loads.
+schematic. The ring's schematic has had no estimated wire loads since the ring
+was drawn.
 
 The bench is ``benches/noise.py`` (``[[bench]] name = "noise"``), and the budget
 itself is ``model/noise.py``. You run it at one corner with::
@@ -199,118 +200,98 @@ Assumptions
 Results
 -------
 
-Every figure below is an estimate from the schematic of the second-cut cells
-with their estimated wire loads, made by ``signoff sim signoff/arihold.toml
-noise --corner NAME`` at commit a486b83 (tt_025C_1v80 and ss_105C_1v71) and at
-commit ad8cb62 (ff_n40C_1v89, whose code differs only in the figures that the
-run's record keeps). The row holds every corner to 15 ps, and none meets it.
-The worst corner is tt_025C_1v80 at 41.2 ps.
+Every figure below is an estimate from the schematic of the current cells, made
+by ``signoff sim signoff/arihold.toml noise --corner NAME`` on this edition's
+bench (run folders /work/runs/noise2/tt_e, /work/runs/noise2/ff_e). The row holds every corner to 15 ps, and none
+meets it. The worst corner is tt_025C_1v80 at 28.8 ps. With
+the bench of the previous commit, repaired only to run on the fit's ring runs,
+tt_025C_1v80 read 28.7 ps (/work/runs/noise2/base_tt).
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - tt_025C_1v80
-     - ss_105C_1v71
      - ff_n40C_1v89
    * - ring devices (ps)
-     - 22.1
-     - 11.9
-     - 17.9
+     - 14.9
+     - 14.2
    * - bias generator and loop resistor (ps)
-     - 34.6
-     - 25.9
-     - 30.7
+     - 24.4
+     - 23.8
    * - integral pump (ps)
-     - 0.93
-     - 1.00
+     - 0.92
      - 0.89
    * - proportional pump (ps)
-     - 1.30
-     - 2.24
-     - 1.05
+     - 1.45
+     - 1.09
    * - reference, assumed floor (ps)
-     - 0.22
-     - 0.27
-     - 0.23
+     - 0.24
+     - 0.24
    * - PFD and dividers, allowance (ps)
      - 3.0
      - 3.0
-     - 3.0
    * - total, jitter_ps (ps)
-     - 41.2
      - 28.8
-     - 35.7
+     - 27.9
 
 The bias generator is the largest source at every corner. The ring sees VBN at
-4 to 7 GHz/V (K_N) against 0.8 to 1.3 GHz/V for VCTRL, and VBN carries the
-flicker noise of the replica's tail and of the small mirrors in the replica
-amplifier and the VCTRL follower (see the design notes, Jitter estimate over
-the row). The ring's own share comes from flicker too. Each node's noise
-current turns up below 17 to 58 MHz, and the ring's 1/f^3 region reaches 1 to
-5 MHz, at or above the loop's bandwidth. The pumps, switched in for the reset
-pulse only, and the assumed reference are small.
+about 5 GHz/V (K_N), and VBN carries the flicker noise of the replica's tail
+and of the small mirrors in the replica amplifier and the VCTRL follower (see
+the design notes, Jitter estimate over the row). The ring's own share comes
+from flicker too, and its 1/f^3 region reaches the loop's bandwidth. The
+pumps, switched in for the reset pulse only, and the assumed reference are
+small.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt_025C_1v80
-     - ss_105C_1v71
      - ff_n40C_1v89
    * - band kept
-     - 12
-     - 4
-     - 33
+     - 18
+     - 38
    * - ring frequency in the kick run (MHz)
-     - 810.7
-     - 807.0
-     - 799.0
+     - 807.5
+     - 799.2
    * - Kr at the lock (/V)
-     - 0.954
-     - 1.586
-     - 0.983
+     - 1.255
+     - 1.112
    * - K_N, K_P (GHz/V)
-     - 6.17, 2.77
-     - 4.35, 1.28
-     - 6.82, 2.85
+     - 4.84, 1.77
+     - 5.68, 2.14
    * - loop -3 dB bandwidth (MHz)
-     - 1.55
-     - 2.57
-     - 1.69
+     - 2.00
+     - 1.88
    * - Gamma_rms, Gamma_dc (kick into OUTP)
-     - 0.412, -0.130
-     - 0.402, -0.088
-     - 0.447, -0.139
+     - 0.319, -0.077
+     - 0.455, -0.134
    * - node capacitance (fF), amplitude (V)
-     - 67.8, 0.285
-     - 59.8, 0.315
-     - 118.8, 0.254
+     - 58.2, 0.304
+     - 125.4, 0.301
    * - node flicker corner (MHz)
-     - 30.3
-     - 16.6
-     - 57.8
+     - 32.8
+     - 58.7
    * - ring 1/f^3 corner (MHz)
-     - 3.23
-     - 0.97
-     - 4.75
+     - 2.44
+     - 5.23
    * - free-running ring at 1 MHz (dBc/Hz)
-     - -83.5
-     - -86.5
-     - -84.6
+     - -85.4
+     - -85.9
    * - closed loop at 1 MHz, phase_noise_1mhz_dbc_hz
-     - -81.0
-     - -84.9
-     - -81.6
+     - -84.1
+     - -83.8
+   * - bias pole (ns)
+     - 0.39
+     - 0.00
    * - bench time (minutes)
-     - 8.4
-     - 8.2
-     - 14.5
+     - 11.2
+     - 17.4
 
-The bias pole, fitted to the VX step with R C2 known (``bias_pole`` of the
-loop model fit), came to 1.45 ns at ss_105C_1v71 and to nothing at tt and ff,
-where the ring's frequency answered the step faster than R C2 alone. The
-budget's loop then has no bias pole at those two corners.
+The bias pole is fitted to the VX step with R C2 known (``bias_pole`` of the
+loop model fit). Where the ring's frequency answers the step about as fast as
+R C2 alone, it comes to a fraction of a ns or to nothing.
 
 Kr is the static slope. The copy's frequency 30 ns after a 10 mV step of
 VCTRL gave 1.34 /V at tt, against 0.95 /V static, because the VCTRL follower
@@ -320,7 +301,8 @@ VPRE, Kr = 1.34 /V gave 40.9 ps against 51.9 ps with the static Kr from the
 same runs, a fifth lower and still far above 15 ps.
 
 The figure below shows each source's closed-loop phase noise at tt_025C_1v80,
-and the free-running ring's, from the run above. ``doc/plots/phase_noise.py``
+and the free-running ring's, from the run of the earlier cells at commit
+a486b83. ``doc/plots/phase_noise.py``
 draws it from the run's ``noise_budget.json``.
 
 .. image:: plots/phase_noise.png
@@ -349,4 +331,5 @@ What was not run
 - The PFD, div2 and counter are not simulated for noise.
 - N = 8 to 14 are not run. The loop is nearly the same for every N, and the
   row is at 800 MHz.
-- No extracted layout: the ring is not drawn yet.
+- No extracted layout: the arihold benches run the ring's schematic, and the
+  stages traced in a flat ring were tried on a hand-written netlist only.
