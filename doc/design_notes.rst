@@ -1710,4 +1710,6 @@ Hold bench scan at band 0
    ``next_trial`` corrects in one or two more runs. At tt_025C_1v80 the bench
    took 1.7 minutes and 103 s of CPU (/work/runs/noise2/hold_tt) against 4.3
    minutes and 297 s (/work/runs/noise2/hold_base_tt), with wake_error 0.0070%
-   against 0.0059% of a 1% limit.
+   against 0.0059% of a 1% limit. At ff_n40C_1v89 it took 2.0 minutes and 123 s
+   (/work/runs/noise2/hold_ff, wake_error 0.0065%), and at ss_105C_1v71 1.9
+   minutes and 124 s (/work/runs/noise2/hold_ss, 0.0099%).

@@ -202,7 +202,8 @@ Results
 
 Every figure below is an estimate from the schematic of the current cells, made
 by ``signoff sim signoff/arihold.toml noise --corner NAME`` on this edition's
-bench (run folders /work/runs/noise2/tt_e, /work/runs/noise2/ff_e). The row holds every corner to 15 ps, and none
+bench (run folders /work/runs/noise2/tt_e, /work/runs/noise2/ss_e and
+/work/runs/noise2/ff_e). The row holds every corner to 15 ps, and none
 meets it. The worst corner is tt_025C_1v80 at 28.8 ps. With
 the bench of the previous commit, repaired only to run on the fit's ring runs,
 tt_025C_1v80 read 28.7 ps (/work/runs/noise2/base_tt).
@@ -212,27 +213,35 @@ tt_025C_1v80 read 28.7 ps (/work/runs/noise2/base_tt).
 
    * - Source
      - tt_025C_1v80
+     - ss_105C_1v71
      - ff_n40C_1v89
    * - ring devices (ps)
      - 14.9
+     - 9.9
      - 14.2
    * - bias generator and loop resistor (ps)
      - 24.4
+     - 25.5
      - 23.8
    * - integral pump (ps)
      - 0.92
+     - 1.00
      - 0.89
    * - proportional pump (ps)
      - 1.45
+     - 2.5
      - 1.09
    * - reference, assumed floor (ps)
      - 0.24
+     - 0.29
      - 0.24
    * - PFD and dividers, allowance (ps)
      - 3.0
      - 3.0
+     - 3.0
    * - total, jitter_ps (ps)
      - 28.8
+     - 27.7
      - 27.9
 
 The bias generator is the largest source at every corner. The ring sees VBN at
@@ -248,45 +257,59 @@ small.
 
    * - Figure
      - tt_025C_1v80
+     - ss_105C_1v71
      - ff_n40C_1v89
    * - band kept
      - 18
+     - 9
      - 38
    * - ring frequency in the kick run (MHz)
      - 807.5
+     - 813.5
      - 799.2
    * - Kr at the lock (/V)
      - 1.255
+     - 1.935
      - 1.112
    * - K_N, K_P (GHz/V)
      - 4.84, 1.77
+     - 3.34, 0.42
      - 5.68, 2.14
    * - loop -3 dB bandwidth (MHz)
      - 2.00
+     - 3.20
      - 1.88
    * - Gamma_rms, Gamma_dc (kick into OUTP)
      - 0.319, -0.077
+     - 0.300, -0.046
      - 0.455, -0.134
    * - node capacitance (fF), amplitude (V)
      - 58.2, 0.304
+     - 48.1, 0.316
      - 125.4, 0.301
    * - node flicker corner (MHz)
      - 32.8
+     - 17.9
      - 58.7
    * - ring 1/f^3 corner (MHz)
      - 2.44
+     - 0.73
      - 5.23
    * - free-running ring at 1 MHz (dBc/Hz)
      - -85.4
+     - -87.3
      - -85.9
    * - closed loop at 1 MHz, phase_noise_1mhz_dbc_hz
      - -84.1
+     - -85.5
      - -83.8
    * - bias pole (ns)
      - 0.39
+     - 2.19
      - 0.00
    * - bench time (minutes)
      - 11.2
+     - 9.7
      - 17.4
 
 The bias pole is fitted to the VX step with R C2 known (``bias_pole`` of the
