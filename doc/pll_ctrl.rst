@@ -579,8 +579,7 @@ of its own (build/flow, or the bench's run folder), and benches/flow.py runs the
 script and reads the reports. Run it with ``make flow``. Yosys reads the sources
 with read_slang. The flow repairs and reports timing at two Liberty corners of
 the kit, ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), with a 5% early and late
-derate on every cell and net. It repairs setup with a 0.2 ns margin and hold
-with a 0.1 ns margin.
+derate on every cell and net.
 
 The SDC times clk_ref at 20 ns and fb_clk at 7.5 ns, the fastest FB of a band
 search at N = 8. APB inputs and WIDE arrive 4 ns after the REF rising edge and
@@ -590,16 +589,20 @@ REF tree. rst_n and standby_req are asynchronous and are bounded to 10 ns
 without a hold check, and the Gray count into the REF domain is bounded to
 5 ns, below one FB period.
 
-The floorplan is set for 35% utilisation at a placement density of 0.6, and
-every cell keeps one free site on each side (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT
-and CELL_PAD_IN_SITES_DETAIL_PLACEMENT). The free sites cut the CPU time of the
-router's pin access from about 9 minutes a pass to 3 to 4. The flow bench takes its core
-count from FLOW_CORES (3 by default, because CI runs the ngspice benches on the
-rest of its 8 cores).
+The floorplan is set for 40% utilisation, and every cell keeps one free site on
+each side for the router's pin access. The global router's capacity is derated
+by 70% on met1, 50% on met2 and 20% on met3 to met5, which keeps signal wiring
+off met1. The flow's own antenna repair after global routing is replaced by a
+diode insertion against ratios 40% below the rule (flow/antenna.tcl), so the
+detailed router runs once more at most. The input and output ports are
+buffered with buf_4 cells in place of the flow's delay cell. Setup is repaired
+with a 0.3 ns margin and hold with a 0.2 ns margin. The flow bench takes its
+core count from FLOW_CORES (3 by default, because CI runs the ngspice benches on
+the rest of its 8 cores).
 
-Results of the flow bench (``FLOW_CORES=3 signoff sim signoff/arihold.toml
-flow --corner tt_025C_1v80``, run folder /work/runs/flowfast/sim1, routed
-layout with OpenRCX parasitics):
+Results of the flow bench on this edition's logic, with the half-period count
+(``FLOW_CORES=3 signoff sim signoff/arihold.toml flow --corner tt_025C_1v80``,
+run folder /work/runs/integ2/flow, routed layout with OpenRCX parasitics):
 
 .. list-table::
    :header-rows: 1
@@ -609,11 +612,11 @@ layout with OpenRCX parasitics):
      - Slow
      - Fast
    * - Worst setup slack (ns)
-     - 0.027
-     - 3.990
+     - 0.198
+     - 4.000
    * - Worst hold slack (ns)
-     - 0.179
-     - 0.084
+     - 0.733
+     - 0.194
 
 .. list-table::
    :header-rows: 1
@@ -622,41 +625,25 @@ layout with OpenRCX parasitics):
    * - Figure
      - Value
    * - Die
-     - 540.17 x 540.17 um
-   * - Cells after synthesis
-     - 9,574, of which 1,709 registers
-   * - Cells after routing (without taps and fill)
-     - 10,329, of which 1,709 registers and 18 antenna diodes
+     - 515.99 x 515.99 um
    * - Utilisation of the core
-     - 41% (114,846 um2 of 282,046 um2)
+     - 47% (120,155 um2)
    * - Routing violations
      - 0
    * - Nets that break the antenna rule
      - 0
    * - Run time on 3 cores
-     - 46.4 min
-
-The worst setup path at the slow corner runs from the APB address register
-through the read multiplexer to prdata, which has half a period. On the shared
-machine (load average about 10 on 8 cores), global routing took 5.0 minutes and detailed routing 35.0 minutes, of
-which the router's first four passes took 19 minutes, a last pass over three
-remaining violations 7.2 minutes, and a second routing after the antenna
-repair about 5 minutes.
+     - 19.8 min (46.8 CPU minutes), load average 4 to 11 on 8 cores
 
 The leak arithmetic makes up about half of the logic. A hierarchical Yosys
-synthesis of the same sources on the typical library (run folder
-/work/runs/flowfast/area) gives 93,100 um2 in all, of which pll_leak_math with
-its divider, logarithm and multiplier takes 45,300 um2 (49%), pll_regs
-25,400 um2 (27%), pll_leak_window 12,100 um2 (13%) and pll_sequencer 7,100 um2
-(8%). The registers take 43,100 um2 of the total.
-
-The flow figures above predate the half-period count and the grid of eight
-points an octave. A flat Yosys synthesis on the typical library (run folder
-/work/runs/count/synth, synth.sh there, commit 601caa5 against 8acc5bc) puts their cost at 79 registers (1,709
-to 1,788) and 3,100 um2 (89,050 to 92,150 um2). The second synchroniser has 12
-flip-flops on the rising edge of clk_ref, and its decoded count reaches the
-falling-edge registers in half a period. The flow has not been run on this
-logic.
+synthesis of the sources before the half-period count on the typical library
+(run folder /work/runs/flowfast/area) gives 93,100 um2 in all, of which
+pll_leak_math with its divider, logarithm and multiplier takes 45,300 um2
+(49%), pll_regs 25,400 um2 (27%), pll_leak_window 12,100 um2 (13%) and
+pll_sequencer 7,100 um2 (8%). The half-period count added 79 registers
+(1,709 to 1,788) and about 3,100 um2 in a flat synthesis (run folder
+/work/runs/count/synth). Most of the flow's time is detailed routing, so a
+smaller leak arithmetic is what would shorten it.
 
 .. figure:: plots/pll_ctrl_layout.png
    :width: 80%
