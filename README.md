@@ -18,64 +18,44 @@ The ring is drawn (`layout/ring.py`). Its own configuration, `signoff/ring.toml`
 
 ## Results
 
+Every figure below comes from `signoff sim` of one bench at one corner on this edition's sources, with the drawn ring's schematic (no wire loads) in every arihold bench, except where a row names the extracted ring or an earlier run. The run folders are under `/work/runs/`. The loop and model figures are from branches that were merged afterwards, so a whole sign-off run is what signs them off.
+
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Run and source | Status |
 |---|---|---|---|---|---|---|
-| lock_tt_phase, lock_phase | 200 ps at most | 5.80 | 8.29 | 61.65 | loop bench, runs analog/loop_tt, loop_ss, loop_ff, settling run (schematic, ring behavioural) | met |
-| lock_tt_freq, lock_freq | 0.1% at most | 0.00152 | 0.00042 | 0.01325 | same runs, settling run | met |
-| leak_drift | 25% at most | 5.71 | 4.49 | 3.91 | same runs, settling run | met |
-| spur | -32 dBc at most | -53.48 | -54.98 | -48.94 | same runs, transistor run (schematic) | met |
-| power | 16 mW at most, tt | 4.572 | (3.572) | (5.811) | same runs, transistor run (schematic) | met |
-| model_agreement | 20% at most | | | | loop bench with the fit beside the transistor run, no run of it recorded | open |
-| pump_mismatch | 10% at most, 10 samples | 6.39 | 5.96 | | pump bench, runs analog/pump_tt and pump_ss_base (schematic), ff not run with mismatch | met at tt and ss |
-| range_low | 400 MHz at most | 200.54 | 115.86 | 384.27 | osc bench, runs osc/tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 (schematic) | met |
-| range_high | 800 MHz at least | 2553.2 | 1858.6 | 3803.7 | same runs | met |
-| band_overlap | 10% at least | 92.1 | 93.3 | 90.0 | same runs | met |
-| temperature_margin | 10% at least | 26.65 | 22.25 | 0 | same runs | missed at ff |
-| top_margin | 30% at least, ss | | 36.84 | | same run (schematic with wire loads) | met |
-| ring_range_high | 800 MHz at least | 1278.4 | 906.4 | 2025.3 | ring bench, whole run of `signoff/ring.toml` (extracted layout) | met |
-| wake_error | 1% at most, 105 C | 0.0065 | 0.0190 | 0.0067 | hold bench, runs standby/hold_tt, hold_ss3, hold_ff2 (schematic) | met |
-| relock | 2 us at most | 1.14 | 1.30 | 1.04 | model bench, runs standby/model_tt, model_ss, model_ff (model with logic, fitted to the schematic) | met |
-| relock_phase | 0.4 ns at most | 0.132 | 0.068 | 0.137 | same runs | met |
-| bandwidth_min | 1.5 MHz at least | 1.672 | 2.826 | 1.496 | same runs (model) | missed at ff |
-| bandwidth_max | 3.5 MHz at most | 1.758 | 2.926 | 1.769 | same runs (model) | met |
-| peaking | 2 dB at most | 0.951 | 0.503 | 1.347 | same runs (model) | met |
-| leak_reading | 25% at most | 65.2 | no figure | 48.4 | leak bench, runs standby/leak_tt, leak_ss2, leak_ff (model with logic, schematic currents) | missed |
-| spur_prediction | 3 dB at most (stretch) | | | | no bench in this edition | open |
-| jitter | 15 ps at most | 41.2 | 28.8 | 35.7 | noise bench, estimate (schematic with wire loads) | missed |
-| logic_failures | 0 | 0 | | | logic bench, run logic/final_clean (model with logic) | met |
-| logic_cases | 6 at least | 25 | | | same run | met |
+| lock_tt_phase, lock_phase | 200 ps at most | 37.79 | 0.45 | 62.1 | loop bench, runs loop2/tt_a and loop2/ff_a, ss from the whole run of the previous edition (settling run, schematic with the ring behavioural) | met |
+| lock_tt_freq, lock_freq | 0.1% at most | 0.01241 | 0.00017 | 0.00964 | same runs, settling run | met |
+| leak_drift | 25% at most | 4.27 | 2.19 | 1.72 | same runs, settling run | met |
+| spur | -32 dBc at most | -56.85 | -55.20 | -49.53 | same runs, transistor run (schematic) | met |
+| power | 16 mW at most, tt | 4.740 | | (6.336) | loop2/tt_a, transistor run (schematic) | met |
+| model_agreement | 20% at most | 103.09 | 153.38 | 25.09 | same runs, ss from the previous edition's whole run (model against transistors) | missed |
+| pump_mismatch | 10% at most, 10 samples | 7.105 | | | pump bench in the previous edition's whole run (schematic, mismatch) | met |
+| range_low | 400 MHz at most | 204.95 | 117.92 | 394.58 | osc bench, runs osc2/after_tt, after_ss_1proc, after_ff (schematic) | met |
+| range_high | 800 MHz at least | 3568.9 | 2582.7 | 5401.7 | same runs | met |
+| band_overlap | 10% at least | 89.23 | 89.78 | 86.73 | same runs | met |
+| temperature_margin | 10% at least | 0 | 0 | 0 | same runs | missed |
+| top_margin | 30% at least, ss | | 99.66 | | same run | met |
+| ring_range_high | 800 MHz at least | 1361.0 | 969.3 | 2125.9 | ring bench, `signoff run signoff/ring.toml --release`, run /work/runs/rel (extracted layout) | met |
+| wake_error | 1% at most, 105 C | 0.0070 | 0.0099 | 0.0065 | hold bench, runs noise2/hold_tt, hold_ss, hold_ff (schematic) | met |
+| relock | 2 us at most | 1.14 | 1.30 | 1.42 | model bench, runs model2/after_tt, after_ss, after_ff (model with logic, fitted to the schematic) | met |
+| relock_phase | 0.4 ns at most | 0.0965 | 0.0543 | 0.1029 | same runs | met |
+| bandwidth_min | 1.5 MHz at least | 1.836 | 2.797 | 1.474 | same runs (model) | missed at ff |
+| bandwidth_max | 3.5 MHz at most | 2.174 | 3.134 | 1.903 | same runs (model) | met |
+| peaking | 2 dB at most | 0.891 | 0.513 | 1.368 | same runs (model) | met |
+| leak_reading | 25% at most | 11.24 | 7.72 | 7.60 | leak bench, run integ2/leak_tt on the half-period logic, leak2/ss1 and leak2/ff1 on the whole-period logic (model with logic, schematic currents) | met |
+| spur_prediction | 3 dB at most (stretch) | 4.20 | | 4.23 | spur_match bench, runs loop2/sm_tt and sm_ff (transistor run against the monitor's prediction), ss not run | missed, gates nothing |
+| jitter | 15 ps at most | 28.81 | 27.65 | 27.88 | noise bench, runs noise2/tt_e, ss_e, ff_e (estimate, schematic) | missed |
+| logic_failures | 0 | 0 | | | logic bench, run integ2/logic (model with logic) | met |
+| logic_cases | 6 at least | 26 | | | same run | met |
 | reset_unknowns | 0 | 0 | | | same run, Icarus reset test | met |
-| route_violations | 0 | 0 | | | flow bench, run flowfast/sim1 (routed pll_ctrl) | met |
-| setup_slack | 0 ns at least | 0.027 | | | same run, worst of the slow and fast corners | met |
-| hold_slack | 0 ns at least | 0.084 | | | same run, worst of the slow and fast corners | met |
+| route_violations | 0 | 0 | | | flow bench, run integ2/flow (routed pll_ctrl) | met |
+| setup_slack | 0 ns at least | 0.198 | | | same run, worst of the slow and fast corners | met |
+| hold_slack | 0 ns at least | 0.194 | | | same run, worst of the slow and fast corners | met |
 
-The table is from the runs named in each row; the whole sign-off run of this edition is recorded below it.
+Power is held at tt only, and the ff figure in parentheses is for information. The jitter figure of merit, 10 log10((jitter / 1 s)^2 (power / 1 mW)), is -204.1 dB at tt from the two runs above.
 
-Run folders are under `/work/runs/`, made with `signoff sim` of one bench at one corner. Every analog figure above comes from the ring's schematic with its estimated wire loads, as it stood before the ring was drawn. The whole sign-off run of this edition simulates the drawn ring's schematic without them. The loop and pump runs show VPRE at 0.691 V at ss_105C_1v71, the value of the earlier preset, where the oscillator runs with the multiplied-drop preset show 0.662 V. Power is held at tt only, and the ss and ff figures in parentheses are for information.
+### Whole sign-off run
 
-### Whole sign-off run of this edition
-
-`.ci/run` was started on a clean clone of commit 9c9f2c9 with an empty HOME. It had not finished when this edition was written (70 minutes in, at a load of 20 to 24 on 8 cores), so no verdict of it is recorded. The commits after it change only bench time limits, the pending list, the planted model fault's entry, the make leak and make model targets and documents. These are the figures it had printed by then, all on the drawn ring's schematic without wire loads (schematic, or model where the row says so):
-
-| Row | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| wake_error (%) | 0.0059 | 0.0084 | 0.0070 |
-| lock_phase, settling run (ps) | 20.48 | 0.45 | not finished |
-| lock_freq, settling run (%) | 0.01202 | 0.00017 | not finished |
-| leak_drift (%) | 4.91 | 2.19 | not finished |
-| spur (dBc) | -56.64 | -55.20 | -49.04 |
-| power (mW) | 4.739 | | |
-| model_agreement (%) | 113.08 | 153.38 | not finished |
-| range_low, range_high (MHz) | 204.9, 3579.3 | 118.0, 2588.4 | 394.8, 5420.4 |
-| band_overlap (%) | 88.71 | 91.66 | 86.36 |
-| temperature_margin (%) | 0 | 0 | 0 |
-| top_margin (%) | | 97.49 | |
-| bandwidth_min (MHz, model) | 1.875 | 2.797 | 1.474 |
-| leak_reading (%, model with logic) | 59.70 | bench failed | 36.83 |
-| pump_mismatch (%, 10 samples) | 7.105 | | |
-| logic_failures, logic_cases, reset_unknowns | 0, 25, 0 | | |
-
-The ring schematic without its wire loads runs about 1.4 times faster than with them, which is why the range figures are wide and temperature_margin reads 0 at every corner here. At ss_105C_1v71 the leak bench's band kept at -40 C was searched again at 105 C, so that case gave no reading. In model_agreement the transistor run keeps drifting from the ring's start after the model has settled (see signoff/pending).
+`.ci/run` on a clean clone of the previous edition passed in CI in 5,352 s (89 minutes), against the aim of 30 minutes. This edition shortens the oscillator, hold, noise, leak, model and flow benches (2 to 3 times less simulator work in osc and hold, about a quarter less in the fit that the loop, leak, hold and model benches share, and a flow of 20 to 34 minutes in place of 46). It adds the spur_match bench and the planted loop resistor fault, which runs the model bench once more at every corner. A whole run still takes well over 30 minutes, because the loop bench alone takes about 40 minutes a corner.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -135,4 +115,4 @@ make check    # Python packages, the ring's GDS, pytest, signoff run on every co
 
 ## Open items
 
-Every row or part that is not met is listed in `signoff/pending` with its reason. In this edition these are temperature_margin and bandwidth_min at ff_n40C_1v89, leak_reading, jitter and model_agreement, the crossing runs on the second-cut cells, the extracted ring in the loop, the spur_match bench and the finer leak count of review finding T4. No row is waived.
+Every row or part that is not met is listed in `signoff/pending` with its reason. In this edition these are temperature_margin at every corner, bandwidth_min at ff_n40C_1v89, jitter and model_agreement, the oscillator bench at the crossing corners, and the extracted ring in the loop. spur_prediction is a stretch row, printed and unmet. No row is waived.
