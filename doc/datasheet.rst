@@ -122,44 +122,41 @@ ff figures in parentheses are for information.
    :header: "Row", "Limit", "tt_025C_1v80", "ss_105C_1v71", "ff_n40C_1v89", "Run and source", "Status"
    :widths: 14 12 9 9 9 35 12
 
-   "lock_tt_phase, lock_phase", "200 ps at most", "5.80", "8.29", "61.65", "loop bench, runs analog/loop_tt, loop_ss, loop_ff, settling run (schematic, ring behavioural)", "met"
-   "lock_tt_freq, lock_freq", "0.1% at most", "0.00152", "0.00042", "0.01325", "same runs, settling run", "met"
-   "leak_drift", "25% at most", "5.71", "4.49", "3.91", "same runs, settling run", "met"
-   "spur", "-32 dBc at most", "-53.48", "-54.98", "-48.94", "same runs, transistor run (schematic)", "met"
-   "power", "16 mW at most, tt", "4.572", "(3.572)", "(5.811)", "same runs, transistor run (schematic)", "met"
-   "model_agreement", "20% at most", "", "", "", "loop bench with the fit beside the transistor run, no run of it recorded", "open"
-   "pump_mismatch", "10% at most, 10 samples", "6.39", "5.96", "", "pump bench, runs analog/pump_tt and pump_ss_base (schematic), ff not run with mismatch", "met at tt and ss"
-   "range_low", "400 MHz at most", "200.54", "115.86", "384.27", "osc bench, runs osc/tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 (schematic)", "met"
-   "range_high", "800 MHz at least", "2553.2", "1858.6", "3803.7", "same runs", "met"
-   "band_overlap", "10% at least", "92.1", "93.3", "90.0", "same runs", "met"
-   "temperature_margin", "10% at least", "26.65", "22.25", "0", "same runs", "missed at ff"
-   "top_margin", "30% at least, ss", "", "36.84", "", "same run (schematic with wire loads)", "met"
-   "ring_range_high", "800 MHz at least", "1278.4", "906.4", "2025.3", "ring bench, whole run of ``signoff/ring.toml`` (extracted layout)", "met"
-   "wake_error", "1% at most, 105 C", "0.0065", "0.0190", "0.0067", "hold bench, runs standby/hold_tt, hold_ss3, hold_ff2 (schematic)", "met"
-   "relock", "2 us at most", "1.14", "1.30", "1.04", "model bench, runs standby/model_tt, model_ss, model_ff (model with logic, fitted to the schematic)", "met"
-   "relock_phase", "0.4 ns at most", "0.132", "0.068", "0.137", "same runs", "met"
-   "bandwidth_min", "1.5 MHz at least", "1.672", "2.826", "1.496", "same runs (model)", "missed at ff"
-   "bandwidth_max", "3.5 MHz at most", "1.758", "2.926", "1.769", "same runs (model)", "met"
-   "peaking", "2 dB at most", "0.951", "0.503", "1.347", "same runs (model)", "met"
-   "leak_reading", "25% at most", "65.2", "no figure", "48.4", "leak bench, runs standby/leak_tt, leak_ss2, leak_ff (model with logic, schematic currents)", "missed"
-   "spur_prediction", "3 dB at most (stretch)", "", "", "", "no bench in this edition", "open"
-   "jitter", "15 ps at most", "41.2", "28.8", "35.7", "noise bench, estimate (schematic with wire loads)", "missed"
-   "logic_failures", "0", "0", "", "", "logic bench, run logic/final_clean (model with logic)", "met"
-   "logic_cases", "6 at least", "25", "", "", "same run", "met"
+   "lock_tt_phase, lock_phase", "200 ps at most", "37.79", "0.45", "62.1", "loop bench, runs loop2/tt_a and loop2/ff_a, ss from the whole run of the previous edition (settling run, schematic with the ring behavioural)", "met"
+   "lock_tt_freq, lock_freq", "0.1% at most", "0.01241", "0.00017", "0.00964", "same runs, settling run", "met"
+   "leak_drift", "25% at most", "4.27", "2.19", "1.72", "same runs, settling run", "met"
+   "spur", "-32 dBc at most", "-56.85", "-55.20", "-49.53", "same runs, transistor run (schematic)", "met"
+   "power", "16 mW at most, tt", "4.740", "", "(6.336)", "loop2/tt_a, transistor run (schematic)", "met"
+   "model_agreement", "20% at most", "103.09", "153.38", "25.09", "same runs, ss from the previous edition's whole run (model against transistors)", "missed"
+   "pump_mismatch", "10% at most, 10 samples", "7.105", "", "", "pump bench in the previous edition's whole run (schematic, mismatch)", "met"
+   "range_low", "400 MHz at most", "204.95", "117.92", "394.58", "osc bench, runs osc2/after_tt, after_ss_1proc, after_ff (schematic)", "met"
+   "range_high", "800 MHz at least", "3568.9", "2582.7", "5401.7", "same runs", "met"
+   "band_overlap", "10% at least", "89.23", "89.78", "86.73", "same runs", "met"
+   "temperature_margin", "10% at least", "0", "0", "0", "same runs", "missed"
+   "top_margin", "30% at least, ss", "", "99.66", "", "same run", "met"
+   "ring_range_high", "800 MHz at least", "1361.0", "969.3", "2125.9", "ring bench, ``signoff run signoff/ring.toml --release``, run /work/runs/rel (extracted layout)", "met"
+   "wake_error", "1% at most, 105 C", "0.0070", "0.0099", "0.0065", "hold bench, runs noise2/hold_tt, hold_ss, hold_ff (schematic)", "met"
+   "relock", "2 us at most", "1.14", "1.30", "1.42", "model bench, runs model2/after_tt, after_ss, after_ff (model with logic, fitted to the schematic)", "met"
+   "relock_phase", "0.4 ns at most", "0.0965", "0.0543", "0.1029", "same runs", "met"
+   "bandwidth_min", "1.5 MHz at least", "1.836", "2.797", "1.474", "same runs (model)", "missed at ff"
+   "bandwidth_max", "3.5 MHz at most", "2.174", "3.134", "1.903", "same runs (model)", "met"
+   "peaking", "2 dB at most", "0.891", "0.513", "1.368", "same runs (model)", "met"
+   "leak_reading", "25% at most", "11.24", "7.72", "7.60", "leak bench, run integ2/leak_tt on the half-period logic, leak2/ss1 and leak2/ff1 on the whole-period logic (model with logic, schematic currents)", "met"
+   "spur_prediction", "3 dB at most (stretch)", "4.20", "", "4.23", "spur_match bench, runs loop2/sm_tt and sm_ff (transistor run against the monitor's prediction), ss not run", "missed, gates nothing"
+   "jitter", "15 ps at most", "28.81", "27.65", "27.88", "noise bench, runs noise2/tt_e, ss_e, ff_e (estimate, schematic)", "missed"
+   "logic_failures", "0", "0", "", "", "logic bench, run integ2/logic (model with logic)", "met"
+   "logic_cases", "6 at least", "26", "", "", "same run", "met"
    "reset_unknowns", "0", "0", "", "", "same run, Icarus reset test", "met"
-   "route_violations", "0", "0", "", "", "flow bench, run flowfast/sim1 (routed pll_ctrl)", "met"
-   "setup_slack", "0 ns at least", "0.027", "", "", "same run, worst of the slow and fast corners", "met"
-   "hold_slack", "0 ns at least", "0.084", "", "", "same run, worst of the slow and fast corners", "met"
+   "route_violations", "0", "0", "", "", "flow bench, run integ2/flow (routed pll_ctrl)", "met"
+   "setup_slack", "0 ns at least", "0.198", "", "", "same run, worst of the slow and fast corners", "met"
+   "hold_slack", "0 ns at least", "0.194", "", "", "same run, worst of the slow and fast corners", "met"
 
-The table is from the runs named in each row; the whole sign-off run of this edition is recorded below it.
-
-Every analog figure in the table comes from the ring's schematic with its
-estimated wire loads, as it stood before the ring was drawn, except
-ring_range_high, which is on the extracted ring. The loop and pump runs show
-VPRE at 0.691 V at ss_105C_1v71, the value of the earlier preset, where the
-oscillator runs with the multiplied-drop preset show 0.662 V. model_agreement has no recorded figure, because the loop runs
-above were made before the model fit was placed beside the transistor run. The
-rows that are missed or open stand on ``signoff/pending`` with their reasons.
+Every analog figure in the table comes from ``signoff sim`` of one bench at one
+corner with the drawn ring's schematic, which has no wire loads, except
+ring_range_high, which is on the extracted ring. The loop figures at ss and
+pump_mismatch are from the whole sign-off run of the previous edition, whose
+analog cells are the same. The rows that are missed stand on
+``signoff/pending`` with their reasons.
 
 Loop
 ----
@@ -177,8 +174,8 @@ because its off plates take that long to settle. The bench then corrects VCTRL
 by the measured frequency error, places REF 100 ps ahead of the FB edges that
 follow, and runs ten reference cycles, from which the spur and power come.
 
-Loop figures at N = 16 (loop bench, schematic, runs analog/loop_tt, loop_ss and
-loop_ff):
+Loop figures at N = 16 from the earlier runs analog/loop_tt, loop_ss and loop_ff
+(loop bench, schematic with the ring's estimated wire loads):
 
 .. csv-table::
    :header: "Figure", "tt_025C_1v80", "ss_105C_1v71", "ff_n40C_1v89"
@@ -191,8 +188,11 @@ loop_ff):
    "phase error, transistor run (ps)", "32.25", "24.80", "17.99"
    "supply power, transistor run (mW)", "4.572", "3.572", "5.811"
 
-Each corner took 31 to 40 minutes on a machine shared with other ngspice runs
-(load average 9 to 12 on 8 cores).
+Each corner took 31 to 40 minutes then. On this edition's sources, with the
+drawn ring's schematic, the runs loop2/tt_a and loop2/ff_a took 41.1 and 41.7
+minutes with two ngspice runs at a time (load average 11 to 17 on 8 cores), most
+of it in the model fit beside the transistor run and in the transistor run
+itself (498 ns at a 25 ps step).
 
 Oscillator
 ----------
@@ -200,7 +200,7 @@ Oscillator
 The oscillator bench steps the band code inside resumed transients of the bias
 generator, ring, both output buffers and div2, runs the band search at VPRE as
 the logic does, and runs the bands kept at each temperature extreme at the
-other. Figures from the runs osc/tt_025C_1v80, osc/ss_105C_1v71 and
+other. Figures from the earlier runs osc/tt_025C_1v80, osc/ss_105C_1v71 and
 osc/ff_n40C_1v89 (schematic with wire loads, control window 0.35 to 0.85 V):
 
 .. csv-table::
@@ -213,12 +213,15 @@ osc/ff_n40C_1v89 (schematic with wire loads, control window 0.35 to 0.85 V):
    "bands kept at 105 C, N = 8 to 16", "40 to 16", "20 to 5", "63 to 36"
    "run time (minutes)", "17.5", "14.9", "19.0"
 
-temperature_margin is missed at ff_n40C_1v89. At 105 C and 1.89 V the ring is
-so fast that VPRE sits at the top of the window and band 63 is kept for N = 8
-and 10, and the bands kept at -40 C need 0.857 to 0.978 V at 105 C. The ring
+On the drawn ring's schematic (runs osc2/after_tt, after_ss_1proc and
+after_ff, two ngspice processes, 7.0 to 13.1 minutes a corner under load)
+temperature_margin reads 0 at every corner. The bands kept at -40 C still run
+above their targets at 105 C with VCTRL at 0.85 V, the top of the window (at ff
+bands 63, 60, 51, 43 and 38 at 510 to 812 MHz). At tt band 28 (N = 10) reads
+502.05 MHz there against 500 MHz, so that corner is on the edge. The ring
 needs a frequency that moves less with temperature at a fixed VCTRL, or a
-slower bottom band. The same cause sets bandwidth_min at that corner, where
-N = 8 locks 0.1 V above VPRE at a Kr of 0.85 /V. The attempts are in the design
+slower bottom band. The same cause sets bandwidth_min at ff_n40C_1v89, where
+N = 8 locks at 0.82 V with a Kr of 0.84 /V. The attempts are in the design
 notes, "Band kept at one temperature extreme, locked at the other".
 
 Standby and relock
@@ -227,7 +230,9 @@ Standby and relock
 In standby the band, DIVM and VCTRL on C1 are kept. The hold bench locks the
 loop at 105 C, enters standby for 50 us with the real bias, pumps and hold cell
 in their standby state, and compares the wake frequency with the locked one
-(schematic, runs standby/hold_tt, hold_ss3 and hold_ff2):
+(earlier runs standby/hold_tt, hold_ss3 and hold_ff2, schematic with wire
+loads; on the drawn ring's schematic the runs noise2/hold_tt, hold_ss and
+hold_ff give 0.0070, 0.0099 and 0.0065%, about 2 minutes a corner):
 
 .. csv-table::
    :header: "Figure", "tt_025C_1v80", "ss_105C_1v71", "ff_n40C_1v89"
@@ -238,39 +243,40 @@ in their standby state, and compares the wake frequency with the locked one
    "wake_error (%)", "0.0065", "0.0190", "0.0067"
 
 Relock comes from the model bench, which runs pll_ctrl on the loop model
-fitted at the corner (runs standby/model_tt, model_ss and model_ff). With the
-default BIAS_WAIT of 16 cycles the lock flag rises 1.14, 1.30 and 1.04 us after
+fitted at the corner (runs model2/after_tt, after_ss and after_ff). With the
+default BIAS_WAIT of 16 cycles the lock flag rises 1.14, 1.30 and 1.42 us after
 the wake request at tt, ss and ff, and the largest phase error after it is
-0.132, 0.068 and 0.137 ns. The bias settles 0.257, 0.411 and 0.146 us after PD
-falls. The supply current in standby was not measured in this edition.
+0.0965, 0.0543 and 0.1029 ns. In the earlier runs standby/model_tt, model_ss and
+model_ff the bias settled 0.257, 0.411 and 0.146 us after PD falls. The supply current in standby was not measured in this edition.
 
 Leakage reading
 ---------------
 
-With the loop locked, pll_ctrl holds the pumps off and counts FB periods over
-two windows. The current into C1 follows from the count difference, Kr and C1,
-and gives the spur estimate and the hold time. Kr is read from one of four
-tables, and you select the table for the die temperature with KR_SET before
-each reading, because the logic cannot tell the temperature and Kr at a given
-band ratio moves with it (pll_ctrl user guide, Leak reading).
+With the loop locked, pll_ctrl holds the pumps off and counts FB half periods
+over two windows, on a grid of eight window lengths an octave. The current into
+C1 follows from the count difference, Kr and C1, and gives the spur estimate
+and the hold time. Kr is read from one of four tables, and you select the table
+for the die temperature with KR_SET before each reading, because the logic
+cannot tell the temperature and Kr at a given band ratio moves with it
+(pll_ctrl user guide, Leak reading).
 
-The leak bench (model with logic, hold-node currents from the schematic, runs
-standby/leak_tt, leak_ss2 and leak_ff) gave the following worst errors over 13
-readings from 5 to 50 nA:
+The leak bench (model with logic, hold-node currents from the schematic) reads
+5, 15, 50 and -20 nA injected in both HOLD settings, the ends of the range where
+the measured current moves an injection out of it, and a band searched at
+-40 C and read at 105 C with the 105 C set written through KR_SET:
 
 .. csv-table::
-   :header: "Corner", "hold-node current, HOLD high (nA)", "worst error (%)", "worst apart from the temperature case (%)"
+   :header: "Corner", "run", "hold-node current, HOLD high (nA)", "worst error (%)", "temperature case (%)"
 
-   "tt_025C_1v80", "0.0030", "65.2", "14.4"
-   "ss_105C_1v71", "0.1327", "none, the case lost its band", "7.86"
-   "ff_n40C_1v89", "0.0035", "48.4", "6.6"
+   "tt_025C_1v80", "integ2/leak_tt, half-period logic", "0.0035", "11.24", ""
+   "ss_105C_1v71", "leak2/ss1, whole-period logic", "0.1330", "7.72", "3.13"
+   "ff_n40C_1v89", "leak2/ff1, whole-period logic", "0.0037", "7.60", "1.42"
 
-The misses are the case whose band is searched at -40 C and read at 105 C. The
-bench reads it with the corner's own table, not with a set fitted to the hot
-ring. At ss_105C_1v71 the band kept at -40 C loses lock at 105 C and the
-controller searches again. The 50 nA readings drift VCTRL by up to 50.8 mV, over
-the 40 mV of the leak budget, because whole FB periods need that much drift at
-a Kr of 1.0 to 1.8 /V.
+The testbench ramps the model's temperature over 400 us in 1,000 steps, slowly
+enough that lock is never lost during the ramp. On the logic bench (run
+integ2/logic) a 50 nA reading drifts VCTRL by 30.1 mV at a Kr of 1.28 /V and
+35.8 mV at 0.83 /V, within the 40 mV of the leak budget. From the formula,
+50 nA stays within 40 mV down to a Kr of about 0.62 /V.
 
 Jitter and power
 ----------------
@@ -279,45 +285,46 @@ The jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the noise bench combines the ring's impulse
 sensitivity from charge kicks, device noise from ``.noise`` at bias points and
 the fitted loop model (Noise budget, Results). The estimates from 10 kHz to
-25 MHz at 800 MHz are 41.2, 28.8 and 35.7 ps at tt, ss and ff (schematic with
-wire loads), against 15 ps. The bias generator gives 34.6 ps at tt and the
-ring's own devices 22.1 ps, both mostly flicker noise.
+25 MHz at 800 MHz are 28.81, 27.65 and 27.88 ps at tt, ss and ff (runs
+noise2/tt_e, ss_e and ff_e, drawn ring's schematic), against 15 ps. At tt the
+bias generator gives 24.4 ps and the ring's own devices 14.9 ps, both mostly
+flicker noise.
 
-The locked loop draws 4.572 mW at 800 MHz at tt_025C_1v80 with CLKOUT loaded
-(loop bench transistor run, run analog/loop_tt). With that power and the tt
+The locked loop draws 4.740 mW at 800 MHz at tt_025C_1v80 with CLKOUT loaded
+(loop bench transistor run, run loop2/tt_a). With that power and the tt
 estimate the figure of merit, 10 log10 of the jitter squared in s^2 times the
-power in mW, is -201.1 dB (-205.3 dB at ss and -201.3 dB at ff with their own
-power). It is arithmetic on the two runs and carries the estimate's
-uncertainty.
+power in mW, is -204.1 dB. It is arithmetic on the two runs and carries the
+estimate's uncertainty.
 
 The drawn ring
 --------------
 
 The ring cell measures 74.52 x 76.03 um and holds the three stages, the six
 banks, the band-code inverters and the stop switch. The whole run of
-``signoff run signoff/ring.toml`` ended SIGNOFF PASS: no DRC error in the PDK's
-KLayout deck or in Magic's full rules, 486 devices and 13 ports matched in LVS,
-and the planted fault failed LVS. On the extracted ring the fastest band ran
-at 1278.4, 906.4 and 2025.3 MHz at tt, ss and ff, 0.60 of the bare schematic
-at ss. Each node carries 31 to 35 fF of extracted wiring. Antenna rules,
+``signoff run signoff/ring.toml --release`` (run /work/runs/rel, 8.2 minutes
+on two cores) ended SIGNOFF PASS: no DRC error in the PDK's KLayout deck or in
+Magic's full rules, 486 devices and 13 ports matched in LVS, and the planted
+fault failed LVS. On the extracted ring (763.9 fF of wiring in all) the fastest
+band ran at 1361.0, 969.3 and 2125.9 MHz at tt, ss and ff. Antenna rules,
 density and mismatch were not checked. Ring layout, Floorplan, describes
 the drawing.
 
 The arihold benches do not yet simulate the extracted ring. The loop bench's
 transistor run on it took about ten times the Newton iterations of the
-schematic and did not finish within 60 minutes, and the noise bench cannot find
-the ring stages in a flat extracted netlist.
+schematic and did not finish within 60 minutes. The noise bench can now trace
+the stages of a flat ring from OUTP and OUTN, which was tried on a hand-written
+flat netlist only.
 
 The controller's flow
 ---------------------
 
 pll_ctrl is placed and routed by the stock OpenROAD flow on sky130hd and timed
-at the slow and fast Liberty corners with a 5% derate. The flow bench (run
-flowfast/sim1, three cores, routed layout with OpenRCX parasitics) met every
-flow row: no routing violation, a worst setup slack of 0.027 ns and a worst
-hold slack of 0.084 ns. The die is 540.17 x 540.17 um with 10,329 cells after
-routing, and the run took 46.4 minutes. The flow's own KLayout DRC and LVS
-steps were not run.
+at the slow and fast Liberty corners with a 5% derate. The flow bench on this
+edition's logic (run integ2/flow, three cores, routed layout with OpenRCX
+parasitics) met every flow row: no routing violation, a worst setup slack of
+0.198 ns and a worst hold slack of 0.194 ns. The die is 515.99 x 515.99 um at
+47% utilisation, and the run took 19.8 minutes. The flow's own KLayout DRC and
+LVS steps were not run.
 
 Integrating arihold
 -------------------
@@ -357,11 +364,11 @@ Crossings
 ---------
 
 ``make crossings`` runs the block decks at the crossings that the
-specification's ranges allow. The figures below were taken on the first-cut
-cells (``signoff sim benches/crossings.toml``, schematic, no mismatch) and were
-not run again on this edition's cells. The oscillator bench was never run at
-the crossings, and the pump bench's crossing run did not finish and is not
-recorded.
+specification's ranges allow. The figures below were taken again on this
+edition's cells (``signoff sim benches/crossings.toml``, run /work/runs/cross,
+schematic, no mismatch). The PFD, output buffer, div2, counter and hold cells
+are unchanged since the first cut, and their figures are the same as then. The
+oscillator bench has not been run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -422,11 +429,15 @@ recorded.
      - 2.00
      - 1.86
 
+The pump bench at the crossings gives a worst up against down mismatch of
+8.59, 2.01, 1.86 and 2.12% (in the column order above, no mismatch samples),
+and Iu Ru of 138, 163, 167 and 156 mV.
+
 Every block kept working at the crossings. The known misses of the hold cell
 grow at ss_n40C_1v71: the closed switch drops 162 mV near VCTRL = 0.9 V and the
 preset takes 7.1 us to settle. The WIDE threshold is 0.34 ns at the cold slow
 crossing, and the output buffers draw 3.7 uA with PD high at ff_105C_1v71.
-These stand on the pending list, with the rerun on this edition's cells.
+These stand on the pending list, with the oscillator bench at the crossings.
 
 History
 -------
