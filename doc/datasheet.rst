@@ -350,8 +350,8 @@ The start-up sequence is run by pll_ctrl:
 
 For standby, raise standby_req. pll_ctrl lowers CLK_EN, holds the pumps off,
 opens HOLD and raises PD. Lower standby_req to wake. After BIAS_WAIT cycles the
-loop closes from the held VCTRL, and CLK_EN rises with lock, about 1.0 to
-1.3 us after the request on the model. A standby longer than HOLD_TIME, or a
+loop closes from the held VCTRL, and CLK_EN rises with lock, about 1.1 to
+1.4 us after the request on the model. A standby longer than HOLD_TIME, or a
 write of N in standby, wakes through a full band search.
 
 For a leakage reading, write the Kr sets (KR_0 to KR_3 of each set) fitted at

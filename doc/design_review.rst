@@ -140,7 +140,7 @@ its fix, the bench or row that covers it, and whether that coverage is built.
      - Latch the count every 2^k cycles in one run and choose W from a short
        first estimate, with a 32-count threshold and at most 40 mV of drift.
      - Leak bench, leak_reading at 5 and 50 nA.
-     - built. Leak bench in sign-off. The 50 nA readings drift up to 50.8 mV, over the cap (count_resolution on the pending list)
+     - built. Leak bench in sign-off. With the half-period count the 50 nA readings of the logic bench (run integ2/logic) drift 30.1 mV at Kr 1.28 /V and 35.8 mV at 0.83 /V
    * - M2
      - A single KVCO register reads 43% high with the lock point away from the
        preset.
@@ -354,7 +354,7 @@ were fixed in the second cut, which is the cut of this edition.
        the ratio, and centre it on the corners' Kr at VPRE.
      - Pump bench (Iu, Ru and Iu Ru printed), bandwidth_min, bandwidth_max
        and peaking on the model bench at every N.
-     - built. Pump bench and model bench in sign-off, bandwidth_min missed at ff_n40C_1v89 (1.496 MHz)
+     - built. Pump bench and model bench in sign-off, bandwidth_min missed at ff_n40C_1v89 (1.474 MHz, run model2/after_ff)
    * - T3
      - C2 was fixed while the loop resistor falls as 1/M, so the third pole
        came within 2.6 times the crossover at M = 4.
@@ -367,11 +367,11 @@ were fixed in the second cut, which is the cut of this edition.
        than 40 mV of drift, and the tuning curve's curvature over that drift
        over-reads the current.
      - serious
-     - Keep the lock near VPRE with the finer bank, and choose W on a grid
-       finer than powers of two. A count finer than one FB period is not
-       built.
+     - Keep the lock near VPRE with the finer bank, choose W on a grid of
+       eight lengths an octave, and count FB half periods, with REF's rising
+       edge sampling the FB count beside its falling edge.
      - leak_reading at every corner, each reading's drift and counts printed.
-     - partly built. Logic and leak benches in sign-off with the finer window grid. The finer count is open (count_resolution on the pending list), and the 50 nA readings drift up to 50.8 mV
+     - built. Logic bench (run integ2/logic): 50 nA read on 35 half-period counts with 30.1 mV of drift at Kr 1.28 /V and 33 counts with 35.8 mV at 0.83 /V; leak_reading met at every corner (11.24, 7.72 and 7.60%)
    * - T5
      - In standby the floor current dumped into VCB, which PD left floating,
        so VX and VCB fell to 0.03 V and the integral pump's reference was
