@@ -122,18 +122,18 @@ ff figures in parentheses are for information.
    :header: "Row", "Limit", "tt_025C_1v80", "ss_105C_1v71", "ff_n40C_1v89", "Run and source", "Status"
    :widths: 14 12 9 9 9 35 12
 
-   "lock_tt_phase, lock_phase", "200 ps at most", "37.79", "0.45", "62.1", "loop bench, runs loop2/tt_a and loop2/ff_a, ss from the whole run of the previous edition (settling run, schematic with the ring behavioural)", "met"
-   "lock_tt_freq, lock_freq", "0.1% at most", "0.01241", "0.00017", "0.00964", "same runs, settling run", "met"
-   "leak_drift", "25% at most", "4.27", "2.19", "1.72", "same runs, settling run", "met"
-   "spur", "-32 dBc at most", "-56.85", "-55.20", "-49.53", "same runs, transistor run (schematic)", "met"
-   "power", "16 mW at most, tt", "4.740", "", "(6.336)", "loop2/tt_a, transistor run (schematic)", "met"
-   "model_agreement", "20% at most", "103.09", "153.38", "25.09", "same runs, ss from the previous edition's whole run (model against transistors)", "missed"
+   "lock_tt_phase, lock_phase", "200 ps at most", "37.79", "21.40", "62.10", "loop bench in the whole sign-off run of this edition (.ci/run on a clean clone of dbbe154), settling run (schematic, ring behavioural)", "met"
+   "lock_tt_freq, lock_freq", "0.1% at most", "0.01241", "0.00091", "0.00964", "same run, settling run", "met"
+   "leak_drift", "25% at most", "4.27", "1.58", "1.72", "same run, settling run", "met"
+   "spur", "-32 dBc at most", "-56.85", "-55.25", "-49.53", "same run, transistor run (schematic)", "met"
+   "power", "16 mW at most, tt", "4.740", "(3.787)", "(6.336)", "same run, transistor run (schematic)", "met"
+   "model_agreement", "20% at most", "103.65", "151.38", "25.65", "same run (model against transistors)", "missed"
    "pump_mismatch", "10% at most, 10 samples", "7.105", "", "", "pump bench in the previous edition's whole run (schematic, mismatch)", "met"
-   "range_low", "400 MHz at most", "204.95", "117.92", "394.58", "osc bench, runs osc2/after_tt, after_ss_1proc, after_ff (schematic)", "met"
+   "range_low", "400 MHz at most", "204.95", "118.02", "394.58", "osc bench, runs osc2/after_tt and after_ff, ss from the whole sign-off run (schematic)", "met"
    "range_high", "800 MHz at least", "3568.9", "2582.7", "5401.7", "same runs", "met"
    "band_overlap", "10% at least", "89.23", "89.78", "86.73", "same runs", "met"
    "temperature_margin", "10% at least", "0", "0", "0", "same runs", "missed"
-   "top_margin", "30% at least, ss", "", "99.66", "", "same run", "met"
+   "top_margin", "30% at least, ss", "", "99.64", "", "same run", "met"
    "ring_range_high", "800 MHz at least", "1361.0", "969.3", "2125.9", "ring bench, ``signoff run signoff/ring.toml --release``, run /work/runs/rel (extracted layout)", "met"
    "wake_error", "1% at most, 105 C", "0.0070", "0.0099", "0.0065", "hold bench, runs noise2/hold_tt, hold_ss, hold_ff (schematic)", "met"
    "relock", "2 us at most", "1.14", "1.30", "1.42", "model bench, runs model2/after_tt, after_ss, after_ff (model with logic, fitted to the schematic)", "met"
@@ -141,8 +141,8 @@ ff figures in parentheses are for information.
    "bandwidth_min", "1.5 MHz at least", "1.836", "2.797", "1.474", "same runs (model)", "missed at ff"
    "bandwidth_max", "3.5 MHz at most", "2.174", "3.134", "1.903", "same runs (model)", "met"
    "peaking", "2 dB at most", "0.891", "0.513", "1.368", "same runs (model)", "met"
-   "leak_reading", "25% at most", "11.24", "7.72", "7.60", "leak bench, run integ2/leak_tt on the half-period logic, leak2/ss1 and leak2/ff1 on the whole-period logic (model with logic, schematic currents)", "met"
-   "spur_prediction", "3 dB at most (stretch)", "4.20", "", "4.23", "spur_match bench, runs loop2/sm_tt and sm_ff (transistor run against the monitor's prediction), ss not run", "missed, gates nothing"
+   "leak_reading", "25% at most", "11.24", "6.40", "9.05", "leak bench in the whole sign-off run of this edition (.ci/run on a clean clone of dbbe154) (model with logic, schematic currents)", "met"
+   "spur_prediction", "3 dB at most (stretch)", "4.38", "0.33", "3.95", "spur_match bench in the whole sign-off run of this edition (.ci/run on a clean clone of dbbe154) (transistor run against the monitor's prediction)", "missed at tt and ff, gates nothing"
    "jitter", "15 ps at most", "28.81", "27.65", "27.88", "noise bench, runs noise2/tt_e, ss_e, ff_e (estimate, schematic)", "missed"
    "logic_failures", "0", "0", "", "", "logic bench, run integ2/logic (model with logic)", "met"
    "logic_cases", "6 at least", "26", "", "", "same run", "met"
@@ -153,9 +153,10 @@ ff figures in parentheses are for information.
 
 Every analog figure in the table comes from ``signoff sim`` of one bench at one
 corner with the drawn ring's schematic, which has no wire loads, except
-ring_range_high, which is on the extracted ring. The loop figures at ss and
-pump_mismatch are from the whole sign-off run of the previous edition, whose
-analog cells are the same. The rows that are missed stand on
+ring_range_high, which is on the extracted ring. The loop, leak_reading and
+spur_prediction figures are from the whole sign-off run of this edition
+(``.ci/run`` on a clean clone of dbbe154), and pump_mismatch from the whole run
+of the previous edition, whose analog cells are the same. The rows that are missed stand on
 ``signoff/pending`` with their reasons.
 
 Loop
