@@ -368,8 +368,15 @@ Crossings
 specification's ranges allow. The figures below were taken again on this
 edition's cells (``signoff sim benches/crossings.toml``, run /work/runs/cross,
 schematic, no mismatch). The PFD, output buffer, div2, counter and hold cells
-are unchanged since the first cut, and their figures are the same as then. The
-oscillator bench has not been run at the crossings.
+are unchanged since the first cut, and their figures are the same as then.
+
+The oscillator bench was run at the crossings too (run
+/work/runs/cross/project2/build/crossings_osc, one corner at a time). Only the
+ff, 25 C, 1.8 V crossing with R and C high completed: range_low 228.3 MHz,
+range_high 4692.3 MHz, band_overlap 85.1% and temperature_margin 0. At the three
+others the ring stops at an end of the control window: in band 0 at VCTRL
+0.85 V at ss_n40C_1v71, in band 12 at 0.85 V at ss, 25 C, 1.8 V with R and C
+low, and in band 16 at 0.35 V at ff_105C_1v71, where its swing fell to 60 mV.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +445,8 @@ Every block kept working at the crossings. The known misses of the hold cell
 grow at ss_n40C_1v71: the closed switch drops 162 mV near VCTRL = 0.9 V and the
 preset takes 7.1 us to settle. The WIDE threshold is 0.34 ns at the cold slow
 crossing, and the output buffers draw 3.7 uA with PD high at ff_105C_1v71.
-These stand on the pending list, with the oscillator bench at the crossings.
+These stand on the pending list, with the ring stopping at the ends of the
+control window at three of the crossings.
 
 History
 -------
