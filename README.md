@@ -55,7 +55,7 @@ Power is held at tt only, and the ff figure in parentheses is for information. T
 
 ### Whole sign-off run
 
-`.ci/run` passed on a clean clone of dbbe154 with an empty HOME in 5,715 s (95 minutes) on an 8-core machine. `signoff run signoff/arihold.toml` ended SIGNOFF OPEN: 24 of 28 spec items passed, and the four that failed (temperature_margin, jitter, bandwidth_min and model_agreement) are on the pending list. Its four planted faults were all caught, and `signoff/ring.toml` ended SIGNOFF PASS. The commits after dbbe154 change only documents and the reasons on the pending list. The spec benches took 68 minutes, with the loop bench at ff_n40C_1v89 (52 minutes) and the flow, which started only once a slot was free, at the end. The faults took 23 more, because signoff runs them one after another on two cores. The run is still three times the 30-minute aim. The loop bench sets the length, and the fault runs come next. This edition adds the spur_match bench and a fault that runs the model bench again at every corner. It shortens the oscillator, hold, noise, leak and model benches, and the flow now takes 20 to 34 minutes where it took 46.
+`.ci/run` passed on a clean clone of dbbe154 with an empty HOME in 5,715 s (95 minutes) on an 8-core machine. `signoff run signoff/arihold.toml` ended SIGNOFF OPEN: 24 of 28 spec items passed, and the four that failed (temperature_margin, jitter, bandwidth_min and model_agreement) are on the pending list. Its four planted faults were all caught, and `signoff/ring.toml` ended SIGNOFF PASS. The commits after dbbe154 change only documents and the reasons on the pending list. The spec benches took 68 minutes, with the loop bench at ff_n40C_1v89 (52 minutes) and the flow, which started only once a slot was free, at the end. The faults took 23 more, because signoff runs them one after another on two cores. The run is still three times the 30-minute aim. The loop bench sets the length, and the fault runs come next. This edition adds the spur_match bench and a fault that runs the model bench again at every corner. It shortens the oscillator, hold, noise, leak and model benches, and the flow took 19.7 minutes in this run where it took 46 alone before.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
