@@ -368,24 +368,7 @@ def blocks_deck(env, top):
 
 def block_values(text):
     # pumps, R and C2 at the ends of M, and C1, as the fit reads them
-    values = {}
-    for segments in fit.SEGMENT_RANGE:
-        for pump in ("int", "prop"):
-            off = printed(text, f"{pump}_off_{segments}")
-            up = -(printed(text, f"{pump}_up_{segments}") - off)
-            down = printed(text, f"{pump}_dn_{segments}") - off
-            if up <= 0 or down <= 0:
-                raise BenchError(f"{pump} pump at M = {segments}: UP {up:.3e} A, DN {down:.3e} A")
-            values[f"{pump}_{segments}"] = 0.5 * (up + down)
-        z_low = complex(printed(text, f"zr_low_{segments}"), printed(text, f"zi_low_{segments}"))
-        z_high = complex(printed(text, f"zr_high_{segments}"), printed(text, f"zi_high_{segments}"))
-        values[f"r_{segments}"], values[f"c2_{segments}"] = fm.resistor_and_capacitor(1e3, z_low, 2e8, z_high)
-        y_c1 = 1 / complex(printed(text, f"c1r_{segments}"), printed(text, f"c1i_{segments}"))
-        values["c1"] = y_c1.imag / (2 * math.pi * 1e6)
-        print(f"noise: M = {segments}: integral pump {values[f'int_{segments}'] * 1e6:.2f} uA, proportional "
-              f"{values[f'prop_{segments}'] * 1e6:.2f} uA, R {values[f'r_{segments}'] / 1e3:.3f} kohm, "
-              f"C2 {values[f'c2_{segments}'] * 1e12:.3f} pF", flush=True)
-    return values
+    return fit.segment_values(text, "noise")
 
 
 # Kick run: the kicks and steps on the ring beside its unkicked copy

@@ -502,7 +502,8 @@ def analyse_sweep(folder, vpre, start=True):
     return {"volts": volts, "freqs": freqs, "fit": fit, "fb_delay": delay, "vpre": own_vpre}
 
 
-def analyse_blocks(text, folder, vdd):
+def segment_values(text, tag="fit"):
+    """Pump currents, R and C2 at each M of SEGMENT_RANGE, and C1, from the block runs' printed values."""
     values = {}
     for segments in SEGMENT_RANGE:
         for pump in ("int", "prop"):
@@ -518,9 +519,14 @@ def analyse_blocks(text, folder, vdd):
         values[f"r_{segments}"], values[f"c2_{segments}"] = fm.resistor_and_capacitor(1e3, z_low, 2e8, z_high)
         y_c1 = 1 / complex(printed(text, f"c1r_{segments}"), printed(text, f"c1i_{segments}"))
         values["c1"] = y_c1.imag / (2 * math.pi * 1e6)
-        print(f"fit: M = {segments}: integral pump {values[f'int_{segments}'] * 1e6:.2f} uA, proportional "
+        print(f"{tag}: M = {segments}: integral pump {values[f'int_{segments}'] * 1e6:.2f} uA, proportional "
               f"{values[f'prop_{segments}'] * 1e6:.2f} uA, R {values[f'r_{segments}'] / 1e3:.3f} kohm, "
               f"C2 {values[f'c2_{segments}'] * 1e12:.3f} pF", flush=True)
+    return values
+
+
+def analyse_blocks(text, folder, vdd):
+    values = segment_values(text)
     values["leak_run"] = printed(text, "vctrl_current_off_8")
     values["leak_hold"] = printed(text, "leak_hold_current")
     values["r_preset"] = printed(text, "preset_resistance")
