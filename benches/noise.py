@@ -21,7 +21,7 @@ import loop  # noqa: E402
 import noisemeasure as nm  # noqa: E402
 import paramset  # noqa: E402
 import pllmeasure as pm  # noqa: E402
-from spicerun import BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
+from spicerun import BenchError, corner, preamble, run_ngspice  # noqa: E402
 
 # model/noise.py shares this script's name, so it is loaded under another
 _spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model" / "noise.py")
