@@ -2132,3 +2132,21 @@ Hold bench scan at band 0
    against 0.0059% of a 1% limit. At ff_n40C_1v89 it took 2.0 minutes and 123 s
    (/work/runs/noise2/hold_ff, wake_error 0.0065%), and at ss_105C_1v71 1.9
    minutes and 124 s (/work/runs/noise2/hold_ss, 0.0099%).
+
+Ring stops at the ends of the control window at the crossings
+-------------------------------------------------------------
+
+The oscillator bench at the crossing corners (``signoff sim
+benches/crossings.toml osc``, run /work/runs/cross/project2/build/crossings_osc,
+drawn ring's schematic) stopped at three of the four. At ss_n40C_1v71 the
+ring's swing fell to 2 mV in band 0 at VCTRL 0.85 V and -40 C, and at ss, 25 C,
+1.8 V with R and C low it stopped in band 12 at 0.85 V. Both look like the
+failure in "Ring stops near the top of the pumps' compliance": with slow
+devices the loads sit near their threshold at the top of the window, and the
+stage's gain falls below what three stages need. At ff_105C_1v71 the swing fell
+to 60 mV in band 16 at 0.35 V, the bottom of the window, and 105 C. That case
+was not examined further. Only the ff, 25 C, 1.8 V crossing with R and C high
+completed (range_low 228.3 MHz, range_high 4692.3 MHz, band_overlap 85.1%). No
+fix is made in this edition. The stage needs more gain near the window's top
+at slow corners, or a window that the bias keeps inside the ring's working
+range, and the case stands on the pending list with the crossings.
