@@ -242,16 +242,13 @@ def main():
 
     # fit the model at the corner, two decks at a time, with the ring swept at the other
     # temperature extremes in the same slots
-    if not hasattr(fit, "SLOTS"):
-        raise BenchError("model/fit.py no longer has SLOTS, so the bench cannot set its ngspice share")
-    fit.SLOTS = NGSPICE_SLOTS
     top = fit.Top()
     sweep_band = 1 << max(len(top.bands) - 3, 0)
     sweeps = {temperature: folder / f"sweep_{temperature:g}C" for temperature in (COLD, HOT)
               if temperature != env["temp"]}
     extra = [sweep_job(env, top, sweep_band, temperature, sweep_folder)
              for temperature, sweep_folder in sweeps.items()]
-    params, _ = fit.run_fit(env, folder / "fit", extra)
+    params, _ = fit.run_fit(env, folder / "fit", extra, slots=NGSPICE_SLOTS)
     lock = paramset.lock_point(params, N_DIV)
     print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
           f"Kr {lock['kr']:.3f} /V ({(time.time() - started) / 60:.1f} min)", flush=True)

@@ -709,9 +709,8 @@ def main():
     def fit_model(results):
         # A failed fit leaves model_error_pct unprinted, so that row fails on its own and
         # the other figures still stand.
-        fit.SLOTS = 1
         try:
-            params = fit.run_fit(env, folder / "model_fit")[0]
+            params = fit.run_fit(env, folder / "model_fit", slots=1)[0]
         except Exception as error:
             return error
         done("model fit")

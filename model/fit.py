@@ -652,7 +652,7 @@ def run_decks(jobs, slots=None):
                 process.wait()
 
 
-def run_fit(env, folder, extra=()):
+def run_fit(env, folder, extra=(), slots=None):
     # extra (deck, folder) jobs run in the same slots, after the fit's own
     started = time.time()
     top = Top()
@@ -664,7 +664,7 @@ def run_fit(env, folder, extra=()):
     # the other
     sweep, start = sweep_jobs(env, top, sweep_band, folder)
     jobs = [(ring_deck(env, top, sweep_band), folder / "ring"), (blocks_deck(env, top), blocks_folder), sweep, start]
-    run_decks(jobs + list(extra))
+    run_decks(jobs + list(extra), slots)
     print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
 
     # the decks write their values to a file of their own, since ngspice's notes on stderr can
