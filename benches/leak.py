@@ -240,15 +240,20 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print(f"leak: corner {env['name']} at {env['temp']:g} C and {env['vdd']:g} V", flush=True)
 
-    # fit the model at the corner, two decks at a time, with the ring swept at the other
-    # temperature extremes in the same slots
+    # the ring swept at the other temperature extremes, while the model fit at the corner is
+    # made (or waited for, when another bench of the run makes it)
     top = fit.Top()
-    sweep_band = 1 << max(len(top.bands) - 3, 0)
+    sweep_band = fit.sweep_band_of(len(top.bands))
     sweeps = {temperature: folder / f"sweep_{temperature:g}C" for temperature in (COLD, HOT)
               if temperature != env["temp"]}
     extra = [sweep_job(env, top, sweep_band, temperature, sweep_folder)
              for temperature, sweep_folder in sweeps.items()]
-    params, _ = fit.run_fit(env, folder / "fit", extra, slots=NGSPICE_SLOTS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        swept = pool.submit(fit.run_decks, extra, NGSPICE_SLOTS)
+        try:
+            params, _ = fit.shared_fit(env, folder / "fit")
+        finally:
+            swept.result()
     lock = paramset.lock_point(params, N_DIV)
     print(f"leak: model lock at N = {N_DIV} in band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, "
           f"Kr {lock['kr']:.3f} /V ({(time.time() - started) / 60:.1f} min)", flush=True)

@@ -13,6 +13,7 @@ import agreement  # noqa: E402
 import fit  # noqa: E402
 import oscmeasure as om  # noqa: E402
 import pllmeasure as pm  # noqa: E402
+import shared  # noqa: E402
 from spicerun import ROOT, BenchError, corner, preamble, printed, run_ngspice  # noqa: E402
 
 F_REF = 50e6
@@ -286,8 +287,12 @@ def search_result(runs):
 
 
 def find_lock_point(env):
-    folder = env["dir"] / "loop" / "search"
-    return search_result(osc_lines(run_ngspice(search_deck(env), folder)))
+    # once for the sign-off run and corner: the spur_match bench takes the same lock point
+    def make():
+        folder = env["dir"] / "loop" / "search"
+        return search_result(osc_lines(run_ngspice(search_deck(env), folder)))
+
+    return shared.once(env, "band_search", make, tag="loop")[0]
 
 
 def bias_gains(lock, runs):
@@ -710,7 +715,7 @@ def main():
         # A failed fit leaves model_error_pct unprinted, so that row fails on its own and
         # the other figures still stand.
         try:
-            params = fit.run_fit(env, folder / "model_fit", slots=1)[0]
+            params = fit.shared_fit(env, folder / "model_fit")[0]
         except Exception as error:
             return error
         done("model fit")

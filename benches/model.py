@@ -65,7 +65,7 @@ def main():
     print(f"model: corner {env['name']}", flush=True)
 
     # fit the parameter set from the block runs
-    params, checks = fit.run_fit(env, folder / "fit")
+    params, checks = fit.shared_fit(env, folder / "fit")
     params_path = folder / "fit" / "params.txt"
     for name in paramset.NAMES:
         print(f"model: {name} {params[name]:.6g}", flush=True)

@@ -17,6 +17,7 @@ import fitmeasure as fm  # noqa: E402
 import loop  # noqa: E402
 import paramset  # noqa: E402
 import pllmeasure as pm  # noqa: E402
+import shared  # noqa: E402
 from spicerun import BenchError, corner, finish, preamble, printed, start_ngspice  # noqa: E402
 
 F_REF = 50e6
@@ -43,7 +44,9 @@ REF_PULSES = [0.2e-9, 1.0e-9]
 REF_WIDTH = 0.4e-9
 START_RISE = 1.6e-9
 RELEASE = 2.2e-9
-SLOTS = 2
+# The ring runs are split over two decks and the block, sweep and start decks run beside
+# them; four at a time lets the fit use idle cores, and a loaded machine shares them out anyway
+SLOTS = 4
 FIT_DIVM = 4
 # the pumps, R and C2 are measured at the ends of M and fitted as units in between
 SEGMENT_RANGE = (4, 8)
@@ -174,10 +177,18 @@ def ring_order(bits, sweep_band):
     return [code for code in band_codes(bits) if code != sweep_band] + [sweep_band]
 
 
-def ring_deck(env, top, sweep_band):
+def ring_parts(bits, sweep_band):
+    # the ring runs in two decks of about equal length, taking ring_order's codes in turn; the
+    # first deck starts with band 0, whose operating point gives VPRE
+    order = ring_order(bits, sweep_band)
+    return [order[0::2], order[1::2]]
+
+
+def ring_deck(env, top, sweep_band, codes=None):
     # PRESET high ties VCTRL on C1 to VPRE, as in the band search, and each run starts from its
     # own operating point there. The VX step is enabled for the sweep band's run alone, and
-    # comes after its band window.
+    # comes after its band window. codes (default: all of ring_order) are the runs of this
+    # deck; the deck whose first code is band 0 writes VPRE.
     vdd = env["vdd"]
     bits = len(top.bands)
     ring = top.find("ring")[0]
@@ -197,14 +208,15 @@ def ring_deck(env, top, sweep_band):
     # VPRE comes from the first run's operating point; the vector is made first, in the
     # constant plot, because one made after a run is lost with it
     lines += ["let vpre_value = 0"]
-    for number, code in enumerate(ring_order(bits, sweep_band)):
+    codes = ring_order(bits, sweep_band) if codes is None else list(codes)
+    for number, code in enumerate(codes):
         step = code == sweep_band
         lines += [f"alter v{port.lower()} dc={vdd if (code >> int(port[4:])) & 1 else 0}" for port in top.bands]
         lines += [f"alter vvxen dc={1 if step else 0}",
                   f"tran 10p {VX_STEP_STOP if step else band_stop(code, bits):.4e} 0 {MAX_STEP:.4g}",
                   f"let ring = v({outp}) - v({outn})",
                   f"wrdata {'vx_step' if step else f'band_{code}'}.txt ring"]
-        if number == 0:
+        if number == 0 and code == 0:
             lines += ["let vpre_value = v(VPRE)[0]", "echo \"vpre = $&vpre_value\" > values.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -430,11 +442,21 @@ def ring_edges(path):
     return pm.crossings(data["time"], data["ring"], 0.0, "rise")
 
 
-def analyse_ring(folder, bits, sweep_band):
+def ring_file(folders, name):
+    # the run's file in whichever of the ring decks' folders has it
+    for folder in folders:
+        if (Path(folder) / name).exists():
+            return Path(folder) / name
+    raise FileNotFoundError(f"no ring run wrote {name} in {', '.join(str(folder) for folder in folders)}")
+
+
+def analyse_ring(folders, bits, sweep_band):
+    # folders: the ring decks' folder, or a list of them
+    folders = [folders] if isinstance(folders, (str, Path)) else list(folders)
     freqs = {}
     for code in band_codes(bits):
         name = "vx_step.txt" if code == sweep_band else f"band_{code}.txt"
-        edges = ring_edges(Path(folder) / name)
+        edges = ring_edges(ring_file(folders, name))
         freqs[code] = fm.window_frequency(edges, BAND_SETTLE, band_stop(code, bits))
         if code == sweep_band:
             step_edges = edges
@@ -660,17 +682,19 @@ def run_fit(env, folder, extra=(), slots=None):
     sweep_band = sweep_band_of(bits)
     print(f"fit: corner {env['name']}, {bits} band bits, tuning sweep in band {sweep_band}", flush=True)
     blocks_folder = folder / "blocks"
-    # the ring deck, the longest, in one slot, and the block, sweep and start decks in turn in
-    # the other
+    # the two ring decks, the longest, first, then the block, sweep and start decks
     sweep, start = sweep_jobs(env, top, sweep_band, folder)
-    jobs = [(ring_deck(env, top, sweep_band), folder / "ring"), (blocks_deck(env, top), blocks_folder), sweep, start]
+    ring_folders = [folder / "ring", folder / "ring2"]
+    jobs = [(ring_deck(env, top, sweep_band, codes), ring_folder)
+            for codes, ring_folder in zip(ring_parts(bits, sweep_band), ring_folders)]
+    jobs += [(blocks_deck(env, top), blocks_folder), sweep, start]
     run_decks(jobs + list(extra), slots)
     print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
 
     # the decks write their values to a file of their own, since ngspice's notes on stderr can
     # break a line of the log
     vpre = printed((folder / "ring" / "values.txt").read_text(), "vpre")
-    ring = analyse_ring(folder / "ring", bits, sweep_band)
+    ring = analyse_ring(ring_folders, bits, sweep_band)
     pfd = analyse_pfd(blocks_folder, env["vdd"])
     sweep = analyse_sweep(folder, vpre)
     blocks = analyse_blocks((blocks_folder / "values.txt").read_text(), blocks_folder, env["vdd"])
@@ -683,6 +707,25 @@ def run_fit(env, folder, extra=(), slots=None):
     paramset.write_json(folder / "params.json", params, record)
     header = f"generated by model/fit.py at {env['name']} from block runs (schematic)"
     paramset.write_text(folder / "params.txt", params, header)
+    return params, checks
+
+
+def shared_fit(env, folder, slots=None):
+    """run_fit once for the sign-off run and corner (benches/shared.py); the other benches read it.
+
+    A bench that takes the fit from another's run writes its own params.txt, naming that run.
+    """
+    def make():
+        params, checks = run_fit(env, folder, slots=slots)
+        return {"params": {name: float(value) for name, value in params.items()},
+                "checks": {name: float(value) for name, value in checks.items()}}
+
+    value, made_in = shared.once(env, "model_fit", make, tag="fit")
+    params, checks = value["params"], value["checks"]
+    if Path(made_in) != Path(env["dir"]):
+        folder.mkdir(parents=True, exist_ok=True)
+        paramset.write_text(folder / "params.txt", params, f"generated by model/fit.py at {env['name']} from "
+                            f"block runs (schematic), run in {made_in}")
     return params, checks
 
 

@@ -74,6 +74,20 @@ def test_ring_deck_runs_every_code_once():
     assert f"10p {fit.SLOW_STOP:.4e} " in text.split("wrdata band_63.txt")[0].split("\ntran ")[-1]
 
 
+def test_ring_parts_split_every_code_once():
+    print("the two ring decks hold every code once, band 0 first in the first, and only that one writes VPRE")
+    bits = 6
+    parts = fit.ring_parts(bits, 8)
+    assert len(parts) == 2 and sorted(parts[0] + parts[1]) == sorted(fit.band_codes(bits))
+    assert parts[0][0] == 0 and 0 not in parts[1] and 8 in parts[1]
+    env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
+    texts = [fit.ring_deck(env, fit.Top(), 8, codes) for codes in parts]
+    assert "values.txt" in texts[0] and "values.txt" not in texts[1]
+    for codes, text in zip(parts, texts):
+        assert len(text.split("\ntran ")) - 1 == len(codes)
+    assert "wrdata vx_step.txt ring" in texts[1] and "alter vvxen dc=1" not in texts[0]
+
+
 def test_ring_deck_keeps_the_loop_cells():
     print("the ring deck keeps the PFD, both pumps and the hold cell, and leaves VCTRL to the preset")
     env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
@@ -151,6 +165,21 @@ def test_ring_analysis_reads_each_code(tmp_path):
     assert ring["exponent"] == pytest.approx(exponent, rel=1e-3)
     assert ring["loads"] == pytest.approx(loads, rel=1e-3)
     assert ring["step_times"][0] > fit.BAND_SETTLE
+
+
+def test_ring_analysis_reads_two_folders(tmp_path):
+    print("the runs of the two ring decks are read from their two folders, as from one")
+    bits = 6
+    loads = [0.04, 0.1, 0.22, 0.46, 0.93, 1.9]
+    freqs = {code: 2.3e9 / (1 + sum(load for bit, load in enumerate(loads) if (code >> bit) & 1)) ** 1.4
+             for code in fit.band_codes(bits)}
+    parts = fit.ring_parts(bits, 8)
+    for number, codes in enumerate(parts):
+        ring_runs(tmp_path / f"deck{number}", {code: freqs[code] for code in codes}, bits)
+    ring = fit.analyse_ring([tmp_path / "deck0", tmp_path / "deck1"], bits, 8)
+    assert ring["loads"] == pytest.approx(loads, rel=1e-3)
+    with pytest.raises(FileNotFoundError):
+        fit.analyse_ring([tmp_path / "deck0"], bits, 8)
 
 
 def test_ring_analysis_needs_every_run(tmp_path):
