@@ -44,9 +44,12 @@ REF_PULSES = [0.2e-9, 1.0e-9]
 REF_WIDTH = 0.4e-9
 START_RISE = 1.6e-9
 RELEASE = 2.2e-9
-# The ring runs are split over two decks and the block, sweep and start decks run beside
-# them; four at a time lets the fit use idle cores, and a loaded machine shares them out anyway
-SLOTS = 4
+# The ring runs are split over three decks and the sweep over two, and the block and start
+# decks run beside them; six at a time lets the fit use idle cores, and a loaded machine
+# shares them out anyway
+SLOTS = 6
+# with the start run, the sweep points from this index on run in a second deck
+SWEEP_SECOND = 3
 FIT_DIVM = 4
 # the pumps, R and C2 are measured at the ends of M and fitted as units in between
 SEGMENT_RANGE = (4, 8)
@@ -178,10 +181,11 @@ def ring_order(bits, sweep_band):
 
 
 def ring_parts(bits, sweep_band):
-    # the ring runs in two decks of about equal length, taking ring_order's codes in turn; the
-    # first deck starts with band 0, whose operating point gives VPRE
-    order = ring_order(bits, sweep_band)
-    return [order[0::2], order[1::2]]
+    # the ring runs in three decks of similar length: the sweep band's run with the VX step,
+    # the longest, alone, and the other codes taken in turn by two decks; the first deck starts
+    # with band 0, whose operating point gives VPRE
+    order = [code for code in ring_order(bits, sweep_band) if code != sweep_band]
+    return [order[0::2], order[1::2], [sweep_band]]
 
 
 def ring_deck(env, top, sweep_band, codes=None):
@@ -319,7 +323,8 @@ def sweep_jobs(env, top, sweep_band, folder, start=True):
     folder = Path(folder)
     if not start:
         return [(sweep_deck(env, top, sweep_band, range(len(SWEEP))), folder / "sweep")]
-    return [(sweep_deck(env, top, sweep_band, range(1, len(SWEEP))), folder / "sweep"),
+    return [(sweep_deck(env, top, sweep_band, range(1, SWEEP_SECOND)), folder / "sweep"),
+            (sweep_deck(env, top, sweep_band, range(SWEEP_SECOND, len(SWEEP))), folder / "sweep2"),
             (sweep_deck(env, top, sweep_band, [0], dividers=True), folder / "start")]
 
 
@@ -328,7 +333,14 @@ def sweep_band_of(bits):
 
 
 def sweep_file(folder, index, start):
-    return Path(folder) / ("start" if start and index == 0 else "sweep") / f"sweep_{index}.txt"
+    # the point's file in its deck's folder (sweep_jobs)
+    if not start:
+        deck = "sweep"
+    elif index == 0:
+        deck = "start"
+    else:
+        deck = "sweep2" if index >= SWEEP_SECOND else "sweep"
+    return Path(folder) / deck / f"sweep_{index}.txt"
 
 
 # Pumps, loop resistor and C2, C1, leakage, preset, pedestal and the wake
@@ -682,12 +694,11 @@ def run_fit(env, folder, extra=(), slots=None):
     sweep_band = sweep_band_of(bits)
     print(f"fit: corner {env['name']}, {bits} band bits, tuning sweep in band {sweep_band}", flush=True)
     blocks_folder = folder / "blocks"
-    # the two ring decks, the longest, first, then the block, sweep and start decks
-    sweep, start = sweep_jobs(env, top, sweep_band, folder)
-    ring_folders = [folder / "ring", folder / "ring2"]
+    # the ring decks, the longest, first, then the block, sweep and start decks
+    ring_folders = [folder / "ring", folder / "ring2", folder / "ring3"]
     jobs = [(ring_deck(env, top, sweep_band, codes), ring_folder)
             for codes, ring_folder in zip(ring_parts(bits, sweep_band), ring_folders)]
-    jobs += [(blocks_deck(env, top), blocks_folder), sweep, start]
+    jobs += [(blocks_deck(env, top), blocks_folder)] + sweep_jobs(env, top, sweep_band, folder)
     run_decks(jobs + list(extra), slots)
     print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
 

@@ -75,17 +75,19 @@ def test_ring_deck_runs_every_code_once():
 
 
 def test_ring_parts_split_every_code_once():
-    print("the two ring decks hold every code once, band 0 first in the first, and only that one writes VPRE")
+    print("the three ring decks hold every code once, band 0 first in the first, the VX step's run alone "
+          "in the last, and only the first writes VPRE")
     bits = 6
     parts = fit.ring_parts(bits, 8)
-    assert len(parts) == 2 and sorted(parts[0] + parts[1]) == sorted(fit.band_codes(bits))
-    assert parts[0][0] == 0 and 0 not in parts[1] and 8 in parts[1]
+    assert len(parts) == 3 and sorted(sum(parts, [])) == sorted(fit.band_codes(bits))
+    assert parts[0][0] == 0 and parts[2] == [8]
     env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
     texts = [fit.ring_deck(env, fit.Top(), 8, codes) for codes in parts]
-    assert "values.txt" in texts[0] and "values.txt" not in texts[1]
+    assert "values.txt" in texts[0] and not any("values.txt" in text for text in texts[1:])
     for codes, text in zip(parts, texts):
         assert len(text.split("\ntran ")) - 1 == len(codes)
-    assert "wrdata vx_step.txt ring" in texts[1] and "alter vvxen dc=1" not in texts[0]
+    assert "wrdata vx_step.txt ring" in texts[2] and "alter vvxen dc=1" in texts[2]
+    assert not any("alter vvxen dc=1" in text for text in texts[:2])
 
 
 def test_ring_deck_keeps_the_loop_cells():
@@ -113,7 +115,7 @@ def test_sweep_decks_start_each_point_on_c1():
     top = fit.Top()
     assert fit.SWEEP[0] == 0.0
     jobs = fit.sweep_jobs(env, top, 8, "fit")
-    assert [Path(folder).name for _, folder in jobs] == ["sweep", "start"]
+    assert [Path(folder).name for _, folder in jobs] == ["sweep", "sweep2", "start"]
     counter = top.find("counter")[0]
     for text, folder in jobs:
         lines = text.splitlines()
@@ -127,7 +129,8 @@ def test_sweep_decks_start_each_point_on_c1():
         path = fit.sweep_file("fit", index, True)
         text = next(text for text, folder in jobs if Path(folder) == path.parent)
         assert text.count(f"wrdata sweep_{index}.txt") == 1
-        assert text.count("alterparam vstart") == (1 if index == 0 else len(fit.SWEEP) - 1)
+        assert sum(text.count(f"wrdata sweep_{index}.txt") for text, _ in jobs) == 1
+    assert sum(text.count("alterparam vstart") for text, _ in jobs) == len(fit.SWEEP)
     cold = fit.sweep_jobs(env, top, 8, "fit", start=False)
     assert len(cold) == 1 and Path(cold[0][1]).name == "sweep"
     assert not any(line.startswith(counter + " ") for line in cold[0][0].splitlines())
@@ -176,7 +179,7 @@ def test_ring_analysis_reads_two_folders(tmp_path):
     parts = fit.ring_parts(bits, 8)
     for number, codes in enumerate(parts):
         ring_runs(tmp_path / f"deck{number}", {code: freqs[code] for code in codes}, bits)
-    ring = fit.analyse_ring([tmp_path / "deck0", tmp_path / "deck1"], bits, 8)
+    ring = fit.analyse_ring([tmp_path / f"deck{number}" for number in range(len(parts))], bits, 8)
     assert ring["loads"] == pytest.approx(loads, rel=1e-3)
     with pytest.raises(FileNotFoundError):
         fit.analyse_ring([tmp_path / "deck0"], bits, 8)
