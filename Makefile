@@ -67,10 +67,25 @@ test: deps
 plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/arihold/spec/loop/tt_025C_1v80
 
+# The first configuration runs in the foreground and prints as it goes; the others run
+# beside it, each into a log of its own that is printed once it has ended.
 check: test gds
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/check; \
+	first=$$(echo $(CONFIGS) | cut -d' ' -f1); \
+	for config in $(CONFIGS); do \
+	  [ "$$config" = "$$first" ] && continue; \
+	  name=$$(basename $$config .toml); rm -f build/check/$$name.rc; \
+	  echo "signoff run $$config (beside $$first, log build/check/$$name.log)"; \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	done; \
+	echo "signoff run $$first"; \
+	signoff run $$first; status=$$?; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  [ "$$config" = "$$first" ] && continue; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
