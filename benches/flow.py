@@ -17,8 +17,11 @@ SCRIPT = ROOT / "flow" / "run.sh"
 # A guard for a run by hand; under signoff the bench's minutes stop it first
 LIMIT_S = 3600
 
-# CI runs the ngspice benches on the other cores of its eight
-DEFAULT_CORES = 3
+# The flow is the last bench that a sign-off run starts, so it often runs alone at the end:
+# six of the eight cores shorten that end. The router gave the same figures on six cores as
+# on three (0 violations, setup 0.1975 ns, hold 0.1944 ns, signoff sim run s6/flow6), with
+# about 45% more CPU in detailed routing.
+DEFAULT_CORES = 6
 
 # Seconds between the polite and the hard stop of a flow past its limit
 GRACE_S = 10

@@ -721,7 +721,10 @@ def main():
         done("model fit")
         return params
 
-    # at most two ngspice runs at a time; the fit runs whenever a worker has nothing else
+    # At most two ngspice runs at a time, besides the fit's own. The band search and the
+    # transistor run are the bench's longest chain, so the fit is asked for only once the
+    # search is done; by then the model bench has usually made it, or is making it, for the
+    # sign-off run (benches/shared.py).
     results = run_jobs([
         ("search", [], search),
         ("c1", [], c1_run),
@@ -729,7 +732,7 @@ def main():
         ("gains", ["search"], gains),
         ("settle", ["gains"], settle),
         ("leak", ["gains"], leak),
-        ("fit", [], fit_model),
+        ("fit", ["leak"], fit_model),
     ])
     lock, c1, start = results["gains"], results["c1"], results["transistor"]
     print(f"loop: after the pre-roll the ring ran at {start['f_preroll'] / 1e6:.3f} MHz, "

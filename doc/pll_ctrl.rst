@@ -597,8 +597,11 @@ diode insertion against ratios 40% below the rule (flow/antenna.tcl), so the
 detailed router runs once more at most. The input and output ports are
 buffered with buf_4 cells in place of the flow's delay cell. Setup is repaired
 with a 0.3 ns margin and hold with a 0.2 ns margin. The flow bench takes its
-core count from FLOW_CORES (3 by default, because CI runs the ngspice benches on
-the rest of its 8 cores).
+core count from FLOW_CORES (6 by default: the flow is the last bench that a
+sign-off run starts, and often runs alone at its end). On six cores the flow gave
+the same figures as on three (``FLOW_CORES=6 signoff sim signoff/arihold.toml
+flow``, run folder /work/runs/s6/flow6: 0 violations, setup 0.1975 ns, hold
+0.1944 ns), with about 45% more CPU in detailed routing.
 
 Results of the flow bench on this edition's logic, with the half-period count
 (``FLOW_CORES=3 signoff sim signoff/arihold.toml flow --corner tt_025C_1v80``,
