@@ -67,10 +67,12 @@ test: deps
 plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/arihold/spec/loop/tt_025C_1v80
 
-# The first configuration runs in the foreground and prints as it goes; the others run
-# beside it, each into a log of its own that is printed once it has ended.
-check: test gds
-	@mkdir -p build/check; \
+# The first configuration runs in the foreground and prints as it goes; pytest and the other
+# configurations run beside it, each into a log of its own that is printed once it has ended.
+check: deps gds
+	@mkdir -p build/check; rm -f build/check/pytest.rc; \
+	echo "pytest (beside the sign-off runs, log build/check/pytest.log)"; \
+	( $(PYTHON) -m pytest -v tests > build/check/pytest.log 2>&1; echo $$? > build/check/pytest.rc ) & \
 	first=$$(echo $(CONFIGS) | cut -d' ' -f1); \
 	for config in $(CONFIGS); do \
 	  [ "$$config" = "$$first" ] && continue; \
@@ -87,5 +89,7 @@ check: test gds
 	  echo "signoff run $$config"; cat build/check/$$name.log; \
 	  [ "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
+	echo "pytest"; cat build/check/pytest.log; \
+	[ "$$(cat build/check/pytest.rc 2>/dev/null)" = 0 ] || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
