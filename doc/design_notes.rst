@@ -2150,3 +2150,66 @@ completed (range_low 228.3 MHz, range_high 4692.3 MHz, band_overlap 85.1%). No
 fix is made in this edition. The stage needs more gain near the window's top
 at slow corners, or a window that the bias keeps inside the ring's working
 range, and the case stands on the pending list with the crossings.
+
+Sign-off run over CI's time-out
+-------------------------------
+
+The landing CI of the previous edition stopped at its 7,200 s limit. The spec
+check had ended there and the planted faults were running. On this machine the
+same .ci/run took 5,715 s (95 minutes): 4,107 s of spec benches and 1,379 s of
+faults. So CI's machine ran between 1.26 and 1.70 times slower than this one,
+and the run must stay well under 70 minutes here.
+
+The spec phase keeps all 8 cores busy (load average 11 to 24), so its length
+follows the CPU time of all the benches together, and then the bench that
+starts last. signoff starts the bench runs in the order of the specification's
+rows, eight at a time, so the flow, the last row, started 48 to 50 minutes in.
+Two pieces of work were done more than once at each corner:
+
+- The model fit ran in the loop, model and leak benches, three times a corner.
+  In the whole run of dbbe154 it took 1,751, 1,500 and 2,993 s in the loop
+  bench (tt, ss, ff, one deck at a time beside the band search), and about
+  15 to 27 minutes in each of the other two.
+- The band search and secant steps ran in the loop and spur_match benches, 5
+  to 12 minutes a corner each.
+
+Fix. benches/shared.py makes such a result once for the sign-off run and
+corner. The result is filed beside the benches' own folders, in
+``<run>/spec/_shared``, under its name and a digest of the corner's header, the
+cells' netlist without its comment lines, the level above the cells, the
+temperature, the supply and the bench and model code. The first bench to ask
+makes it in its own run folder, and the others wait on a file lock and print
+the folder of the run that made it. A bench that fails to make it leaves
+nothing, and the next one makes it anew. A planted fault runs in a copy with its
+own run folder, so its benches make their own fit from the patched netlist.
+
+The fit itself now runs in seven decks, six at a time: the ring runs in three
+(the sweep band's run with the VX step alone, and the other codes taken in turn
+by two decks), the tuning sweep in two, and the block and start decks as
+before. The loop bench asks for the fit only after its band search and leak
+run, so that its longest chain, the search and the transistor run, does not
+share the bench's cores with the fit; the model bench, which starts a few
+minutes later, usually makes the fit. The flow bench runs on six cores instead
+of three, since it often runs alone at the end. ``make check`` runs pytest and
+the ring's sign-off beside the arihold sign-off.
+
+Checks. The shared fit gave the same parameter files to six digits as the
+whole run of dbbe154 at tt_025C_1v80 (loop bench, run /work/runs/s6/ls_tt)
+and at ff_n40C_1v89 (leak bench making it with the ring in two decks, and the
+model bench taking it, run /work/runs/s6/ml_ff, 14.9 minutes for the model
+bench against 27.3). The spur_match bench took the loop bench's band search in
+the same run. On six cores the flow gave the same figures as on three (run
+/work/runs/s6/flow6).
+
+A whole ``signoff run signoff/arihold.toml`` at 6af28b7 (the first form of the
+change: ring in two decks, four at a time, the fit made by the loop bench at
+its start; run folder /work/wt-s6b/build/signoff/arihold) was not faster: the
+spec check took 4,558 s against 4,107. The loop bench at ff_n40C_1v89 took
+50.7 minutes, because its band search shared the cores with the fit's decks
+and took 1,129 s. The flow again started 48 minutes in, and its detailed
+routing took 17.7 minutes on three cores against 12.5 in the run of dbbe154,
+with the flow test of the previous paragraph running at a lower priority
+beside it. The noise bench at ff_n40C_1v89 started 34 minutes in and took 32
+minutes, most of it in its kick run. That run's faults were stopped to start
+the CI run below; the later commits make the changes of the previous
+paragraphs.
