@@ -44,10 +44,12 @@ REF_PULSES = [0.2e-9, 1.0e-9]
 REF_WIDTH = 0.4e-9
 START_RISE = 1.6e-9
 RELEASE = 2.2e-9
-# Each ring code and each sweep point runs in a deck of its own, beside the block and start
-# decks, eight at a time: a fit alone (as in a planted fault's run) then takes about its
-# longest deck, and a loaded machine shares the cores out anyway
-SLOTS = 8
+# The ring runs are split over three decks and the sweep over two, and the block and start
+# decks run beside them; six at a time lets the fit use idle cores, and a loaded machine
+# shares them out anyway
+SLOTS = 6
+# with the start run, the sweep points from this index on run in a second deck
+SWEEP_SECOND = 3
 FIT_DIVM = 4
 # the pumps, R and C2 are measured at the ends of M and fitted as units in between
 SEGMENT_RANGE = (4, 8)
@@ -179,14 +181,11 @@ def ring_order(bits, sweep_band):
 
 
 def ring_parts(bits, sweep_band):
-    # one deck a code, so that the fit's runs spread over the free cores: the sweep band's run
-    # with the VX step, the longest, first, then the others fastest first; the deck of band 0
-    # gives VPRE from its operating point
-    return [[sweep_band]] + [[code] for code in ring_order(bits, sweep_band) if code != sweep_band]
-
-
-def ring_folder(folder, codes):
-    return Path(folder) / f"ring_{codes[0]}"
+    # the ring runs in three decks of similar length: the sweep band's run with the VX step,
+    # the longest, alone, and the other codes taken in turn by two decks; the first deck starts
+    # with band 0, whose operating point gives VPRE
+    order = [code for code in ring_order(bits, sweep_band) if code != sweep_band]
+    return [order[0::2], order[1::2], [sweep_band]]
 
 
 def ring_deck(env, top, sweep_band, codes=None):
@@ -321,12 +320,12 @@ def reference_pwl():
 def sweep_jobs(env, top, sweep_band, folder, start=True):
     # With start, the point at VPRE runs with the dividers for the start delay and the others in
     # a deck of their own; without, every point runs in one deck.
-    # With start, each of the other points runs in a deck of its own.
     folder = Path(folder)
     if not start:
         return [(sweep_deck(env, top, sweep_band, range(len(SWEEP))), folder / "sweep")]
-    return [(sweep_deck(env, top, sweep_band, [0], dividers=True), folder / "start")] + \
-        [(sweep_deck(env, top, sweep_band, [index]), folder / f"sweep{index}") for index in range(1, len(SWEEP))]
+    return [(sweep_deck(env, top, sweep_band, range(1, SWEEP_SECOND)), folder / "sweep"),
+            (sweep_deck(env, top, sweep_band, range(SWEEP_SECOND, len(SWEEP))), folder / "sweep2"),
+            (sweep_deck(env, top, sweep_band, [0], dividers=True), folder / "start")]
 
 
 def sweep_band_of(bits):
@@ -340,7 +339,7 @@ def sweep_file(folder, index, start):
     elif index == 0:
         deck = "start"
     else:
-        deck = f"sweep{index}"
+        deck = "sweep2" if index >= SWEEP_SECOND else "sweep"
     return Path(folder) / deck / f"sweep_{index}.txt"
 
 
@@ -695,23 +694,17 @@ def run_fit(env, folder, extra=(), slots=None):
     sweep_band = sweep_band_of(bits)
     print(f"fit: corner {env['name']}, {bits} band bits, tuning sweep in band {sweep_band}", flush=True)
     blocks_folder = folder / "blocks"
-    # the decks about longest first: the VX step's run and the block deck, the fast bands, the
-    # start and sweep decks, then the slow bands
-    parts = ring_parts(bits, sweep_band)
-    ring_folders = [ring_folder(folder, codes) for codes in parts]
-    rings = [(ring_deck(env, top, sweep_band, codes), ring_folder(folder, codes)) for codes in parts]
-    fast = [job for job, codes in zip(rings, parts) if codes[0] < (1 << (bits - 2)) and codes[0] != sweep_band]
-    slow = [job for job, codes in zip(rings, parts) if codes[0] >= (1 << (bits - 2))]
-    jobs = [rings[0], (blocks_deck(env, top), blocks_folder)] + fast + sweep_jobs(env, top, sweep_band, folder) + slow
-    if sorted(str(job[1]) for job in jobs) != sorted(str(job[1]) for job in rings + [(None, blocks_folder)] +
-                                                     sweep_jobs(env, top, sweep_band, folder)):
-        raise BenchError("the fit's deck order lost or repeated a deck")
+    # the ring decks, the longest, first, then the block, sweep and start decks
+    ring_folders = [folder / "ring", folder / "ring2", folder / "ring3"]
+    jobs = [(ring_deck(env, top, sweep_band, codes), ring_folder)
+            for codes, ring_folder in zip(ring_parts(bits, sweep_band), ring_folders)]
+    jobs += [(blocks_deck(env, top), blocks_folder)] + sweep_jobs(env, top, sweep_band, folder)
     run_decks(jobs + list(extra), slots)
     print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
 
     # the decks write their values to a file of their own, since ngspice's notes on stderr can
     # break a line of the log
-    vpre = printed((ring_folder(folder, [0]) / "values.txt").read_text(), "vpre")
+    vpre = printed((folder / "ring" / "values.txt").read_text(), "vpre")
     ring = analyse_ring(ring_folders, bits, sweep_band)
     pfd = analyse_pfd(blocks_folder, env["vdd"])
     sweep = analyse_sweep(folder, vpre)

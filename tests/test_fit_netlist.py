@@ -75,18 +75,19 @@ def test_ring_deck_runs_every_code_once():
 
 
 def test_ring_parts_split_every_code_once():
-    print("one ring deck a code, every code once, the VX step's run first, and only band 0's deck writes VPRE")
+    print("the three ring decks hold every code once, band 0 first in the first, the VX step's run alone "
+          "in the last, and only the first writes VPRE")
     bits = 6
     parts = fit.ring_parts(bits, 8)
-    assert all(len(codes) == 1 for codes in parts)
-    assert sorted(sum(parts, [])) == sorted(fit.band_codes(bits)) and parts[0] == [8]
+    assert len(parts) == 3 and sorted(sum(parts, [])) == sorted(fit.band_codes(bits))
+    assert parts[0][0] == 0 and parts[2] == [8]
     env = {"header": "header.spice", "netlist": "netlist.spice", "temp": 25.0, "vdd": 1.8}
-    texts = {codes[0]: fit.ring_deck(env, fit.Top(), 8, codes) for codes in parts}
-    assert [code for code, text in texts.items() if "values.txt" in text] == [0]
-    assert all(len(text.split("\ntran ")) - 1 == 1 for text in texts.values())
-    assert "wrdata vx_step.txt ring" in texts[8] and "alter vvxen dc=1" in texts[8]
-    assert not any("alter vvxen dc=1" in text for code, text in texts.items() if code != 8)
-    assert len({fit.ring_folder("fit", codes) for codes in parts}) == len(parts)
+    texts = [fit.ring_deck(env, fit.Top(), 8, codes) for codes in parts]
+    assert "values.txt" in texts[0] and not any("values.txt" in text for text in texts[1:])
+    for codes, text in zip(parts, texts):
+        assert len(text.split("\ntran ")) - 1 == len(codes)
+    assert "wrdata vx_step.txt ring" in texts[2] and "alter vvxen dc=1" in texts[2]
+    assert not any("alter vvxen dc=1" in text for text in texts[:2])
 
 
 def test_ring_deck_keeps_the_loop_cells():
@@ -114,7 +115,7 @@ def test_sweep_decks_start_each_point_on_c1():
     top = fit.Top()
     assert fit.SWEEP[0] == 0.0
     jobs = fit.sweep_jobs(env, top, 8, "fit")
-    assert [Path(folder).name for _, folder in jobs] == ["start"] + [f"sweep{index}" for index in range(1, len(fit.SWEEP))]
+    assert [Path(folder).name for _, folder in jobs] == ["sweep", "sweep2", "start"]
     counter = top.find("counter")[0]
     for text, folder in jobs:
         lines = text.splitlines()
@@ -176,12 +177,12 @@ def test_ring_analysis_reads_two_folders(tmp_path):
     freqs = {code: 2.3e9 / (1 + sum(load for bit, load in enumerate(loads) if (code >> bit) & 1)) ** 1.4
              for code in fit.band_codes(bits)}
     parts = fit.ring_parts(bits, 8)
-    for codes in parts:
-        ring_runs(fit.ring_folder(tmp_path, codes), {code: freqs[code] for code in codes}, bits)
-    ring = fit.analyse_ring([fit.ring_folder(tmp_path, codes) for codes in parts], bits, 8)
+    for number, codes in enumerate(parts):
+        ring_runs(tmp_path / f"deck{number}", {code: freqs[code] for code in codes}, bits)
+    ring = fit.analyse_ring([tmp_path / f"deck{number}" for number in range(len(parts))], bits, 8)
     assert ring["loads"] == pytest.approx(loads, rel=1e-3)
     with pytest.raises(FileNotFoundError):
-        fit.analyse_ring([fit.ring_folder(tmp_path, parts[0])], bits, 8)
+        fit.analyse_ring([tmp_path / "deck0"], bits, 8)
 
 
 def test_ring_analysis_needs_every_run(tmp_path):
