@@ -2213,3 +2213,24 @@ beside it. The noise bench at ff_n40C_1v89 started 34 minutes in and took 32
 minutes, most of it in its kick run. That run's faults were stopped to start
 the CI run below; the later commits make the changes of the previous
 paragraphs.
+
+.ci/run on a clean clone of a34408a with an empty HOME (this machine, 8 cores)
+passed, rc 0, in 4,817 s (80.3 minutes) against 5,715 s for dbbe154: the spec
+check took 3,898 s and the faults 914 s. Every figure of the spec table is the
+same as in the run of dbbe154. The band searches took 480, 600 and 972 s (tt,
+ss, ff) and the model benches made the fits. The machine was busy (eight or
+more ngspice runs) until 46 minutes in; after that the run waited on a few
+long single runs that had started late: the flow, started 45 minutes in and
+done at 65, the noise bench at ff_n40C_1v89 (35 to 58) and the spur_match
+bench at ff_n40C_1v89 (31 to 54). Before the flow the ten mismatch samples of
+the pump bench ran one at a time from 35 to 45 minutes, the only slot free. In
+the faults each planted copy runs with two of the eight cores (signoff divides
+them among the four faults), so the model bench of the resistor fault ran tt
+and ss first (6 minutes) and ff after them (9 minutes).
+
+By the bound above, a run of about 4,250 s here (the spec phase of dbbe154 with
+its set-up) finished on CI's machine within 7,200 s, and 4,817 s is about 13%
+over it. One deck a ring code and a sweep point was tried to shorten the
+faults' fit at ff (run /work/runs/s6/fit_ff) and dropped: each deck reads the
+models and finds its own operating point, and the fit took about a third more
+deck time than in seven decks.
