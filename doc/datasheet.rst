@@ -156,7 +156,10 @@ corner with the drawn ring's schematic, which has no wire loads, except
 ring_range_high, which is on the extracted ring. The loop, leak_reading and
 spur_prediction figures are from the whole sign-off run of this edition
 (``.ci/run`` on a clean clone of dbbe154), and pump_mismatch from the whole run
-of the previous edition, whose analog cells are the same. The rows that are missed stand on
+of the previous edition, whose analog cells are the same. The later whole run on
+a clean clone of a34408a, in which benches share the model fit and the band
+search, printed every figure of this table the same, pump_mismatch (7.105%)
+included. The rows that are missed stand on
 ``signoff/pending`` with their reasons.
 
 Loop

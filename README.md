@@ -18,7 +18,7 @@ The ring is drawn (`layout/ring.py`). Its own configuration, `signoff/ring.toml`
 
 ## Results
 
-The loop, leak_reading and spur_prediction figures come from the whole sign-off run of this edition (`.ci/run` on a clean clone of dbbe154). The others come from `signoff sim` of one bench at one corner on this edition's sources, and the whole run printed the same figures for them to the digits shown (range_low at ss and top_margin are the whole run's). Every arihold bench simulates the drawn ring's schematic (no wire loads), except where a row names the extracted ring or an earlier run. The run folders are under `/work/runs/`.
+The loop, leak_reading and spur_prediction figures come from the whole sign-off run of this edition (`.ci/run` on a clean clone of dbbe154). The others come from `signoff sim` of one bench at one corner on this edition's sources, and the whole run printed the same figures for them to the digits shown (range_low at ss and top_margin are the whole run's). The later whole run on a clean clone of a34408a, with the fit and band search shared between benches, printed every figure of the table the same as the run of dbbe154. Every arihold bench simulates the drawn ring's schematic (no wire loads), except where a row names the extracted ring or an earlier run. The run folders are under `/work/runs/`.
 
 | Row | Limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Run and source | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Power is held at tt only, and the ff figure in parentheses is for information. T
 
 ### Whole sign-off run
 
-`.ci/run` passed on a clean clone of dbbe154 with an empty HOME in 5,715 s (95 minutes) on an 8-core machine. `signoff run signoff/arihold.toml` ended SIGNOFF OPEN: 24 of 28 spec items passed, and the four that failed (temperature_margin, jitter, bandwidth_min and model_agreement) are on the pending list. Its four planted faults were all caught, and `signoff/ring.toml` ended SIGNOFF PASS. The commits after dbbe154 change only documents and the reasons on the pending list. The spec benches took 68 minutes, with the loop bench at ff_n40C_1v89 (52 minutes) and the flow, which started only once a slot was free, at the end. The faults took 23 more, because signoff runs them one after another on two cores. The run is still three times the 30-minute aim. The loop bench sets the length, and the fault runs come next. This edition adds the spur_match bench and a fault that runs the model bench again at every corner. It shortens the oscillator, hold, noise, leak and model benches, and the flow took 19.7 minutes in this run where it took 46 alone before.
+`.ci/run` passed on a clean clone of a34408a with an empty HOME in 4,817 s (80.3 minutes) on an 8-core machine, against 5,715 s (95 minutes) for dbbe154, whose landing CI ran out of its 7,200 s. `signoff run signoff/arihold.toml` ended SIGNOFF OPEN: 24 of 28 spec items passed, and the four that failed (temperature_margin, jitter, bandwidth_min and model_agreement) are on the pending list. Its four planted faults were all caught (914 s), `signoff/ring.toml` ended SIGNOFF PASS, and pytest passed 395 tests. The commits after a34408a change only documents, apart from a trial of the fit in one deck a code that was reverted, so the code is a34408a's. The spec benches took 3,898 s. The model fit, which three benches need at each corner, and the band search, which two need, are now made once a sign-off run and corner (`benches/shared.py`), and the ring's sign-off and pytest run beside the arihold one. The machine is busy until about 46 minutes in; then the run waits on long single runs that signoff, which starts bench runs in the specification's row order eight at a time, started late: the flow (45 to 65 minutes), and the noise and spur_match benches at ff_n40C_1v89. The faults take 15 minutes, because each planted copy has two of the eight cores, so the model bench of the resistor fault runs ff after tt and ss. The run is still well over the 30-minute aim; the reasons and what was tried are in the design notes ("Sign-off run over CI's time-out").
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -68,7 +68,7 @@ make loop     # the loop bench at tt_025C_1v80
 make check    # Python packages, the ring's GDS, pytest, signoff run on every configuration, signoff/pending
 ```
 
-`make check` is the test command that `.ci/run` calls. Set `CORNER=ss_105C_1v71` or `CORNER=ff_n40C_1v89` to run a bench target at another corner. The whole sign-off run takes well over 30 minutes on 8 cores in this edition, over the 30-minute aim. The flow bench alone took 46.4 minutes on three cores, and the loop bench 31 to 40 minutes a corner on a shared machine.
+`make check` is the test command that `.ci/run` calls. Set `CORNER=ss_105C_1v71` or `CORNER=ff_n40C_1v89` to run a bench target at another corner. The whole sign-off run takes about 80 minutes on 8 cores in this edition, over the 30-minute aim. `make check` runs pytest and every configuration but the first beside the first, each into a log under `build/check/` that it prints once the first has ended.
 
 | Target | Runs |
 |---|---|
