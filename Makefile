@@ -43,7 +43,7 @@ leak model: deps gds
 	signoff sim signoff/arihold.toml $@ --corner $(CORNER)
 
 CROSSINGS := ss_n40C_1v71,ff_105C_1v71,ff_025C_1v80_rchigh,ss_025C_1v80_rclow
-CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge pump
+CROSSING_BENCHES := pfd outbuf div2 counter hold_leak pump_charge pump osc
 
 crossings: deps
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings

@@ -81,7 +81,7 @@ make check    # Python packages, the ring's GDS, pytest, signoff run on every co
 | `make logic` | the pll_ctrl testbench and the Icarus reset test |
 | `make flow` | the pll_ctrl OpenROAD flow bench |
 | `make blocks` | the block decks at five corners, outside sign-off |
-| `make crossings` | the block decks and the pump bench at the crossing corners, outside sign-off |
+| `make crossings` | the block decks, the pump bench and the oscillator bench at the crossing corners, outside sign-off. The oscillator bench stops at three of the four (signoff/pending, crossings), so the target ends with an error |
 | `make test` | pytest |
 | `make check` | everything, as above |
 | `make plots` | `doc/plots/lock_transient.png` from the last sign-off run's loop bench at tt |
