@@ -2234,3 +2234,26 @@ over it. One deck a ring code and a sweep point was tried to shorten the
 faults' fit at ff (run /work/runs/s6/fit_ff) and dropped: each deck reads the
 models and finds its own operating point, and the fit took about a third more
 deck time than in seven decks.
+
+What is left of the run's length, as read from the run of a34408a (not yet
+tried, apart from the flow's density):
+
+- The flow is the last row, so signoff starts it only once 25 of the 32 bench
+  runs before it have ended, and its 18 minutes then fall at the end of the run.
+  Its detailed routing starts from about 3,200 violations whatever the density:
+  utilisation 30% with placement density 0.5, and 35% with 0.55 (runs
+  /work/runs/s6/flow_d and flow_e, stopped after two router passes), gave 3,052
+  and 3,342 against 3,206 at 40%, and 697 and 597 after the second pass against
+  664, so a lower density does not shorten it.
+- The noise and spur_match benches at ff_n40C_1v89 each hold one long ngspice
+  run (the kick run, and the transistor run) that starts about 35 minutes in.
+  The noise bench could take the pumps, R, C2, C1 and the PFD's reset pulse from
+  the shared fit instead of its own block runs, which would change its figures
+  a little.
+- The fit's tuning sweep, its start run and the VX step run in band 8, which
+  runs at 2.4 GHz at ff_n40C_1v89. A band near the loop's own would cut about a
+  quarter of the fit's CPU, but it moves the model rows and leaves the bias
+  pole's fit fewer periods (about 6 in its 20 ns span at ss_105C_1v71), so it
+  needs a whole run of its own before it is taken.
+- In the faults each planted copy has two cores, so the resistor fault's model
+  bench at ff_n40C_1v89 waits for tt and ss; only a cheaper fit shortens that.
