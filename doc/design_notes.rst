@@ -2251,9 +2251,12 @@ tried, apart from the flow's density):
   the shared fit instead of its own block runs, which would change its figures
   a little.
 - The fit's tuning sweep, its start run and the VX step run in band 8, which
-  runs at 2.4 GHz at ff_n40C_1v89. A band near the loop's own would cut about a
-  quarter of the fit's CPU, but it moves the model rows and leaves the bias
-  pole's fit fewer periods (about 6 in its 20 ns span at ss_105C_1v71), so it
-  needs a whole run of its own before it is taken.
+  runs at 2,376.9 MHz at ff_n40C_1v89, 1,311.4 MHz at tt_025C_1v80 and
+  831.7 MHz at ss_105C_1v71 (model benches of the run of a34408a). Band 32
+  (935.5, 483.0 and 283.5 MHz) would cut about a quarter of the fit's CPU at
+  ff, but it leaves the bias pole's fit about 6 periods in its 20 ns span at
+  ss_105C_1v71, and any other band moves the model rows; a band chosen at each
+  corner near the loop's 800 MHz is the likelier form. It needs a whole run of
+  its own before it is taken.
 - In the faults each planted copy has two cores, so the resistor fault's model
   bench at ff_n40C_1v89 waits for tt and ss; only a cheaper fit shortens that.
