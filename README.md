@@ -55,7 +55,7 @@ Power is held at tt only, and the ff figure in parentheses is for information. T
 
 ### Whole sign-off run
 
-`.ci/run` passed on a clean clone of a34408a with an empty HOME in 4,817 s (80.3 minutes) on an 8-core machine, against 5,715 s (95 minutes) for dbbe154, whose landing CI ran out of its 7,200 s. `signoff run signoff/arihold.toml` ended SIGNOFF OPEN: 24 of 28 spec items passed, and the four that failed (temperature_margin, jitter, bandwidth_min and model_agreement) are on the pending list. Its four planted faults were all caught (914 s), `signoff/ring.toml` ended SIGNOFF PASS, and pytest passed 395 tests. The commits after a34408a change only documents, apart from a trial of the fit in one deck a code that was reverted, so the code is a34408a's. The spec benches took 3,898 s. The model fit, which three benches need at each corner, and the band search, which two need, are now made once a sign-off run and corner (`benches/shared.py`), and the ring's sign-off and pytest run beside the arihold one. The machine is busy until about 46 minutes in; then the run waits on long single runs that signoff, which starts bench runs in the specification's row order eight at a time, started late: the flow (45 to 65 minutes), and the noise and spur_match benches at ff_n40C_1v89. The faults take 15 minutes, because each planted copy has two of the eight cores, so the model bench of the resistor fault runs ff after tt and ss. The run is still well over the 30-minute aim; the reasons and what was tried are in the design notes ("Sign-off run over CI's time-out").
+`.ci/run` passed on a clean clone of a34408a with an empty HOME in 4,817 s (80.3 minutes) on an 8-core machine, against 5,715 s (95 minutes) for dbbe154, whose landing CI ran out of its 7,200 s. `signoff run signoff/arihold.toml` ended SIGNOFF OPEN: 24 of 28 spec items passed, and the four that failed (temperature_margin, jitter, bandwidth_min and model_agreement) are on the pending list. Its four planted faults were all caught (914 s), `signoff/ring.toml` ended SIGNOFF PASS, and pytest passed 395 tests. The commits after a34408a change documents, the pending list's crossings text and the bench list of `make crossings` (outside CI); a trial of the fit in one deck a code was reverted, so the code that CI runs is a34408a's. The spec benches took 3,898 s. The model fit, which three benches need at each corner, and the band search, which two need, are now made once a sign-off run and corner (`benches/shared.py`), and the ring's sign-off and pytest run beside the arihold one. The machine is busy until about 46 minutes in; then the run waits on long single runs that signoff, which starts bench runs in the specification's row order eight at a time, started late: the flow (45 to 65 minutes), and the noise and spur_match benches at ff_n40C_1v89. The faults take 15 minutes, because each planted copy has two of the eight cores, so the model bench of the resistor fault runs ff after tt and ss. The run is still well over the 30-minute aim; the reasons and what was tried are in the design notes ("Sign-off run over CI's time-out").
 
 ![Lock transient](doc/plots/lock_transient.png)
 
