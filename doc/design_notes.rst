@@ -2260,3 +2260,10 @@ tried, apart from the flow's density):
   its own before it is taken.
 - In the faults each planted copy has two cores, so the resistor fault's model
   bench at ff_n40C_1v89 waits for tt and ss; only a cheaper fit shortens that.
+
+A second .ci/run, on a clean clone of 1106387 (the same code as a34408a),
+started at 20:57 UTC. Its spec check ended OPEN in 4,776 s against 3,898 s,
+with a values table identical to the run of a34408a. Its band searches took 662,
+830 and 1,332 s, and the flow started 57 minutes in. Its faults were still
+running when this note was written, so it has no verdict here. The same run's
+length varies by about a fifth on this machine.
