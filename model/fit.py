@@ -686,8 +686,7 @@ def run_decks(jobs, slots=None):
                 process.wait()
 
 
-def run_fit(env, folder, extra=(), slots=None):
-    # extra (deck, folder) jobs run in the same slots, after the fit's own
+def run_fit(env, folder, slots=None):
     started = time.time()
     top = Top()
     bits = len(top.bands)
@@ -695,11 +694,12 @@ def run_fit(env, folder, extra=(), slots=None):
     print(f"fit: corner {env['name']}, {bits} band bits, tuning sweep in band {sweep_band}", flush=True)
     blocks_folder = folder / "blocks"
     # the ring decks, the longest, first, then the block, sweep and start decks
-    ring_folders = [folder / "ring", folder / "ring2", folder / "ring3"]
+    parts = ring_parts(bits, sweep_band)
+    ring_folders = [folder / ("ring" if number == 0 else f"ring{number + 1}") for number in range(len(parts))]
     jobs = [(ring_deck(env, top, sweep_band, codes), ring_folder)
-            for codes, ring_folder in zip(ring_parts(bits, sweep_band), ring_folders)]
+            for codes, ring_folder in zip(parts, ring_folders)]
     jobs += [(blocks_deck(env, top), blocks_folder)] + sweep_jobs(env, top, sweep_band, folder)
-    run_decks(jobs + list(extra), slots)
+    run_decks(jobs, slots)
     print(f"fit: every run done after {time.time() - started:.0f} s", flush=True)
 
     # the decks write their values to a file of their own, since ngspice's notes on stderr can

@@ -170,8 +170,8 @@ def test_ring_analysis_reads_each_code(tmp_path):
     assert ring["step_times"][0] > fit.BAND_SETTLE
 
 
-def test_ring_analysis_reads_two_folders(tmp_path):
-    print("the runs of the two ring decks are read from their two folders, as from one")
+def test_ring_analysis_reads_every_deck_folder(tmp_path):
+    print("the runs of the ring decks are read from their folders, as from one")
     bits = 6
     loads = [0.04, 0.1, 0.22, 0.46, 0.93, 1.9]
     freqs = {code: 2.3e9 / (1 + sum(load for bit, load in enumerate(loads) if (code >> bit) & 1)) ** 1.4
